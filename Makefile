@@ -1,0 +1,30 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists channel lane test clean
+
+all: netlists channel
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, and undo in memory when several start at once
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist $< >/dev/null
+	@test -s $@
+
+channel: build/channel/channel.spice
+
+build/channel/channel.spice: murva/channel.py
+	$(PYTHON) -m murva.channel --write $@
+
+lane: all
+	signoff sim signoff/murva.toml lane --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

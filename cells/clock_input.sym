@@ -1,0 +1,25 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -40 60 40 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=ckin dir=in}
+L 4 -80 0 -60 0 {}
+T {ckin} -55 -6 0 0 0.15 0.15 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=ck800 dir=out}
+L 4 60 -20 80 -20 {}
+T {ck800} 22 -26 0 0 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=ck800_b dir=out}
+L 4 60 20 80 20 {}
+T {ck800_b} 12 14 0 0 0.15 0.15 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+L 4 0 40 0 60 {}
+T {@symname} -40 45 0 0 0.2 0.2 {}
+T {@name} -40 -65 0 0 0.2 0.2 {}

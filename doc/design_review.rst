@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and worked concrete
+cases through it by hand. A second reading of the plan and the specification added cases S1 to
+S6. Each fault below was shown with a failing case, and each fix is in the plan or the design.
+The last column says which bench or test covers it now, and says so plainly where nothing does
+yet. Benches marked tt have been run at the typical corner only so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 9 30 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With legs gated at VDD the unit current moves 2.2 to 2.6 times over corners, so one code
+       is 4 to 5% of the swing at fast and the 20 mV symmetry row fails there.
+     - serious
+     - Every leg is a switch over a current device biased from IREF. Each calibration pass takes
+       the flip code plus a half, and the mean of the two passes is rounded.
+     - ``swing`` bench, rows swing and level_symmetry, every corner.
+   * - R2
+     - The model knew the delay line's step but not the strobe path's absolute delay, so trained
+       codes could sample the transistor lane up to half a UI off centre.
+     - serious
+     - The lane bench measures the absolute delay from the DQS pad to the slicer clock at every
+       tap and across the weights of two tap pairs, and the Vref tap voltages, at its own corner.
+     - ``lane`` bench prints sample_offset_ui. The model that will take the same figures is not
+       built yet.
+   * - R3
+     - A 6-bit ladder from VDDQ - 96 to - 348 mV clipped the passing windows, so training ended
+       13 to 21 mV off and some slicers started outside their eye at fast.
+     - serious
+     - 7-bit ladder, 128 taps of 4 mV from VDDQ - 20 to VDDQ - 528 mV, at most 100 uA.
+     - ``vref_taps`` bench (tt). The offset bench and the logic's window-at-range-end case are
+       not built yet.
+   * - R4
+     - serializer_final had no retiming latch, so its inputs changed inside a 625 ps slot and
+       the pad showed a runt whenever the bits differed.
+     - serious
+     - serializer_final retimes like serializer_mux. Every mux level's inputs change at least
+       150 ps away from its select edges.
+     - ``serializer_timing`` bench (tt), row serializer_margin.
+   * - R5
+     - The rise slicer's output changed 80 to 280 ps after a strobe rise while the strobe/2
+       edge sat 100 to 220 ps after the same rise, so the deserializer captured during the change.
+     - serious
+     - Each slicer decision is retimed on the other strobe phase before the first 1:2 stage,
+       and the rise and fall bits have a fixed order in rxd.
+     - ``deserializer_timing`` bench (tt) with a 10 mV slicer input, rows for setup, hold and
+       bit order.
+   * - R6
+     - VTGT sat behind 2 kohm with about 40 fF, and each comparator decision kicked it by up to
+       100 mV, which chopping does not cancel.
+     - serious
+     - 2 pF MIM on VTGT, the same resistor and capacitor on the CAL input, 20 ns or more per
+       decision, a kickback term in the budget.
+     - ``swing`` bench prints the target's disturbance during decisions.
+   * - R7
+     - A synchronous divider reset cannot reach later dividers, and the strobe dividers see no
+       edge while DQS idles, so divided phases were random after reset.
+     - moderate
+     - Asynchronous reset in every divider, release on one edge, strobe dividers released
+       through a synchroniser on the strobe, benches start every divider from reset.
+     - ``dividers`` bench (tt). The lane starts every divider from reset, with the release
+       flops as bench stand-ins until the logic exists.
+   * - R8
+     - A delay code change across a tap boundary moved interval and weight at once, and about
+       one crossing in eight caught a strobe edge.
+     - moderate
+     - Weights count down in odd intervals, so a selector moves only at zero weight, and a
+       boundary is crossed in two writes.
+     - The code mapping is in the strobe path's control lines. A code walk with the strobe
+       running is not run yet.
+   * - R9
+     - At fast the delay range is 1.24 UI, so for a third of insertion delays no whole window
+       fits.
+     - moderate
+     - A polarity bit swaps clk and clk_b. See S1, which shows that this fix is not enough.
+     - Not covered yet.
+   * - R10
+     - The slow termination is 59 to 62 ohm, so the reflection is 8.5 to 10.5% and returns off
+       the open near end.
+     - moderate
+     - The budget carries the kit's figures, and a termination trim is held in reserve.
+     - Row eye_height at slow, from the ``lane`` bench.
+   * - R11
+     - All-code delay characterisation in every chain and faults rerun after the main run
+       could take CI to 25 to 40 minutes.
+     - moderate
+     - The lane characterises 14 taps and the weights of two tap pairs, and faults aim at short
+       rows.
+     - CI time in the README, from the landed run.
+   * - S1
+     - Both strobe edges sample, so the polarity bit moves sampling by exactly one UI and adds no
+       phase. At fast the useful range is 13 x 60 = 780 ps, and a window placed at -200 to 200 ps
+       and 425 to 825 ps touches an end in both polarities, so a good link fails training.
+     - serious
+     - Still open. The delay line must cover one UI plus the widest window in one polarity,
+       about 21 intervals of 60 ps at fast, and training must not count polarity as range.
+     - Not covered. Listed in signoff/pending.
+   * - S2
+     - Coarse search, sweeps and polarity swaps move the selectors at full weight with the
+       strobe running, so runts reach the strobe dividers and the FIFO write pointer.
+     - serious
+     - Not built yet. The logic must hold the strobe dividers and the receive FIFO in reset
+       during every delay or polarity write and count only bits sampled after release.
+     - Listed in signoff/pending with the logic.
+   * - S3
+     - High resistance at -40 C gives IREF of 75 uA, so a driver needing code 50 at typical needs
+       67 of 63, and low resistance at 100 C needs code 35.
+     - serious
+     - The legs are sized for about code 45 at typical. The swing bench runs at the three
+       sign-off corners only; the high-resistance / -40 C and low-resistance / 100 C runs are
+       still open.
+     - Listed in signoff/pending.
+   * - S4
+     - Separate FIFOs per DQ, each with its own synchroniser, can start reading one word apart,
+       which word alignment cannot see.
+     - moderate
+     - Not built yet. All eight FIFO reads must start from one shared synchronised enable after
+       a fixed fill depth.
+     - Listed in signoff/pending with the logic.
+   * - S5
+     - The self-synchronising PRBS checker reports an all-zero stream as error-free.
+     - serious
+     - Not built yet. The checker must count an error whenever its history register is all
+       zeros, and the logic bench needs a stuck-low DQ case.
+     - Listed in signoff/pending with the logic. The lane compares with the bits sent, so a
+       dead pin fails it.
+   * - S6
+     - The drawn slicer pair is never run in the lane, so layout parasitics could slow its
+       decision unseen.
+     - moderate
+     - Not built yet. Once the layout exists, the lane runs at every corner with the extracted
+       slicer_pair.
+     - Listed in signoff/pending with the layout.

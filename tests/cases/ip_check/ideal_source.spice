@@ -1,0 +1,4 @@
+.subckt bad A Y VDD VSS
+XM1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
+V1 Y VSS 1.8
+.ends bad
