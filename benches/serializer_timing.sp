@@ -11,7 +11,7 @@ MURVA serializer tree timing, txd[7:0] to the predriver input
 .param tck800 = {2*tbit}
 .param tstart = 5n           $ ckin rising edge that the dividers leave reset on
 .param trelease = {tstart - 200p}
-.param tinput = 150p         $ expected ckin to ck800 delay, used only to place txd edges
+.param tinput = 220p         $ expected ckin to ck800 delay, used only to place txd edges
 .param tcq = 115p            $ expected divider clk-to-q, used only to place txd edges
 .param tedge_ck = 60p
 .param tedge_data = 100p

@@ -101,8 +101,10 @@ Xdut dqs_t dqs_c odt_en_b
 + pol rst_n clk clk_b s2 s2_b s4 s4_b vdd vddq 0 strobe_rx
 
 * SLICER LOADS
-Vdin din 0 {vddq-0.1}
-Vvref vref 0 {vddq-0.2}
+Vdin din_src 0 {vddq-0.1}
+Rdin din_src din 50
+Vvref vref_src 0 {vddq-0.2}
+Rvref vref_src vref 1k
 Xslicer0 din vref vref clk clk_b q_r0 q_f0 vdd 0 slicer_pair
 Xslicer1 din vref vref clk clk_b q_r1 q_f1 vdd 0 slicer_pair
 Xslicer2 din vref vref clk clk_b q_r2 q_f2 vdd 0 slicer_pair
@@ -119,6 +121,7 @@ op
 let level_now = v(vdd)
 set level = "$&level_now"
 set codes = 0
+set failed = 0
 
 * CODE SWEEP
 * The extra pass k = 13 puts the full weight on tap 13, which closes the last tap interval.
@@ -197,8 +200,13 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
 
       * first DQS rise at 0.25 ns, so the first clk rise belongs to it
       tran 20p 3.8n
-      meas tran t_dqs when v(dqs_t)=v(dqs_c) rise=1
-      meas tran t_clk when v(clk)=v(clk_b) rise=1
+      let t_dqs = 0
+      let t_clk = 0
+      meas tran t_dqs when v(dqs_t)=v(dqs_c) rise=1 > /dev/null
+      meas tran t_clk when v(clk)=v(clk_b) rise=1 > /dev/null
+      if t_clk <= t_dqs
+        set failed = 1
+      end
       let delay = (t_clk - t_dqs) * 1e12
 
       * STEP STATISTICS
@@ -247,6 +255,10 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
 end
 
 let range = $delay_end - $delay_first
+if $failed = 1
+  echo "a clk edge was missing for at least one code"
+  quit 1
+end
 echo "codes = $codes"
 echo "delay_first_ps = $delay_first"
 echo "step_max_ps = $step_max"

@@ -2,6 +2,7 @@ vref ladder taps and vref_select settling
 
 .include ../build/netlist/vref_ladder.spice
 .include ../build/netlist/vref_select.spice
+.include ../build/netlist/slicer_pair.spice
 
 * SUPPLIES
 * Rails are not named vdd and vddq. ngspice replaces a node that has the name of a
@@ -29,8 +30,13 @@ xselect
 + t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + c6 c5 c4 c3 c2 c1 c0 vref vdd_rail vss vref_select
 
-* slicer vref input, estimated
-c_slicer_input vref vss 10f
+* SLICER LOAD
+* The slicer clocks are held, so vref sees the slicer input capacitance without kickback.
+xslicer din vref t64 clk_held clk_b_held q_r q_f vdd_rail vss slicer_pair
+vdin din_drive 0 {vddq - 0.2}
+rdin din_drive din 50
+vclk clk_held 0 0
+vclkb clk_b_held 0 {vdd}
 
 * CODE SEQUENCE
 * Codes 0 127 0 64 63 85 42 1, one every 200 ns with 100 ps edges through 50 ohm.

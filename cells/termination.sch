@@ -10,7 +10,8 @@ C {lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} -20 -40 0 0 {name=l2 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 20 -10 0 1 {name=l3 sig_type=std_logic lab=leg}
 C {lab_pin.sym} 20 -40 0 1 {name=l4 sig_type=std_logic lab=VDDQ}
-T {600 um at the supply end, so Vsg stays at VDDQ and it adds about 6 ohm} 40 -50 0 0 0.15 0.15 {}
+T {600 um at the supply end, where Vsg stays at VDDQ. Adds about 6 ohm} 40 -50 0 0 0.15 0.15 {}
+T {en_b high must reach VDDQ. With VDD 0.18 V below VDDQ the off current is 1.2 uA at 25 C} -60 -160 0 0 0.15 0.15 {}
 T {RESISTOR} -60 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R1
 W=5.73
@@ -21,7 +22,7 @@ mult=6}
 C {lab_pin.sym} 0 90 0 0 {name=l5 sig_type=std_logic lab=leg}
 C {lab_pin.sym} 0 150 0 0 {name=l6 sig_type=std_logic lab=pad}
 C {lab_pin.sym} -20 120 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {6 strips of 263 ohm in parallel. The heads are 59 ohm of each strip, so 44 ohm in all} 20 110 0 0 0.15 0.15 {}
+T {6 strips of 263 ohm in parallel, 44 ohm. The heads are 59 ohm of each strip} 20 110 0 0 0.15 0.15 {}
 C {iopin.sym} -240 -200 0 0 {name=p1 lab=pad}
 C {ipin.sym} -240 -170 0 0 {name=p2 lab=en_b}
 C {iopin.sym} -240 -140 0 0 {name=p3 lab=VDDQ}

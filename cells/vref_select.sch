@@ -15,7 +15,7 @@ C {lab_pin.sym} -340 30 0 1 {name=l5 sig_type=std_logic lab=code_b[6:0]}
 C {lab_pin.sym} -380 60 0 0 {name=l6 sig_type=std_logic lab=code[6:0]}
 C {lab_pin.sym} -340 90 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -340 60 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum inverters, the code is static} -320 110 0 0 0.15 0.15 {}
+T {small inverters, the code is static} -320 110 0 0 0.15 0.15 {}
 T {PMOS wells are on VDD. If VDDQ exceeds VDD by more than about 0.4 V,
 the off switches near the top taps start to conduct} -400 150 0 0 0.15 0.15 {}
 T {LEVEL 0, code[0]} -20 -120 0 0 0.25 0.25 {}
