@@ -2,6 +2,8 @@ deserializer timing and bit order behind one slicer_pair
 
 .include ../build/netlist/slicer_pair.spice
 .include ../build/netlist/deserializer.spice
+.include ../build/netlist/pad_esd.spice
+.include ../build/netlist/clock_divider.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -16,23 +18,19 @@ rclk clk_source clk 50
 rclk_b clk_b_source clk_b 50
 
 * STROBE/2 AND STROBE/4
-* Divider stand-ins until clock_divider has a netlist. Reset is released before the
-* strobe rise at 3.0 ns, which sets s2 after 150 ps, and the next s2 fall sets s4.
-vs2 s2_source 0 pulse(0 {vdd} 3.15n 60p 60p 1.19n 2.5n)
-vs2_b s2_b_source 0 pulse({vdd} 0 3.15n 60p 60p 1.19n 2.5n)
-vs4 s4_source 0 pulse(0 {vdd} 4.55n 60p 60p 2.44n 5n)
-vs4_b s4_b_source 0 pulse({vdd} 0 4.55n 60p 60p 2.44n 5n)
-rs2 s2_source s2 50
-rs2_b s2_b_source s2_b 50
-rs4 s4_source s4 50
-rs4_b s4_b_source s4_b 50
+* Reset is released while clk is low, so the strobe rise at 3.0 ns sets s2 and the
+* next s2 fall sets s4.
+vrst rst_source 0 pwl(0 0 2.67n 0 2.73n {vdd})
+rrst rst_source rst_n 50
+xdivide_s2 clk clk_b rst_n s2 s2_b vdd vss clock_divider
+xdivide_s4 s2_b s2 rst_n s4 s4_b vdd vss clock_divider
 
 * The rest of the byte loads the divided clocks: 14 more first stages on s2 and 28 more
-* second stages on s4, at 11 fF per deserializer clock pin.
-cload_s2 s2 0 154f
-cload_s2_b s2_b 0 154f
-cload_s4 s4 0 308f
-cload_s4_b s4_b 0 308f
+* second stages on s4, at 7.5 fF per deserializer clock pin.
+cload_s2 s2 0 105f
+cload_s2_b s2_b 0 105f
+cload_s4 s4 0 210f
+cload_s4_b s4_b 0 210f
 
 * REFERENCES, VREF_SELECT STAND-IN
 vref vref_source 0 {vddq-0.2}
@@ -65,8 +63,7 @@ vpattern pattern 0 pwl(
 + ) r=0 td=0.2175n
 bdin din_source 0 v = {vddq-0.2} + 0.01*v(pattern)
 rdin din_source din 50
-* pad_esd does not run in transient yet, so its 250 fF at 1.6 V stands in
-cpad din 0 250f
+xpad din vddq vss pad_esd
 
 * RECEIVER
 xslicer din vref_r vref_f clk clk_b q_r q_f vdd vss slicer_pair
@@ -93,7 +90,7 @@ cload_rll rx_rll 0 5f
 
 .control
 set num_threads=1
-tran 2p 98n
+tran 5p 98n
 
 let half = v(vdd)[0]/2
 let npoints = length(time)
@@ -115,7 +112,7 @@ let clk_up = vector(count)
 let k = 0
 while k < count
   let index = k + 1
-  meas tran tedge_found when v(clk)=$&half rise=$&index td=$&tedge
+  meas tran tedge_found when v(clk)=$&half rise=$&index td=$&tedge > /dev/null
   let clk_up[k] = tedge_found
   let k = k + 1
 end
@@ -124,7 +121,7 @@ let clk_down = vector(count)
 let k = 0
 while k < count
   let index = k + 1
-  meas tran tedge_found when v(clk)=$&half fall=$&index td=$&tedge
+  meas tran tedge_found when v(clk)=$&half fall=$&index td=$&tedge > /dev/null
   let clk_down[k] = tedge_found
   let k = k + 1
 end
@@ -136,7 +133,7 @@ let s2_edges = vector(count)
 let k = 0
 while k < count
   let index = k + 1
-  meas tran tedge_found when v(s2)=$&half cross=$&index td=$&tedge
+  meas tran tedge_found when v(s2)=$&half cross=$&index td=$&tedge > /dev/null
   let s2_edges[k] = tedge_found
   let k = k + 1
 end
@@ -148,7 +145,7 @@ let s4_edges = vector(count)
 let k = 0
 while k < count
   let index = k + 1
-  meas tran tedge_found when v(s4)=$&half cross=$&index td=$&tedge
+  meas tran tedge_found when v(s4)=$&half cross=$&index td=$&tedge > /dev/null
   let s4_edges[k] = tedge_found
   let k = k + 1
 end
@@ -160,6 +157,8 @@ end
 * output must move only there. The two latches on q_f form one flip-flop on the clk fall.
 let setup_min = 1
 let hold_min = 1
+let stage_setup_min = 1
+let stage_hold_min = 1
 let stage = 0
 foreach data q_f q_r early_fall late_fall early_rise late_rise xslicer.rise_q xslicer.fall_q
   let stage = stage + 1
@@ -188,7 +187,7 @@ foreach data q_f q_r early_fall late_fall early_rise late_rise xslicer.rise_q xs
   let k = 0
   while k < count
     let index = k + 1
-    meas tran tdata when v($data)=$&half cross=$&index td=$&tfirst
+    meas tran tdata when v($data)=$&half cross=$&index td=$&tfirst > /dev/null
     while hold_edges[hold_index + 1] le tdata
       let hold_index = hold_index + 1
     end
@@ -203,6 +202,14 @@ foreach data q_f q_r early_fall late_fall early_rise late_rise xslicer.rise_q xs
     if setup < setup_min
       let setup_min = setup
     end
+    if stage <= 6
+      if hold < stage_hold_min
+        let stage_hold_min = hold
+      end
+      if setup < stage_setup_min
+        let stage_setup_min = setup
+      end
+    end
     let k = k + 1
   end
 end
@@ -210,6 +217,10 @@ let deser_setup_min = setup_min*1e12
 let deser_hold_min = hold_min*1e12
 echo "deser_setup_min_ps = $&deser_setup_min"
 echo "deser_hold_min_ps = $&deser_hold_min"
+let stage_setup_min = stage_setup_min*1e12
+let stage_hold_min = stage_hold_min*1e12
+echo "deser_stage_setup_min_ps = $&stage_setup_min"
+echo "deser_stage_hold_min_ps = $&stage_hold_min"
 
 * RECEIVED BITS
 * Each word is read 2.5 ns after an s4 rise, from the third rise on. Within a word the
@@ -220,24 +231,24 @@ let received = vector(8*words)
 let w = 0
 while w < words
   let index = w + 3
-  meas tran tword when v(s4)=$&half rise=$&index
+  meas tran tword when v(s4)=$&half rise=$&index > /dev/null
   let tread = tword + 2.5n
   let b = 8*w
-  meas tran level find v(rx_fee) at=$&tread
+  meas tran level find v(rx_fee) at=$&tread > /dev/null
   let received[b] = level gt half
-  meas tran level find v(rx_ree) at=$&tread
+  meas tran level find v(rx_ree) at=$&tread > /dev/null
   let received[b + 1] = level gt half
-  meas tran level find v(rx_fle) at=$&tread
+  meas tran level find v(rx_fle) at=$&tread > /dev/null
   let received[b + 2] = level gt half
-  meas tran level find v(rx_rle) at=$&tread
+  meas tran level find v(rx_rle) at=$&tread > /dev/null
   let received[b + 3] = level gt half
-  meas tran level find v(rx_fel) at=$&tread
+  meas tran level find v(rx_fel) at=$&tread > /dev/null
   let received[b + 4] = level gt half
-  meas tran level find v(rx_rel) at=$&tread
+  meas tran level find v(rx_rel) at=$&tread > /dev/null
   let received[b + 5] = level gt half
-  meas tran level find v(rx_fll) at=$&tread
+  meas tran level find v(rx_fll) at=$&tread > /dev/null
   let received[b + 6] = level gt half
-  meas tran level find v(rx_rll) at=$&tread
+  meas tran level find v(rx_rll) at=$&tread > /dev/null
   let received[b + 7] = level gt half
   let w = w + 1
 end
@@ -255,13 +266,15 @@ while n < 127
   let n = n + 1
 end
 
-* Word alignment: the rotation of the pattern with the fewest differences
-let errors_min = 8*words
+* Word alignment: the rotation of the pattern that best matches the first two words,
+* then every word is compared at that rotation
+let offset_best = 0
+let errors_min = 17
 let offset = 0
 while offset < 127
   let errors = 0
   let n = 0
-  while n < 8*words
+  while n < 16
     let position = offset + n
     let position = position - 127*floor(position/127)
     let errors = errors + abs(received[n] - sent[position])
@@ -269,11 +282,20 @@ while offset < 127
   end
   if errors < errors_min
     let errors_min = errors
+    let offset_best = offset
   end
   let offset = offset + 1
 end
+let errors = 0
+let n = 0
+while n < 8*words
+  let position = offset_best + n
+  let position = position - 127*floor(position/127)
+  let errors = errors + abs(received[n] - sent[position])
+  let n = n + 1
+end
 let deser_bits_compared = 8*words
-echo "deser_bit_errors = $&errors_min"
+echo "deser_bit_errors = $&errors"
 echo "deser_bits_compared = $&deser_bits_compared"
 .endc
 

@@ -8,7 +8,6 @@ strobe delay over all 208 codes, pol = 0
 .include ../build/netlist/phase_mixer.spice
 .include ../build/netlist/strobe_clock_tree.spice
 .include ../build/netlist/clock_divider.spice
-.include ../build/netlist/slicer_pair.spice
 .include ../spice/strobe_rx.spice
 
 * SUPPLIES
@@ -101,18 +100,11 @@ Xdut dqs_t dqs_c odt_en_b
 + pol rst_n clk clk_b s2 s2_b s4 s4_b vdd vddq 0 strobe_rx
 
 * SLICER LOADS
-Vdin din_src 0 {vddq-0.1}
-Rdin din_src din 50
-Vvref vref_src 0 {vddq-0.2}
-Rvref vref_src vref 1k
-Xslicer0 din vref vref clk clk_b q_r0 q_f0 vdd 0 slicer_pair
-Xslicer1 din vref vref clk clk_b q_r1 q_f1 vdd 0 slicer_pair
-Xslicer2 din vref vref clk clk_b q_r2 q_f2 vdd 0 slicer_pair
-Xslicer3 din vref vref clk clk_b q_r3 q_f3 vdd 0 slicer_pair
-Xslicer4 din vref vref clk clk_b q_r4 q_f4 vdd 0 slicer_pair
-Xslicer5 din vref vref clk clk_b q_r5 q_f5 vdd 0 slicer_pair
-Xslicer6 din vref vref clk clk_b q_r6 q_f6 vdd 0 slicer_pair
-Xslicer7 din vref vref clk clk_b q_r7 q_f7 vdd 0 slicer_pair
+* Eight slicer_pair clock inputs, 12.6 fF (clk) and 12.9 fF (clk_b) each from a charge
+* measurement at tt. The cells themselves are left out because their regenerating nodes
+* cost about 15 times the simulation time of the whole strobe path.
+Cslicers_clk clk 0 104f
+Cslicers_clk_b clk_b 0 104f
 
 .control
 set num_threads=1
@@ -122,6 +114,7 @@ let level_now = v(vdd)
 set level = "$&level_now"
 set codes = 0
 set failed = 0
+set stop_time = 4n
 
 * CODE SWEEP
 * The extra pass k = 13 puts the full weight on tap 13, which closes the last tap interval.
@@ -199,7 +192,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
       alter vw0 dc = $&x
 
       * first DQS rise at 0.25 ns, so the first clk rise belongs to it
-      tran 20p 3.8n
+      tran 20p $stop_time
       let t_dqs = 0
       let t_clk = 0
       meas tran t_dqs when v(dqs_t)=v(dqs_c) rise=1 > /dev/null
@@ -208,6 +201,11 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
         set failed = 1
       end
       let delay = (t_clk - t_dqs) * 1e12
+
+      * Stop the next run 300 ps after this clk edge. A step is far smaller, and a missed
+      * edge fails the run rather than reading the wrong one.
+      let stop_next = t_clk + 300e-12
+      set stop_time = "$&stop_next"
 
       * STEP STATISTICS
       if $k < 13

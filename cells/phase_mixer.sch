@@ -28,7 +28,7 @@ C {lab_pin.sym} -380 -180 0 1 {name=l13 sig_type=std_logic lab=a_up[15:0]}
 C {lab_pin.sym} -420 -150 0 0 {name=l14 sig_type=std_logic lab=wb[15:0]}
 C {lab_pin.sym} -380 -120 0 1 {name=l15 sig_type=std_logic lab=mix}
 C {lab_pin.sym} -380 -150 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {long enable devices set the slow mixing edge (about 200 ps 20-80 at tt), wider than a tap} -340 -160 0 0 0.15 0.15 {}
+T {long enable devices make the mixing edge slower than one tap interval, which keeps the mix monotonic} -340 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -50 0 0 {name=M5[15:0] L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -80 0 1 {name=l17 sig_type=std_logic lab=mix}
 C {lab_pin.sym} -420 -50 0 0 {name=l18 sig_type=std_logic lab=wb_b[15:0]}

@@ -10,7 +10,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1d sig_type=std_logic lab=rise_tail}
 C {lab_pin.sym} -20 0 0 0 {name=l1g sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 30 0 1 {name=l1s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l1b sig_type=std_logic lab=VSS}
-T {tail: decision in 230 ps at 10 mV, clk pin under 15 fF} -20 45 0 0 0.15 0.15 {}
+T {tail: 260 ps decision at 10 mV, clk pin under 15 fF} -20 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M2 L=0.2 W=2 nf=1 mult=2 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l2d sig_type=std_logic lab=rise_din_side}
 C {lab_pin.sym} 240 0 0 0 {name=l2g sig_type=std_logic lab=din}
@@ -71,6 +71,18 @@ C {lab_pin.sym} 1280 200 0 0 {name=l11g sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1320 230 0 1 {name=l11d sig_type=std_logic lab=rise_ref_side}
 C {lab_pin.sym} 1320 200 0 1 {name=l11b sig_type=std_logic lab=VDD}
 T {matches M10} 1280 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 200 0 0 {name=M24 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 170 0 1 {name=l24s sig_type=std_logic lab=rise_out_n}
+C {lab_pin.sym} 1540 200 0 0 {name=l24g sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1580 230 0 1 {name=l24d sig_type=std_logic lab=rise_out_p}
+C {lab_pin.sym} 1580 200 0 1 {name=l24b sig_type=std_logic lab=VDD}
+T {equalizer, clears what precharge leaves at slow} 1540 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 200 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 170 0 1 {name=l25s sig_type=std_logic lab=rise_din_side}
+C {lab_pin.sym} 1800 200 0 0 {name=l25g sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1840 230 0 1 {name=l25d sig_type=std_logic lab=rise_ref_side}
+C {lab_pin.sym} 1840 200 0 1 {name=l25b sig_type=std_logic lab=VDD}
+T {equalizer, minimum} 1800 245 0 0 0.15 0.15 {}
 T {RISE SR LATCH} 0 330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M12 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l12s sig_type=std_logic lab=VDD}
@@ -211,6 +223,18 @@ C {lab_pin.sym} 1280 1200 0 0 {name=l41g sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 1320 1230 0 1 {name=l41d sig_type=std_logic lab=fall_ref_side}
 C {lab_pin.sym} 1320 1200 0 1 {name=l41b sig_type=std_logic lab=VDD}
 T {matches M10} 1280 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1200 0 0 {name=M54 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1170 0 1 {name=l54s sig_type=std_logic lab=fall_out_n}
+C {lab_pin.sym} 1540 1200 0 0 {name=l54g sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 1580 1230 0 1 {name=l54d sig_type=std_logic lab=fall_out_p}
+C {lab_pin.sym} 1580 1200 0 1 {name=l54b sig_type=std_logic lab=VDD}
+T {matches M24} 1540 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1200 0 0 {name=M55 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 1170 0 1 {name=l55s sig_type=std_logic lab=fall_din_side}
+C {lab_pin.sym} 1800 1200 0 0 {name=l55g sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 1840 1230 0 1 {name=l55d sig_type=std_logic lab=fall_ref_side}
+C {lab_pin.sym} 1840 1200 0 1 {name=l55b sig_type=std_logic lab=VDD}
+T {matches M25} 1800 1245 0 0 0.15 0.15 {}
 T {FALL SR LATCH} 0 1330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M42 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l42s sig_type=std_logic lab=VDD}

@@ -87,7 +87,7 @@ C {lab_pin.sym} -180 120 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -220 150 0 0 {name=l58 sig_type=std_logic lab=true1,comp1}
 C {lab_pin.sym} -180 180 0 1 {name=l59 sig_type=std_logic lab=comp2,true2}
 C {lab_pin.sym} -180 150 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {p/n of 3 from here on: crossing skew stays within 9 ps from ss hot to ff cold} -140 140 0 0 0.15 0.15 {}
+T {p/n of 3 from here on balances rise and fall at ss hot and ff cold} -140 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=M16[1:0] L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 220 0 1 {name=l61 sig_type=std_logic lab=comp2,true2}
 C {lab_pin.sym} -220 250 0 0 {name=l62 sig_type=std_logic lab=true1,comp1}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 420 120 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 150 0 0 {name=l74 sig_type=std_logic lab=comp2,true2}
 C {lab_pin.sym} 420 180 0 1 {name=l75 sig_type=std_logic lab=clk,clk_b}
 C {lab_pin.sym} 420 150 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {drives 8 slicer pairs, a divider and the wire, about 170 fF, in 90 ps 20-80} 460 140 0 0 0.15 0.15 {}
+T {drives 8 slicer pairs, a divider and the wire (about 160 fF) with 85 ps edges at tt} 460 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M20[1:0] L=0.15 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l77 sig_type=std_logic lab=clk,clk_b}
 C {lab_pin.sym} 380 250 0 0 {name=l78 sig_type=std_logic lab=comp2,true2}

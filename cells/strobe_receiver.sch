@@ -62,7 +62,7 @@ C {lab_pin.sym} 520 -330 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 -300 0 0 {name=l36 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 520 -270 0 1 {name=l37 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 520 -300 0 1 {name=l38 sig_type=std_logic lab=VDD}
-T {weak p side moves the threshold down to centre the mirror output swing, duty within 1.2 percent} 560 -310 0 0 0.15 0.15 {}
+T {weak p side lowers the threshold to the middle of the mirror output swing, for duty} 560 -310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 1 {name=l39 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 480 -150 0 0 {name=l40 sig_type=std_logic lab=stage2}

@@ -94,3 +94,66 @@ Channel and measurements
   own time. Two-point Gauss on every piece is exact for piecewise-linear records.
 - compare_bits chose the shift by error count, which favours a short overlap. It now chooses by
   error fraction with a minimum overlap of 16 bits.
+
+Serializer
+----------
+
+- serializer_mux: clocked inverters left a floating stack node whose charge moved the select
+  delay by 5 ps either way with the data history. Pass gates fed from static inverters replace
+  them.
+- serializer_final: the first output taper gave 18 ps (2.9%) between rise and fall delay. A
+  trimmed first stage (0.7 um NMOS) and a 5.5 um last NMOS bring the UI error to 0.6% with ideal
+  clocks.
+- serializer_timing bench: the output UI error is 2.30% at slow and 2.37% at fast against 2%, with
+  the serializer itself adding 1 to 4 ps. Most of it is the ck800 duty error of clock_input
+  (ck800 high for 607 ps at slow), which passes straight into the UI. This stays open on the
+  clocking side.
+- serializer_timing bench: ngspice read ``$j[...]`` in ``alter @vtxd$j[pwl]`` as a list index and
+  left the sources flat. ``@vtxd{$j}[pwl]`` works. A margin window that opened before reset
+  release saw the latches settle from their power-up state, so the window now opens at release.
+
+Receiver
+--------
+
+- slicer_pair: a NAND SR latch driven straight from the StrongARM outputs loaded them
+  differently with the stored state, which gave over 10 mV of offset, so a 10 mV input decided
+  wrongly (``slicer_decision`` bench, tt). Inverter buffers and a NOR SR latch fix it.
+- slicer_pair: at slow the side that discharged came back only to VDD - 27 mV during
+  precharge, which gave 16 mV of hysteresis. PMOS equalisers between the outputs and between the
+  pair drains fix it.
+- slicer_pair: the SR latches, and a StrongARM that is evaluating at time zero, start from a
+  metastable operating point, and the transient fails at its first step. Benches start with both
+  strobe phases low and a nodeset on the SR outputs.
+- deserializer_timing bench: the retiming-latch hold equals the slicer's clock-to-output time.
+  It is 168 ps at tt, and the fastest case at fast is about 131 ps, under the 150 ps row. Delaying
+  the SR output into the retiming latches by about 40 ps would fix it, since setup at slow has
+  about 290 ps to spare. This is open.
+- vref_select: the NMOS halves of the pass gates barely conduct with the taps within 0.53 V of
+  VDDQ, and they doubled the device count of the selector. The tree is now PMOS only (268
+  devices), and the select error at tt went from 1.45 to 1.33 mV (``vref_taps`` bench, tt).
+
+Strobe path
+-----------
+
+- delay_cell: with only the first stage at long L, rise and fall differed by about 60 ps a tap,
+  which would collapse the duty cycle over 14 taps. The same L in both stages and equal fanout
+  bring it to 4 ps.
+- tap_select and phase_mixer: minimum tri-state devices made the selector take about 500 ps, and
+  the mixer's long-channel input devices put about 90 fF on it. Larger selector devices, minimum
+  mixer inputs and the long channel moved to the mixer's enable devices fix both.
+- A P/N ratio of 2 in the stacked selector and mixer gave about 230 ps of rise and fall mismatch
+  through the path. P/N of 3 in the selector and 2.2/0.42 um in the mixer fix it.
+- strobe_clock_tree: P/N of 2.5 gave 13 to 21 ps of crossing skew at fast. P/N of 3 gives 7.4 ps.
+- strobe bench: ``alterparam`` with ``reset`` re-parsed the netlist at about 3.5 s a code. ``alter``
+  on the control sources avoids it.
+
+Lane
+----
+
+- Netlist expansion in ngspice grows with the square of the number of kit device instances: 2000
+  inverters took 361 s to expand against 21 s for 500, and the first lane deck (about 3700
+  transistors) spent 265 s there before its first time step. The other seven slicer pairs on the
+  strobe clock are now their measured clock-pin charge, and the Vref selector lost its NMOS
+  halves.
+- The first lane deck failed at its first time step with every control line already high. The
+  control lines now rise during the first 200 ps, as registers do after reset.

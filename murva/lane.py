@@ -1,3 +1,4 @@
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -18,6 +19,7 @@ CODES = INTERVALS * WEIGHTS
 LOAD_PAIRS = 7         # the other slicer pairs of the byte on the strobe clock tree
 CLOCK_START = 0.2e-9   # first rising edge of the bench clock
 CLOCK_EDGE = 60e-12
+WORKERS = 4            # ngspice runs side by side in one bench
 
 
 # BENCH SOURCES
@@ -36,13 +38,14 @@ def digital(name, node, level, ramp=True):
 
 
 def bus(node, width):
-    return " ".join(f"{node}[{bit}]" for bit in reversed(range(width)))
+    """Bench nets of a bus, most significant first; ngspice's control language cannot name node[k]."""
+    return " ".join(f"{node}_{bit}" for bit in reversed(range(width)))
 
 
 def bus_lines(prefix, width, value, ramp=True):
     lines = []
     for bit in range(width):
-        lines += digital(f"{prefix}{bit}", f"{prefix}[{bit}]", (value >> bit) & 1, ramp)
+        lines += digital(f"{prefix}{bit}", f"{prefix}_{bit}", (value >> bit) & 1, ramp)
     return lines
 
 
@@ -96,13 +99,13 @@ def strobe_rx(name, pads, controls, outputs, rst_n, vdd, vddq, ramp=True):
     return lines
 
 
-def slicer_loads(clock, clock_b, vdd, count=LOAD_PAIRS):
-    """The byte's other slicer pairs on the strobe clock, inputs at a quiet mid level."""
-    lines = [f"vload_din load_din 0 {{vddq-0.2}}"]
-    for index in range(count):
-        lines.append(f"xload{index} load_din load_din load_din {clock} {clock_b} "
-                     f"load_qr{index} load_qf{index} {vdd} 0 slicer_pair")
-    return lines
+def slicer_loads(clock, clock_b, count=LOAD_PAIRS):
+    """The byte's other slicer pairs on the strobe clock, as their clock pins' measured charge.
+
+    12.6 fF on clk and 12.9 fF on clk_b a pair, from the slicer_pair's clock-input charge at tt.
+    Real cells here would cost ten minutes of netlist expansion a run.
+    """
+    return [f"cload_pairs_clk {clock} 0 {12.6 * count:.1f}f", f"cload_pairs_clk_b {clock_b} 0 {12.9 * count:.1f}f"]
 
 
 def digital_models():
@@ -145,10 +148,10 @@ def echo_lines(names):
 def driver_currents(setup, folder):
     """Driver current at every code, pad held at VDDQ - 400 mV, one operating point a code."""
     vdd = setup["vdd"]
-    gates = " ".join(f"g[{bit}]" for bit in reversed(range(6)))
+    gates = bus("g", 6)
     body = [supply("vdd"), "vpad pad_level pad 0", "vpad_level pad_level 0 {vddq-0.4}"]
     body += iref_generator([("iref", "vdd")])
-    body += [f"vcode{bit} code[{bit}] 0 0" for bit in range(6)]
+    body += [f"vcode{bit} code_{bit} 0 0" for bit in range(6)]
     body += [f"xpredriver 0 vdd {bus('code', 6)} {gates} vdd 0 predriver", f"xdriver pad {gates} iref 0 driver"]
     control = []
     for code in range(64):
@@ -165,10 +168,10 @@ def driver_currents(setup, folder):
 def reference_levels(setup, folder):
     """Vref tap voltages and the termination's resistance at VDDQ - 200 mV."""
     taps = bus("tap", 128)
-    body = [supply("vddq", "{vddq}"), supply("vdd"), f"xladder {taps} vddq 0 vref_ladder",
-            "vterm_level pad 0 {vddq-0.2}", "xtermination pad 0 vddq 0 termination"]
+    body = [supply("vddq_rail", "{vddq}"), f"xladder {taps} vddq_rail 0 vref_ladder",
+            "vterm_level pad 0 {vddq-0.2}", "xtermination pad 0 vddq_rail 0 termination"]
     names = [f"tap{index}" for index in range(128)]
-    control = "op\n" + "\n".join(f"let tap{index} = v(tap[{index}])" for index in range(128))
+    control = "op\n" + "\n".join(f"let tap{index} = v(tap_{index})" for index in range(128))
     control += "\nlet termination = 0.2/abs(i(vterm_level))\n" + echo_lines(names + ["termination"])
     values = ngspice.figures(ngspice.run("vref taps and termination", "\n".join(body), folder, "reference", setup,
                                          control=control))
@@ -184,8 +187,20 @@ def strobe_settings():
     return settings
 
 
-def strobe_delays(setup, folder):
+def strobe_delays(setup, folder, workers=WORKERS):
     """Absolute delay from the DQS pad crossing to the slicer clock, per setting, DQS from idle."""
+    settings = strobe_settings()
+    batches = [list(range(index, len(settings), workers)) for index in range(workers)]
+    with ThreadPoolExecutor(workers) as pool:
+        found = pool.map(lambda batch: strobe_batch(setup, folder, settings, batch), batches)
+    delays = {}
+    for part in found:
+        delays.update(part)
+    ordered = [delays[index] for index in range(len(settings))]
+    return ordered[:TAPS], {6: ordered[TAPS:TAPS + WEIGHTS], 7: ordered[TAPS + WEIGHTS:]}
+
+
+def strobe_batch(setup, folder, settings, batch):
     first_edge = 0.5e-9
     vdd = setup["vdd"]
     body = [supply("vdd"), supply("vddq", "{vddq}"),
@@ -196,29 +211,26 @@ def strobe_delays(setup, folder):
             "vrst rst_n 0 0"]
     body += strobe_rx("srx", "dqs_t dqs_c", tap_controls(0), "clk clk_b s2 s2_b s4 s4_b", "rst_n", "vdd", "vddq",
                       ramp=False)
-    body += slicer_loads("clk", "clk_b", "vdd", LOAD_PAIRS + 1)
+    body += slicer_loads("clk", "clk_b", LOAD_PAIRS + 1)
     control = []
-    names = []
-    for index, (_, _, controls) in enumerate(strobe_settings()):
+    for index in batch:
+        controls = settings[index][2]
         for field_name, width in (("sel_even", 7), ("sel_odd", 7), ("wb", 16)):
             for bit in range(width):
                 level = vdd if (controls[field_name] >> bit) & 1 else 0.0
                 control.append(f"alter vsrx_{field_name}{bit} dc = {level}")
-        control += [f"tran 2p {first_edge + 2 * CK800_PERIOD + 2.4e-9:.4e}",
-                    "meas tran dqs_edge when v(dqs_t)=v(dqs_c) rise=2",
-                    f"meas tran clk_edge when v(clk)={vdd / 2} rise=2",
+        control += [f"tran 1p {first_edge + 2 * CK800_PERIOD + 2.4e-9:.4e} 0 10p",
+                    "meas tran dqs_edge when v(dqs_t)=v(dqs_c) rise=2 > /dev/null",
+                    f"meas tran clk_edge when v(clk)={vdd / 2} rise=2 > /dev/null",
                     f"let delay{index} = clk_edge - dqs_edge",
                     f'echo "delay{index} = $&delay{index}"', "destroy all"]
-        names.append(f"delay{index}")
-    values = ngspice.figures(ngspice.run("strobe path delay per setting", "\n".join(body), folder, "strobe_delay",
+    name = f"strobe_delay_{batch[0]}"
+    values = ngspice.figures(ngspice.run("strobe path delay per setting", "\n".join(body), folder, name,
                                          setup, levels=["strobe_rx"], control="\n".join(control)))
-    missing = [name for name in names if name not in values]
+    missing = [index for index in batch if f"delay{index}" not in values]
     if missing:
-        raise ngspice.SimulationError(f"strobe_delay: no clock edge measured for {missing[:3]}")
-    delays = [values[name] for name in names]
-    tap_delay = delays[:TAPS]
-    weight_delay = {6: delays[TAPS:TAPS + WEIGHTS], 7: delays[TAPS + WEIGHTS:]}
-    return tap_delay, weight_delay
+        raise ngspice.SimulationError(f"{name}: no clock edge measured for settings {missing[:3]}")
+    return {index: values[f"delay{index}"] for index in batch}
 
 
 def slicer_offsets(setup, folder):
@@ -257,11 +269,11 @@ class Codes:
 
 @dataclass
 class Stimulus:
-    words: int = 24
+    words: int = 18
     seed: int = 0x5A
     aggressor_seed: int = 0x1D2B
     reset_request: float = 2.0e-9                 # TX release flop sees this, releases on a ck800 fall
-    receive_request: float = 12.0e-9              # strobe release, through two flops on the strobe
+    receive_request: float = 7.0e-9               # strobe release, through two flops on the strobe
     word_change: float = CLOCK_START + 2 * CK800_PERIOD + 4.0e-9   # mid ck200 low after release
     transmit_delay: float = 0.6e-9                # bench clock to near-end pad, for the aggressor's grid
 
@@ -300,7 +312,7 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
     for node, level, _ in LANE_SUPPLIES.values():
         lines.append(supply(node, level))
     # pad diodes of the near ends, the other slicer pairs and the aggressor are not this lane's energy
-    lines += [supply("vddq_tx", "{vddq}"), supply("vddq_stx", "{vddq}"), supply("vdd_load"), supply("vddq_agg", "{vddq}")]
+    lines += [supply("vddq_tx", "{vddq}"), supply("vddq_stx", "{vddq}"), supply("vddq_agg", "{vddq}")]
     lines += ["* BIAS"] + iref_generator([("iref_dq", "vdd_iref_dq"), ("iref_dqs_t", "vdd_iref_dqs"),
                                            ("iref_dqs_c", "vdd_iref_dqs")])
 
@@ -314,7 +326,7 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
     for txd in range(8):
         bits = [row[txd] for row in table]
         source = prbs.pwl(bits, CK200_PERIOD, stimulus.word_change - CK200_PERIOD, 0, vdd, 100e-12)
-        lines += [f"vtxd{txd} txd{txd}_drive 0 {source}", f"rtxd{txd} txd{txd}_drive txd[{txd}] 200"]
+        lines += [f"vtxd{txd} txd{txd}_drive 0 {source}", f"rtxd{txd} txd{txd}_drive txd_{txd} 200"]
     lines += bus_lines("code", 6, codes.drive) + digital("tx_en", "tx_en", 1)
     lines.append(f"xtx {bus('txd', 8)} ck800 ck800_b ck400 ck400_b ck200 ck200_b tx_en {bus('code', 6)} "
                  "iref_dq dq_near vdd_tx vddq_tx 0 tx_slice")
@@ -337,7 +349,9 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
                  f"{bus('rxd', 8)} vdd_rx vddq_rx 0 rx_slice")
     lines += strobe_rx("srx", "dqs_t_far dqs_c_far", strobe_controls(codes.strobe), "clk clk_b s2 s2_b s4 s4_b",
                        "rst_n_rx", "vdd_srx", "vddq_srx")
-    lines += slicer_loads("clk", "clk_b", "vdd_load")
+    lines += slicer_loads("clk", "clk_b")
+    # the SR latches would otherwise start from a metastable operating point
+    lines += [".nodeset v(xrx.xslicer.rise_q)=0 v(xrx.xslicer.fall_q)=0"]
     lines += [f"vrx_request rx_request 0 pwl(0 0 {stimulus.receive_request} 0 "
               f"{stimulus.receive_request + 50e-12} {{vdd}})"]
     lines += release_flops("rxrst", "clk", "rx_request", "rst_n_rx", 2)
@@ -346,7 +360,7 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
 
 def lane_control(stimulus):
     vectors = ["v(dq_far)", "v(dq_near)", "v(clk)", "v(s4)", "v(dqs_t_far)", "v(dqs_c_far)"]
-    vectors += [f"v(rxd[{bit}])" for bit in range(8)]
+    vectors += [f"v(rxd_{bit})" for bit in range(8)]
     vectors += [f"i(v{node})" for node, _, _ in LANE_SUPPLIES.values()]
     return "\n".join([f"tran 1p {stimulus.stop:.4e} 0 5p", "set wr_singlescale", "set wr_vecnames",
                       "option numdgt=7", f"wrdata lane.txt {' '.join(vectors)}"])
@@ -366,7 +380,7 @@ def received_bits(waves, start, vdd):
     for when in crossings(waves["v(s4)"], vdd / 2, rising=False):
         if when < start:
             continue
-        word = {bit: waves[f"v(rxd[{bit}])"].at(when) > vdd / 2 for bit in range(8)}
+        word = {bit: waves[f"v(rxd_{bit})"].at(when) > vdd / 2 for bit in range(8)}
         bits += [int(word[bit]) for bit in RECEIVE_ORDER]
     return bits
 
@@ -413,13 +427,20 @@ def choose_codes(blocks, setup):
 
 # RUN
 def characterise(setup, folder):
-    blocks = Blocks()
-    blocks.driver_current = driver_currents(setup, folder)
-    blocks.tap_voltage, blocks.termination_ohm = reference_levels(setup, folder)
-    blocks.tap_delay, blocks.weight_delay = strobe_delays(setup, folder)
-    blocks.slicer_offset = slicer_offsets(setup, folder)
-    blocks.calibration = calibrate(setup, folder)
-    blocks.drive_code = blocks.calibration["code"]
+    """Every block figure that the codes are chosen from, the runs side by side."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        driver = pool.submit(driver_currents, setup, folder)
+        reference = pool.submit(reference_levels, setup, folder)
+        offsets = pool.submit(slicer_offsets, setup, folder)
+        calibration = pool.submit(calibrate, setup, folder)
+        strobe = pool.submit(strobe_delays, setup, folder)
+        blocks = Blocks()
+        blocks.driver_current = driver.result()
+        blocks.tap_voltage, blocks.termination_ohm = reference.result()
+        blocks.slicer_offset = offsets.result()
+        blocks.calibration = calibration.result()
+        blocks.drive_code = blocks.calibration["code"]
+        blocks.tap_delay, blocks.weight_delay = strobe.result()
     return blocks
 
 
