@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""MURVA lane bench at the corner that sign-off gives."""
-
 import sys
 from pathlib import Path
 

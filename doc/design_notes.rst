@@ -157,3 +157,10 @@ Lane
   halves.
 - The first lane deck failed at its first time step with every control line already high. The
   control lines now rise during the first 200 ps, as registers do after reset.
+
+- strobe bench, slow: the delay falls by 3.27 ps from code (11, 15) to code (12, 0), 3136.5 to
+  3133.2 ps, so the strobe_monotonic row is missed at slow (step_min_ps = -3.27). At (11, 15)
+  the mixer has tap 12 on fifteen slices and tap 11 on one, yet its output is later than tap 12
+  alone. Every other boundary at slow steps up by 0.4 to 1 ps, so the mixer already saturates
+  towards the later tap at the end of each 93 to 135 ps interval. This is open (first attempt,
+  run with a per-code print of the strobe bench at slow).

@@ -22,7 +22,7 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - serious
      - Every leg is a switch over a current device biased from IREF. Each calibration pass takes
        the flip code plus a half, and the mean of the two passes is rounded.
-     - ``swing`` bench, rows swing and level_symmetry, every corner.
+     - ``swing`` bench, rows swing and level_symmetry, met at tt, slow and fast (one run each).
    * - R2
      - The model knew the delay line's step but not the strobe path's absolute delay, so trained
        codes could sample the transistor lane up to half a UI off centre.
@@ -36,23 +36,26 @@ yet. Benches marked tt have been run at the typical corner only so far.
        13 to 21 mV off and some slicers started outside their eye at fast.
      - serious
      - 7-bit ladder, 128 taps of 4 mV from VDDQ - 20 to VDDQ - 528 mV, at most 100 uA.
-     - ``vref_taps`` bench (tt). The offset bench and the logic's window-at-range-end case are
-       not built yet.
+     - ``vref_taps`` bench, rows vref_top, vref_bottom, vref_step_max, vref_step_min and
+       vref_ladder_current, met at tt. The offset bench and the logic's window-at-range-end case
+       are not built yet.
    * - R4
      - serializer_final had no retiming latch, so its inputs changed inside a 625 ps slot and
        the pad showed a runt whenever the bits differed.
      - serious
      - serializer_final retimes like serializer_mux. Every mux level's inputs change at least
        150 ps away from its select edges.
-     - ``serializer_timing`` bench (tt), row serializer_margin.
+     - ``serializer_timing`` bench, rows serializer_margin, serializer_bits and serializer_ui, met
+       at tt. One run each at slow and fast gave margins of 225 and 221 ps.
    * - R5
      - The rise slicer's output changed 80 to 280 ps after a strobe rise while the strobe/2
        edge sat 100 to 220 ps after the same rise, so the deserializer captured during the change.
      - serious
      - Each slicer decision is retimed on the other strobe phase before the first 1:2 stage,
        and the rise and fall bits have a fixed order in rxd.
-     - ``deserializer_timing`` bench (tt) with a 10 mV slicer input, rows for setup, hold and
-       bit order.
+     - ``deserializer_timing`` bench with a 10 mV slicer input, rows deserializer_setup,
+       deserializer_hold and deserializer_bits, met at tt (hold 168 ps). The hold at fast is
+       expected near 131 ps and is not run yet.
    * - R6
      - VTGT sat behind 2 kohm with about 40 fF, and each comparator decision kicked it by up to
        100 mV, which chopping does not cancel.
@@ -66,8 +69,8 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - moderate
      - Asynchronous reset in every divider, release on one edge, strobe dividers released
        through a synchroniser on the strobe, benches start every divider from reset.
-     - ``dividers`` bench (tt). The lane starts every divider from reset, with the release
-       flops as bench stand-ins until the logic exists.
+     - ``dividers`` bench, row divider_reset_phase, met at tt. The lane starts every divider
+       from reset, with the release flops as bench stand-ins until the logic exists.
    * - R8
      - A delay code change across a tap boundary moved interval and weight at once, and about
        one crossing in eight caught a strobe edge.
@@ -75,7 +78,7 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - Weights count down in odd intervals, so a selector moves only at zero weight, and a
        boundary is crossed in two writes.
      - The code mapping is in the strobe path's control lines. A code walk with the strobe
-       running is not run yet.
+       running is not built yet and is listed in signoff/pending.
    * - R9
      - At fast the delay range is 1.24 UI, so for a third of insertion delays no whole window
        fits.

@@ -1,5 +1,3 @@
-"""Checks that the IP netlists hold only kit devices, kit passives and estimated wire loads."""
-
 import re
 from pathlib import Path
 

@@ -108,22 +108,28 @@ def slicer_loads(clock, clock_b, count=LOAD_PAIRS):
     return [f"cload_pairs_clk {clock} 0 {12.6 * count:.1f}f", f"cload_pairs_clk_b {clock_b} 0 {12.9 * count:.1f}f"]
 
 
-def digital_models():
-    return [
-        ".model bridge_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)",
-        ".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)",
-        ".model gate_not d_inverter(rise_delay=1p fall_delay=1p)",
-        ".model flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=1p fall_delay=1p)",
-    ]
+def release_models():
+    return [".model switch_high sw(vt={vdd/2} vh=0.05 ron=100 roff=1e12)",
+            ".model switch_low sw(vt={-vdd/2} vh=0.05 ron=100 roff=1e12)"]
 
 
 def release_flops(name, clock, request, output, stages):
-    """Bench stand-in for the logic's reset release: flops on the falling edge of clock."""
-    lines = [f"a{name}_in [{clock} {request}] [{name}_clock {name}_d0] bridge_in",
-             f"a{name}_inv {name}_clock {name}_clock_n gate_not"]
+    """Bench stand-in for the logic's reset release: flops that move just after a falling clock edge.
+
+    Each flop is two sampling switches on small capacitors, the master closed while the clock is
+    high and the slave while it is low. XSPICE flops would do, but ngspice then cuts trtol to 1 for
+    the whole deck and the lane runs a third slower.
+    """
+    lines = []
+    data = request
     for stage in range(stages):
-        lines.append(f"a{name}_ff{stage} {name}_d{stage} {name}_clock_n NULL NULL {name}_d{stage + 1} {name}_n{stage} flop")
-    lines += [f"a{name}_out [{name}_d{stages}] [{output}_drive] bridge_out", f"r{name}_out {output}_drive {output} 200"]
+        master, slave = f"{name}_master{stage}", f"{name}_slave{stage}"
+        lines += [f"s{name}_m{stage} {data} {master} {clock} 0 switch_high", f"c{name}_m{stage} {master} 0 10f",
+                  f"e{name}_m{stage} {master}_buffer 0 {master} 0 1",
+                  f"s{name}_s{stage} {master}_buffer {slave} 0 {clock} switch_low", f"c{name}_s{stage} {slave} 0 10f",
+                  f"e{name}_s{stage} {slave}_buffer 0 {slave} 0 1"]
+        data = f"{slave}_buffer"
+    lines.append(f"r{name}_out {data} {output} 200")
     return lines
 
 
@@ -316,7 +322,7 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
     lines += ["* BIAS"] + iref_generator([("iref_dq", "vdd_iref_dq"), ("iref_dqs_t", "vdd_iref_dqs"),
                                            ("iref_dqs_c", "vdd_iref_dqs")])
 
-    lines += ["* CLOCK AND TRANSMIT RESET"] + clock_source("ckin") + digital_models()
+    lines += ["* CLOCK AND TRANSMIT RESET"] + clock_source("ckin") + release_models()
     lines += [f"vtx_request tx_request 0 pwl(0 0 {stimulus.reset_request} 0 {stimulus.reset_request + 50e-12} {{vdd}})"]
     lines += release_flops("txrst", "ck800", "tx_request", "rst_n_tx", 1)
     lines += ["xclocking ckin rst_n_tx ck800 ck800_b ck400 ck400_b ck200 ck200_b ck100 ck100_b vdd_clk 0 clocking"]
@@ -362,7 +368,7 @@ def lane_control(stimulus):
     vectors = ["v(dq_far)", "v(dq_near)", "v(clk)", "v(s4)", "v(dqs_t_far)", "v(dqs_c_far)"]
     vectors += [f"v(rxd_{bit})" for bit in range(8)]
     vectors += [f"i(v{node})" for node, _, _ in LANE_SUPPLIES.values()]
-    return "\n".join([f"tran 1p {stimulus.stop:.4e} 0 5p", "set wr_singlescale", "set wr_vecnames",
+    return "\n".join([f"tran 1p {stimulus.stop:.4e} 0 20p", "set wr_singlescale", "set wr_vecnames",
                       "option numdgt=7", f"wrdata lane.txt {' '.join(vectors)}"])
 
 
@@ -455,24 +461,46 @@ def run(setup, folder):
     deck = lane_deck(codes, stimulus, serial, aggressor, setup["vdd"])
     ngspice.run("MURVA lane", deck, folder, "lane", setup,
                 levels=["clocking", "tx_slice", "strobe_tx", "rx_slice", "strobe_rx"], control=lane_control(stimulus))
-    waves = waveform.read_wrdata(folder / "lane.txt", single_scale=True)
+
+    figures = measure_lane(folder / "lane.txt", setup, stimulus, serial)
+    figures.update({
+        "drive_code": codes.drive,
+        "vref_code_rise": codes.vref_rise,
+        "vref_code_fall": codes.vref_fall,
+        "strobe_code": codes.strobe,
+        "strobe_delay_ps": predicted * 1e12,
+        "eye_centre_expected_mv": (setup["vddq"] - centre) * 1e3,
+        "drive_current_ma": blocks.driver_current[codes.drive] * 1e3,
+        "termination_ohm": blocks.termination_ohm,
+        "slicer_offset_rise_mv": blocks.slicer_offset[0] * 1e3,
+        "slicer_offset_fall_mv": blocks.slicer_offset[1] * 1e3,
+        "tap_min_ps": min(np.diff(blocks.tap_delay)) * 1e12,
+        "tap_max_ps": max(np.diff(blocks.tap_delay)) * 1e12,
+    })
+    return figures
+
+
+def measure_lane(path, setup, stimulus, serial):
+    """Bits, far-end eye, sampling point and energy of a finished lane run."""
+    waves = waveform.read_wrdata(path, single_scale=True)
 
     # BITS
-    received = received_bits(waves, stimulus.receive_request + 4 * CK200_PERIOD, setup["vdd"])
-    errors, compared, latency = measure.compare_bits(received, serial, max_shift=len(received) // 2)
+    # the deserializer pipeline fills in the first strobe/4 period after the dividers leave reset
+    received = received_bits(waves, stimulus.receive_request + 2 * CK200_PERIOD, setup["vdd"])
+    errors, compared, shift = measure.compare_bits(received, serial, max_shift=len(received) // 2,
+                                                   min_shift=-len(serial) // 2)
 
     # FAR-END EYE
     far = waves["v(dq_far)"]
     first = measure.bit_grid(far.time, far.values, UI, serial, max_shift=len(serial))
     skip = 16
-    window = serial[skip:]
-    last = int((far.time[-1] - first) / UI) - 1
-    window = serial[skip:min(len(serial), last)]
+    last = min(len(serial), int((far.time[-1] - first) / UI) - 1)
+    window = serial[skip:last]
     result = measure.eye(far.time, far.values, UI, first + skip * UI, window)
 
     # SAMPLING POINT
     clock_edges = crossings(waves["v(clk)"], setup["vdd"] / 2)
-    clock_edges = clock_edges[(clock_edges > first + skip * UI) & (clock_edges < first + len(window) * UI)]
+    clock_edges = clock_edges[(clock_edges > first + skip * UI) & (clock_edges < first + last * UI)]
     phase = np.angle(np.mean(np.exp(2j * np.pi * (clock_edges - first) / UI))) / (2 * np.pi) * UI
     offset = float(wrap_ui(phase - result.centre_phase_s) / UI)
 
@@ -488,33 +516,12 @@ def run(setup, folder):
     figures = {
         "prbs7_errors": errors,
         "bits_compared": compared,
-        "latency_bits": latency,
+        "first_bit_received": -shift,
         "eye_height_mv": result.height_mv,
         "eye_width_ui": result.width_ui,
         "energy_pj_per_bit": energy.total_pj,
         "sample_offset_ui": offset,
-        "drive_code": codes.drive,
-        "vref_code_rise": codes.vref_rise,
-        "vref_code_fall": codes.vref_fall,
-        "strobe_code": codes.strobe,
-        "strobe_delay_ps": predicted * 1e12,
-        "eye_centre_expected_mv": (setup["vddq"] - centre) * 1e3,
-        "drive_current_ma": blocks.driver_current[codes.drive] * 1e3,
-        "termination_ohm": blocks.termination_ohm,
-        "slicer_offset_rise_mv": blocks.slicer_offset[0] * 1e3,
-        "slicer_offset_fall_mv": blocks.slicer_offset[1] * 1e3,
-        "tap_min_ps": min(np.diff(blocks.tap_delay)) * 1e12,
-        "tap_max_ps": max(np.diff(blocks.tap_delay)) * 1e12,
     }
     for name, value in energy.per_supply_pj.items():
         figures[f"energy_{name}_pj"] = value
     return figures
-
-
-def calibrate(setup, folder):
-    """The replica's switching code, from the swing bench's chopped search on the transistors."""
-    text, levels = ngspice.project_deck(ngspice.ROOT / "benches" / "swing.sp")
-    values = ngspice.figures(ngspice.run_deck("calibration search", text, folder, "calibration", setup, levels))
-    if "cal_code" not in values:
-        raise ngspice.SimulationError("calibration: the search printed no cal_code")
-    return {"code": int(values["cal_code"]), **values}

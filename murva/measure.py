@@ -32,32 +32,40 @@ def _bit_list(sequence, name):
     return np.array([int(bit) for bit in items], dtype=np.int8)
 
 
-def compare_bits(received, sent, max_shift, min_compared=MIN_COMPARED):
+def compare_bits(received, sent, max_shift, min_compared=MIN_COMPARED, min_shift=0):
     """Best alignment of received against sent, as (errors, bits_compared, shift).
 
-    received[i] is compared with sent[i - shift] for every shift from 0 to
-    max_shift (the latency in bits). The shift with the lowest error fraction
-    wins, then the one comparing more bits, then the smaller shift. A shift
-    that overlaps fewer than min_compared bits is not considered.
+    received[i] is compared with sent[i - shift] for every shift from min_shift to
+    max_shift (the latency in bits; a negative shift means that the received
+    record starts after the first bit sent). The shift with the lowest error
+    fraction wins, then the one comparing more bits, then the smaller shift. A
+    shift that overlaps fewer than min_compared bits is not considered.
     """
     received = _bit_list(received, "received")
     sent = _bit_list(sent, "sent")
-    if isinstance(max_shift, bool) or not isinstance(max_shift, (int, np.integer)) or max_shift < 0:
+    for name, value in (("max_shift", max_shift), ("min_shift", min_shift)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ValueError(f"{name} must be an integer, not {value!r}")
+    if max_shift < 0 and min_shift == 0:
         raise ValueError(f"max_shift must be a non-negative integer, not {max_shift!r}")
+    if min_shift > max_shift:
+        raise ValueError("min_shift must not exceed max_shift")
     if min_compared < 1:
         raise ValueError("min_compared must be at least 1")
 
     best = None
-    for shift in range(int(max_shift) + 1):
-        count = min(len(received) - shift, len(sent))
+    for shift in range(int(min_shift), int(max_shift) + 1):
+        start = max(0, shift)
+        stop = min(len(received), len(sent) + shift)
+        count = stop - start
         if count < min_compared:
             continue
-        errors = int(np.count_nonzero(received[shift:shift + count] != sent[:count]))
-        key = (errors / count, -count, shift)
+        errors = int(np.count_nonzero(received[start:stop] != sent[start - shift:stop - shift]))
+        key = (errors / count, -count, abs(shift))
         if best is None or key < best[0]:
             best = (key, errors, count, shift)
     if best is None:
-        raise ValueError(f"no shift up to {max_shift} overlaps {min_compared} bits "
+        raise ValueError(f"no shift from {min_shift} to {max_shift} overlaps {min_compared} bits "
                          f"({len(received)} received, {len(sent)} sent)")
     return best[1], best[2], best[3]
 

@@ -110,6 +110,25 @@ def test_compare_never_passes_on_a_short_overlap():
         compare_bits(sent[:40], sent[:10], max_shift=3)
 
 
+def test_compare_record_that_starts_after_the_first_bit_sent():
+    sent = prbs7(160, seed=0x5A)
+    received = sent[7:140]
+    received[30] ^= 1
+    received[90] ^= 1
+    assert compare_bits(received, sent, max_shift=10, min_shift=-20) == (2, 133, -7)
+
+
+def test_compare_without_negative_shifts_cannot_align_a_late_record():
+    sent = prbs7(160, seed=0x5A)
+    errors, compared, shift = compare_bits(sent[7:140], sent, max_shift=10)
+    assert errors > compared // 4 and shift >= 0
+
+
+def test_compare_rejects_a_shift_range_upside_down():
+    with pytest.raises(ValueError):
+        compare_bits(prbs7(40), prbs7(40), max_shift=-3, min_shift=2)
+
+
 # EYE
 
 def _staircase(levels, ui=UI, edge=50e-12, start=1e-9, shifts=None, tail=1e-9):
