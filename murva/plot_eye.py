@@ -21,7 +21,7 @@ def plot(run_folder, output, title):
     result = measure.eye(far.time, far.values, lane.UI, first + skip * lane.UI, serial[skip:last])
 
     # two UI per trace, centred on the eye
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=80)
     phase = np.linspace(-lane.UI, lane.UI, 200)
     for bit in range(skip, last - 1):
         centre = first + (bit + 0.5) * lane.UI

@@ -35,7 +35,47 @@ and DQS are edge-aligned at the transmitter and the receiver delays the strobe i
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout exists yet) and names the bench
+and corner that made it. A short transient proves no low error rate: the lane compares the bits
+it simulated and no more.
+
+| Figure | Value | Limit | Bench, corner |
+|---|---|---|---|
+| PRBS7 errors through channel and aggressor | 0 of 138 bits | 0, at least 127 bits | lane, tt |
+| Eye height at the far-end pad | 198 mV | 170 mV at slow | lane, tt |
+| Eye width at the far-end pad | 0.72 UI | 0.65 UI at slow | lane, tt |
+| Sampling point against the eye centre | 0.086 UI | | lane, tt |
+| Energy (data path, termination, clocks, one eighth of the strobe path) | 6.9 pJ/bit | 26 pJ/bit (stretch 13) | lane, tt |
+| Calibrated swing into 50 ohm | 400.6 / 406.7 / 403.2 mV | 400 mV within 8% | swing, tt / slow / fast |
+| Level asymmetry against VDDQ - 200 mV | 0.6 / 6.7 / 3.2 mV | 20 mV | swing, tt / slow / fast |
+| Calibrated drive code | 45 / 53 / 38 | | swing, tt / slow / fast |
+| Strobe delay step, largest | 7.1 / 11.7 / 5.9 ps | 25 ps | strobe, tt / slow / fast |
+| Strobe delay step, smallest | 4.3 / -3.3 / 3.3 ps | 0 ps (monotonic) | strobe, tt / slow / fast |
+| Strobe delay range | 1183 / 1519 / 941 ps | 700 ps | strobe, tt / slow / fast |
+| Serializer input-to-select margin | 282 ps | 150 ps | serializer_timing, tt |
+| Serializer output UI error | 1.48% | 2% | serializer_timing, tt |
+| Deserializer setup and hold, 10 mV input | 362 and 168 ps, 0 bit errors | 150 ps | deserializer_timing, tt |
+| Dividers out of phase after reset | 0 of 5 | 0 | dividers, tt |
+| ck800 duty error | 0.07% | 2% | dividers, tt |
+| Vref top and bottom tap below VDDQ | 20 and 528 mV, 4 mV steps | | vref_taps, tt |
+| Vref ladder current | 77 uA | 100 uA | vref_taps, tt |
+| Pad and ESD capacitance at 1.6 V | 250 fF | | pad_cap, tt |
+
+LANE_NOTE
+
+![Far-end eye at typical](doc/eye_tt.png)
+
+![Channel loss and crosstalk](doc/channel_loss.png)
+
+The channel is the project's own RLGC model: 5.0 dB of loss and -30.0 dB of far-end crosstalk at
+800 MHz between 50 ohm ports (``tests/test_channel.py``, ngspice .ac).
+
+What is not met or not built yet is listed in `signoff/pending`, which CI prints. The lane's
+drive code comes from the transistor replica, CAL pin and comparator, but the chopped code
+search is a bench search in the swing bench that stands in for the calibration logic, which does
+not exist yet. The strobe code and Vref codes are chosen by the lane bench from its own block
+characterisation, standing in for eye training on the link model, which does not exist yet
+either. The reset release flops are bench stand-ins for the logic too.
 
 ## Set-up and use
 
