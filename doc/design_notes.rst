@@ -164,3 +164,15 @@ Lane
   alone. Every other boundary at slow steps up by 0.4 to 1 ps, so the mixer already saturates
   towards the later tap at the end of each 93 to 135 ps interval. This is open (first attempt,
   run with a per-code print of the strobe bench at slow).
+- Lane bench, first runs: the received stream starts after the first bit sent, so an alignment
+  search over latencies of zero and up found no match and reported 29 errors in 67 bits at tt.
+  The search now runs over negative shifts too, and the first strobe/4 word after the dividers
+  leave reset is skipped while the deserializer pipeline fills. The same waveform then gives 0
+  errors in 138 bits.
+- Lane bench, slow (first run, 5 ps steps): the four rxd bits of the fall slicer stay at 1, so 38
+  of 140 bits are wrong, while the rise slicer's bits follow the data. The far-end eye is 180 mV
+  and 0.605 UI there, under the 0.65 UI row. The fall path at slow is open.
+- Lane bench: XSPICE release flops made ngspice cut trtol to 1 for the whole deck, and a 5 ps step
+  limit was tighter than the edges need. Sampling switches on small capacitors as release flops
+  and a 20 ps limit cut the lane at tt from 78 to 33 CPU minutes, with the eye within 1 mV and
+  0.01 UI.
