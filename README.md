@@ -61,7 +61,14 @@ it simulated and no more.
 | Vref ladder current | 77 uA | 100 uA | vref_taps, tt |
 | Pad and ESD capacitance at 1.6 V | 250 fF | | pad_cap, tt |
 
-LANE_NOTE
+The lane figures at tt are from the lane bench's transistor run at tt (`signoff sim
+signoff/murva.toml lane --corner tt`, 18 words of PRBS7, 33 CPU minutes), measured with
+`murva.lane.measure_lane` on that run's waveforms. At slow the first lane run (5 ps step
+limit) has 38 errors in 140 bits, because the fall slicer's four rxd bits stay at 1, and a far-end
+eye of 180 mV and 0.605 UI. Both slow rows are open in `signoff/pending`. The other seven slicer
+pairs of the byte load the strobe clock as their measured clock-pin charge (12.6 fF and 12.9 fF a
+pair), not as transistors, because ngspice's netlist expansion grows with the square of the
+device count.
 
 ![Far-end eye at typical](doc/eye_tt.png)
 
