@@ -525,3 +525,12 @@ def measure_lane(path, setup, stimulus, serial):
     for name, value in energy.per_supply_pj.items():
         figures[f"energy_{name}_pj"] = value
     return figures
+
+
+def calibrate(setup, folder):
+    """The replica's switching code, from the swing bench's chopped search on the transistors."""
+    text, levels = ngspice.project_deck(ngspice.ROOT / "benches" / "swing.sp")
+    values = ngspice.figures(ngspice.run_deck("calibration search", text, folder, "calibration", setup, levels))
+    if "cal_code" not in values:
+        raise ngspice.SimulationError("calibration: the search printed no cal_code")
+    return {"code": int(values["cal_code"]), **values}
