@@ -84,6 +84,10 @@ not exist yet. The strobe code and Vref codes are chosen by the lane bench from 
 characterisation, standing in for eye training on the link model, which does not exist yet
 either. The reset release flops are bench stand-ins for the logic too.
 
+A whole `signoff run` costs about 35 CPU minutes for each lane corner and 17 for each strobe
+corner. On 8 cores the lane at three corners ran for about 40 minutes of wall time in the one
+whole CI run so far, so CI is over its 30-minute aim.
+
 ## Set-up and use
 
 On a fresh machine (the kit under `$PDK_ROOT`, ngspice, xschem and `signoff` on the path):
