@@ -13,19 +13,11 @@ calibrated swing into the bench 50 ohm load
 vvdd vdd 0 {vdd}
 vvddq vddq 0 {vddq}
 
-* IREF GENERATOR
-* The 12 kohm is six units of the R_T resistor in series, so the ratio holds with the heads included.
-vbandgap bandgap 0 1.2
-xr1 bandgap r1 0 sky130_fd_pr__res_xhigh_po_5p73 l=5.6
-xr2 r1 r2 0 sky130_fd_pr__res_xhigh_po_5p73 l=5.6
-xr3 r2 r3 0 sky130_fd_pr__res_xhigh_po_5p73 l=5.6
-xr4 r3 r4 0 sky130_fd_pr__res_xhigh_po_5p73 l=5.6
-xr5 r4 r5 0 sky130_fd_pr__res_xhigh_po_5p73 l=5.6
-xr6 r5 iref_sense 0 sky130_fd_pr__res_xhigh_po_5p73 l=5.6
-viref iref_sense 0 0
-firef_target vdd iref_target viref 1
-firef_replica vdd iref_replica viref 1
-firef_data vdd iref_data viref 1
+* IREF
+.include include/iref_source.spice
+xiref_target vdd iref_target iref_source
+xiref_replica vdd iref_replica iref_source
+xiref_data vdd iref_data iref_source
 
 * CODE AND CONTROL LINES
 * The control loop rewrites each code PWL, so that the line steps from the previous trial code to the next at 1 ns.

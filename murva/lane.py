@@ -1,111 +1,15 @@
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
-from murva import measure, ngspice, prbs, waveform
+from murva import blocks as block_runs
+from murva import measure, ngspice, prbs, strobe, waveform
+from murva.bench import (CK200_PERIOD, CK800_PERIOD, CLOCK_START, UI, bus, bus_lines, clock_source, digital,
+                         iref_sources, supply)
 
-UI = 625e-12
-CK800_PERIOD = 2 * UI
-CK200_PERIOD = 8 * UI
 SERIAL_ORDER = [0, 4, 2, 6, 1, 5, 3, 7]   # txd bit of each serial bit of a word, in time order
 RECEIVE_ORDER = [3, 7, 1, 5, 2, 6, 0, 4]  # rxd bit of each received bit of a word, in time order
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
-
-TAPS = 14
-INTERVALS = 13
-WEIGHTS = 16
-CODES = INTERVALS * WEIGHTS
-LOAD_PAIRS = 7         # the other slicer pairs of the byte on the strobe clock tree
-CLOCK_START = 0.2e-9   # first rising edge of the bench clock
-CLOCK_EDGE = 60e-12
-WORKERS = 4            # ngspice runs side by side in one bench
-
-
-# BENCH SOURCES
-def supply(name, value="{vdd}"):
-    return f"v{name} {name} 0 {value}"
-
-
-def digital(name, node, level, ramp=True):
-    """A static control line through 200 ohm, standing in for a register bit.
-
-    Lines that are set rise from 0 during the first 200 ps, as registers do after reset. A
-    transient that starts with the driver already on fails to take its first step.
-    """
-    value = ("pwl(0 0 100p 0 200p {vdd})" if ramp else "{vdd}") if level else "0"
-    return [f"v{name} {name}_drive 0 {value}", f"r{name} {name}_drive {node} 200"]
-
-
-def bus(node, width):
-    """Bench nets of a bus, most significant first; ngspice's control language cannot name node[k]."""
-    return " ".join(f"{node}_{bit}" for bit in reversed(range(width)))
-
-
-def bus_lines(prefix, width, value, ramp=True):
-    lines = []
-    for bit in range(width):
-        lines += digital(f"{prefix}{bit}", f"{prefix}_{bit}", (value >> bit) & 1, ramp)
-    return lines
-
-
-def iref_generator(pins):
-    """1.2 V across 12 kohm of res_xhigh_po, the chip bias block's current, copied into each iref pin."""
-    lines = ["viref_bandgap iref_top 0 1.2", "viref_sense iref_top iref_r0 0"]
-    nodes = [f"iref_r{index}" for index in range(6)] + ["0"]
-    # six units of the calibration target's R_T, so IREF x R_T is 1.2 V / 6 at every corner
-    for index in range(6):
-        lines.append(f"xiref_r{index} {nodes[index]} {nodes[index + 1]} 0 {R_T_UNIT}")
-    for pin, source in pins:
-        lines.append(f"firef_{pin} {source} {pin} viref_sense 1")
-    return lines
-
-
-R_T_UNIT = "sky130_fd_pr__res_xhigh_po_5p73 L=5.6 mult=1 m=1"  # calibration_target R_T
-
-
-def clock_source(node):
-    """800 MHz bench clock, 0 to VDD, 60 ps edges, 50% duty, through 50 ohm."""
-    high = UI - CLOCK_EDGE
-    return [f"vck800 {node}_drive 0 pulse(0 {{vdd}} {CLOCK_START} {CLOCK_EDGE} {CLOCK_EDGE} {high} {CK800_PERIOD})",
-            f"rck800 {node}_drive {node} 50"]
-
-
-def strobe_controls(code):
-    """Selector and weight lines of one delay code at polarity 0 (interval, then field)."""
-    interval, weight_field = divmod(code, WEIGHTS)
-    if interval % 2 == 0:
-        even, odd, ones = interval // 2, interval // 2, weight_field
-    else:
-        even, odd, ones = (interval + 1) // 2, (interval - 1) // 2, WEIGHTS - weight_field
-    return {"sel_even": 1 << even, "sel_odd": 1 << odd, "wb": (1 << ones) - 1}
-
-
-def tap_controls(tap):
-    """Selector and weight lines that put one tap alone on the mixer output."""
-    pair = tap // 2
-    return {"sel_even": 1 << pair, "sel_odd": 1 << pair, "wb": 0 if tap % 2 == 0 else (1 << WEIGHTS) - 1}
-
-
-def strobe_rx(name, pads, controls, outputs, rst_n, vdd, vddq, ramp=True):
-    """The strobe_rx level with its control lines from bench sources."""
-    lines = []
-    for field_name, width in (("sel_even", 7), ("sel_odd", 7), ("wb", 16)):
-        lines += bus_lines(f"{name}_{field_name}", width, controls[field_name], ramp)
-    lines += digital(f"{name}_pol", f"{name}_pol", 0)
-    lines += digital(f"{name}_odt", f"{name}_odt_en_b", 0)
-    lines.append(f"x{name} {pads} {name}_odt_en_b {bus(name + '_sel_even', 7)} {bus(name + '_sel_odd', 7)} "
-                 f"{bus(name + '_wb', 16)} {name}_pol {rst_n} {outputs} {vdd} {vddq} 0 strobe_rx")
-    return lines
-
-
-def slicer_loads(clock, clock_b, count=LOAD_PAIRS):
-    """The byte's other slicer pairs on the strobe clock, as their clock pins' measured charge.
-
-    12.6 fF on clk and 12.9 fF on clk_b a pair, from the slicer_pair's clock-input charge at tt.
-    Real cells here would cost ten minutes of netlist expansion a run.
-    """
-    return [f"cload_pairs_clk {clock} 0 {12.6 * count:.1f}f", f"cload_pairs_clk_b {clock_b} 0 {12.9 * count:.1f}f"]
 
 
 def release_models():
@@ -131,137 +35,6 @@ def release_flops(name, clock, request, output, stages):
         data = f"{slave}_buffer"
     lines.append(f"r{name}_out {data} {output} 200")
     return lines
-
-
-# CHARACTERISATION
-@dataclass
-class Blocks:
-    driver_current: list = field(default_factory=list)   # A at each code, pad at VDDQ - 400 mV
-    drive_code: int = -1
-    calibration: dict = field(default_factory=dict)
-    tap_voltage: list = field(default_factory=list)      # V of each Vref tap
-    termination_ohm: float = 0.0
-    tap_delay: list = field(default_factory=list)        # s, DQS pad crossing to slicer clock, per tap
-    weight_delay: dict = field(default_factory=dict)     # interval: delay at each of the 16 weights
-    dq_pad_to_slicer: float = 0.0                        # s; the DQ pad is the slicer input node
-    slicer_offset: tuple = (0.0, 0.0)                    # V, rise and fall slicers
-
-
-def echo_lines(names):
-    return "\n".join(f'echo "{name} = $&{name}"' for name in names)
-
-
-def driver_currents(setup, folder):
-    """Driver current at every code, pad held at VDDQ - 400 mV, one operating point a code."""
-    vdd = setup["vdd"]
-    gates = bus("g", 6)
-    body = [supply("vdd"), "vpad pad_level pad 0", "vpad_level pad_level 0 {vddq-0.4}"]
-    body += iref_generator([("iref", "vdd")])
-    body += [f"vcode{bit} code_{bit} 0 0" for bit in range(6)]
-    body += [f"xpredriver 0 vdd {bus('code', 6)} {gates} vdd 0 predriver", f"xdriver pad {gates} iref 0 driver"]
-    control = []
-    for code in range(64):
-        control += [f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
-        control += ["op", f"let current{code} = abs(i(vpad))", f'echo "current{code} = $&current{code}"', "destroy all"]
-    values = ngspice.figures(ngspice.run("driver current per code", "\n".join(body), folder, "driver_current", setup,
-                                         control="\n".join(control)))
-    missing = [code for code in range(64) if f"current{code}" not in values]
-    if missing:
-        raise ngspice.SimulationError(f"driver_current: no current at codes {missing[:4]}")
-    return [values[f"current{code}"] for code in range(64)]
-
-
-def reference_levels(setup, folder):
-    """Vref tap voltages and the termination's resistance at VDDQ - 200 mV."""
-    taps = bus("tap", 128)
-    body = [supply("vddq_rail", "{vddq}"), f"xladder {taps} vddq_rail 0 vref_ladder",
-            "vterm_level pad 0 {vddq-0.2}", "xtermination pad 0 vddq_rail 0 termination"]
-    names = [f"tap{index}" for index in range(128)]
-    control = "op\n" + "\n".join(f"let tap{index} = v(tap_{index})" for index in range(128))
-    control += "\nlet termination = 0.2/abs(i(vterm_level))\n" + echo_lines(names + ["termination"])
-    values = ngspice.figures(ngspice.run("vref taps and termination", "\n".join(body), folder, "reference", setup,
-                                         control=control))
-    return [values[name] for name in names], values["termination"]
-
-
-def strobe_settings():
-    """The 14 taps alone, then every weight of one even and one odd interval."""
-    settings = [("tap", tap, tap_controls(tap)) for tap in range(TAPS)]
-    for interval in (6, 7):
-        for weight in range(WEIGHTS):
-            settings.append(("code", interval * WEIGHTS + weight, strobe_controls(interval * WEIGHTS + weight)))
-    return settings
-
-
-def strobe_delays(setup, folder, workers=WORKERS):
-    """Absolute delay from the DQS pad crossing to the slicer clock, per setting, DQS from idle."""
-    settings = strobe_settings()
-    batches = [list(range(index, len(settings), workers)) for index in range(workers)]
-    with ThreadPoolExecutor(workers) as pool:
-        found = pool.map(lambda batch: strobe_batch(setup, folder, settings, batch), batches)
-    delays = {}
-    for part in found:
-        delays.update(part)
-    ordered = [delays[index] for index in range(len(settings))]
-    return ordered[:TAPS], {6: ordered[TAPS:TAPS + WEIGHTS], 7: ordered[TAPS + WEIGHTS:]}
-
-
-def strobe_batch(setup, folder, settings, batch):
-    first_edge = 0.5e-9
-    vdd = setup["vdd"]
-    body = [supply("vdd"), supply("vddq", "{vddq}"),
-            # far-end pads: 50 ohm bench sources against the 50 ohm termination give a 400 mV swing
-            f"vdqs_t dqs_t_drive 0 pulse({{vddq-0.8}} {{vddq}} {first_edge} 100p 100p {UI - 100e-12} {CK800_PERIOD})",
-            f"vdqs_c dqs_c_drive 0 pulse({{vddq}} {{vddq-0.8}} {first_edge} 100p 100p {UI - 100e-12} {CK800_PERIOD})",
-            "rdqs_t dqs_t_drive dqs_t 50", "rdqs_c dqs_c_drive dqs_c 50",
-            "vrst rst_n 0 0"]
-    body += strobe_rx("srx", "dqs_t dqs_c", tap_controls(0), "clk clk_b s2 s2_b s4 s4_b", "rst_n", "vdd", "vddq",
-                      ramp=False)
-    body += slicer_loads("clk", "clk_b", LOAD_PAIRS + 1)
-    control = []
-    for index in batch:
-        controls = settings[index][2]
-        for field_name, width in (("sel_even", 7), ("sel_odd", 7), ("wb", 16)):
-            for bit in range(width):
-                level = vdd if (controls[field_name] >> bit) & 1 else 0.0
-                control.append(f"alter vsrx_{field_name}{bit} dc = {level}")
-        control += [f"tran 1p {first_edge + 2 * CK800_PERIOD + 2.4e-9:.4e} 0 10p",
-                    "meas tran dqs_edge when v(dqs_t)=v(dqs_c) rise=2 > /dev/null",
-                    f"meas tran clk_edge when v(clk)={vdd / 2} rise=2 > /dev/null",
-                    f"let delay{index} = clk_edge - dqs_edge",
-                    f'echo "delay{index} = $&delay{index}"', "destroy all"]
-    name = f"strobe_delay_{batch[0]}"
-    values = ngspice.figures(ngspice.run("strobe path delay per setting", "\n".join(body), folder, name,
-                                         setup, levels=["strobe_rx"], control="\n".join(control)))
-    missing = [index for index in batch if f"delay{index}" not in values]
-    if missing:
-        raise ngspice.SimulationError(f"{name}: no clock edge measured for settings {missing[:3]}")
-    return {index: values[f"delay{index}"] for index in batch}
-
-
-def slicer_offsets(setup, folder):
-    """Input offset of both slicers of the pair, from a slow ramp through the decision level."""
-    span, periods = 0.016, 64
-    stop = periods * CK800_PERIOD
-    vdd = setup["vdd"]
-    body = [supply("vdd"), "vvref vref 0 {vddq-0.2}",
-            f"vdin din 0 pwl(0 {{vddq-0.2-{span / 2}}} {stop} {{vddq-0.2+{span / 2}}})",
-            f"vclk clk_drive 0 pulse(0 {{vdd}} {UI / 2} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE} {CK800_PERIOD})",
-            f"vclk_b clk_b_drive 0 pulse({{vdd}} 0 {UI / 2} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE} {CK800_PERIOD})",
-            "rclk clk_drive clk 50", "rclk_b clk_b_drive clk_b 50",
-            "xslicer din vref vref clk clk_b q_r q_f vdd 0 slicer_pair"]
-    control = [f"tran 5p {stop}",
-               f"meas tran rise_flip when v(q_r)={vdd / 2} rise=1",
-               f"meas tran fall_flip when v(q_f)={vdd / 2} rise=1",
-               # each output moves about a strobe period after its decision
-               f"let rise_offset = {span} * ((rise_flip - {CK800_PERIOD}) / {stop} - 0.5)",
-               f"let fall_offset = {span} * ((fall_flip - {CK800_PERIOD}) / {stop} - 0.5)",
-               echo_lines(["rise_offset", "fall_offset"])]
-    values = ngspice.figures(ngspice.run("slicer offsets", "\n".join(body), folder, "slicer_offset", setup,
-                                         control="\n".join(control)))
-    if "rise_offset" not in values or "fall_offset" not in values:
-        raise ngspice.SimulationError("slicer_offset: a slicer never decided 1 on the ramp")
-    return values["rise_offset"], values["fall_offset"]
 
 
 # LANE
@@ -319,7 +92,7 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
         lines.append(supply(node, level))
     # pad diodes of the near ends, the other slicer pairs and the aggressor are not this lane's energy
     lines += [supply("vddq_tx", "{vddq}"), supply("vddq_stx", "{vddq}"), supply("vddq_agg", "{vddq}")]
-    lines += ["* BIAS"] + iref_generator([("iref_dq", "vdd_iref_dq"), ("iref_dqs_t", "vdd_iref_dqs"),
+    lines += ["* BIAS"] + iref_sources([("iref_dq", "vdd_iref_dq"), ("iref_dqs_t", "vdd_iref_dqs"),
                                            ("iref_dqs_c", "vdd_iref_dqs")])
 
     lines += ["* CLOCK AND TRANSMIT RESET"] + clock_source("ckin") + release_models()
@@ -353,9 +126,9 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
     lines += digital("odt", "odt_en_b", 0)
     lines.append(f"xrx dq_far odt_en_b {bus('vcode_r', 7)} {bus('vcode_f', 7)} clk clk_b s2 s2_b s4 s4_b "
                  f"{bus('rxd', 8)} vdd_rx vddq_rx 0 rx_slice")
-    lines += strobe_rx("srx", "dqs_t_far dqs_c_far", strobe_controls(codes.strobe), "clk clk_b s2 s2_b s4 s4_b",
+    lines += strobe.strobe_rx("srx", "dqs_t_far dqs_c_far", strobe.strobe_controls(codes.strobe), "clk clk_b s2 s2_b s4 s4_b",
                        "rst_n_rx", "vdd_srx", "vddq_srx")
-    lines += slicer_loads("clk", "clk_b")
+    lines += strobe.slicer_loads("clk", "clk_b")
     # the SR latches would otherwise start from a metastable operating point
     lines += [".nodeset v(xrx.xslicer.rise_q)=0 v(xrx.xslicer.fall_q)=0"]
     lines += [f"vrx_request rx_request 0 pwl(0 0 {stimulus.receive_request} 0 "
@@ -392,22 +165,6 @@ def received_bits(waves, start, vdd):
 
 
 # CODE CHOICE
-def predicted_delay(blocks):
-    """Delay of every code at polarity 0, from the taps and the two measured weight profiles."""
-    taps = blocks.tap_delay
-    profiles = {}
-    for parity, interval in ((0, 6), (1, 7)):
-        measured = np.array(blocks.weight_delay[interval])
-        span = taps[interval + 1] - taps[interval]
-        profiles[parity] = (measured - taps[interval]) / span
-    delays = []
-    for code in range(CODES):
-        interval, weight_field = divmod(code, WEIGHTS)
-        step = taps[interval + 1] - taps[interval]
-        delays.append(taps[interval] + profiles[interval % 2][weight_field] * step)
-    return np.array(delays)
-
-
 def wrap_ui(time):
     """Time folded into [-UI/2, UI/2)."""
     return (np.asarray(time) + UI / 2) % UI - UI / 2
@@ -424,35 +181,17 @@ def choose_codes(blocks, setup):
     vref_fall = int(np.argmin(abs(taps - (centre - blocks.slicer_offset[1]))))
 
     # sample half a UI after the DQ edges, which leave the far-end pads with the DQS edges
-    delays = predicted_delay(blocks)
+    delays = strobe.predicted_delay(blocks)
     error = abs(wrap_ui(delays - blocks.dq_pad_to_slicer - UI / 2))
-    middle = abs(np.arange(CODES) - CODES / 2) / CODES
-    strobe = int(np.argmin(error + 1e-15 * middle))
-    return Codes(blocks.drive_code, vref_rise, vref_fall, strobe), centre, delays[strobe]
+    middle = abs(np.arange(strobe.CODES) - strobe.CODES / 2) / strobe.CODES
+    strobe_code = int(np.argmin(error + 1e-15 * middle))
+    return Codes(blocks.drive_code, vref_rise, vref_fall, strobe_code), centre, delays[strobe_code]
 
 
 # RUN
-def characterise(setup, folder):
-    """Every block figure that the codes are chosen from, the runs side by side."""
-    with ThreadPoolExecutor(WORKERS) as pool:
-        driver = pool.submit(driver_currents, setup, folder)
-        reference = pool.submit(reference_levels, setup, folder)
-        offsets = pool.submit(slicer_offsets, setup, folder)
-        calibration = pool.submit(calibrate, setup, folder)
-        strobe = pool.submit(strobe_delays, setup, folder)
-        blocks = Blocks()
-        blocks.driver_current = driver.result()
-        blocks.tap_voltage, blocks.termination_ohm = reference.result()
-        blocks.slicer_offset = offsets.result()
-        blocks.calibration = calibration.result()
-        blocks.drive_code = blocks.calibration["code"]
-        blocks.tap_delay, blocks.weight_delay = strobe.result()
-    return blocks
-
-
 def run(setup, folder):
     folder = folder / "lane"
-    blocks = characterise(setup, folder)
+    blocks = block_runs.characterise(setup, folder)
     codes, centre, predicted = choose_codes(blocks, setup)
 
     stimulus = Stimulus()
@@ -527,10 +266,3 @@ def measure_lane(path, setup, stimulus, serial):
     return figures
 
 
-def calibrate(setup, folder):
-    """The replica's switching code, from the swing bench's chopped search on the transistors."""
-    text, levels = ngspice.project_deck(ngspice.ROOT / "benches" / "swing.sp")
-    values = ngspice.figures(ngspice.run_deck("calibration search", text, folder, "calibration", setup, levels))
-    if "cal_code" not in values:
-        raise ngspice.SimulationError("calibration: the search printed no cal_code")
-    return {"code": int(values["cal_code"]), **values}

@@ -47,8 +47,12 @@ def run(title, body, folder, name, setup, levels=(), control=""):
 
 def project_deck(path):
     """A project bench deck without its title and its includes of cell netlists and levels."""
-    lines = Path(path).read_text().splitlines()[1:]
+    path = Path(path)
+    lines = path.read_text().splitlines()[1:]
     kept = [line for line in lines if not re.match(r"(?i)\s*\.include\s+\S*(build/netlist|spice)/", line)]
+    # bench includes are relative to the deck, and the deck runs from its own folder
+    kept = [re.sub(r"(?i)^(\s*\.include\s+)(?!/)(\S+)", lambda match: f"{match[1]}{(path.parent / match[2]).resolve()}", line)
+            for line in kept]
     levels = [match[1] for line in lines if (match := re.match(r"(?i)\s*\.include\s+\S*spice/(\w+)\.spice", line))]
     return "\n".join(kept), levels
 
