@@ -1,0 +1,374 @@
+import importlib
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange
+
+from murva import plant, strobe
+
+CASE = json.loads(Path(os.environ["MURVA_LOGIC_CASE"]).read_text()) if "MURVA_LOGIC_CASE" in os.environ else {}
+STEP_MISSION, STEP_STOPPED = 5, 6
+FLAG_NAMES = ["reset_timeout", "cal_timeout", "train_timeout", "align_timeout", "cal_fail", "coarse_fail",
+              "delay_window_end", "vref_window_end", "final_fail", "align_fail", "align_skew"]
+RING = 64
+TRANSMIT_CHECK_BITS = 200_000
+
+
+def model_module():
+    return importlib.import_module(CASE.get("model", "murva.model"))
+
+
+def case_params():
+    model = model_module()
+    if "params" in CASE:
+        return model.Params.from_json(CASE["params"])
+    return model.stated(CASE["corner"])
+
+
+def save(result):
+    Path(CASE["result"]).write_text(json.dumps(result, indent=1))
+
+
+# REGISTER PORT
+async def write_register(dut, address, value):
+    await FallingEdge(dut.ck100)
+    dut.reg_address.value = address
+    dut.reg_write_data.value = value
+    dut.reg_write.value = 1
+    await FallingEdge(dut.ck100)
+    dut.reg_write.value = 0
+
+
+async def read_register(dut, address):
+    await FallingEdge(dut.ck100)
+    dut.reg_address.value = address
+    await FallingEdge(dut.ck100)
+    await FallingEdge(dut.ck100)
+    return int(dut.reg_read_data.value)
+
+
+async def reset(dut, cycles=6):
+    dut.rst_n.value = 0
+    dut.reg_address.value = 0
+    dut.reg_write.value = 0
+    dut.reg_write_data.value = 0
+    dut.tx_word.value = 0
+    dut.rxd.value = 0
+    dut.cal_high.value = 0
+    for _ in range(cycles):
+        await FallingEdge(dut.ck100)
+    dut.rst_n.value = 1
+    for _ in range(4):
+        await FallingEdge(dut.ck100)
+
+
+# MONITORS
+class Rules:
+    """Review rules S2 and R8 checked on every write to the strobe lines, and the counting start."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.writes = 0
+        self.s2 = 0
+        self.r8 = 0
+        self.early_count = 0
+        self.last_stale = 0.0
+        self.messages = []
+
+    def note(self, text):
+        if len(self.messages) < 10:
+            self.messages.append(text)
+
+    async def strobe_writes(self):
+        dut = self.dut
+        selectors = strobe.SELECTORS
+        last = int(dut.strobe_lines.value)
+        while True:
+            await ValueChange(dut.strobe_lines)
+            now = int(dut.strobe_lines.value)
+            self.writes += 1
+            fields = {}
+            for name, value in (("old", last), ("new", now)):
+                fields[name] = (value & ((1 << selectors) - 1), (value >> selectors) & ((1 << selectors) - 1),
+                                (value >> (2 * selectors)) & 0xFFFF)
+            (even, odd, weights), (new_even, new_odd, new_weights) = fields["old"], fields["new"]
+            held = int(dut.strobe_rst_n.value) == 0
+            fifo_held = (int(dut.dut.receive_words.read_rst_n.value) == 0
+                         and int(dut.dut.receive_words.write_rst_n.value) == 0)
+            if not (held and fifo_held):
+                self.s2 += 1
+                self.note(f"S2: strobe lines {last:#x} -> {now:#x} with the dividers or FIFOs running")
+            if new_even != even and (weights != 0xFFFF or new_weights != weights or new_odd != odd):
+                self.r8 += 1
+                self.note(f"R8: even selector moved with weights {weights:#06x} -> {new_weights:#06x}")
+            if new_odd != odd and (weights != 0 or new_weights != weights or new_even != even):
+                self.r8 += 1
+                self.note(f"R8: odd selector moved with weights {weights:#06x} -> {new_weights:#06x}")
+            last = now
+
+    async def counting(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.dut.training.counting)
+            now = cocotb.utils.get_sim_time("ns")
+            if now < self.last_stale:
+                self.early_count += 1
+                self.note(f"S2: counting started at {now} ns before the stale word of {self.last_stale} ns")
+
+
+class Plant:
+    """The link model around the byte: comparator, slicers and strobe dividers at word level."""
+
+    def __init__(self, dut, params, rules, trace=None):
+        self.dut = dut
+        self.params = params
+        self.rules = rules
+        self.trace = trace
+        model = model_module()
+        self.model = model
+        calibration_params = params
+        scale = CASE.get("replica_scale", 1.0)
+        if scale != 1.0:
+            calibration_params = model.Params.from_json(self.rescaled_params(scale))
+        self.comparator = plant.Comparator(model.Link(calibration_params, 32), params.target, params.vddq,
+                                           CASE.get("comparator_offset", plant.COMPARATOR_OFFSET))
+        self.receiver = None
+        self.history = np.zeros((RING, 8, 8), dtype=np.uint8)
+        self.cycle = 0
+        self.tx_errors = 0
+        self.tx_checked = 0
+        self.link_code = None
+
+    def rescaled_params(self, scale):
+        path = Path(CASE["result"]).with_name("replica_scaled.json")
+        self.params.to_json(path)
+        data = json.loads(path.read_text())
+        data["replica_current"] = [value * scale for value in data["replica_current"]]
+        path.write_text(json.dumps(data))
+        return path
+
+    def build_receiver(self, drive_code):
+        link = self.model.Link(self.params, drive_code)
+        maps = plant.error_maps(link)
+        self.maps = maps
+        self.link = link
+        code_map = None
+        if CASE.get("window_end"):
+            code_map = plant.window_end_map(maps, 4 * plant.quarter_ui_codes(self.params.strobe_delay))
+        self.code_map = code_map
+        self.receiver = plant.Receiver(maps, CASE.get("seed", 1), code_map, CASE.get("stuck_low", []),
+                                       {int(dq): words for dq, words in CASE.get("late", {}).items()})
+        self.link_code = drive_code
+
+    async def comparator_loop(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.cal_clk)
+            decision = self.comparator.decide(int(dut.drive_code.value), int(dut.cal_en.value), int(dut.cal_swap.value))
+            await Timer(2, "ns")
+            dut.cal_high.value = decision
+
+    def check_transmit(self, bits):
+        """Each DQ's serial stream must follow its PRBS7 recurrence while training."""
+        previous = self.history[(self.cycle - 1) % RING]
+        stream = np.concatenate([previous, bits], axis=1)
+        predicted = stream[:, 1:9] ^ stream[:, 2:10]
+        self.tx_errors += int(np.count_nonzero(predicted != stream[:, 8:16]))
+        self.tx_checked += 64
+
+    async def run(self):
+        dut = self.dut
+        last_controls = None
+        last_edges = int(dut.s4_edges.value)
+        since_start = 0
+        step = 0
+        while True:
+            await FallingEdge(dut.ck200)
+            self.cycle += 1
+            bits = plant.txd_bits(int(dut.txd.value))
+            if self.cycle % 16 == 0:
+                step = int(dut.dut.step.value)
+            if step == 3 and self.tx_checked < TRANSMIT_CHECK_BITS and int(dut.dut.mode_seen.value) == 0:
+                self.check_transmit(bits)
+            self.history[self.cycle % RING] = bits
+
+            if step == 3 and self.receiver is None:
+                self.build_receiver(int(dut.drive_code.value))
+            value = int(dut.plant_controls.value)
+            if value != last_controls:
+                last_controls = value
+                controls = plant.decode_controls(value)
+                if self.receiver is not None:
+                    self.receiver.settle(controls)
+                if self.trace is not None:
+                    self.trace.record(cocotb.utils.get_sim_time("ns"), int(dut.drive_code.value), controls)
+
+            if not int(dut.s4_run.value):
+                since_start = 0
+            edges = int(dut.s4_edges.value)
+            if edges != last_edges:
+                last_edges = edges
+                stale = since_start < plant.STALE_WORDS
+                since_start += 1
+                if self.receiver is None:
+                    dut.rxd.value = plant.rxd_value(np.zeros((8, 8), dtype=np.uint8))
+                else:
+                    dut.rxd.value = self.receiver.word(self.history, self.cycle, stale)
+                if stale:
+                    self.rules.last_stale = cocotb.utils.get_sim_time("ns")
+
+
+async def wait_finished(dut, limit_cycles):
+    for _ in range(limit_cycles // 100):
+        for _ in range(100):
+            await FallingEdge(dut.ck100)
+        step = int(dut.dut.step.value)
+        if step in (STEP_MISSION, STEP_STOPPED):
+            return step
+    return int(dut.dut.step.value)
+
+
+async def mission_loopback(dut, words=24, seed=7):
+    """Core words sent in mission mode must come back unchanged at one latency on every DQ."""
+    rng = np.random.default_rng(seed)
+    sent, received = [], []
+    for _ in range(words + 30):
+        word = [int(value) for value in rng.integers(0, 1 << 16, 8)]
+        await FallingEdge(dut.ck100)
+        dut.tx_word.value = sum(value << (16 * dq) for dq, value in enumerate(word))
+        sent.append(word)
+        value = int(dut.rx_word.value)
+        received.append([(value >> (16 * dq)) & 0xFFFF for dq in range(8)])
+    for latency in range(1, 30):
+        if all(received[index] == sent[index - latency] for index in range(latency + 4, latency + 4 + words)):
+            return latency
+    return None
+
+
+@cocotb.test()
+async def training_case(dut):
+    """One case of calibration, training, alignment and mission on a corner's model."""
+    params = case_params()
+    rules = Rules(dut)
+    trace = plant.TraceWriter(CASE["trace"]) if CASE.get("trace") else None
+    link_plant = Plant(dut, params, rules, trace)
+    await reset(dut)
+    cocotb.start_soon(rules.strobe_writes())
+    cocotb.start_soon(rules.counting())
+    cocotb.start_soon(link_plant.comparator_loop())
+    cocotb.start_soon(link_plant.run())
+
+    coarse_step = plant.quarter_ui_codes(params.strobe_delay)
+    if CASE.get("window_end"):
+        coarse_step = max(1, strobe.CODES // 3)
+    await write_register(dut, 0x19, coarse_step)
+    await write_register(dut, 0x18, 0)
+    await write_register(dut, 0x00, 1)
+    step = await wait_finished(dut, CASE.get("cycles", 200000))
+
+    result = {"case": CASE["name"], "step": step, "coarse_step": coarse_step}
+    flags = await read_register(dut, 0x02)
+    result["flags"] = {name: (flags >> bit) & 1 for bit, name in enumerate(FLAG_NAMES)}
+    result["drive_code"] = await read_register(dut, 0x04)
+    flip = await read_register(dut, 0x05)
+    result["flips"] = [flip & 0x3F, (flip >> 8) & 0x3F]
+    expected = plant.expected_calibration(link_plant.comparator)
+    result["expected_calibration"] = expected
+    delay = await read_register(dut, 0x06)
+    result["polarity"], result["delay_code"] = delay >> 9, delay & 0x1FF
+    result["window"] = [await read_register(dut, 0x07), await read_register(dut, 0x08)]
+    result["dq_trained_mask"] = await read_register(dut, 0x03)
+    result["vref_edge"] = await read_register(dut, 0x09)
+    result["slicer_dead"] = await read_register(dut, 0x0A)
+    result["underflow"] = await read_register(dut, 0x0B)
+    vrefs = [await read_register(dut, 0x20 + slicer) for slicer in range(16)]
+    result["vref_rise"], result["vref_fall"] = vrefs[0::2], vrefs[1::2]
+    alignment = [await read_register(dut, 0x40 + dq) for dq in range(8)]
+    result["word_delay"] = [value >> 4 for value in alignment]
+    result["shift"] = [value & 0xF for value in alignment]
+
+    if link_plant.receiver is not None and step == STEP_MISSION:
+        polarity, code = result["polarity"], result["delay_code"]
+        model_code = int(link_plant.receiver.code_map[code])
+        rates = [float(link_plant.maps[dq, edge, polarity, model_code, vrefs[2 * dq + edge]])
+                 for dq in range(8) for edge in (0, 1)]
+        result["trained_rates"] = rates
+        centres = [int(link_plant.link.centre(dq, edge, model_code, polarity)) for dq in range(8) for edge in (0, 1)]
+        result["vref_from_centre"] = [vrefs[slicer] - centres[slicer] for slicer in range(16)]
+        result["loopback_latency"] = await mission_loopback(dut)
+    result["rules"] = {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8, "early_count": rules.early_count,
+                       "messages": rules.messages}
+    result["transmit"] = {"checked": link_plant.tx_checked, "errors": link_plant.tx_errors}
+    result["sim_time_us"] = cocotb.utils.get_sim_time("ns") / 1000
+    if trace is not None:
+        trace.close()
+        result["trace_rows"] = trace.rows
+    save(result)
+
+
+@cocotb.test()
+async def reset_case(dut):
+    """Every flop starts unknown; after reset no output of the byte may be X or Z."""
+    dut.rst_n.value = 0
+    dut.reg_address.value = 0
+    dut.reg_write.value = 0
+    dut.reg_write_data.value = 0
+    dut.tx_word.value = 0
+    dut.rxd.value = 0
+    dut.cal_high.value = 0
+    await Timer(1, "ns")
+    unknown_in_reset = outputs_unknown(dut)
+    for _ in range(4):
+        await FallingEdge(dut.ck100)
+    dut.rst_n.value = 1
+    for _ in range(8):
+        await FallingEdge(dut.ck100)
+    unknown = outputs_unknown(dut)
+    save({"case": "reset", "unknown_outputs": unknown, "unknown_during_reset": unknown_in_reset,
+          "outputs": len(OUTPUTS)})
+
+
+OUTPUTS = ["reg_read_data", "rx_word", "rx_valid", "trained", "error", "txd", "dqs_txd", "vref_code_rise",
+           "vref_code_fall", "drive_code", "cal_en", "cal_swap", "cal_clk", "sel_even", "sel_odd", "wb", "pol",
+           "strobe_rst_n"]
+
+
+def outputs_unknown(dut):
+    unknown = []
+    for name in OUTPUTS:
+        text = str(getattr(dut.dut, name).value).lower()
+        if "x" in text or "z" in text:
+            unknown.append(name)
+    return unknown
+
+
+@cocotb.test()
+async def decoder_case(dut):
+    """Every delay code written through the register port must give strobe_controls(code) on the lines."""
+    await reset(dut)
+    rules = Rules(dut)
+    cocotb.start_soon(rules.strobe_writes())
+    mismatches = []
+    previous = 0
+    order = list(range(strobe.CODES)) + list(range(strobe.CODES - 1, -1, -7))
+    for code in order:
+        polarity = (code // 5) & 1
+        await write_register(dut, 0x10, (polarity << 9) | code)
+        await write_register(dut, 0x00, 2)
+        held = False
+        for _ in range(60):
+            await FallingEdge(dut.ck100)
+            held = held or not int(dut.dut.strobe.ready.value)
+            if held and int(dut.dut.strobe.ready.value):
+                break
+        lines = strobe.strobe_controls(code)
+        seen = {"sel_even": int(dut.sel_even.value), "sel_odd": int(dut.sel_odd.value), "wb": int(dut.wb.value)}
+        if seen != lines or int(dut.pol.value) != polarity or not int(dut.strobe_rst_n.value):
+            mismatches.append({"code": code, "expected": lines, "seen": seen})
+        previous = code
+    save({"case": "decoder", "codes": len(order), "mismatches": mismatches[:5], "mismatch_count": len(mismatches),
+          "last": previous, "rules": {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8,
+                                      "messages": rules.messages}})
