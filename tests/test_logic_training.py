@@ -1,0 +1,84 @@
+import pytest
+
+import link_double
+from murva import strobe, training
+
+GOOD = {"step": 5, "flags": {"cal_fail": 0, "coarse_fail": 0}, "dq_trained_mask": 0xFF, "drive_code": 45,
+        "delay_code": 105, "polarity": 0, "vref_rise": [40] * 8, "vref_fall": [44] * 8}
+
+
+@pytest.fixture(scope="module")
+def icarus(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic")
+    return training.build(folder), folder
+
+
+# ARGUMENTS
+@pytest.mark.parametrize("params", [None, {"corner": "tt"}, "tt"])
+def test_train_needs_params(tmp_path, params):
+    with pytest.raises(TypeError):
+        training.train(params, tmp_path)
+
+
+@pytest.mark.parametrize("seed", [-1, 1.5, True, "1"])
+def test_train_needs_an_integer_seed(tmp_path, seed):
+    with pytest.raises(ValueError):
+        training.train(link_double.stated("tt"), tmp_path, seed=seed)
+
+
+@pytest.mark.parametrize("folder", [None, ""])
+def test_train_needs_a_folder(folder):
+    with pytest.raises(ValueError):
+        training.train(link_double.stated("tt"), folder)
+
+
+# OUTCOMES
+@pytest.mark.parametrize("change", [{"flags": {"cal_fail": 1, "coarse_fail": 0}}, {"step": 6},
+                                    {"dq_trained_mask": 0x7F}, {"flags": {"cal_fail": 0, "coarse_fail": 1}}])
+def test_train_raises_on_a_flag_or_a_stop(tmp_path, monkeypatch, change):
+    monkeypatch.setattr(training, "build", lambda folder: None)
+    monkeypatch.setattr(training, "run_case", lambda runner, folder, case: dict(GOOD, **change))
+    with pytest.raises(training.TrainingError):
+        training.train(link_double.stated("tt"), tmp_path)
+
+
+def test_train_returns_the_codes(tmp_path, monkeypatch):
+    monkeypatch.setattr(training, "build", lambda folder: None)
+    monkeypatch.setattr(training, "run_case", lambda runner, folder, case: dict(GOOD))
+    result = training.train(link_double.stated("tt"), tmp_path)
+    assert result["drive_code"] == 45 and result["delay_code"] == 105 and result["cal_fail"] == 0
+    assert result["vref_rise"] == [40] * 8 and result["trace"].endswith("trace.csv")
+
+
+def test_run_case_without_a_result_raises(icarus):
+    runner, folder = icarus
+    with pytest.raises(training.TrainingError):
+        training.run_case(runner, folder, {"name": "no_such", "corner": "tt"}, testcase="no_such_case")
+
+
+# RTL ON ICARUS
+def test_decoder_gives_strobe_controls_for_every_code(icarus):
+    runner, folder = icarus
+    result = training.run_case(runner, folder, {"name": "decoder"}, "decoder_case")
+    assert result["codes"] >= strobe.CODES
+    assert result["mismatch_count"] == 0
+    assert result["rules"]["s2"] == 0 and result["rules"]["r8"] == 0 and result["rules"]["writes"] > strobe.CODES
+
+
+def test_reset_leaves_no_unknown_output(icarus):
+    runner, folder = icarus
+    result = training.run_case(runner, folder, {"name": "reset"}, "reset_case")
+    assert result["unknown_outputs"] == [] and result["outputs"] == 18
+
+
+def test_training_finds_the_known_centre(icarus):
+    """A rectangular eye from codes 60 to 150 and Vref centres known per slicer."""
+    runner, folder = icarus
+    result = training.run_case(runner, folder, {"name": "double", "corner": "tt", "model": "tests.link_double"})
+    assert not any(result["flags"].values())
+    assert result["drive_code"] == 45 and result["flips"] == [45, 43]
+    assert result["window"] == list(link_double.DELAY_WINDOW)
+    assert result["delay_code"] == sum(link_double.DELAY_WINDOW) // 2
+    assert result["vref_rise"] == [centre[0] for centre in link_double.VREF_CENTRES]
+    assert result["vref_fall"] == [centre[1] for centre in link_double.VREF_CENTRES]
+    assert result["loopback_latency"] is not None
