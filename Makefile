@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists channel lane test clean
+.PHONY: all netlists channel lane logic test clean
 
 all: netlists channel
 
@@ -22,6 +22,9 @@ build/channel/channel.spice: murva/channel.py
 
 lane: all
 	signoff sim signoff/murva.toml lane --corner tt
+
+logic:
+	signoff sim signoff/murva.toml logic --corner tt
 
 test: all
 	$(PYTHON) -m pytest -q tests

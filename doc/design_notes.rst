@@ -176,3 +176,19 @@ Lane
   limit was tighter than the edges need. Sampling switches on small capacitors as release flops
   and a 20 ps limit cut the lane at tt from 78 to 33 CPU minutes, with the eye within 1 mV and
   0.01 UI.
+
+Logic
+-----
+
+- eye_training: the first delay sweep ran at the last coarse Vref code (124) on every slicer, not
+  at each slicer's start code, so no delay window passed and training stopped with
+  delay_window_end (``logic`` bench, known-answer case on the rectangular stand-in eye). A state
+  before each sweep now loads the start codes.
+- eye_training: with 2% of bits wrong outside the eye, a slicer passes 256 bits about once in 180
+  points, and one such lucky point at Vref code 127 marked a slicer's window as touching the range
+  end (same case). The stand-in eye now gives 0.5 outside, as a slicer far from its eye does. A
+  lucky pass at a range end still stops training with vref_window_end, which is the safe side.
+- prbs_generator: the next word was written bit by bit into one vector that also fed the later
+  bits, so Icarus sent the whole 31-bit vector again for every bit and a training run took 47 s
+  (``logic`` bench, stand-in case). Blocks of bits that depend only on earlier blocks, each one
+  vector operation, and checkers built the same way, bring it to 17 s.

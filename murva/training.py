@@ -26,7 +26,7 @@ def build(folder):
     """Compile the RTL and the testbench top in Icarus with the strobe path's tap count."""
     from cocotb_tools.runner import get_runner
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
     runner.build(sources=sources(), hdl_toplevel=TOP, parameters={"TAPS": strobe.TAPS},
@@ -37,7 +37,7 @@ def build(folder):
 
 def run_case(runner, folder, case, testcase="training_case"):
     """Run one case of the cocotb bench and return what it saved; a failed simulation raises."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     case_folder = folder / case["name"]
     case_folder.mkdir(parents=True, exist_ok=True)
     case = dict(case, result=str(case_folder / "result.json"))
@@ -71,7 +71,7 @@ def train(params, folder, seed=1):
         raise ValueError(f"seed must be a non-negative integer, not {seed!r}")
     if folder is None or str(folder) == "":
         raise ValueError("a run folder is needed")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params_path = folder / "params.json"
     params.to_json(params_path)

@@ -1,0 +1,260 @@
+Byte logic
+==========
+
+The logic of the byte is synthesisable SystemVerilog under ``rtl/``, one module a file. It runs
+on ck100 and ck200, and the receive side runs on strobe/4 up to its FIFOs. Every reset asserts
+asynchronously and releases through two flops of its own clock. The code stays within what
+Icarus 13 (``-g2012``) and Yosys's ``read_slang`` both accept, because the same files go through
+the stock OpenROAD flow.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Module
+     - Function
+   * - murva_byte
+     - top: eight DQ and the strobe around one sequencer, parameter TAPS
+   * - registers
+     - register port, settings, time-out limits, status, held flags, error counts
+   * - sequencer
+     - reset, calibration, training, word alignment and mission, each step with its own time-out
+   * - calibration
+     - two-pass code search against the comparator, inputs swapped in the second pass
+   * - strobe_control
+     - delay code decoder and the write sequence to the strobe lines
+   * - eye_training
+     - coarse search, delay sweeps and Vref sweep of the byte
+   * - prbs_generator, prbs_checker
+     - PRBS7 or PRBS15, sixteen bits a clock out, eight bits a clock checked per slicer
+   * - serializer
+     - 16:8 from ck100 to txd at ck200 for every DQ, and the DQS pattern
+   * - deserializer, receive_fifo
+     - rxd pairs at strobe/4 into 16-bit words at ck100, one FIFO per DQ with one shared start
+   * - word_alignment
+     - bit and word alignment against the transmitted PRBS15
+   * - synchronizer, reset_sync
+     - two-flop synchroniser and reset release
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 12 50
+
+   * - Port
+     - Direction
+     - Clock
+     - Description
+   * - ck100, ck200, rst_n
+     - in
+     -
+     - word and transmit clocks, asynchronous reset
+   * - reg_address[7:0], reg_write, reg_write_data[15:0]
+     - in
+     - ck100
+     - register port, written when reg_write is high
+   * - reg_read_data[15:0]
+     - out
+     - ck100
+     - the register at reg_address, one clock later
+   * - tx_word[8][15:0], rx_word[8][15:0], rx_valid
+     - in, out
+     - ck100
+     - core words in mission, bit 0 first in time
+   * - trained, error
+     - out
+     - ck100
+     - mission reached; a flag is held
+   * - txd[8][7:0], dqs_txd[7:0]
+     - out
+     - ck200
+     - to the serializer muxes, in their order 0 4 2 6 1 5 3 7; DQS sends 0101
+   * - s4_clk, rxd[8][7:0]
+     - in
+     - strobe/4
+     - from the deserializers, in time order rxd 3 7 1 5 2 6 0 4 (rxd 7 to 4 from the rise slicer)
+   * - vref_code_rise[8][6:0], vref_code_fall[8][6:0]
+     - out
+     - static
+     - Vref taps of each DQ's two slicers
+   * - drive_code[5:0], cal_en, cal_swap, cal_clk
+     - out
+     - ck100
+     - driver legs, replica enable, comparator input swap and clock
+   * - cal_high
+     - in
+     - async
+     - comparator decision, synchronised before use
+   * - sel_even, sel_odd [SELECTORS-1:0], wb[15:0], pol
+     - out
+     - static
+     - strobe tap selectors, mixer weights, polarity
+   * - strobe_rst_n
+     - out
+     - ck100
+     - holds the strobe dividers in reset
+
+Registers
+---------
+
+Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written to them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 66
+
+   * - Address
+     - Name
+     - Contents
+   * - 0x00
+     - control
+     - bit 0 start, bit 1 apply the manual delay, bit 2 count checker errors in mission, bit 3 clear the counts
+   * - 0x01
+     - status
+     - step (0 idle, 1 reset, 2 calibration, 3 training, 4 alignment, 5 mission, 6 stopped), busy, finished
+   * - 0x02
+     - flags
+     - time-outs of reset, calibration, training and alignment (bits 0 to 3), cal_fail, coarse_fail,
+       delay_window_end, vref_window_end, final_fail, align_fail, align_skew (bits 4 to 10)
+   * - 0x03
+     - trained
+     - DQ whose two slicers pass at the trained point
+   * - 0x04, 0x05
+     - drive code, flips
+     - calibrated code; last code below the target in the direct and the swapped pass
+   * - 0x06
+     - delay code
+     - {polarity, interval, field} applied to the strobe
+   * - 0x07, 0x08
+     - window
+     - first and last code of the delay window centred on
+   * - 0x09, 0x0a, 0x0b
+     - Vref edge, dead, underflow
+     - slicers whose Vref window touches a range end; slicers passing at no coarse point; FIFO underflow
+   * - 0x10
+     - manual delay
+     - delay code used at reset and by control bit 1
+   * - 0x11 to 0x14
+     - limits
+     - reset 4, calibration 64, training 1024, alignment 32 (defaults)
+   * - 0x15 to 0x17
+     - settling
+     - clocks after a strobe write 8, after a Vref write 15, before a comparator decision 4
+   * - 0x18, 0x19
+     - coarse search
+     - first delay code 0, codes in a quarter UI 24
+   * - 0x20 + slicer
+     - Vref
+     - trained Vref code, slicer = 2 x DQ + edge (edge 0 rise, 1 fall)
+   * - 0x30 + slicer
+     - error count
+     - checker errors counted in mission
+   * - 0x40 + DQ
+     - alignment
+     - word delay (bits 7:4) and bit shift (bits 3:0)
+
+Calibration
+-----------
+
+The replica is enabled and the code steps up from 0, one comparator decision at a time, until
+the decision says that CAL is below the target. The last code above it plus a half is the pass's
+threshold. The second pass does the same with the comparator inputs swapped and its output
+inverted. The result is the mean of the two thresholds rounded to the nearer code, so the
+comparator's offset cancels. A pass that finds no flip, or a result at code 63, sets cal_fail.
+
+Strobe writes
+-------------
+
+Every delay or polarity write first takes strobe_rst_n low, which holds the strobe dividers and
+both sides of every receive FIFO in reset. Then the lines move one at a time, once a clock: the
+polarity, then a selector only after the weights have left its tap (wb all zero before the odd
+selector moves, all ones before the even one), then the final weights. A step to the next code
+across a tap boundary is therefore two writes. After the last write the reset is held for the
+settling time and released. The FIFOs start writing two strobe/4 edges after the release, and all
+eight reads start together from one synchronised enable once two pairs are written.
+
+Eye training
+------------
+
+Each point counts checker errors over 256 bits of every DQ (16 words, 128 bits a slicer). It
+starts two words after the FIFOs restart from a delay write, and no sooner than the Vref settling
+time (150 ns) after a Vref write. Each slicer has its own self-synchronising checker on its own
+bits, because every other bit of a PRBS is the same PRBS. A history of all zeros counts as an
+error, so a stuck-low DQ never passes.
+
+1. Coarse search: every eighth Vref code (4, 12 to 124) at four delay codes a quarter UI apart,
+   at both polarities. The polarity and delay whose worst slicer has the longest run of passing
+   Vref codes win, and each slicer starts at the centre of its own run there.
+2. Delay sweep over every code of that polarity. The longest run of codes at which all sixteen
+   slicers pass, and that touches neither range end, is centred on.
+3. Vref sweep of all 128 codes on every slicer at once, at that delay. Each slicer is centred on
+   its longest run of passing codes.
+4. A second delay sweep at the centred Vref codes gives the final delay.
+5. The final point is measured once more, and each DQ whose two slicers pass is marked trained.
+
+A delay window touching a range end is never centred on, and if no other exists the training
+stops with delay_window_end. A Vref run touching code 0 or 127 stops it with vref_window_end. The
+polarity is chosen by the coarse search only and the sweeps never change it.
+
+Word alignment
+--------------
+
+After training every DQ sends the same PRBS15. Each DQ's received stream is compared with the
+words sent, at every bit shift of a 32-bit window and every word delay from 0 to 15, four words a
+candidate. A DQ that matches nowhere sets align_fail, and DQ matching at different word delays
+set align_skew, which is what a FIFO starting a word late looks like.
+
+Testbench
+---------
+
+``benches/logic/run.py`` is the command bench ``logic``. It compiles the RTL and
+``benches/logic/tb_byte.sv`` with TAPS from ``murva.strobe`` and runs the cocotb cases in
+``benches/logic/test_byte.py`` one after the other in Icarus. The plant is the link model
+(``murva/model.py``), and at each corner it is ``model.stated(corner)``:
+
+- The comparator compares ``link.cal_pin_voltage(code)`` with ``params.target`` with an offset of
+  +4 mV at its own inputs, so the swap inverts it, and answers 2 ns after cal_clk rises.
+- Each slicer decides each bit from ``link.error_map`` at its Vref code and the strobe delay code
+  and polarity. A bit is wrong with that probability, drawn from a numpy Generator with a fixed
+  seed. The plant works on words: rxd carries the txd bits of three ck200 cycles earlier, one bit
+  later at polarity 1, and the first two words after the dividers start are random.
+- The strobe dividers stop while strobe_rst_n is low and start glitch-free two strobe/4 edges
+  after it rises. strobe/4 runs at the ck200 rate 1.2 ns after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Pass when
+   * - good_tt, good_slow, good_fast
+     - no flag; drive code equal to the search worked out from the model; all DQ trained; every
+       slicer's estimated error rate at the trained point at most 1e-12; mission words come back
+       at one latency; no rule broken
+   * - cal_fail
+     - replica current halved: cal_fail is set and the sequencer stops
+   * - stuck_low
+     - DQ 3 reads 0: coarse_fail is set and exactly DQ 3's two slicers are marked dead
+   * - fifo_word_apart
+     - DQ 5 arrives one FIFO word late: align_skew is set
+   * - window_end
+     - the fast model behind a delay line half a UI long laid across a window edge:
+       delay_window_end is set
+   * - decoder
+     - every code written through the register port gives ``strobe_controls(code)`` on the lines
+   * - reset
+     - no output X or Z after reset (Icarus starts every flop at X)
+
+On every change of the strobe lines the bench checks that the dividers and both FIFO sides are
+held (S2) and that a selector moves only while its weights are zero and alone (R8). It also
+checks that counting never starts before the last random word after a restart, and that the
+transmitted streams keep the PRBS7 recurrence. The good tt case writes the codes against time to
+``trace.csv`` in its run folder.
+
+``murva.training.train(params, folder, seed)`` runs the same good case on the model built from
+any Params and raises if the simulation fails or the training flags an error.

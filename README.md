@@ -90,16 +90,18 @@ whole CI run so far, so CI is over its 30-minute aim.
 
 ## Set-up and use
 
-On a fresh machine (the kit under `$PDK_ROOT`, ngspice, xschem and `signoff` on the path):
+On a fresh machine (the kit under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog 13 and `signoff` on
+the path):
 
 ```
-python3 -m pip install scipy matplotlib pytest
+python3 -m pip install scipy matplotlib pytest cocotb
 make all
 ```
 
 | Command | What it does |
 |---|---|
 | `make lane` | the whole transistor lane at typical, through `signoff sim` |
+| `make logic` | the byte's RTL in Icarus (cocotb) around the link model at tt, slow and fast |
 | `make test` | the project's tests (pytest): netlist content, channel, PRBS, measurements |
 | `signoff run signoff/murva.toml` | every bench at every corner against the specification's limits |
 
@@ -113,7 +115,8 @@ figure, in `signoff/pending`.
 |---|---|
 | cells/ | one xschem schematic and symbol per leaf cell |
 | spice/ | the levels above the leaves: clocking, tx_slice, strobe_tx, rx_slice, strobe_rx, calibration |
-| benches/ | ngspice decks and the lane bench (`lane.py`); unit benches under benches/cells |
+| rtl/ | the byte's logic in SystemVerilog (doc/logic.rst) |
+| benches/ | ngspice decks and the lane bench (`lane.py`); unit benches under benches/cells; the logic's cocotb bench under benches/logic |
 | murva/ | Python: channel model, PRBS sources, measurements, the lane's characterisation and deck |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, plots |
