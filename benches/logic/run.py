@@ -52,9 +52,11 @@ def judge_rules(result):
         misses.append(f"rule violations S2 {rules['s2']}, R8 {rules['r8']}, early count {rules.get('early_count')}")
     if rules["writes"] == 0:
         misses.append("no strobe write was seen")
-    transmit = result.get("transmit")
-    if transmit is not None and (transmit["errors"] or not transmit["checked"]):
-        misses.append(f"transmit stream broke PRBS7 {transmit['errors']} times in {transmit['checked']} bits")
+    transmit = result["transmit"]
+    if transmit["errors"] or transmit["dqs_errors"]:
+        misses.append(f"transmit streams broke their PRBS {transmit['errors']} times, DQS {transmit['dqs_errors']}")
+    if not transmit["checked"]["7"] or (result["step"] == 5 and not transmit["checked"]["15"]):
+        misses.append(f"transmit streams not checked: {transmit['checked']}")
     return misses
 
 
@@ -92,6 +94,13 @@ def main():
     for miss in decoder_misses:
         print(f"miss: decoder: {miss}")
     failures += bool(decoder_misses)
+
+    timeouts = training.run_case(runner, folder, {"name": "timeouts", "corner": "tt", "model": MODEL}, "timeout_case")
+    timeout_misses = [f"{name}: {outcome}" for name, outcome in timeouts["outcomes"].items()
+                      if outcome["step"] != 6 or outcome["flags"] != [name]]
+    for miss in timeout_misses:
+        print(f"miss: timeouts: {miss}")
+    failures += bool(timeout_misses)
 
     for case in cases():
         case = dict(case, model=MODEL)

@@ -34,6 +34,7 @@ module tb_byte #(
   logic [15:0]          wb;
   logic                 pol;
   logic                 strobe_rst_n;
+  logic                 strobe_dead = 1'b0;   // set by a case to keep the dividers stopped
 
   // CLOCKS
   // strobe/4 runs at the ck200 rate with its own phase, 1.2 ns after ck200
@@ -52,7 +53,7 @@ module tb_byte #(
 
   always @(posedge s4_free or negedge strobe_rst_n)
     if (!strobe_rst_n) strobe_sync <= 2'b00;
-    else               strobe_sync <= {strobe_sync[0], 1'b1};
+    else               strobe_sync <= {strobe_sync[0], !strobe_dead};
 
   always @(negedge s4_free or negedge strobe_rst_n)
     if (!strobe_rst_n) s4_run <= 1'b0;

@@ -14,7 +14,8 @@ STEP_MISSION, STEP_STOPPED = 5, 6
 FLAG_NAMES = ["reset_timeout", "cal_timeout", "train_timeout", "align_timeout", "cal_fail", "coarse_fail",
               "delay_window_end", "vref_window_end", "final_fail", "align_fail", "align_skew"]
 RING = 64
-TRANSMIT_CHECK_BITS = 200_000
+TRANSMIT_CHECK_BITS = 100_000     # bits of each order checked
+DQS_LINES = 0xF0        # serial 0 1 0 1 0 1 0 1 through the mux tree
 
 
 def model_module():
@@ -139,7 +140,8 @@ class Plant:
         self.history = np.zeros((RING, 8, 8), dtype=np.uint8)
         self.cycle = 0
         self.tx_errors = 0
-        self.tx_checked = 0
+        self.tx_checked = {7: 0, 15: 0}
+        self.dqs_errors = 0
         self.link_code = None
 
     def rescaled_params(self, scale):
@@ -171,13 +173,13 @@ class Plant:
             await Timer(2, "ns")
             dut.cal_high.value = decision
 
-    def check_transmit(self, bits):
-        """Each DQ's serial stream must follow its PRBS7 recurrence while training."""
-        previous = self.history[(self.cycle - 1) % RING]
-        stream = np.concatenate([previous, bits], axis=1)
-        predicted = stream[:, 1:9] ^ stream[:, 2:10]
-        self.tx_errors += int(np.count_nonzero(predicted != stream[:, 8:16]))
-        self.tx_checked += 64
+    def check_transmit(self, bits, order):
+        """Each DQ's serial stream must follow its PRBS recurrence, b[n] = b[n - order] ^ b[n - order + 1]."""
+        stream = np.concatenate([self.history[(self.cycle - 2) % RING], self.history[(self.cycle - 1) % RING], bits],
+                                axis=1)
+        predicted = stream[:, 16 - order:24 - order] ^ stream[:, 17 - order:25 - order]
+        self.tx_errors += int(np.count_nonzero(predicted != stream[:, 16:24]))
+        self.tx_checked[order] += 64
 
     async def run(self):
         dut = self.dut
@@ -185,14 +187,22 @@ class Plant:
         last_edges = int(dut.s4_edges.value)
         since_start = 0
         step = 0
+        mode, mode_cycles = 0, 0
         while True:
             await FallingEdge(dut.ck200)
             self.cycle += 1
             bits = plant.txd_bits(int(dut.txd.value))
             if self.cycle % 16 == 0:
                 step = int(dut.dut.step.value)
-            if step == 3 and self.tx_checked < TRANSMIT_CHECK_BITS and int(dut.dut.mode_seen.value) == 0:
-                self.check_transmit(bits)
+                seen = int(dut.dut.mode_seen.value)
+                mode_cycles = mode_cycles + 16 if seen == mode else 0
+                mode = seen
+                if int(dut.dqs_txd.value) != DQS_LINES:
+                    self.dqs_errors += 1
+            # the generators reload on a mode change, so the first words after one are not checked
+            order = 7 if mode == 0 else 15
+            if step in (3, 4) and mode in (0, 1) and mode_cycles >= 16 and self.tx_checked[order] < TRANSMIT_CHECK_BITS:
+                self.check_transmit(bits, order)
             self.history[self.cycle % RING] = bits
 
             if step == 3 and self.receiver is None:
@@ -301,7 +311,8 @@ async def training_case(dut):
         result["loopback_latency"] = await mission_loopback(dut)
     result["rules"] = {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8, "early_count": rules.early_count,
                        "messages": rules.messages}
-    result["transmit"] = {"checked": link_plant.tx_checked, "errors": link_plant.tx_errors}
+    result["transmit"] = {"checked": link_plant.tx_checked, "errors": link_plant.tx_errors,
+                          "dqs_errors": link_plant.dqs_errors}
     result["sim_time_us"] = cocotb.utils.get_sim_time("ns") / 1000
     if trace is not None:
         trace.close()
@@ -372,3 +383,28 @@ async def decoder_case(dut):
     save({"case": "decoder", "codes": len(order), "mismatches": mismatches[:5], "mismatch_count": len(mismatches),
           "last": previous, "rules": {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8,
                                       "messages": rules.messages}})
+
+
+@cocotb.test()
+async def timeout_case(dut):
+    """Each step's time-out sets its own flag and stops the byte: reset, calibration, training."""
+    params = case_params()
+    rules = Rules(dut)
+    link_plant = Plant(dut, params, rules)
+    await reset(dut)
+    cocotb.start_soon(link_plant.comparator_loop())
+    cocotb.start_soon(link_plant.run())
+    await write_register(dut, 0x19, plant.quarter_ui_codes(params.strobe_delay))
+    outcomes = {}
+    for name, settings in (("reset_timeout", {"dead": 1}), ("cal_timeout", {0x12: 1}),
+                           ("train_timeout", {0x12: 64, 0x13: 2})):
+        dut.strobe_dead.value = settings.get("dead", 0)
+        for address, value in settings.items():
+            if address != "dead":
+                await write_register(dut, address, value)
+        await write_register(dut, 0x02, 0x7FF)
+        await write_register(dut, 0x00, 1)
+        step = await wait_finished(dut, 40000)
+        flags = await read_register(dut, 0x02)
+        outcomes[name] = {"step": step, "flags": [flag for bit, flag in enumerate(FLAG_NAMES) if (flags >> bit) & 1]}
+    save({"case": CASE["name"], "outcomes": outcomes})
