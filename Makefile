@@ -3,9 +3,17 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists channel lane test clean
+.PHONY: all deps netlists channel lane test clean
 
-all: netlists channel
+all: deps netlists channel
+
+# Python packages that the model, the benches and the tests import
+deps: build/.deps
+
+build/.deps:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check scipy matplotlib pytest cocotb
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -17,7 +25,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 
 channel: build/channel/channel.spice
 
-build/channel/channel.spice: murva/channel.py
+build/channel/channel.spice: murva/channel.py | build/.deps
 	$(PYTHON) -m murva.channel --write $@
 
 lane: all

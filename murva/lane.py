@@ -87,7 +87,8 @@ def word_bits(serial, words):
 
 
 def lane_deck(codes, stimulus, serial, aggressor, vdd):
-    lines = ["* SUPPLIES"]
+    # KLU halves the transient's time on this deck; the lane runs no .noise, which KLU breaks
+    lines = [".options klu", "* SUPPLIES"]
     for node, level, _ in LANE_SUPPLIES.values():
         lines.append(supply(node, level))
     # pad diodes of the near ends, the other slicer pairs and the aggressor are not this lane's energy
@@ -122,7 +123,8 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
               "raggressor aggressor_far vddq_agg 50", "caggressor_far aggressor_far 0 250f"]
 
     lines += ["* RECEIVE"]
-    lines += bus_lines("vcode_r", 7, codes.vref_rise) + bus_lines("vcode_f", 7, codes.vref_fall)
+    # Vref codes are static from the operating point on, as trained codes are long before mission
+    lines += bus_lines("vcode_r", 7, codes.vref_rise, ramp=False) + bus_lines("vcode_f", 7, codes.vref_fall, ramp=False)
     lines += digital("odt", "odt_en_b", 0)
     lines.append(f"xrx dq_far odt_en_b {bus('vcode_r', 7)} {bus('vcode_f', 7)} clk clk_b s2 s2_b s4 s4_b "
                  f"{bus('rxd', 8)} vdd_rx vddq_rx 0 rx_slice")
@@ -138,7 +140,8 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
 
 
 def lane_control(stimulus):
-    vectors = ["v(dq_far)", "v(dq_near)", "v(clk)", "v(s4)", "v(dqs_t_far)", "v(dqs_c_far)"]
+    vectors = ["v(dq_far)", "v(dq_near)", "v(clk)", "v(s4)", "v(dqs_t_far)", "v(dqs_c_far)", "v(xrx.vref_r)",
+               "v(xrx.vref_f)"]
     vectors += [f"v(rxd_{bit})" for bit in range(8)]
     vectors += [f"i(v{node})" for node, _, _ in LANE_SUPPLIES.values()]
     return "\n".join([f"tran 1p {stimulus.stop:.4e} 0 20p", "set wr_singlescale", "set wr_vecnames",
@@ -243,6 +246,10 @@ def measure_lane(path, setup, stimulus, serial):
     phase = np.angle(np.mean(np.exp(2j * np.pi * (clock_edges - first) / UI))) / (2 * np.pi) * UI
     offset = float(wrap_ui(phase - result.centre_phase_s) / UI)
 
+    # VREF SETTLING
+    vref_error = max(abs(waves[name].at(first + skip * UI) - waves[name].values[-1])
+                     for name in ("v(xrx.vref_r)", "v(xrx.vref_f)"))
+
     # ENERGY
     start, stop = first + skip * UI, far.time[-1]
     supplies = []
@@ -260,6 +267,7 @@ def measure_lane(path, setup, stimulus, serial):
         "eye_width_ui": result.width_ui,
         "energy_pj_per_bit": energy.total_pj,
         "sample_offset_ui": offset,
+        "vref_error_first_bit_mv": vref_error * 1e3,
     }
     for name, value in energy.per_supply_pj.items():
         figures[f"energy_{name}_pj"] = value
