@@ -82,14 +82,53 @@ Reference
 - termination: with en_b driven from VDD 0.18 V below VDDQ the off leakage is 1.2 uA at 25 C,
   over the 1 uA target. The corners set VDD = VDDQ, so the benches do not show it.
 
-Channel and measurements
-------------------------
+Channel
+-------
 
 - The first channel (64 sections, five skin and four dielectric stages) cost about 200 s per
   192-bit lane on its own. Fifty sections of four and three stages halve it, and the pulse
   response moves less than 1%.
 - The skin fit missed its DC resistance, because it was fitted above 20 MHz only. A weighted DC
   row fixes it.
+- The skin ladder was fitted to Rdc * sqrt(1 + jf/ft) with 4 ohm at DC, so the 800 MHz loss
+  needed a tenfold rise in resistance, and that law's DC internal inductance is the 800 MHz
+  internal inductance times the same ratio. The ladder held 51 nH at DC against 17.7 nH external.
+  The open and shorted line gave 70.4 ohm and 946 ps at 10 MHz, the step reached 99% at 9.6 ns,
+  and the loss tangent was 0.156 at 800 MHz (channel check, ngspice .ac, before the fix).
+- A ladder whose DC internal inductance is L0 adds at most omega * L0 / 2 of resistance at omega,
+  and a laminate's loss tangent gives a few tenths of a dB at 800 MHz. With a physical L0 the
+  5 dB must therefore come mostly from DC resistance. The conductor is now thin (its skin depth
+  equals its thickness at 2 GHz) with 56.5 ohm at DC and 3.3 nH of DC internal inductance, 15% of
+  the 21.8 nH external. The dielectric has a loss tangent of 0.02, and L and C centre Z0 and
+  delay over 10 MHz to 1.6 GHz. The channel test now holds Z0 and delay to 3% over that band.
+- Between 50 ohm ports the new line loses 3.9 dB at DC. In the lane the near end is a current
+  driver, so the far-end DC level does not drop, but the near-end pad's low level falls by the
+  driver current times 56.5 ohm (about 0.45 V at 8 mA).
+- The unit-response test first used a plain delay, whose spectrum the 25.6 GHz grid truncates,
+  and the cursor read 1.037. The case now rolls off with a 28 ps Gaussian.
+
+The channel check (``python3 -m murva.channel --write build/channel/channel.spice --check``)
+gives these figures for channel_line between 50 ohm ports. Z0 and delay are those of the line's
+own L and C.
+
+============  ===========  ========  ==========
+Frequency     abs(S21)     Z0        Delay
+============  ===========  ========  ==========
+DC            -3.89 dB
+10 MHz                     49.4 ohm  507.7 ps
+100 MHz                    49.8 ohm  503.4 ps
+400 MHz       -4.39 dB
+800 MHz       -5.00 dB     50.5 ohm  496.1 ps
+1.6 GHz       -5.65 dB     50.7 ohm  492.6 ps
+============  ===========  ========  ==========
+
+FEXT is -30.0 dB at 800 MHz. The step reaches 90% at 655 ps and 99% at 1.35 ns. For a unit
+pulse of one UI the cursor is 0.621 and the first three post-cursors are 0.0141, 0.0015 and
+0.0006.
+
+Measurements
+------------
+
 - The energy sum was wrong on stepped currents, because the trapezoid rule samples a step at its
   own time. Two-point Gauss on every piece is exact for piecewise-linear records.
 - compare_bits chose the shift by error count, which favours a short overlap. It now chooses by

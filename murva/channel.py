@@ -7,29 +7,36 @@ import sys
 import tempfile
 
 import numpy as np
-from scipy.optimize import brentq, nnls
+from scipy.optimize import brentq, least_squares, nnls
 
 from murva.waveform import read_wrdata
 
 # LINE TARGETS
-IMPEDANCE = 50.0                 # ohm, at the reference frequency
-DELAY = 500e-12                  # s, at the reference frequency
+IMPEDANCE = 50.0                 # ohm, centred over STATED_BAND
+DELAY = 500e-12                  # s, centred over STATED_BAND
 REFERENCE_FREQUENCY = 800e6      # Hz, the Nyquist frequency at 1.6 Gb/s
 LOSS_DB = 5.0                    # |S21| between 50 ohm ports
 FEXT_DB = -30.0
 SECTIONS = 50                    # 10 ps a section
-DC_RESISTANCE = 4.0              # ohm, whole line
-CONDUCTOR_SHARE = 2 / 3          # part of the reference-frequency loss in the conductor
+LOSS_TANGENT = 0.02              # at the reference frequency, an FR-4 class laminate
+SKIN_FREQUENCY = 2e9             # Hz, where the skin depth equals the conductor thickness
 COUPLING_RATIO = 3.0             # K over the capacitive coupling ratio
+STATED_BAND = (10e6, 1.6e9)      # Hz, where Z0 and delay are held
+
+# Most of the loss has to be DC resistance. A skin ladder whose DC internal
+# inductance is L0 adds at most omega * L0 / 2 of resistance at omega, about
+# 8 ohm at 800 MHz for a physical L0 of 3 nH, and a loss tangent of 0.02 gives
+# 0.2 dB. The conductor is therefore thin (its skin depth equals its
+# thickness at 2 GHz, about 1.5 um of copper) and carries about 57 ohm at DC.
 
 # Inductive coupling three times the capacitive keeps NEXT no larger than FEXT
 # at 800 MHz. In the lane the victim's near end is a current driver, which
 # reflects NEXT toward the receiver.
 
-# Pole frequencies of the skin (R-L) and dielectric (R-C) stages, one a decade.
-# R stays within 6% of the square-root law from 30 MHz to 13 GHz, and G within
-# 8% of the linear law from 100 MHz to 13 GHz. More stages cost lane run time.
-SKIN_POLES = (10e6, 100e6, 800e6, 6e9)
+# Pole frequencies of the skin (R-L) and dielectric (R-C) stages. R stays
+# within 7% of the thin-conductor law and the loss tangent within 8% of its
+# value from 100 MHz to 10 GHz. More stages cost lane run time.
+SKIN_POLES = (2e9, 6e9, 20e9)
 DIELECTRIC_POLES = (100e6, 1e9, 10e9)
 DIELECTRIC_BAND = (20e6, 50e9)   # flat loss tangent between these
 FIT_BAND = (1e6, 30e9)
@@ -37,6 +44,9 @@ FIT_BAND = (1e6, 30e9)
 # CHECK LIMITS
 S21_TOLERANCE_DB = 0.25
 FEXT_TOLERANCE_DB = 1.0
+IMPEDANCE_TOLERANCE = 0.03       # of IMPEDANCE, over STATED_BAND
+DELAY_TOLERANCE = 0.03           # of DELAY, over STATED_BAND
+STATED_FREQUENCIES = (10e6, 100e6, 800e6, 1.6e9, 3e9)
 
 # The transient pulse response must match the inverse FFT of the .ac S21 to
 # 1% of its peak at every point, and the sum of the errors at the UI-spaced
@@ -53,6 +63,11 @@ PULSE_START = 100e-12
 PULSE_WINDOW = 12e-9
 AC_STEP = 25e6
 AC_POINTS = 1025                 # 0 to 25.6 GHz
+SWEEP_PER_DECADE = 100           # log sweep for Z0 and delay
+SWEEP_BAND = (1e6, 3e9)
+STEP_WIDTH = 20e-9               # a pulse this long stands for the step
+POST_CURSORS = 3
+TAIL_UI = 5                      # UI after the cursor where the tail starts
 
 
 @dataclasses.dataclass(frozen=True)
@@ -93,14 +108,25 @@ def _least_squares(basis, target, extra_rows=None, extra_values=None):
     return solution
 
 
-def fit_skin(dc_resistance, reference_resistance):
-    """R0 in parallel with R-L stages, fitted to Rdc * sqrt(1 + j f / ft)."""
-    transition = brentq(
-        lambda ft: (dc_resistance * np.sqrt(1 + 1j * REFERENCE_FREQUENCY / ft)).real
-        - reference_resistance, 1.0, 1e12)
+def conductor_impedance(frequency, dc_resistance=1.0):
+    """Internal impedance of a flat conductor with its field on one face.
+
+    Rdc * x * coth(x), x = (1 + j) * thickness / skin depth. The DC internal
+    inductance is Rdc / (3 pi SKIN_FREQUENCY), and above SKIN_FREQUENCY the
+    resistance and the internal reactance both grow as the square root of f.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    x = (1 + 1j) * np.sqrt(frequency / SKIN_FREQUENCY)
+    small = np.abs(x) < 1e-4
+    safe = np.where(small, 1.0, x)
+    return dc_resistance * np.where(small, 1 + x ** 2 / 3, safe / np.tanh(safe))
+
+
+def fit_skin(dc_resistance):
+    """R0 in parallel with R-L stages, fitted to the conductor's internal impedance."""
     frequency = np.logspace(math.log10(FIT_BAND[0]), math.log10(FIT_BAND[1]), 300)
     omega = 2 * np.pi * frequency
-    target = 1 / (dc_resistance * np.sqrt(1 + 1j * frequency / transition))
+    target = 1 / conductor_impedance(frequency, dc_resistance)
     poles = 2 * np.pi * np.asarray(SKIN_POLES)
     basis = np.column_stack([np.ones_like(omega)] + [1 / (1 + 1j * omega / p) for p in poles])
 
@@ -147,27 +173,50 @@ def shunt_admittance(line, frequency):
     return admittance
 
 
-def _line_for_loss(scale):
-    attenuation = scale * LOSS_DB / (20 / math.log(10))
-    reference_resistance = CONDUCTOR_SHARE * attenuation * 2 * IMPEDANCE
-    omega = 2 * np.pi * REFERENCE_FREQUENCY
-    loss_tangent = (1 - CONDUCTOR_SHARE) * attenuation * 2 / (omega * DELAY)
+def lossless_figures(series, shunt, frequency):
+    """Z0 and delay of the line's own L and C at each frequency (R and G left out)."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    inductance, capacitance = np.imag(series) / omega, np.imag(shunt) / omega
+    return np.sqrt(inductance / capacitance), np.sqrt(inductance * capacitance)
 
-    skin_resistance, skin_stages = fit_skin(DC_RESISTANCE, reference_resistance)
-    unit_capacitance, dielectric_units = fit_dielectric(loss_tangent)
 
-    # Scale L and C so the line is 50 ohm and 500 ps at the reference frequency
+def internal_inductance(line):
+    """DC inductance of the skin network alone."""
+    low = 1e3
+    return float(series_impedance(dataclasses.replace(line, inductance=0.0), low).imag / (2 * np.pi * low))
+
+
+def _stated_grid():
+    return np.logspace(math.log10(STATED_BAND[0]), math.log10(STATED_BAND[1]), 200)
+
+
+def _line_for_resistance(dc_resistance):
+    skin_resistance, skin_stages = fit_skin(dc_resistance)
+    unit_capacitance, dielectric_units = fit_dielectric(LOSS_TANGENT)
     skin_only = LineDesign(0.0, skin_resistance, skin_stages, 0.0, ())
-    internal = series_impedance(skin_only, REFERENCE_FREQUENCY).imag / omega
     unit = LineDesign(0.0, 1.0, (), unit_capacitance, dielectric_units)
-    capacitance_scale = (DELAY / IMPEDANCE) / (shunt_admittance(unit, REFERENCE_FREQUENCY).imag / omega)
+
+    # External L and the C scale that centre Z0 and delay over the band
+    frequency = _stated_grid()
+    omega = 2 * np.pi * frequency
+    internal = series_impedance(skin_only, frequency).imag / omega
+    unit_shunt = shunt_admittance(unit, frequency)
+
+    def centring_error(logs):
+        inductance, scale = np.exp(logs)
+        impedance, delay = lossless_figures(1j * omega * (inductance + internal), scale * unit_shunt, frequency)
+        return [math.log(math.sqrt(impedance.max() * impedance.min()) / IMPEDANCE),
+                math.log(math.sqrt(delay.max() * delay.min()) / DELAY)]
+
+    start = [math.log(DELAY * IMPEDANCE), math.log(DELAY / IMPEDANCE / unit_capacitance)]
+    solution = least_squares(centring_error, start, xtol=1e-12, ftol=1e-12)
+    inductance, scale = np.exp(solution.x)
     return LineDesign(
-        inductance=DELAY * IMPEDANCE - internal,
+        inductance=inductance,
         skin_resistance=skin_resistance,
         skin_stages=skin_stages,
-        capacitance=unit_capacitance * capacitance_scale,
-        dielectric_stages=tuple((r / capacitance_scale, c * capacitance_scale)
-                                for r, c in dielectric_units),
+        capacitance=unit_capacitance * scale,
+        dielectric_stages=tuple((r / scale, c * scale) for r, c in dielectric_units),
     )
 
 
@@ -184,11 +233,11 @@ def _rounded(line):
 
 def design_channel():
     """Line and coupling values that meet the loss and crosstalk targets."""
-    def loss_error(scale):
-        s21 = line_response(_line_for_loss(scale), [REFERENCE_FREQUENCY])[0]
+    def loss_error(dc_resistance):
+        s21 = line_response(_line_for_resistance(dc_resistance), [REFERENCE_FREQUENCY])[0]
         return 20 * math.log10(abs(s21)) + LOSS_DB
 
-    line = _rounded(_line_for_loss(brentq(loss_error, 0.5, 1.5, xtol=1e-6)))
+    line = _rounded(_line_for_resistance(brentq(loss_error, 1.0, 200.0, xtol=1e-6)))
 
     def crosstalk_error(capacitive):
         design = _coupled(line, capacitive)
@@ -410,6 +459,67 @@ wrdata channel_ac.txt v(line_far) v(thru_far) v(victim_far) v(victim_near)
             "fext": 2 * fext.values, "next": 2 * near.values}
 
 
+def simulate_sweep(channel_path, workdir):
+    """channel_line open and shorted, and between 50 ohm ports, on a log sweep."""
+    channel_path = pathlib.Path(channel_path).resolve()
+    deck = f"""channel impedance check
+.include {channel_path}
+
+* OPEN AND SHORTED LINE
+vopen open_near 0 dc 0 ac 1
+xopen open_near open_far 0 channel_line
+vshort short_near 0 dc 0 ac 1
+xshort short_near 0 0 channel_line
+
+* MATCHED LINE
+vmatched matched_source 0 dc 0 ac 1
+rmatched_source matched_source matched_near 50
+xmatched matched_near matched_far 0 channel_line
+rmatched_load matched_far 0 50
+
+.control
+set num_threads=1
+set wr_vecnames
+ac dec {SWEEP_PER_DECADE} {SWEEP_BAND[0]:.6e} {SWEEP_BAND[1]:.6e}
+wrdata channel_sweep.txt i(vopen) i(vshort) v(matched_far)
+.endc
+.end
+"""
+    _run_ngspice(deck, workdir, "channel_sweep")
+    data = read_wrdata(pathlib.Path(workdir) / "channel_sweep.txt", complex_values=True)
+    if len(data) != 3:
+        raise RuntimeError("ngspice sweep output is missing vectors")
+    opened, shorted, matched = data.values()
+    frequency = opened.time
+    if frequency[0] > SWEEP_BAND[0] * 1.001 or frequency[-1] < SWEEP_BAND[1] * 0.999:
+        raise RuntimeError(f"ngspice sweep covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz only")
+    return {"frequency": frequency, "open": -1 / opened.values, "short": -1 / shorted.values,
+            "s21": 2 * matched.values}
+
+
+def line_parameters(frequency, open_impedance, short_impedance):
+    """Whole-line series impedance and shunt admittance from open and short input impedances.
+
+    tanh(gamma * length) repeats every j pi, so its phase is unwrapped from the
+    lowest frequency, where the line is short. The sweep must be fine enough
+    that the delay moves under a quarter turn a step.
+    """
+    impedance = np.sqrt(open_impedance * short_impedance)
+    impedance = np.where(impedance.real < 0, -impedance, impedance)
+    ratio = short_impedance / impedance
+    quotient = (1 + ratio) / (1 - ratio)
+    phase = np.unwrap(np.angle(quotient))
+    if abs(phase[0]) > np.pi / 2:
+        raise ValueError("the sweep must start where the line is electrically short")
+    propagation = 0.5 * (np.log(np.abs(quotient)) + 1j * phase)
+    return propagation * impedance, propagation / impedance
+
+
+def group_delay(frequency, s21):
+    phase = np.unwrap(np.angle(s21))
+    return -np.gradient(phase, 2 * np.pi * np.asarray(frequency))
+
+
 def simulate_pulse(channel_path, workdir):
     """Far-end voltage of channel_line for one pulse from a 1 V source behind 50 ohm."""
     channel_path = pathlib.Path(channel_path).resolve()
@@ -433,19 +543,47 @@ wrdata channel_pulse.txt v(far)
     return read_wrdata(pathlib.Path(workdir) / "channel_pulse.txt")["v(far)"]
 
 
-def pulse_from_s21(frequency, s21, time):
+def pulse_from_s21(frequency, s21, time, width=PULSE_WIDTH, start=PULSE_START):
     """Far-end pulse from the .ac S21 by inverse FFT, with the source's own spectrum."""
     step = frequency[1] - frequency[0]
     if frequency[0] != 0 or not np.allclose(np.diff(frequency), step):
         raise ValueError("S21 must be on a linear grid from DC")
-    # Trapezoid pulse: a 625 ps rectangle smoothed by the edge, centred mid-pulse
-    centre = PULSE_START + PULSE_EDGE + (PULSE_WIDTH - PULSE_EDGE) / 2
-    spectrum = (PULSE_WIDTH * np.sinc(frequency * PULSE_WIDTH) * np.sinc(frequency * PULSE_EDGE)
+    # Trapezoid pulse: a rectangle smoothed by the edge, centred mid-pulse
+    centre = start + PULSE_EDGE + (width - PULSE_EDGE) / 2
+    spectrum = (width * np.sinc(frequency * width) * np.sinc(frequency * PULSE_EDGE)
                 * np.exp(-2j * np.pi * frequency * centre))
     points = 16 * (len(frequency) - 1)
     response = points * step * np.fft.irfft(s21 / 2 * spectrum, points)
     grid = np.arange(points) / (points * step)
     return np.interp(time, grid, response)
+
+
+def unit_responses(frequency, s21):
+    """Cursors and step times for a unit wave between 50 ohm ports (an ideal line gives 1)."""
+    window = 0.75 / (frequency[1] - frequency[0])
+    time = np.arange(0.0, window, 1e-12)
+    pulse = 2 * pulse_from_s21(frequency, s21, time)
+    peak = int(np.argmax(pulse))
+    count = int((time[-1] - time[peak]) / PULSE_WIDTH)
+    cursors = np.interp(time[peak] + PULSE_WIDTH * np.arange(count + 1), time, pulse)
+    tail = 100 * np.abs(cursors[TAIL_UI + 1:]).sum() / cursors[0]
+
+    # The step is a pulse long enough to settle; times run from the start of its edge
+    time = np.arange(0.0, STEP_WIDTH, 1e-12)
+    step = 2 * pulse_from_s21(frequency, s21, time, width=STEP_WIDTH, start=0.0)
+    final = s21[0].real
+
+    def reached(level):
+        above = np.nonzero(step >= level * final)[0]
+        if len(above) == 0:
+            raise ValueError(f"the step never reaches {level:.0%} of its final value")
+        return float(time[above[0]])
+
+    figures = {"cursor": float(cursors[0]), "peak_time_s": float(time[peak]),
+               "tail_isi_pct": float(tail), "step_90_s": reached(0.9), "step_99_s": reached(0.99)}
+    for k in range(1, POST_CURSORS + 1):
+        figures[f"post_cursor_{k}"] = float(cursors[k])
+    return figures
 
 
 def compare_pulse(frequency, s21, pulse):
@@ -469,8 +607,16 @@ def _at(frequency, values, target):
     return complex(np.interp(target, frequency, values.real) + 1j * np.interp(target, frequency, values.imag))
 
 
+def _label(frequency):
+    return f"{frequency / 1e9:g}GHz" if frequency >= 1e9 else f"{frequency / 1e6:g}MHz"
+
+
+def _log_at(frequency, values, target):
+    return np.interp(np.log(target), np.log(frequency), values)
+
+
 def check_channel(channel_path, workdir=None, pulse=True):
-    """Runs the .ac and pulse checks on a written channel; returns (figures, failures, ac)."""
+    """Runs the .ac, sweep and pulse checks on a written channel; returns (figures, failures, ac)."""
     channel_path = pathlib.Path(channel_path)
     if not channel_path.is_file():
         raise FileNotFoundError(f"no channel netlist at {channel_path}")
@@ -478,8 +624,10 @@ def check_channel(channel_path, workdir=None, pulse=True):
         workdir = pathlib.Path(workdir or scratch)
         workdir.mkdir(parents=True, exist_ok=True)
         ac = simulate_ac(channel_path, workdir)
+        ac["sweep"] = sweep = simulate_sweep(channel_path, workdir)
         transient = simulate_pulse(channel_path, workdir) if pulse else None
 
+    # LOSS AND CROSSTALK
     f = ac["frequency"]
     figures = {
         "channel_s21_db": 20 * math.log10(abs(_at(f, ac["s21"], REFERENCE_FREQUENCY))),
@@ -487,6 +635,28 @@ def check_channel(channel_path, workdir=None, pulse=True):
         "channel_fext_db": 20 * math.log10(abs(_at(f, ac["fext"], REFERENCE_FREQUENCY))),
         "channel_next_db": 20 * math.log10(abs(_at(f, ac["next"], REFERENCE_FREQUENCY))),
     }
+    for frequency in (0.0, REFERENCE_FREQUENCY / 2, 2 * REFERENCE_FREQUENCY):
+        label = "dc" if frequency == 0 else _label(frequency)
+        figures[f"channel_s21_{label}_db"] = 20 * math.log10(abs(_at(f, ac["s21"], frequency)))
+
+    # IMPEDANCE AND DELAY
+    sweep_frequency = sweep["frequency"]
+    series, shunt = line_parameters(sweep_frequency, sweep["open"], sweep["short"])
+    impedance, delay = lossless_figures(series, shunt, sweep_frequency)
+    tangent = shunt.real / shunt.imag
+    delays = group_delay(sweep_frequency, sweep["s21"])
+    for frequency in STATED_FREQUENCIES:
+        label = _label(frequency)
+        figures[f"channel_z0_{label}_ohm"] = float(_log_at(sweep_frequency, impedance, frequency))
+        figures[f"channel_delay_{label}_s"] = float(_log_at(sweep_frequency, delay, frequency))
+        figures[f"channel_group_delay_{label}_s"] = float(_log_at(sweep_frequency, delays, frequency))
+    figures["channel_loss_tangent"] = float(_log_at(sweep_frequency, tangent, REFERENCE_FREQUENCY))
+    band = (sweep_frequency >= STATED_BAND[0] * 0.999) & (sweep_frequency <= STATED_BAND[1] * 1.001)
+    figures["channel_z0_error_pct"] = float(100 * np.max(np.abs(impedance[band] / IMPEDANCE - 1)))
+    figures["channel_delay_error_pct"] = float(100 * np.max(np.abs(delay[band] / DELAY - 1)))
+
+    # UNIT PULSE AND STEP
+    figures.update({f"channel_{k}": v for k, v in unit_responses(f, ac["s21"]).items()})
     if transient is not None:
         figures.update({f"channel_{k}": v for k, v in compare_pulse(f, ac["s21"], transient).items()})
 
@@ -497,6 +667,13 @@ def check_channel(channel_path, workdir=None, pulse=True):
     if abs(figures["channel_fext_db"] - FEXT_DB) > FEXT_TOLERANCE_DB:
         failures.append(f"channel_fext_db {figures['channel_fext_db']:.2f} dB, "
                         f"{FEXT_DB} +/- {FEXT_TOLERANCE_DB} dB required")
+    band_text = f"from {_label(STATED_BAND[0])} to {_label(STATED_BAND[1])}"
+    if figures["channel_z0_error_pct"] > 100 * IMPEDANCE_TOLERANCE:
+        failures.append(f"Z0 is up to {figures['channel_z0_error_pct']:.1f}% off {IMPEDANCE:g} ohm "
+                        f"{band_text}, {100 * IMPEDANCE_TOLERANCE:g}% allowed")
+    if figures["channel_delay_error_pct"] > 100 * DELAY_TOLERANCE:
+        failures.append(f"delay is up to {figures['channel_delay_error_pct']:.1f}% off "
+                        f"{DELAY * 1e12:g} ps {band_text}, {100 * DELAY_TOLERANCE:g}% allowed")
     if transient is not None:
         if figures["channel_pulse_point_error_pct"] > PULSE_POINT_LIMIT_PCT:
             failures.append(f"pulse differs from the FFT of S21 by "
@@ -510,6 +687,8 @@ def check_channel(channel_path, workdir=None, pulse=True):
 
 # PLOT
 
+# doc/channel_loss.png is made by
+#   python3 -m murva.channel --write build/channel/channel.spice --check --plot doc/channel_loss.png
 def plot_loss(ac, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -517,16 +696,33 @@ def plot_loss(ac, path):
 
     frequency = ac["frequency"]
     shown = (frequency > 0) & (frequency <= 3e9)
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.plot(frequency[shown] / 1e9, 20 * np.log10(np.abs(ac["s21"][shown])), label="|S21|, channel_line")
-    axes.plot(frequency[shown] / 1e9, 20 * np.log10(np.abs(ac["fext"][shown])), label="FEXT, channel_pair")
-    axes.axvline(REFERENCE_FREQUENCY / 1e9, color="0.6", linestyle=":", linewidth=1)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("dB, 50 ohm ports")
-    axes.set_xlim(0, 3)
-    axes.grid(True, linewidth=0.4)
-    axes.legend(loc="lower left", fontsize=8)
-    axes.set_title("MURVA channel from ngspice .ac", fontsize=9)
+    figure, (loss, line) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    loss.plot(frequency[shown] / 1e9, 20 * np.log10(np.abs(ac["s21"][shown])), label="|S21|, channel_line")
+    loss.plot(frequency[shown] / 1e9, 20 * np.log10(np.abs(ac["fext"][shown])), label="FEXT, channel_pair")
+    loss.axvline(REFERENCE_FREQUENCY / 1e9, color="0.6", linestyle=":", linewidth=1)
+    loss.set_xlabel("frequency (GHz)")
+    loss.set_ylabel("dB, 50 ohm ports")
+    loss.set_xlim(0, 3)
+    loss.grid(True, linewidth=0.4)
+    loss.legend(loc="lower left", fontsize=8)
+    loss.set_title("loss and crosstalk", fontsize=9)
+
+    sweep = ac["sweep"]
+    series, shunt = line_parameters(sweep["frequency"], sweep["open"], sweep["short"])
+    impedance, delay = lossless_figures(series, shunt, sweep["frequency"])
+    line.semilogx(sweep["frequency"] / 1e9, 100 * (impedance / IMPEDANCE - 1), label="Z0 over 50 ohm")
+    line.semilogx(sweep["frequency"] / 1e9, 100 * (delay / DELAY - 1), label="delay over 500 ps")
+    for edge in STATED_BAND:
+        line.axvline(edge / 1e9, color="0.6", linestyle=":", linewidth=1)
+    line.axhspan(-100 * IMPEDANCE_TOLERANCE, 100 * IMPEDANCE_TOLERANCE, color="0.92")
+    line.set_xlabel("frequency (GHz)")
+    line.set_ylabel("error (%)")
+    line.set_ylim(-10, 10)
+    line.grid(True, linewidth=0.4)
+    line.legend(loc="lower left", fontsize=8)
+    line.set_title("lossless Z0 and delay, open and short", fontsize=9)
+
+    figure.suptitle("MURVA channel from ngspice .ac", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -538,7 +734,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m murva.channel")
     parser.add_argument("--write", metavar="SPICE", help="write channel_pair and channel_line")
     parser.add_argument("--check", action="store_true", help="run the ngspice checks on the written file")
-    parser.add_argument("--plot", metavar="PNG", help="plot |S21| and FEXT to 3 GHz")
+    parser.add_argument("--plot", metavar="PNG", help="plot |S21|, FEXT, Z0 and delay to 3 GHz")
     parser.add_argument("--workdir", help="keep the check decks and logs here")
     args = parser.parse_args(argv)
     if not args.write:
