@@ -98,12 +98,17 @@ Channel
 - A ladder whose DC internal inductance is L0 adds at most omega * L0 / 2 of resistance at omega,
   and a laminate's loss tangent gives a few tenths of a dB at 800 MHz. With a physical L0 the
   5 dB must therefore come mostly from DC resistance. The conductor is now thin (its skin depth
-  equals its thickness at 2 GHz) with 56.5 ohm at DC and 3.3 nH of DC internal inductance, 15% of
-  the 21.8 nH external. The dielectric has a loss tangent of 0.02, and L and C centre Z0 and
-  delay over 10 MHz to 1.6 GHz. The channel test now holds Z0 and delay to 3% over that band.
+  equals its thickness at 2 GHz) with 56.5 ohm at DC and 3.2 nH of DC internal inductance, 15% of
+  the 21.9 nH external. The dielectric has a loss tangent of 0.02, and L and C centre Z0 and
+  delay over 10 MHz to 1.6 GHz. The skin ladder has three stages (2, 4 and 8 GHz) where it had
+  four. The channel test now holds Z0 and delay to 3% over that band.
 - Between 50 ohm ports the new line loses 3.9 dB at DC. In the lane the near end is a current
   driver, so the far-end DC level does not drop, but the near-end pad's low level falls by the
-  driver current times 56.5 ohm (about 0.45 V at 8 mA).
+  driver current times 56.5 ohm (about 0.45 V at 8 mA). For that drive (open near end and 50
+  ohm far end, 250 fF at each) the section chain gives a unit-pulse cursor of 0.77 of the DC
+  level and post-cursors of 0.146, 0.049 and 0.018, against 0.82, 0.125, 0.034 and 0.008 for the
+  old line, so the lane's eye may be somewhat smaller. The lane has not been rerun on this
+  channel.
 - The unit-response test first used a plain delay, whose spectrum the 25.6 GHz grid truncates,
   and the cursor read 1.037. The case now rolls off with a 28 ps Gaussian.
 

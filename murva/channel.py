@@ -34,9 +34,11 @@ STATED_BAND = (10e6, 1.6e9)      # Hz, where Z0 and delay are held
 # reflects NEXT toward the receiver.
 
 # Pole frequencies of the skin (R-L) and dielectric (R-C) stages. R stays
-# within 7% of the thin-conductor law and the loss tangent within 8% of its
-# value from 100 MHz to 10 GHz. More stages cost lane run time.
-SKIN_POLES = (2e9, 6e9, 20e9)
+# within 6% of the thin-conductor law and the loss tangent within 8% of its
+# value from 100 MHz to 10 GHz. More stages cost lane run time, and the skin
+# poles stay at 8 GHz and under so that no stage is faster than the 16 ps
+# dielectric stage the lane already carries.
+SKIN_POLES = (2e9, 4e9, 8e9)
 DIELECTRIC_POLES = (100e6, 1e9, 10e9)
 DIELECTRIC_BAND = (20e6, 50e9)   # flat loss tangent between these
 FIT_BAND = (1e6, 30e9)

@@ -105,7 +105,7 @@ def test_conductor_law_and_internal_inductance(design):
     frequency = np.logspace(8, 10, 40)
     resistance = channel.series_impedance(line, frequency).real
     expected = channel.conductor_impedance(frequency, dc_resistance).real
-    assert np.all(np.abs(resistance / expected - 1) < 0.07)
+    assert np.all(np.abs(resistance / expected - 1) < 0.06)
 
     # A trace's DC internal inductance is a small part of its external inductance
     internal = channel.internal_inductance(line)
