@@ -181,7 +181,7 @@ def choose_codes(blocks, setup):
     vref_fall = int(np.argmin(abs(taps - (centre - blocks.slicer_offset[1]))))
 
     # sample half a UI after the DQ edges, which leave the far-end pads with the DQS edges
-    delays = strobe.predicted_delay(blocks)
+    delays = blocks.strobe_table.delay[0, :, 0]
     error = abs(wrap_ui(delays - blocks.dq_pad_to_slicer - UI / 2))
     middle = abs(np.arange(strobe.CODES) - strobe.CODES / 2) / strobe.CODES
     strobe_code = int(np.argmin(error + 1e-15 * middle))
@@ -213,8 +213,7 @@ def run(setup, folder):
         "termination_ohm": blocks.termination_ohm,
         "slicer_offset_rise_mv": blocks.slicer_offset[0] * 1e3,
         "slicer_offset_fall_mv": blocks.slicer_offset[1] * 1e3,
-        "tap_min_ps": min(np.diff(blocks.tap_delay)) * 1e12,
-        "tap_max_ps": max(np.diff(blocks.tap_delay)) * 1e12,
+        "strobe_step_max_ps": max(np.diff(blocks.strobe_table.delay[0, :, 0])) * 1e12,
     })
     return figures
 
