@@ -11,6 +11,8 @@ module eye_training #(
   input  logic [8:0]       coarse_start,   // first delay code of the coarse search
   input  logic [8:0]       coarse_step,    // delay codes in a quarter UI
   input  logic [7:0]       vref_settle,    // clocks from a Vref write to counting
+  input  logic [8:0]       delay_minimum,  // shortest delay window taken, in codes
+  input  logic [6:0]       vref_minimum,   // shortest Vref window taken, in codes
   input  logic             strobe_ready,
   input  logic             rx_valid,
   input  logic [15:0][3:0] errors,         // per slicer (2 x DQ + edge), one word's checker errors
@@ -231,7 +233,8 @@ module eye_training #(
 
         // DELAY SWEEP
         // Every code of the chosen polarity at the slicers' current Vref codes. The longest run of
-        // codes where all sixteen slicers pass, clear of both range ends, is centred on.
+        // codes where all sixteen slicers pass, clear of both range ends, is centred on. A run
+        // shorter than delay_minimum is a lucky pass near an edge of the eye and is never taken.
         SWEEP_POINT: begin
           delay_code    <= {best_pol, code};
           delay_load    <= 1'b1;
@@ -247,7 +250,8 @@ module eye_training #(
             end
           end else if (in_run) begin
             in_run <= 1'b0;
-            if (run_low != 9'd0 && (!found || code - 9'd1 - run_low > found_high - found_low)) begin
+            if (run_low != 9'd0 && code - run_low >= delay_minimum
+                && (!found || code - 9'd1 - run_low > found_high - found_low)) begin
               found      <= 1'b1;
               found_low  <= run_low;
               found_high <= code - 9'd1;
@@ -345,8 +349,9 @@ module eye_training #(
               vref_in_run[slicer] <= 1'b0;
               if (vref_run_low[slicer] == 7'd0)
                 touched[slicer] <= 1'b1;
-              else if (!vref_found[slicer]
-                       || level - 7'd1 - vref_run_low[slicer] > vref_high[slicer] - vref_low[slicer]) begin
+              else if (level - vref_run_low[slicer] >= vref_minimum
+                       && (!vref_found[slicer]
+                           || level - 7'd1 - vref_run_low[slicer] > vref_high[slicer] - vref_low[slicer])) begin
                 vref_found[slicer] <= 1'b1;
                 vref_low[slicer]   <= vref_run_low[slicer];
                 vref_high[slicer]  <= level - 7'd1;

@@ -54,6 +54,8 @@ module murva_byte #(
   logic [15:0]      reset_limit, cal_limit, train_limit, align_limit;
   logic [7:0]       strobe_settle, vref_settle, cal_settle;
   logic [8:0]       coarse_start, coarse_step;
+  logic [8:0]       delay_minimum;
+  logic [6:0]       vref_minimum;
 
   logic [2:0]       step;
   logic             busy;
@@ -102,7 +104,7 @@ module murva_byte #(
     .manual_delay(manual_delay), .reset_limit(reset_limit), .cal_limit(cal_limit),
     .train_limit(train_limit), .align_limit(align_limit), .strobe_settle(strobe_settle),
     .vref_settle(vref_settle), .cal_settle(cal_settle), .coarse_start(coarse_start),
-    .coarse_step(coarse_step),
+    .coarse_step(coarse_step), .delay_minimum(delay_minimum), .vref_minimum(vref_minimum),
     .step(step), .busy(busy), .finished(finished), .flags(flags), .dq_trained(dq_trained),
     .drive_code(drive_code), .flip_low(flip_low), .flip_swapped(flip_swapped),
     .delay_code(applied_code), .window_low(window_low), .window_high(window_high),
@@ -154,7 +156,8 @@ module murva_byte #(
 
   eye_training #(.TAPS(TAPS)) training (
     .clk(ck100), .rst_n(rst100_n), .start(train_start), .coarse_start(coarse_start),
-    .coarse_step(coarse_step), .vref_settle(vref_settle), .strobe_ready(strobe_ready),
+    .coarse_step(coarse_step), .vref_settle(vref_settle), .delay_minimum(delay_minimum),
+    .vref_minimum(vref_minimum), .strobe_ready(strobe_ready),
     .rx_valid(received_valid), .errors(checker_errors), .delay_load(training_load),
     .delay_code(training_code), .vref(vref), .counting(counting), .done(train_done),
     .coarse_fail(coarse_fail), .delay_window_end(delay_window_end),

@@ -24,6 +24,8 @@ module registers (
   output logic [7:0]       cal_settle,
   output logic [8:0]       coarse_start,
   output logic [8:0]       coarse_step,
+  output logic [8:0]       delay_minimum,
+  output logic [6:0]       vref_minimum,
 
   // STATUS
   input  logic [2:0]       step,
@@ -55,7 +57,7 @@ module registers (
   // 0x04 drive code 0x05 flip codes 0x06 delay code                0x07 window low
   // 0x08 window high 0x09 Vref edge 0x0a dead slicers              0x0b underflow
   // 0x10 manual delay 0x11-0x14 time-outs 0x15 strobe settle 0x16 Vref settle
-  // 0x17 calibration settle 0x18 coarse start 0x19 coarse step
+  // 0x17 calibration settle 0x18 coarse start 0x19 coarse step 0x1a, 0x1b shortest windows
   // 0x20 + slicer Vref code, 0x30 + slicer error count, 0x40 + DQ alignment
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -73,6 +75,8 @@ module registers (
       cal_settle    <= 8'd4;
       coarse_start  <= 9'd0;
       coarse_step   <= 9'd24;
+      delay_minimum <= 9'd8;
+      vref_minimum  <= 7'd4;
       flags_held    <= 11'd0;
     end else begin
       start        <= 1'b0;
@@ -98,6 +102,8 @@ module registers (
           8'h17: cal_settle    <= write_data[7:0];
           8'h18: coarse_start  <= write_data[8:0];
           8'h19: coarse_step   <= write_data[8:0];
+          8'h1a: delay_minimum <= write_data[8:0];
+          8'h1b: vref_minimum  <= write_data[6:0];
           default: ;
         endcase
       end
@@ -152,6 +158,8 @@ module registers (
           4'h7: read_data <= {8'd0, cal_settle};
           4'h8: read_data <= {7'd0, coarse_start};
           4'h9: read_data <= {7'd0, coarse_step};
+          4'ha: read_data <= {7'd0, delay_minimum};
+          4'hb: read_data <= {9'd0, vref_minimum};
           default: read_data <= 16'h0000;
         endcase
         4'h2: read_data <= {9'd0, vref[address[3:0]]};

@@ -130,6 +130,8 @@ def main():
         if result.get("trained_rates"):
             print(f"{corner}_worst_trained_rate = {max(result['trained_rates']):.3g}")
             print(f"{corner}_vref_from_centre_max = {max(abs(value) for value in result['vref_from_centre'])}")
+            print(f"{corner}_margin_ui_min = {min(result['margin_ui']):.3f}")
+            print(f"{corner}_margin_mv_min = {min(result['margin_mv']):.1f}")
         print(f"{corner}_strobe_writes = {result['rules']['writes']}")
     (folder / "summary.json").write_text(json.dumps(detail, indent=1))
     return 0

@@ -271,15 +271,19 @@ async def training_case(dut):
     cocotb.start_soon(link_plant.comparator_loop())
     cocotb.start_soon(link_plant.run())
 
+    # an eighth of a UI is the shortest delay window taken; the short line of the range-end case
+    # spreads half a UI over every code
     coarse_step = plant.quarter_ui_codes(params.strobe_delay)
+    delay_minimum = max(8, coarse_step // 2)
     if CASE.get("window_end"):
-        coarse_step = max(1, strobe.CODES // 3)
+        coarse_step, delay_minimum = strobe.CODES // 3, strobe.CODES // 4
     await write_register(dut, 0x19, coarse_step)
     await write_register(dut, 0x18, 0)
+    await write_register(dut, 0x1A, delay_minimum)
     await write_register(dut, 0x00, 1)
     step = await wait_finished(dut, CASE.get("cycles", 200000))
 
-    result = {"case": CASE["name"], "step": step, "coarse_step": coarse_step}
+    result = {"case": CASE["name"], "step": step, "coarse_step": coarse_step, "delay_minimum": delay_minimum}
     flags = await read_register(dut, 0x02)
     result["flags"] = {name: (flags >> bit) & 1 for bit, name in enumerate(FLAG_NAMES)}
     result["drive_code"] = await read_register(dut, 0x04)
@@ -308,6 +312,10 @@ async def training_case(dut):
         result["trained_rates"] = rates
         centres = [int(link_plant.link.centre(dq, edge, model_code, polarity)) for dq in range(8) for edge in (0, 1)]
         result["vref_from_centre"] = [vrefs[slicer] - centres[slicer] for slicer in range(16)]
+        margins = [link_plant.link.margin(dq, edge, vrefs[2 * dq + edge], model_code, polarity)
+                   for dq in range(8) for edge in (0, 1)]
+        result["margin_ui"] = [float(margin[0]) for margin in margins]
+        result["margin_mv"] = [1e3 * float(margin[1]) for margin in margins]
         result["loopback_latency"] = await mission_loopback(dut)
     result["rules"] = {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8, "early_count": rules.early_count,
                        "messages": rules.messages}
