@@ -37,8 +37,9 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - serious
      - 7-bit ladder, 128 taps of 4 mV from VDDQ - 20 to VDDQ - 528 mV, at most 100 uA.
      - ``vref_taps`` bench, rows vref_top, vref_bottom, vref_step_max, vref_step_min and
-       vref_ladder_current, met at tt. The offset bench and the logic's window-at-range-end case
-       are not built yet.
+       vref_ladder_current, met at tt. The ``logic`` bench trains all eight DQ on the tt, slow
+       and fast models and has a case with a window at a range end. The offset bench is not
+       built yet.
    * - R4
      - serializer_final had no retiming latch, so its inputs changed inside a 625 ps slot and
        the pad showed a runt whenever the bits differed.
@@ -77,14 +78,17 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - moderate
      - Weights count down in odd intervals, so a selector moves only at zero weight, and a
        boundary is crossed in two writes.
-     - The code mapping is in the strobe path's control lines. A code walk with the strobe
-       running is not built yet and is listed in signoff/pending.
+     - The code mapping is in the strobe path's control lines. The ``logic`` bench checks on
+       every write that a selector moves only while its weights are zero, and that every code
+       gives ``strobe_controls(code)``. A code walk with the strobe running is not built yet and
+       is listed in signoff/pending.
    * - R9
      - At fast the delay range is 1.24 UI, so for a third of insertion delays no whole window
        fits.
      - moderate
      - A polarity bit swaps clk and clk_b. See S1, which shows that this fix is not enough.
-     - Not covered yet.
+     - ``logic`` bench case window_end: a delay line half a UI long across a window edge of the
+       fast model is flagged, never centred on.
    * - R10
      - The slow termination is 59 to 62 ohm, so the reflection is 8.5 to 10.5% and returns off
        the open near end.
@@ -110,9 +114,10 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - Coarse search, sweeps and polarity swaps move the selectors at full weight with the
        strobe running, so runts reach the strobe dividers and the FIFO write pointer.
      - serious
-     - Not built yet. The logic must hold the strobe dividers and the receive FIFO in reset
-       during every delay or polarity write and count only bits sampled after release.
-     - Listed in signoff/pending with the logic.
+     - The logic holds the strobe dividers and both sides of every receive FIFO in reset during
+       every delay or polarity write, and counts from two words after the FIFOs restart.
+     - ``logic`` bench checks the reset on every write to the strobe lines, and that counting
+       never starts before the last stale word after a restart, at tt, slow and fast.
    * - S3
      - High resistance at -40 C gives IREF of 75 uA, so a driver needing code 50 at typical needs
        67 of 63, and low resistance at 100 C needs code 35.
@@ -125,16 +130,15 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - Separate FIFOs per DQ, each with its own synchroniser, can start reading one word apart,
        which word alignment cannot see.
      - moderate
-     - Not built yet. All eight FIFO reads must start from one shared synchronised enable after
-       a fixed fill depth.
-     - Listed in signoff/pending with the logic.
+     - All eight FIFO reads start from one shared synchronised enable after a fixed fill depth,
+       and word alignment compares every DQ with the words sent, so a word apart is flagged.
+     - ``logic`` bench case fifo_word_apart (DQ 5 one FIFO word late, align_skew flagged).
    * - S5
      - The self-synchronising PRBS checker reports an all-zero stream as error-free.
      - serious
-     - Not built yet. The checker must count an error whenever its history register is all
-       zeros, and the logic bench needs a stuck-low DQ case.
-     - Listed in signoff/pending with the logic. The lane compares with the bits sent, so a
-       dead pin fails it.
+     - The checker counts an error whenever its history register is all zeros.
+     - ``logic`` bench case stuck_low (DQ 3 flagged, its two slicers marked dead), and the planted
+       fault checker_zero_history. The lane compares with the bits sent, so a dead pin fails it.
    * - S6
      - The drawn slicer pair is never run in the lane, so layout parasitics could slow its
        decision unseen.
