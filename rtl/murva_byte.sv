@@ -180,7 +180,7 @@ module murva_byte #(
   end
 
   for (genvar dq = 0; dq < 8; dq++) begin : transmit
-    prbs_generator generator (
+    prbs_generator #(.RESET_SEED({7'(dq + 1), 8'ha5})) generator (
       .clk(ck100), .rst_n(rst100_n), .long_sequence(transmit_mode == 2'd1),
       .load(mode_seen != transmit_mode),
       .seed(transmit_mode == 2'd1 ? 15'h2b5d : {7'(dq + 1), 8'ha5}), .word(generated[dq])

@@ -1,5 +1,7 @@
 // PRBS7 or PRBS15 generator, sixteen bits a clock, bit 0 first in time.
-module prbs_generator (
+module prbs_generator #(
+  parameter logic [14:0] RESET_SEED = 15'h7fff
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        long_sequence,  // 1 selects PRBS15 (x^15 + x^14 + 1), 0 PRBS7 (x^7 + x^6 + 1)
@@ -26,7 +28,7 @@ module prbs_generator (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history <= seed;
+      history <= RESET_SEED;
       word    <= 16'b0;
     end else if (load) begin
       history <= seed;
