@@ -3,12 +3,13 @@ from dataclasses import dataclass
 import numpy as np
 
 from murva import blocks as block_runs
-from murva import measure, ngspice, prbs, strobe, waveform
+from murva import measure, model, ngspice, prbs, strobe, training, waveform
 from murva.bench import (CK200_PERIOD, CK800_PERIOD, CLOCK_START, UI, bus, bus_lines, clock_source, digital,
                          iref_sources, supply)
 
 SERIAL_ORDER = [0, 4, 2, 6, 1, 5, 3, 7]   # txd bit of each serial bit of a word, in time order
 RECEIVE_ORDER = [3, 7, 1, 5, 2, 6, 0, 4]  # rxd bit of each received bit of a word, in time order
+EYE_SKIP = 16                              # bits left out of the eye while the line fills
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
 
 
@@ -44,6 +45,7 @@ class Codes:
     vref_rise: int
     vref_fall: int
     strobe: int
+    polarity: int = 0
 
 
 @dataclass
@@ -167,35 +169,41 @@ def received_bits(waves, start, vdd):
     return bits
 
 
-# CODE CHOICE
 def wrap_ui(time):
     """Time folded into [-UI/2, UI/2)."""
     return (np.asarray(time) + UI / 2) % UI - UI / 2
 
 
-def choose_codes(blocks, setup):
-    """Codes that put the slicers at the centre of the expected eye."""
-    vddq = setup["vddq"]
-    current = blocks.driver_current[blocks.drive_code]
-    low = vddq - current * blocks.termination_ohm
-    centre = (vddq + low) / 2
-    taps = np.array(blocks.tap_voltage)
-    vref_rise = int(np.argmin(abs(taps - (centre - blocks.slicer_offset[0]))))
-    vref_fall = int(np.argmin(abs(taps - (centre - blocks.slicer_offset[1]))))
+# CODES FROM THE LOGIC
+def trained_codes(params, folder):
+    """The logic's calibration and training on the corner's model; DQ 0 of the byte is this lane."""
+    trained = training.train(params, folder)
+    codes = Codes(trained["drive_code"], trained["vref_rise"][0], trained["vref_fall"][0], trained["delay_code"],
+                  trained["polarity"])
+    return codes, trained
 
-    # sample half a UI after the DQ edges, which leave the far-end pads with the DQS edges
-    delays = blocks.strobe_table.delay[0, :, 0]
-    error = abs(wrap_ui(delays - blocks.dq_pad_to_slicer - UI / 2))
-    middle = abs(np.arange(strobe.CODES) - strobe.CODES / 2) / strobe.CODES
-    strobe_code = int(np.argmin(error + 1e-15 * middle))
-    return Codes(blocks.drive_code, vref_rise, vref_fall, strobe_code), centre, delays[strobe_code]
+
+def model_eye(params, codes, stimulus, serial, aggressor, far_first_bit):
+    """The model's far-pad eye over the lane's own bits, with the aggressor where the lane puts it."""
+    link = model.Link(params, codes.drive)
+    victim_start = far_first_bit - link.boundary
+    aggressor_start = CLOCK_START + stimulus.transmit_delay
+    skipped = int(np.floor((victim_start - aggressor_start) / UI))
+    delay = aggressor_start + skipped * UI - victim_start
+    last = min(len(serial), stimulus.words * 8)
+    eye = link.pattern_eye(serial[:last], aggressor[max(skipped, 0):], delay, skip=EYE_SKIP)
+    return eye, link
 
 
 # RUN
 def run(setup, folder):
     folder = folder / "lane"
-    blocks = block_runs.characterise(setup, folder)
-    codes, centre, predicted = choose_codes(blocks, setup)
+    found = block_runs.characterise(setup, folder)
+    params = block_runs.to_params(found)
+    params.slicer_offset[0] = found.slicer_offset
+    params.source["slicer_offset"] += "; DQ 0 is the lane's own pair, as simulated"
+    params.to_json(folder / "params.json")
+    codes, trained = trained_codes(params, folder / "training")
 
     stimulus = Stimulus()
     serial = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
@@ -205,18 +213,25 @@ def run(setup, folder):
                 levels=["clocking", "tx_slice", "strobe_tx", "rx_slice", "strobe_rx"], control=lane_control(stimulus))
 
     figures = measure_lane(folder / "lane.txt", setup, stimulus, serial)
+    predicted, link = model_eye(params, codes, stimulus, serial, aggressor, figures.pop("far_first_bit_s"))
+    error = (predicted.height_mv - figures["eye_height_mv"]) / figures["eye_height_mv"] * 100
     figures.update({
+        "model_eye_error_pct": abs(error),
+        "model_eye_signed_error_pct": error,
+        "model_eye_height_mv": predicted.height_mv,
+        "model_eye_width_ui": predicted.width_ui,
+        "model_margin_ui": link.margin(0, 0, codes.vref_rise, codes.strobe, codes.polarity)[0],
         "drive_code": codes.drive,
         "vref_code_rise": codes.vref_rise,
         "vref_code_fall": codes.vref_fall,
         "strobe_code": codes.strobe,
-        "strobe_delay_ps": predicted * 1e12,
-        "eye_centre_expected_mv": (setup["vddq"] - centre) * 1e3,
-        "drive_current_ma": blocks.driver_current[codes.drive] * 1e3,
-        "termination_ohm": blocks.termination_ohm,
-        "slicer_offset_rise_mv": blocks.slicer_offset[0] * 1e3,
-        "slicer_offset_fall_mv": blocks.slicer_offset[1] * 1e3,
-        "strobe_step_max_ps": max(np.diff(blocks.strobe_table.delay[0, :, 0])) * 1e12,
+        "strobe_polarity": codes.polarity,
+        "strobe_delay_ps": params.strobe_delay[codes.polarity, codes.strobe, 0] * 1e12,
+        "drive_current_ma": params.driver_current[codes.drive] * 1e3,
+        "termination_ohm": params.termination_ohm,
+        "slicer_offset_rise_mv": found.slicer_offset[0] * 1e3,
+        "slicer_offset_fall_mv": found.slicer_offset[1] * 1e3,
+        "strobe_duty_min_pct": float(np.min(params.strobe_duty)) * 100,
     })
     return figures
 
@@ -234,7 +249,7 @@ def measure_lane(path, setup, stimulus, serial):
     # FAR-END EYE
     far = waves["v(dq_far)"]
     first = measure.bit_grid(far.time, far.values, UI, serial, max_shift=len(serial))
-    skip = 16
+    skip = EYE_SKIP
     last = min(len(serial), int((far.time[-1] - first) / UI) - 1)
     window = serial[skip:last]
     result = measure.eye(far.time, far.values, UI, first + skip * UI, window)
@@ -262,6 +277,7 @@ def measure_lane(path, setup, stimulus, serial):
         "prbs7_errors": errors,
         "bits_compared": compared,
         "first_bit_received": -shift,
+        "far_first_bit_s": first,
         "eye_height_mv": result.height_mv,
         "eye_width_ui": result.width_ui,
         "energy_pj_per_bit": energy.total_pj,
