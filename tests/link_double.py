@@ -55,3 +55,10 @@ class Link:
 
     def centre(self, dq, edge, code, polarity):
         return VREF_CENTRES[dq][edge]
+
+    def margin(self, dq, edge, vref_code, code, polarity):
+        """Twice the nearer distance to the rectangle's sides, at 6 ps a delay code and 4 mV a Vref code."""
+        low, high = self.params.delay_window
+        across = 2 * min(code - low, high - code) * 6e-12 / UI
+        up = 2 * (VREF_HALF - abs(vref_code - VREF_CENTRES[dq][edge])) * 4e-3
+        return across, up
