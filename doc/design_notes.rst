@@ -236,3 +236,10 @@ Logic
   bits, so Icarus sent the whole 31-bit vector again for every bit and a training run took 47 s
   (``logic`` bench, stand-in case). Blocks of bits that depend only on earlier blocks, each one
   vector operation, and checkers built the same way, bring it to 17 s.
+- eye_training: in the range-end case on the fast model, two codes of lucky passes near an eye
+  edge (codes 124 and 125) formed the only run clear of the range ends, so training centred on
+  them and stopped at the final point with final_fail instead of delay_window_end (``logic``
+  bench, window_end case). A run shorter than a set minimum (an eighth of a UI from the bench,
+  4 codes for Vref) is no longer taken.
+- prbs_generator: the reset loaded the seed input, which is a mux of the transmit mode, so Yosys
+  made 67 flops with an asynchronous load. The reset now loads a constant seed per DQ.

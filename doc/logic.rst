@@ -148,6 +148,9 @@ Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written t
    * - 0x18, 0x19
      - coarse search
      - first delay code 0, codes in a quarter UI 24
+   * - 0x1a, 0x1b
+     - shortest windows
+     - delay window 8 codes, Vref window 4 codes; shorter runs are never centred on
    * - 0x20 + slicer
      - Vref
      - trained Vref code, slicer = 2 x DQ + edge (edge 0 rise, 1 fall)
@@ -191,14 +194,16 @@ error, so a stuck-low DQ never passes.
    at both polarities. The polarity and delay whose worst slicer has the longest run of passing
    Vref codes win, and each slicer starts at the centre of its own run there.
 2. Delay sweep over every code of that polarity. The longest run of codes at which all sixteen
-   slicers pass, and that touches neither range end, is centred on.
+   slicers pass, that touches neither range end and is at least the shortest delay window long,
+   is centred on.
 3. Vref sweep of all 128 codes on every slicer at once, at that delay. Each slicer is centred on
-   its longest run of passing codes.
+   its longest run of passing codes that is at least the shortest Vref window long.
 4. A second delay sweep at the centred Vref codes gives the final delay.
 5. The final point is measured once more, and each DQ whose two slicers pass is marked trained.
 
 A delay window touching a range end is never centred on, and if no other exists the training
-stops with delay_window_end. A Vref run touching code 0 or 127 stops it with vref_window_end. The
+stops with delay_window_end. The shortest windows keep out runs of lucky passes where the error
+rate is near 1e-3, which pass 256 bits often enough to form runs of a few codes at an eye edge. A Vref run touching code 0 or 127 stops it with vref_window_end. The
 polarity is chosen by the coarse search only and the sweeps never change it.
 
 Word alignment
@@ -223,6 +228,8 @@ Testbench
   and polarity. A bit is wrong with that probability, drawn from a numpy Generator with a fixed
   seed. The plant works on words: rxd carries the txd bits of three ck200 cycles earlier, one bit
   later at polarity 1, and the first two words after the dividers start are random.
+- The bench sets the coarse step to a quarter UI and the shortest delay window to an eighth of a
+  UI, from the mean step of ``params.strobe_delay``.
 - The strobe dividers stop while strobe_rst_n is low and start glitch-free two strobe/4 edges
   after it rises. strobe/4 runs at the ck200 rate 1.2 ns after it.
 
@@ -247,6 +254,9 @@ Testbench
        delay_window_end is set
    * - decoder
      - every code written through the register port gives ``strobe_controls(code)`` on the lines
+   * - timeouts
+     - dividers that never start, then a calibration limit of 256 clocks, then a training limit of
+       512 clocks: each sets its own time-out flag alone and stops the byte
    * - reset
      - no output X or Z after reset (Icarus starts every flop at X)
 
@@ -258,3 +268,47 @@ transmitted streams keep the PRBS7 recurrence. The good tt case writes the codes
 
 ``murva.training.train(params, folder, seed)`` runs the same good case on the model built from
 any Params and raises if the simulation fails or the training flags an error.
+
+Results
+-------
+
+From ``signoff sim signoff/murva.toml logic --corner tt`` (the bench runs the tt, slow and fast
+models itself), about 1.6 CPU minutes. Rates and margins are the model's estimates at the trained
+point, with its 10 ps rms jitter and 2 mV rms noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - drive code
+     - 45
+     - 53
+     - 38
+   * - delay code, polarity
+     - 68, 0
+     - 78, 1
+     - 149, 0
+   * - DQ trained
+     - 8
+     - 8
+     - 8
+   * - largest estimated error rate at a trained point
+     - 1e-300
+     - 1e-300
+     - 1e-300
+   * - Vref code against the model's centre, largest
+     - 1
+     - 1
+     - 1
+   * - smallest margin at 1e-12, UI and mV
+     - 0.473, 119.9
+     - 0.302, 125.1
+     - 0.540, 124.3
+
+Every case passed (failures 0), the failing calibration was flagged, and no output was unknown
+after reset. With the planted fault checker_zero_history on a copy, the stuck_low case is missed
+and the bench prints failures = 1. Only the tap count of today's strobe path (14) has been run.

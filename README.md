@@ -60,6 +60,10 @@ it simulated and no more.
 | Vref top and bottom tap below VDDQ | 20 and 528 mV, 4 mV steps | | vref_taps, tt |
 | Vref ladder current | 77 uA | 100 uA | vref_taps, tt |
 | Pad and ESD capacitance at 1.6 V | 250 fF | | pad_cap, tt |
+| Logic bench cases failed (RTL in Icarus on the tt, slow and fast models) | 0 | 0 | logic |
+| DQ trained, both slicers passing at the trained point | 8 of 8 | 8 | logic, tt model |
+| Smallest margin at the trained point, slow model (estimate) | 0.302 UI, 125 mV | | logic, slow model |
+| Failing calibration flagged, outputs unknown after reset | 1, 0 | 1, 0 | logic |
 
 The lane figures at tt are from the lane bench's transistor run at tt (`signoff sim
 signoff/murva.toml lane --corner tt`, 18 words of PRBS7, 33 CPU minutes), measured with
