@@ -22,14 +22,17 @@ def sources():
     return rtl + [BENCH / "tb_byte.sv"]
 
 
-def build(folder):
-    """Compile the RTL and the testbench top in Icarus with the strobe path's tap count."""
+def build(folder, taps=None):
+    """Compile the RTL and the testbench top in Icarus, by default with the strobe path's tap count."""
     from cocotb_tools.runner import get_runner
 
+    taps = strobe.TAPS if taps is None else taps
+    if isinstance(taps, bool) or not isinstance(taps, int) or not 3 <= taps <= 32:
+        raise ValueError(f"tap count must be an integer from 3 to 32, not {taps!r}")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=sources(), hdl_toplevel=TOP, parameters={"TAPS": strobe.TAPS},
+    runner.build(sources=sources(), hdl_toplevel=TOP, parameters={"TAPS": taps},
                  build_dir=folder / "sim_build", timescale=("1ns", "1ps"), always=True,
                  log_file=folder / "build.log")
     return runner

@@ -82,3 +82,24 @@ def test_training_finds_the_known_centre(icarus):
     assert result["vref_rise"] == [centre[0] for centre in link_double.VREF_CENTRES]
     assert result["vref_fall"] == [centre[1] for centre in link_double.VREF_CENTRES]
     assert result["loopback_latency"] is not None
+
+
+def test_rule_monitors_count_forced_violations(icarus):
+    runner, folder = icarus
+    counts = training.run_case(runner, folder, {"name": "rules"}, "rules_case")["counts"]
+    assert counts == {"released": 1, "s2_after_weights": 1, "r8_after_even": 1, "r8_after_odd_at_zero": 1,
+                      "r8_after_odd_loaded": 2}
+
+
+def test_decoder_with_a_longer_delay_line(tmp_path):
+    """The strobe path may grow to 22 taps: every one of its 336 codes must still decode."""
+    runner = training.build(tmp_path, taps=22)
+    result = training.run_case(runner, tmp_path, {"name": "decoder"}, "decoder_case")
+    assert result["taps"] == 22 and result["codes"] >= 21 * 16
+    assert result["mismatch_count"] == 0 and result["rules"]["r8"] == 0
+
+
+@pytest.mark.parametrize("taps", [2, 40, 14.0, True])
+def test_build_needs_a_tap_count(tmp_path, taps):
+    with pytest.raises(ValueError):
+        training.build(tmp_path, taps=taps)

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
+from cocotb.handle import Force, Release
 from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange
 
 from murva import plant, strobe
@@ -85,7 +86,7 @@ class Rules:
 
     async def strobe_writes(self):
         dut = self.dut
-        selectors = strobe.SELECTORS
+        selectors = (int(dut.TAPS.value) + 1) // 2
         last = int(dut.strobe_lines.value)
         while True:
             await ValueChange(dut.strobe_lines)
@@ -372,7 +373,8 @@ async def decoder_case(dut):
     cocotb.start_soon(rules.strobe_writes())
     mismatches = []
     previous = 0
-    order = list(range(strobe.CODES)) + list(range(strobe.CODES - 1, -1, -7))
+    codes = (int(dut.TAPS.value) - 1) * strobe.WEIGHTS
+    order = list(range(codes)) + list(range(codes - 1, -1, -7))
     for code in order:
         polarity = (code // 5) & 1
         await write_register(dut, 0x10, (polarity << 9) | code)
@@ -388,7 +390,7 @@ async def decoder_case(dut):
         if seen != lines or int(dut.pol.value) != polarity or not int(dut.strobe_rst_n.value):
             mismatches.append({"code": code, "expected": lines, "seen": seen})
         previous = code
-    save({"case": "decoder", "codes": len(order), "mismatches": mismatches[:5], "mismatch_count": len(mismatches),
+    save({"case": "decoder", "taps": int(dut.TAPS.value), "codes": len(order), "mismatches": mismatches[:5], "mismatch_count": len(mismatches),
           "last": previous, "rules": {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8,
                                       "messages": rules.messages}})
 
@@ -416,3 +418,38 @@ async def timeout_case(dut):
         flags = await read_register(dut, 0x02)
         outcomes[name] = {"step": step, "flags": [flag for bit, flag in enumerate(FLAG_NAMES) if (flags >> bit) & 1]}
     save({"case": CASE["name"], "outcomes": outcomes})
+
+
+@cocotb.test()
+async def rules_case(dut):
+    """The S2 and R8 monitors must count writes made against the rules (lines forced by the bench)."""
+    await reset(dut)
+    rules = Rules(dut)
+    cocotb.start_soon(rules.strobe_writes())
+    await write_register(dut, 0x00, 2)
+    for _ in range(40):
+        await FallingEdge(dut.ck100)
+    counts = {"released": int(dut.strobe_rst_n.value)}
+
+    # weights moved with the dividers running
+    dut.dut.wb.value = Force(0x00FF)
+    await FallingEdge(dut.ck100)
+    counts["s2_after_weights"] = rules.s2
+
+    # even selector moved with weights on its tap, and the odd one with weights on its own
+    dut.dut.sel_even.value = Force(2)
+    await FallingEdge(dut.ck100)
+    counts["r8_after_even"] = rules.r8
+    dut.dut.wb.value = Force(0)
+    await FallingEdge(dut.ck100)
+    dut.dut.sel_odd.value = Force(2)
+    await FallingEdge(dut.ck100)
+    counts["r8_after_odd_at_zero"] = rules.r8
+    dut.dut.wb.value = Force(0xFFFF)
+    await FallingEdge(dut.ck100)
+    dut.dut.sel_odd.value = Force(4)
+    await FallingEdge(dut.ck100)
+    counts["r8_after_odd_loaded"] = rules.r8
+    for name in ("wb", "sel_even", "sel_odd"):
+        getattr(dut.dut, name).value = Release()
+    save({"case": CASE["name"], "counts": counts, "writes": rules.writes})
