@@ -311,4 +311,5 @@ point, with its 10 ps rms jitter and 2 mV rms noise.
 
 Every case passed (failures 0), the failing calibration was flagged, and no output was unknown
 after reset. With the planted fault checker_zero_history on a copy, the stuck_low case is missed
-and the bench prints failures = 1. Only the tap count of today's strobe path (14) has been run.
+and the bench prints failures = 1. The training cases ran with the 14 taps of today's strobe
+path; the decoder and the reset test also ran at 22 taps (tests/test_logic_training.py).
