@@ -109,7 +109,9 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - serious
      - Still open. The delay line must cover one UI plus the widest window in one polarity,
        about 21 intervals of 60 ps at fast, and training must not count polarity as range.
-     - Not covered. Listed in signoff/pending.
+     - The logic's training picks the polarity in its coarse search only and sweeps the delay
+       within it, and its decoder runs at 22 taps (``logic`` bench and tests). The delay line's
+       length is not covered and is listed in signoff/pending.
    * - S2
      - Coarse search, sweeps and polarity swaps move the selectors at full weight with the
        strobe running, so runts reach the strobe dividers and the FIFO write pointer.

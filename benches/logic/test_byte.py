@@ -372,7 +372,6 @@ async def decoder_case(dut):
     rules = Rules(dut)
     cocotb.start_soon(rules.strobe_writes())
     mismatches = []
-    previous = 0
     codes = (int(dut.TAPS.value) - 1) * strobe.WEIGHTS
     order = list(range(codes)) + list(range(codes - 1, -1, -7))
     for code in order:
@@ -389,9 +388,8 @@ async def decoder_case(dut):
         seen = {"sel_even": int(dut.sel_even.value), "sel_odd": int(dut.sel_odd.value), "wb": int(dut.wb.value)}
         if seen != lines or int(dut.pol.value) != polarity or not int(dut.strobe_rst_n.value):
             mismatches.append({"code": code, "expected": lines, "seen": seen})
-        previous = code
     save({"case": "decoder", "taps": int(dut.TAPS.value), "codes": len(order), "mismatches": mismatches[:5], "mismatch_count": len(mismatches),
-          "last": previous, "rules": {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8,
+          "rules": {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8,
                                       "messages": rules.messages}})
 
 
