@@ -313,5 +313,6 @@ Every case passed (failures 0), the failing calibration was flagged, and no outp
 after reset. With the planted fault checker_zero_history on a copy, the stuck_low case is missed
 and the bench prints failures = 1. Scratch runs of the good case with noise seeds 2 to 4 at
 each corner also trained all eight DQ with no flag, with smallest margins of 0.463 to 0.474 UI
-(tt), 0.318 to 0.336 UI (slow) and 0.531 to 0.556 UI (fast). The training cases ran with the 14 taps of today's strobe
-path; the decoder and the reset test also ran at 22 taps (tests/test_logic_training.py).
+(tt), 0.318 to 0.336 UI (slow) and 0.531 to 0.556 UI (fast). The training cases ran with the
+14 taps of today's strobe path; the decoder and the reset test also ran at 22 taps
+(tests/test_logic_training.py).
