@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from murva import blocks, model, ngspice  # noqa: E402
+from murva import blocks, lane, model, ngspice, prbs  # noqa: E402
 from murva.bench import UI  # noqa: E402
 
 
@@ -22,6 +22,13 @@ def figures(params, drive_code):
     worst_volts = np.unravel_index(np.argmin(margins[:, :, 1]), margins.shape[:2])
 
     eye, _ = link.worst_case_eye()
+
+    # the lane's own PRBS7 and aggressor bits, by superposition
+    stimulus = lane.Stimulus()
+    bits = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
+    aggressor = prbs.prbs15(len(bits), seed=stimulus.aggressor_seed)
+    pattern = link.pattern_eye(bits, aggressor)
+
     result = {
         "margin_ui": margins[:, :, 0].min(),
         "margin_mv": margins[:, :, 1].min() * 1e3,
@@ -29,6 +36,8 @@ def figures(params, drive_code):
         "margin_mv_slicer": worst_volts[0] * 2 + worst_volts[1],
         "eye_height_mv": eye.height * 1e3,
         "eye_width_ui": eye.width,
+        "prbs7_eye_height_mv": pattern.height_mv,
+        "prbs7_eye_width_ui": pattern.width_ui,
         "drive_code": drive_code,
         "drive_current_ma": link.current * 1e3,
         "termination_ohm": params.termination_ohm,
@@ -40,6 +49,9 @@ def figures(params, drive_code):
         "estimate_rate_log10": math.log10(model.TARGET_RATE),
         "estimate_noise_rms_mv": params.noise_rms * 1e3,
         "estimate_jitter_rms_ps": params.jitter_rms * 1e12,
+        "estimate_offset_sigma_mv": blocks.TRAINED_OFFSET_SIGMA * 1e3,
+        "estimate_byte_skew_ps": np.ptp(params.dq_skew) * 1e12,
+        "estimate_kickback_mv": params.kickback * 1e3,
     }
     for name, value in link.voltage_budget().terms.items():
         result[f"budget_voltage_{name}_mv"] = value * 1e3

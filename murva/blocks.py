@@ -204,7 +204,14 @@ def slicer_apertures(setup, folder):
     """
     late = aperture_run(setup, folder, APERTURE_BIAS)
     early = aperture_run(setup, folder, -APERTURE_BIAS)
-    return tuple((late[slicer] - early[slicer]) / APERTURE_BIAS for slicer in range(2))
+    return tuple(aperture_width(late[slicer], early[slicer]) for slicer in range(2))
+
+
+def aperture_width(late, early, bias=APERTURE_BIAS):
+    """Uniform-window width from the step times of the (1 + bias) / 2 and (1 - bias) / 2 points."""
+    if not late > early:
+        raise ngspice.SimulationError(f"aperture: the late point {late:.3g} s is not after the early one {early:.3g} s")
+    return (late - early) / bias
 
 
 # CALIBRATION

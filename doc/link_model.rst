@@ -1,0 +1,144 @@
+Link model
+==========
+
+The link model (``murva/model.py``) is a peak-distortion model of one byte at one drive code. It
+is built from block runs that the same command makes at the same corner (``murva/blocks.py``),
+so every figure it gives follows the transistors of that corner. Every rate it gives is an
+estimate that assumes 10 ps rms random jitter on the sampling instant and 2 mV rms noise at the
+slicer input, both Gaussian.
+
+Pulse and bit grid
+------------------
+
+The far-pad response to one UI of driver current is simulated once, at the calibrated code, and
+scaled by the driver current of the code in use. The line idles at VDDQ, and a 0 bit draws
+current, so the far pad is
+
+    v(t) = VDDQ - I(code) * sum over 0 bits k of p(t - k UI) - sum over aggressor 0 bits k of x(t - k UI)
+
+where p is the pulse per ampere and x the victim's response to one UI of the aggressor's 8 mA.
+The bit boundary at the far pad is the crossing of a 1010 pattern built from p, which is also
+where the strobe crosses, because DQ and DQS leave the transmitter edge-aligned over equal
+channels. The strobe table's delay is measured from that crossing.
+
+Worst-case eye
+--------------
+
+At each phase the eye height is the main cursor less the sum of the magnitudes of every other
+cursor and of every crosstalk cursor, with the aggressor at the phase that hurts most. The eye
+height is the largest of these, and the width is the part of the UI where it stays open.
+
+Statistical eye
+---------------
+
+At each of 256 phases a UI, the pulse is first averaged over the slicer's aperture. The other
+cursors and the aggressor's cursors (the aggressor launched with the victim) each add their
+value or nothing with equal chance, which gives the exact distribution of the interference on a
+0.25 mV grid. Gaussian noise is added to it, the rate at each threshold is the mean of the two
+bit values' tails, and jitter is applied by averaging the rate over the phase with Gaussian
+weights. Vref kickback moves the threshold either way, so the worse of the two shifted rates is
+kept. A slicer sees this table at its own phase (strobe delay less its DQ's skew) and its own
+threshold (tap voltage plus its offset).
+
+The margin at a point is the opening of the 1e-12 contour through it, taken as twice the
+distance to the nearer side, across in time and up and down in voltage. A point that is not
+centred in its contour loses margin for it.
+
+Training
+--------
+
+The model places each slicer as the logic's training does. Each Vref is centred in its passing
+window at the byte's delay, the byte's delay is centred on the intersection of the sixteen
+slicers' passing delay windows, and this is repeated twice. A point passes when its estimated
+rate is under 1e-3, since the logic counts errors over 256 bits a point.
+
+Byte
+----
+
+The eight DQ share the strobe and differ in the following:
+
+- slicer offsets: the block run's offsets of the pair plus seeded draws with 10 mV sigma, the
+  spread before training,
+- arrival time: a stated spread of 30 ps over the byte, in a seeded order.
+
+Block runs
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - driver current per code
+     - operating points, pad held at VDDQ - 400 mV
+   * - replica current per code
+     - operating points, CAL held at VDDQ - 200 mV
+   * - VTGT, Vref taps, termination
+     - one operating point, termination at VDDQ - 200 mV
+   * - pad capacitance
+     - .ac at 100 MHz, pad_esd at VDDQ - 200 mV
+   * - drive code
+     - the swing bench's chopped search on the replica and comparator
+   * - pulse response and driver edge
+     - transient, predriver and driver at the drive code, pads, channel pair and far-end
+       termination; a second driver into 50 ohm gives the 20-80% edges
+   * - crosstalk pulse
+     - transient, one UI of the bench aggressor's 8 mA, victim idle high
+   * - slicer offsets
+     - transient, slow input ramp through vref
+   * - slicer aperture
+     - two transients, an input step swept across the clock edge with vref moved by 0.8 of
+       the step either way, which finds the 10% and 90% points of the sampling window
+   * - strobe delay and duty
+     - ``murva.strobe.characterise``
+
+The kickback (5 mV) and the trained offset term of the voltage budget (12 mV, the
+specification's offset row) are stated figures, not simulated here.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - margin in time, worst slicer (UI)
+     - 0.464
+     - 0.318
+     - 0.548
+   * - margin in voltage, worst slicer (mV)
+     - 118.0
+     - 132.0
+     - 124.4
+   * - worst-case eye height (mV)
+     - 173.4
+     - 145.1
+     - 190.4
+   * - PRBS7 eye on the lane's bits, with the aggressor (mV)
+     - 211.8
+     - 191.3
+     - 225.2
+   * - drive code
+     - 45
+     - 53
+     - 38
+   * - termination (ohm)
+     - 50.1
+     - 58.7
+     - 42.2
+
+These are the model bench's figures (``signoff sim signoff/murva.toml model --corner CORNER``).
+The limits are 0.25 UI and 60 mV at slow. The statistical eye at slow, with the trained point of
+the byte's worst slicer, is in ``margin_slow.png`` (made by ``python3 -m murva.plot_margin`` from
+the stated slow figures).
+
+The PRBS7 eye of the model is 7% above the lane's transistor eye at tt (198 mV, lane bench) and
+6% above it at slow (180 mV). The model has no serializer UI error and treats the driver as
+linear, which is the likely share of the difference.
+
+The strobe table that the model reads today simulates the clk rise at polarity 0 only and assumes
+the clk_b edge one UI later and a 50% duty. The model's timing margin is only as good as that
+table, and the duty collapse seen in the slow lane is not in it.

@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from murva import blocks, ngspice, strobe
+from murva.bench import UI
+
+
+# APERTURE
+def test_flip_time_between_last_zero_and_first_one():
+    steps = np.linspace(60e-12, -60e-12, 13)
+    ones = [0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+    assert blocks.flip_time(steps, ones) == pytest.approx(25e-12)
+
+
+def test_flip_time_tolerates_an_undecided_point():
+    steps = np.linspace(60e-12, -60e-12, 13)
+    ones = [0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1]
+    assert blocks.flip_time(steps, ones) == pytest.approx(25e-12)
+
+
+@pytest.mark.parametrize("ones", [[0] * 13, [1] * 13, [1, 0] * 6 + [1]])
+def test_flip_time_without_one_flip_fails(ones):
+    with pytest.raises(ngspice.SimulationError):
+        blocks.flip_time(np.linspace(60e-12, -60e-12, 13), ones)
+
+
+def test_aperture_of_a_uniform_window():
+    # a 40 ps window has its 90% point 16 ps after its centre and its 10% point 16 ps before
+    assert blocks.aperture_width(16e-12 + 3e-12, -16e-12 + 3e-12) == pytest.approx(40e-12)
+    with pytest.raises(ngspice.SimulationError):
+        blocks.aperture_width(-16e-12, 16e-12)
+
+
+# PAD EDGES
+def test_crossing_in_each_direction():
+    times = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 1.0, 1.0, 0.0])
+    assert blocks.crossing(times, values, 0.25, rising=True) == pytest.approx(0.25)
+    assert blocks.crossing(times, values, 0.25, rising=False) == pytest.approx(2.75)
+    with pytest.raises(ngspice.SimulationError):
+        blocks.crossing(times, values, 2.0, rising=True)
+
+
+# MODEL PARAMETERS
+def found(**changes):
+    delay = np.zeros((2, strobe.CODES, 2))
+    delay[:, :, 0] = np.linspace(0.3e-9, 1.5e-9, strobe.CODES)
+    delay[:, :, 1] = delay[:, :, 0] + UI
+    table = strobe.StrobeTable(delay, np.full((2, strobe.CODES), 0.5), "test table")
+    pulse = np.zeros(16 * 64)
+    pulse[128:192] = 40.0
+    settings = dict(corner="tt", vdd=1.8, vddq=1.8, driver_current=list(np.linspace(1e-3, 10e-3, 64)),
+                    replica_current=list(np.linspace(1e-3, 10e-3, 64)), target=1.6, drive_code=45,
+                    tap_voltage=list(1.78 - 0.004 * np.arange(128)), termination_ohm=50.0, pad_cap=250e-15,
+                    driver_fall=120e-12, driver_rise=110e-12, pulse=list(pulse), pulse_code=45,
+                    crosstalk=list(np.zeros(16 * 64)), slicer_offset=(2e-3, -1e-3), aperture=(30e-12, 40e-12),
+                    strobe_table=table)
+    settings.update(changes)
+    return blocks.Blocks(**settings)
+
+
+@pytest.mark.parametrize("aperture", [(30e-12, 40e-12), (40e-12, 30e-12)])
+def test_params_take_the_wider_aperture_and_slower_edge(aperture):
+    params = blocks.to_params(found(aperture=aperture, driver_fall=120e-12, driver_rise=110e-12))
+    assert params.aperture == pytest.approx(40e-12)
+    assert params.driver_edge == pytest.approx(120e-12)
+    params = blocks.to_params(found(driver_fall=110e-12, driver_rise=120e-12))
+    assert params.driver_edge == pytest.approx(120e-12)
+
+
+def test_params_draw_the_byte_around_the_block_offsets():
+    params = blocks.to_params(found())
+    assert params.slicer_offset.shape == (8, 2)
+    assert np.all(np.abs(params.slicer_offset - np.array([2e-3, -1e-3])) < 4 * blocks.TRAINED_OFFSET_SIGMA)
+    assert np.ptp(params.dq_skew) == pytest.approx(blocks.BYTE_SKEW)
+    assert np.array_equal(params.slicer_offset, blocks.to_params(found()).slicer_offset)
+
+
+def test_params_from_garbled_blocks_fail():
+    with pytest.raises(ValueError):
+        blocks.to_params(found(driver_current=[8e-3] * 63))
+    with pytest.raises(ValueError):
+        blocks.to_params(found(pulse=[1.0] * 100))

@@ -60,6 +60,8 @@ it simulated and no more.
 | Vref top and bottom tap below VDDQ | 20 and 528 mV, 4 mV steps | | vref_taps, tt |
 | Vref ladder current | 77 uA | 100 uA | vref_taps, tt |
 | Pad and ESD capacitance at 1.6 V | 250 fF | | pad_cap, tt |
+| Estimated margin at 1e-12, worst slicer of the byte (10 ps rms jitter, 2 mV rms noise) | 0.464 UI, 118 mV / 0.318 UI, 132 mV / 0.548 UI, 124 mV | 0.25 UI and 60 mV at slow | model, tt / slow / fast |
+| Worst-case eye height at the far-end pad | 173 / 145 / 190 mV | | model, tt / slow / fast |
 
 The lane figures at tt are from the lane bench's transistor run at tt (`signoff sim
 signoff/murva.toml lane --corner tt`, 18 words of PRBS7, 33 CPU minutes), measured with
@@ -72,6 +74,12 @@ device count.
 
 ![Far-end eye at typical](doc/eye_tt.png)
 
+The link model (`murva/model.py`, described in `doc/link_model.rst`) is a peak-distortion and
+statistical model of the byte, built from block runs made at the same corner by the same
+command. Its margins are estimates that assume 10 ps rms jitter and 2 mV rms noise.
+
+![Statistical eye of the model at slow](doc/margin_slow.png)
+
 ![Channel loss and crosstalk](doc/channel_loss.png)
 
 The channel is the project's own RLGC model: 5.0 dB of loss and -30.0 dB of far-end crosstalk at
@@ -81,8 +89,8 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 drive code comes from the transistor replica, CAL pin and comparator, but the chopped code
 search is a bench search in the swing bench that stands in for the calibration logic, which does
 not exist yet. The strobe code and Vref codes are chosen by the lane bench from its own block
-characterisation, standing in for eye training on the link model, which does not exist yet
-either. The reset release flops are bench stand-ins for the logic too.
+characterisation, standing in for eye training on the link model, which the lane does not use
+yet. The reset release flops are bench stand-ins for the logic too.
 
 A whole `signoff run` costs about 35 CPU minutes for each lane corner and 17 for each strobe
 corner. On 8 cores the lane at three corners ran for about 40 minutes of wall time in the one
@@ -100,6 +108,7 @@ make all
 | Command | What it does |
 |---|---|
 | `make lane` | the whole transistor lane at typical, through `signoff sim` |
+| `signoff sim signoff/murva.toml model --corner slow` | block runs and the link model at one corner |
 | `make test` | the project's tests (pytest): netlist content, channel, PRBS, measurements |
 | `signoff run signoff/murva.toml` | every bench at every corner against the specification's limits |
 
@@ -114,7 +123,7 @@ figure, in `signoff/pending`.
 | cells/ | one xschem schematic and symbol per leaf cell |
 | spice/ | the levels above the leaves: clocking, tx_slice, strobe_tx, rx_slice, strobe_rx, calibration |
 | benches/ | ngspice decks and the lane bench (`lane.py`); unit benches under benches/cells |
-| murva/ | Python: channel model, PRBS sources, measurements, the lane's characterisation and deck |
+| murva/ | Python: channel model, PRBS sources, measurements, block runs, link model, the lane's deck |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, plots |
 | tests/ | pytest tests; test inputs in tests/cases |
