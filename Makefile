@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists channel lane test clean
+.PHONY: all netlists channel lane test clean crossed
 
 all: netlists channel
 
@@ -25,6 +25,26 @@ lane: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# CROSSED CORNERS
+# Outside CI. Each bench runs its corners in turn, because signoff empties a bench's run folder
+# at the start of every run; benches may run side by side (make -j2 crossed).
+CROSSED         := benches/crossed/crossed.toml
+CROSSED_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSED_BENCHES := dividers serializer_timing deserializer_timing vref_taps swing pad_cap \
+                   predriver_edge driver_current termination_ohm calibration_comparator \
+                   slicer_decision strobe_delay strobe_receiver
+CROSSED_SWING   := tt_res_high_cold tt_res_low_hot
+
+crossed: $(addprefix crossed-,$(CROSSED_BENCHES))
+	$(PYTHON) benches/crossed/compare.py build/crossed --out benches/crossed/results.csv
+
+crossed-%: all
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED_CORNERS) $(if $(filter swing,$*),$(CROSSED_SWING)); do \
+	  echo "signoff sim $(CROSSED) $* --corner $$corner"; \
+	  signoff sim $(CROSSED) $* --corner $$corner > build/crossed/$*.$$corner.log 2>&1 || true; \
+	done
 
 clean:
 	rm -rf build

@@ -68,7 +68,9 @@ meas tran release_b when v(rst_s_n)=$&half rise=1 > /dev/null
 
 * DIVIDERS
 * A divider passes when q is low at release and just before the first rising input
-* edge, and high 0.4 input periods after it.
+* edge, and high 0.4 input periods after it. A divider or input clock that stops, so
+* that an edge measure finds nothing, counts as a phase error. Each edge measure is
+* preset to -1 first, because a failed measure keeps its old value.
 set clocks = ( ck800 ck400 ck200 st s2_b )
 set outputs = ( ck400 ck200 ck100 s2 s4 )
 set complements = ( ck400_b ck200_b ck100_b s2_b s4_b )
@@ -81,28 +83,40 @@ repeat 5
   set out = $outputs[$&i]
   set out_b = $complements[$&i]
   set release = $releases[$&i]
+  let clock_rise1 = -1
+  let clock_rise2 = -1
   meas tran q_reset find v($out) at=$release > /dev/null
   meas tran qb_reset find v($out_b) at=$release > /dev/null
   meas tran clock_rise1 when v($clock)=$&half rise=1 td=$release > /dev/null
   meas tran clock_rise2 when v($clock)=$&half rise=2 td=$release > /dev/null
-  meas tran q_before find v($out) at=$&clock_rise1 > /dev/null
-  let settled = clock_rise1 + 0.4*(clock_rise2 - clock_rise1)
-  meas tran q_after find v($out) at=$&settled > /dev/null
-  if q_reset > half | qb_reset < half | q_before > half | q_after < half
+  if clock_rise1 < 0 | clock_rise2 < 0
     let phase_errors = phase_errors + 1
-  end
-
-  meas tran q_rise when v($out)=$&half rise=1 td=$&clock_rise1 > /dev/null
-  meas tran qb_fall when v($out_b)=$&half fall=1 td=$&clock_rise1 > /dev/null
-  meas tran q_fall when v($out)=$&half fall=1 td=$&clock_rise2 > /dev/null
-  meas tran qb_rise when v($out_b)=$&half rise=1 td=$&clock_rise2 > /dev/null
-  let delays = vector(4)
-  let delays[0] = q_rise - clock_rise1
-  let delays[1] = qb_fall - clock_rise1
-  let delays[2] = q_fall - clock_rise2
-  let delays[3] = qb_rise - clock_rise2
-  if vecmax(delays) > worst_delay
-    let worst_delay = vecmax(delays)
+  else
+    meas tran q_before find v($out) at=$&clock_rise1 > /dev/null
+    let settled = clock_rise1 + 0.4*(clock_rise2 - clock_rise1)
+    meas tran q_after find v($out) at=$&settled > /dev/null
+    let q_rise = -1
+    let qb_fall = -1
+    let q_fall = -1
+    let qb_rise = -1
+    meas tran q_rise when v($out)=$&half rise=1 td=$&clock_rise1 > /dev/null
+    meas tran qb_fall when v($out_b)=$&half fall=1 td=$&clock_rise1 > /dev/null
+    meas tran q_fall when v($out)=$&half fall=1 td=$&clock_rise2 > /dev/null
+    meas tran qb_rise when v($out_b)=$&half rise=1 td=$&clock_rise2 > /dev/null
+    let stopped = (q_rise lt 0) + (qb_fall lt 0) + (q_fall lt 0) + (qb_rise lt 0)
+    if q_reset > half | qb_reset < half | q_before > half | q_after < half | stopped > 0
+      let phase_errors = phase_errors + 1
+    end
+    if stopped = 0
+      let delays = vector(4)
+      let delays[0] = q_rise - clock_rise1
+      let delays[1] = qb_fall - clock_rise1
+      let delays[2] = q_fall - clock_rise2
+      let delays[3] = qb_rise - clock_rise2
+      if vecmax(delays) > worst_delay
+        let worst_delay = vecmax(delays)
+      end
+    end
   end
   let i = i + 1
 end

@@ -5,18 +5,18 @@ V {}
 S {}
 E {}
 T {INPUT} -20 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=3.5 nf=1 mult=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=8.5 nf=1 mult=1 ad=2.465 pd=17.58 as=2.465 ps=17.58 nrd=0.0341 nrs=0.0341 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=c0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ckin}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {3.5u over 1u puts the threshold near VDD/2, so the 60 ps bench edges keep their duty} 70 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8.5u, the ratio that centres the ck800 duty over corners with this stage's load} 70 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l5 sig_type=std_logic lab=c0}
 C {lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=ckin}
 C {lab_pin.sym} 20 180 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 150 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {1u, light load on the 50 ohm source} 70 130 0 0 0.15 0.15 {}
+T {2u: a fast first stage, whose rise-fall skew swings most with corner (15 ps at 1u)} 70 130 0 0 0.15 0.15 {}
 
 T {TRUE BRANCH, THREE INVERTERS} 280 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -13,7 +13,7 @@ C {opin.sym} -960 -420 0 0 {name=p5 lab=out}
 C {iopin.sym} -960 -390 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -960 -360 0 0 {name=p7 lab=VSS}
 T {INPUT INVERTERS} -860 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -200 0 0 {name=M_IN0_P L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 pd=3.14 as=0.3712 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -200 0 0 {name=M_IN0_P L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 -230 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -820 -200 0 0 {name=l2 sig_type=std_logic lab=d0}
 C {lab_pin.sym} -780 -170 0 1 {name=l3 sig_type=std_logic lab=d0_b}
@@ -23,8 +23,8 @@ C {lab_pin.sym} -780 -90 0 1 {name=l5 sig_type=std_logic lab=d0_b}
 C {lab_pin.sym} -820 -60 0 0 {name=l6 sig_type=std_logic lab=d0}
 C {lab_pin.sym} -780 -30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -780 -60 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {small gate load on the previous stage, the pass gate source is always driven} -860 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -800 200 0 0 {name=M_IN1_P L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 pd=3.14 as=0.3712 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {3u pull-up: mux_b rises through the PMOS pass device, and a weak source here made that edge slow down most at ss and -40 C} -860 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 200 0 0 {name=M_IN1_P L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -780 170 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -820 200 0 0 {name=l10 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -780 230 0 1 {name=l11 sig_type=std_logic lab=d1_b}
@@ -81,7 +81,7 @@ C {lab_pin.sym} -120 340 0 0 {name=l46 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} -80 370 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 340 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {minimum inverter, one gate load} -160 390 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M_HOLD_P L=0.15 W=1.28 nf=1 mult=1 ad=0.3712 pd=3.14 as=0.3712 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M_HOLD_P L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 200 0 0 {name=l50 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 220 230 0 1 {name=l51 sig_type=std_logic lab=hold_b}
@@ -125,13 +125,13 @@ C {lab_pin.sym} 1380 -60 0 0 {name=l78 sig_type=std_logic lab=buffer_1}
 C {lab_pin.sym} 1420 -30 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 -60 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {taper of about 2.5 per stage into the predriver input.
-BUF1_N (0.7) trims rise against fall delay to within about 5 ps at every corner with ideal clocks, because the output UI must stay within 2%} 1040 -10 0 0 0.15 0.15 {}
+OUT_N (3.8) trims rise against fall delay to within about 3 ps with ideal clocks at the corners and at ss -40 C, because the output UI must stay within 2%} 1040 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=M_OUT_P L=0.15 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -230 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1680 -200 0 0 {name=l82 sig_type=std_logic lab=buffer_2}
 C {lab_pin.sym} 1720 -170 0 1 {name=l83 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1720 -200 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -60 0 0 {name=M_OUT_N L=0.15 W=5.5 nf=1 mult=1 ad=1.595 pd=11.58 as=1.595 ps=11.58 nrd=0.0527 nrs=0.0527 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -60 0 0 {name=M_OUT_N L=0.15 W=3.8 nf=1 mult=1 ad=1.102 pd=8.18 as=1.102 ps=8.18 nrd=0.0763 nrs=0.0763 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -90 0 1 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1680 -60 0 0 {name=l86 sig_type=std_logic lab=buffer_2}
 C {lab_pin.sym} 1720 -30 0 1 {name=l87 sig_type=std_logic lab=VSS}

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {ENABLE} -60 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M1 L=0.15 W=5 nf=1 mult=120 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -40 0 0 {name=M1 L=0.15 W=5 nf=1 mult=140 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} -20 -40 0 0 {name=l2 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 20 -10 0 1 {name=l3 sig_type=std_logic lab=leg}
 C {lab_pin.sym} 20 -40 0 1 {name=l4 sig_type=std_logic lab=VDDQ}
-T {600 um at the supply end, where Vsg stays at VDDQ. Adds about 6 ohm} 40 -50 0 0 0.15 0.15 {}
-T {en_b high must reach VDDQ. With VDD 0.18 V below VDDQ the off current is 1.2 uA at 25 C} -60 -160 0 0 0.15 0.15 {}
+T {700 um high-Vt at the supply end, where Vsg stays at VDDQ. Adds about 6 ohm at tt} 40 -50 0 0 0.15 0.15 {}
+T {High Vt, because the standard device leaks 20 uA off at ff and 100 C, and 170 uA with en_b from a VDD 0.18 V below VDDQ} -60 -160 0 0 0.15 0.15 {}
 T {RESISTOR} -60 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R1
 W=5.73

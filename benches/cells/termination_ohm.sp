@@ -46,6 +46,14 @@ alter vpad dc = 0
 op
 let off = i(vpad) * 1e6
 echo "termination_off_ua = $&off"
+
+* OFF LEAKAGE, SPLIT SUPPLIES
+* VDD at its low limit and VDDQ at its high one leave en_b 0.18 V under VDDQ.
+let level = v(vddq) - 0.18
+alter ven dc = $&level
+op
+let off = i(vpad) * 1e6
+echo "termination_off_split_ua = $&off"
 .endc
 
 .end
