@@ -20,6 +20,18 @@ Clocking
 - dividers bench: the first release times assumed 100 ps of clock_input delay. The real 180 to
   300 ps put the release in the ck800 high phase, so the release is now placed from the measured
   delay range.
+- clock_input: the ck800 duty error moved with corner, and the serializer's output UI error was
+  2.30% at slow and 2.37% at fast against 2% (``serializer_timing`` bench, slow and fast). Of the
+  four stages of the true branch, the first (3.5/1 um, loaded by the next inverter and the
+  complement pass gate) had the rise-fall skew that swung most, 21 ps between slow and fast. A
+  first stage of 8.5/2 um brings the UI error to 0.67, 1.17 and 1.22% at tt, slow and fast, and
+  the ck800 duty error to 0.09, 0.57 and 0.11% (``dividers`` bench). The insertion delay falls by
+  about 50 ps at slow.
+- clock_input: at ss, 1.71 V and -40 C the ck800 window is still about 8 ps long, against 5 ps
+  short at slow, so the residual spread is the first stage's temperature dependence.
+- dividers bench: a divider that stopped toggling made an edge measure find nothing, which voided
+  the run instead of failing the phase row (found with the planted reset fault). Each edge measure
+  is now preset and a missing edge counts as a phase error.
 
 Transmitter
 -----------
@@ -33,7 +45,9 @@ Transmitter
   kept.
 - predriver: the pad fall edge at fast is 73 ps against the 80 ps floor, and the fall edge moves
   by a factor of 2.0 from fast to slow where the 80 to 150 ps window allows 1.875. The edge is
-  placed so that slow stays under 150 ps. This target is still open.
+  placed so that slow stays under 150 ps. This target is still open. The crossed corners add no
+  worse case (72.8 ps at ff and -40 C with high resistors, 140.5 ps fall and 107.1 ps rise at ss
+  and -40 C), so a gate ramp from an IREF-derived current is the next step.
 
 Pad
 ---
@@ -72,15 +86,27 @@ Reference
 - vref_select: with 2 um PMOS everywhere the tree was 32 mV off 150 ns after a jump. A tapered
   tree is 1.45 mV off at tt. Doubling the taper was worse (2.5 mV), because the added junction
   capacitance cost more than the resistance saved.
-- vref_select: a full-scale downward jump (code 0 to 127) is still 4.6 mV off after 150 ns at
-  slow, because the ladder's impedance at tap 127 (about 5.6 kohm) drives 2 pF. The ladder current
-  cannot rise, since it is 94 uA at fast against 100 uA. This is open; small steps settle.
+- vref_select: a full-scale downward jump (code 0 to 127) is still 4.3 mV off after 150 ns at
+  slow (``vref_taps`` bench, slow), against half a step (2 mV). The tail settles with about 35 ns,
+  three times the 11 ns of the ladder's 5.6 kohm at tap 127 on 2 pF. The rest is the seven PMOS in
+  series, whose sources sit 0.5 V under their VDD wells at the bottom taps. Doubling levels 0 and 1
+  gave 3.5 mV and doubling the whole tree 3.7 mV (scratch runs of the same bench at slow), because
+  the added junction capacitance cancels most of the gain. Neither was kept. A tree with fewer
+  devices in series (two code bits decoded per level) is the next step. The ladder current cannot
+  rise, since it is 94 uA at fast against 100 uA. Small steps settle. At the crossed corners the
+  same jump is 7.7 mV off at ss and -40 C and 2.4 mV at ff and -40 C with high resistors (``vref_taps``,
+  ``make crossed``), because the tree is slowest cold and the ladder slowest with high resistors.
 - vref_ladder: the ladder on a long instance line lost its supply. ngspice substituted the
   parameter vddq for a node of that name past about the hundredth node, which left every tap at
   0 V. The rails of the cells and levels that connect to the ladder are named vdd_rail and
   vddq_rail.
-- termination: with en_b driven from VDD 0.18 V below VDDQ the off leakage is 1.2 uA at 25 C,
-  over the 1 uA target. The corners set VDD = VDDQ, so the benches do not show it.
+- termination: the standard-Vt enable leaked 20 uA when off at ff, 1.71 V and 100 C, and 173 uA
+  with en_b 0.18 V below VDDQ (``termination_ohm`` bench, crossed corner ff_hot_low), against
+  1 uA. The locked corners put -40 C on ff and set VDD = VDDQ, so they never showed it. A high-Vt
+  enable of 700 um (was 600 um standard) leaks 0.54 uA there and 0.013 uA or less at tt, slow and
+  fast. The termination is 50.0, 58.4 and 49.5 ohm at tt, slow and fast (was 50.1, 58.7 and
+  42.2), because the high-Vt device is weaker at -40 C, and 61.4 ohm at ff, -40 C with high
+  resistors, near the 62 ohm end of its range. The bench now prints the split-supply case too.
 
 Channel and measurements
 ------------------------
@@ -104,10 +130,20 @@ Serializer
 - serializer_final: the first output taper gave 18 ps (2.9%) between rise and fall delay. A
   trimmed first stage (0.7 um NMOS) and a 5.5 um last NMOS bring the UI error to 0.6% with ideal
   clocks.
-- serializer_timing bench: the output UI error is 2.30% at slow and 2.37% at fast against 2%, with
-  the serializer itself adding 1 to 4 ps. Most of it is the ck800 duty error of clock_input
-  (ck800 high for 607 ps at slow), which passes straight into the UI. This stays open on the
-  clocking side.
+- serializer_timing bench: the output UI error was 2.30% at slow and 2.37% at fast against 2%,
+  with the serializer itself adding 1 to 4 ps. Most of it was the ck800 duty error of clock_input
+  (ck800 high for 607 ps at slow), which passes straight into the UI. The clock_input entry under
+  Clocking has the fix.
+- serializer_final: at ss, 1.71 V and -40 C the output fell 11 ps later than it rose, so the cell
+  alone had 2.1% of UI error (``serializer_final`` cell bench) and the tree 3.6 to 3.8%
+  (``serializer_timing`` at that crossing). The late edge is mux_b rising through the PMOS pass
+  device from a 1.28 um pull-up. Pull-ups of 3 um in the input and hold inverters, with the output
+  NMOS cut from 5.5 to 3.8 um to re-centre, keep rise against fall within -2.4 to +0.2 ps at tt,
+  slow, fast, ss -40 C and ff 100 C 1.71 V. Clock-to-output fell from 196 to 200 ps to 187 to
+  189 ps at tt, and the tree's UI error at ss -40 C is 1.82%.
+- Scratch decks must start ngspice with the same settings as signoff (``ngbehavior=hsa`` among
+  them). Without them the serializer_timing UI error came out 0.1 to 0.7 points apart from the
+  signoff run of the same netlist, which is as large as the effects being tuned.
 - serializer_timing bench: ngspice read ``$j[...]`` in ``alter @vtxd$j[pwl]`` as a list index and
   left the sources flat. ``@vtxd{$j}[pwl]`` works. A margin window that opened before reset
   release saw the latches settle from their power-up state, so the window now opens at release.
@@ -125,9 +161,11 @@ Receiver
   metastable operating point, and the transient fails at its first step. Benches start with both
   strobe phases low and a nodeset on the SR outputs.
 - deserializer_timing bench: the retiming-latch hold equals the slicer's clock-to-output time.
-  It is 168 ps at tt, and the fastest case at fast is about 131 ps, under the 150 ps row. Delaying
-  the SR output into the retiming latches by about 40 ps would fix it, since setup at slow has
-  about 290 ps to spare. This is open.
+  It is 168 ps at tt and 125 ps at fast, under the 150 ps row (``deserializer_timing``, tt and
+  fast). The deserializer stages themselves hold for 523 ps or more at fast. Both latches are inside
+  slicer_pair, so the fix (delaying the SR output into the retiming latches by about 40 ps, since
+  setup at slow has 289 ps) belongs to that cell and is open. The crossed corners add no worse
+  case: 125 ps at ff and -40 C with high resistors, 162 ps at ff, 1.71 V and 100 C.
 - vref_select: the NMOS halves of the pass gates barely conduct with the taps within 0.53 V of
   VDDQ, and they doubled the device count of the selector. The tree is now PMOS only (268
   devices), and the select error at tt went from 1.45 to 1.33 mV (``vref_taps`` bench, tt).

@@ -37,8 +37,8 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - serious
      - 7-bit ladder, 128 taps of 4 mV from VDDQ - 20 to VDDQ - 528 mV, at most 100 uA.
      - ``vref_taps`` bench, rows vref_top, vref_bottom, vref_step_max, vref_step_min and
-       vref_ladder_current, met at tt. The offset bench and the logic's window-at-range-end case
-       are not built yet.
+       vref_ladder_current, met at tt, slow and fast. The offset bench and the logic's
+       window-at-range-end case are not built yet.
    * - R4
      - serializer_final had no retiming latch, so its inputs changed inside a 625 ps slot and
        the pad showed a runt whenever the bits differed.
@@ -46,7 +46,7 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - serializer_final retimes like serializer_mux. Every mux level's inputs change at least
        150 ps away from its select edges.
      - ``serializer_timing`` bench, rows serializer_margin, serializer_bits and serializer_ui, met
-       at tt. One run each at slow and fast gave margins of 225 and 221 ps.
+       at tt, slow and fast (margins 289, 231 and 223 ps).
    * - R5
      - The rise slicer's output changed 80 to 280 ps after a strobe rise while the strobe/2
        edge sat 100 to 220 ps after the same rise, so the deserializer captured during the change.
@@ -54,8 +54,8 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - Each slicer decision is retimed on the other strobe phase before the first 1:2 stage,
        and the rise and fall bits have a fixed order in rxd.
      - ``deserializer_timing`` bench with a 10 mV slicer input, rows deserializer_setup,
-       deserializer_hold and deserializer_bits, met at tt (hold 168 ps). The hold at fast is
-       expected near 131 ps and is not run yet.
+       deserializer_hold and deserializer_bits, met at tt and slow (hold 168 and 226 ps). The
+       hold at fast is 125 ps, unmet and listed in signoff/pending.
    * - R6
      - VTGT sat behind 2 kohm with about 40 fF, and each comparator decision kicked it by up to
        100 mV, which chopping does not cancel.
@@ -69,8 +69,8 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - moderate
      - Asynchronous reset in every divider, release on one edge, strobe dividers released
        through a synchroniser on the strobe, benches start every divider from reset.
-     - ``dividers`` bench, row divider_reset_phase, met at tt. The lane starts every divider
-       from reset, with the release flops as bench stand-ins until the logic exists.
+     - ``dividers`` bench, row divider_reset_phase, met at tt, slow and fast. The lane starts
+       every divider from reset, with the release flops as bench stand-ins until the logic exists.
    * - R8
      - A delay code change across a tap boundary moved interval and weight at once, and about
        one crossing in eight caught a strobe edge.
@@ -117,10 +117,11 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - High resistance at -40 C gives IREF of 75 uA, so a driver needing code 50 at typical needs
        67 of 63, and low resistance at 100 C needs code 35.
      - serious
-     - The legs are sized for about code 45 at typical. The swing bench runs at the three
-       sign-off corners only; the high-resistance / -40 C and low-resistance / 100 C runs are
-       still open.
-     - Listed in signoff/pending.
+     - The legs are sized for about code 45 at typical, and IREF is a bandgap voltage across a
+       resistor of R_T's type, so the code moves less than the case assumed.
+     - ``swing`` bench at the crossed corners (``make crossed``): high resistance at -40 C takes
+       code 51 (0.44%, 1.8 mV) and low resistance at 100 C code 39 (0.31%, 1.3 mV) with typical
+       transistors. The worst crossing is ss at -40 C, 3.68% and 14.7 mV, met.
    * - S4
      - Separate FIFOs per DQ, each with its own synchroniser, can start reading one word apart,
        which word alignment cannot see.

@@ -52,13 +52,16 @@ it simulated and no more.
 | Strobe delay step, largest | 7.1 / 11.7 / 5.9 ps | 25 ps | strobe, tt / slow / fast |
 | Strobe delay step, smallest | 4.3 / -3.3 / 3.3 ps | 0 ps (monotonic) | strobe, tt / slow / fast |
 | Strobe delay range | 1183 / 1519 / 941 ps | 700 ps | strobe, tt / slow / fast |
-| Serializer input-to-select margin | 282 ps | 150 ps | serializer_timing, tt |
-| Serializer output UI error | 1.48% | 2% | serializer_timing, tt |
-| Deserializer setup and hold, 10 mV input | 362 and 168 ps, 0 bit errors | 150 ps | deserializer_timing, tt |
-| Dividers out of phase after reset | 0 of 5 | 0 | dividers, tt |
-| ck800 duty error | 0.07% | 2% | dividers, tt |
-| Vref top and bottom tap below VDDQ | 20 and 528 mV, 4 mV steps | | vref_taps, tt |
-| Vref ladder current | 77 uA | 100 uA | vref_taps, tt |
+| Serializer input-to-select margin | 289 / 231 / 223 ps | 150 ps | serializer_timing, tt / slow / fast |
+| Serializer output UI error | 0.67 / 1.17 / 1.22% | 2% | serializer_timing, tt / slow / fast |
+| Deserializer setup, 10 mV input | 362 / 289 / 419 ps | 150 ps | deserializer_timing, tt / slow / fast |
+| Deserializer hold, 10 mV input | 168 / 226 / 125 ps (fast unmet) | 150 ps | deserializer_timing, tt / slow / fast |
+| Deserializer bit errors | 0 of 136 at each corner | 0 | deserializer_timing, tt / slow / fast |
+| Dividers out of phase after reset | 0 of 5 at each corner | 0 | dividers, tt / slow / fast |
+| ck800 duty error | 0.09 / 0.57 / 0.11% | 2% | dividers, tt / slow / fast |
+| Vref top and bottom tap below VDDQ, scaled to 1.8 V | 20 and 528 mV at each corner | 19 to 21, 525 to 531 mV | vref_taps, tt / slow / fast |
+| Vref step | 4.0 / 3.8 / 4.2 mV | 3.5 to 4.5 mV | vref_taps, tt / slow / fast |
+| Vref ladder current | 77 / 64 / 94 uA | 100 uA | vref_taps, tt / slow / fast |
 | Pad and ESD capacitance at 1.6 V | 250 fF | | pad_cap, tt |
 
 The lane figures at tt are from the lane bench's transistor run at tt (`signoff sim
@@ -88,6 +91,30 @@ A whole `signoff run` costs about 35 CPU minutes for each lane corner and 17 for
 corner. On 8 cores the lane at three corners ran for about 40 minutes of wall time in the one
 whole CI run so far, so CI is over its 30-minute aim.
 
+## Crossed corners
+
+The locked corners pair ss with 100 C and ff with -40 C. The short benches also run once, outside
+CI, at the crossings that the specification's supply and temperature ranges allow, from their
+own configuration in `benches/crossed/crossed.toml`:
+
+| Corner | Process | VDD, VDDQ | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot_low | ff | 1.71 V | 100 C | low |
+| ss_rc_low | ss | 1.71 V | 100 C | low |
+| ff_rc_high | ff | 1.89 V | -40 C | high |
+| tt_res_high_cold (swing only) | tt | 1.8 V | -40 C | high |
+| tt_res_low_hot (swing only) | tt | 1.8 V | 100 C | low |
+
+`make -j2 crossed` runs them (54 runs, about 14 minutes on two cores) and
+`benches/crossed/compare.py` holds each figure against the rows that apply at every corner and
+the leaf-cell targets of the architecture. The last run is in `benches/crossed/results.csv`,
+failures included. Two crossings found faults that are now fixed: the termination enable leaked
+20 uA at ff and 100 C, and serializer_final's rise and fall delays were 11 ps apart at ss and
+-40 C. The five misses left are the deserializer hold and the pad edges at ff with high resistors,
+as at fast, and the Vref settling after a full-scale jump at ss -40 C and ff -40 C with high
+resistors. All are listed in `signoff/pending`.
+
 ## Set-up and use
 
 On a fresh machine (the kit under `$PDK_ROOT`, ngspice, xschem and `signoff` on the path):
@@ -102,6 +129,7 @@ make all
 | `make lane` | the whole transistor lane at typical, through `signoff sim` |
 | `make test` | the project's tests (pytest): netlist content, channel, PRBS, measurements |
 | `signoff run signoff/murva.toml` | every bench at every corner against the specification's limits |
+| `make -j2 crossed` | the short benches at the crossed corners (outside CI), compared with the limits in `benches/crossed/results.csv` |
 
 `signoff` is the project's sign-off tool, and the project needs it. Only its last line
 `SIGNOFF PASS` means signed off. Rows that are not met yet are listed, with their reason and best
