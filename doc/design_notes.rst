@@ -86,16 +86,17 @@ Reference
 - vref_select: with 2 um PMOS everywhere the tree was 32 mV off 150 ns after a jump. A tapered
   tree is 1.45 mV off at tt. Doubling the taper was worse (2.5 mV), because the added junction
   capacitance cost more than the resistance saved.
-- vref_select: a full-scale downward jump (code 0 to 127) is still 4.3 mV off after 150 ns at
-  slow (``vref_taps`` bench, slow), against half a step (2 mV). The tail settles with about 35 ns,
-  three times the 11 ns of the ladder's 5.6 kohm at tap 127 on 2 pF. The rest is the seven PMOS in
-  series, whose sources sit 0.5 V under their VDD wells at the bottom taps. Doubling levels 0 and 1
-  gave 3.5 mV and doubling the whole tree 3.7 mV (scratch runs of the same bench at slow), because
-  the added junction capacitance cancels most of the gain. Neither was kept. A tree with fewer
-  devices in series (two code bits decoded per level) is the next step. The ladder current cannot
-  rise, since it is 94 uA at fast against 100 uA. Small steps settle. At the crossed corners the
-  same jump is 7.7 mV off at ss and -40 C and 2.4 mV at ff and -40 C with high resistors (``vref_taps``,
-  ``make crossed``), because the tree is slowest cold and the ladder slowest with high resistors.
+- vref_select: a full-scale downward jump (code 0 to 127) was 4.3 mV off after 150 ns at slow
+  (``vref_taps`` bench, slow), against half a step (2 mV), and 7.7 mV at ss and -40 C (``make
+  crossed``). The tail settled with about 35 ns, three times the 11 ns of the ladder's 5.6 kohm at
+  tap 127 on 2 pF. The rest was the binary tree's seven PMOS in series, whose sources sit 0.5 V
+  under their VDD wells at the bottom taps. Doubling levels 0 and 1 gave 3.5 mV and doubling the
+  whole tree 3.7 mV at slow (scratch runs of the same bench), because the added junction
+  capacitance cancelled most of the gain. The selector is now two one-hot levels (one of eight
+  taps in each group of eight, 5 um, then one of sixteen groups, 10 um) with minimum NAND
+  decoders, so two devices are in series. The same jump is 0.10, 0.66 and 0.005 mV off at tt, slow
+  and fast, and 1.24 mV at ss and -40 C. The cell grew from 268 to 335 devices. The ladder
+  current cannot rise, since it is 94 uA at fast against 100 uA.
 - vref_ladder: the ladder on a long instance line lost its supply. ngspice substituted the
   parameter vddq for a node of that name past about the hundredth node, which left every tap at
   0 V. The rails of the cells and levels that connect to the ladder are named vdd_rail and

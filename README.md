@@ -62,6 +62,7 @@ it simulated and no more.
 | Vref top and bottom tap below VDDQ, scaled to 1.8 V | 20 and 528 mV at each corner | 19 to 21, 525 to 531 mV | vref_taps, tt / slow / fast |
 | Vref step | 4.0 / 3.8 / 4.2 mV | 3.5 to 4.5 mV | vref_taps, tt / slow / fast |
 | Vref ladder current | 77 / 64 / 94 uA | 100 uA | vref_taps, tt / slow / fast |
+| Vref error 150 ns after a code change, worst of eight | 0.10 / 0.66 / 0.005 mV | | vref_taps, tt / slow / fast |
 | Pad and ESD capacitance at 1.6 V | 250 fF | | pad_cap, tt |
 
 The lane figures at tt are from the lane bench's transistor run at tt (`signoff sim
@@ -109,11 +110,12 @@ own configuration in `benches/crossed/crossed.toml`:
 `make -j2 crossed` runs them (54 runs, about 14 minutes on two cores) and
 `benches/crossed/compare.py` holds each figure against the rows that apply at every corner and
 the leaf-cell targets of the architecture. The last run is in `benches/crossed/results.csv`,
-failures included. Two crossings found faults that are now fixed: the termination enable leaked
-20 uA at ff and 100 C, and serializer_final's rise and fall delays were 11 ps apart at ss and
--40 C. The five misses left are the deserializer hold and the pad edges at ff with high resistors,
-as at fast, and the Vref settling after a full-scale jump at ss -40 C and ff -40 C with high
-resistors. All are listed in `signoff/pending`.
+failures included. Three crossings found faults that are now fixed: the termination enable
+leaked 20 uA at ff and 100 C, serializer_final's rise and fall delays were 11 ps apart at ss and
+-40 C, and Vref settled 7.7 mV short at ss and -40 C. The vref_taps runs in that file are from
+after the vref_select change, the rest from the run before it (no other crossed bench contains
+vref_select). The three misses left are the deserializer hold and the pad edges at ff with high
+resistors, the same as at fast and listed in `signoff/pending`.
 
 ## Set-up and use
 
