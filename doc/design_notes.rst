@@ -24,9 +24,9 @@ Clocking
   2.30% at slow and 2.37% at fast against 2% (``serializer_timing`` bench, slow and fast). Of the
   four stages of the true branch, the first (3.5/1 um, loaded by the next inverter and the
   complement pass gate) had the rise-fall skew that swung most, 21 ps between slow and fast. A
-  first stage of 8.5/2 um brings the UI error to 0.67, 1.17 and 1.22% at tt, slow and fast, and
-  the ck800 duty error to 0.09, 0.57 and 0.11% (``dividers`` bench). The insertion delay falls by
-  about 50 ps at slow.
+  first stage of 8.5/2 um brings the ck800 duty error to 0.09, 0.57 and 0.11% at tt, slow and fast
+  (``dividers`` bench). With the serializer_final change under Serializer, the UI error is 0.67,
+  1.17 and 1.22%. The insertion delay falls by about 50 ps at slow.
 - clock_input: at ss, 1.71 V and -40 C the ck800 window is still about 8 ps long, against 5 ps
   short at slow, so the residual spread is the first stage's temperature dependence.
 - dividers bench: a divider that stopped toggling made an edge measure find nothing, which voided
@@ -47,7 +47,11 @@ Transmitter
   by a factor of 2.0 from fast to slow where the 80 to 150 ps window allows 1.875. The edge is
   placed so that slow stays under 150 ps. This target is still open. The crossed corners add no
   worse case (72.8 ps at ff and -40 C with high resistors, 140.5 ps fall and 107.1 ps rise at ss
-  and -40 C), so a gate ramp from an IREF-derived current is the next step.
+  and -40 C). An NMOS pull-up beside each output PMOS, both at 0.6 of its width, was tried so
+  that the switch gate would cross the switch's threshold on an NMOS edge. It slowed the fall to
+  92 ps at fast but to 240 ps at slow, where the follower fades short of VDD, so it was not kept
+  (``predriver_edge``, scratch runs at ff and ss). A gate ramp from an IREF-derived current is the
+  next step.
 
 Pad
 ---
