@@ -61,6 +61,13 @@ Pad
   lane benches, tt). A copy of the model without its series resistance runs, so the tiny series
   resistance is the likely cause. The pad-to-VDDQ path is now the drain diode of a gate-tied
   PMOS clamp, sized with the pad metal for 250 fF at 1.6 V.
+- termination: the standard-Vt enable leaked 20 uA when off at ff, 1.71 V and 100 C, and 173 uA
+  with en_b 0.18 V below VDDQ (``termination_ohm`` bench, crossed corner ff_hot_low), against
+  1 uA. The locked corners put -40 C on ff and set VDD = VDDQ, so they never showed it. A high-Vt
+  enable of 700 um (was 600 um standard) leaks 0.54 uA there and 0.013 uA or less at tt, slow and
+  fast. The termination is 50.0, 58.4 and 49.5 ohm at tt, slow and fast (was 50.1, 58.7 and
+  42.2), because the high-Vt device is weaker at -40 C, and 61.4 ohm at ff, -40 C with high
+  resistors, near the 62 ohm end of its range. The bench now prints the split-supply case too.
 
 Calibration
 -----------
@@ -105,13 +112,6 @@ Reference
   parameter vddq for a node of that name past about the hundredth node, which left every tap at
   0 V. The rails of the cells and levels that connect to the ladder are named vdd_rail and
   vddq_rail.
-- termination: the standard-Vt enable leaked 20 uA when off at ff, 1.71 V and 100 C, and 173 uA
-  with en_b 0.18 V below VDDQ (``termination_ohm`` bench, crossed corner ff_hot_low), against
-  1 uA. The locked corners put -40 C on ff and set VDD = VDDQ, so they never showed it. A high-Vt
-  enable of 700 um (was 600 um standard) leaks 0.54 uA there and 0.013 uA or less at tt, slow and
-  fast. The termination is 50.0, 58.4 and 49.5 ohm at tt, slow and fast (was 50.1, 58.7 and
-  42.2), because the high-Vt device is weaker at -40 C, and 61.4 ohm at ff, -40 C with high
-  resistors, near the 62 ohm end of its range. The bench now prints the split-supply case too.
 
 Channel and measurements
 ------------------------
