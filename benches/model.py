@@ -51,13 +51,13 @@ def figures(params, drive_code):
         "estimate_jitter_rms_ps": params.jitter_rms * 1e12,
         "estimate_offset_sigma_mv": blocks.TRAINED_OFFSET_SIGMA * 1e3,
         "estimate_byte_skew_ps": np.ptp(params.dq_skew) * 1e12,
-        "estimate_kickback_mv": params.kickback * 1e3,
     }
     for name, value in link.voltage_budget().terms.items():
         result[f"budget_voltage_{name}_mv"] = value * 1e3
     for name, value in link.timing_budget(trained.code, trained.polarity).terms.items():
         result[f"budget_timing_{name}_ps"] = value * 1e12
     result["aperture_ps"] = params.aperture * 1e12
+    result["kickback_mv"] = params.kickback * 1e3
     result["driver_edge_ps"] = params.driver_edge * 1e12
     result["pad_cap_ff"] = params.pad_cap * 1e15
     return result

@@ -176,3 +176,15 @@ Lane
   limit was tighter than the edges need. Sampling switches on small capacitors as release flops
   and a 20 ps limit cut the lane at tt from 78 to 33 CPU minutes, with the eye within 1 mV and
   0.01 UI.
+
+Link model
+----------
+
+- model bench, slow: the worst-case eye at the far pad is 145 mV, under the 190 to 260 mV that
+  the plan estimated. Of the 304 mV main cursor, the first post cursor takes 58 mV, the next
+  three take 39 mV, and the aggressor at its worst phase and pattern takes 51 mV. The crosstalk
+  pulse peaks at +25 and -17 mV for one UI of the aggressor's 8 mA, far more than -30 dB at
+  800 MHz suggests, because far-end crosstalk follows the aggressor's edges. The margin rows are
+  still met (0.320 UI and 130 mV), since the aggressor is launched with the victim in the
+  statistical eye and its worst patterns are rare, but the 170 mV eye row has little room against
+  a longer PRBS than the lane's.

@@ -89,11 +89,22 @@ Block runs
    * - slicer aperture
      - two transients, an input step swept across the clock edge with vref moved by 0.8 of
        the step either way, which finds the 10% and 90% points of the sampling window
+   * - vref kickback
+     - transient, both slicers with their vref_select and the ladder at code 45, deciding a
+       400 mV pattern that changes every UI for 24 strobe periods; the peak-to-peak vref
+       excursion of the worse slicer
    * - strobe delay and duty
      - ``murva.strobe.characterise``
 
-The kickback (5 mV) and the trained offset term of the voltage budget (12 mV, the
-specification's offset row) are stated figures, not simulated here.
+The trained offset term of the voltage budget (12 mV, the specification's offset row) is a
+stated figure, not simulated here.
+
+Stated figures
+--------------
+
+``model.stated(corner)`` gives fixed figures for tt, slow and fast to benches that have no corner
+of their own. Each is ``murva/stated/CORNER.json``, the Params that the model bench wrote at that
+corner, and its ``source`` field names the run behind every figure.
 
 Results
 -------
@@ -106,13 +117,13 @@ Results
      - slow
      - fast
    * - margin in time, worst slicer (UI)
-     - 0.464
-     - 0.318
-     - 0.548
+     - 0.468
+     - 0.320
+     - 0.540
    * - margin in voltage, worst slicer (mV)
-     - 118.0
-     - 132.0
-     - 124.4
+     - 117.7
+     - 130.3
+     - 124.6
    * - worst-case eye height (mV)
      - 173.4
      - 145.1
@@ -129,6 +140,14 @@ Results
      - 50.1
      - 58.7
      - 42.2
+   * - slicer aperture (ps)
+     - 28.1
+     - 37.5
+     - 21.9
+   * - vref kickback, peak to peak (mV)
+     - 4.7
+     - 3.9
+     - 5.6
 
 These are the model bench's figures (``signoff sim signoff/murva.toml model --corner CORNER``).
 The limits are 0.25 UI and 60 mV at slow. The statistical eye at slow, with the trained point of
@@ -137,8 +156,16 @@ the stated slow figures).
 
 The PRBS7 eye of the model is 7% above the lane's transistor eye at tt (198 mV, lane bench) and
 6% above it at slow (180 mV). The model has no serializer UI error and treats the driver as
-linear, which is the likely share of the difference.
+linear, and these are the likely causes.
 
 The strobe table that the model reads today simulates the clk rise at polarity 0 only and assumes
 the clk_b edge one UI later and a 50% duty. The model's timing margin is only as good as that
 table, and the duty collapse seen in the slow lane is not in it.
+
+Planted fault
+-------------
+
+The fault ``termination_length`` (``tests/faults/termination_length.patch``) draws the
+termination's poly resistors at twice their length. On a patched copy the model bench at slow
+gave a 96 ohm termination, a worst-case eye of 34 mV and margins of 0.043 UI and 17.6 mV, so
+both margin rows fail there.

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from murva import ngspice, strobe, waveform
+from murva import ngspice, prbs, strobe, waveform
 from murva.bench import CK800_PERIOD, CLOCK_EDGE, UI, bus, bus_lines, digital, echo_lines, iref_sources, supply
 
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
@@ -42,6 +42,7 @@ class Blocks:
     crosstalk: list = field(default_factory=list)         # V below VDDQ at the victim far pad, one aggressor UI
     slicer_offset: tuple = (0.0, 0.0)                     # V, rise and fall slicers
     aperture: tuple = (0.0, 0.0)                          # s, rise and fall slicers, uniform-window width
+    kickback: tuple = (0.0, 0.0)                          # V, peak-to-peak vref excursion, rise and fall
     strobe_table: object = None                           # strobe.StrobeTable
     dq_pad_to_slicer: float = 0.0                         # s; the DQ pad is the slicer input node
     runs: dict = field(default_factory=dict)              # figure: what made it
@@ -210,8 +211,53 @@ def slicer_apertures(setup, folder):
 def aperture_width(late, early, bias=APERTURE_BIAS):
     """Uniform-window width from the step times of the (1 + bias) / 2 and (1 - bias) / 2 points."""
     if not late > early:
-        raise ngspice.SimulationError(f"aperture: the late point {late:.3g} s is not after the early one {early:.3g} s")
+        raise ngspice.SimulationError(f"aperture: the late point {late:.3g} s is not after the early one "
+                                      f"{early:.3g} s")
     return (late - early) / bias
+
+
+KICKBACK_CODE = 45          # tap near VDDQ - 200 mV
+KICKBACK_CYCLES = 24
+
+
+def vref_kickback(setup, folder):
+    """Peak-to-peak excursion of each slicer's vref while it decides a full-swing pattern.
+
+    The vref nodes start from the operating point with the clocks parked, so only the decisions
+    move them. The rails are not named vdd, which ngspice reads as the parameter on a long
+    instance line. Both slicers see the data change every UI, the worst case for kickback.
+    """
+    taps = bus("tap", 128)
+    first_edge = 1e-9
+    stop = first_edge + KICKBACK_CYCLES * CK800_PERIOD
+    bits = [1, 0] * KICKBACK_CYCLES + [1, 0]
+    data = prbs.pwl(bits, UI, first_edge - UI / 2, setup["vddq"] - 0.4, setup["vddq"], 60e-12)
+    body = [supply("vdd_rail", "{vdd}"), supply("vddq_rail", "{vddq}"), f"xladder {taps} vddq_rail 0 vref_ladder"]
+    body += bus_lines("vcode", 7, KICKBACK_CODE, ramp=False)
+    body += [f"xselect_r {taps} {bus('vcode', 7)} vref_r vdd_rail 0 vref_select",
+             f"xselect_f {taps} {bus('vcode', 7)} vref_f vdd_rail 0 vref_select",
+             f"vdin din_drive 0 {data}", "rdin din_drive din 50",
+             f"vclk clk_drive 0 pulse(0 {{vdd}} {first_edge - CLOCK_EDGE / 2} {CLOCK_EDGE} {CLOCK_EDGE} "
+             f"{UI - CLOCK_EDGE} {CK800_PERIOD})",
+             f"vclk_b clk_b_drive 0 pulse({{vdd}} 0 {first_edge - CLOCK_EDGE / 2} {CLOCK_EDGE} {CLOCK_EDGE} "
+             f"{UI - CLOCK_EDGE} {CK800_PERIOD})",
+             "rclk clk_drive clk 50", "rclk_b clk_b_drive clk_b 50",
+             "xslicer din vref_r vref_f clk clk_b q_r q_f vdd_rail 0 slicer_pair",
+             "xload_r q_r s2 s2_b r_early r_late vdd_rail 0 deserializer",
+             "xload_f q_f s2 s2_b f_early f_late vdd_rail 0 deserializer",
+             "vs2 s2 0 0", "vs2_b s2_b 0 {vdd}"]
+    control = [f"tran 2p {stop:.5e} 0 10p",
+               f"meas tran rise_high max v(vref_r) from={first_edge - 0.5e-9:.4e} to={stop:.4e}",
+               f"meas tran rise_low min v(vref_r) from={first_edge - 0.5e-9:.4e} to={stop:.4e}",
+               f"meas tran fall_high max v(vref_f) from={first_edge - 0.5e-9:.4e} to={stop:.4e}",
+               f"meas tran fall_low min v(vref_f) from={first_edge - 0.5e-9:.4e} to={stop:.4e}",
+               "let rise_kick = rise_high - rise_low", "let fall_kick = fall_high - fall_low",
+               echo_lines(["rise_kick", "fall_kick"])]
+    values = ngspice.figures(ngspice.run("vref kickback", "\n".join(body), folder, "kickback", setup,
+                                         control="\n".join(control)))
+    if "rise_kick" not in values or "fall_kick" not in values:
+        raise ngspice.SimulationError("kickback: no vref excursion measured")
+    return values["rise_kick"], values["fall_kick"]
 
 
 # CALIBRATION
@@ -247,7 +293,8 @@ def link_deck(code, victim_data, aggressor):
 
 
 def one_ui(high, low, start, edge):
-    return f"pwl(0 {high} {start} {high} {start + edge:.5e} {low} {start + UI:.5e} {low} {start + UI + edge:.5e} {high})"
+    points = [(0, high), (start, high), (start + edge, low), (start + UI, low), (start + UI + edge, high)]
+    return "pwl(" + " ".join(f"{when:.5e} {level}" for when, level in points) + ")"
 
 
 def record(folder, name, vector):
@@ -315,12 +362,14 @@ def characterise(setup, folder):
         reference = pool.submit(reference_levels, setup, folder)
         offsets = pool.submit(slicer_offsets, setup, folder)
         apertures = pool.submit(slicer_apertures, setup, folder)
+        kickback = pool.submit(vref_kickback, setup, folder)
         crosstalk = pool.submit(crosstalk_response, setup, folder)
         blocks.driver_current = driver.result()
         blocks.replica_current = replica.result()
         blocks.tap_voltage, blocks.termination_ohm, blocks.target, blocks.pad_cap = reference.result()
         blocks.slicer_offset = offsets.result()
         blocks.aperture = apertures.result()
+        blocks.kickback = kickback.result()
         blocks.crosstalk = crosstalk.result()
         blocks.calibration = calibration.result()
         blocks.drive_code = blocks.calibration["code"]
@@ -338,6 +387,7 @@ def characterise(setup, folder):
         "tap_voltage termination_ohm target pad_cap": f"reference deck at {corner}",
         "slicer_offset": f"slicer_offset ramp deck at {corner}",
         "aperture": f"aperture_high and aperture_low step decks at {corner}",
+        "kickback": f"kickback deck at {corner}, Vref code {KICKBACK_CODE}",
         "pulse driver_edge": f"pulse deck at {corner}, code {blocks.drive_code}",
         "crosstalk": f"crosstalk deck at {corner}",
         "strobe": f"murva.strobe.characterise at {corner}: {blocks.strobe_table.source}",
@@ -348,7 +398,6 @@ def characterise(setup, folder):
 # MODEL PARAMETERS
 TRAINED_OFFSET_SIGMA = 10e-3    # V, slicer offset spread before training
 BYTE_SKEW = 30e-12              # s, DQ arrival spread across the byte
-KICKBACK = 5e-3                 # V, peak vref disturbance by a decision
 
 
 def to_params(blocks, seed=1):
@@ -360,8 +409,8 @@ def to_params(blocks, seed=1):
     source["slicer_offset"] = (f"{source.get('slicer_offset', 'slicer_offset ramp deck')} plus seeded draws "
                                f"(seed {seed}, sigma {TRAINED_OFFSET_SIGMA * 1e3:g} mV) for each DQ")
     source["dq_skew"] = f"stated: {BYTE_SKEW * 1e12:g} ps spread over the byte, seed {seed}"
-    source["kickback"] = f"stated: {KICKBACK * 1e3:g} mV, the receiver budget's figure, not simulated"
     source["aperture"] = f"{source.get('aperture', '')}, the wider slicer"
+    source["kickback"] = f"{source.get('kickback', '')}, the larger slicer"
     return model.Params(
         corner=blocks.corner, vdd=blocks.vdd, vddq=blocks.vddq,
         driver_current=blocks.driver_current, replica_current=blocks.replica_current,
@@ -372,4 +421,4 @@ def to_params(blocks, seed=1):
         slicer_offset=model.byte_offsets(blocks.slicer_offset, TRAINED_OFFSET_SIGMA, seed),
         aperture=max(blocks.aperture),
         strobe_delay=np.asarray(table.delay) - blocks.dq_pad_to_slicer, strobe_duty=table.duty,
-        dq_skew=model.byte_skew(BYTE_SKEW, seed), kickback=KICKBACK, source=source)
+        dq_skew=model.byte_skew(BYTE_SKEW, seed), kickback=max(blocks.kickback), source=source)

@@ -45,7 +45,7 @@ class Params:
     pad_cap: float                    # F
     pulse: np.ndarray                 # V/A below VDDQ at the far pad for one UI of driver current
     pulse_step: float                 # s between pulse and crosstalk samples, from the data edge
-    pulse_code: int                   # drive code the pulse was simulated at
+    pulse_code: int                   # drive code the pulse was simulated at, the calibration's result
     crosstalk: np.ndarray             # V below VDDQ at the victim far pad, one UI of aggressor current
     tap_voltage: np.ndarray           # V [128]
     slicer_offset: np.ndarray         # V [8][2], decision threshold less vref
@@ -53,7 +53,7 @@ class Params:
     strobe_delay: np.ndarray          # s [2][codes][2], DQS pad crossing to slicer clock, less DQ pad to slicer
     strobe_duty: np.ndarray           # [2][codes]
     dq_skew: np.ndarray               # s [8], DQ arrival after its strobe edge
-    kickback: float                   # V, peak disturbance of vref by the slicer
+    kickback: float                   # V, peak-to-peak vref excursion from the slicer's decisions
     noise_rms: float = NOISE_RMS
     jitter_rms: float = JITTER_RMS
     source: dict = field(default_factory=dict)

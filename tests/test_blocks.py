@@ -54,15 +54,16 @@ def found(**changes):
                     tap_voltage=list(1.78 - 0.004 * np.arange(128)), termination_ohm=50.0, pad_cap=250e-15,
                     driver_fall=120e-12, driver_rise=110e-12, pulse=list(pulse), pulse_code=45,
                     crosstalk=list(np.zeros(16 * 64)), slicer_offset=(2e-3, -1e-3), aperture=(30e-12, 40e-12),
-                    strobe_table=table)
+                    kickback=(4e-3, 3e-3), strobe_table=table)
     settings.update(changes)
     return blocks.Blocks(**settings)
 
 
-@pytest.mark.parametrize("aperture", [(30e-12, 40e-12), (40e-12, 30e-12)])
-def test_params_take_the_wider_aperture_and_slower_edge(aperture):
-    params = blocks.to_params(found(aperture=aperture, driver_fall=120e-12, driver_rise=110e-12))
+@pytest.mark.parametrize("aperture, kickback", [((30e-12, 40e-12), (4e-3, 3e-3)), ((40e-12, 30e-12), (3e-3, 4e-3))])
+def test_params_take_the_wider_aperture_larger_kickback_and_slower_edge(aperture, kickback):
+    params = blocks.to_params(found(aperture=aperture, kickback=kickback, driver_fall=120e-12, driver_rise=110e-12))
     assert params.aperture == pytest.approx(40e-12)
+    assert params.kickback == pytest.approx(4e-3)
     assert params.driver_edge == pytest.approx(120e-12)
     params = blocks.to_params(found(driver_fall=110e-12, driver_rise=120e-12))
     assert params.driver_edge == pytest.approx(120e-12)

@@ -60,7 +60,7 @@ it simulated and no more.
 | Vref top and bottom tap below VDDQ | 20 and 528 mV, 4 mV steps | | vref_taps, tt |
 | Vref ladder current | 77 uA | 100 uA | vref_taps, tt |
 | Pad and ESD capacitance at 1.6 V | 250 fF | | pad_cap, tt |
-| Estimated margin at 1e-12, worst slicer of the byte (10 ps rms jitter, 2 mV rms noise) | 0.464 UI, 118 mV / 0.318 UI, 132 mV / 0.548 UI, 124 mV | 0.25 UI and 60 mV at slow | model, tt / slow / fast |
+| Estimated margin at 1e-12, worst slicer of the byte (10 ps rms jitter, 2 mV rms noise) | 0.468 UI, 118 mV / 0.320 UI, 130 mV / 0.540 UI, 125 mV | 0.25 UI and 60 mV at slow | model, tt / slow / fast |
 | Worst-case eye height at the far-end pad | 173 / 145 / 190 mV | | model, tt / slow / fast |
 
 The lane figures at tt are from the lane bench's transistor run at tt (`signoff sim
