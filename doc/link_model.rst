@@ -167,5 +167,5 @@ Planted fault
 
 The fault ``termination_length`` (``tests/faults/termination_length.patch``) draws the
 termination's poly resistors at twice their length. On a patched copy the model bench at slow
-gave a 96 ohm termination, a worst-case eye of 34 mV and margins of 0.043 UI and 17.6 mV, so
+gave a 96 ohm termination, a worst-case eye of 34 mV and margins of 0.046 UI and 18.6 mV, so
 both margin rows fail there.

@@ -188,3 +188,17 @@ def test_stated_corners_load(corner):
     assert "run" in settings.source
     with pytest.raises(ValueError):
         model.stated("typical")
+
+
+def test_bit_boundary_follows_the_pulse_delay():
+    early = model.Link(params(), 10)
+    late_params = params()
+    late_params.pulse = np.roll(late_params.pulse, 19)
+    late = model.Link(late_params, 10)
+    assert late.boundary - early.boundary == pytest.approx(19 * UI / SAMPLES, abs=UI / 256)
+
+
+def test_a_failing_point_has_no_margin():
+    link = model.Link(params(), 10)
+    assert link.margin_at(UI / 2, 0.40) == (0.0, 0.0)
+    assert link.margin_at(0.02 * UI, 0.16) == (0.0, 0.0)
