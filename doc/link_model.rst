@@ -97,7 +97,9 @@ Block runs
      - ``murva.strobe.characterise``
 
 The trained offset term of the voltage budget (12 mV, the specification's offset row) is a
-stated figure, not simulated here.
+stated figure, not simulated here. With one worker the block runs and the model cost about 5
+CPU minutes at slow, 2 of them in the strobe table (model bench at slow, 5.5 minutes before the
+aperture sweep was narrowed to 150 ps).
 
 Stated figures
 --------------

@@ -12,8 +12,8 @@ PULSE_STEP = UI / 64           # s, sample spacing of the pulse and crosstalk re
 PULSE_START = 2e-9             # s, data edge at the predriver input
 PULSE_LENGTH = 24 * UI         # s, recorded after the data edge
 AGGRESSOR_CURRENT = 8e-3       # A, the bench aggressor's current for a 0
-APERTURE_SPAN = 120e-12        # s, step times swept either side of the clock edge
-APERTURE_CYCLES = 97
+APERTURE_SWEEP = (110e-12, -40e-12)    # s, step times against the clock edge, late to early
+APERTURE_CYCLES = 61                   # 2.5 ps a strobe period
 APERTURE_STEP = 0.05           # V, input step either side of vref
 APERTURE_BIAS = 0.8            # fraction of the step the vref is moved by
 
@@ -130,7 +130,7 @@ def slicer_offsets(setup, folder):
 
 def aperture_steps():
     """Step time against its own clock edge, one a strobe period, swept late to early."""
-    return np.linspace(APERTURE_SPAN, -APERTURE_SPAN, APERTURE_CYCLES)
+    return np.linspace(*APERTURE_SWEEP, APERTURE_CYCLES)
 
 
 def aperture_input(steps, first_edge, level):
