@@ -29,8 +29,9 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - serious
      - The lane bench measures the absolute delay from the DQS pad to the slicer clock at every
        tap and across the weights of two tap pairs, and the Vref tap voltages, at its own corner.
-     - ``lane`` bench prints sample_offset_ui: 0.095 UI at tt. The model that will take the same
-       figures is not built yet.
+     - ``lane`` bench prints sample_offset_ui: 0.095 UI at tt. The ``model`` bench reads the
+       strobe table's absolute delay per code and the Vref tap voltages from block runs at its own
+       corner. The lane does not take its codes from training on the model yet.
    * - R3
      - A 6-bit ladder from VDDQ - 96 to - 348 mV clipped the passing windows, so training ended
        13 to 21 mV off and some slicers started outside their eye at fast.
