@@ -286,3 +286,15 @@ Logic
   4 codes for Vref) is no longer taken.
 - prbs_generator: the reset loaded the seed input, which is a mux of the transmit mode, so Yosys
   made 67 flops with an asynchronous load. The reset now loads a constant seed per DQ.
+
+Link model
+----------
+
+- model bench, slow: the worst-case eye at the far pad is 145 mV, under the 190 to 260 mV that
+  the plan estimated. Of the 304 mV main cursor, the first post cursor takes 58 mV, the next
+  three take 39 mV, and the aggressor at its worst phase and pattern takes 51 mV. The crosstalk
+  pulse peaks at +25 and -17 mV for one UI of the aggressor's 8 mA, far more than -30 dB at
+  800 MHz suggests, because far-end crosstalk follows the aggressor's edges. The margin rows are
+  still met (0.320 UI and 130 mV), since the aggressor is launched with the victim in the
+  statistical eye and its worst patterns are rare, but the 170 mV eye row has little room against
+  a longer PRBS than the lane's.

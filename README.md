@@ -68,7 +68,7 @@ it simulated and no more.
 | DQ trained, both slicers passing at the trained point | 8 of 8 | 8 | logic, tt model |
 | Smallest margin at the trained point, slow model (estimate) | 0.302 UI, 125 mV | | logic, slow model |
 | Failing calibration flagged, outputs unknown after reset | 1, 0 | 1, 0 | logic |
-| Estimated margin at 1e-12, worst slicer of the byte (10 ps rms jitter, 2 mV rms noise) | 0.464 UI, 118 mV / 0.318 UI, 132 mV / 0.548 UI, 124 mV | 0.25 UI and 60 mV at slow | model, tt / slow / fast |
+| Estimated margin at 1e-12, worst slicer of the byte (10 ps rms jitter, 2 mV rms noise) | 0.468 UI, 118 mV / 0.320 UI, 130 mV / 0.540 UI, 125 mV | 0.25 UI and 60 mV at slow | model, tt / slow / fast |
 | Worst-case eye height at the far-end pad | 173 / 145 / 190 mV | | model, tt / slow / fast |
 
 The lane figures at tt are from the lane bench's transistor run at tt (`signoff sim
