@@ -1,0 +1,406 @@
+import math
+import subprocess
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from murva import ngspice, waveform
+from murva.bench import CK800_PERIOD, CLOCK_EDGE, bus, bus_lines, supply
+
+STROBE_PERIOD = CK800_PERIOD
+CENTRE_CODE = 45            # VDDQ - 200 mV, the middle of the expected eye at tt
+
+
+# SLICER THRESHOLD
+
+class OutsideRamp(ValueError):
+    """Every decision of a ramp was the same, so the flip lies above or below it."""
+
+    def __init__(self, message, above):
+        super().__init__(message)
+        self.above = above
+
+
+class Threshold(NamedTuple):
+    level_v: float          # pad level at which the decision flips from 0 to 1
+    band_v: float           # width of the band of mixed decisions around it, 0 for a clean flip
+    decisions: int
+
+
+def edges(wave, level):
+    """Rising crossings of level, interpolated."""
+    values = wave.values - level
+    index = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+    fraction = -values[index] / (values[index + 1] - values[index])
+    return wave.time[index] + fraction * (wave.time[index + 1] - wave.time[index])
+
+
+def decisions(pad, clock, output, vdd, start, stop, latency=STROBE_PERIOD):
+    """(pad level, decision) at every rising clock edge from start to stop.
+
+    A slicer decides on its clock's rising edge, and its retimed output holds that decision
+    from about half a period to one and a half periods later, so the output is read one
+    period after the edge. The record must reach that far past stop.
+    """
+    pad = waveform.as_waveform(pad, "pad")
+    clock = waveform.as_waveform(clock, "clock")
+    output = waveform.as_waveform(output, "output")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"vdd must be a positive voltage, not {vdd!r}")
+    if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
+        raise ValueError(f"no decision window from {start!r} to {stop!r}")
+    for name, wave in (("pad", pad), ("clock", clock), ("output", output)):
+        if wave.time[0] > start or wave.time[-1] < stop + latency:
+            raise ValueError(f"the {name} record covers {wave.time[0]:.4g} to {wave.time[-1]:.4g} s, "
+                             f"not {start:.4g} to {stop + latency:.4g} s")
+    times = edges(clock, vdd / 2)
+    times = times[(times >= start) & (times <= stop)]
+    if len(times) == 0:
+        raise ValueError("no clock edge in the decision window")
+    levels = pad.at(times)
+    bits = (output.at(times + latency) > vdd / 2).astype(int)
+    return levels, bits
+
+
+def flip_level(levels, bits, max_band=2e-3):
+    """Pad level at which a slicer's decisions change from 0 below to 1 above.
+
+    The level is the one that fewest decisions disagree with; where a band of levels ties,
+    its middle. The record must hold decisions of both values on both sides of the flip,
+    and a band of mixed decisions wider than max_band is refused.
+    """
+    levels = np.asarray(levels, dtype=float)
+    bits = np.asarray(bits)
+    if levels.ndim != 1 or levels.shape != bits.shape:
+        raise ValueError("levels and decisions must be 1-D and of equal length")
+    if len(levels) < 4:
+        raise ValueError(f"{len(levels)} decisions are too few for a threshold")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("a pad level is not finite")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("a decision is not 0 or 1")
+    if bits.all() or not bits.any():
+        raise OutsideRamp(f"every decision is {int(bits[0])}: the flip lies outside "
+                          f"{levels.min() * 1e3:.1f} to {levels.max() * 1e3:.1f} mV", above=not bits.any())
+
+    order = np.argsort(levels, kind="stable")
+    levels, bits = levels[order], bits[order].astype(int)
+    # disagreements with a threshold just above levels[k - 1]: ones below it, zeros above
+    ones_below = np.concatenate([[0], np.cumsum(bits)])
+    zeros_above = np.concatenate([[0], np.cumsum((1 - bits)[::-1])])[::-1]
+    wrong = ones_below + zeros_above
+    best = np.flatnonzero(wrong == wrong.min())
+    first, last = best[0], best[-1]
+    if first == 0 or last == len(levels):
+        raise ValueError("no flip from 0 below to 1 above inside the record: "
+                         "the output is inverted, or the flip lies at an end of the ramp")
+    low = (levels[first - 1] + levels[first]) / 2
+    high = (levels[last - 1] + levels[last]) / 2
+    lowest_one = levels[bits == 1].min()
+    highest_zero = levels[bits == 0].max()
+    band = max(0.0, highest_zero - lowest_one)
+    if band > max_band:
+        raise ValueError(f"decisions are mixed over {band * 1e3:.2f} mV of pad level, "
+                         f"more than {max_band * 1e3:.2f} mV")
+    return Threshold(float((low + high) / 2), float(band), int(len(levels)))
+
+
+
+
+def read_record(path, vdd, start, stop):
+    """Pad levels and decisions of both slicers, and each Vref with the strobe idle, from one ramp's record."""
+    waves = waveform.read_wrdata(path, single_scale=True)
+    missing = [name for name in VECTORS if name not in waves]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)} in the record")
+    found = []
+    for clock, output in (("v(clk)", "v(xrx.q_r)"), ("v(clk_b)", "v(xrx.q_f)")):
+        found.append(decisions(waves["v(dq)"], waves[clock], waves[output], vdd, start, stop))
+    # the record starts at the operating point, with the strobe idle
+    vref = [float(waves[name].values[0]) for name in ("v(xrx.vref_r)", "v(xrx.vref_f)")]
+    return found, vref
+
+
+# BENCH
+VECTORS = ["v(dq)", "v(clk)", "v(clk_b)", "v(xrx.q_r)", "v(xrx.q_f)", "v(xrx.vref_r)", "v(xrx.vref_f)"]
+FIRST_EDGE = 0.5e-9
+SETTLE = FIRST_EDGE + 4 * STROBE_PERIOD     # dividers out of reset before the ramp starts
+
+
+def offset_deck():
+    """rx_slice with its pad ramped through 50 ohm against its own termination.
+
+    The strobe clocks come from bench sources through 50 ohm with 60 ps edges, and strobe/2
+    and strobe/4 from two clock_divider cells released from reset, so the deserializers load
+    the slicers as they do in the lane. Codes and the ramp are set by alter before each run.
+    """
+    half = STROBE_PERIOD / 2
+    high = half - CLOCK_EDGE
+    lines = ["* SUPPLIES", supply("vdd_rx", "{vdd}"), supply("vddq_rx", "{vddq}")]
+    lines += ["* STROBE CLOCKS",
+              f"vclk clk_drive 0 pulse(0 {{vdd}} {FIRST_EDGE} {CLOCK_EDGE} {CLOCK_EDGE} {high} {STROBE_PERIOD})",
+              f"vclk_b clk_b_drive 0 pulse(0 {{vdd}} {FIRST_EDGE + half} {CLOCK_EDGE} {CLOCK_EDGE} {high} "
+              f"{STROBE_PERIOD})",
+              "rclk clk_drive clk 50", "rclk_b clk_b_drive clk_b 50"]
+    # reset leaves while clk is low, so the clk rise after it sets s2
+    release = FIRST_EDGE + 2 * STROBE_PERIOD - 0.3e-9
+    lines += ["* STROBE/2 AND STROBE/4",
+              f"vrst rst_drive 0 pwl(0 0 {release} 0 {release + 60e-12} {{vdd}})", "rrst rst_drive rst_n 50",
+              "xdivide_s2 clk clk_b rst_n s2 s2_b vdd_rx 0 clock_divider",
+              "xdivide_s4 s2_b s2 rst_n s4 s4_b vdd_rx 0 clock_divider"]
+    lines += ["* VREF CODES"]
+    lines += bus_lines("vcode_r", 7, CENTRE_CODE, ramp=False) + bus_lines("vcode_f", 7, CENTRE_CODE, ramp=False)
+    lines += ["* PAD", "vpad_base pad_base 0 {vddq-0.4}",
+              f"vpad_ramp pad_drive pad_base pulse(0 0 {SETTLE} {STROBE_PERIOD} 1p 1 2)",
+              "rpad pad_drive dq 50", "vodt odt_en_b 0 0"]
+    lines += ["* RECEIVER",
+              f"xrx dq odt_en_b {bus('vcode_r', 7)} {bus('vcode_f', 7)} clk clk_b s2 s2_b s4 s4_b "
+              f"{bus('rxd', 8)} vdd_rx vddq_rx 0 rx_slice",
+              ".nodeset v(xrx.xslicer.rise_q)=0 v(xrx.xslicer.fall_q)=0"]
+    return "\n".join(lines)
+
+
+class Session:
+    """One ngspice process in pipe mode, so that every run of a sample sees one mismatch draw.
+
+    Parsing the deck costs more than a ramp, and each new process draws again only by luck
+    of an identical netlist, so the codes and ramps change by alter in one process.
+    """
+
+    def __init__(self, title, body, folder, name, setup, levels=()):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"{title}\n{ngspice.preamble(setup, levels)}\n{body}\n"
+                        ".options klu\n.control\nset num_threads=1\n.endc\n.end\n")
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.name = name
+        self.count = 0
+        self.command([])
+
+    def command(self, lines):
+        """Run control lines; raise on any error that ngspice reports."""
+        self.count += 1
+        marker = f"{self.name}_step_{self.count}_done"
+        try:
+            self.process.stdin.write("\n".join(list(lines) + [f"echo {marker}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise ngspice.SimulationError(f"{self.name}: ngspice has exited (see {self.log.name})") from None
+        text = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(text))
+                self.log.flush()
+                raise ngspice.SimulationError(f"{self.name}: ngspice ended before {marker} (see {self.log.name})")
+            if line.strip() == marker:
+                break
+            text.append(line)
+        output = "".join(text)
+        self.log.write(output)
+        self.log.flush()
+        errors = [line for line in ngspice.ERROR.findall(output) if not ngspice.IGNORED_ERROR.search(line)]
+        if errors:
+            raise ngspice.SimulationError(f"{self.name}: ngspice failed: {errors[0].strip()} (see {self.log.name})")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+class Ramp(NamedTuple):
+    low_v: float            # pad level at the first decision
+    high_v: float           # pad level at the last decision
+    count: int              # decisions of each slicer
+
+    @property
+    def stop(self):
+        return SETTLE + (self.count - 0.5) * STROBE_PERIOD
+
+
+def ramp_run(session, setup, codes, ramp, name):
+    """One ramp at a pair of Vref codes: pad levels and decisions of both slicers, and Vref."""
+    vdd, vddq = setup["vdd"], setup["vddq"]
+    lines = []
+    for prefix, code in zip(("vcode_r", "vcode_f"), codes):
+        lines += [f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
+    # the termination makes the pad the mean of VDDQ and the source
+    base = 2 * ramp.low_v - vddq
+    span = 2 * (ramp.high_v - ramp.low_v)
+    duration = (ramp.count - 1) * STROBE_PERIOD
+    first = SETTLE - STROBE_PERIOD / 2
+    lines += [f"alter vpad_base dc = {base:.6f}",
+              f"alter @vpad_ramp[pulse] = [ 0 {span:.6f} {first:.6e} {duration:.6e} 1e-12 1 2 ]",
+              f"tran 5p {ramp.stop + 1.5 * STROBE_PERIOD:.6e} 0 50p",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"wrdata {name}.txt {' '.join(VECTORS)}", "destroy all"]
+    session.command(lines)
+    return read_record(session.folder / f"{name}.txt", vdd, SETTLE - STROBE_PERIOD, ramp.stop)
+
+
+def find_thresholds(session, setup, codes, centre, half_span, count, name, max_ramps=6):
+    """Pad thresholds of both slicers at a pair of codes, with each slicer's Vref.
+
+    The first ramp is centred on centre. A slicer whose decisions were all alike gets a ramp
+    of its own one span further up or down, until every flip lies inside a ramp.
+    """
+    window = [centre, centre]
+    found = [None, None]
+    vref = [None, None]
+    ramps = 0
+    while None in found:
+        if ramps == max_ramps:
+            raise ngspice.SimulationError(f"{name}: no flip within {max_ramps} ramps of {centre * 1e3:.1f} mV")
+        middle = window[found.index(None)]
+        ramp = Ramp(middle - half_span, middle + half_span, count)
+        records, levels = ramp_run(session, setup, codes, ramp, f"{name}_{ramps}")
+        ramps += 1
+        for edge in (0, 1):
+            if found[edge] is not None:
+                continue
+            vref[edge] = levels[edge]
+            try:
+                found[edge] = flip_level(*records[edge])
+            except OutsideRamp as outside:
+                if window[edge] == middle:
+                    window[edge] = middle + (2 if outside.above else -2) * half_span
+    return found, vref, ramps
+
+
+# TRAINING ON THE MODEL
+def widest_run(flags):
+    """(first, last) of the longest run of True, the lower one on a tie, or None."""
+    best, start = None, None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if best is None or index - 1 - start > best[1] - best[0]:
+                best = (start, index - 1)
+            start = None
+    return best
+
+
+def window_centre(taps, rates, offset, rate):
+    """Pad level at the middle of a slicer's passing window, from one row of the model's error map.
+
+    Each end of the window is interpolated in log rate between the last passing and the first
+    failing tap, so the centre is not held to the 4 mV tap grid.
+    """
+    taps = np.asarray(taps, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if taps.ndim != 1 or taps.shape != rates.shape:
+        raise ValueError("taps and rates must be 1-D and of equal length")
+    if not (np.all(np.isfinite(taps)) and np.all(np.isfinite(rates)) and np.all(rates > 0)):
+        raise ValueError("a tap or an error rate is not a positive finite number")
+    limit = math.log10(rate)
+    log_rate = np.log10(rates)
+    run = widest_run(log_rate < limit)
+    if run is None:
+        raise ValueError("no tap passes: the model's eye is closed for this slicer")
+    first, last = run
+    if first == 0 or last == len(taps) - 1:
+        raise ValueError("the passing window reaches an end of the Vref range")
+
+    def end(inside, outside):
+        part = (limit - log_rate[inside]) / (log_rate[outside] - log_rate[inside])
+        return taps[inside] + part * (taps[outside] - taps[inside])
+    return float((end(first, first - 1) + end(last, last + 1)) / 2 + offset)
+
+
+class Training(NamedTuple):
+    codes: tuple            # Vref codes of the rise and fall slicers
+    centres: tuple          # V, the model's eye centre at the pad for each slicer
+    delay_code: int
+    polarity: int
+    drive_code: int
+
+
+def train(corner, offsets):
+    """Vref codes of DQ 0's slicers trained on the model, with their measured offsets."""
+    from murva import model
+
+    params = model.stated(corner)
+    params.slicer_offset = np.array(params.slicer_offset, dtype=float)
+    params.slicer_offset[0] = offsets
+    cal_pin = params.vddq - np.asarray(params.replica_current) * params.cal_resistor
+    drive_code = int(np.argmin(np.abs(cal_pin - params.target)))
+    link = model.Link(params, drive_code)
+    trained = model.train(link)
+    codes, centres = [], []
+    for edge in (0, 1):
+        codes.append(int(link.centre(0, edge, trained.code, trained.polarity)))
+        rates = link.error_map(0, edge)[trained.polarity, trained.code]
+        centres.append(window_centre(params.tap_voltage, rates, offsets[edge], model.PASS_RATE))
+    return Training(tuple(codes), tuple(centres), int(trained.code), int(trained.polarity), drive_code)
+
+
+def worst_distance(thresholds, centres):
+    """Larger distance of the two slicers' thresholds from their centres, and both signed distances."""
+    if len(thresholds) != 2 or len(centres) != 2:
+        raise ValueError("one threshold and one centre for each of the two slicers")
+    signed = [float(threshold - centre) for threshold, centre in zip(thresholds, centres)]
+    if not all(math.isfinite(value) for value in signed):
+        raise ValueError("a threshold or a centre is not finite")
+    return max(abs(value) for value in signed), signed
+
+
+# RUN
+UNTRAINED_RAMP = (0.032, 33)    # half span and decisions: 2 mV a decision
+TRAINED_RAMP = (0.006, 25)      # 0.5 mV a decision
+
+
+def run(setup, folder):
+    """Offsets at the middle code, training on the model, thresholds at the trained codes."""
+    folder = Path(folder) / "offset"
+    vddq = setup["vddq"]
+    with Session("MURVA slicer offset", offset_deck(), folder, "offset", setup, levels=["rx_slice"]) as session:
+        untrained, vref, ramps = find_thresholds(session, setup, (CENTRE_CODE, CENTRE_CODE), vddq - 0.2,
+                                                 *UNTRAINED_RAMP, "untrained")
+        offsets = [untrained[edge].level_v - vref[edge] for edge in (0, 1)]
+
+        training = train(setup["name"], offsets)
+
+        trained, trained_vref, more = find_thresholds(session, setup, training.codes, np.mean(training.centres),
+                                                      *TRAINED_RAMP, "trained")
+    worst, signed = worst_distance([trained[edge].level_v for edge in (0, 1)], training.centres)
+    figures = {
+        "offset_mv": worst * 1e3,
+        "offset_rise_mv": offsets[0] * 1e3,
+        "offset_fall_mv": offsets[1] * 1e3,
+        "trained_rise_mv": signed[0] * 1e3,
+        "trained_fall_mv": signed[1] * 1e3,
+        "vref_code_rise": training.codes[0],
+        "vref_code_fall": training.codes[1],
+        "eye_centre_rise_mv": (vddq - training.centres[0]) * 1e3,
+        "eye_centre_fall_mv": (vddq - training.centres[1]) * 1e3,
+        "vref_rise_mv": (vddq - trained_vref[0]) * 1e3,
+        "vref_fall_mv": (vddq - trained_vref[1]) * 1e3,
+        "trained_delay_code": training.delay_code,
+        "trained_polarity": training.polarity,
+        "drive_code": training.drive_code,
+        "decision_band_mv": max(result.band_v for result in untrained + trained) * 1e3,
+        "ramps": ramps + more,
+    }
+    return figures
