@@ -63,7 +63,7 @@ def decisions(pad, clock, output, vdd, start, stop, latency=STROBE_PERIOD):
     return levels, bits
 
 
-def flip_level(levels, bits, max_band=2e-3):
+def flip_level(levels, bits, max_band=4e-3):
     """Pad level at which a slicer's decisions change from 0 below to 1 above.
 
     The level is the one that fewest decisions disagree with; where a band of levels ties,
@@ -397,6 +397,9 @@ def run(setup, folder):
         "eye_centre_fall_mv": (vddq - training.centres[1]) * 1e3,
         "vref_rise_mv": (vddq - trained_vref[0]) * 1e3,
         "vref_fall_mv": (vddq - trained_vref[1]) * 1e3,
+        # offsets move with the input level, so they are read again at the trained codes
+        "offset_trained_rise_mv": (trained[0].level_v - trained_vref[0]) * 1e3,
+        "offset_trained_fall_mv": (trained[1].level_v - trained_vref[1]) * 1e3,
         "trained_delay_code": training.delay_code,
         "trained_polarity": training.polarity,
         "drive_code": training.drive_code,

@@ -268,3 +268,14 @@ def test_search_gives_up_when_no_ramp_flips(monkeypatch):
     monkeypatch.setattr(offset, "ramp_run", fake_ramp)
     with pytest.raises(Exception, match="no flip"):
         offset.find_thresholds(None, {}, (45, 45), 1.6, 0.006, 25, "search")
+
+
+# TRAINING ON THE MODEL
+def test_training_lowers_vref_for_a_slicer_that_reads_high():
+    level = offset.train("tt", [0.0, 0.0])
+    skewed = offset.train("tt", [0.016, -0.008])
+    # codes count down from VDDQ - 20 mV in 4 mV steps
+    assert skewed.codes[0] - level.codes[0] == pytest.approx(4, abs=1)
+    assert skewed.codes[1] - level.codes[1] == pytest.approx(-2, abs=1)
+    # the eye centre at the pad belongs to the channel, not to the slicer
+    assert skewed.centres == pytest.approx(level.centres, abs=0.5e-3)
