@@ -10,10 +10,17 @@ from murva.bench import CK800_PERIOD, CLOCK_EDGE, bus, bus_lines, supply
 
 STROBE_PERIOD = CK800_PERIOD
 CENTRE_CODE = 45            # VDDQ - 200 mV, the middle of the expected eye at tt
+LEAD = 50e-12               # the pad is read this long before a clock edge
+
+# Output delays from a slicer's clock edge to the middle of its retimed output's valid time.
+# q_r passes one latch that opens on clk_b and holds from half a period to one and a half
+# periods after the clk edge. q_f passes two latches, on clk and then on clk_b, and holds from
+# one to two periods after the clk_b edge.
+RISE_LATENCY = STROBE_PERIOD
+FALL_LATENCY = 1.5 * STROBE_PERIOD
 
 
 # SLICER THRESHOLD
-
 class OutsideRamp(ValueError):
     """Every decision of a ramp was the same, so the flip lies above or below it."""
 
@@ -36,12 +43,11 @@ def edges(wave, level):
     return wave.time[index] + fraction * (wave.time[index + 1] - wave.time[index])
 
 
-def decisions(pad, clock, output, vdd, start, stop, latency=STROBE_PERIOD):
+def decisions(pad, clock, output, vdd, start, stop, latency, lead=LEAD):
     """(pad level, decision) at every rising clock edge from start to stop.
 
-    A slicer decides on its clock's rising edge, and its retimed output holds that decision
-    from about half a period to one and a half periods later, so the output is read one
-    period after the edge. The record must reach that far past stop.
+    The output is read latency after each edge, and the pad lead before it, ahead of the
+    slicer's own kickback. The record must reach latency past stop.
     """
     pad = waveform.as_waveform(pad, "pad")
     clock = waveform.as_waveform(clock, "clock")
@@ -51,14 +57,14 @@ def decisions(pad, clock, output, vdd, start, stop, latency=STROBE_PERIOD):
     if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
         raise ValueError(f"no decision window from {start!r} to {stop!r}")
     for name, wave in (("pad", pad), ("clock", clock), ("output", output)):
-        if wave.time[0] > start or wave.time[-1] < stop + latency:
+        if wave.time[0] > start - lead or wave.time[-1] < stop + latency:
             raise ValueError(f"the {name} record covers {wave.time[0]:.4g} to {wave.time[-1]:.4g} s, "
-                             f"not {start:.4g} to {stop + latency:.4g} s")
+                             f"not {start - lead:.4g} to {stop + latency:.4g} s")
     times = edges(clock, vdd / 2)
     times = times[(times >= start) & (times <= stop)]
     if len(times) == 0:
         raise ValueError("no clock edge in the decision window")
-    levels = pad.at(times)
+    levels = pad.at(times - lead)
     bits = (output.at(times + latency) > vdd / 2).astype(int)
     return levels, bits
 
@@ -106,8 +112,6 @@ def flip_level(levels, bits, max_band=4e-3):
     return Threshold(float((low + high) / 2), float(band), int(len(levels)))
 
 
-
-
 def read_record(path, vdd, start, stop):
     """Pad levels and decisions of both slicers, and each Vref with the strobe idle, from one ramp's record."""
     waves = waveform.read_wrdata(path, single_scale=True)
@@ -115,8 +119,8 @@ def read_record(path, vdd, start, stop):
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)} in the record")
     found = []
-    for clock, output in (("v(clk)", "v(xrx.q_r)"), ("v(clk_b)", "v(xrx.q_f)")):
-        found.append(decisions(waves["v(dq)"], waves[clock], waves[output], vdd, start, stop))
+    for clock, output, latency in (("v(clk)", "v(xrx.q_r)", RISE_LATENCY), ("v(clk_b)", "v(xrx.q_f)", FALL_LATENCY)):
+        found.append(decisions(waves["v(dq)"], waves[clock], waves[output], vdd, start, stop, latency))
     # the record starts at the operating point, with the strobe idle
     vref = [float(waves[name].values[0]) for name in ("v(xrx.vref_r)", "v(xrx.vref_f)")]
     return found, vref
@@ -162,10 +166,11 @@ def offset_deck():
 
 
 class Session:
-    """One ngspice process in pipe mode, so that every run of a sample sees one mismatch draw.
+    """One ngspice process in pipe mode for every ramp of a sample.
 
-    Parsing the deck costs more than a ramp, and each new process draws again only by luck
-    of an identical netlist, so the codes and ramps change by alter in one process.
+    Expanding the netlist costs about as much as a ramp, so the deck is loaded once and the
+    codes and the ramp change by alter. The ramps before and after training then also share
+    one mismatch draw by construction.
     """
 
     def __init__(self, title, body, folder, name, setup, levels=()):
@@ -252,7 +257,7 @@ def ramp_run(session, setup, codes, ramp, name):
     first = SETTLE - STROBE_PERIOD / 2
     lines += [f"alter vpad_base dc = {base:.6f}",
               f"alter @vpad_ramp[pulse] = [ 0 {span:.6f} {first:.6e} {duration:.6e} 1e-12 1 2 ]",
-              f"tran 5p {ramp.stop + 1.5 * STROBE_PERIOD:.6e} 0 50p",
+              f"tran 5p {ramp.stop + FALL_LATENCY + STROBE_PERIOD / 2:.6e} 0 50p",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata {name}.txt {' '.join(VECTORS)}", "destroy all"]
     session.command(lines)

@@ -29,26 +29,28 @@ def record(rise, fall, count=10, low=1.59, invert=False):
     """Time and the seven vectors of a ramp record whose slicers flip at rise and fall.
 
     The pad is held at a level around each clock edge, rise edges at low + k * STEP and
-    fall edges SPLIT above that, so a slicer read on the other's edge is 20 mV off. Each
-    output holds its decision from 150 ps after the other clock's rise for one period.
+    fall edges SPLIT above that, so a slicer read on the other's edge is 20 mV off. The rise
+    output holds its decision from 100 ps after the next clk_b rise for one period, and the
+    fall output from 80 ps after the next clk_b rise but one.
     """
-    time = np.arange(0, FIRST + (count + 2) * PERIOD, 5e-12)
-    clk_edges = FIRST + np.arange(count + 2) * PERIOD
+    time = np.arange(0, FIRST + (count + 3) * PERIOD, 5e-12)
+    clk_edges = FIRST + np.arange(count + 3) * PERIOD
     clk_b_edges = clk_edges + PERIOD / 2
     clk = trapezoid(time, clk_edges, PERIOD / 2 - 60e-12, 60e-12, 0, VDD)
     clk_b = trapezoid(time, clk_b_edges, PERIOD / 2 - 60e-12, 60e-12, 0, VDD)
-    rise_levels = low + np.arange(count + 2) * STEP
+    rise_levels = low + np.arange(count + 3) * STEP
     fall_levels = rise_levels + SPLIT
     # pad: level k around clk edge k, level k + SPLIT around clk_b edge k, 100 ps moves between
     points = []
-    for k in range(count + 2):
+    for k in range(count + 3):
         points += [(clk_edges[k] - 0.2e-9, rise_levels[k]), (clk_edges[k] + 0.2e-9, rise_levels[k]),
                    (clk_b_edges[k] - 0.2e-9, fall_levels[k]), (clk_b_edges[k] + 0.2e-9, fall_levels[k])]
     pad = np.interp(time, [point[0] for point in points], [point[1] for point in points])
     outputs = []
-    for edges, levels, threshold in ((clk_edges, rise_levels, rise), (clk_b_edges, fall_levels, fall)):
+    for edges, levels, threshold, delay in ((clk_edges, rise_levels, rise, PERIOD / 2 + 100e-12),
+                                            (clk_b_edges, fall_levels, fall, PERIOD + 80e-12)):
         decided = (levels > threshold) != invert
-        starts = [edge + PERIOD / 2 + 150e-12 for edge, bit in zip(edges, decided) if bit]
+        starts = [edge + delay for edge, bit in zip(edges, decided) if bit]
         outputs.append(trapezoid(time, starts, PERIOD - 50e-12, 50e-12, 0, VDD))
     vref = np.full_like(time, 1.6)
     return time, [pad, clk, clk_b, outputs[0], outputs[1], vref, vref - 0.004]
@@ -87,19 +89,29 @@ def test_decisions_follow_their_own_clock():
     time, vectors = record(rise=1.6031, fall=1.6149)
     pad, clk, clk_b, q_r, q_f = ((time, values) for values in vectors[:5])
     start, stop = window()
-    levels, bits = offset.decisions(pad, clk, q_r, VDD, start, stop)
+    levels, bits = offset.decisions(pad, clk, q_r, VDD, start, stop, offset.RISE_LATENCY)
     assert levels == pytest.approx(1.59 + np.arange(10) * STEP)
     assert list(bits) == [0] * 7 + [1] * 3
-    # the fall output read on the rise clock puts the fall flip 18 mV low, at 1.597 V
-    levels, bits = offset.decisions(pad, clk, q_f, VDD, start, stop)
+    levels, bits = offset.decisions(pad, clk_b, q_f, VDD, start, stop, offset.FALL_LATENCY)
+    assert levels == pytest.approx(1.61 + np.arange(9) * STEP)
+    assert list(bits) == [0] * 3 + [1] * 6
+    # the fall output read on the rise clock puts the fall flip 18 mV low
+    levels, bits = offset.decisions(pad, clk, q_f, VDD, start, stop, offset.FALL_LATENCY)
     assert offset.flip_level(levels, bits).level_v == pytest.approx(1.597, abs=0.5e-3)
 
 
 def test_output_read_a_period_late_is_a_step_low():
     time, vectors = record(rise=1.6031, fall=1.6149)
     pad, clk, _, q_r, _ = ((time, values) for values in vectors[:5])
-    levels, bits = offset.decisions(pad, clk, q_r, VDD, *window(9), latency=2 * PERIOD)
+    levels, bits = offset.decisions(pad, clk, q_r, VDD, *window(), latency=2 * PERIOD)
     assert offset.flip_level(levels, bits).level_v == pytest.approx(1.601, abs=0.5e-3)
+
+
+def test_fall_output_read_after_one_latch_is_a_step_high():
+    time, vectors = record(rise=1.6031, fall=1.6149)
+    pad, _, clk_b, _, q_f = ((time, values) for values in vectors[:5])
+    levels, bits = offset.decisions(pad, clk_b, q_f, VDD, *window(), latency=PERIOD)
+    assert offset.flip_level(levels, bits).level_v == pytest.approx(1.617, abs=0.5e-3)
 
 
 def test_inverted_output_fails(tmp_path):
