@@ -11,7 +11,7 @@ def main():
     setup = ngspice.corner()
     try:
         figures = offset.run(setup, setup["folder"])
-    except (ngspice.SimulationError, ValueError, KeyError, ImportError) as failure:
+    except (ngspice.SimulationError, ValueError, KeyError, OSError) as failure:
         print(f"offset bench failed: {failure}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -176,6 +176,29 @@ Receiver
   VDDQ, and they doubled the device count of the selector. The tree is now PMOS only (268
   devices), and the select error at tt went from 1.45 to 1.33 mV (``vref_taps`` bench, tt).
 
+- offset bench: the fall slicer's output passes two retiming latches (on clk, then on clk_b)
+  and changes about 80 ps after the clk_b rise one period after its decision. Read one period
+  after the decision, like the rise output, it gave the previous decision, so every fall
+  threshold came out one ramp step high (2 mV at the middle code, 0.5 mV at the trained code).
+  The fall output is now read one and a half periods after its edge, and a test reads it one
+  period after and expects the step (``offset`` bench, tt, ten samples).
+- offset bench: each StrongARM kicks the pad by about 2.5 mV at its own clock edge, which
+  recovers over about 300 ps through the 25 ohm of source and termination. The pad read at the
+  clock crossing therefore moved by 0.3 mV with the time step. It is now read 50 ps before the
+  edge.
+- offset bench: expanding the rx_slice netlist (ladder, two selectors, slicer pair and six
+  deserializers) took 15 to 25 s of each ngspice process, as long as a whole ramp. One process
+  in pipe mode now serves every ramp of a sample, and codes and ramps change by ``alter``. KLU
+  cut a 33-decision ramp from 39 to 25 s with the same thresholds (scratch runs, tt).
+- offset bench: scratch runs outside signoff drew other mismatch than signoff runs with the
+  same header, because the .spiceinit that signoff supplies sets ``ngbehavior=hsa``. Scratch
+  runs point SPICE_USERINIT_DIR at signoff's spice folder.
+- slicer_pair: the untrained offset over the ten samples of the ``offset`` bench (tt) is -18.2
+  to 22.0 mV on the rise slicer and -13.5 to 24.6 mV on the fall slicer, a spread of about
+  12 to 13 mV rms against the 10 mV in the cell's sizing comment. Training leaves at most
+  3.4 mV, so the cell is left as it is. A ramp downwards finds the same thresholds within
+  0.5 mV (scratch run of sample 5 at its trained codes).
+
 Strobe path
 -----------
 

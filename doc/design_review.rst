@@ -37,8 +37,9 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - serious
      - 7-bit ladder, 128 taps of 4 mV from VDDQ - 20 to VDDQ - 528 mV, at most 100 uA.
      - ``vref_taps`` bench, rows vref_top, vref_bottom, vref_step_max, vref_step_min and
-       vref_ladder_current, met at tt. The offset bench and the logic's window-at-range-end case
-       are not built yet.
+       vref_ladder_current, met at tt. ``offset`` bench, row slicer_offset, met at tt over ten
+       mismatch samples (at most 3.4 mV after training). The logic's window-at-range-end case is
+       not built yet.
    * - R4
      - serializer_final had no retiming latch, so its inputs changed inside a 625 ps slot and
        the pad showed a runt whenever the bits differed.

@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from murva import ngspice, waveform
+from murva import model, ngspice, waveform
 from murva.bench import CK800_PERIOD, CLOCK_EDGE, bus, bus_lines, supply
 
 STROBE_PERIOD = CK800_PERIOD
@@ -344,8 +344,6 @@ class Training(NamedTuple):
 
 def train(corner, offsets):
     """Vref codes of DQ 0's slicers trained on the model, with their measured offsets."""
-    from murva import model
-
     params = model.stated(corner)
     params.slicer_offset = np.array(params.slicer_offset, dtype=float)
     params.slicer_offset[0] = offsets

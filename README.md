@@ -60,6 +60,8 @@ it simulated and no more.
 | Vref top and bottom tap below VDDQ | 20 and 528 mV, 4 mV steps | | vref_taps, tt |
 | Vref ladder current | 77 uA | 100 uA | vref_taps, tt |
 | Pad and ESD capacitance at 1.6 V | 250 fF | | pad_cap, tt |
+| Slicer offset at the pad after training, worse slicer | 3.4 mV (worst of 10 mismatch samples) | 12 mV | offset, tt |
+| Slicer offset before training, rise and fall | -18.2 to 22.0 and -13.5 to 24.6 mV | | offset, tt |
 
 The lane figures at tt are from the lane bench's transistor run at tt (`signoff sim
 signoff/murva.toml lane --corner tt`, 18 words of PRBS7, 33 CPU minutes), measured with
@@ -69,6 +71,13 @@ eye of 180 mV and 0.605 UI. Both slow rows are open in `signoff/pending`. The ot
 pairs of the byte load the strobe clock as their measured clock-pin charge (12.6 fF and 12.9 fF a
 pair), not as transistors, because ngspice's netlist expansion grows with the square of the
 device count.
+
+The offset figures come from `signoff sim signoff/murva.toml offset --corner tt --samples 10`.
+Each sample ramps the pad of one rx_slice with mismatch to find both slicers' thresholds at
+the middle Vref code, trains the two Vref codes on the link model (typical figures, DQ 0's
+offsets replaced by the measured ones), and ramps again at the trained codes. The figure is
+the larger distance of the two thresholds from the model's eye centre. Each sample costs
+about one CPU minute.
 
 ![Far-end eye at typical](doc/eye_tt.png)
 
