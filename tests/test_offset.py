@@ -29,9 +29,9 @@ def record(rise, fall, count=10, low=1.59, invert=False):
     """Time and the seven vectors of a ramp record whose slicers flip at rise and fall.
 
     The pad is held at a level around each clock edge, rise edges at low + k * STEP and
-    fall edges SPLIT above that, so a slicer read on the other's edge is 20 mV off. The rise
-    output holds its decision from 100 ps after the next clk_b rise for one period, and the
-    fall output from 80 ps after the next clk_b rise but one.
+    fall edges SPLIT above that, so a slicer read on the other's edge is 20 mV off. Each
+    output holds its decision for one period from just after the clk_b rise that follows its
+    own edge: half a period after a clk rise, and a whole period after a clk_b rise.
     """
     time = np.arange(0, FIRST + (count + 3) * PERIOD, 5e-12)
     clk_edges = FIRST + np.arange(count + 3) * PERIOD
