@@ -39,8 +39,8 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - 7-bit ladder, 128 taps of 4 mV from VDDQ - 20 to VDDQ - 528 mV, at most 100 uA.
      - ``vref_taps`` bench, rows vref_top, vref_bottom, vref_step_max, vref_step_min and
        vref_ladder_current, met at tt, slow and fast. The ``logic`` bench trains all eight DQ on
-       the tt, slow and fast models and has a case with a window at a range end. The offset bench
-       is not built yet.
+       the tt, slow and fast models and has a case with a window at a range end. ``offset`` bench,
+       row slicer_offset, met at tt over ten mismatch samples (at most 3.4 mV after training).
    * - R4
      - serializer_final had no retiming latch, so its inputs changed inside a 625 ps slot and
        the pad showed a runt whenever the bits differed.

@@ -70,6 +70,8 @@ it simulated and no more.
 | Failing calibration flagged, outputs unknown after reset | 1, 0 | 1, 0 | logic |
 | Estimated margin at 1e-12, worst slicer of the byte (10 ps rms jitter, 2 mV rms noise) | 0.468 UI, 118 mV / 0.320 UI, 130 mV / 0.540 UI, 125 mV | 0.25 UI and 60 mV at slow | model, tt / slow / fast |
 | Worst-case eye height at the far-end pad | 173 / 145 / 190 mV | | model, tt / slow / fast |
+| Slicer offset at the pad after training, worse slicer | 3.4 mV (worst of 10 mismatch samples) | 12 mV | offset, tt |
+| Slicer offset before training, rise and fall | -18.2 to 22.0 and -13.5 to 24.6 mV | | offset, tt |
 
 The lane figures at tt are from the lane bench's transistor run at tt (`signoff sim
 signoff/murva.toml lane --corner tt`, 18 words of PRBS7, 33 CPU minutes), measured with
@@ -79,6 +81,13 @@ eye of 180 mV and 0.605 UI. Both slow rows are open in `signoff/pending`. The ot
 pairs of the byte load the strobe clock as their measured clock-pin charge (12.6 fF and 12.9 fF a
 pair), not as transistors, because ngspice's netlist expansion grows with the square of the
 device count.
+
+The offset figures come from `signoff sim signoff/murva.toml offset --corner tt --samples 10`.
+Each sample ramps the pad of one rx_slice with mismatch to find both slicers' thresholds at
+the middle Vref code, trains the two Vref codes on the link model (typical figures, DQ 0's
+offsets replaced by the measured ones), and ramps again at the trained codes. The figure is
+the larger distance of the two thresholds from the model's eye centre. Each sample costs
+about one CPU minute.
 
 ![Far-end eye at typical](doc/eye_tt.png)
 
