@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel lane logic test clean crossed
+.PHONY: all deps netlists channel lane logic test clean crossed stated
 
 all: deps netlists channel
 
@@ -59,3 +59,11 @@ crossed-%: all
 
 clean:
 	rm -rf build
+
+# The model bench's Params at each corner become the stated figures (murva/stated) that the logic
+# and offset benches read. Rerun after any change to a block that the model reads.
+stated: all
+	for corner in tt slow fast; do \
+	  signoff sim signoff/murva.toml model --corner $$corner || exit 1; \
+	  cp build/signoff/murva.sim.model/spec/model/$$corner/params.json murva/stated/$$corner.json; \
+	done
