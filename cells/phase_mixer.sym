@@ -7,18 +7,16 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -60 60 60 {}
+B 4 -60 -80 60 80 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=a dir=in}
 L 4 -80 -40 -60 -40 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=b dir=in}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=wb[15:0] dir=in}
 L 4 -80 40 -60 40 {}
-B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
-L 4 60 0 80 0 {}
-B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
-L 4 0 -80 0 -60 {}
-B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
-L 4 0 60 0 80 {}
-T {@symname} -50 65 0 0 0.2 0.2 {}
-T {@name} -50 -75 0 0 0.2 0.2 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=out dir=out}
+L 4 60 -40 80 -40 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+T {@symname} -50 85 0 0 0.2 0.2 {}
+T {@name} -50 -95 0 0 0.2 0.2 {}

@@ -7,18 +7,18 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -40 60 40 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=in dir=in}
-L 4 -80 -20 -60 -20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=pol dir=in}
-L 4 -80 20 -60 20 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=clk dir=out}
-L 4 60 -20 80 -20 {}
-B 5 77.5 17.5 82.5 22.5 {name=clk_b dir=out}
-L 4 60 20 80 20 {}
-B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
-L 4 0 -60 0 -40 {}
-B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
-L 4 0 40 0 60 {}
-T {@symname} -50 45 0 0 0.2 0.2 {}
-T {@name} -50 -55 0 0 0.2 0.2 {}
+B 4 -60 -80 60 80 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=in_t dir=in}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=in_c dir=in}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=pol dir=in}
+L 4 -80 40 -60 40 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=clk dir=out}
+L 4 60 -40 80 -40 {}
+B 5 77.5 -2.5 82.5 2.5 {name=clk_b dir=out}
+L 4 60 0 80 0 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+T {@symname} -50 85 0 0 0.2 0.2 {}
+T {@name} -50 -95 0 0 0.2 0.2 {}

@@ -146,6 +146,50 @@ Strobe path
 - strobe_clock_tree: P/N of 2.5 gave 13 to 21 ps of crossing skew at fast. P/N of 3 gives 7.4 ps.
 - strobe bench: ``alterparam`` with ``reset`` re-parsed the netlist at about 3.5 s a code. ``alter``
   on the control sources avoids it.
+- strobe bench, slow: the delay falls by 3.27 ps from code (11, 15) to code (12, 0), 3136.5 to
+  3133.2 ps, so the strobe_monotonic row is missed at slow (step_min_ps = -3.27). At (11, 15)
+  the mixer has tap 12 on fifteen slices and tap 11 on one, yet its output is later than tap 12
+  alone. Every other boundary at slow steps up by 0.4 to 1 ps, so the mixer already saturates
+  towards the later tap at the end of each 93 to 135 ps interval. This is open (first attempt,
+  run with a per-code print of the strobe bench at slow).
+- Duty collapse (the fall slicer at slow): with the path as it was, a scratch run at slow with
+  code 161 and ideal 400 mV DQS sources had clk high for 392 ps of 1250 ps (31%). The high time
+  fell from 637 ps at the receiver by about 3 ps a tap along the line, 55 ps in the selector and
+  160 ps in the mixer, whose mixing node rises and falls at different rates. The lane's 183 ps,
+  with the channel, was not run again. Trimming each stage would hold at one corner only, so the
+  path now has two equal halves, one for each DQS edge. Each half carries only its receiver's
+  falling edge, and the clock tree turns each rising mixer edge into a short pulse that sets an
+  edge latch, so clk rises from the DQS_T rise and falls from the DQS_C rise. With mixer
+  stand-ins high for only 400 ps the tree gives 53.1% duty at slow and rising edges 0.45 ps from
+  half a period apart (``strobe_tree`` cell bench, slow).
+- strobe_clock_tree, first latch: the pulse pulled one node low and the keeper alone lifted the
+  other, so each phase fell 77 ps after the other rose and clk was high for 57% at tt (scratch
+  run, code 161). Gating each phase with the other node to prevent any overlap gave 36% instead.
+  Each pulse now also lifts the opposite node through a PMOS stack, and clk is high for 52.4%,
+  53.2% and 51.2% at tt, slow and fast (same scratch runs).
+- The edge latch is symmetric, so its operating point sits at the midpoint. ``strobe_rx()`` adds a
+  nodeset with clk low and clk_b high, so the first DQS_T rise makes the first clk rise.
+- Monotonicity at slow: a scratch run of the old path at slow did not repeat the -3.27 ps step
+  from (11, 15) to (12, 0). It stepped +5.6 ps at the fifth strobe edge and +1.6 ps at the first
+  edge from an idle operating point, so that figure came from the old bench's conditions. The
+  tap load is now independent of the selection anyway: each delay_cell has its own tap inverter
+  that drives the selector, so the line never sees the selector's enabled or disabled inputs. The
+  mixing edge (20 to 80%) is 107 ps falling and 151 ps rising at fast against 63 ps taps.
+- Range in one polarity: 22 taps (21 intervals). The first walk at fast gave 1298 ps.
+- phase_mixer: the A slices' PMOS enable gates were driven straight from the weight lines and
+  the B slices' from the weight inverters, so a mixer with every slice on B was 19 ps faster than
+  with every slice on A. Tap intervals alternated 80 and 120 ps at slow and weight steps 5 and
+  7.5 ps (first walk at slow). A second inverter on every weight line now drives the enables, so
+  each enable gate is held by a local inverter of one size, and the intervals at slow are 100.1
+  and 100.8 ps (scratch run of codes 160, 176 and 192).
+- strobe bench, code walk: a write settles in the weight inverters and then in the mixing edge,
+  about 550 ps at slow, and a jump that moves a selector under weight adds the selector's 460 ps.
+  Edges taken 250 ps after a write read up to 3.7 ps early and showed a false -3.7 ps step at tt.
+  Each write is now held for 2.0 ns, the edges are taken from mixer edges at least 700 ps after
+  it, and each polarity-1 code is written twice, since those writes jump.
+- strobe bench, code walk: ``option klu`` with a 20 ps step limit cut the run by a quarter but
+  the weight steps alternated 2.8 and 6.2 ps and the first delay moved by a whole period, so the
+  walk keeps the default solver and a 10 ps limit.
 
 Lane
 ----
@@ -158,12 +202,6 @@ Lane
 - The first lane deck failed at its first time step with every control line already high. The
   control lines now rise during the first 200 ps, as registers do after reset.
 
-- strobe bench, slow: the delay falls by 3.27 ps from code (11, 15) to code (12, 0), 3136.5 to
-  3133.2 ps, so the strobe_monotonic row is missed at slow (step_min_ps = -3.27). At (11, 15)
-  the mixer has tap 12 on fifteen slices and tap 11 on one, yet its output is later than tap 12
-  alone. Every other boundary at slow steps up by 0.4 to 1 ps, so the mixer already saturates
-  towards the later tap at the end of each 93 to 135 ps interval. This is open (first attempt,
-  run with a per-code print of the strobe bench at slow).
 - Lane bench, first runs: the received stream starts after the first bit sent, so an alignment
   search over latencies of zero and up found no match and reported 29 errors in 67 bits at tt.
   The search now runs over negative shifts too, and the first strobe/4 word after the dividers

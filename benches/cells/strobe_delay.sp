@@ -9,17 +9,17 @@ Rin in_src in 50
 
 * CHAIN
 * Four cells so that the measured one (tap[2] to tap[3]) has real edges in and a real load out.
-Xcell1 in tap[0] vdd 0 delay_cell
-Xcell2 tap[0] tap[1] vdd 0 delay_cell
-Xcell3 tap[1] tap[2] vdd 0 delay_cell
-Xcell4 tap[2] tap[3] vdd 0 delay_cell
-Xcell5 tap[3] tap[4] vdd 0 delay_cell
+Xcell1 in tap[0] tap_b[0] vdd 0 delay_cell
+Xcell2 tap[0] tap[1] tap_b[1] vdd 0 delay_cell
+Xcell3 tap[1] tap[2] tap_b[2] vdd 0 delay_cell
+Xcell4 tap[2] tap[3] tap_b[3] vdd 0 delay_cell
+Xcell5 tap[3] tap[4] tap_b[4] vdd 0 delay_cell
 
-* one selector input on every tap, all selects off except tap 0
+* one selector input on every tap inverter, all selects off except tap 0
 Vsel sel_src 0 {vdd}
 Rsel sel_src sel 1k
-Xselect 0 0 0 0 0 0 0 0 0 tap[4] tap[3] tap[2] tap[1] tap[0]
-+ 0 0 0 0 0 0 sel 0 0 0 0 0 0 sel
+Xselect 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tap_b[4] tap_b[3] tap_b[2] tap_b[1] tap_b[0]
++ 0 0 0 0 0 0 0 0 0 0 sel 0 0 0 0 0 0 0 0 0 0 sel
 + out_even out_odd vdd 0 tap_select
 
 .control

@@ -20,8 +20,8 @@ Xterm_t dqs_t odt_en_b vddq 0 termination
 Xterm_c dqs_c odt_en_b vddq 0 termination
 
 Xdut dqs_t dqs_c strobe vdd 0 strobe_receiver
-Xload strobe tap vdd 0 delay_cell
-Xnext tap tap_next vdd 0 delay_cell
+Xload strobe line tap vdd 0 delay_cell
+Xnext line line_next tap_next vdd 0 delay_cell
 
 .control
 set num_threads=1
