@@ -190,6 +190,14 @@ Strobe path
 - strobe bench, code walk: ``option klu`` with a 20 ps step limit cut the run by a quarter but
   the weight steps alternated 2.8 and 6.2 ps and the first delay moved by a whole period, so the
   walk keeps the default solver and a 10 ps limit.
+- strobe bench, fast: the last code of the walk read a 93% duty and a -2.37 ps step, because
+  the polarity write came while that code's edges were still in the clock tree, which swaps its
+  outputs at once. The walk now holds the last code for one more step before the polarity write.
+- strobe bench, slow: single codes read up to 4.5 ps early when their measured mixer edge came
+  700 to 800 ps after the write (mean -1.2 ps), against about 0.1 ps for every later edge. This
+  set the smallest step at slow, 0.33 ps from code 28 to 29. The cause is the mixing edge still
+  settling at slow, not the circuit, so measuring the last full period of a longer hold would
+  remove it. That costs 12% more walk and was not run; it is listed in signoff/pending.
 
 Lane
 ----

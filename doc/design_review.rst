@@ -77,8 +77,9 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - moderate
      - Weights count down in odd intervals, so a selector moves only at zero weight, and a
        boundary is crossed in two writes.
-     - The code mapping is in the strobe path's control lines. A code walk with the strobe
-       running is not built yet and is listed in signoff/pending.
+     - ``strobe`` bench: one transient walks every code with the strobe running, crossing each
+       boundary in two writes, and counts runts on clk, clk_b and the divider outputs (row
+       strobe_runts, 0 at tt, slow and fast).
    * - R9
      - At fast the delay range is 1.24 UI, so for a third of insertion delays no whole window
        fits.
@@ -103,9 +104,9 @@ yet. Benches marked tt have been run at the typical corner only so far.
        phase. At fast the useful range is 13 x 60 = 780 ps, and a window placed at -200 to 200 ps
        and 425 to 825 ps touches an end in both polarities, so a good link fails training.
      - serious
-     - Still open. The delay line must cover one UI plus the widest window in one polarity,
-       about 21 intervals of 60 ps at fast, and training must not count polarity as range.
-     - Not covered. Listed in signoff/pending.
+     - The delay line has 22 taps, so one polarity covers one UI plus the widest window, 21
+       intervals of about 62 ps at fast. Training must not count polarity as range.
+     - ``strobe`` bench, row strobe_range_one_ui (at least 1260 ps at every corner).
    * - S2
      - Coarse search, sweeps and polarity swaps move the selectors at full weight with the
        strobe running, so runts reach the strobe dividers and the FIFO write pointer.

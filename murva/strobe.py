@@ -88,7 +88,7 @@ class Step:
     time: float
     controls: dict
     polarity: int
-    code: int = -1           # -1: the first write of a boundary crossing, not measured
+    code: int = -1           # -1: a write that is not measured
 
 
 def walk_steps(codes=range(CODES), polarity_codes=POLARITY_CODES):
@@ -103,6 +103,10 @@ def walk_steps(codes=range(CODES), polarity_codes=POLARITY_CODES):
             steps.append(Step(0.0, {**strobe_controls(previous), "wb": controls["wb"]}, 0))
         steps.append(Step(0.0, controls, 0, code))
         previous = code
+    if polarity_codes:
+        # the polarity write swaps the tree at once, so the last code's edges still in the tree
+        # must not share their step with it
+        steps.append(Step(0.0, steps[-1].controls, 0))
     for code in polarity_codes:
         # these writes jump, moving both selectors under weight, so each code is written and
         # held for one step before it is measured

@@ -44,6 +44,7 @@ def test_walk_ends_with_polarity_one():
     steps = strobe.walk_steps(range(40), (0, 16, 39))
     assert [step.code for step in steps if step.polarity == 1 and step.code >= 0] == [0, 16, 39]
     assert all(step.polarity == 0 for step in steps[:-6])
+    assert steps[-7].code == -1 and steps[-7].controls == steps[-8].controls
     assert [step.code for step in steps[-6:]] == [-1, 0, -1, 16, -1, 39]
 
 

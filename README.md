@@ -26,8 +26,9 @@ a 50 ohm line therefore depends only on the external 25 ohm and a resistor ratio
  DQ --> pad_esd + termination --> slicer_pair (rise, fall) --> deserializer x6 --> rxd[7:0]
                        vref_ladder --> vref_select x2 --^          ^
                                                                    |
- DQS_T/C --> pad_esd + termination --> strobe_receiver --> delay_cell x14 --> tap_select
-   --> phase_mixer --> strobe_clock_tree --> clk/clk_b (eight slicer pairs), clock_divider x2
+ DQS_T/C --> pad_esd + termination --> strobe_receiver --> delay_cell x22 --> tap_select
+   --> phase_mixer, one such half for each DQS edge --> strobe_clock_tree (edge latch)
+   --> clk/clk_b (eight slicer pairs), clock_divider x2
 ```
 
 DQS leaves through the same serializer and driver cells as DQ with a fixed 0101 pattern, so DQ
@@ -49,9 +50,11 @@ it simulated and no more.
 | Calibrated swing into 50 ohm | 400.6 / 406.7 / 403.2 mV | 400 mV within 8% | swing, tt / slow / fast |
 | Level asymmetry against VDDQ - 200 mV | 0.6 / 6.7 / 3.2 mV | 20 mV | swing, tt / slow / fast |
 | Calibrated drive code | 45 / 53 / 38 | | swing, tt / slow / fast |
-| Strobe delay step, largest | 7.1 / 11.7 / 5.9 ps | 25 ps | strobe, tt / slow / fast |
-| Strobe delay step, smallest | 4.3 / -3.3 / 3.3 ps | 0 ps (monotonic) | strobe, tt / slow / fast |
-| Strobe delay range | 1183 / 1519 / 941 ps | 700 ps | strobe, tt / slow / fast |
+| Strobe delay step, largest | 7.3 / 15.9 / 5.1 ps | 25 ps | strobe, tt / slow / fast |
+| Strobe delay step, smallest | 3.2 / 0.33 / 1.9 ps | 0 ps (monotonic) | strobe, tt / slow / fast |
+| Strobe delay range, one polarity | 1627 / 2087 / 1303 ps | 700 ps (1260 ps for one UI and a window) | strobe, tt / slow / fast |
+| Strobe clock duty at the slicers, every code | 52.2-52.6 / 52.0-53.6 / 51.0-51.3% | 40 to 60% | strobe, tt / slow / fast |
+| Runts on clk, clk_b and strobe dividers in the code walk | 0 / 0 / 0 | 0 | strobe, tt / slow / fast |
 | Serializer input-to-select margin | 282 ps | 150 ps | serializer_timing, tt |
 | Serializer output UI error | 1.48% | 2% | serializer_timing, tt |
 | Deserializer setup and hold, 10 mV input | 362 and 168 ps, 0 bit errors | 150 ps | deserializer_timing, tt |
@@ -84,8 +87,8 @@ not exist yet. The strobe code and Vref codes are chosen by the lane bench from 
 characterisation, standing in for eye training on the link model, which does not exist yet
 either. The reset release flops are bench stand-ins for the logic too.
 
-A whole `signoff run` costs about 35 CPU minutes for each lane corner and 17 for each strobe
-corner. On 8 cores the lane at three corners ran for about 40 minutes of wall time in the one
+A whole `signoff run` costs about 35 CPU minutes for each lane corner and about 40 for each
+strobe corner (the code walk). On 8 cores the lane at three corners ran for about 40 minutes of wall time in the one
 whole CI run so far, so CI is over its 30-minute aim.
 
 ## Set-up and use
