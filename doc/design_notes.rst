@@ -175,7 +175,10 @@ Strobe path
   tap load is now independent of the selection anyway: each delay_cell has its own tap inverter
   that drives the selector, so the line never sees the selector's enabled or disabled inputs. The
   mixing edge (20 to 80%) is 107 ps falling and 151 ps rising at fast against 63 ps taps.
-- Range in one polarity: 22 taps (21 intervals). The first walk at fast gave 1298 ps.
+- Range in one polarity: 22 taps (21 intervals) give 1303 ps at fast, 1627 ps at tt and
+  2087 ps at slow (``strobe`` bench). The slow walk ran before the extra hold step ahead of the
+  polarity write was added, so its last code's figures were taken the old way; they are within
+  the rows there.
 - phase_mixer: the A slices' PMOS enable gates were driven straight from the weight lines and
   the B slices' from the weight inverters, so a mixer with every slice on B was 19 ps faster than
   with every slice on A. Tap intervals alternated 80 and 120 ps at slow and weight steps 5 and
@@ -190,6 +193,10 @@ Strobe path
 - strobe bench, code walk: ``option klu`` with a 20 ps step limit cut the run by a quarter but
   the weight steps alternated 2.8 and 6.2 ps and the first delay moved by a whole period, so the
   walk keeps the default solver and a 10 ps limit.
+- ``murva.strobe.characterise`` runs two short walks (the taps at both polarities, and every
+  weight of intervals 10 and 11) in 316 s of wall time on two workers at tt (scratch run). Its
+  code 0 delay, 1332.9 ps, is within 0.2 ps of the full walk's, and its range is 2 to 5 ps longer,
+  since it reaches the last code by jumps.
 - strobe bench, fast: the last code of the walk read a 93% duty and a -2.37 ps step, because
   the polarity write came while that code's edges were still in the clock tree, which swaps its
   outputs at once. The walk now holds the last code for one more step before the polarity write.
