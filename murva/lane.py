@@ -131,7 +131,7 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
     lines.append(f"xrx dq_far odt_en_b {bus('vcode_r', 7)} {bus('vcode_f', 7)} clk clk_b s2 s2_b s4 s4_b "
                  f"{bus('rxd', 8)} vdd_rx vddq_rx 0 rx_slice")
     lines += strobe.strobe_rx("srx", "dqs_t_far dqs_c_far", strobe.strobe_controls(codes.strobe), "clk clk_b s2 s2_b s4 s4_b",
-                       "rst_n_rx", "vdd_srx", "vddq_srx")
+                       "rst_n_rx", "vdd_srx", "vddq_srx", polarity=codes.polarity)
     lines += strobe.slicer_loads("clk", "clk_b")
     # the SR latches would otherwise start from a metastable operating point
     lines += [".nodeset v(xrx.xslicer.rise_q)=0 v(xrx.xslicer.fall_q)=0"]
