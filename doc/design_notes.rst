@@ -339,6 +339,16 @@ Lane
   limit was tighter than the edges need. Sampling switches on small capacitors as release flops
   and a 20 ps limit cut the lane at tt from 78 to 33 CPU minutes, with the eye within 1 mV and
   0.01 UI.
+- Lane bench, tt: the Sparse solver spent 33 CPU minutes on the lane. ``.options klu`` brings the
+  same deck to 13 CPU minutes with the same bits, eye and energy (197.2 mV, 0.728 UI, 6.90
+  pJ/bit). The lane runs no .noise, which KLU breaks.
+- Lane bench, on the physical channel (L6): the far-end eye at tt fell from 197 to 168 mV and at
+  slow to 138 mV and 0.54 UI, before the strobe and transmit changes. The line's 56.5 ohm of
+  series resistance makes it an RC line below about 400 MHz, and the near end is open behind the
+  current driver, so ISI reaches several UI. With the two-half strobe path and the resized
+  transmit cells the slow eye is 145 mV and 0.589 UI with no bit errors. Neither slow eye row is
+  met. The architecture has no equalisation and no near-end termination; either is the next step,
+  and both are larger than this change.
 
 Logic
 -----

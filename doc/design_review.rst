@@ -147,3 +147,70 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - Not built yet. Once the layout exists, the lane runs at every corner with the extracted
        slicer_pair.
      - Listed in signoff/pending with the layout.
+
+Review of the first lane
+------------------------
+
+A second review read the landed netlists, levels, benches and lane code, and measured the
+channel's S-parameters. Each case was confirmed in a waveform before it was fixed, except L2,
+whose step did not reproduce in the strobe bench's own runs of the old path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 9 30 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - At slow the strobe clock at the slicers was high for 183 ps of 1250 ps at code 161, so the
+       fall StrongARM never precharged and the fall slicer's rxd bits stayed at 1 (38 errors in
+       140 bits). Nothing measured the strobe's duty.
+     - serious
+     - The strobe path has two equal halves, one per DQS edge, and the clock tree sets an edge
+       latch from each half's rising mixer edge, so both edges of clk come from rising edges.
+     - ``strobe`` bench rows strobe_duty_min and strobe_duty_max at every code, both polarities
+       and every corner (52.0 to 53.6% at slow). ``lane`` bench row lane_prbs at slow.
+   * - L2
+     - The delay was not monotonic at slow (-3.27 ps at interval 11 to 12), because the mixer
+       saturated and the odd selector changed tap 12's load.
+     - serious
+     - Each delay cell drives the selector through its own tap inverter, so the line's load does
+       not depend on the selection, and both mixer sides have matched weight-line drivers.
+     - ``strobe`` bench row strobe_monotonic at every corner (0.33 ps smallest step at slow).
+   * - L3
+     - The Vref code lines started at code 0, so early compared bits saw a Vref over 100 mV off.
+     - serious
+     - The lane's Vref code lines are static from the operating point on, as trained codes are
+       long before mission.
+     - ``lane`` bench prints vref_error_first_bit_mv, the Vref change from the first compared bit
+       to the end of the run (3.4 mV at tt).
+   * - L4
+     - Only the clk rising edge was characterised, from ideal sources and at polarity 0, so the
+       duty error was in neither the code choice nor the model.
+     - serious
+     - ``murva.strobe.characterise`` simulates both edges and the duty at both polarities with
+       the DQS arriving through the channel from a driver-like source. The lane's codes come from
+       the logic's training on the model built from those runs.
+     - ``lane`` bench rows lane_prbs and model_agreement at every corner.
+   * - L5
+     - The slow eye was 0.605 UI against 0.65 UI, about half of it from the 2.3% UI error of the
+       ck800 duty at slow.
+     - serious
+     - clock_input's first stage and serializer_final's pull-ups were resized, so the serializer
+       UI error is 1.17% at slow and 1.22% at fast. The termination trim held in reserve (R10)
+       is not built.
+     - ``serializer_timing`` row serializer_ui at every corner. ``lane`` bench row eye_width at
+       slow, still unmet (see L6).
+   * - L6
+     - The channel's skin ladder carried about 51 nH of internal inductance at DC, three times
+       the external, so the line was 50 ohm and 500 ps only near 800 MHz.
+     - moderate
+     - The skin ladder is a thin conductor with 15% of the external inductance inside it at DC
+       and a laminate's loss tangent. At 500 ps, 5 dB at 800 MHz then needs 56.5 ohm of DC
+       resistance. The physical line costs the lane about 30 mV of eye at tt and 40 mV at slow
+       against the old ladder.
+     - ``tests/test_channel.py`` states Z0 and delay from 10 MHz to 1.6 GHz, the step's settling
+       and the cursors. The slow eye rows are unmet on this channel (signoff/pending).
