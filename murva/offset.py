@@ -294,19 +294,6 @@ def find_thresholds(session, setup, codes, centre, half_span, count, name, max_r
 
 
 # TRAINING ON THE MODEL
-def widest_run(flags):
-    """(first, last) of the longest run of True, the lower one on a tie, or None."""
-    best, start = None, None
-    for index, flag in enumerate(list(flags) + [False]):
-        if flag and start is None:
-            start = index
-        elif not flag and start is not None:
-            if best is None or index - 1 - start > best[1] - best[0]:
-                best = (start, index - 1)
-            start = None
-    return best
-
-
 def window_centre(taps, rates, offset, rate):
     """Pad level at the middle of a slicer's passing window, from one row of the model's error map.
 
@@ -321,7 +308,7 @@ def window_centre(taps, rates, offset, rate):
         raise ValueError("a tap or an error rate is not a positive finite number")
     limit = math.log10(rate)
     log_rate = np.log10(rates)
-    run = widest_run(log_rate < limit)
+    run = model.widest_run(log_rate < limit)
     if run is None:
         raise ValueError("no tap passes: the model's eye is closed for this slicer")
     first, last = run
