@@ -315,6 +315,9 @@ Strobe path
   set the smallest step at slow, 0.33 ps from code 28 to 29. The cause is the mixing edge still
   settling at slow, not the circuit, so measuring the last full period of a longer hold would
   remove it. That costs 12% more walk and was not run; it is listed in signoff/pending.
+- strobe bench, slow, in the CI run with the final walk: the smallest step is -0.024 ps, so
+  strobe_monotonic is unmet at slow by 24 fs, well inside the early reads above. It is listed in
+  signoff/pending; the longer hold above is the next attempt.
 
 Lane
 ----

@@ -179,7 +179,8 @@ whose step did not reproduce in the strobe bench's own runs of the old path.
      - serious
      - Each delay cell drives the selector through its own tap inverter, so the line's load does
        not depend on the selection, and both mixer sides have matched weight-line drivers.
-     - ``strobe`` bench row strobe_monotonic at every corner (0.33 ps smallest step at slow).
+     - ``strobe`` bench row strobe_monotonic at every corner: met at tt and fast, -0.024 ps at
+       slow in the CI run (listed in signoff/pending, suspected to be the walk's settling).
    * - L3
      - The Vref code lines started at code 0, so early compared bits saw a Vref over 100 mV off.
      - serious

@@ -34,86 +34,89 @@ a 50 ohm line therefore depends only on the external 25 ohm and a resistor ratio
 DQS leaves through the same serializer and driver cells as DQ with a fixed 0101 pattern, so DQ
 and DQS are edge-aligned at the transmitter and the receiver delays the strobe into the eye.
 
+## Operation
+
+After reset the byte's logic calibrates the drive code, trains the strobe delay and the sixteen
+Vref codes of its eight DQ together, aligns the words and enters mission mode (doc/logic.rst).
+Calibration takes two passes of the replica against the target, with the comparator's inputs
+swapped in the second, and keeps the rounded mean of the two flip points. Training starts with a
+coarse search over Vref, delay and polarity, then centres the byte's delay on the intersection of
+the sixteen slicers' passing windows and each Vref on its own window. A window that touches a
+range end is flagged, never centred on.
+
+The lane bench closes the same loop in simulation at each corner: it runs the blocks, builds the
+link model from them, runs the logic's calibration and training in Icarus on that model, and
+puts the codes found into the transistor lane.
+
 ## Results
 
-Every figure below comes from the schematic netlists (no layout exists yet) and names the bench
-and corner that made it. A short transient proves no low error rate: the lane compares the bits
-it simulated and no more.
+Every figure comes from the schematic netlists (no layout exists yet) and names the bench that
+made it. The lane is transistors from the bench clock and the transmit words to rxd, through the
+channel with its PRBS15 aggressor. Figures marked model are estimates of the link model, which
+assumes 10 ps rms jitter and 2 mV rms noise at 1e-12. A short transient proves no low error rate:
+the lane compares the bits that it simulated and no more.
 
-| Figure | Value | Limit | Bench, corner |
-|---|---|---|---|
-| PRBS7 errors through channel and aggressor | 0 of 138 bits | 0, at least 127 bits | lane, tt |
-| Eye height at the far-end pad | 198 mV | 170 mV at slow | lane, tt |
-| Eye width at the far-end pad | 0.72 UI | 0.65 UI at slow | lane, tt |
-| Sampling point against the eye centre | 0.086 UI | | lane, tt |
-| Energy (data path, termination, clocks, one eighth of the strobe path) | 6.9 pJ/bit | 26 pJ/bit (stretch 13) | lane, tt |
-| Calibrated swing into 50 ohm | 400.6 / 406.7 / 403.2 mV | 400 mV within 8% | swing, tt / slow / fast |
-| Level asymmetry against VDDQ - 200 mV | 0.6 / 6.7 / 3.2 mV | 20 mV | swing, tt / slow / fast |
-| Calibrated drive code | 45 / 53 / 38 | | swing, tt / slow / fast |
-| Strobe delay step, largest | 7.3 / 15.9 / 5.1 ps | 25 ps | strobe, tt / slow / fast |
-| Strobe delay step, smallest | 3.2 / 0.33 / 1.9 ps | 0 ps (monotonic) | strobe, tt / slow / fast |
-| Strobe delay range, one polarity | 1627 / 2087 / 1303 ps | 700 ps (1260 ps for one UI and a window) | strobe, tt / slow / fast |
-| Strobe clock duty at the slicers, every code | 52.2-52.6 / 52.0-53.6 / 51.0-51.3% | 40 to 60% | strobe, tt / slow / fast |
-| Serializer input-to-select margin | 289 / 231 / 223 ps | 150 ps | serializer_timing, tt / slow / fast |
-| Serializer output UI error | 0.67 / 1.17 / 1.22% | 2% | serializer_timing, tt / slow / fast |
-| Deserializer setup, 10 mV input | 362 / 289 / 419 ps | 150 ps | deserializer_timing, tt / slow / fast |
-| Deserializer hold, 10 mV input | 168 / 226 / 125 ps (fast unmet) | 150 ps | deserializer_timing, tt / slow / fast |
-| Deserializer bit errors | 0 of 136 at each corner | 0 | deserializer_timing, tt / slow / fast |
-| Dividers out of phase after reset | 0 of 5 at each corner | 0 | dividers, tt / slow / fast |
-| ck800 duty error | 0.09 / 0.57 / 0.11% | 2% | dividers, tt / slow / fast |
-| Vref top and bottom tap below VDDQ, scaled to 1.8 V | 20 and 528 mV at each corner | 19 to 21, 525 to 531 mV | vref_taps, tt / slow / fast |
-| Vref step | 4.0 / 3.8 / 4.2 mV | 3.5 to 4.5 mV | vref_taps, tt / slow / fast |
-| Vref ladder current | 77 / 64 / 94 uA | 100 uA | vref_taps, tt / slow / fast |
-| Vref error 150 ns after a code change, worst of eight | 0.10 / 0.66 / 0.005 mV | | vref_taps, tt / slow / fast |
-| Pad and ESD capacitance at 1.6 V | 250 fF | | pad_cap, tt |
-| Logic bench cases failed (RTL in Icarus on the tt, slow and fast models) | 0 | 0 | logic |
-| DQ trained, both slicers passing at the trained point | 8 of 8 | 8 | logic, tt model |
-| Smallest margin at the trained point, slow model (estimate) | 0.302 UI, 125 mV | | logic, slow model |
-| Failing calibration flagged, outputs unknown after reset | 1, 0 | 1, 0 | logic |
-| Estimated margin at 1e-12, worst slicer of the byte (10 ps rms jitter, 2 mV rms noise) | 0.468 UI, 118 mV / 0.320 UI, 130 mV / 0.540 UI, 125 mV | 0.25 UI and 60 mV at slow | model, tt / slow / fast |
-| Worst-case eye height at the far-end pad | 173 / 145 / 190 mV | | model, tt / slow / fast |
-| Slicer offset at the pad after training, worse slicer | 3.4 mV (worst of 10 mismatch samples) | 12 mV | offset, tt |
-| Slicer offset before training, rise and fall | -18.2 to 22.0 and -13.5 to 24.6 mV | | offset, tt |
+| Figure | tt | slow | fast | Limit | Bench |
+|---|---|---|---|---|---|
+| PRBS7 errors, through channel and aggressor | 0 of 138 bits | 0 of 136 | 0 of 137 | 0, at least 127 bits | lane |
+| Eye height at the far-end pad | 172 mV | 145 mV (unmet) | 185 mV | 170 mV at slow | lane |
+| Eye width at the far-end pad | 0.709 UI | 0.589 UI (unmet) | 0.800 UI | 0.65 UI at slow | lane |
+| Energy, data path, termination, clocks and one eighth of the strobe path | 7.22 pJ/bit | 6.71 | 7.91 | 26 pJ/bit at tt (stretch 13) | lane |
+| Model eye height against the lane's, same bits | 5.1% | 18.2% | 3.5% | 20% | lane and model |
+| Trained codes: drive, strobe delay and polarity, Vref rise and fall (DQ 0) | 45; 48, 0; 43, 41 | 53; 161, 0; 50, 50 | 38; 146, 1; 40, 40 | | lane (logic on the model) |
+| Estimated margin at 1e-12, worst slicer of the byte | | 0.197 UI (unmet), 99 mV | | 0.25 UI and 60 mV at slow | model |
+| Worst-case eye at the far-end pad (peak distortion) | | 91 mV, 0.598 UI | | | model |
+| Calibrated swing into 50 ohm | 400.6 mV | 406.7 mV | 403.2 mV | 400 mV within 8% | swing |
+| Level asymmetry against VDDQ - 200 mV | 0.6 mV | 6.7 mV | 3.2 mV | 20 mV | swing |
+| Strobe delay step, largest | {S_TT_MAX} ps | {S_SL_MAX} ps | {S_FA_MAX} ps | 25 ps | strobe |
+| Strobe delay step, smallest | {S_TT_MIN} ps | {S_SL_MIN} ps | {S_FA_MIN} ps | 0 ps (monotonic) | strobe |
+| Strobe delay range, one polarity | {S_TT_RANGE} ps | {S_SL_RANGE} ps | {S_FA_RANGE} ps | 700 ps (1260 ps for one UI and a window) | strobe |
+| Strobe clock duty at the slicers, every code and polarity | {S_TT_DUTY}% | {S_SL_DUTY}% | {S_FA_DUTY}% | 40 to 60% | strobe |
+| Runts in the code walk (clk, clk_b, strobe dividers) | {S_TT_RUNTS} | {S_SL_RUNTS} | {S_FA_RUNTS} | 0 | strobe |
+| Slicer offset at the pad after training, worse slicer | 0.76 to 3.42 mV in 9 samples; sample 6 not measured | | | 12 mV | offset (10 mismatch samples) |
+| Serializer input-to-select margin | 289 ps | 231 ps | 223 ps | 150 ps | serializer_timing |
+| Serializer output UI error | 0.67% | 1.17% | 1.22% | 2% | serializer_timing |
+| Deserializer setup, 10 mV at the slicer | 362 ps | 289 ps | 419 ps | 150 ps | deserializer_timing |
+| Deserializer hold, 10 mV at the slicer | 168 ps | 226 ps | 125 ps (unmet) | 150 ps | deserializer_timing |
+| Dividers out of phase after reset | 0 of 5 | 0 of 5 | 0 of 5 | 0 | dividers |
+| ck800 duty error | 0.09% | 0.57% | 0.11% | 2% | dividers |
+| Vref ladder current | 77 uA | 64 uA | 94 uA | 100 uA | vref_taps |
+| Logic bench: cases failed, DQ trained, failing calibration flagged, unknown outputs after reset | 0, 8, 1, 0 | | | 0, 8, 1, 0 | logic (tt, slow and fast models) |
+| Smallest margin at the logic's trained point (model) | 0.449 UI, 48 mV | 0.241 UI, 106 mV | 0.513 UI, 59 mV | | logic |
 
-The lane figures at tt are from the lane bench's transistor run at tt (`signoff sim
-signoff/murva.toml lane --corner tt`, 18 words of PRBS7, 33 CPU minutes), measured with
-`murva.lane.measure_lane` on that run's waveforms. At slow the first lane run (5 ps step
-limit) has 38 errors in 140 bits, because the fall slicer's four rxd bits stay at 1, and a far-end
-eye of 180 mV and 0.605 UI. Both slow rows are open in `signoff/pending`. The other seven slicer
-pairs of the byte load the strobe clock as their measured clock-pin charge (12.6 fF and 12.9 fF a
-pair), not as transistors, because ngspice's netlist expansion grows with the square of the
-device count.
+The lane, model, strobe, offset, logic and review figures are from one whole `signoff run
+signoff/murva.toml` on a clean clone, through `.ci/run` (the CI run of this tree). The Vref taps
+(20 and 528 mV below VDDQ scaled to 1.8 V, 4 mV steps) and the pad capacitance (250 fF) are in the
+same run. The other seven slicer pairs of the byte load the strobe clock as their measured
+clock-pin charge (12.6 fF and 12.9 fF a pair), because ngspice's netlist expansion grows with the
+square of the device count. The worst slicer at the logic's trained point on the tt model has
+48 mV of vertical margin; the margin rows are set at slow, where it is 106 mV.
 
-The offset figures come from `signoff sim signoff/murva.toml offset --corner tt --samples 10`.
-Each sample ramps the pad of one rx_slice with mismatch to find both slicers' thresholds at
-the middle Vref code, trains the two Vref codes on the link model (typical figures, DQ 0's
-offsets replaced by the measured ones), and ramps again at the trained codes. The figure is
-the larger distance of the two thresholds from the model's eye centre. Each sample costs
-about one CPU minute.
-
-![Far-end eye at typical](doc/eye_tt.png)
-
-The link model (`murva/model.py`, described in `doc/link_model.rst`) is a peak-distortion and
-statistical model of the byte, built from block runs made at the same corner by the same
-command. Its margins are estimates that assume 10 ps rms jitter and 2 mV rms noise.
+![Far-end eyes of the lane](doc/eyes.png)
 
 ![Statistical eye of the model at slow](doc/margin_slow.png)
 
 ![Channel loss and crosstalk](doc/channel_loss.png)
 
 The channel is the project's own RLGC model: 5.0 dB of loss and -30.0 dB of far-end crosstalk at
-800 MHz between 50 ohm ports (``tests/test_channel.py``, ngspice .ac).
+800 MHz between 50 ohm ports, 50 ohm and 500 ps within 3% from 10 MHz to 1.6 GHz
+(``tests/test_channel.py``, ngspice .ac). Because 5 dB at 800 MHz on a 500 ps line with a physical
+internal inductance needs 56.5 ohm of series resistance, the line behaves as an RC line at low
+frequency, and with the open near end of the current driver its ISI spans several UI. That costs
+the lane about 40 mV of eye at slow, and the slow eye rows are not met (doc/design_notes.rst,
+Lane).
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints. The lane's
-drive code comes from the transistor replica, CAL pin and comparator, but the chopped code
-search is a bench search in the swing bench that stands in for the calibration logic, which does
-not exist yet. The strobe code and Vref codes are chosen by the lane bench from its own block
-characterisation, standing in for eye training on the link model, which the lane does not use
-yet. The reset release flops are bench stand-ins for the logic too.
+What is not met or not built yet is listed in `signoff/pending`, with the best figure and the
+attempts. The reset release in the transistor lane is still a pair of bench flops, because the
+lane does not co-simulate the RTL.
 
-A whole `signoff run` costs about 35 CPU minutes for each lane corner and about 40 for each
-strobe corner (the code walk). On 8 cores the lane at three corners ran for about 40 minutes of wall time in the one
-whole CI run so far, so CI is over its 30-minute aim.
+## CPU time
+
+One lane corner costs about 35 CPU minutes: the block runs (the strobe table alone about 10),
+the model and the logic's training (about a minute), and the transistor lane of 144 bits with
+`.options klu` (about 20). The strobe bench's code walk costs about 50 CPU minutes a corner and is
+the longest path of CI. The whole CI run took {CI_MIN} minutes of wall time on 8 cores, against its
+30-minute aim; the strobe walk's cost is listed in `signoff/pending`.
 
 ## Crossed corners
 
@@ -142,22 +145,23 @@ resistors, the same as at fast and listed in `signoff/pending`.
 
 ## Set-up and use
 
-On a fresh machine (the kit under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog 13 and `signoff` on
-the path):
+On a fresh machine with the kit under `$PDK_ROOT` and ngspice, xschem, Icarus Verilog 13 and
+`signoff` on the path, two commands build and check the design. Each installs the Python
+packages that it needs (numpy, scipy, matplotlib, pytest, cocotb) before it runs.
 
 ```
-python3 -m pip install scipy matplotlib pytest cocotb
-make all
+make lane    # the whole transistor lane at typical, through signoff sim
+make test    # the project's tests (pytest)
 ```
 
 | Command | What it does |
 |---|---|
-| `make lane` | the whole transistor lane at typical, through `signoff sim` |
+| `make lane` | block runs, link model, the logic's training on it and the transistor lane at typical |
+| `make test` | netlist content, channel, PRBS, measurements, model, logic runner, strobe walk, offset |
 | `make logic` | the byte's RTL in Icarus (cocotb) around the link model at tt, slow and fast |
-| `signoff sim signoff/murva.toml model --corner slow` | block runs and the link model at one corner |
-| `make test` | the project's tests (pytest): netlist content, channel, PRBS, measurements |
+| `make stated` | the model bench at tt, slow and fast, kept as the stated figures in murva/stated |
+| `make -j2 crossed` | the short benches at the crossed corners, outside CI (benches/crossed) |
 | `signoff run signoff/murva.toml` | every bench at every corner against the specification's limits |
-| `make -j2 crossed` | the short benches at the crossed corners (outside CI), compared with the limits in `benches/crossed/results.csv` |
 
 `signoff` is the project's sign-off tool, and the project needs it. Only its last line
 `SIGNOFF PASS` means signed off. Rows that are not met yet are listed, with their reason and best
@@ -170,10 +174,8 @@ figure, in `signoff/pending`.
 | cells/ | one xschem schematic and symbol per leaf cell |
 | spice/ | the levels above the leaves: clocking, tx_slice, strobe_tx, rx_slice, strobe_rx, calibration |
 | rtl/ | the byte's logic in SystemVerilog (doc/logic.rst) |
-| benches/ | ngspice decks and the lane bench (`lane.py`); unit benches under benches/cells; the logic's cocotb bench under benches/logic |
-| murva/ | Python: channel model, PRBS sources, measurements, the lane's characterisation and deck |
-| benches/ | ngspice decks and the lane bench (`lane.py`); unit benches under benches/cells |
-| murva/ | Python: channel model, PRBS sources, measurements, block runs, link model, the lane's deck |
+| benches/ | ngspice decks and Python command benches (lane, model, strobe, offset); unit benches under benches/cells; the logic's cocotb bench under benches/logic; crossed corners under benches/crossed |
+| murva/ | Python: channel, bench sources, strobe path, block runs, link model (doc/link_model.rst), the logic's training runner, lane deck and measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, plots |
-| tests/ | pytest tests; test inputs in tests/cases |
+| doc/ | design review, design notes, link model, logic, plots |
+| tests/ | pytest tests; test inputs in tests/cases; planted faults in tests/faults |
