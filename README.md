@@ -68,11 +68,11 @@ the lane compares the bits that it simulated and no more.
 | Worst-case eye at the far-end pad (peak distortion) | | 91 mV, 0.598 UI | | | model |
 | Calibrated swing into 50 ohm | 400.6 mV | 406.7 mV | 403.2 mV | 400 mV within 8% | swing |
 | Level asymmetry against VDDQ - 200 mV | 0.6 mV | 6.7 mV | 3.2 mV | 20 mV | swing |
-| Strobe delay step, largest | {S_TT_MAX} ps | {S_SL_MAX} ps | {S_FA_MAX} ps | 25 ps | strobe |
-| Strobe delay step, smallest | {S_TT_MIN} ps | {S_SL_MIN} ps | {S_FA_MIN} ps | 0 ps (monotonic) | strobe |
-| Strobe delay range, one polarity | {S_TT_RANGE} ps | {S_SL_RANGE} ps | {S_FA_RANGE} ps | 700 ps (1260 ps for one UI and a window) | strobe |
-| Strobe clock duty at the slicers, every code and polarity | {S_TT_DUTY}% | {S_SL_DUTY}% | {S_FA_DUTY}% | 40 to 60% | strobe |
-| Runts in the code walk (clk, clk_b, strobe dividers) | {S_TT_RUNTS} | {S_SL_RUNTS} | {S_FA_RUNTS} | 0 | strobe |
+| Strobe delay step, largest | 6.6 ps | 12.2 ps | 5.2 ps | 25 ps | strobe |
+| Strobe delay step, smallest | 3.0 ps | -0.024 (unmet) ps | 2.2 ps | 0 ps (monotonic) | strobe |
+| Strobe delay range, one polarity | 1628 ps | 2090 ps | 1305 ps | 700 ps (1260 ps for one UI and a window) | strobe |
+| Strobe clock duty at the slicers, every code and polarity | 52.2 to 52.6% | 52.6 to 53.9% | 51.0 to 51.3% | 40 to 60% | strobe |
+| Runts in the code walk (clk, clk_b, strobe dividers) | 0 | 0 | 0 | 0 | strobe |
 | Slicer offset at the pad after training, worse slicer | 0.76 to 3.42 mV in 9 samples; sample 6 not measured | | | 12 mV | offset (10 mismatch samples) |
 | Serializer input-to-select margin | 289 ps | 231 ps | 223 ps | 150 ps | serializer_timing |
 | Serializer output UI error | 0.67% | 1.17% | 1.22% | 2% | serializer_timing |
@@ -114,9 +114,11 @@ lane does not co-simulate the RTL.
 
 One lane corner costs about 35 CPU minutes: the block runs (the strobe table alone about 10),
 the model and the logic's training (about a minute), and the transistor lane of 144 bits with
-`.options klu` (about 20). The strobe bench's code walk costs about 50 CPU minutes a corner and is
-the longest path of CI. The whole CI run took {CI_MIN} minutes of wall time on 8 cores, against its
-30-minute aim; the strobe walk's cost is listed in `signoff/pending`.
+`.options klu` (about 20); in the CI run each lane corner took 35 to 40 minutes beside the other
+benches. The strobe bench's code walk took 55 to 63 minutes a corner there and is
+the longest path of CI. The whole CI run took 75 minutes of wall time on 8 cores (4505 s, of which 14 minutes
+rerun the three planted faults), against its 30-minute aim; the strobe walk's cost is listed in
+`signoff/pending`.
 
 ## Crossed corners
 
