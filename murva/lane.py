@@ -178,9 +178,8 @@ def wrap_ui(time):
 def trained_codes(params, folder):
     """The logic's calibration and training on the corner's model; DQ 0 of the byte is this lane."""
     trained = training.train(params, folder)
-    codes = Codes(trained["drive_code"], trained["vref_rise"][0], trained["vref_fall"][0], trained["delay_code"],
-                  trained["polarity"])
-    return codes, trained
+    return Codes(trained["drive_code"], trained["vref_rise"][0], trained["vref_fall"][0], trained["delay_code"],
+                 trained["polarity"])
 
 
 def model_eye(params, codes, stimulus, serial, aggressor, far_first_bit):
@@ -190,8 +189,7 @@ def model_eye(params, codes, stimulus, serial, aggressor, far_first_bit):
     aggressor_start = CLOCK_START + stimulus.transmit_delay
     skipped = int(np.floor((victim_start - aggressor_start) / UI))
     delay = aggressor_start + skipped * UI - victim_start
-    last = min(len(serial), stimulus.words * 8)
-    eye = link.pattern_eye(serial[:last], aggressor[max(skipped, 0):], delay, skip=EYE_SKIP)
+    eye = link.pattern_eye(serial, aggressor[max(skipped, 0):], delay, skip=EYE_SKIP)
     return eye, link
 
 
@@ -203,7 +201,7 @@ def run(setup, folder):
     params.slicer_offset[0] = found.slicer_offset
     params.source["slicer_offset"] += "; DQ 0 is the lane's own pair, as simulated"
     params.to_json(folder / "params.json")
-    codes, trained = trained_codes(params, folder / "training")
+    codes = trained_codes(params, folder / "training")
 
     stimulus = Stimulus()
     serial = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
