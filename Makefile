@@ -3,9 +3,9 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel lane logic test clean crossed stated
+.PHONY: all deps netlists channel layout layout-plot lane logic test clean crossed stated
 
-all: deps netlists channel
+all: deps netlists channel layout
 
 # Python packages that the model, the benches and the tests import
 deps: build/.deps
@@ -27,6 +27,21 @@ channel: build/channel/channel.spice
 
 build/channel/channel.spice: murva/channel.py | build/.deps
 	$(PYTHON) -m murva.channel --write $@
+
+# DRAWN SLICER PAIR
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/slicer_pair.gds
+
+build/layout/slicer_pair.gds: layout/slicer_pair.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slicer_pair.tcl > build/layout/slicer_pair.log 2>&1 || (tail -20 build/layout/slicer_pair.log; exit 1)
+	@test -s $@
+
+layout-plot: build/layout/slicer_pair.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/slicer_pair.gds doc/slicer_pair_layout.png
 
 lane: all
 	signoff sim signoff/murva.toml lane --corner tt
