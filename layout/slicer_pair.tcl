@@ -8,9 +8,11 @@ select top cell
 
 # GRID
 # Channel pins sit on a 0.46 um grid. NMOS centres are multiples of six slots and PMOS centres
-# are three slots off, so the pins of the two rows interleave and no two risers share a column.
+# are three slots off, so the risers of the two rows never share a column. Each StrongARM is
+# symmetric about its own axis, offset from the centre line of the pair.
 set slot 92
 set pitch [expr {6 * $slot}]
+set axis [expr {$pitch * 8 + 3 * $slot}]
 set track_pitch 140
 set track_width 68
 
@@ -71,114 +73,123 @@ proc device {name type w l x gate_side} {
         dict set params botc 1
     }
     if {$type eq "nfet"} {dict set params viagb 100} else {dict set params viagt 100}
-    box 0 0 0 0
+    box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$params
     select cell $name
     lassign [box values] llx lly urx ury
-    set width [expr {$urx - $llx}]
-    set height [expr {$ury - $lly}]
-    move to [expr {$x - $width / 2}] 0
+    move to [expr {$x - ($urx - $llx) / 2}] 0
     select clear
-    return [expr {$height / 2 - 53}]
+    return [expr {($ury - $lly) / 2 - 53}]
 }
 
-proc move_device {name llx lly} {
-    select cell $name
-    move to $llx $lly
-    select clear
+# Device tables. The StrongARM and its SR latch are drawn symmetric about the axis: each row
+# lists the device left of the axis (offset below zero) and its partner, which is placed at
+# the mirrored offset with the differential nets swapped. Columns: offset, name, partner,
+# width, net on the strip at the lower offset, gate, net on the other strip. Names with %
+# take the half (rise or fall), @ its own strobe.
+set strongarm_nmos {
+    -1380 M4   M5   1.5  %_out_n     %_out_p %_din_side
+    -1932 M13  M15  0.5  %_set       %_out_n VSS
+    -2484 M1_a M1_b 1.5  VSS         @       %_tail
+    -3036 M22  M18  0.84 %_q_b       %_set   VSS
+    -3588 M23  M19  0.84 VSS         %_q     %_q_b
 }
+set strongarm_pmos {
+    -552 M6   M7   1.5  VDD         %_out_p %_out_n
+    -1104 M8   M9   0.5  VDD         @       %_out_n
+    -1656 M12  M14  1.68 %_set       %_out_n VDD
+    -2208 M10  M11  0.5  VDD         @       %_din_side
+    -2760 M20  M16  1.5  %_nor_qb    %_set   VDD
+    -3312 M21  M17  1.5  %_q_b       %_q     %_nor_qb
+}
+set pairs {din_side ref_side out_n out_p set reset q q_b nor_q nor_qb}
 
-# Device rows: slot, name, width, inner net, gate net, outer net. Inner is the diffusion
-# strip nearer the centre line. Names with % take the half (rise or fall), @ its own strobe.
-set common_nmos {
-    4  M1  3    %_tail      @       VSS
-    5  M4  1.5  %_din_side  %_out_p %_out_n
-    6  M5  1.5  %_ref_side  %_out_n %_out_p
-    7  M13 0.5  %_set       %_out_n VSS
-    8  M15 0.5  %_reset     %_out_p VSS
-    9  M18 0.84 VSS         %_reset %_q
-    10 M19 0.84 %_q         %_q_b   VSS
-    11 M22 0.84 VSS         %_set   %_q_b
-    12 M23 0.84 %_q_b       %_q     VSS
+# Input quad, A B B A between dummies, sharing guard ring bars. A is the din device (M2,
+# M32), B the reference device (M3, M33).
+set quad {
+    -815 D  VSS        VSS  VSS
+    -489 A  %_din_side din  %_tail
+    -163 B  %_tail     vref %_ref_side
+     163 B  %_ref_side vref %_tail
+     489 A  %_tail     din  %_din_side
+     815 D  VSS        VSS  VSS
 }
-set common_pmos {
-    3  M10 0.5  VDD         @       %_din_side
-    4  M25 0.42 %_din_side  @       %_ref_side
-    5  M11 0.5  %_ref_side  @       VDD
-    6  M8  0.5  VDD         @       %_out_n
-    7  M6  1.5  %_out_n     %_out_p VDD
-    8  M24 0.5  %_out_n     @       %_out_p
-    9  M7  1.5  VDD         %_out_n %_out_p
-    10 M9  0.5  %_out_p     @       VDD
-    11 M12 1.68 VDD         %_out_n %_set
-    12 M14 1.68 %_reset     %_out_p VDD
-    13 M16 1.5  VDD         %_reset %_nor_q
-    14 M17 1.5  %_nor_q     %_q_b   %_q
-    15 M20 1.5  VDD         %_set   %_nor_qb
-    16 M21 1.5  %_nor_qb    %_q     %_q_b
-}
+# Strip offset, riser column and jog height for each strip of the quad
+set quad_strips {114 114 410 212 276 410 440 460 410 538 538 410}
+
+# Delay pairs and retiming latches run outward from the SR latch: column index, name,
+# width, nets as above
 set rise_nmos {
-    13 M112 0.42 VSS          rise_q       rise_delay_b
-    14 M114 0.42 VSS          rise_delay_b rise_q_d
-    15 M64  0.65 VSS          rise_q_d     rise_hold_n
-    16 M63  0.65 rise_hold_n  clk_b        rise_hold_b
-    17 M69  0.42 rise_hold_b  clk          rise_keep_n
-    18 M70  0.42 rise_keep_n  rise_keep    VSS
-    19 M66  0.42 VSS          rise_hold_b  rise_keep
-    20 M72  0.65 VSS          rise_hold_b  q_r
+    0  M112 0.42 VSS          rise_q       rise_delay_b
+    1  M114 0.42 VSS          rise_delay_b rise_q_d
+    2  M64  0.65 VSS          rise_q_d     rise_hold_n
+    3  M63  0.65 rise_hold_n  clk_b        rise_hold_b
+    4  M69  0.42 rise_hold_b  clk          rise_keep_n
+    5  M70  0.42 rise_keep_n  rise_keep    VSS
+    6  M66  0.42 VSS          rise_hold_b  rise_keep
+    7  M72  0.65 VSS          rise_hold_b  q_r
 }
 set rise_pmos {
-    17 M111 0.84 VDD          rise_q       rise_delay_b
-    18 M113 0.84 VDD          rise_delay_b rise_q_d
-    19 M61  1    VDD          rise_q_d     rise_hold_p
-    20 M62  1    rise_hold_p  clk          rise_hold_b
-    21 M68  0.42 rise_hold_b  clk_b        rise_keep_p
-    22 M67  0.42 rise_keep_p  rise_keep    VDD
-    23 M65  0.42 VDD          rise_hold_b  rise_keep
-    24 M71  1.26 VDD          rise_hold_b  q_r
+    0  M111 0.84 VDD          rise_q       rise_delay_b
+    1  M113 0.84 VDD          rise_delay_b rise_q_d
+    2  M61  1    VDD          rise_q_d     rise_hold_p
+    3  M62  1    rise_hold_p  clk          rise_hold_b
+    4  M68  0.42 rise_hold_b  clk_b        rise_keep_p
+    5  M67  0.42 rise_keep_p  rise_keep    VDD
+    6  M65  0.42 VDD          rise_hold_b  rise_keep
+    7  M71  1.26 VDD          rise_hold_b  q_r
 }
 set fall_nmos {
-    13 M116 0.42 VSS                 fall_q_b            fall_delay_b
-    14 M118 0.42 VSS                 fall_delay_b        fall_q_bd
-    15 M84  0.65 VSS                 fall_q_bd           fall_stage_n
-    16 M83  0.65 fall_stage_n        clk                 fall_stage
-    17 M89  0.42 fall_stage          clk_b               fall_stage_keep_n
-    18 M90  0.42 fall_stage_keep_n   fall_stage_keep     VSS
-    19 M86  0.42 VSS                 fall_stage          fall_stage_keep
-    20 M94  0.65 VSS                 fall_stage          fall_hold_n
-    21 M93  0.65 fall_hold_n         clk_b               fall_hold_b
-    22 M99  0.42 fall_hold_b         clk                 fall_keep_n
-    23 M100 0.42 fall_keep_n         fall_keep           VSS
-    24 M96  0.42 VSS                 fall_hold_b         fall_keep
-    25 M102 0.65 VSS                 fall_hold_b         q_f
+    0  M116 0.42 VSS                 fall_q_b            fall_delay_b
+    1  M118 0.42 VSS                 fall_delay_b        fall_q_bd
+    2  M84  0.65 VSS                 fall_q_bd           fall_stage_n
+    3  M83  0.65 fall_stage_n        clk                 fall_stage
+    4  M89  0.42 fall_stage          clk_b               fall_stage_keep_n
+    5  M90  0.42 fall_stage_keep_n   fall_stage_keep     VSS
+    6  M86  0.42 VSS                 fall_stage          fall_stage_keep
+    7  M94  0.65 VSS                 fall_stage          fall_hold_n
+    8  M93  0.65 fall_hold_n         clk_b               fall_hold_b
+    9  M99  0.42 fall_hold_b         clk                 fall_keep_n
+    10 M100 0.42 fall_keep_n         fall_keep           VSS
+    11 M96  0.42 VSS                 fall_hold_b         fall_keep
+    12 M102 0.65 VSS                 fall_hold_b         q_f
 }
 set fall_pmos {
-    17 M115 0.84 VDD                 fall_q_b            fall_delay_b
-    18 M117 0.84 VDD                 fall_delay_b        fall_q_bd
-    19 M81  1    VDD                 fall_q_bd           fall_stage_p
-    20 M82  1    fall_stage_p        clk_b               fall_stage
-    21 M88  0.42 fall_stage          clk                 fall_stage_keep_p
-    22 M87  0.42 fall_stage_keep_p   fall_stage_keep     VDD
-    23 M85  0.42 VDD                 fall_stage          fall_stage_keep
-    24 M91  1    VDD                 fall_stage          fall_hold_p
-    25 M92  1    fall_hold_p         clk                 fall_hold_b
-    26 M98  0.42 fall_hold_b         clk_b               fall_keep_p
-    27 M97  0.42 fall_keep_p         fall_keep           VDD
-    28 M95  0.42 VDD                 fall_hold_b         fall_keep
-    29 M101 1.26 VDD                 fall_hold_b         q_f
+    0  M115 0.84 VDD                 fall_q_b            fall_delay_b
+    1  M117 0.84 VDD                 fall_delay_b        fall_q_bd
+    2  M81  1    VDD                 fall_q_bd           fall_stage_p
+    3  M82  1    fall_stage_p        clk_b               fall_stage
+    4  M88  0.42 fall_stage          clk                 fall_stage_keep_p
+    5  M87  0.42 fall_stage_keep_p   fall_stage_keep     VDD
+    6  M85  0.42 VDD                 fall_stage          fall_stage_keep
+    7  M91  1    VDD                 fall_stage          fall_hold_p
+    8  M92  1    fall_hold_p         clk                 fall_hold_b
+    9  M98  0.42 fall_hold_b         clk_b               fall_keep_p
+    10 M97  0.42 fall_keep_p         fall_keep           VDD
+    11 M95  0.42 VDD                 fall_hold_b         fall_keep
+    12 M101 1.26 VDD                 fall_hold_b         q_f
+}
+set outer_nmos [expr {3588 + $pitch}]
+set strap_y_nmos 298
+set outer_pmos [expr {3312 + $pitch}]
+
+proc swap {net} {
+    global pairs
+    foreach {a b} $pairs {
+        if {$net eq "%_$a"} {return %_$b}
+        if {$net eq "%_$b"} {return %_$a}
+    }
+    return $net
 }
 
-# Input quad of each half, centre outward: dummy, A, B, B, A, dummy. A is the din device
-# (M2, M32), B the reference device (M3, M33). The two quads abut on the centre line and
-# share the guard ring bar there.
-set quad_pitch 326
-set quad {
-    0 D  VSS        VSS  VSS
-    1 A  %_din_side din  %_tail
-    2 B  %_tail     vref %_ref_side
-    3 B  %_ref_side vref %_tail
-    4 A  %_tail     din  %_din_side
-    5 D  VSS        VSS  VSS
+# Left devices and their mirrored partners
+proc mirrored {table} {
+    set entries {}
+    foreach {offset name partner w low gate high} $table {
+        lappend entries $offset $name $w $low $gate $high
+        lappend entries [expr {-$offset}] $partner $w [swap $high] [swap $gate] [swap $low]
+    }
+    return $entries
 }
 
 proc net_name {net half} {
@@ -188,261 +199,475 @@ proc net_name {net half} {
     return $net
 }
 
-# Pins: net, x, y where the riser starts, row
+# The fall half carries the rise half's StrongARM and latch names plus 30
+proc device_name {name half} {
+    if {$half eq "fall" && [regexp {^M(\d+)(.*)$} $name -> number rest] && $number < 30} {
+        return M[expr {$number + 30}]$rest
+    }
+    return $name
+}
+
+proc base_name {name} {
+    if {[regexp {^M(\d+)(.*)$} $name -> number rest] && $number >= 30 && $number < 60} {
+        return M[expr {$number - 30}]$rest
+    }
+    return $name
+}
+
+proc xpos {side offset} {
+    global axis
+    return [expr {$side * ($axis + $offset)}]
+}
+
+# Pins: half, net, offset of the riser column, y where the riser starts, row
 set pins {}
-set nmos {}
+set nmos_tops {}
+set nmos_reach 0
 set pmos {}
 
-foreach {half side dummy_index} {rise -1 0 fall 1 0} {
-    set m_offset [expr {$half eq "rise" ? 0 : 30}]
+foreach {half side} {rise -1 fall 1} {
 
     # Input quad
-    set quad_names {}
-    foreach {index role inner gate outer} $quad {
-        set x [expr {$side * (163 + $index * $quad_pitch)}]
+    foreach {offset role low gate high} $quad {
+        set x [xpos $side $offset]
+        set suffix [expr {$offset < 0 ? "a" : "b"}]
         switch $role {
-            A {set name M[expr {2 + $m_offset}]_[expr {$index == 1 ? "a" : "b"}]}
-            B {set name M[expr {3 + $m_offset}]_[expr {$index == 2 ? "a" : "b"}]}
-            D {set name ${half}_dummy_$index}
+            A {set name [device_name M2_$suffix $half]}
+            B {set name [device_name M3_$suffix $half]}
+            D {set name ${half}_dummy_$suffix}
         }
         set height [device $name nfet 2 0.2 $x bottom]
-        set inner_x [expr {$x - $side * 49}]
-        set outer_x [expr {$x + $side * 49}]
+        lappend nmos_tops [expr {2 * $height + 106}]
         if {$role eq "D"} {
             # Dummy: gate, source and drain strapped to the VSS bar
             rect metal1 [expr {$x - 72}] 70 [expr {$x + 72}] 212
             continue
         }
-        lappend pins [net_name $inner $half] $inner_x 410 quad
-        lappend pins [net_name $outer $half] $outer_x 410 quad
-        lappend pins [net_name $gate $half] $x 155 input
-        via1 $inner_x 410
-        via1 $outer_x 410
+        foreach net [list $low $high] strip [list [expr {$offset - 49}] [expr {$offset + 49}]] {
+            set index [lsearch $quad_strips [expr {abs($strip)}]]
+            set sign [expr {$strip < 0 ? -1 : 1}]
+            set column [expr {$sign * [lindex $quad_strips [expr {$index + 1}]]}]
+            set jog_y [lindex $quad_strips [expr {$index + 2}]]
+            via1 [xpos $side $strip] $jog_y
+            hwire metal2 [xpos $side $strip] [xpos $side $column] $jog_y 64
+            lappend pins $half [net_name $net $half] $column $jog_y nmos
+        }
         via1 $x 155 h
-        lappend nmos $name $height
+        lappend pins $half [net_name $gate $half] $offset 155 input
     }
 
     # NMOS row
-    foreach {k name w inner gate outer} [concat $common_nmos [set ${half}_nmos]] {
-        if {$half eq "fall" && [string is integer [string range $name 1 end]] && [string range $name 1 end] < 30} {
-            set name M[expr {[string range $name 1 end] + 30}]
-        }
-        set x [expr {$side * $k * $pitch}]
-        set height [device $name nfet $w 0.15 $x top]
+    set entries [mirrored $strongarm_nmos]
+    foreach {index name w low gate high} [set ${half}_nmos] {
+        lappend entries [expr {$outer_nmos + $index * $pitch}] $name $w $low $gate $high
+    }
+    foreach {offset name w low gate high} $entries {
+        set x [xpos $side $offset]
+        set height [device [device_name $name $half] nfet $w 0.15 $x top]
+        lappend nmos_tops [expr {2 * $height + 106}]
+        set nmos_reach [expr {max($nmos_reach, abs($x) + 211)}]
         set strip_mid [expr {148 + round($w * 100)}]
-        foreach net [list $inner $outer] sign [list -1 1] {
+        foreach net [list $low $high] sign {-1 1} {
             set net [net_name $net $half]
-            set strip_x [expr {$x + $sign * $side * 44}]
+            set strip_x [xpos $side [expr {$offset + $sign * 44}]]
             if {$net eq "VSS"} {
                 rect metal1 [expr {$strip_x - 23}] 70 [expr {$strip_x + 23}] 150
-            } else {
-                set pin_x [expr {$x + $sign * $side * 2 * $slot}]
+            } elseif {[base_name $name] in {M4 M5} && [string match *_out_* $net]} {
+                # Output drain strapped to the gate of the SR latch's inverter beyond it
+                set column [expr {$offset + $sign * 2 * $slot}]
+                set inverter_x [xpos $side [expr {$offset + $sign * $pitch}]]
                 via1 $strip_x $strip_mid
-                rect metal2 $strip_x [expr {$strip_mid - 26}] [expr {$pin_x + ($pin_x > $strip_x ? 14 : -14)}] [expr {$strip_mid + 26}]
-                lappend pins $net $pin_x $strip_mid nmos
+                hwire metal2 $strip_x [expr {$inverter_x + ($inverter_x > $strip_x ? 26 : -26)}] $strip_mid 52
+                lappend pins $half $net $column $strip_mid nmos
+            } else {
+                set column [expr {$offset + $sign * 2 * $slot}]
+                set column_x [xpos $side $column]
+                via1 $strip_x $strip_mid
+                hwire metal2 $strip_x [expr {$column_x + ($column_x > $strip_x ? 14 : -14)}] $strip_mid 52
+                lappend pins $half $net $column $strip_mid nmos
             }
         }
         set gate_y [expr {2 * $height - 49}]
         via1 $x $gate_y h
-        lappend pins [net_name $gate $half] $x $gate_y nmos
-        lappend nmos $name $height
+        if {[base_name $name] in {M13 M15}} {
+            vwire metal2 $x $gate_y $strap_y_nmos 52
+        } else {
+            lappend pins $half [net_name $gate $half] $offset $gate_y nmos
+        }
     }
 
-    # PMOS row, placed at y = 0 until the channel height is known
-    foreach {k name w inner gate outer} [concat $common_pmos [set ${half}_pmos]] {
-        if {$half eq "fall" && [string is integer [string range $name 1 end]] && [string range $name 1 end] < 30} {
-            set name M[expr {[string range $name 1 end] + 30}]
+    # PMOS row, generated now and moved up once the channel height is known. M24 sits on
+    # the axis with M25 under it.
+    set entries [concat [mirrored $strongarm_pmos] {0 M24 0.5 %_out_n @ %_out_p 0 M25 0.42 %_din_side @ %_ref_side}]
+    foreach {index name w low gate high} [set ${half}_pmos] {
+        lappend entries [expr {$outer_pmos + $index * $pitch}] $name $w $low $gate $high
+    }
+    foreach {offset name w low gate high} $entries {
+        set x [xpos $side $offset]
+        set height [device [device_name $name $half] pfet $w 0.15 $x bottom]
+        lappend pmos $half $side [device_name $name $half] $offset $w $height \
+            [net_name $low $half] [net_name $gate $half] [net_name $high $half]
+    }
+}
+
+# PMOS PLACEMENT
+set pmos_height 0
+set stack_height 0
+foreach {half side name offset w height low gate high} $pmos {
+    set box_height [expr {2 * $height + 106}]
+    if {$offset == 0} {
+        set stack_height [expr {$stack_height + $box_height}]
+    } else {
+        set pmos_height [expr {max($pmos_height, $box_height)}]
+    }
+}
+set pmos_height [expr {max($pmos_height, $stack_height / 2)}]
+
+# Pin columns of the PMOS row are known before its height, so tracks come first
+# The output drains of M8, M6 and M24 share one strap in the PMOS row and one riser
+proc strapped {name net} {
+    return [expr {[base_name $name] in {M8 M9 M24 M25} && [string match *_out_* $net]}]
+}
+foreach {half side name offset w height low gate high} $pmos {
+    foreach net [list $low $high] sign {-1 1} {
+        if {$net ne "VDD" && ![strapped $name $net]} {
+            lappend pins $half $net [expr {$offset + $sign * 2 * $slot}] pending pmos
         }
-        set x [expr {$side * ($k * $pitch + 3 * $slot)}]
-        set height [device $name pfet $w 0.15 $x bottom]
-        lappend pmos $name $x $w $height [net_name $inner $half] [net_name $gate $half] [net_name $outer $half] $side
+    }
+    if {![string match *M25 $name] && ![string match *M55 $name]} {
+        lappend pins $half $gate $offset pending pmos
     }
 }
 
 # CHANNEL TRACKS
-# Left-edge assignment on metal3, one net a segment. The strobes keep the two top tracks.
-set ymax_nmos 0
-foreach {name height} $nmos {
-    set ymax_nmos [expr {max($ymax_nmos, 2 * $height + 106)}]
-}
-set pin_x_of [dict create]
-foreach {name x w height inner gate outer side} $pmos {
-    foreach net [list $inner $outer] sign [list -1 1] {
-        if {$net ne "VDD"} {dict lappend pin_x_of $net [expr {$x + $sign * $side * 2 * $slot}]}
-    }
-    dict lappend pin_x_of $gate $x
-}
-foreach {net x y row} $pins {
-    if {$row ne "input"} {dict lappend pin_x_of $net $x}
+# Tracks are assigned on the offset from the axis, the same for both halves, so the halves
+# are mirror images. Within the StrongARM the tracks are fixed: a differential pair shares
+# two tracks and swaps between them on the axis, so that each net has the mirror image of
+# the other's wiring, and every track beside a pair carries its mirror partner, a net
+# symmetric about the axis, or nothing.
+set offsets_of [dict create]
+foreach {half net offset y row} $pins {
+    if {$row eq "input" || $net in {clk clk_b VDD VSS}} continue
+    set suffix [expr {$net in {q_r q_f} ? $net : [string range $net 5 end]}]
+    dict lappend offsets_of $half,$suffix $offset
 }
 
-set spans {}
-dict for {net xs} $pin_x_of {
-    if {$net in {clk clk_b}} continue
-    lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-}
-set spans [lsort -integer -index 1 $spans]
-set track_end {}
-set track_of [dict create]
-set span_of [dict create]
-foreach span $spans {
-    lassign $span net left right
-    set chosen -1
-    for {set t 0} {$t < [llength $track_end]} {incr t} {
-        if {$left - [lindex $track_end $t] >= $track_pitch} {
-            set chosen $t
-            break
+proc reach {half nets sign} {
+    global offsets_of
+    set far 0
+    foreach net $nets {
+        foreach offset [dict get $offsets_of $half,$net] {
+            if {$offset * $sign > 0} {set far [expr {max($far, abs($offset))}]}
         }
     }
-    if {$chosen < 0} {
-        set chosen [llength $track_end]
-        lappend track_end $right
-    } else {
-        lset track_end $chosen $right
-    }
-    dict set track_of $net $chosen
-    dict set span_of $net [list $left $right]
+    return $far
 }
-set track_count [llength $track_end]
-set track_base [expr {$ymax_nmos + 150}]
-proc track_y {t} {
+
+# A crossing pair: the first net runs on the lower track left of the axis and climbs to the
+# upper track on metal2; the second bridges it on metal4
+proc cross {half lower upper first second} {
+    global segments track_of
+    set lower_reach [expr {max([reach rise $first -1], [reach rise $second 1]) + 40}]
+    set upper_reach [expr {max([reach rise $first 1], [reach rise $second -1]) + 40}]
+    dict set track_of $half,$first [list $lower $upper]
+    dict set track_of $half,$second [list $upper $lower]
+    lappend segments $half $first $lower -$lower_reach 0
+    lappend segments $half $first $upper 0 $upper_reach
+    lappend segments $half $second $upper -$upper_reach -102
+    lappend segments $half $second $lower 102 $lower_reach
+    lappend segments $half crossing $lower $upper 0
+    return [list $lower_reach $upper_reach]
+}
+
+set fixed {0 tail 3 set 3 reset 4 nor_qb 4 nor_q 5 q 6 q_b}
+set segments {}
+set track_of [dict create]
+set track_count 7
+foreach half {rise fall} {
+    set used [dict create]
+    lassign [cross $half 1 2 ref_side din_side] lower_reach upper_reach
+    dict lappend used 1 [list -$lower_reach $lower_reach]
+    dict lappend used 2 [list -$upper_reach $upper_reach]
+    foreach {track net} $fixed {
+        set offsets [dict get $offsets_of $half,$net]
+        set low [expr {[tcl::mathfunc::min {*}$offsets] - 40}]
+        set high [expr {[tcl::mathfunc::max {*}$offsets] + 40}]
+        if {$net eq "tail"} {
+            set high [expr {max(-$low, $high)}]
+            set low -$high
+        }
+        dict lappend used $track [list $low $high]
+        dict set track_of $half,$net [list $track $track]
+        lappend segments $half $net $track $low $high
+    }
+
+    # Left-edge fill for the rest, ties broken on the name for the same order on both sides
+    set spans {}
+    dict for {key offsets} $offsets_of {
+        lassign [split $key ,] key_half net
+        if {$key_half ne $half || [dict exists $track_of $half,$net] || $net in {out_n out_p}} continue
+        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$offsets] - 40}] [expr {[tcl::mathfunc::max {*}$offsets] + 40}]]
+    }
+    foreach span [lsort -integer -index 1 [lsort -index 0 $spans]] {
+        lassign $span net low high
+        for {set track 0} {1} {incr track} {
+            set clear 1
+            foreach interval [expr {[dict exists $used $track] ? [dict get $used $track] : {}}] {
+                lassign $interval used_low used_high
+                if {$low - $used_high < 60 && $used_low - $high < 60} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} break
+        }
+        dict lappend used $track [list $low $high]
+        dict set track_of $half,$net [list $track $track]
+        lappend segments $half $net $track $low $high
+        set track_count [expr {max($track_count, $track + 1)}]
+    }
+}
+
+set track_base [expr {[tcl::mathfunc::max {*}$nmos_tops] + 150}]
+proc track_y {track} {
     global track_base track_pitch
-    return [expr {$track_base + $t * $track_pitch}]
+    return [expr {$track_base + $track * $track_pitch}]
 }
 set strobe_low [track_y $track_count]
 set strobe_high [track_y [expr {$track_count + 1}]]
 
-# Strobe tracks: each StrongARM takes its own strobe from the upper track, so the two are
-# mirror images; the strobes swap tracks at the centre line, clk over a metal4 bridge and
-# clk_b under a metal2 one of the same length.
-proc strobe_track {net x} {
-    global strobe_low strobe_high
-    if {($net eq "clk") == ($x < 0)} {return $strobe_high}
-    return $strobe_low
+# The output pair runs above the strobes, next to the PMOS row that holds five of its eight
+# pins, with an empty track between its two tracks
+set out_lower [expr {$track_count + 3}]
+set out_upper [expr {$track_count + 6}]
+foreach half {rise fall} {
+    cross $half $out_lower $out_upper out_n out_p
+}
+
+proc pin_track {half net offset} {
+    global track_of strobe_low strobe_high
+    if {$net in {clk clk_b}} {
+        # Each StrongARM takes its own strobe from the upper track, so the strobe nets are
+        # mirror images of each other
+        if {($net eq "clk") == ($half eq "rise")} {return $strobe_high}
+        return $strobe_low
+    }
+    set suffix [expr {$net in {q_r q_f} ? $net : [string range $net 5 end]}]
+    lassign [dict get $track_of $half,$suffix] left right
+    return [track_y [expr {$offset < 0 ? $left : $right}]]
 }
 
 # PMOS ROW
-set pmos_height 0
-foreach {name x w height inner gate outer side} $pmos {
-    set pmos_height [expr {max($pmos_height, 2 * $height + 106)}]
-}
-set row_top [expr {$strobe_high + 34 + 150 + $pmos_height}]
+set row_top [expr {[track_y $out_upper] + 34 + 150 + $pmos_height}]
 set pmos_left 0
 set pmos_right 0
 set pmos_bottom $row_top
-foreach {name x w height inner gate outer side} $pmos {
+set stack_top [dict create]
+set axis_gate [dict create]
+set strap_y [expr {$row_top - 180}]
+set placed {}
+foreach {half side name offset w height low gate high} $pmos {
+    set x [xpos $side $offset]
     set box_height [expr {2 * $height + 106}]
-    move_device $name [expr {$x - 211}] [expr {$row_top - $box_height}]
+    set top $row_top
+    if {[string match *M25 $name] || [string match *M55 $name]} {
+        set top [dict get $stack_top $half]
+    }
+    dict set stack_top $half [expr {$top - $box_height}]
+    select cell $name
+    move to [expr {$x - 211}] [expr {$top - $box_height}]
+    select clear
     set pmos_left [expr {min($pmos_left, $x - 211)}]
     set pmos_right [expr {max($pmos_right, $x + 211)}]
-    set pmos_bottom [expr {min($pmos_bottom, $row_top - $box_height)}]
-    set strip_mid [expr {$row_top - 148 - round($w * 100)}]
-    foreach net [list $inner $outer] sign [list -1 1] {
-        set strip_x [expr {$x + $sign * $side * 44}]
+    set pmos_bottom [expr {min($pmos_bottom, $top - $box_height)}]
+    set strip_mid [expr {$top - 148 - round($w * 100)}]
+    set gate_y [expr {$top - 2 * $height + 50}]
+    set stacked [expr {[string match *M25 $name] || [string match *M55 $name]}]
+    foreach net [list $low $high] sign {-1 1} {
+        set strip_x [xpos $side [expr {$offset + $sign * 44}]]
+        set column [expr {$offset + $sign * 2 * $slot}]
+        set column_x [xpos $side $column]
         if {$net eq "VDD"} {
-            rect metal1 [expr {$strip_x - 23}] [expr {$row_top - 150}] [expr {$strip_x + 23}] [expr {$row_top - 70}]
+            rect metal1 [expr {$strip_x - 23}] [expr {$top - 150}] [expr {$strip_x + 23}] [expr {$top - 70}]
+        } elseif {[strapped $name $net]} {
+            via1 $strip_x $strap_y
+        } elseif {[base_name $name] in {M6 M7} && [string match *_out_* $net]} {
+            via1 $strip_x $strap_y
+            lappend placed $half $net $column $strap_y pmos
+        } elseif {$stacked} {
+            # Vias clear of the strobe riser that passes down the axis
+            set via_x [xpos $side [expr {$offset + $sign * 120}]]
+            hwire metal1 $strip_x [expr {$via_x + ($via_x > $strip_x ? 32 : -32)}] $strip_mid 52
+            via1 $via_x $strip_mid h
+            hwire metal2 $via_x [expr {$column_x + ($column_x > $via_x ? 14 : -14)}] $strip_mid 52
+            lappend placed $half $net $column $strip_mid pmos
         } else {
-            set pin_x [expr {$x + $sign * $side * 2 * $slot}]
             via1 $strip_x $strip_mid
-            rect metal2 $strip_x [expr {$strip_mid - 26}] [expr {$pin_x + ($pin_x > $strip_x ? 14 : -14)}] [expr {$strip_mid + 26}]
-            lappend pins $net $pin_x $strip_mid pmos
+            hwire metal2 $strip_x [expr {$column_x + ($column_x > $strip_x ? 14 : -14)}] $strip_mid 52
+            lappend placed $half $net $column $strip_mid pmos
         }
     }
-    set gate_y [expr {$row_top - 2 * $height + 50}]
     via1 $x $gate_y h
-    lappend pins $gate $x $gate_y pmos
+    if {[string match *M24 $name] || [string match *M54 $name]} {
+        dict set axis_gate $half $gate_y
+    } elseif {!$stacked} {
+        lappend placed $half $gate $offset $gate_y pmos
+    }
 }
+
+foreach side {-1 1} {
+    foreach sign {-1 1} {
+        hwire metal2 [xpos $side [expr {$sign * 18}]] [xpos $side [expr {$sign * 1086}]] $strap_y 28
+    }
+}
+
+# The strobe of M24 and M25 leaves the axis above the output pair and comes down on both
+# sides of it, clear of the pair's crossing
+set tee_y [expr {[track_y $out_upper] + $track_pitch}]
+foreach {half side} {rise -1 fall 1} {
+    set strobe [expr {$half eq "rise" ? "clk" : "clk_b"}]
+    vwire metal2 [xpos $side 0] [dict get $axis_gate $half] $tee_y 28
+    via2 [xpos $side 0] $tee_y
+    via3 [xpos $side 0] $tee_y
+    rect metal3 [expr {[xpos $side 0] - 70}] [expr {$tee_y - 35}] [expr {[xpos $side 0] + 70}] [expr {$tee_y + 35}]
+    hwire metal4 [xpos $side -736] [xpos $side 736] $tee_y 80
+    foreach offset {-736 736} {
+        via3 [xpos $side $offset] $tee_y
+        via2 [xpos $side $offset] $tee_y
+        rect metal3 [expr {[xpos $side $offset] - 70}] [expr {$tee_y - 35}] [expr {[xpos $side $offset] + 70}] [expr {$tee_y + 35}]
+        lappend placed $half $strobe $offset $tee_y pmos
+    }
+}
+set pins [concat [lmap {half net offset y row} $pins {
+    if {$row eq "pmos"} continue
+    list $half $net $offset $y $row
+}] [list $placed]]
+set pins [concat {*}$pins]
 
 # Well and supply rails
 rect nwell $pmos_left $pmos_bottom $pmos_right $row_top
 rect metal1 $pmos_left [expr {$row_top - 76}] $pmos_right [expr {$row_top + 60}]
-rect metal1 [expr {-20 * $pitch - 211}] -60 [expr {25 * $pitch + 211}] 76
+rect metal1 -$nmos_reach -60 $nmos_reach 76
 
 # RISERS
-foreach {net x y row} $pins {
-    if {$row eq "input"} continue
-    if {$net in {clk clk_b}} {
-        set track [strobe_track $net $x]
-    } else {
-        set track [track_y [dict get $track_of $net]]
-    }
-    vwire metal2 $x $y $track 28
-    via2 $x $track
-}
-
-# Signal tracks
-dict for {net span} $span_of {
-    lassign $span left right
-    hwire metal3 [expr {$left - 40}] [expr {$right + 40}] [track_y [dict get $track_of $net]] $track_width
-}
-
-# Strobe tracks and the crossing
+# A riser that lands next to another via of its own net joins that via on metal2, to keep
+# the via spacing.
 set strobe_x 0
-foreach x [concat [dict get $pin_x_of clk] [dict get $pin_x_of clk_b]] {
-    set strobe_x [expr {max($strobe_x, abs($x))}]
+set landed [dict create]
+foreach {half net offset y row} $pins {
+    if {$row eq "input"} continue
+    set side [expr {$half eq "rise" ? -1 : 1}]
+    set x [xpos $side $offset]
+    set track [pin_track $half $net $offset]
+    vwire metal2 $x $y $track 28
+    set near ""
+    foreach other [expr {[dict exists $landed $net,$track] ? [dict get $landed $net,$track] : {}}] {
+        if {abs($other - $x) < 100} {set near $other}
+    }
+    if {$near ne ""} {
+        hwire metal2 $x $near $track 56
+    } else {
+        via2 $x $track
+        dict lappend landed $net,$track $x
+    }
+    if {$net in {clk clk_b}} {set strobe_x [expr {max($strobe_x, abs($x))}]}
 }
+
+# Signal tracks and the crossings on the axis: the first net of a pair climbs on metal2,
+# the second bridges it on metal4
+foreach {half net track low high} $segments {
+    set side [expr {$half eq "rise" ? -1 : 1}]
+    if {$net eq "crossing"} {
+        set lower $track
+        set upper $low
+        vwire metal2 [xpos $side 0] [track_y $lower] [track_y $upper] 28
+        via2 [xpos $side 0] [track_y $lower]
+        via2 [xpos $side 0] [track_y $upper]
+        via3 [xpos $side -140] [track_y $upper]
+        hwire metal4 [xpos $side -180] [xpos $side 180] [track_y $upper] 80
+        vwire metal4 [xpos $side 140] [track_y $lower] [track_y $upper] 80
+        via3 [xpos $side 140] [track_y $lower]
+        continue
+    }
+    hwire metal3 [xpos $side $low] [xpos $side $high] [track_y $track] $track_width
+}
+
+# Strobe tracks and their crossing on the centre line: clk over a metal4 bridge, clk_b under a
+# metal2 one of the same length
 set strobe_x [expr {$strobe_x + 40}]
 set cross 200
 hwire metal3 -$strobe_x [expr {-$cross + 38}] $strobe_high $track_width
-hwire metal3 [expr {$cross - 38}] $strobe_x $strobe_low $track_width
 via3 -$cross $strobe_high
 hwire metal4 [expr {-$cross - 40}] [expr {$cross + 40}] $strobe_high 80
 vwire metal4 $cross $strobe_low $strobe_high 80
 via3 $cross $strobe_low
+hwire metal3 [expr {$cross - 38}] $strobe_x $strobe_low $track_width
 hwire metal3 [expr {$cross - 40}] $strobe_x $strobe_high $track_width
-hwire metal3 -$strobe_x [expr {-$cross + 40}] $strobe_low $track_width
 via2 $cross $strobe_high
 hwire metal2 -$cross $cross $strobe_high 56
 vwire metal2 -$cross $strobe_low $strobe_high 56
 via2 -$cross $strobe_low
+hwire metal3 -$strobe_x [expr {-$cross + 40}] $strobe_low $track_width
 
 # INPUT CHANNEL
 # din and each Vref run between VSS shields below the NMOS row, away from every strobe wire.
 set din_y -340
 set vref_y -620
-set shield_x 1700
+set input_shield_x [expr {$axis + 1100}]
 foreach y {-200 -480 -760} {
-    hwire metal3 -$shield_x $shield_x $y $track_width
+    hwire metal3 -$input_shield_x $input_shield_x $y $track_width
 }
-foreach x [list -$shield_x $shield_x] {
+foreach x [list -$input_shield_x $input_shield_x] {
     vwire metal3 $x -794 -166 $track_width
     via2 $x -200
     vwire metal2 $x -200 0 28
     via1 $x 0
 }
-set vref_span [dict create]
-foreach {net x y row} $pins {
+foreach {half net offset y row} $pins {
     if {$row ne "input"} continue
+    set x [xpos [expr {$half eq "rise" ? -1 : 1}] $offset]
     set track [expr {$net eq "din" ? $din_y : $vref_y}]
     vwire metal2 $x $y $track 28
     via2 $x $track
 }
-hwire metal3 -1507 1507 $din_y $track_width
-hwire metal3 -1181 -775 $vref_y $track_width
-hwire metal3 775 1181 $vref_y $track_width
+set din_reach [expr {$axis + 489 + 40}]
+hwire metal3 -$din_reach $din_reach $din_y $track_width
+foreach side {-1 1} {
+    hwire metal3 [xpos $side -203] [xpos $side 203] $vref_y $track_width
+}
 
 # LABELS
+proc segment_of {half net} {
+    global segments
+    foreach {segment_half segment_net track low high} $segments {
+        if {$segment_half eq $half && $segment_net eq $net} {return [list $track $low $high]}
+    }
+    error "no track for $half $net"
+}
+set q_r [segment_of rise q_r]
+set q_f [segment_of fall q_f]
 set order 1
 foreach {net layer x y} [list \
         din metal3 0 $din_y \
-        vref_r metal3 -978 $vref_y \
-        vref_f metal3 978 $vref_y \
+        vref_r metal3 [xpos -1 0] $vref_y \
+        vref_f metal3 [xpos 1 0] $vref_y \
         clk metal3 [expr {-$strobe_x + 60}] $strobe_high \
         clk_b metal3 [expr {$strobe_x - 60}] $strobe_high \
-        q_r metal3 [lindex [dict get $span_of q_r] 0] [track_y [dict get $track_of q_r]] \
-        q_f metal3 [lindex [dict get $span_of q_f] 1] [track_y [dict get $track_of q_f]] \
+        q_r metal3 [xpos -1 [expr {[lindex $q_r 2] - 20}]] [track_y [lindex $q_r 0]] \
+        q_f metal3 [xpos 1 [expr {[lindex $q_f 2] - 20}]] [track_y [lindex $q_f 0]] \
         VDD metal1 0 $row_top \
         VSS metal1 0 0] {
     label_on $net $layer $x $y $order
     incr order
 }
-foreach net {rise_q fall_q rise_q_d fall_q_bd} {
-    label_on $net metal3 [lindex [dict get $span_of $net] 0] [track_y [dict get $track_of $net]]
+foreach {half net} {rise q fall q rise q_d fall q_bd} {
+    lassign [segment_of $half $net] track low high
+    label_on ${half}_$net metal3 [xpos [expr {$half eq "rise" ? -1 : 1}] [expr {$high - 20}]] [track_y $track]
 }
 
 # OUTPUT
 select top cell
 file mkdir build/layout
 gds write build/layout/slicer_pair.gds
-puts "slicer_pair: [llength $pins] pins, $track_count tracks, top of rows at $row_top"
+puts "slicer_pair: [expr {[llength $pins] / 5}] pins, $track_count tracks, rows $row_top high"
 quit -noprompt
