@@ -12,7 +12,7 @@ select top cell
 # symmetric about its own axis, offset from the centre line of the pair.
 set slot 92
 set pitch [expr {6 * $slot}]
-set axis [expr {$pitch * 8 + 3 * $slot}]
+set axis [expr {$pitch * 5 + 3 * $slot}]
 set track_pitch 140
 set track_width 68
 
@@ -82,7 +82,7 @@ proc device {name type w l x gate_side} {
     return [expr {($ury - $lly) / 2 - 53}]
 }
 
-# Device tables. The StrongARM and its SR latch are drawn symmetric about the axis: each row
+# Device tables. The StrongARM is drawn symmetric about the axis: each row
 # lists the device left of the axis (offset below zero) and its partner, which is placed at
 # the mirrored offset with the differential nets swapped. Columns: offset, name, partner,
 # width, net on the strip at the lower offset, gate, net on the other strip. Names with %
@@ -91,16 +91,12 @@ set strongarm_nmos {
     -1380 M4   M5   1.5  %_out_n     %_out_p %_din_side
     -1932 M13  M15  0.5  %_set       %_out_n VSS
     -2484 M1_a M1_b 1.5  VSS         @       %_tail
-    -3036 M22  M18  0.84 %_q_b       %_set   VSS
-    -3588 M23  M19  0.84 VSS         %_q     %_q_b
 }
 set strongarm_pmos {
     -552 M6   M7   1.5  VDD         %_out_p %_out_n
     -1104 M8   M9   0.5  VDD         @       %_out_n
     -1656 M12  M14  1.68 %_set       %_out_n VDD
     -2208 M10  M11  0.5  VDD         @       %_din_side
-    -2760 M20  M16  1.5  %_nor_qb    %_set   VDD
-    -3312 M21  M17  1.5  %_q_b       %_q     %_nor_qb
 }
 set pairs {din_side ref_side out_n out_p set reset q q_b nor_q nor_qb}
 
@@ -117,61 +113,73 @@ set quad {
 # Strip offset, riser column and jog height for each strip of the quad
 set quad_strips {114 114 410 212 276 410 440 460 410 538 538 410}
 
-# Delay pairs and retiming latches run outward from the SR latch: column index, name,
-# width, nets as above
+# The SR latch, delay pair and retiming latches run outward from the StrongARM: column
+# index, name, width, nets as above
+set latch_nmos {
+    0  M18  0.84 VSS          %_reset      %_q
+    1  M19  0.84 %_q          %_q_b        VSS
+    2  M23  0.84 VSS          %_q          %_q_b
+    3  M22  0.84 %_q_b        %_set        VSS
+}
+set latch_pmos {
+    0  M16  1.5  VDD          %_reset      %_nor_q
+    1  M17  1.5  %_nor_q      %_q_b        %_q
+    2  M21  1.5  %_q_b        %_q          %_nor_qb
+    3  M20  1.5  %_nor_qb     %_set        VDD
+}
 set rise_nmos {
-    0  M112 0.42 VSS          rise_q       rise_delay_b
-    1  M114 0.42 VSS          rise_delay_b rise_q_d
-    2  M64  0.65 VSS          rise_q_d     rise_hold_n
-    3  M63  0.65 rise_hold_n  clk_b        rise_hold_b
-    4  M69  0.42 rise_hold_b  clk          rise_keep_n
-    5  M70  0.42 rise_keep_n  rise_keep    VSS
-    6  M66  0.42 VSS          rise_hold_b  rise_keep
-    7  M72  0.65 VSS          rise_hold_b  q_r
+    4   M112 0.42 VSS          rise_q       rise_delay_b
+    5   M114 0.42 VSS          rise_delay_b rise_q_d
+    6   M64  0.65 VSS          rise_q_d     rise_hold_n
+    7   M63  0.65 rise_hold_n  clk_b        rise_hold_b
+    8   M69  0.42 rise_hold_b  clk          rise_keep_n
+    9   M70  0.42 rise_keep_n  rise_keep    VSS
+    10  M66  0.42 VSS          rise_hold_b  rise_keep
+    11  M72  0.65 VSS          rise_hold_b  q_r
 }
 set rise_pmos {
-    0  M111 0.84 VDD          rise_q       rise_delay_b
-    1  M113 0.84 VDD          rise_delay_b rise_q_d
-    2  M61  1    VDD          rise_q_d     rise_hold_p
-    3  M62  1    rise_hold_p  clk          rise_hold_b
-    4  M68  0.42 rise_hold_b  clk_b        rise_keep_p
-    5  M67  0.42 rise_keep_p  rise_keep    VDD
-    6  M65  0.42 VDD          rise_hold_b  rise_keep
-    7  M71  1.26 VDD          rise_hold_b  q_r
+    4   M111 0.84 VDD          rise_q       rise_delay_b
+    5   M113 0.84 VDD          rise_delay_b rise_q_d
+    6   M61  1    VDD          rise_q_d     rise_hold_p
+    7   M62  1    rise_hold_p  clk          rise_hold_b
+    8   M68  0.42 rise_hold_b  clk_b        rise_keep_p
+    9   M67  0.42 rise_keep_p  rise_keep    VDD
+    10  M65  0.42 VDD          rise_hold_b  rise_keep
+    11  M71  1.26 VDD          rise_hold_b  q_r
 }
 set fall_nmos {
-    0  M116 0.42 VSS                 fall_q_b            fall_delay_b
-    1  M118 0.42 VSS                 fall_delay_b        fall_q_bd
-    2  M84  0.65 VSS                 fall_q_bd           fall_stage_n
-    3  M83  0.65 fall_stage_n        clk                 fall_stage
-    4  M89  0.42 fall_stage          clk_b               fall_stage_keep_n
-    5  M90  0.42 fall_stage_keep_n   fall_stage_keep     VSS
-    6  M86  0.42 VSS                 fall_stage          fall_stage_keep
-    7  M94  0.65 VSS                 fall_stage          fall_hold_n
-    8  M93  0.65 fall_hold_n         clk_b               fall_hold_b
-    9  M99  0.42 fall_hold_b         clk                 fall_keep_n
-    10 M100 0.42 fall_keep_n         fall_keep           VSS
-    11 M96  0.42 VSS                 fall_hold_b         fall_keep
-    12 M102 0.65 VSS                 fall_hold_b         q_f
+    4   M116 0.42 VSS                 fall_q_b            fall_delay_b
+    5   M118 0.42 VSS                 fall_delay_b        fall_q_bd
+    6   M84  0.65 VSS                 fall_q_bd           fall_stage_n
+    7   M83  0.65 fall_stage_n        clk                 fall_stage
+    8   M89  0.42 fall_stage          clk_b               fall_stage_keep_n
+    9   M90  0.42 fall_stage_keep_n   fall_stage_keep     VSS
+    10  M86  0.42 VSS                 fall_stage          fall_stage_keep
+    11  M94  0.65 VSS                 fall_stage          fall_hold_n
+    12  M93  0.65 fall_hold_n         clk_b               fall_hold_b
+    13  M99  0.42 fall_hold_b         clk                 fall_keep_n
+    14 M100 0.42 fall_keep_n         fall_keep           VSS
+    15 M96  0.42 VSS                 fall_hold_b         fall_keep
+    16 M102 0.65 VSS                 fall_hold_b         q_f
 }
 set fall_pmos {
-    0  M115 0.84 VDD                 fall_q_b            fall_delay_b
-    1  M117 0.84 VDD                 fall_delay_b        fall_q_bd
-    2  M81  1    VDD                 fall_q_bd           fall_stage_p
-    3  M82  1    fall_stage_p        clk_b               fall_stage
-    4  M88  0.42 fall_stage          clk                 fall_stage_keep_p
-    5  M87  0.42 fall_stage_keep_p   fall_stage_keep     VDD
-    6  M85  0.42 VDD                 fall_stage          fall_stage_keep
-    7  M91  1    VDD                 fall_stage          fall_hold_p
-    8  M92  1    fall_hold_p         clk                 fall_hold_b
-    9  M98  0.42 fall_hold_b         clk_b               fall_keep_p
-    10 M97  0.42 fall_keep_p         fall_keep           VDD
-    11 M95  0.42 VDD                 fall_hold_b         fall_keep
-    12 M101 1.26 VDD                 fall_hold_b         q_f
+    4   M115 0.84 VDD                 fall_q_b            fall_delay_b
+    5   M117 0.84 VDD                 fall_delay_b        fall_q_bd
+    6   M81  1    VDD                 fall_q_bd           fall_stage_p
+    7   M82  1    fall_stage_p        clk_b               fall_stage
+    8   M88  0.42 fall_stage          clk                 fall_stage_keep_p
+    9   M87  0.42 fall_stage_keep_p   fall_stage_keep     VDD
+    10  M85  0.42 VDD                 fall_stage          fall_stage_keep
+    11  M91  1    VDD                 fall_stage          fall_hold_p
+    12  M92  1    fall_hold_p         clk                 fall_hold_b
+    13  M98  0.42 fall_hold_b         clk_b               fall_keep_p
+    14 M97  0.42 fall_keep_p         fall_keep           VDD
+    15 M95  0.42 VDD                 fall_hold_b         fall_keep
+    16 M101 1.26 VDD                 fall_hold_b         q_f
 }
-set outer_nmos [expr {3588 + $pitch}]
+set outer_nmos [expr {2484 + $pitch}]
 set strap_y_nmos 298
-set outer_pmos [expr {3312 + $pitch}]
+set outer_pmos [expr {2208 + $pitch}]
 
 proc swap {net} {
     global pairs
@@ -258,7 +266,7 @@ foreach {half side} {rise -1 fall 1} {
 
     # NMOS row
     set entries [mirrored $strongarm_nmos]
-    foreach {index name w low gate high} [set ${half}_nmos] {
+    foreach {index name w low gate high} [concat $latch_nmos [set ${half}_nmos]] {
         lappend entries [expr {$outer_nmos + $index * $pitch}] $name $w $low $gate $high
     }
     foreach {offset name w low gate high} $entries {
@@ -299,7 +307,7 @@ foreach {half side} {rise -1 fall 1} {
     # PMOS row, generated now and moved up once the channel height is known. M24 sits on
     # the axis with M25 under it.
     set entries [concat [mirrored $strongarm_pmos] {0 M24 0.5 %_out_n @ %_out_p 0 M25 0.42 %_din_side @ %_ref_side}]
-    foreach {index name w low gate high} [set ${half}_pmos] {
+    foreach {index name w low gate high} [concat $latch_pmos [set ${half}_pmos]] {
         lappend entries [expr {$outer_pmos + $index * $pitch}] $name $w $low $gate $high
     }
     foreach {offset name w low gate high} $entries {
@@ -364,28 +372,43 @@ proc reach {half nets sign} {
 }
 
 # A crossing pair: the first net runs on the lower track left of the axis and climbs to the
-# upper track on metal2; the second bridges it on metal4
-proc cross {half lower upper first second} {
+# upper track on metal2; the second bridges it on metal4. Within limit of the axis each
+# track is cut symmetric; beyond it a net runs on to its own far pins.
+proc cross {half lower upper first second {limit 1000000}} {
     global segments track_of
-    set lower_reach [expr {max([reach rise $first -1], [reach rise $second 1]) + 40}]
-    set upper_reach [expr {max([reach rise $first 1], [reach rise $second -1]) + 40}]
+    set first_left [expr {[reach $half $first -1] + 40}]
+    set first_right [expr {[reach $half $first 1] + 40}]
+    set second_left [expr {[reach $half $second -1] + 40}]
+    set second_right [expr {[reach $half $second 1] + 40}]
+    set lower_left [expr {max($first_left, min($second_right, $limit))}]
+    set lower_right [expr {max($second_right, min($first_left, $limit))}]
+    set upper_left [expr {max($second_left, min($first_right, $limit))}]
+    set upper_right [expr {max($first_right, min($second_left, $limit))}]
     dict set track_of $half,$first [list $lower $upper]
     dict set track_of $half,$second [list $upper $lower]
-    lappend segments $half $first $lower -$lower_reach 0
-    lappend segments $half $first $upper 0 $upper_reach
-    lappend segments $half $second $upper -$upper_reach -102
-    lappend segments $half $second $lower 102 $lower_reach
+    lappend segments $half $first $lower -$lower_left 0
+    lappend segments $half $first $upper 0 $upper_right
+    lappend segments $half $second $upper -$upper_left -102
+    lappend segments $half $second $lower 102 $lower_right
     lappend segments $half crossing $lower $upper 0
-    return [list $lower_reach $upper_reach]
+    return [list [expr {max($lower_left, $lower_right)}] [expr {max($upper_left, $upper_right)}]]
 }
 
-set fixed {0 tail 3 set 3 reset 4 nor_qb 4 nor_q 5 q 6 q_b}
+set fixed {0 tail}
 set segments {}
 set track_of [dict create]
 set track_count 7
 foreach half {rise fall} {
     set used [dict create]
     lassign [cross $half 1 2 ref_side din_side] lower_reach upper_reach
+    set core_reach [expr {[reach rise {out_n out_p} 1] + 40}]
+    dict lappend used 3 [list -$core_reach $core_reach]
+    dict lappend used 6 [list -$core_reach $core_reach]
+
+    # set and reset cross the StrongARM to the SR latch beyond it
+    lassign [cross $half 4 5 set reset $core_reach] lower_reach upper_reach
+    dict lappend used 4 [list -$lower_reach $lower_reach]
+    dict lappend used 5 [list -$upper_reach $upper_reach]
     dict lappend used 1 [list -$lower_reach $lower_reach]
     dict lappend used 2 [list -$upper_reach $upper_reach]
     foreach {track net} $fixed {
@@ -437,7 +460,7 @@ set strobe_low [track_y $track_count]
 set strobe_high [track_y [expr {$track_count + 1}]]
 
 # The output pair runs above the strobes, next to the PMOS row that holds five of its eight
-# pins, with an empty track between its two tracks
+# pins, with two empty tracks between its two tracks
 set out_lower [expr {$track_count + 3}]
 set out_upper [expr {$track_count + 6}]
 foreach half {rise fall} {
