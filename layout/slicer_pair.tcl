@@ -319,17 +319,23 @@ foreach {half side} {rise -1 fall 1} {
 }
 
 # PMOS PLACEMENT
-set pmos_height 0
+# The StrongARM's PMOS sit above its output pair; the rest of the row steps down to the
+# strobe tracks.
+set core_pmos_reach 2208
+set core_height 0
+set outer_height 0
 set stack_height 0
 foreach {half side name offset w height low gate high} $pmos {
     set box_height [expr {2 * $height + 106}]
     if {$offset == 0} {
         set stack_height [expr {$stack_height + $box_height}]
+    } elseif {abs($offset) <= $core_pmos_reach} {
+        set core_height [expr {max($core_height, $box_height)}]
     } else {
-        set pmos_height [expr {max($pmos_height, $box_height)}]
+        set outer_height [expr {max($outer_height, $box_height)}]
     }
 }
-set pmos_height [expr {max($pmos_height, $stack_height / 2)}]
+set core_height [expr {max($core_height, $stack_height / 2)}]
 
 # Pin columns of the PMOS row are known before its height, so tracks come first
 # The output drains of M8, M6 and M24 share one strap in the PMOS row and one riser
@@ -481,10 +487,9 @@ proc pin_track {half net offset} {
 }
 
 # PMOS ROW
-set row_top [expr {[track_y $out_upper] + 34 + 150 + $pmos_height}]
-set pmos_left 0
-set pmos_right 0
-set pmos_bottom $row_top
+set row_top [expr {[track_y $out_upper] + 34 + 150 + $core_height}]
+set outer_top [expr {$strobe_high + 34 + 150 + $outer_height}]
+set pmos_reach 0
 set stack_top [dict create]
 set axis_gate [dict create]
 set strap_y [expr {$row_top - 180}]
@@ -492,7 +497,7 @@ set placed {}
 foreach {half side name offset w height low gate high} $pmos {
     set x [xpos $side $offset]
     set box_height [expr {2 * $height + 106}]
-    set top $row_top
+    set top [expr {abs($offset) <= $core_pmos_reach ? $row_top : $outer_top}]
     if {[string match *M25 $name] || [string match *M55 $name]} {
         set top [dict get $stack_top $half]
     }
@@ -500,9 +505,7 @@ foreach {half side name offset w height low gate high} $pmos {
     select cell $name
     move to [expr {$x - 211}] [expr {$top - $box_height}]
     select clear
-    set pmos_left [expr {min($pmos_left, $x - 211)}]
-    set pmos_right [expr {max($pmos_right, $x + 211)}]
-    set pmos_bottom [expr {min($pmos_bottom, $top - $box_height)}]
+    set pmos_reach [expr {max($pmos_reach, abs($x) + 211)}]
     set strip_mid [expr {$top - 148 - round($w * 100)}]
     set gate_y [expr {$top - 2 * $height + 50}]
     set stacked [expr {[string match *M25 $name] || [string match *M55 $name]}]
@@ -568,8 +571,18 @@ set pins [concat [lmap {half net offset y row} $pins {
 set pins [concat {*}$pins]
 
 # Well and supply rails
-rect nwell $pmos_left $pmos_bottom $pmos_right $row_top
-rect metal1 $pmos_left [expr {$row_top - 76}] $pmos_right [expr {$row_top + 60}]
+# Each half: the StrongARM's well and rail, the step at its outer side, the outer well and rail
+foreach side {-1 1} {
+    set core_inner [xpos $side [expr {-$core_pmos_reach - 211}]]
+    set step [xpos $side [expr {$core_pmos_reach + 276}]]
+    set outer_end [expr {$side * $pmos_reach}]
+    rect nwell $core_inner [expr {$row_top - $core_height}] [xpos $side [expr {$core_pmos_reach + 400}]] $row_top
+    rect nwell [xpos $side [expr {$core_pmos_reach + 152}]] [expr {$outer_top - $outer_height}] $outer_end $outer_top
+    rect nwell [xpos $side [expr {$core_pmos_reach + 152}]] [expr {$outer_top - $outer_height}] [xpos $side [expr {$core_pmos_reach + 400}]] $row_top
+    rect metal1 0 [expr {$row_top - 76}] [expr {$step + 60 * $side}] [expr {$row_top + 60}]
+    rect metal1 [expr {$step - 60 * $side}] [expr {$outer_top - 76}] $outer_end [expr {$outer_top + 60}]
+    vwire metal1 $step [expr {$outer_top - 76}] [expr {$row_top + 60}] 120
+}
 rect metal1 -$nmos_reach -60 $nmos_reach 76
 
 # RISERS
@@ -678,7 +691,7 @@ foreach {net layer x y} [list \
         clk_b metal3 [expr {$strobe_x - 60}] $strobe_high \
         q_r metal3 [xpos -1 [expr {[lindex $q_r 2] - 20}]] [track_y [lindex $q_r 0]] \
         q_f metal3 [xpos 1 [expr {[lindex $q_f 2] - 20}]] [track_y [lindex $q_f 0]] \
-        VDD metal1 0 $row_top \
+        VDD metal1 [xpos 1 0] $row_top \
         VSS metal1 0 0] {
     label_on $net $layer $x $y $order
     incr order
