@@ -116,16 +116,16 @@ set quad_strips {114 114 410 212 276 410 440 460 410 538 538 410}
 # The SR latch, delay pair and retiming latches run outward from the StrongARM: column
 # index, name, width, nets as above
 set latch_nmos {
-    0  M18  0.84 VSS          %_reset      %_q
-    1  M19  0.84 %_q          %_q_b        VSS
-    2  M23  0.84 VSS          %_q          %_q_b
-    3  M22  0.84 %_q_b        %_set        VSS
+    0  M22  0.84 VSS          %_set        %_q_b
+    1  M23  0.84 %_q_b        %_q          VSS
+    2  M19  0.84 VSS          %_q_b        %_q
+    3  M18  0.84 %_q          %_reset      VSS
 }
 set latch_pmos {
-    0  M16  1.5  VDD          %_reset      %_nor_q
-    1  M17  1.5  %_nor_q      %_q_b        %_q
-    2  M21  1.5  %_q_b        %_q          %_nor_qb
-    3  M20  1.5  %_nor_qb     %_set        VDD
+    0  M20  1.5  VDD          %_set        %_nor_qb
+    1  M21  1.5  %_nor_qb     %_q          %_q_b
+    2  M17  1.5  %_q          %_q_b        %_nor_q
+    3  M16  1.5  %_nor_q      %_reset      VDD
 }
 set rise_nmos {
     4   M112 0.42 VSS          rise_q       rise_delay_b
