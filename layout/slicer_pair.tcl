@@ -264,6 +264,7 @@ foreach {half side} {rise -1 fall 1} {
         lappend pins $half [net_name $gate $half] $offset 155 input
     }
 
+
     # NMOS row
     set entries [mirrored $strongarm_nmos]
     foreach {index name w low gate high} [concat $latch_nmos [set ${half}_nmos]] {
@@ -586,6 +587,27 @@ foreach side {-1 1} {
 rect metal1 -$nmos_reach -60 $nmos_reach 76
 
 # RISERS
+# Neighbouring strips of one net on one row share a riser: their jogs are joined on metal2.
+set kept {}
+set jogs [dict create]
+foreach {half net offset y row} $pins {
+    if {$row in {nmos pmos} && $net ni {clk clk_b}} {
+        set key $half,$net,$row,$y
+        set joined 0
+        foreach other [expr {[dict exists $jogs $key] ? [dict get $jogs $key] : {}}] {
+            if {abs($other - $offset) == 2 * $slot} {
+                set side [expr {$half eq "rise" ? -1 : 1}]
+                hwire metal2 [xpos $side $other] [xpos $side $offset] $y 52
+                set joined 1
+            }
+        }
+        if {$joined} continue
+        dict lappend jogs $key $offset
+    }
+    lappend kept $half $net $offset $y $row
+}
+set pins $kept
+
 # A riser that lands next to another via of its own net joins that via on metal2, to keep
 # the via spacing.
 set strobe_x 0
