@@ -282,9 +282,10 @@ foreach {half side} {rise -1 fall 1} {
             if {$net eq "VSS"} {
                 rect metal1 [expr {$strip_x - 23}] 70 [expr {$strip_x + 23}] 150
             } elseif {[base_name $name] in {M4 M5} && [string match *_out_* $net]} {
-                # Output drain strapped to the gate of the SR latch's inverter beyond it
-                set column [expr {$offset + $sign * 2 * $slot}]
-                set inverter_x [xpos $side [expr {$offset + $sign * $pitch}]]
+                # Output drain strapped to the gate of the SR latch's inverter beyond it, which
+                # takes the riser, away from the riser of this device's own gate
+                set column [expr {$offset + $sign * $pitch}]
+                set inverter_x [xpos $side $column]
                 via1 $strip_x $strip_mid
                 hwire metal2 $strip_x [expr {$inverter_x + ($inverter_x > $strip_x ? 26 : -26)}] $strip_mid 52
                 lappend pins $half $net $column $strip_mid nmos
@@ -520,7 +521,8 @@ foreach {half side name offset w height low gate high} $pmos {
             via1 $strip_x $strap_y
         } elseif {[base_name $name] in {M6 M7} && [string match *_out_* $net]} {
             via1 $strip_x $strap_y
-            lappend placed $half $net $column $strap_y pmos
+            # The strap's riser drops beside M8, clear of this device's own gate riser
+            lappend placed $half $net [expr {$offset - $sign * 4 * $slot}] $strap_y pmos
         } elseif {$stacked} {
             # Vias clear of the strobe riser that passes down the axis
             set via_x [xpos $side [expr {$offset + $sign * 120}]]
