@@ -37,7 +37,7 @@ layout: build/layout/slicer_pair.gds
 build/layout/slicer_pair.gds: layout/slicer_pair.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slicer_pair.tcl > build/layout/slicer_pair.log 2>&1 || (tail -20 build/layout/slicer_pair.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slicer_pair.tcl < /dev/null > build/layout/slicer_pair.log 2>&1 || (tail -20 build/layout/slicer_pair.log; exit 1)
 	@test -s $@
 
 layout-plot: build/layout/slicer_pair.gds

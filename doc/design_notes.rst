@@ -387,3 +387,56 @@ Link model
   still met (0.320 UI and 130 mV), since the aggressor is launched with the victim in the
   statistical eye and its worst patterns are rare, but the 170 mV eye row has little room against
   a longer PRBS than the lane's.
+
+Slicer pair layout
+------------------
+
+The pair is drawn by ``layout/slicer_pair.tcl`` (``make layout``). Each StrongARM is mirror
+symmetric about its own axis, with its input quad (A B B A between dummies) on the axis, and
+the fall half is the mirror image of the rise half about the centre line. Every device is the
+kit's generator cell with its own guard ring. The differential pairs (din_side and ref_side,
+out_n and out_p, set and reset) share two tracks each and swap tracks on the axis, so that each
+net of a pair has the mirror image of the other's wiring. The figures below are from
+``signoff sim signoff/slicer_pair.toml slicer`` on the extraction unless a schematic run is
+named.
+
+- First drawing, a plain row layout with the StrongARM devices in a line: the fall StrongARM
+  never flipped and the rise one took 667 ps (tt). out_n and out_p differed by 1.5 fF and
+  din_side and ref_side by 1.2 fF. Added capacitance on the schematic shows how little the
+  StrongARM tolerates: 0.1 fF more on rise_out_n alone gives 273 ps, 0.2 fF gives 352 ps and
+  0.5 fF stops the rise decisions, and 0.3 fF on rise_din_side alone stops them too (schematic,
+  tt). The StrongARM was redrawn symmetric about its own axis with the pairs crossing on it,
+  which leaves 0.03 fF between out_n and out_p.
+- The ABBA quad is symmetric, not antisymmetric: the A strips (din_side) sit next to the
+  dummies and the B strips (ref_side) next to each other, and din_side has 0.38 fF more than
+  ref_side, mostly to VSS. Moving B outside (BAAB) turned the difference round (0.57 fF on
+  ref_side) and stopped one polarity, so A stays outside. A VSS strip between the B devices
+  balanced the two nets but slowed the decision (540 ps against 528 ps, tt) and was not kept.
+- With symmetric wiring the pair still took 699 ps (tt), with 13 fF on each StrongARM output.
+  The discharged output is not fully precharged in the 625 ps low phase, and the next decision
+  starts a few mV behind, so each decision fights the last one. On the schematic, 10 fF added
+  to each output gives 364 ps and 15 fF gives 696 to 795 ps (tt). The outputs now run next to
+  the PMOS row, which holds three of their five risers, the drains of M8, M6 and M24 share one
+  strap, and the drain of M4 is strapped to the gate of M13 beside it.
+- With the SR latch split about the axis, q and q_b crossed the StrongARM with 14 fF each and
+  set to q took 340 ps of a 613 ps decision (tt). The latch now sits beside the StrongARM and
+  set and reset cross it instead (562 ps). A PMOS row stepped down beside the StrongARM,
+  shared risers for neighbouring strips of one net, and the latch ordered for a short set path
+  bring the decision to 519.6 ps at tt and 404.4 ps at fast, against 475 ps.
+- At slow the pair locks to one decision: the discharged output starts each evaluation about
+  20 mV short of VDD (slicer bench, slow). Taking 3 to 5 fF off every StrongARM node of the
+  extraction does not free it. The schematic at slow gives no value either with added loads of
+  10 fF on the outputs, 8 fF on din_side and ref_side and 10 fF on set and reset, and takes
+  824 ps with 4 fF on set and reset and 7, 5 and 10 fF on q, q_b and the tail. The precharge
+  devices (M8, M9, M24) and the SR latch's input inverters (M12 to M15) need to be stronger
+  before a drawn pair can meet the row at slow. The schematic was not changed here.
+- LVS: the output pair was first also given ordinary tracks, which shorted it to the strobe
+  riser of M24 and M25 on the axis. That riser now leaves the axis above the output pair and
+  comes down on both sides of it. The stepped PMOS row first split VDD into one net a half,
+  and the two StrongARM rails now meet on the centre line.
+- DRC: jogs narrower than their via pads left metal2 notches of 0.12 um beside the quad strips
+  (met2.2), M25's riser landed 0.07 um from the quad's via of the same net (via2.2), and the
+  via stacks of the strobe tee had metal3 under 0.24 um2 (met3.6). The jogs take the pad's
+  height, a riser that lands beside a via of its own net joins it on metal2, and the tee's
+  stacks have larger metal3 pads. A track pitch of 0.64 um put the tee within 0.3 um of the
+  output track (met3.2, met4.2), so the pitch stays 0.7 um.

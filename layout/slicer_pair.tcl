@@ -82,18 +82,18 @@ proc device {name type w l x gate_side} {
     return [expr {($ury - $lly) / 2 - 53}]
 }
 
-# Device tables. The StrongARM is drawn symmetric about the axis: each row
-# lists the device left of the axis (offset below zero) and its partner, which is placed at
-# the mirrored offset with the differential nets swapped. Columns: offset, name, partner,
-# width, net on the strip at the lower offset, gate, net on the other strip. Names with %
-# take the half (rise or fall), @ its own strobe.
+# Device tables. The StrongARM is drawn symmetric about the axis: each row lists the device
+# left of the axis (offset below zero) and its partner, which is placed at the mirrored
+# offset with the differential nets swapped. Columns: offset, name, partner, width, net on
+# the strip at the lower offset, gate, net on the other strip. Names with % take the half
+# (rise or fall), @ its own strobe.
 set strongarm_nmos {
     -1380 M4   M5   1.5  %_out_n     %_out_p %_din_side
     -1932 M13  M15  0.5  %_set       %_out_n VSS
     -2484 M1_a M1_b 1.5  VSS         @       %_tail
 }
 set strongarm_pmos {
-    -552 M6   M7   1.5  VDD         %_out_p %_out_n
+     -552 M6   M7   1.5  VDD         %_out_p %_out_n
     -1104 M8   M9   0.5  VDD         @       %_out_n
     -1656 M12  M14  1.68 %_set       %_out_n VDD
     -2208 M10  M11  0.5  VDD         @       %_din_side
@@ -116,63 +116,63 @@ set quad_strips {114 114 410 212 276 410 440 460 410 538 538 410}
 # The SR latch, delay pair and retiming latches run outward from the StrongARM: column
 # index, name, width, nets as above
 set latch_nmos {
-    0  M22  0.84 VSS          %_set        %_q_b
-    1  M23  0.84 %_q_b        %_q          VSS
-    2  M19  0.84 VSS          %_q_b        %_q
-    3  M18  0.84 %_q          %_reset      VSS
+    0  M22  0.84 VSS                 %_set               %_q_b
+    1  M23  0.84 %_q_b               %_q                 VSS
+    2  M19  0.84 VSS                 %_q_b               %_q
+    3  M18  0.84 %_q                 %_reset             VSS
 }
 set latch_pmos {
-    0  M20  1.5  VDD          %_set        %_nor_qb
-    1  M21  1.5  %_nor_qb     %_q          %_q_b
-    2  M17  1.5  %_q          %_q_b        %_nor_q
-    3  M16  1.5  %_nor_q      %_reset      VDD
+    0  M20  1.5  VDD                 %_set               %_nor_qb
+    1  M21  1.5  %_nor_qb            %_q                 %_q_b
+    2  M17  1.5  %_q                 %_q_b               %_nor_q
+    3  M16  1.5  %_nor_q             %_reset             VDD
 }
 set rise_nmos {
-    4   M112 0.42 VSS          rise_q       rise_delay_b
-    5   M114 0.42 VSS          rise_delay_b rise_q_d
-    6   M64  0.65 VSS          rise_q_d     rise_hold_n
-    7   M63  0.65 rise_hold_n  clk_b        rise_hold_b
-    8   M69  0.42 rise_hold_b  clk          rise_keep_n
-    9   M70  0.42 rise_keep_n  rise_keep    VSS
-    10  M66  0.42 VSS          rise_hold_b  rise_keep
-    11  M72  0.65 VSS          rise_hold_b  q_r
+    4  M112 0.42 VSS                 rise_q              rise_delay_b
+    5  M114 0.42 VSS                 rise_delay_b        rise_q_d
+    6  M64  0.65 VSS                 rise_q_d            rise_hold_n
+    7  M63  0.65 rise_hold_n         clk_b               rise_hold_b
+    8  M69  0.42 rise_hold_b         clk                 rise_keep_n
+    9  M70  0.42 rise_keep_n         rise_keep           VSS
+    10 M66  0.42 VSS                 rise_hold_b         rise_keep
+    11 M72  0.65 VSS                 rise_hold_b         q_r
 }
 set rise_pmos {
-    4   M111 0.84 VDD          rise_q       rise_delay_b
-    5   M113 0.84 VDD          rise_delay_b rise_q_d
-    6   M61  1    VDD          rise_q_d     rise_hold_p
-    7   M62  1    rise_hold_p  clk          rise_hold_b
-    8   M68  0.42 rise_hold_b  clk_b        rise_keep_p
-    9   M67  0.42 rise_keep_p  rise_keep    VDD
-    10  M65  0.42 VDD          rise_hold_b  rise_keep
-    11  M71  1.26 VDD          rise_hold_b  q_r
+    4  M111 0.84 VDD                 rise_q              rise_delay_b
+    5  M113 0.84 VDD                 rise_delay_b        rise_q_d
+    6  M61  1    VDD                 rise_q_d            rise_hold_p
+    7  M62  1    rise_hold_p         clk                 rise_hold_b
+    8  M68  0.42 rise_hold_b         clk_b               rise_keep_p
+    9  M67  0.42 rise_keep_p         rise_keep           VDD
+    10 M65  0.42 VDD                 rise_hold_b         rise_keep
+    11 M71  1.26 VDD                 rise_hold_b         q_r
 }
 set fall_nmos {
-    4   M116 0.42 VSS                 fall_q_b            fall_delay_b
-    5   M118 0.42 VSS                 fall_delay_b        fall_q_bd
-    6   M84  0.65 VSS                 fall_q_bd           fall_stage_n
-    7   M83  0.65 fall_stage_n        clk                 fall_stage
-    8   M89  0.42 fall_stage          clk_b               fall_stage_keep_n
-    9   M90  0.42 fall_stage_keep_n   fall_stage_keep     VSS
-    10  M86  0.42 VSS                 fall_stage          fall_stage_keep
-    11  M94  0.65 VSS                 fall_stage          fall_hold_n
-    12  M93  0.65 fall_hold_n         clk_b               fall_hold_b
-    13  M99  0.42 fall_hold_b         clk                 fall_keep_n
+    4  M116 0.42 VSS                 fall_q_b            fall_delay_b
+    5  M118 0.42 VSS                 fall_delay_b        fall_q_bd
+    6  M84  0.65 VSS                 fall_q_bd           fall_stage_n
+    7  M83  0.65 fall_stage_n        clk                 fall_stage
+    8  M89  0.42 fall_stage          clk_b               fall_stage_keep_n
+    9  M90  0.42 fall_stage_keep_n   fall_stage_keep     VSS
+    10 M86  0.42 VSS                 fall_stage          fall_stage_keep
+    11 M94  0.65 VSS                 fall_stage          fall_hold_n
+    12 M93  0.65 fall_hold_n         clk_b               fall_hold_b
+    13 M99  0.42 fall_hold_b         clk                 fall_keep_n
     14 M100 0.42 fall_keep_n         fall_keep           VSS
     15 M96  0.42 VSS                 fall_hold_b         fall_keep
     16 M102 0.65 VSS                 fall_hold_b         q_f
 }
 set fall_pmos {
-    4   M115 0.84 VDD                 fall_q_b            fall_delay_b
-    5   M117 0.84 VDD                 fall_delay_b        fall_q_bd
-    6   M81  1    VDD                 fall_q_bd           fall_stage_p
-    7   M82  1    fall_stage_p        clk_b               fall_stage
-    8   M88  0.42 fall_stage          clk                 fall_stage_keep_p
-    9   M87  0.42 fall_stage_keep_p   fall_stage_keep     VDD
-    10  M85  0.42 VDD                 fall_stage          fall_stage_keep
-    11  M91  1    VDD                 fall_stage          fall_hold_p
-    12  M92  1    fall_hold_p         clk                 fall_hold_b
-    13  M98  0.42 fall_hold_b         clk_b               fall_keep_p
+    4  M115 0.84 VDD                 fall_q_b            fall_delay_b
+    5  M117 0.84 VDD                 fall_delay_b        fall_q_bd
+    6  M81  1    VDD                 fall_q_bd           fall_stage_p
+    7  M82  1    fall_stage_p        clk_b               fall_stage
+    8  M88  0.42 fall_stage          clk                 fall_stage_keep_p
+    9  M87  0.42 fall_stage_keep_p   fall_stage_keep     VDD
+    10 M85  0.42 VDD                 fall_stage          fall_stage_keep
+    11 M91  1    VDD                 fall_stage          fall_hold_p
+    12 M92  1    fall_hold_p         clk                 fall_hold_b
+    13 M98  0.42 fall_hold_b         clk_b               fall_keep_p
     14 M97  0.42 fall_keep_p         fall_keep           VDD
     15 M95  0.42 VDD                 fall_hold_b         fall_keep
     16 M101 1.26 VDD                 fall_hold_b         q_f
@@ -230,7 +230,7 @@ proc xpos {side offset} {
 # Pins: half, net, offset of the riser column, y where the riser starts, row
 set pins {}
 set nmos_tops {}
-set nmos_reach 0
+set nmos_reach {-1 0 1 0}
 set pmos {}
 
 foreach {half side} {rise -1 fall 1} {
@@ -264,7 +264,6 @@ foreach {half side} {rise -1 fall 1} {
         lappend pins $half [net_name $gate $half] $offset 155 input
     }
 
-
     # NMOS row
     set entries [mirrored $strongarm_nmos]
     foreach {index name w low gate high} [concat $latch_nmos [set ${half}_nmos]] {
@@ -274,7 +273,7 @@ foreach {half side} {rise -1 fall 1} {
         set x [xpos $side $offset]
         set height [device [device_name $name $half] nfet $w 0.15 $x top]
         lappend nmos_tops [expr {2 * $height + 106}]
-        set nmos_reach [expr {max($nmos_reach, abs($x) + 211)}]
+        dict set nmos_reach $side [expr {max([dict get $nmos_reach $side], abs($x) + 211)}]
         set strip_mid [expr {148 + round($w * 100)}]
         foreach net [list $low $high] sign {-1 1} {
             set net [net_name $net $half]
@@ -339,11 +338,11 @@ foreach {half side name offset w height low gate high} $pmos {
 }
 set core_height [expr {max($core_height, $stack_height / 2)}]
 
-# Pin columns of the PMOS row are known before its height, so tracks come first
 # The output drains of M8, M6 and M24 share one strap in the PMOS row and one riser
 proc strapped {name net} {
-    return [expr {[base_name $name] in {M8 M9 M24 M25} && [string match *_out_* $net]}]
+    return [expr {[base_name $name] in {M8 M9 M24} && [string match *_out_* $net]}]
 }
+# Pin columns of the PMOS row are known before its height, so tracks come first
 foreach {half side name offset w height low gate high} $pmos {
     foreach net [list $low $high] sign {-1 1} {
         if {$net ne "VDD" && ![strapped $name $net]} {
@@ -409,6 +408,8 @@ set track_count 7
 foreach half {rise fall} {
     set used [dict create]
     lassign [cross $half 1 2 ref_side din_side] lower_reach upper_reach
+    dict lappend used 1 [list -$lower_reach $lower_reach]
+    dict lappend used 2 [list -$upper_reach $upper_reach]
     set core_reach [expr {[reach rise {out_n out_p} 1] + 40}]
     dict lappend used 3 [list -$core_reach $core_reach]
     dict lappend used 6 [list -$core_reach $core_reach]
@@ -417,8 +418,6 @@ foreach half {rise fall} {
     lassign [cross $half 4 5 set reset $core_reach] lower_reach upper_reach
     dict lappend used 4 [list -$lower_reach $lower_reach]
     dict lappend used 5 [list -$upper_reach $upper_reach]
-    dict lappend used 1 [list -$lower_reach $lower_reach]
-    dict lappend used 2 [list -$upper_reach $upper_reach]
     foreach {track net} $fixed {
         set offsets [dict get $offsets_of $half,$net]
         set low [expr {[tcl::mathfunc::min {*}$offsets] - 40}]
@@ -467,8 +466,8 @@ proc track_y {track} {
 set strobe_low [track_y $track_count]
 set strobe_high [track_y [expr {$track_count + 1}]]
 
-# The output pair runs above the strobes, next to the PMOS row that holds five of its eight
-# pins, with two empty tracks between its two tracks
+# The output pair runs above the strobes, next to the PMOS row that holds three of its five
+# risers, with two empty tracks between its two tracks
 set out_lower [expr {$track_count + 3}]
 set out_upper [expr {$track_count + 6}]
 foreach half {rise fall} {
@@ -573,8 +572,9 @@ set pins [concat [lmap {half net offset y row} $pins {
 }] [list $placed]]
 set pins [concat {*}$pins]
 
-# Well and supply rails
-# Each half: the StrongARM's well and rail, the step at its outer side, the outer well and rail
+# WELLS AND RAILS
+# Each half has the StrongARM's well and rail, a step at its outer side, then the outer well
+# and rail.
 foreach side {-1 1} {
     set core_inner [xpos $side [expr {-$core_pmos_reach - 211}]]
     set step [xpos $side [expr {$core_pmos_reach + 276}]]
@@ -586,7 +586,7 @@ foreach side {-1 1} {
     rect metal1 [expr {$step - 60 * $side}] [expr {$outer_top - 76}] $outer_end [expr {$outer_top + 60}]
     vwire metal1 $step [expr {$outer_top - 76}] [expr {$row_top + 60}] 120
 }
-rect metal1 -$nmos_reach -60 $nmos_reach 76
+rect metal1 [expr {-[dict get $nmos_reach -1]}] -60 [dict get $nmos_reach 1] 76
 
 # RISERS
 # Neighbouring strips of one net on one row share a riser: their jogs are joined on metal2.
