@@ -50,8 +50,8 @@ puts the codes found into the transistor lane.
 
 ## Results
 
-Every figure comes from the schematic netlists (no layout exists yet) and names the bench that
-made it. The lane is transistors from the bench clock and the transmit words to rxd, through the
+Every figure comes from the schematic netlists (the drawn slicer pair is not yet in the lane) and
+names the bench that made it. The lane is transistors from the bench clock and the transmit words to rxd, through the
 channel with its PRBS15 aggressor. Figures marked model are estimates of the link model, which
 assumes 10 ps rms jitter and 2 mV rms noise at 1e-12. A short transient proves no low error rate:
 the lane compares the bits that it simulated and no more.
@@ -163,7 +163,10 @@ make test    # the project's tests (pytest)
 | `make logic` | the byte's RTL in Icarus (cocotb) around the link model at tt, slow and fast |
 | `make stated` | the model bench at tt, slow and fast, kept as the stated figures in murva/stated |
 | `make -j2 crossed` | the short benches at the crossed corners, outside CI (benches/crossed) |
+| `make layout` | the slicer pair drawn in Magic (layout/slicer_pair.tcl) into build/layout/slicer_pair.gds |
+| `make layout-plot` | doc/slicer_pair_layout.png from that GDS |
 | `signoff run signoff/murva.toml` | every bench at every corner against the specification's limits |
+| `signoff run signoff/slicer_pair.toml` | DRC, LVS and extraction of the drawn slicer pair, and its decision bench on the extraction |
 
 `signoff` is the project's sign-off tool, and the project needs it. Only its last line
 `SIGNOFF PASS` means signed off. Rows that are not met yet are listed, with their reason and best
@@ -176,6 +179,7 @@ figure, in `signoff/pending`.
 | cells/ | one xschem schematic and symbol per leaf cell |
 | spice/ | the levels above the leaves: clocking, tx_slice, strobe_tx, rx_slice, strobe_rx, calibration |
 | rtl/ | the byte's logic in SystemVerilog (doc/logic.rst) |
+| layout/ | the slicer pair's Magic script and its plot script |
 | benches/ | ngspice decks and Python command benches (lane, model, strobe, offset); unit benches under benches/cells; the logic's cocotb bench under benches/logic; crossed corners under benches/crossed |
 | murva/ | Python: channel, bench sources, strobe path, block runs, link model (doc/link_model.rst), the logic's training runner, lane deck and measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
