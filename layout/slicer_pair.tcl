@@ -490,7 +490,7 @@ proc pin_track {half net offset} {
 # PMOS ROW
 set row_top [expr {[track_y $out_upper] + 34 + 150 + $core_height}]
 set outer_top [expr {$strobe_high + 34 + 150 + $outer_height}]
-set pmos_reach 0
+set pmos_reach {-1 0 1 0}
 set stack_top [dict create]
 set axis_gate [dict create]
 set strap_y [expr {$row_top - 180}]
@@ -506,7 +506,7 @@ foreach {half side name offset w height low gate high} $pmos {
     select cell $name
     move to [expr {$x - 211}] [expr {$top - $box_height}]
     select clear
-    set pmos_reach [expr {max($pmos_reach, abs($x) + 211)}]
+    dict set pmos_reach $side [expr {max([dict get $pmos_reach $side], abs($x) + 211)}]
     set strip_mid [expr {$top - 148 - round($w * 100)}]
     set gate_y [expr {$top - 2 * $height + 50}]
     set stacked [expr {[string match *M25 $name] || [string match *M55 $name]}]
@@ -578,7 +578,7 @@ set pins [concat {*}$pins]
 foreach side {-1 1} {
     set core_inner [xpos $side [expr {-$core_pmos_reach - 211}]]
     set step [xpos $side [expr {$core_pmos_reach + 276}]]
-    set outer_end [expr {$side * $pmos_reach}]
+    set outer_end [expr {$side * [dict get $pmos_reach $side]}]
     rect nwell $core_inner [expr {$row_top - $core_height}] [xpos $side [expr {$core_pmos_reach + 400}]] $row_top
     rect nwell [xpos $side [expr {$core_pmos_reach + 152}]] [expr {$outer_top - $outer_height}] $outer_end $outer_top
     rect nwell [xpos $side [expr {$core_pmos_reach + 152}]] [expr {$outer_top - $outer_height}] [xpos $side [expr {$core_pmos_reach + 400}]] $row_top
