@@ -188,12 +188,13 @@ set quad_low 1.95
 set quad_high 2.6
 set strap 3.7
 set p1_trunk [expr {$p1_bottom + 0.25}]
+set p1_set [expr {$p1_bottom + 0.85}]
 
 # STRONGARM AND SR LATCH, ONE HALF
 proc strongarm {half} {
     global side quad_bottom quad_top n2_bottom track_low track_high track_q track_qb
     global p1_bottom p1_pad p1_top rail_core rail_vss p2_bottom p2_pad_low p2_pad_high
-    global quad_tail quad_low quad_high strap p1_trunk
+    global quad_tail quad_low quad_high strap p1_trunk p1_set
     set strobe [expr {$half eq "rise" ? "clk" : "clk_b"}]
 
     # Input quad, A B B A between shorted dummies, with the tail devices between the B devices
@@ -223,8 +224,9 @@ proc strongarm {half} {
     m2 -3.645 0 $quad_high
     m2v 0 $quad_low $quad_high
     m2 0 3.645 $quad_low
-    m2 -1.955 -0.45 $quad_low
-    m2 0.45 1.98 $quad_high
+    # ref_side's tracks reach as far out as din_side's, so that the two nets are mirror images
+    m2 -3.645 -0.45 $quad_low
+    m2 0.45 3.645 $quad_high
     lvia2 -0.45 $quad_low
     lvia2 0.45 $quad_high
     lvp metal3 -0.45 $quad_low $quad_high 0.33
@@ -271,10 +273,17 @@ proc strongarm {half} {
     dict for {u y} $n_gate {m1v $u $y $p1_pad}
 
     # Channel: out_n low left, high right; out_p the other way round, crossing on the axis
+    # The output riser stands beside the inverter that out_n drives, clear of the gate link of
+    # the cross-coupled pair, which carries out_p
     set drain_n [expr {$n2_bottom + [W M4] - 0.25}]
-    foreach u {-2.42 2.42} {
-        up3 $u $drain_n
-        up3 $u $p1_trunk
+    foreach sign {-1 1} {
+        set drain [expr {$sign * 2.42}]
+        set u [expr {$sign * 2.9}]
+        foreach y [list $drain_n $p1_trunk] {
+            lvia1 $drain $y
+            m2 $drain $u $y
+            lvia2 $u $y
+        }
         m3v $u $drain_n $p1_trunk
         lvia2 $u $track_low
     }
@@ -292,12 +301,17 @@ proc strongarm {half} {
     lvp metal3 -0.45 $track_low $track_high 0.33
     m3 -0.45 0.45 $track_low
 
-    # set and reset: inverter drains to the SR latch inputs
+    # set and reset: inverter drains to the SR latch inputs. The riser runs between the
+    # inverter and the latch, away from the inverter's own gate link, which carries out_n.
     foreach sign {-1 1} {
-        set u [expr {$sign * 3.18}]
-        up3 $u $strap
-        up3 $u $p1_trunk
-        m3v $u $strap $p1_trunk
+        set drain [expr {$sign * 3.18}]
+        set u [expr {$sign * 4.0}]
+        foreach y [list $strap $p1_set] {
+            lvia1 $drain $y
+            m2 $drain $u $y
+            lvia2 $u $y
+        }
+        m3v $u $strap $p1_set
         lvia2 $u $track_high
         lvia1 [expr {$sign * 4.6}] $track_high h
         m2 $u [expr {$sign * 4.6}] $track_high
