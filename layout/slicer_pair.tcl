@@ -214,19 +214,19 @@ proc strongarm {half} {
     # Quad tracks: tail, then din_side and ref_side crossing on the axis. din_side runs on the
     # upper track left of the axis and ref_side on the upper track right of it, so that each
     # cross-coupled NMOS drops to its own source from the same height.
-    foreach u {-3.155 -2.445 2.445 3.155} {lvia1 $u $quad_tail h}
+    foreach u {-3.645 -1.955 1.955 3.645} {lvia1 $u $quad_tail h}
     foreach u {-1.22 1.22} {lvia1 $u $quad_tail h}
-    m2 -3.155 3.155 $quad_tail
-    lvia1 -3.645 $quad_high h
-    lvia1 3.645 $quad_low h
-    lvia1 -1.955 $quad_low h
-    lvia1 1.955 $quad_high h
-    m2 -3.645 0 $quad_high
+    m2 -3.645 3.645 $quad_tail
+    lvia1 -3.155 $quad_high h
+    lvia1 3.155 $quad_low h
+    lvia1 -2.445 $quad_low h
+    lvia1 2.445 $quad_high h
+    m2 -3.155 0 $quad_high
     m2v 0 $quad_low $quad_high
-    m2 0 3.645 $quad_low
+    m2 0 3.155 $quad_low
     # ref_side's tracks reach as far out as din_side's, so that the two nets are mirror images
-    m2 -3.645 -0.45 $quad_low
-    m2 0.45 3.645 $quad_high
+    m2 -3.155 -0.45 $quad_low
+    m2 0.45 3.155 $quad_high
     lvia2 -0.45 $quad_low
     lvia2 0.45 $quad_high
     lvp metal3 -0.45 $quad_low $quad_high 0.33
@@ -256,11 +256,15 @@ proc strongarm {half} {
         lvia1 $u [expr {$n2_bottom + 0.15}]
         m2v $u $quad_high [expr {$n2_bottom + 0.15}]
     }
-    # din_side and ref_side rise to the precharge row
+    # din_side and ref_side rise to the precharge row on metal4
     foreach u {-1.5 1.5} {
-        lvia2 $u $quad_high v
-        m3v $u $quad_high [expr {$p2_bottom + 0.25}]
-        up3 $u [expr {$p2_bottom + 0.25}]
+        lvia1 $u [expr {$p2_bottom + 0.25}]
+        foreach y [list $quad_high [expr {$p2_bottom + 0.25}]] {
+            lvia2 $u $y v
+            lvia3 $u $y
+            pad metal3 [X $u] $y 0.38 0.64
+        }
+        m4v $u $quad_high [expr {$p2_bottom + 0.25}]
     }
 
     # Gate links across the channel: column, N gate height, P gate height
