@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel lane logic test clean crossed stated
+.PHONY: all deps netlists channel lane logic test clean crossed crossed-renew stated
 
 all: deps netlists channel
 
@@ -49,6 +49,10 @@ CROSSED_SWING   := tt_res_high_cold tt_res_low_hot
 
 crossed: $(addprefix crossed-,$(CROSSED_BENCHES))
 	$(PYTHON) benches/crossed/compare.py build/crossed --out benches/crossed/results.csv
+
+# Renews the rows of the benches whose logs are in build/crossed and keeps the rest
+crossed-renew:
+	$(PYTHON) benches/crossed/compare.py build/crossed --keep --out benches/crossed/results.csv
 
 crossed-%: all
 	@mkdir -p build/crossed

@@ -209,12 +209,14 @@ Receiver
 - slicer_pair: the SR latches, and a StrongARM that is evaluating at time zero, start from a
   metastable operating point, and the transient fails at its first step. Benches start with both
   strobe phases low and a nodeset on the SR outputs.
-- deserializer_timing bench: the retiming-latch hold equals the slicer's clock-to-output time.
-  It is 168 ps at tt and 125 ps at fast, under the 150 ps row (``deserializer_timing``, tt and
-  fast). The deserializer stages themselves hold for 523 ps or more at fast. Both latches are inside
-  slicer_pair, so the fix (delaying the SR output into the retiming latches by about 40 ps, since
-  setup at slow has 289 ps) belongs to that cell and is open. The crossed corners add no worse
-  case: 125 ps at ff and -40 C with high resistors, 162 ps at ff, 1.71 V and 100 C.
+- deserializer_timing bench: the retiming-latch hold equals the slicer's clock-to-output time,
+  because each first retiming latch closes on the clock edge that moves the SR latch output. It
+  was 168 ps at tt and 125 ps at fast, under the 150 ps row (``deserializer_timing``, tt and
+  fast, and 125 ps at ff, -40 C with high resistors in ``make crossed``). Each SR output now
+  reaches its first retiming latch through a pair of small inverters (M111 to M118), and the
+  bench holds the latch input against its edge. A first pair with L = 0.35 um added 235 ps at
+  slow and left 44 ps of setup, so the pair is at L = 0.15 um: hold 178 ps at fast and 236 ps at
+  tt, setup 187 ps at slow (``deserializer_timing`` at fast, tt and slow, schematic).
 - vref_select: the NMOS halves of the pass gates barely conduct with the taps within 0.53 V of
   VDDQ, and they doubled the device count of the selector. The tree is now PMOS only (268
   devices), and the select error at tt went from 1.45 to 1.33 mV (``vref_taps`` bench, tt).

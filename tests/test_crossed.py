@@ -60,3 +60,24 @@ def test_limits_come_from_every_corner_rows_only():
     assert limits["swing.swing_error_pct"][1] == 8
     assert "serializer_timing.ui_error_pct" in limits
     assert "pad_cap.pad_cap_ff" not in limits
+
+
+def test_kept_rows_drop_the_benches_run_again(tmp_path):
+    results = tmp_path / "results.csv"
+    results.write_text("bench,corner,figure,value,min,max,limit,result,run\n"
+                       "dividers,ss_cold,clk_to_q_ps,181.72,,,,printed,cmd\n"
+                       "swing,ss_cold,swing_error_pct,3.68,,8,swing,met,cmd\n")
+    rows = compare.kept_rows(results, {"dividers"})
+    assert [row[0] for row in rows] == ["swing"]
+    assert compare.kept_rows(results, {"swing"})[0][3] == "181.72"
+
+
+def test_kept_rows_refuse_a_file_that_is_not_results(tmp_path):
+    other = tmp_path / "other.csv"
+    other.write_text("name,value\na,1\n")
+    with pytest.raises(ValueError):
+        compare.kept_rows(other, set())
+    empty = tmp_path / "empty.csv"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        compare.kept_rows(empty, set())

@@ -85,10 +85,22 @@ def compare(runs, limits):
     return rows
 
 
+def kept_rows(path, benches_run):
+    """Rows of an earlier results file for benches that were not run again."""
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or header[:3] != ["bench", "corner", "figure"]:
+            raise ValueError(f"{path} is not a results file")
+        return [row for row in reader if row[0] not in benches_run]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("logs", type=Path, help="folder of BENCH.CORNER.log files")
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--keep", action="store_true",
+                        help="keep the rows of --out for benches with no log here")
     args = parser.parse_args()
 
     limits = every_corner_limits()
@@ -109,6 +121,9 @@ def main():
         runs.append((bench, corner, figures, command))
 
     rows = compare(runs, limits)
+    if args.keep:
+        earlier = kept_rows(args.out, {bench for bench, _, _, _ in runs})
+        rows = sorted(earlier + rows, key=lambda row: (row[0], row[1]))
     with args.out.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["bench", "corner", "figure", "value", "min", "max", "limit", "result", "run"])
