@@ -83,7 +83,7 @@ C {lab_pin.sym} 1800 200 0 0 {name=l25g sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1840 230 0 1 {name=l25d sig_type=std_logic lab=rise_ref_side}
 C {lab_pin.sym} 1840 200 0 1 {name=l25b sig_type=std_logic lab=VDD}
 T {equalizer, minimum} 1800 245 0 0 0.15 0.15 {}
-T {RISE SR LATCH} 0 330 0 0 0.3 0.3 {}
+T {RISE SR LATCH, DRIVEN FROM BOTH SIDES} 0 330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M12 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l12s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l12g sig_type=std_logic lab=rise_out_n}
@@ -108,54 +108,54 @@ C {lab_pin.sym} 760 400 0 0 {name=l15g sig_type=std_logic lab=rise_out_p}
 C {lab_pin.sym} 800 430 0 1 {name=l15s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 400 0 1 {name=l15b sig_type=std_logic lab=VSS}
 T {matches M13} 760 445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M16 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l16s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l16g sig_type=std_logic lab=rise_reset}
-C {lab_pin.sym} 20 630 0 1 {name=l16d sig_type=std_logic lab=rise_nor_q}
-C {lab_pin.sym} 20 600 0 1 {name=l16b sig_type=std_logic lab=VDD}
-T {NOR pull-up stack, larger only loads set and q_b} -20 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=M17 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 570 0 1 {name=l17s sig_type=std_logic lab=rise_nor_q}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l16d sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 600 0 0 {name=l16g sig_type=std_logic lab=rise_set}
+C {lab_pin.sym} 20 630 0 1 {name=l16s sig_type=std_logic lab=rise_q}
+C {lab_pin.sym} 20 600 0 1 {name=l16b sig_type=std_logic lab=VSS}
+T {follower, lifts q past half VDD one gate after set} -20 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=M17 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 570 0 1 {name=l17s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 600 0 0 {name=l17g sig_type=std_logic lab=rise_q_b}
 C {lab_pin.sym} 280 630 0 1 {name=l17d sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 280 600 0 1 {name=l17b sig_type=std_logic lab=VDD}
-T {matches M16} 240 645 0 0 0.15 0.15 {}
+T {keeper, weak against the drivers, restores the rail} 240 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l18d sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 500 600 0 0 {name=l18g sig_type=std_logic lab=rise_reset}
 C {lab_pin.sym} 540 630 0 1 {name=l18s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 600 0 1 {name=l18b sig_type=std_logic lab=VSS}
-T {NOR pull-down, q falls 100 ps after reset} 500 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pulls q down as reset rises, equal load on set and reset} 500 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=M19 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 1 {name=l19d sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 760 600 0 0 {name=l19g sig_type=std_logic lab=rise_q_b}
 C {lab_pin.sym} 800 630 0 1 {name=l19s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 600 0 1 {name=l19b sig_type=std_logic lab=VSS}
-T {matches M18} 760 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 600 0 0 {name=M20 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 1 {name=l20s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 600 0 0 {name=l20g sig_type=std_logic lab=rise_set}
-C {lab_pin.sym} 1060 630 0 1 {name=l20d sig_type=std_logic lab=rise_nor_qb}
-C {lab_pin.sym} 1060 600 0 1 {name=l20b sig_type=std_logic lab=VDD}
+T {keeper, as M17} 760 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 570 0 1 {name=l20d sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 600 0 0 {name=l20g sig_type=std_logic lab=rise_reset}
+C {lab_pin.sym} 1060 630 0 1 {name=l20s sig_type=std_logic lab=rise_q_b}
+C {lab_pin.sym} 1060 600 0 1 {name=l20b sig_type=std_logic lab=VSS}
 T {matches M16} 1020 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=M21 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 1 {name=l21s sig_type=std_logic lab=rise_nor_qb}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=M21 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 1 {name=l21s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 600 0 0 {name=l21g sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 1320 630 0 1 {name=l21d sig_type=std_logic lab=rise_q_b}
 C {lab_pin.sym} 1320 600 0 1 {name=l21b sig_type=std_logic lab=VDD}
-T {matches M16} 1280 645 0 0 0.15 0.15 {}
+T {matches M17} 1280 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 570 0 1 {name=l22d sig_type=std_logic lab=rise_q_b}
 C {lab_pin.sym} 1540 600 0 0 {name=l22g sig_type=std_logic lab=rise_set}
 C {lab_pin.sym} 1580 630 0 1 {name=l22s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 600 0 1 {name=l22b sig_type=std_logic lab=VSS}
 T {matches M18} 1540 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 600 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 600 0 0 {name=M23 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 570 0 1 {name=l23d sig_type=std_logic lab=rise_q_b}
 C {lab_pin.sym} 1800 600 0 0 {name=l23g sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 1840 630 0 1 {name=l23s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 600 0 1 {name=l23b sig_type=std_logic lab=VSS}
-T {matches M18} 1800 645 0 0 0.15 0.15 {}
+T {matches M19} 1800 645 0 0 0.15 0.15 {}
 T {FALL STRONGARM} 0 860 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M31 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l31d sig_type=std_logic lab=fall_tail}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 1800 1200 0 0 {name=l55g sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 1840 1230 0 1 {name=l55d sig_type=std_logic lab=fall_ref_side}
 C {lab_pin.sym} 1840 1200 0 1 {name=l55b sig_type=std_logic lab=VDD}
 T {matches M25} 1800 1245 0 0 0.15 0.15 {}
-T {FALL SR LATCH} 0 1330 0 0 0.3 0.3 {}
+T {FALL SR LATCH, DRIVEN FROM BOTH SIDES} 0 1330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M42 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 pd=3.94 as=0.4872 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l42s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1400 0 0 {name=l42g sig_type=std_logic lab=fall_out_n}
@@ -260,54 +260,54 @@ C {lab_pin.sym} 760 1400 0 0 {name=l45g sig_type=std_logic lab=fall_out_p}
 C {lab_pin.sym} 800 1430 0 1 {name=l45s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 1400 0 1 {name=l45b sig_type=std_logic lab=VSS}
 T {matches M13} 760 1445 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M46 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l46s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1600 0 0 {name=l46g sig_type=std_logic lab=fall_reset}
-C {lab_pin.sym} 20 1630 0 1 {name=l46d sig_type=std_logic lab=fall_nor_q}
-C {lab_pin.sym} 20 1600 0 1 {name=l46b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M46 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l46d sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1600 0 0 {name=l46g sig_type=std_logic lab=fall_set}
+C {lab_pin.sym} 20 1630 0 1 {name=l46s sig_type=std_logic lab=fall_q}
+C {lab_pin.sym} 20 1600 0 1 {name=l46b sig_type=std_logic lab=VSS}
 T {matches M16} -20 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=M47 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 1570 0 1 {name=l47s sig_type=std_logic lab=fall_nor_q}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=M47 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1570 0 1 {name=l47s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 1600 0 0 {name=l47g sig_type=std_logic lab=fall_q_b}
 C {lab_pin.sym} 280 1630 0 1 {name=l47d sig_type=std_logic lab=fall_q}
 C {lab_pin.sym} 280 1600 0 1 {name=l47b sig_type=std_logic lab=VDD}
-T {matches M16} 240 1645 0 0 0.15 0.15 {}
+T {matches M17} 240 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1570 0 1 {name=l48d sig_type=std_logic lab=fall_q}
 C {lab_pin.sym} 500 1600 0 0 {name=l48g sig_type=std_logic lab=fall_reset}
 C {lab_pin.sym} 540 1630 0 1 {name=l48s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 1600 0 1 {name=l48b sig_type=std_logic lab=VSS}
 T {matches M18} 500 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1600 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1600 0 0 {name=M49 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 1570 0 1 {name=l49d sig_type=std_logic lab=fall_q}
 C {lab_pin.sym} 760 1600 0 0 {name=l49g sig_type=std_logic lab=fall_q_b}
 C {lab_pin.sym} 800 1630 0 1 {name=l49s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 1600 0 1 {name=l49b sig_type=std_logic lab=VSS}
-T {matches M18} 760 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1600 0 0 {name=M50 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1570 0 1 {name=l50s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 1600 0 0 {name=l50g sig_type=std_logic lab=fall_set}
-C {lab_pin.sym} 1060 1630 0 1 {name=l50d sig_type=std_logic lab=fall_nor_qb}
-C {lab_pin.sym} 1060 1600 0 1 {name=l50b sig_type=std_logic lab=VDD}
+T {matches M19} 760 1645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1600 0 0 {name=M50 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1570 0 1 {name=l50d sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 1600 0 0 {name=l50g sig_type=std_logic lab=fall_reset}
+C {lab_pin.sym} 1060 1630 0 1 {name=l50s sig_type=std_logic lab=fall_q_b}
+C {lab_pin.sym} 1060 1600 0 1 {name=l50b sig_type=std_logic lab=VSS}
 T {matches M16} 1020 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=M51 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 1570 0 1 {name=l51s sig_type=std_logic lab=fall_nor_qb}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=M51 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1570 0 1 {name=l51s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 1600 0 0 {name=l51g sig_type=std_logic lab=fall_q}
 C {lab_pin.sym} 1320 1630 0 1 {name=l51d sig_type=std_logic lab=fall_q_b}
 C {lab_pin.sym} 1320 1600 0 1 {name=l51b sig_type=std_logic lab=VDD}
-T {matches M16} 1280 1645 0 0 0.15 0.15 {}
+T {matches M17} 1280 1645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1600 0 0 {name=M52 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1570 0 1 {name=l52d sig_type=std_logic lab=fall_q_b}
 C {lab_pin.sym} 1540 1600 0 0 {name=l52g sig_type=std_logic lab=fall_set}
 C {lab_pin.sym} 1580 1630 0 1 {name=l52s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1600 0 1 {name=l52b sig_type=std_logic lab=VSS}
 T {matches M18} 1540 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=M53 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 1570 0 1 {name=l53d sig_type=std_logic lab=fall_q_b}
 C {lab_pin.sym} 1800 1600 0 0 {name=l53g sig_type=std_logic lab=fall_q}
 C {lab_pin.sym} 1840 1630 0 1 {name=l53s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 1600 0 1 {name=l53b sig_type=std_logic lab=VSS}
-T {matches M18} 1800 1645 0 0 0.15 0.15 {}
+T {matches M19} 1800 1645 0 0 0.15 0.15 {}
 T {RISE RETIMING LATCH, OPEN WHILE CLK LOW} 0 2060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M61 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l61s sig_type=std_logic lab=VDD}
