@@ -9,7 +9,7 @@ select top cell
 # PLACEMENT FRAME
 # Each half is drawn in its own coordinate u, measured from the StrongARM's axis and positive
 # toward the centre line, so the fall half is the rise half's mirror image.
-set axis 7.0
+set axis 8.0
 set side -1
 set pitch 1.3
 
@@ -149,7 +149,9 @@ proc name_in {name half} {
 set width [dict create \
     M1 1.5 M2 2 M3 2 M4 1.5 M5 1.5 M6 1.5 M7 1.5 M8 0.5 M9 0.5 M10 0.5 M11 0.5 \
     M24 0.5 M25 0.42 M12 1.68 M14 1.68 M13 0.5 M15 0.5 \
-    M16 1.5 M17 1.5 M20 1.5 M21 1.5 M18 0.84 M19 0.84 M22 0.84 M23 0.84]
+    M16 0.84 M18 0.84 M20 0.84 M22 0.84 M17 0.42 M19 0.42 M21 0.42 M23 0.42]
+# The keepers are long: L = 0.3 um
+proc L {name} {return [expr {$name in {M17 M19 M21 M23} ? 0.3 : 0.15}]}
 proc W {name} {
     global width
     return [dict get $width $name]
@@ -175,7 +177,7 @@ set track_q [expr {$track_high + 0.5}]
 set track_qb [expr {$track_q + 0.5}]
 set p1_bottom [expr {$track_qb + 0.75}]
 set p1_pad [expr {$p1_bottom - 0.32}]
-set p1_top [expr {$p1_bottom + [maxw M6 M8 M12 M20 M24]}]
+set p1_top [expr {$p1_bottom + [maxw M6 M8 M12 M21 M24]}]
 set rail_core [expr {$p1_top + 0.52}]
 set p2_bottom [expr {$rail_core + 0.52}]
 set p2_pad_low [expr {$p2_bottom + [W M25] + 0.32}]
@@ -188,13 +190,16 @@ set quad_low 1.95
 set quad_high 2.6
 set strap 3.7
 set p1_trunk [expr {$p1_bottom + 0.25}]
-set p1_set [expr {$p1_bottom + 0.85}]
+set p1_keep [expr {$p1_bottom + [W M21] - 0.2}]
+# set and reset cross the PMOS row on two tracks of their own
+set p1_low [expr {$p1_bottom + 0.8}]
+set p1_high [expr {$p1_bottom + 1.3}]
 
 # STRONGARM AND SR LATCH, ONE HALF
 proc strongarm {half} {
     global side quad_bottom quad_top n2_bottom track_low track_high track_q track_qb
     global p1_bottom p1_pad p1_top rail_core rail_vss p2_bottom p2_pad_low p2_pad_high
-    global quad_tail quad_low quad_high strap p1_trunk p1_set
+    global quad_tail quad_low quad_high strap p1_trunk p1_keep p1_low p1_high
     set strobe [expr {$half eq "rise" ? "clk" : "clk_b"}]
 
     # Input quad, A B B A between shorted dummies, with the tail devices between the B devices
@@ -237,17 +242,27 @@ proc strongarm {half} {
         lrect metal1 [expr {$u - 0.115}] $rail_vss [expr {$u + 0.115}] $quad_bottom
     }
 
-    # NMOS row of the StrongARM and the SR latch
-    foreach {name u} {M23 -5.8 M22 -4.6 M13 -3.4 M4 -2.2 M5 2.2 M15 3.4 M18 4.6 M19 5.8} {
-        fet [name_in $name $half] nfet [W $name] 0.15 $u $n2_bottom top
+    # NMOS row of the StrongARM and the SR latch: pull-downs M22 and M18, followers M20 and M16,
+    # keepers M23 and M19
+    set latch_nmos {M23 -7.0 M20 -5.8 M22 -4.6 M13 -3.4 M4 -2.2 M5 2.2 M15 3.4 M18 4.6 M16 5.8 M19 7.0}
+    foreach {name u} $latch_nmos {
+        fet [name_in $name $half] nfet [W $name] [L $name] $u $n2_bottom top
     }
-    # VSS: M22 and M18 join the dummies below, M13 and M15 join them, M23 and M19 run down
+    # VSS: M22 and M18 join the dummies below, M13 and M15 join them, the keepers run down
     foreach sign {-1 1} {
         lrect metal1 [expr {$sign * 4.24}] $quad_top [expr {$sign * 4.495}] $strap
         strap [expr {$sign * 3.62}] [expr {$sign * 4.38}] $strap
-        lrect metal1 [expr {$sign * 5.905}] $rail_vss [expr {$sign * 6.135}] $n2_bottom
+        lrect metal1 [expr {$sign * 7.18}] $rail_vss [expr {$sign * 7.41}] $n2_bottom
     }
-    # q_b and q strapped between the latch NMOS
+    # The followers' drains reach the VDD rail on metal3
+    foreach sign {-1 1} {
+        set u [expr {$sign * 6.02}]
+        up3 $u $strap
+        m3v $u $strap $rail_core
+        lvia2 $u $rail_core h
+        lvia1 $u $rail_core h
+    }
+    # q_b and q strapped between the pull-down and the follower
     strap -5.58 -4.82 $strap
     strap 5.58 4.82 $strap
 
@@ -269,7 +284,7 @@ proc strongarm {half} {
 
     # Gate links across the channel: column, N gate height, P gate height
     set n_gate [dict create]
-    foreach {name u} {M23 -5.8 M22 -4.6 M13 -3.4 M4 -2.2 M5 2.2 M15 3.4 M18 4.6 M19 5.8} {
+    foreach {name u} {M23 -7.0 M13 -3.4 M4 -2.2 M5 2.2 M15 3.4 M19 7.0} {
         dict set n_gate $u [gate_y nfet [W $name] $n2_bottom top]
     }
     dict set n_gate -1.0 [gate_y nfet [W M1] $quad_bottom top]
@@ -305,46 +320,57 @@ proc strongarm {half} {
     lvp metal3 -0.45 $track_low $track_high 0.33
     m3 -0.45 0.45 $track_low
 
-    # set and reset: inverter drains to the SR latch inputs. The riser runs between the
-    # inverter and the latch, away from the inverter's own gate link, which carries out_n.
+    # set and reset: the inverter's NMOS drain rises beside it, away from its own gate link,
+    # which carries out_n, to the track over the PMOS row that its PMOS drain sits on. set runs
+    # low left of the axis and high right of it, reset the other way round.
     foreach sign {-1 1} {
         set drain [expr {$sign * 3.18}]
         set u [expr {$sign * 4.0}]
-        foreach y [list $strap $p1_set] {
-            lvia1 $drain $y
-            m2 $drain $u $y
-            lvia2 $u $y
-        }
-        m3v $u $strap $p1_set
-        lvia2 $u $track_high
-        lvia1 [expr {$sign * 4.6}] $track_high h
-        m2 $u [expr {$sign * 4.6}] $track_high
+        lvia1 $drain $strap
+        m2 $drain $u $strap
+        lvia2 $u $strap
+        m3v $u $strap $p1_low
+        lvia2 $u $p1_low
+        lvia1 $drain $p1_low
     }
+    # Latch gates: pull-downs to the low track, followers to the high track
+    foreach {name u y} [list M22 -4.6 $p1_low M20 -5.8 $p1_high M18 4.6 $p1_low M16 5.8 $p1_high] {
+        m1v $u [gate_y nfet [W $name] $n2_bottom top] $y
+        lvia1 $u $y h
+    }
+    m2 -4.6 0 $p1_low
+    m2v 0 $p1_low $p1_high
+    m2 0 5.8 $p1_high
+    m2 -5.8 -0.45 $p1_high
+    m2 0.45 4.6 $p1_low
+    lvia2 -0.45 $p1_high
+    lvia2 0.45 $p1_low
+    lvp metal3 -0.45 $p1_low $p1_high 0.33
+    m3 -0.45 0.45 $p1_low
 
-    # q_b (left) and q (right): NMOS strap and PMOS drain to the other NOR's gate
+    # q_b (left) and q (right): pull-down strap and keeper output to the other keeper's gate
     foreach {sign track} [list -1 $track_qb 1 $track_q] {
         set strap_u [expr {$sign * 5.2}]
-        set drain_u [expr {$sign * 6.02}]
-        set gate_u [expr {-$sign * 5.8}]
+        set keep_u [expr {$sign * 6.705}]
+        set gate_u [expr {-$sign * 7.0}]
         up3 $strap_u $strap
         m3v $strap_u $strap $track
         lvia2 $strap_u $track
-        up3 $drain_u $p1_trunk
-        m3v $drain_u $track $p1_trunk
-        lvia2 $drain_u $track
+        up3 $keep_u [expr {$n2_bottom + 0.2}]
+        up3 $keep_u $p1_keep
+        m3v $keep_u [expr {$n2_bottom + 0.2}] $p1_keep
+        lvia2 $keep_u $track
         lvia1 $gate_u $track h
-        m2 $drain_u $gate_u $track
+        m2 $keep_u $gate_u $track
     }
 
     # PMOS row
-    foreach {name u} {M21 -5.8 M20 -4.6 M12 -3.4 M6 -2.2 M8 -1.0 M24 0 M9 1.0 M7 2.2 M14 3.4 M16 4.6 M17 5.8} {
-        fet [name_in $name $half] pfet [W $name] 0.15 $u $p1_bottom bottom
+    foreach {name u} {M21 -7.0 M12 -3.4 M6 -2.2 M8 -1.0 M24 0 M9 1.0 M7 2.2 M14 3.4 M17 7.0} {
+        fet [name_in $name $half] pfet [W $name] [L $name] $u $p1_bottom bottom
     }
-    foreach {name u} {M20 -4.38 M12 -3.62 M6 -1.98 M8 -0.78 M9 0.78 M7 1.98 M14 3.62 M16 4.38} {
+    foreach {name u} {M21 -7.295 M12 -3.62 M6 -1.98 M8 -0.78 M9 0.78 M7 1.98 M14 3.62 M17 7.295} {
         lrect metal1 [expr {$u - 0.115}] [expr {$p1_bottom + 0.2}] [expr {$u + 0.115}] $rail_core
     }
-    strap -5.58 -4.82 [expr {$p1_bottom + 0.85}]
-    strap 5.58 4.82 [expr {$p1_bottom + 0.85}]
     # Output drains of the PMOS row
     foreach u {-1.22 -0.22 0.22 1.22} {lvia1 $u $p1_trunk}
     m2 -2.42 -0.22 $p1_trunk
@@ -569,8 +595,8 @@ foreach {half side} {rise -1 fall 1} {
     if {$half eq "rise"} {rise_rows $row_b} else {fall_rows $row_b; fall_second $row_c}
 
     # The SR latch output that the retiming takes climbs from the StrongARM's channel
-    set u [expr {$half eq "rise" ? 6.02 : -6.02}]
-    m3v $u $p1_trunk [dict get $row_b track_a]
+    set u [expr {$half eq "rise" ? 6.705 : -6.705}]
+    m3v $u $p1_keep [dict get $row_b track_a]
     track $row_b track_a $u [expr {$half eq "rise" ? 5.2 : -5.2}]
     if {$half eq "fall"} {m3v -2.0 [dict get $row_b p_strap] [dict get $row_c track_a]}
 
@@ -589,7 +615,7 @@ foreach x [list -$axis $inner] {via3 $x $clk_y}
 foreach x [list -$inner $axis] {via3 $x $clk_b_y}
 
 # SUPPLIES
-set edge [expr {$axis + 7.6}]
+set edge [expr {$axis + 8.4}]
 rail p -$edge $edge $rail_vss
 rail n [expr {-$edge + 0.2}] [expr {$edge - 0.2}] $rail_core
 rect nwell -$edge [expr {$p1_pad - 0.2}] $edge $core_top
