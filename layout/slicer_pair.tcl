@@ -171,11 +171,15 @@ set quad_bottom 0.94
 set quad_top [expr {$quad_bottom + 2}]
 set n2_bottom [expr {$quad_top + 0.51}]
 set n2_pad_top [expr {$n2_bottom + [maxw M4 M13 M22] + 0.39}]
-set track_low [expr {$n2_pad_top + 0.36}]
-set track_high [expr {$track_low + 0.5}]
-set track_q [expr {$track_high + 0.5}]
-set track_qb [expr {$track_q + 0.5}]
-set p1_bottom [expr {$track_qb + 0.75}]
+# Channel tracks: q_b, set and reset, the outputs, q. q and q_b swing against each other, so
+# they run at the two edges of the channel.
+set track_qb [expr {$n2_pad_top + 0.3}]
+set track_set [expr {$track_qb + 0.44}]
+set track_reset [expr {$track_set + 0.44}]
+set track_low [expr {$track_reset + 0.65}]
+set track_high [expr {$track_low + 0.44}]
+set track_q [expr {$track_high + 0.44}]
+set p1_bottom [expr {$track_q + 0.75}]
 set p1_pad [expr {$p1_bottom - 0.32}]
 set p1_top [expr {$p1_bottom + [maxw M6 M8 M12 M21 M24]}]
 set rail_core [expr {$p1_top + 0.52}]
@@ -191,15 +195,13 @@ set quad_high 2.6
 set strap 3.7
 set p1_trunk [expr {$p1_bottom + 0.25}]
 set p1_keep [expr {$p1_bottom + [W M21] - 0.2}]
-# set and reset cross the PMOS row on two tracks of their own
-set p1_low [expr {$p1_bottom + 0.8}]
-set p1_high [expr {$p1_bottom + 1.3}]
+set p1_set [expr {$p1_bottom + 0.85}]
 
 # STRONGARM AND SR LATCH, ONE HALF
 proc strongarm {half} {
     global side quad_bottom quad_top n2_bottom track_low track_high track_q track_qb
     global p1_bottom p1_pad p1_top rail_core rail_vss p2_bottom p2_pad_low p2_pad_high
-    global quad_tail quad_low quad_high strap p1_trunk p1_keep p1_low p1_high
+    global quad_tail quad_low quad_high strap p1_trunk p1_keep p1_set track_set track_reset
     set strobe [expr {$half eq "rise" ? "clk" : "clk_b"}]
 
     # Input quad, A B B A between shorted dummies, with the tail devices between the B devices
@@ -320,33 +322,34 @@ proc strongarm {half} {
     lvp metal3 -0.45 $track_low $track_high 0.33
     m3 -0.45 0.45 $track_low
 
-    # set and reset: the inverter's NMOS drain rises beside it, away from its own gate link,
-    # which carries out_n, to the track over the PMOS row that its PMOS drain sits on. set runs
-    # low left of the axis and high right of it, reset the other way round.
+    # set and reset: the inverter's drains meet on a riser beside it, away from its own gate
+    # link, which carries out_n. set runs on the lower channel track left of the axis and on
+    # the upper one right of it, reset the other way round.
     foreach sign {-1 1} {
         set drain [expr {$sign * 3.18}]
         set u [expr {$sign * 4.0}]
-        lvia1 $drain $strap
-        m2 $drain $u $strap
-        lvia2 $u $strap
-        m3v $u $strap $p1_low
-        lvia2 $u $p1_low
-        lvia1 $drain $p1_low
+        foreach y [list $strap $p1_set] {
+            lvia1 $drain $y
+            m2 $drain $u $y
+            lvia2 $u $y
+        }
+        m3v $u $strap $p1_set
+        lvia2 $u $track_set
     }
-    # Latch gates: pull-downs to the low track, followers to the high track
-    foreach {name u y} [list M22 -4.6 $p1_low M20 -5.8 $p1_high M18 4.6 $p1_low M16 5.8 $p1_high] {
+    # Latch gates: pull-downs to the lower track, followers to the upper track
+    foreach {name u y} [list M22 -4.6 $track_set M20 -5.8 $track_reset M18 4.6 $track_set M16 5.8 $track_reset] {
         m1v $u [gate_y nfet [W $name] $n2_bottom top] $y
         lvia1 $u $y h
     }
-    m2 -4.6 0 $p1_low
-    m2v 0 $p1_low $p1_high
-    m2 0 5.8 $p1_high
-    m2 -5.8 -0.45 $p1_high
-    m2 0.45 4.6 $p1_low
-    lvia2 -0.45 $p1_high
-    lvia2 0.45 $p1_low
-    lvp metal3 -0.45 $p1_low $p1_high 0.33
-    m3 -0.45 0.45 $p1_low
+    m2 -4.6 0 $track_set
+    m2v 0 $track_set $track_reset
+    m2 0 5.8 $track_reset
+    m2 -5.8 -0.45 $track_reset
+    m2 0.45 4.6 $track_set
+    lvia2 -0.45 $track_reset
+    lvia2 0.45 $track_set
+    lvp metal3 -0.45 $track_set $track_reset 0.33
+    m3 -0.45 0.45 $track_set
 
     # q_b (left) and q (right): pull-down strap and keeper output to the other keeper's gate
     foreach {sign track} [list -1 $track_qb 1 $track_q] {
