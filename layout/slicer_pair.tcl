@@ -175,8 +175,7 @@ set n2_pad_top [expr {$n2_bottom + [maxw M4 M13 M22] + 0.39}]
 # they run at the two edges of the channel.
 set track_qb [expr {$n2_pad_top + 0.3}]
 set track_set [expr {$track_qb + 0.44}]
-set track_reset [expr {$track_set + 0.44}]
-set track_low [expr {$track_reset + 0.65}]
+set track_low [expr {$track_set + 0.44}]
 set track_high [expr {$track_low + 0.44}]
 set track_q [expr {$track_high + 0.44}]
 set p1_bottom [expr {$track_q + 0.75}]
@@ -196,12 +195,14 @@ set strap 3.7
 set p1_trunk [expr {$p1_bottom + 0.25}]
 set p1_keep [expr {$p1_bottom + [W M21] - 0.2}]
 set p1_set [expr {$p1_bottom + 0.85}]
+# The followers' gates face down, into the gap above the quad
+set gap [expr {$n2_bottom - 0.275}]
 
 # STRONGARM AND SR LATCH, ONE HALF
 proc strongarm {half} {
     global side quad_bottom quad_top n2_bottom track_low track_high track_q track_qb
     global p1_bottom p1_pad p1_top rail_core rail_vss p2_bottom p2_pad_low p2_pad_high
-    global quad_tail quad_low quad_high strap p1_trunk p1_keep p1_set track_set track_reset
+    global quad_tail quad_low quad_high strap p1_trunk p1_keep p1_set track_set gap
     set strobe [expr {$half eq "rise" ? "clk" : "clk_b"}]
 
     # Input quad, A B B A between shorted dummies, with the tail devices between the B devices
@@ -244,29 +245,28 @@ proc strongarm {half} {
         lrect metal1 [expr {$u - 0.115}] $rail_vss [expr {$u + 0.115}] $quad_bottom
     }
 
-    # NMOS row of the StrongARM and the SR latch: pull-downs M22 and M18, followers M20 and M16,
-    # keepers M23 and M19
-    set latch_nmos {M23 -7.0 M20 -5.8 M22 -4.6 M13 -3.4 M4 -2.2 M5 2.2 M15 3.4 M18 4.6 M16 5.8 M19 7.0}
-    foreach {name u} $latch_nmos {
+    # NMOS row of the StrongARM and the SR latch. Each side holds the two latch devices that its
+    # own inverter drives (set left, reset right): a pull-down next to the inverter, then a
+    # keeper, then a follower, so set and reset stay on their own side.
+    foreach {name u} {M23 -5.8 M22 -4.6 M13 -3.4 M4 -2.2 M5 2.2 M15 3.4 M18 4.6 M19 5.8} {
         fet [name_in $name $half] nfet [W $name] [L $name] $u $n2_bottom top
+    }
+    foreach {name u} {M16 -7.0 M20 7.0} {
+        fet [name_in $name $half] nfet [W $name] [L $name] $u $n2_bottom bottom
     }
     # VSS: M22 and M18 join the dummies below, M13 and M15 join them, the keepers run down
     foreach sign {-1 1} {
         lrect metal1 [expr {$sign * 4.24}] $quad_top [expr {$sign * 4.495}] $strap
         strap [expr {$sign * 3.62}] [expr {$sign * 4.38}] $strap
-        lrect metal1 [expr {$sign * 7.18}] $rail_vss [expr {$sign * 7.41}] $n2_bottom
+        lrect metal1 [expr {$sign * 5.98}] $rail_vss [expr {$sign * 6.21}] $n2_bottom
     }
-    # The followers' drains reach the VDD rail on metal3
+    # The followers' drains run straight up to the VDD rail
     foreach sign {-1 1} {
-        set u [expr {$sign * 6.02}]
-        up3 $u $strap
-        m3v $u $strap $rail_core
-        lvia2 $u $rail_core h
-        lvia1 $u $rail_core h
+        lrect metal1 [expr {$sign * 7.105}] [expr {$n2_bottom + 0.2}] [expr {$sign * 7.335}] $rail_core
     }
-    # q_b and q strapped between the pull-down and the follower
-    strap -5.58 -4.82 $strap
-    strap 5.58 4.82 $strap
+    # q_b and q strapped between the pull-down and the keeper
+    strap -5.505 -4.82 $strap
+    strap 5.505 4.82 $strap
 
     # Cross-coupled NMOS sources from the upper quad track
     foreach u {-1.98 1.98} {
@@ -286,7 +286,7 @@ proc strongarm {half} {
 
     # Gate links across the channel: column, N gate height, P gate height
     set n_gate [dict create]
-    foreach {name u} {M23 -7.0 M13 -3.4 M4 -2.2 M5 2.2 M15 3.4 M19 7.0} {
+    foreach {name u} {M23 -5.8 M13 -3.4 M4 -2.2 M5 2.2 M15 3.4 M19 5.8} {
         dict set n_gate $u [gate_y nfet [W $name] $n2_bottom top]
     }
     dict set n_gate -1.0 [gate_y nfet [W M1] $quad_bottom top]
@@ -323,8 +323,8 @@ proc strongarm {half} {
     m3 -0.45 0.45 $track_low
 
     # set and reset: the inverter's drains meet on a riser beside it, away from its own gate
-    # link, which carries out_n. set runs on the lower channel track left of the axis and on
-    # the upper one right of it, reset the other way round.
+    # link, which carries out_n. The riser takes the pull-down's gate from the channel and the
+    # follower's gate from the gap above the quad.
     foreach sign {-1 1} {
         set drain [expr {$sign * 3.18}]
         set u [expr {$sign * 4.0}]
@@ -333,45 +333,39 @@ proc strongarm {half} {
             m2 $drain $u $y
             lvia2 $u $y
         }
-        m3v $u $strap $p1_set
+        lvp metal3 $u $gap $p1_set 0.33
         lvia2 $u $track_set
+        set pull_down [expr {$sign * 4.6}]
+        m1v $pull_down [gate_y nfet [W M22] $n2_bottom top] $track_set
+        lvia1 $pull_down $track_set h
+        m2 $u $pull_down $track_set
+        set follower [expr {$sign * 7.0}]
+        lvia2 $u $gap
+        lvia1 $follower $gap h
+        m2 $u $follower $gap
     }
-    # Latch gates: pull-downs to the lower track, followers to the upper track
-    foreach {name u y} [list M22 -4.6 $track_set M20 -5.8 $track_reset M18 4.6 $track_set M16 5.8 $track_reset] {
-        m1v $u [gate_y nfet [W $name] $n2_bottom top] $y
-        lvia1 $u $y h
-    }
-    m2 -4.6 0 $track_set
-    m2v 0 $track_set $track_reset
-    m2 0 5.8 $track_reset
-    m2 -5.8 -0.45 $track_reset
-    m2 0.45 4.6 $track_set
-    lvia2 -0.45 $track_reset
-    lvia2 0.45 $track_set
-    lvp metal3 -0.45 $track_set $track_reset 0.33
-    m3 -0.45 0.45 $track_set
 
-    # q_b (left) and q (right): pull-down strap and keeper output to the other keeper's gate
+    # q_b (left) and q (right): keeper output and follower source to the other keeper's gate
     foreach {sign track} [list -1 $track_qb 1 $track_q] {
-        set strap_u [expr {$sign * 5.2}]
-        set keep_u [expr {$sign * 6.705}]
-        set gate_u [expr {-$sign * 7.0}]
-        up3 $strap_u $strap
-        m3v $strap_u $strap $track
-        lvia2 $strap_u $track
+        set keep_u [expr {$sign * 5.505}]
+        set source_u [expr {-$sign * 6.78}]
+        set gate_u [expr {-$sign * 5.8}]
         up3 $keep_u [expr {$n2_bottom + 0.2}]
         up3 $keep_u $p1_keep
         m3v $keep_u [expr {$n2_bottom + 0.2}] $p1_keep
         lvia2 $keep_u $track
+        up3 $source_u $strap
+        m3v $source_u $strap $track
+        lvia2 $source_u $track
         lvia1 $gate_u $track h
-        m2 $keep_u $gate_u $track
+        m2 $keep_u $source_u $track
     }
 
     # PMOS row
-    foreach {name u} {M21 -7.0 M12 -3.4 M6 -2.2 M8 -1.0 M24 0 M9 1.0 M7 2.2 M14 3.4 M17 7.0} {
+    foreach {name u} {M21 -5.8 M12 -3.4 M6 -2.2 M8 -1.0 M24 0 M9 1.0 M7 2.2 M14 3.4 M17 5.8} {
         fet [name_in $name $half] pfet [W $name] [L $name] $u $p1_bottom bottom
     }
-    foreach {name u} {M21 -7.295 M12 -3.62 M6 -1.98 M8 -0.78 M9 0.78 M7 1.98 M14 3.62 M17 7.295} {
+    foreach {name u} {M21 -6.095 M12 -3.62 M6 -1.98 M8 -0.78 M9 0.78 M7 1.98 M14 3.62 M17 6.095} {
         lrect metal1 [expr {$u - 0.115}] [expr {$p1_bottom + 0.2}] [expr {$u + 0.115}] $rail_core
     }
     # Output drains of the PMOS row
@@ -597,10 +591,14 @@ foreach {half side} {rise -1 fall 1} {
     strongarm $half
     if {$half eq "rise"} {rise_rows $row_b} else {fall_rows $row_b; fall_second $row_c}
 
-    # The SR latch output that the retiming takes climbs from the StrongARM's channel
-    set u [expr {$half eq "rise" ? 6.705 : -6.705}]
+    # The SR latch output that the retiming takes climbs from its keeper, clear of the delay
+    # pair's own output
+    set sign [expr {$half eq "rise" ? 1 : -1}]
+    set u [expr {$sign * 6.25}]
+    m2 [expr {$sign * 5.505}] $u $p1_keep
+    lvia2 $u $p1_keep
     m3v $u $p1_keep [dict get $row_b track_a]
-    track $row_b track_a $u [expr {$half eq "rise" ? 5.2 : -5.2}]
+    track $row_b track_a $u [expr {$sign * 5.2}]
     if {$half eq "fall"} {m3v -2.0 [dict get $row_b p_strap] [dict get $row_c track_a]}
 
     # Strobe of this half down the StrongARM's axis, the other strobe beside it
