@@ -171,11 +171,11 @@ set quad_bottom 0.94
 set quad_top [expr {$quad_bottom + 2}]
 set n2_bottom [expr {$quad_top + 0.51}]
 set n2_pad_top [expr {$n2_bottom + [maxw M4 M13 M22] + 0.39}]
-# Channel tracks: q_b, set and reset, the outputs, q. q and q_b swing against each other, so
-# they run at the two edges of the channel.
+# Channel tracks: q_b, the outputs, q. q and q_b swing against each other, so they run at the
+# two edges of the channel. set and reset share the lower output track beyond its ends.
 set track_qb [expr {$n2_pad_top + 0.3}]
-set track_set [expr {$track_qb + 0.44}]
-set track_low [expr {$track_set + 0.44}]
+set track_low [expr {$track_qb + 0.44}]
+set track_set $track_low
 set track_high [expr {$track_low + 0.44}]
 set track_q [expr {$track_high + 0.44}]
 set p1_bottom [expr {$track_q + 0.75}]
