@@ -406,52 +406,61 @@ Link model
 Slicer pair layout
 ------------------
 
-The pair is drawn by ``layout/slicer_pair.tcl`` (``make layout``). Each StrongARM is mirror
-symmetric about its own axis, with its input quad (A B B A between dummies) on the axis, and
-the fall half is the mirror image of the rise half about the centre line. Every device is the
-kit's generator cell with its own guard ring. The differential pairs (din_side and ref_side,
-out_n and out_p, set and reset) share two tracks each and swap tracks on the axis, so that each
-net of a pair has the mirror image of the other's wiring. The figures below are from
-``signoff sim signoff/slicer_pair.toml slicer`` on the extraction unless a schematic run is
-named.
+The pair is drawn by ``layout/slicer_pair.tcl`` (``make layout``) as two compact halves, the fall
+half the mirror image of the rise half about the centre line. Each half is a two-dimensional
+cluster around its StrongARM's axis. From the bottom up it holds the input quad (A B B A between
+shorted dummies, with the two halves of the tail device M1 between the B devices), the StrongARM
+NMOS with the SR latch NMOS beside them, a channel, the StrongARM and keeper PMOS, the VDD rail,
+the precharge row of din_side and ref_side (M10, M25, M11), and above it the delay pair and the
+retiming latches. The devices are the kit's generator cells without guard rings. Tap strips run
+under every NMOS row and over every PMOS row, so every device has a tap within about 3 um. Gate
+contacts of an NMOS and a PMOS on one net face each other across the channel and are joined on
+metal1. Each differential pair swaps tracks on the StrongARM's axis. din and the Vrefs run below
+the VSS rail between VSS shields, clk and clk_b come down each half's axis on metal4 and are
+mirror images of each other. The figures are from ``signoff sim signoff/slicer_pair.toml
+slicer`` on the extraction unless a schematic run is named.
 
-- First drawing, a plain row layout with the StrongARM devices in a line: the fall StrongARM
-  never flipped and the rise one took 667 ps (tt). out_n and out_p differed by 1.5 fF and
-  din_side and ref_side by 1.2 fF. Added capacitance on the schematic shows how little the
-  StrongARM tolerates: 0.1 fF more on rise_out_n alone gives 273 ps, 0.2 fF gives 352 ps and
-  0.5 fF stops the rise decisions, and 0.3 fF on rise_din_side alone stops them too (schematic,
-  tt). The StrongARM was redrawn symmetric about its own axis with the pairs crossing on it,
-  which leaves 0.03 fF between out_n and out_p.
-- The ABBA quad is symmetric, not antisymmetric: the A strips (din_side) sit next to the
-  dummies and the B strips (ref_side) next to each other, and din_side has 0.38 fF more than
-  ref_side, mostly to VSS. Moving B outside (BAAB) turned the difference round (0.57 fF on
-  ref_side) and stopped one polarity, so A stays outside. A VSS strip between the B devices
-  balanced the two nets but slowed the decision (540 ps against 528 ps, tt) and was not kept.
-- With symmetric wiring the pair still took 699 ps (tt), with 13 fF on each StrongARM output.
-  The discharged output is not fully precharged in the 625 ps low phase, and the next decision
-  starts a few mV behind, so each decision fights the last one. On the schematic, 10 fF added
-  to each output gives 364 ps and 15 fF gives 696 to 795 ps (tt). The outputs now run next to
-  the PMOS row, which holds three of their five risers, the drains of M8, M6 and M24 share one
-  strap, and the drain of M4 is strapped to the gate of M13 beside it.
-- With the SR latch split about the axis, q and q_b crossed the StrongARM with 14 fF each and
-  set to q took 340 ps of a 613 ps decision (tt). The latch now sits beside the StrongARM and
-  set and reset cross it instead (562 ps). A PMOS row stepped down beside the StrongARM,
-  shared risers for neighbouring strips of one net, and the latch ordered for a short set path
-  bring the decision to 519.6 ps at tt and 404.4 ps at fast, against 475 ps.
-- At slow the pair locks to one decision: the discharged output starts each evaluation about
-  20 mV short of VDD (slicer bench, slow). Taking 3 to 5 fF off every StrongARM node of the
-  extraction does not free it. The schematic at slow gives no value either with added loads of
-  10 fF on the outputs, 8 fF on din_side and ref_side and 10 fF on set and reset, and takes
-  824 ps with 4 fF on set and reset and 7, 5 and 10 fF on q, q_b and the tail. The precharge
-  devices (M8, M9, M24) and the SR latch's input inverters (M12 to M15) need to be stronger
-  before a drawn pair can meet the row at slow. The schematic was not changed here.
-- LVS: the output pair was first also given ordinary tracks, which shorted it to the strobe
-  riser of M24 and M25 on the axis. That riser now leaves the axis above the output pair and
-  comes down on both sides of it. The stepped PMOS row first split VDD into one net a half,
-  and the two StrongARM rails now meet on the centre line.
-- DRC: jogs narrower than their via pads left metal2 notches of 0.12 um beside the quad strips
-  (met2.2), M25's riser landed 0.07 um from the quad's via of the same net (via2.2), and the
-  via stacks of the strobe tee had metal3 under 0.24 um2 (met3.6). The jogs take the pad's
-  height, a riser that lands beside a via of its own net joins it on metal2, and the tee's
-  stacks have larger metal3 pads. A track pitch of 0.64 um put the tee within 0.3 um of the
-  output track (met3.2, met4.2), so the pitch stays 0.7 um.
+- The first drawing was a single row of guard-ringed devices with channel routing (3329 um2,
+  308 fF of wiring, about 10.5 fF on each StrongARM output). It took 519.6 ps at tt and 404.4 ps
+  at fast, and at slow the pair locked to one decision because the discharged output started
+  each evaluation about 20 mV short of VDD. On the schematic, 0.3 fF more on rise_din_side alone
+  or 0.5 fF more on rise_out_n alone stopped the rise decisions (tt). The ABBA quad is symmetric
+  while the cross-coupled pair is not, so the pairs have to cross on the axis, and every net of
+  a pair needs the mirror image of the other's wiring.
+- The first compact drawing never flipped at tt. ref_side's quad tracks were shorter than
+  din_side's, which left din_side 0.38 fF heavier, mostly to VSS. With ref_side's tracks as long
+  as din_side's (5.11 and 5.13 fF) the pair decided in 548 ps at tt.
+- At fast the same drawing again held one decision, and removing the extracted capacitance of
+  din_side and ref_side alone freed it (305 ps, fast). din_side now sits on the inner strips of
+  the A devices, away from the dummies, which shortens the quad tracks, and din_side and
+  ref_side rise to the precharge row on metal4. Decision 408, 527 and 319 ps at tt, slow and
+  fast on the schematic before the SR latch change.
+- After the SR latch change (pull-downs, NMOS followers and long keepers), a first drawing that
+  sent set and reset across the PMOS row took 519 ps at slow. Removing the extracted
+  capacitance of the outputs, of set and reset, or of q and q_b each gained about 110 ps (slow),
+  against 26 ps for din_side, ref_side and the tail. With set and reset on channel tracks the
+  pair took 508.6 ps (slow), and with q and q_b at the two edges of the channel, since they
+  swing against each other, 498.5 ps. Each side now holds the latch devices that its own
+  inverter drives (M22 and the follower M16 on set's side, M18 and M20 on reset's side), so set
+  and reset no longer cross the StrongARM. The followers' gate contacts face the gap above the
+  quad, and their drains run straight up to the VDD rail. set and reset fell from 5.3 to 3.2 fF
+  and the decision to 471.7 ps at slow.
+- Gate links and risers: a set riser over the strips of M13 and M12 sat 0.22 um from their gate
+  link, which carries out_n, and an out_n riser sat beside the out_p gate link of M4 and M6.
+  Both risers now stand 0.6 um or more from the gate links, with short metal2 jogs to the drains.
+- LVS: the VDD strap at the outer edge of the first compact drawing overlapped the via stacks of
+  q and q_b, which shorted them to VDD, so the edge moved out. The keepers M17, M19, M21 and M23
+  are L = 0.3 um in the schematic and were first drawn at 0.15 um.
+- DRC: wires that ended at the centre of the wire they met left notches at every corner (li.1,
+  met1.1, met2.1, met3.1), so every wire now runs half its width past its end points. Via pads
+  wider than the strap or riser they sit on left notches (met1.2, met3.2), so straps are as tall
+  as a via pad and the bridges crossing the axis are 0.33 um wide. A PMOS gate contact joined
+  on local interconnect alone fell under the metal1 area (met1.6), and the strobe via stacks
+  under the metal3 area (met3.6). The n-tap rails ended at the nwell edge (diff/tap.10).
+
+Drawn pair figures: 980.3 um2, 166.9 fF of wiring, decision 350.9, 471.7 and 258.6 ps at tt,
+slow and fast (``signoff run signoff/slicer_pair.toml --only drc,lvs,pex,faults`` and the
+``slicer`` bench at each corner). Summing every extracted capacitor on a net, the kit cells' own
+strips and contacts included, each StrongARM output carries 5.3 to 5.4 fF, din_side and
+ref_side 4.9 fF, set and reset 3.2 fF, q and q_b 4.6 to 6.3 fF (6.3 fF on the one that feeds the
+delay pair).
