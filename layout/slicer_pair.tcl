@@ -203,7 +203,6 @@ proc strongarm {half} {
     global side quad_bottom quad_top n2_bottom track_low track_high track_q track_qb
     global p1_bottom p1_pad p1_top rail_core rail_vss p2_bottom p2_pad_low p2_pad_high
     global quad_tail quad_low quad_high strap p1_trunk p1_keep p1_set track_set gap
-    set strobe [expr {$half eq "rise" ? "clk" : "clk_b"}]
 
     # Input quad, A B B A between shorted dummies, with the tail devices between the B devices
     set s [strip 0.2]
