@@ -155,14 +155,14 @@ end
 * the next one. A deserializer samples on both edges of its clock. A retiming latch
 * samples as it closes, and its setup is taken to the edge that opens it, because its
 * output must move only there. The two latches on q_f form one flip-flop on the clk fall.
-* The first retiming latch of each slicer takes the SR latch's decision through a delay pair
-* (rise_q_d, fall_q_bd), so that is the data it holds against.
+* The first retiming latch of each slicer takes rise_q or fall_q_b, so that is the data it
+* holds against.
 let setup_min = 1
 let hold_min = 1
 let stage_setup_min = 1
 let stage_hold_min = 1
 let stage = 0
-foreach data q_f q_r early_fall late_fall early_rise late_rise xslicer.rise_q_d xslicer.fall_q_bd
+foreach data q_f q_r early_fall late_fall early_rise late_rise xslicer.rise_q xslicer.fall_q_b
   let stage = stage + 1
   if stage <= 2
     let hold_edges = s2_edges

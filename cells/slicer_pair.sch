@@ -114,12 +114,12 @@ C {lab_pin.sym} -20 600 0 0 {name=l16g sig_type=std_logic lab=rise_set}
 C {lab_pin.sym} 20 630 0 1 {name=l16s sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 20 600 0 1 {name=l16b sig_type=std_logic lab=VSS}
 T {follower, lifts q past half VDD one gate after set} -20 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=M17 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 570 0 1 {name=l17s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 600 0 0 {name=l17g sig_type=std_logic lab=rise_q_b}
 C {lab_pin.sym} 280 630 0 1 {name=l17d sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 280 600 0 1 {name=l17b sig_type=std_logic lab=VDD}
-T {keeper, weak against the drivers, restores the rail} 240 645 0 0 0.15 0.15 {}
+T {lifts q once q_b falls, weaker than the pull-downs} 240 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 570 0 1 {name=l18d sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 500 600 0 0 {name=l18g sig_type=std_logic lab=rise_reset}
@@ -131,14 +131,14 @@ C {lab_pin.sym} 800 570 0 1 {name=l19d sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 760 600 0 0 {name=l19g sig_type=std_logic lab=rise_q_b}
 C {lab_pin.sym} 800 630 0 1 {name=l19s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 600 0 1 {name=l19b sig_type=std_logic lab=VSS}
-T {keeper, as M17} 760 645 0 0 0.15 0.15 {}
+T {keeper, weak against the follower} 760 645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 570 0 1 {name=l20d sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 600 0 0 {name=l20g sig_type=std_logic lab=rise_reset}
 C {lab_pin.sym} 1060 630 0 1 {name=l20s sig_type=std_logic lab=rise_q_b}
 C {lab_pin.sym} 1060 600 0 1 {name=l20b sig_type=std_logic lab=VSS}
 T {matches M16} 1020 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=M21 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 1 {name=l21s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 600 0 0 {name=l21g sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 1320 630 0 1 {name=l21d sig_type=std_logic lab=rise_q_b}
@@ -266,7 +266,7 @@ C {lab_pin.sym} -20 1600 0 0 {name=l46g sig_type=std_logic lab=fall_set}
 C {lab_pin.sym} 20 1630 0 1 {name=l46s sig_type=std_logic lab=fall_q}
 C {lab_pin.sym} 20 1600 0 1 {name=l46b sig_type=std_logic lab=VSS}
 T {matches M16} -20 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=M47 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1600 0 0 {name=M47 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1570 0 1 {name=l47s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 1600 0 0 {name=l47g sig_type=std_logic lab=fall_q_b}
 C {lab_pin.sym} 280 1630 0 1 {name=l47d sig_type=std_logic lab=fall_q}
@@ -290,7 +290,7 @@ C {lab_pin.sym} 1020 1600 0 0 {name=l50g sig_type=std_logic lab=fall_reset}
 C {lab_pin.sym} 1060 1630 0 1 {name=l50s sig_type=std_logic lab=fall_q_b}
 C {lab_pin.sym} 1060 1600 0 1 {name=l50b sig_type=std_logic lab=VSS}
 T {matches M16} 1020 1645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=M51 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1570 0 1 {name=l51s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 1600 0 0 {name=l51g sig_type=std_logic lab=fall_q}
 C {lab_pin.sym} 1320 1630 0 1 {name=l51d sig_type=std_logic lab=fall_q_b}
@@ -311,7 +311,7 @@ T {matches M19} 1800 1645 0 0 0.15 0.15 {}
 T {RISE RETIMING LATCH, OPEN WHILE CLK LOW} 0 2060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M61 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l61s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 2200 0 0 {name=l61g sig_type=std_logic lab=rise_q_d}
+C {lab_pin.sym} -20 2200 0 0 {name=l61g sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 20 2230 0 1 {name=l61d sig_type=std_logic lab=rise_hold_p}
 C {lab_pin.sym} 20 2200 0 1 {name=l61b sig_type=std_logic lab=VDD}
 T {C2MOS input, 60 ps into the next stage} -20 2245 0 0 0.15 0.15 {}
@@ -329,7 +329,7 @@ C {lab_pin.sym} 540 2200 0 1 {name=l63b sig_type=std_logic lab=VSS}
 T {balances the PMOS stack} 500 2245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 2200 0 0 {name=M64 L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 pd=1.88 as=0.1885 ps=1.88 nrd=0.4462 nrs=0.4462 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 2170 0 1 {name=l64d sig_type=std_logic lab=rise_hold_n}
-C {lab_pin.sym} 760 2200 0 0 {name=l64g sig_type=std_logic lab=rise_q_d}
+C {lab_pin.sym} 760 2200 0 0 {name=l64g sig_type=std_logic lab=rise_q}
 C {lab_pin.sym} 800 2230 0 1 {name=l64s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 2200 0 1 {name=l64b sig_type=std_logic lab=VSS}
 T {matches M63} 760 2245 0 0 0.15 0.15 {}
@@ -384,7 +384,7 @@ T {output pull-down} 2840 2245 0 0 0.15 0.15 {}
 T {FALL RETIMING, OPEN WHILE CLK HIGH THEN WHILE CLK LOW} 0 2460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=M81 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l81s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 2600 0 0 {name=l81g sig_type=std_logic lab=fall_q_bd}
+C {lab_pin.sym} -20 2600 0 0 {name=l81g sig_type=std_logic lab=fall_q_b}
 C {lab_pin.sym} 20 2630 0 1 {name=l81d sig_type=std_logic lab=fall_stage_p}
 C {lab_pin.sym} 20 2600 0 1 {name=l81b sig_type=std_logic lab=VDD}
 T {matches M61} -20 2645 0 0 0.15 0.15 {}
@@ -402,7 +402,7 @@ C {lab_pin.sym} 540 2600 0 1 {name=l83b sig_type=std_logic lab=VSS}
 T {matches M63} 500 2645 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 2600 0 0 {name=M84 L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 pd=1.88 as=0.1885 ps=1.88 nrd=0.4462 nrs=0.4462 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 2570 0 1 {name=l84d sig_type=std_logic lab=fall_stage_n}
-C {lab_pin.sym} 760 2600 0 0 {name=l84g sig_type=std_logic lab=fall_q_bd}
+C {lab_pin.sym} 760 2600 0 0 {name=l84g sig_type=std_logic lab=fall_q_b}
 C {lab_pin.sym} 800 2630 0 1 {name=l84s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 2600 0 1 {name=l84b sig_type=std_logic lab=VSS}
 T {matches M63} 760 2645 0 0 0.15 0.15 {}
@@ -524,52 +524,3 @@ C {opin.sym} -450 -60 0 0 {name=p6 lab=q_r}
 C {opin.sym} -450 -30 0 0 {name=p7 lab=q_f}
 C {iopin.sym} -450 30 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -450 60 0 0 {name=p9 lab=VSS}
-T {HOLD DELAY, SR LATCH TO RETIMING LATCH} 3120 2060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 2200 0 0 {name=M111 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3140 2170 0 1 {name=l111s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3100 2200 0 0 {name=l111g sig_type=std_logic lab=rise_q}
-C {lab_pin.sym} 3140 2230 0 1 {name=l111d sig_type=std_logic lab=rise_delay_b}
-C {lab_pin.sym} 3140 2200 0 1 {name=l111b sig_type=std_logic lab=VDD}
-T {delay pair: the latch closes on the edge that moves rise_q, 178 ps hold at fast, 187 ps setup at slow} 3100 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3380 2200 0 0 {name=M112 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3400 2170 0 1 {name=l112d sig_type=std_logic lab=rise_delay_b}
-C {lab_pin.sym} 3360 2200 0 0 {name=l112g sig_type=std_logic lab=rise_q}
-C {lab_pin.sym} 3400 2230 0 1 {name=l112s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3400 2200 0 1 {name=l112b sig_type=std_logic lab=VSS}
-T {minimum, light load on the SR latch} 3360 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3640 2200 0 0 {name=M113 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3660 2170 0 1 {name=l113s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3620 2200 0 0 {name=l113g sig_type=std_logic lab=rise_delay_b}
-C {lab_pin.sym} 3660 2230 0 1 {name=l113d sig_type=std_logic lab=rise_q_d}
-C {lab_pin.sym} 3660 2200 0 1 {name=l113b sig_type=std_logic lab=VDD}
-T {matches M111} 3620 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 2200 0 0 {name=M114 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3920 2170 0 1 {name=l114d sig_type=std_logic lab=rise_q_d}
-C {lab_pin.sym} 3880 2200 0 0 {name=l114g sig_type=std_logic lab=rise_delay_b}
-C {lab_pin.sym} 3920 2230 0 1 {name=l114s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 2200 0 1 {name=l114b sig_type=std_logic lab=VSS}
-T {matches M112} 3880 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3120 2600 0 0 {name=M115 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3140 2570 0 1 {name=l115s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3100 2600 0 0 {name=l115g sig_type=std_logic lab=fall_q_b}
-C {lab_pin.sym} 3140 2630 0 1 {name=l115d sig_type=std_logic lab=fall_delay_b}
-C {lab_pin.sym} 3140 2600 0 1 {name=l115b sig_type=std_logic lab=VDD}
-T {matches M111, the fall stage latch closes on the clk fall} 3100 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3380 2600 0 0 {name=M116 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3400 2570 0 1 {name=l116d sig_type=std_logic lab=fall_delay_b}
-C {lab_pin.sym} 3360 2600 0 0 {name=l116g sig_type=std_logic lab=fall_q_b}
-C {lab_pin.sym} 3400 2630 0 1 {name=l116s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3400 2600 0 1 {name=l116b sig_type=std_logic lab=VSS}
-T {matches M112} 3360 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3640 2600 0 0 {name=M117 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3660 2570 0 1 {name=l117s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3620 2600 0 0 {name=l117g sig_type=std_logic lab=fall_delay_b}
-C {lab_pin.sym} 3660 2630 0 1 {name=l117d sig_type=std_logic lab=fall_q_bd}
-C {lab_pin.sym} 3660 2600 0 1 {name=l117b sig_type=std_logic lab=VDD}
-T {matches M111} 3620 2645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 2600 0 0 {name=M118 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3920 2570 0 1 {name=l118d sig_type=std_logic lab=fall_q_bd}
-C {lab_pin.sym} 3880 2600 0 0 {name=l118g sig_type=std_logic lab=fall_delay_b}
-C {lab_pin.sym} 3920 2630 0 1 {name=l118s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 2600 0 1 {name=l118b sig_type=std_logic lab=VSS}
-T {matches M112} 3880 2645 0 0 0.15 0.15 {}
