@@ -149,9 +149,9 @@ proc name_in {name half} {
 set width [dict create \
     M1 1.5 M2 2 M3 2 M4 1.5 M5 1.5 M6 1.5 M7 1.5 M8 0.5 M9 0.5 M10 0.5 M11 0.5 \
     M24 0.5 M25 0.42 M12 1.68 M14 1.68 M13 0.5 M15 0.5 \
-    M16 0.84 M18 0.84 M20 0.84 M22 0.84 M17 0.42 M19 0.42 M21 0.42 M23 0.42]
-# The keepers are long: L = 0.3 um
-proc L {name} {return [expr {$name in {M17 M19 M21 M23} ? 0.3 : 0.15}]}
+    M16 0.84 M18 0.84 M20 0.84 M22 0.84 M17 0.84 M19 0.42 M21 0.84 M23 0.42]
+# The NMOS keepers are long: L = 0.3 um
+proc L {name} {return [expr {$name in {M19 M23} ? 0.3 : 0.15}]}
 proc W {name} {
     global width
     return [dict get $width $name]
@@ -360,11 +360,12 @@ proc strongarm {half} {
         m2 $keep_u $source_u $track
     }
 
-    # PMOS row
-    foreach {name u} {M21 -5.8 M12 -3.4 M6 -2.2 M8 -1.0 M24 0 M9 1.0 M7 2.2 M14 3.4 M17 5.8} {
+    # PMOS row. M21 and M17 stand 0.075 um outside their NMOS keepers, so that the latch
+    # output strips of the two lengths line up under one riser.
+    foreach {name u} {M21 -5.725 M12 -3.4 M6 -2.2 M8 -1.0 M24 0 M9 1.0 M7 2.2 M14 3.4 M17 5.725} {
         fet [name_in $name $half] pfet [W $name] [L $name] $u $p1_bottom bottom
     }
-    foreach {name u} {M21 -6.095 M12 -3.62 M6 -1.98 M8 -0.78 M9 0.78 M7 1.98 M14 3.62 M17 6.095} {
+    foreach {name u} {M21 -5.945 M12 -3.62 M6 -1.98 M8 -0.78 M9 0.78 M7 1.98 M14 3.62 M17 5.945} {
         lrect metal1 [expr {$u - 0.115}] [expr {$p1_bottom + 0.2}] [expr {$u + 0.115}] $rail_core
     }
     # Output drains of the PMOS row
@@ -495,19 +496,15 @@ proc row_supplies {levels left right} {
     rect nwell $left [expr {[dict get $levels p_pad] - 0.2}] $right [expr {[dict get $levels vdd] + 0.4}]
 }
 
-# Retiming of the rise half: delay pair, then the latch on the other strobe phase
+# Retiming of the rise half: the latch on the other strobe phase
 proc rise_rows {levels} {
     set back 0.22
-    column $levels 5.2 $back M112 0.42 M111 0.84 VSS out VDD out
-    column $levels 3.9 $back M114 0.42 M113 0.84 VSS out VDD out
     column $levels 2.6 $back M64 0.65 M61 1 VSS - VDD -
     column $levels 1.3 $back M63 0.65 M62 1 - - - - 0
     column $levels 0 $back M69 0.42 M68 0.42 - - - - 0
     column $levels -1.3 $back M70 0.42 M67 0.42 - VSS - VDD
     column $levels -2.6 $back M66 0.42 M65 0.42 VSS out VDD out
     column $levels -3.9 $back M72 0.65 M71 1.26 VSS out VDD out
-    output $levels 4.98 0.42 0.84
-    output $levels 3.68 0.42 0.84
     output $levels -2.82 0.42 0.42
     output $levels -4.12 0.65 1.26
     bridge $levels 2.38 1.52
@@ -515,8 +512,6 @@ proc rise_rows {levels} {
     bridge $levels -0.22 -1.08
     clocked $levels 1.3 0 0.65 0.42
     latch_output $levels 0.65
-    track $levels track_b 4.98 3.9
-    track $levels track_a 3.68 2.6
     track $levels track_b 0.65 -2.6
     track $levels track_a -2.82 -1.3
     m1 -2.6 -3.9 [dict get $levels track_c]
@@ -529,26 +524,20 @@ proc latch_output {levels u} {
     m3v $u [dict get $levels n_strap] [dict get $levels p_strap]
 }
 
-# Retiming of the fall half: delay pair and the first latch here, the second latch above
+# Retiming of the fall half: the first latch here, the second latch above
 proc fall_rows {levels} {
     set back 0.22
-    column $levels -5.2 -$back M116 0.42 M115 0.84 VSS out VDD out
-    column $levels -3.9 -$back M118 0.42 M117 0.84 VSS out VDD out
     column $levels 2.6 $back M84 0.65 M81 1 VSS - VDD -
     column $levels 1.3 $back M83 0.65 M82 1 - - - - 0
     column $levels 0 $back M89 0.42 M88 0.42 - - - - 0
     column $levels -1.3 $back M90 0.42 M87 0.42 - VSS - VDD
     column $levels -2.6 $back M86 0.42 M85 0.42 VSS out VDD out
-    output $levels -4.98 0.42 0.84
-    output $levels -3.68 0.42 0.84
     output $levels -2.82 0.42 0.42
     bridge $levels 2.38 1.52
     bridge $levels 1.08 0.22
     bridge $levels -0.22 -1.08
     clocked $levels 1.3 0 0.65 0.42
     latch_output $levels 0.65
-    track $levels track_b -4.98 -3.9
-    track $levels track_c -3.68 2.6
     track $levels track_b 0.65 -2.6
     track $levels track_a -2.82 -1.3
     # fall_stage climbs to the second latch clear of that latch's own output pair
@@ -590,14 +579,13 @@ foreach {half side} {rise -1 fall 1} {
     strongarm $half
     if {$half eq "rise"} {rise_rows $row_b} else {fall_rows $row_b; fall_second $row_c}
 
-    # The SR latch output that the retiming takes climbs from its keeper, clear of the delay
-    # pair's own output
-    set sign [expr {$half eq "rise" ? 1 : -1}]
-    set u [expr {$sign * 6.25}]
-    m2 [expr {$sign * 5.505}] $u $p1_keep
-    lvia2 $u $p1_keep
-    m3v $u $p1_keep [dict get $row_b track_a]
-    track $row_b track_a $u [expr {$sign * 5.2}]
+    # The SR latch output that the retiming takes (rise_q, fall_q_b) leaves its channel track
+    # between the reset riser and the q riser and climbs straight to the first latch's gate
+    set u 4.76
+    set from [expr {$half eq "rise" ? $track_q : $track_qb}]
+    lvia2 $u $from
+    m3v $u $from [dict get $row_b track_a]
+    track $row_b track_a $u 2.6
     if {$half eq "fall"} {m3v -2.0 [dict get $row_b p_strap] [dict get $row_c track_a]}
 
     # Strobe of this half down the StrongARM's axis, the other strobe beside it
@@ -679,8 +667,7 @@ foreach {net layer x y} [list \
 foreach {net layer x y} [list \
         rise_q metal2 [expr {-$axis + 1.0}] $track_q \
         fall_q metal2 [expr {$axis - 1.0}] $track_q \
-        rise_q_d metal3 [expr {-$axis + 3.68}] [expr {$q_y + 0.6}] \
-        fall_q_bd metal3 [expr {$axis + 3.68}] [expr {$q_y + 0.6}]] {
+        fall_q_b metal2 [expr {$axis - 1.0}] $track_qb] {
     label_on $net $layer $x $y
 }
 
