@@ -411,14 +411,14 @@ half the mirror image of the rise half about the centre line. Each half is a two
 cluster around its StrongARM's axis. From the bottom up it holds the input quad (A B B A between
 shorted dummies, with the two halves of the tail device M1 between the B devices), the StrongARM
 NMOS with the SR latch NMOS beside them, a channel, the StrongARM and keeper PMOS, the VDD rail,
-the precharge row of din_side and ref_side (M10, M25, M11), and above it the delay pair and the
-retiming latches. The devices are the kit's generator cells without guard rings. Tap strips run
-under every NMOS row and over every PMOS row, so every device has a tap within about 3 um. Gate
-contacts of an NMOS and a PMOS on one net face each other across the channel and are joined on
-metal1. Each differential pair swaps tracks on the StrongARM's axis. din and the Vrefs run below
-the VSS rail between VSS shields, clk and clk_b come down each half's axis on metal4 and are
-mirror images of each other. The figures are from ``signoff sim signoff/slicer_pair.toml
-slicer`` on the extraction unless a schematic run is named.
+the precharge row of din_side and ref_side (M10, M25, M11), and above it the retiming latches. The
+devices are the kit's generator cells without guard rings. Tap strips run under every NMOS row and
+over every PMOS row, so every device has a tap within about 3 um. Gate contacts of an NMOS and a
+PMOS on one net face each other across the channel and are joined on metal1. Each differential pair
+swaps tracks on the StrongARM's axis. din and the Vrefs run below the VSS rail between VSS shields,
+clk and clk_b come down each half's axis on metal4 and are mirror images of each other. The figures
+are from ``signoff sim signoff/slicer_pair.toml slicer`` on the extraction unless a schematic run
+is named.
 
 - The first drawing was a single row of guard-ringed devices with channel routing (3329 um2,
   308 fF of wiring, about 10.5 fF on each StrongARM output). It took 519.6 ps at tt and 404.4 ps
@@ -450,17 +450,24 @@ slicer`` on the extraction unless a schematic run is named.
   Both risers now stand 0.6 um or more from the gate links, with short metal2 jogs to the drains.
 - LVS: the VDD strap at the outer edge of the first compact drawing overlapped the via stacks of
   q and q_b, which shorted them to VDD, so the edge moved out. The keepers M17, M19, M21 and M23
-  are L = 0.3 um in the schematic and were first drawn at 0.15 um.
+  were L = 0.3 um in the schematic and were first drawn at 0.15 um.
 - DRC: wires that ended at the centre of the wire they met left notches at every corner (li.1,
   met1.1, met2.1, met3.1), so every wire now runs half its width past its end points. Via pads
   wider than the strap or riser they sit on left notches (met1.2, met3.2), so straps are as tall
   as a via pad and the bridges crossing the axis are 0.33 um wide. A PMOS gate contact joined
   on local interconnect alone fell under the metal1 area (met1.6), and the strobe via stacks
   under the metal3 area (met3.6). The n-tap rails ended at the nwell edge (diff/tap.10).
+- The schematic then dropped the delay pair (M111 to M118), and the first retiming latches
+  take rise_q and fall_q_b again. The SR latch PMOS M17, M21, M47 and M51 became 0.84/0.15 um.
+  They stand 0.075 um outside their NMOS keepers, which stay 0.42/0.3 um, so the q and q_b
+  strips of both rows still line up under one riser. rise_q and fall_q_b leave their channel
+  tracks between the reset riser and the q riser and climb on metal3 to the latch gate link,
+  2.2 um away on metal2. The freed columns are left empty, and the area is unchanged. The
+  drawn pair with the delay pair had taken 350.9, 471.7 and 258.6 ps at tt, slow and fast.
 
-Drawn pair figures: 980.3 um2, 166.9 fF of wiring, decision 350.9, 471.7 and 258.6 ps at tt,
+Drawn pair figures: 980.3 um2, 161.5 fF of wiring, decision 327.2, 435.9 and 245.3 ps at tt,
 slow and fast (``signoff run signoff/slicer_pair.toml --only drc,lvs,pex,faults`` and the
 ``slicer`` bench at each corner). Summing every extracted capacitor on a net, the kit cells' own
 strips and contacts included, each StrongARM output carries 5.3 to 5.4 fF, din_side and
-ref_side 4.9 fF, set and reset 3.2 fF, q and q_b 4.6 to 6.3 fF (6.3 fF on the one that feeds the
-delay pair).
+ref_side 4.9 fF, set and reset 3.2 to 3.4 fF, q and q_b 4.8 to 6.9 fF (6.4 fF on rise_q and
+6.9 fF on fall_q_b, which feed the retiming).

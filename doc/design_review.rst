@@ -147,9 +147,9 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - The pair is drawn (layout/slicer_pair.tcl) and its decision bench runs on the extraction
        (signoff/slicer_pair.toml). The lane at every corner with the extracted pair is still to
        come.
-     - ``slicer`` bench on the extraction of the compact drawing: 350.9, 471.7 and 258.6 ps at
-       tt, slow and fast, against 475 ps. The lane run is lane_extracted_slicer in
-       signoff/pending.
+     - ``slicer`` bench on the extraction of the compact drawing without the delay pair: 327.2,
+       435.9 and 245.3 ps at tt, slow and fast, against 475 ps. The lane run is
+       lane_extracted_slicer in signoff/pending.
 
 Review of the first lane
 ------------------------
