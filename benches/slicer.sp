@@ -49,21 +49,29 @@ let half = v(vdd)[0]/2
 
 * DECISION TIMES
 * From each StrongARM's own clock rise to its SR latch output, for eight decisions from
-* the third clock on. A decision that does not flip the output shows as one that takes
-* a period or more.
+* the third clock on. An output that stops flipping finds no crossing, and the measure keeps
+* its last value in the loop, so each one starts from zero and a miss counts as 1 s.
 let worst_rise = 0
 let worst_fall = 0
 let k = 3
 while k <= 10
   meas tran tclk when v(clk)=$&half rise=$&k > /dev/null
+  let tout = 0
   meas tran tout when v(xdut.rise_q)=$&half td=$&tclk cross=1 > /dev/null
   let delay = tout - tclk
+  if delay < 0
+    let delay = 1
+  end
   if delay > worst_rise
     let worst_rise = delay
   end
   meas tran tclk when v(clk_b)=$&half rise=$&k > /dev/null
+  let tout = 0
   meas tran tout when v(xdut.fall_q)=$&half td=$&tclk cross=1 > /dev/null
   let delay = tout - tclk
+  if delay < 0
+    let delay = 1
+  end
   if delay > worst_fall
     let worst_fall = delay
   end

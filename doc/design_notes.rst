@@ -213,10 +213,10 @@ Receiver
   because each first retiming latch closes on the clock edge that moves the SR latch output. It
   was 168 ps at tt and 125 ps at fast, under the 150 ps row (``deserializer_timing``, tt and
   fast, and 125 ps at ff, -40 C with high resistors in ``make crossed``). Each SR output now
-  reaches its first retiming latch through a pair of small inverters (M111 to M118), and the
-  bench holds the latch input against its edge. A first pair with L = 0.35 um added 235 ps at
-  slow and left 44 ps of setup, so the pair is at L = 0.15 um: hold 178 ps at fast and 236 ps at
-  tt, setup 187 ps at slow (``deserializer_timing`` at fast, tt and slow, schematic).
+  reached its first retiming latch through a pair of small inverters (M111 to M118), and the
+  bench held the latch input against its edge. A first pair with L = 0.35 um added 235 ps at
+  slow and left 44 ps of setup, so the pair went to L = 0.15 um: hold 178 ps at fast and 236 ps
+  at tt, setup 187 ps at slow (``deserializer_timing`` at fast, tt and slow, schematic).
 - slicer_pair: with estimated wiring of a compact layout (4 fF on each StrongARM output, 3 fF on
   set, reset, q and q_b) the decision took 461 ps at slow against 475 ps (``slicer`` bench,
   schematic with added loads). Of it, 192 ps went from set to q, because the NOR latch lifts q
@@ -224,12 +224,20 @@ Receiver
   a wider NOR stack nothing. Driving the latch's PMOS pull-ups straight from the StrongARM
   outputs (one gate from the decision) gave 348 ps, but the Miller charge of the pull-up that
   flips q loaded one output only, so the pair repeated its last decision at fast against
-  10 mV. The latch is now driven from set and reset on both sides: an NMOS pulls q down on
+  10 mV. The latch is driven from set and reset on both sides instead: an NMOS pulls q down on
   reset and an NMOS follower lifts q past half VDD on set, with weak keepers that restore the
   rails. The StrongARM outputs see only the buffer inputs, as before. Decision 212, 280 and
   159 ps at tt, slow and fast (schematic), and 310, 407 and 232 ps with the estimated wiring;
   the outputs move at most 80 mV on a held input (``slicer`` bench, schematic). Hold 162 ps at
   fast and setup 199 ps at slow (``deserializer_timing``, schematic).
+- slicer_pair, drawn: the extracted decision is slower than the schematic's, so with the delay
+  pair the setup at slow fell to 107 ps (``deserializer_timing``, slow, extraction) while the
+  hold at fast rose to 278 ps. On the extraction the NMOS follower also lifted q slowly at slow,
+  192 ps from set to q, because it stops near VDD - Vt and the keeper PMOS (0.42/0.3 um) took
+  the node the rest of the way. The delay pair is removed, and the SR latch PMOS M17 and M21
+  are 0.84/0.15 um, so q rises as soon as q_b falls while the 0.84 um pull-downs still win. The
+  drawn pair decides in 436 ps at slow, and the retiming holds 204 ps at fast and sets up in
+  188 ps at slow (``slicer`` and ``deserializer_timing``, extraction).
 - vref_select: the NMOS halves of the pass gates barely conduct with the taps within 0.53 V of
   VDDQ, and they doubled the device count of the selector. The tree is now PMOS only (268
   devices), and the select error at tt went from 1.45 to 1.33 mV (``vref_taps`` bench, tt).

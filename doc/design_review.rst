@@ -55,9 +55,9 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - serious
      - Each slicer decision is retimed on the other strobe phase before the first 1:2 stage,
        and the rise and fall bits have a fixed order in rxd.
-     - ``deserializer_timing`` bench with a 10 mV slicer input, rows deserializer_setup,
-       deserializer_hold and deserializer_bits, met at tt and slow (hold 168 and 226 ps). The
-       hold at fast is 125 ps, unmet and listed in signoff/pending.
+     - ``deserializer_timing`` bench with a 10 mV slicer input on the extracted pair, rows
+       deserializer_setup, deserializer_hold and deserializer_bits, met at tt, slow and fast
+       (hold 277, 377 and 204 ps, setup 298, 188 and 379 ps).
    * - R6
      - VTGT sat behind 2 kohm with about 40 fF, and each comparator decision kicked it by up to
        100 mV, which chopping does not cancel.
@@ -144,12 +144,12 @@ yet. Benches marked tt have been run at the typical corner only so far.
      - The drawn slicer pair is never run in the lane, so layout parasitics could slow its
        decision unseen.
      - moderate
-     - The pair is drawn (layout/slicer_pair.tcl) and its decision bench runs on the extraction
-       (signoff/slicer_pair.toml). The lane at every corner with the extracted pair is still to
-       come.
-     - ``slicer`` bench on the extraction of the compact drawing without the delay pair: 327.2,
-       435.9 and 245.3 ps at tt, slow and fast, against 475 ps. The lane run is
-       lane_extracted_slicer in signoff/pending.
+     - The pair is drawn (layout/slicer_pair.tcl), its decision bench runs on the extraction
+       (signoff/slicer_pair.toml), and the models configuration simulates the extracted pair in
+       every bench, the lane at tt, slow and fast included.
+     - ``slicer`` bench on the extraction: 327.2, 435.9 and 245.3 ps at tt, slow and fast,
+       against 475 ps. The lane, model, offset and deserializer_timing benches of
+       signoff/murva.toml run on the same extraction.
 
 Review of the first lane
 ------------------------

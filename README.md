@@ -50,8 +50,8 @@ puts the codes found into the transistor lane.
 
 ## Results
 
-Every figure comes from the schematic netlists (the drawn slicer pair is not yet in the lane) and
-names the bench that made it. The lane is transistors from the bench clock and the transmit words to rxd, through the
+Every figure names the bench that made it. The slicer pair is simulated from its drawn and
+extracted layout in every bench, and every other cell from its schematic. The lane is transistors from the bench clock and the transmit words to rxd, through the
 channel with its PRBS15 aggressor. Figures marked model are estimates of the link model, which
 assumes 10 ps rms jitter and 2 mV rms noise at 1e-12. A short transient proves no low error rate:
 the lane compares the bits that it simulated and no more.
@@ -97,6 +97,29 @@ square of the device count. The worst slicer at the logic's trained point on the
 ![Statistical eye of the model at slow](doc/margin_slow.png)
 
 ![Channel loss and crosstalk](doc/channel_loss.png)
+
+## Drawn slicer pair
+
+The slicer pair (two StrongARMs with their SR latches and retiming latches, 84 devices) is drawn
+in Magic by `layout/slicer_pair.tcl`. Each input pair is a common-centroid quad with dummies, the
+rise and fall halves are mirror images, clk and clk_b carry equal wiring, and din and the two
+Vrefs run between VSS shields away from the clocks. Its own configuration,
+`signoff/slicer_pair.toml`, holds the locked decision row and checks DRC (Magic and the kit's
+KLayout deck), LVS and the planted layout fault (a missing via in one input quad).
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Decision, 10 mV at the pad, extracted | 327.2 ps | 435.9 ps | 245.3 ps | 475 ps |
+| Decision, 10 mV at the pad, schematic | 198.6 ps | 260.8 ps | 151.5 ps | |
+| Area, wiring capacitance | 980.3 um2, 161.5 fF | | | |
+
+The extracted figures are from `signoff sim signoff/slicer_pair.toml slicer` at each corner, the
+schematic ones from the same bench with `--schematic`, and area and wiring from `signoff run
+signoff/slicer_pair.toml --only drc,lvs,pex,faults`. Each StrongARM output carries 5.3 to 5.4 fF
+of wiring and each input-pair drain 4.9 fF, above the 3 fF and 1.5 fF aimed at (listed in
+`signoff/pending`), and that wiring is most of the difference from the schematic.
+
+![Drawn slicer pair](doc/slicer_pair_layout.png)
 
 The channel is the project's own RLGC model: 5.0 dB of loss and -30.0 dB of far-end crosstalk at
 800 MHz between 50 ohm ports, 50 ohm and 500 ps within 3% from 10 MHz to 1.6 GHz
@@ -147,8 +170,8 @@ resistors, the same as at fast and listed in `signoff/pending`.
 
 ## Set-up and use
 
-On a fresh machine with the kit under `$PDK_ROOT` and ngspice, xschem, Icarus Verilog 13 and
-`signoff` on the path, two commands build and check the design. Each installs the Python
+On a fresh machine with the kit under `$PDK_ROOT` and ngspice, xschem, Magic, Icarus Verilog 13
+and `signoff` on the path, two commands build and check the design. Each installs the Python
 packages that it needs (numpy, scipy, matplotlib, pytest, cocotb) before it runs.
 
 ```
