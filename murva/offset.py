@@ -268,9 +268,12 @@ def find_thresholds(session, setup, codes, centre, half_span, count, name, max_r
     """Pad thresholds of both slicers at a pair of codes, with each slicer's Vref.
 
     The first ramp is centred on centre. A slicer whose decisions were all alike gets a ramp
-    of its own one span further up or down, until every flip lies inside a ramp.
+    of its own one span further up or down, until every flip lies inside a ramp. A slicer that
+    reads all ones on one ramp and all zeros on the next flips where the two meet, a little
+    differently on each approach, so its next ramp is centred there.
     """
     window = [centre, centre]
+    step = [0, 0]
     found = [None, None]
     vref = [None, None]
     ramps = 0
@@ -289,7 +292,10 @@ def find_thresholds(session, setup, codes, centre, half_span, count, name, max_r
                 found[edge] = flip_level(*records[edge])
             except OutsideRamp as outside:
                 if window[edge] == middle:
-                    window[edge] = middle + (2 if outside.above else -2) * half_span
+                    direction = 1 if outside.above else -1
+                    size = 1 if step[edge] == -direction else 2
+                    window[edge] = middle + direction * size * half_span
+                    step[edge] = direction
     return found, vref, ramps
 
 

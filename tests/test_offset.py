@@ -272,6 +272,29 @@ def test_search_moves_each_slicer_to_its_own_ramp(monkeypatch):
     assert [result.level_v for result in found] == pytest.approx(flips, abs=0.26e-3)
 
 
+def test_search_centres_on_the_meeting_edge_after_a_reversal(monkeypatch):
+    # The fall slicer flips at 1.5998 V on a centred ramp, but reads all ones on a ramp that
+    # starts 0.8 mV below that and all zeros on one that ends 0.8 mV above it.
+    runs = []
+
+    def fake_ramp(session, setup, codes, ramp, name):
+        runs.append((ramp.low_v, ramp.high_v))
+        levels = np.linspace(ramp.low_v, ramp.high_v, ramp.count)
+        if ramp.low_v > 1.599:
+            fall = 1.598
+        elif ramp.high_v < 1.601:
+            fall = 1.6015
+        else:
+            fall = 1.5998
+        return [(levels, (levels > 1.6025).astype(int)), (levels, (levels > fall).astype(int))], [1.6, 1.6]
+
+    monkeypatch.setattr(offset, "ramp_run", fake_ramp)
+    found, vref, ramps = offset.find_thresholds(None, {}, (45, 45), 1.6052, 0.006, 25, "search")
+    assert ramps == 3
+    assert runs == [pytest.approx(pair) for pair in ((1.5992, 1.6112), (1.5872, 1.5992), (1.5932, 1.6052))]
+    assert [result.level_v for result in found] == pytest.approx((1.6025, 1.5998), abs=0.26e-3)
+
+
 def test_search_gives_up_when_no_ramp_flips(monkeypatch):
     def fake_ramp(session, setup, codes, ramp, name):
         levels = np.linspace(ramp.low_v, ramp.high_v, ramp.count)
