@@ -259,6 +259,12 @@ Receiver
 - offset bench: scratch runs outside signoff drew other mismatch than signoff runs with the
   same header, because the .spiceinit that signoff supplies sets ``ngbehavior=hsa``. Scratch
   runs point SPICE_USERINIT_DIR at signoff's spice folder.
+- offset bench: on the drawn pair's extraction two samples never found a threshold. Each
+  flipped within 2 mV of the edge where two neighbouring ramps met, and read all ones on the
+  upper ramp and all zeros on the lower one, so the search went back and forth between them.
+  After such a reversal the next ramp is now centred on that edge, and both samples are
+  measured (3.99 and 2.99 mV). Sample 2 still stops at a 5.52 mV band of mixed decisions
+  (``offset`` bench, tt, ten samples, extraction).
 - slicer_pair: the untrained offset over the ten samples of the ``offset`` bench (tt) is -18.2
   to 22.0 mV on the rise slicer and -13.5 to 24.6 mV on the fall slicer, a spread of about
   12 to 13 mV rms against the 10 mV in the cell's sizing comment. Training leaves at most

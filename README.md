@@ -163,10 +163,12 @@ own configuration in `benches/crossed/crossed.toml`:
 the leaf-cell targets of the architecture. The last run is in `benches/crossed/results.csv`,
 failures included. Three crossings found faults that are now fixed: the termination enable
 leaked 20 uA at ff and 100 C, serializer_final's rise and fall delays were 11 ps apart at ss and
--40 C, and Vref settled 7.7 mV short at ss and -40 C. The vref_taps runs in that file are from
-after the vref_select change, the rest from the run before it (no other crossed bench contains
-vref_select). The three misses left are the deserializer hold and the pad edges at ff with high
-resistors, the same as at fast and listed in `signoff/pending`.
+-40 C, and Vref settled 7.7 mV short at ss and -40 C. The deserializer_timing and slicer_decision runs in that file are on the drawn slicer pair's
+extraction, the vref_taps runs from after the vref_select change, and the rest from the run
+before it (no other crossed bench contains vref_select or the slicer pair). Three misses are
+left, all listed in `signoff/pending`: the pad edges at ff with high resistors, the same as at
+fast, and the deserializer setup at ss and -40 C (142 ps against 150 ps), where the drawn pair
+decides in 470 ps.
 
 ## Set-up and use
 
