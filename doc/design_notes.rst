@@ -479,6 +479,12 @@ is named.
   2.2 um away on metal2. The freed columns are left empty, and the area is unchanged. The
   drawn pair with the delay pair had taken 350.9, 471.7 and 258.6 ps at tt, slow and fast.
 
+- The lane and the strobe bench load the strobe clock with the other slicer pairs as a fixed
+  charge that was measured on the schematic pair (12.6 and 12.9 fF). The drawn pair takes 28.9
+  and 27.5 fF on clk and clk_b, because each clock carries 12.7 to 12.9 fF of wiring (scratch
+  ngspice run at tt on the extraction). The fixed charge is not yet renewed, and the row
+  slicer_clock_load in signoff/pending holds it.
+
 Drawn pair figures: 980.3 um2, 161.5 fF of wiring, decision 327.2, 435.9 and 245.3 ps at tt,
 slow and fast (``signoff run signoff/slicer_pair.toml --only drc,lvs,pex,faults`` and the
 ``slicer`` bench at each corner). Summing every extracted capacitor on a net, the kit cells' own

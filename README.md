@@ -51,20 +51,21 @@ puts the codes found into the transistor lane.
 ## Results
 
 Every figure names the bench that made it. The slicer pair is simulated from its drawn and
-extracted layout in every bench, and every other cell from its schematic. The lane is transistors from the bench clock and the transmit words to rxd, through the
-channel with its PRBS15 aggressor. Figures marked model are estimates of the link model, which
+extracted layout in every bench, and every other cell from its schematic. The lane is
+transistors from the bench clock and the transmit words to rxd, through the channel with its
+PRBS15 aggressor. Figures marked model are estimates of the link model, which
 assumes 10 ps rms jitter and 2 mV rms noise at 1e-12. A short transient proves no low error rate:
 the lane compares the bits that it simulated and no more.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, through channel and aggressor | 0 of 138 bits | 0 of 136 | 0 of 137 | 0, at least 127 bits | lane |
-| Eye height at the far-end pad | 172 mV | 145 mV (unmet) | 185 mV | 170 mV at slow | lane |
-| Eye width at the far-end pad | 0.709 UI | 0.589 UI (unmet) | 0.800 UI | 0.65 UI at slow | lane |
-| Energy, data path, termination, clocks and one eighth of the strobe path | 7.22 pJ/bit | 6.71 | 7.91 | 26 pJ/bit at tt (stretch 13) | lane |
-| Model eye height against the lane's, same bits | 5.1% | 18.2% | 3.5% | 20% | lane and model |
-| Trained codes: drive, strobe delay and polarity, Vref rise and fall (DQ 0) | 45; 48, 0; 43, 41 | 53; 161, 0; 50, 50 | 38; 146, 1; 40, 40 | | lane (logic on the model) |
-| Estimated margin at 1e-12, worst slicer of the byte | | 0.197 UI (unmet), 99 mV | | 0.25 UI and 60 mV at slow | model |
+| PRBS7 errors, through channel and aggressor | 0 of 137 bits | 0 of 136 | 0 of 139 | 0, at least 127 bits | lane |
+| Eye height at the far-end pad | 172 mV | 144 mV (unmet) | 185 mV | 170 mV at slow | lane |
+| Eye width at the far-end pad | 0.714 UI | 0.589 UI (unmet) | 0.800 UI | 0.65 UI at slow | lane |
+| Energy, data path, termination, clocks and one eighth of the strobe path | 7.30 pJ/bit | 6.78 | 7.99 | 26 pJ/bit at tt (stretch 13) | lane |
+| Model eye height against the lane's, same bits | 5.3% | 19.1% | 3.4% | 20% | lane and model |
+| Trained codes: drive, strobe code and polarity, Vref rise and fall (DQ 0) | 45; 176, 0; 40, 40 | 53; 162, 0; 49, 50 | 38; 147, 1; 40, 40 | | lane (logic on the model) |
+| Estimated margin at 1e-12, worst slicer of the byte | | 0.213 UI (unmet), 98 mV | | 0.25 UI and 60 mV at slow | model |
 | Worst-case eye at the far-end pad (peak distortion) | | 91 mV, 0.598 UI | | | model |
 | Calibrated swing into 50 ohm | 400.6 mV | 406.7 mV | 403.2 mV | 400 mV within 8% | swing |
 | Level asymmetry against VDDQ - 200 mV | 0.6 mV | 6.7 mV | 3.2 mV | 20 mV | swing |
@@ -73,11 +74,11 @@ the lane compares the bits that it simulated and no more.
 | Strobe delay range, one polarity | 1628 ps | 2090 ps | 1305 ps | 700 ps (1260 ps for one UI and a window) | strobe |
 | Strobe clock duty at the slicers, every code and polarity | 52.2 to 52.6% | 52.6 to 53.9% | 51.0 to 51.3% | 40 to 60% | strobe |
 | Runts in the code walk (clk, clk_b, strobe dividers) | 0 | 0 | 0 | 0 | strobe |
-| Slicer offset at the pad after training, worse slicer | 0.76 to 3.42 mV in 9 samples; sample 6 not measured | | | 12 mV | offset (10 mismatch samples) |
+| Slicer offset at the pad after training, worse slicer | 1.01 to 5.07 mV in 9 samples; sample 2 not measured | | | 12 mV | offset (10 mismatch samples) |
 | Serializer input-to-select margin | 289 ps | 231 ps | 223 ps | 150 ps | serializer_timing |
 | Serializer output UI error | 0.67% | 1.17% | 1.22% | 2% | serializer_timing |
-| Deserializer setup, 10 mV at the slicer | 362 ps | 289 ps | 419 ps | 150 ps | deserializer_timing |
-| Deserializer hold, 10 mV at the slicer | 168 ps | 226 ps | 125 ps (unmet) | 150 ps | deserializer_timing |
+| Deserializer setup, 10 mV at the slicer | 298 ps | 188 ps | 379 ps | 150 ps | deserializer_timing |
+| Deserializer hold, 10 mV at the slicer | 277 ps | 377 ps | 204 ps | 150 ps | deserializer_timing |
 | Dividers out of phase after reset | 0 of 5 | 0 of 5 | 0 of 5 | 0 | dividers |
 | ck800 duty error | 0.09% | 0.57% | 0.11% | 2% | dividers |
 | Vref ladder current | 77 uA | 64 uA | 94 uA | 100 uA | vref_taps |
@@ -85,11 +86,13 @@ the lane compares the bits that it simulated and no more.
 | Smallest margin at the logic's trained point (model) | 0.449 UI, 48 mV | 0.241 UI, 106 mV | 0.513 UI, 59 mV | | logic |
 
 The lane, model, strobe, offset, logic and review figures are from one whole `signoff run
-signoff/murva.toml` on a clean clone, through `.ci/run` (the CI run of this tree). The Vref taps
+signoff/murva.toml` on a clean clone of commit 2f6eba2, through `.ci/run`. The Vref taps
 (20 and 528 mV below VDDQ scaled to 1.8 V, 4 mV steps) and the pad capacitance (250 fF) are in the
-same run. The other seven slicer pairs of the byte load the strobe clock as their measured
-clock-pin charge (12.6 fF and 12.9 fF a pair), because ngspice's netlist expansion grows with the
-square of the device count. The worst slicer at the logic's trained point on the tt model has
+same run. The other seven slicer pairs of the byte load the strobe clock as a fixed clock-pin
+charge (12.6 fF and 12.9 fF a pair), because ngspice's netlist expansion grows with the square
+of the device count. That charge was measured on the schematic pair, and the drawn pair takes
+28.9 and 27.5 fF, so the strobe clock tree is still loaded too lightly in the lane and the strobe
+bench (listed in `signoff/pending`). The worst slicer at the logic's trained point on the tt model has
 48 mV of vertical margin; the margin rows are set at slow, where it is 106 mV.
 
 ![Far-end eyes of the lane](doc/eyes.png)
@@ -97,6 +100,18 @@ square of the device count. The worst slicer at the logic's trained point on the
 ![Statistical eye of the model at slow](doc/margin_slow.png)
 
 ![Channel loss and crosstalk](doc/channel_loss.png)
+
+The channel is the project's own RLGC model: 5.0 dB of loss and -30.0 dB of far-end crosstalk at
+800 MHz between 50 ohm ports, 50 ohm and 500 ps within 3% from 10 MHz to 1.6 GHz
+(``tests/test_channel.py``, ngspice .ac). Because 5 dB at 800 MHz on a 500 ps line with a physical
+internal inductance needs 56.5 ohm of series resistance, the line behaves as an RC line at low
+frequency, and with the open near end of the current driver its ISI spans several UI. That costs
+the lane about 40 mV of eye at slow, and the slow eye rows are not met (doc/design_notes.rst,
+Lane).
+
+What is not met or not built yet is listed in `signoff/pending`, with the best figure and the
+attempts. The reset release in the transistor lane is still a pair of bench flops, because the
+lane does not co-simulate the RTL.
 
 ## Drawn slicer pair
 
@@ -121,26 +136,15 @@ of wiring and each input-pair drain 4.9 fF, above the 3 fF and 1.5 fF aimed at (
 
 ![Drawn slicer pair](doc/slicer_pair_layout.png)
 
-The channel is the project's own RLGC model: 5.0 dB of loss and -30.0 dB of far-end crosstalk at
-800 MHz between 50 ohm ports, 50 ohm and 500 ps within 3% from 10 MHz to 1.6 GHz
-(``tests/test_channel.py``, ngspice .ac). Because 5 dB at 800 MHz on a 500 ps line with a physical
-internal inductance needs 56.5 ohm of series resistance, the line behaves as an RC line at low
-frequency, and with the open near end of the current driver its ISI spans several UI. That costs
-the lane about 40 mV of eye at slow, and the slow eye rows are not met (doc/design_notes.rst,
-Lane).
-
-What is not met or not built yet is listed in `signoff/pending`, with the best figure and the
-attempts. The reset release in the transistor lane is still a pair of bench flops, because the
-lane does not co-simulate the RTL.
-
 ## CPU time
 
 One lane corner costs about 35 CPU minutes: the block runs (the strobe table alone about 10),
 the model and the logic's training (about a minute), and the transistor lane of 144 bits with
-`.options klu` (about 20); in the CI run each lane corner took 35 to 40 minutes beside the other
-benches. The strobe bench's code walk took 55 to 63 minutes a corner there and is
-the longest path of CI. The whole CI run took 75 minutes of wall time on 8 cores (4505 s, of which 14 minutes
-rerun the three planted faults), against its 30-minute aim; the strobe walk's cost is listed in
+`.options klu` (about 20). In the CI run of 2f6eba2 each lane corner took 29 to 35 minutes of wall
+time beside the other benches, and the strobe bench's code walk 42 to 44 minutes a corner, which
+is the longest path of CI. The whole CI run took 64 minutes of wall time on 8 cores (3848 s, of
+which 14 minutes rerun the three planted faults of the models configuration and under a minute
+checks the drawn slicer pair), against its 30-minute aim; the strobe walk's cost is listed in
 `signoff/pending`.
 
 ## Crossed corners
