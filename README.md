@@ -101,6 +101,9 @@ bench (listed in `signoff/pending`). The worst slicer at the logic's trained poi
 
 ![Channel loss and crosstalk](doc/channel_loss.png)
 
+The eyes are drawn by `murva/plot_eye.py` from the lane folders of the CI run of 2f6eba2, and the
+statistical eye by `murva/plot_margin.py` from that run's model bench parameters at slow.
+
 The channel is the project's own RLGC model: 5.0 dB of loss and -30.0 dB of far-end crosstalk at
 800 MHz between 50 ohm ports, 50 ohm and 500 ps within 3% from 10 MHz to 1.6 GHz
 (``tests/test_channel.py``, ngspice .ac). Because 5 dB at 800 MHz on a 500 ps line with a physical
