@@ -87,6 +87,19 @@ proc m2v {u y1 y2} {lvp metal2 $u $y1 $y2 0.14}
 proc m3v {u y1 y2} {lvp metal3 $u $y1 $y2 0.3}
 proc m3 {u1 u2 y} {lhp metal3 $u1 $u2 $y 0.3}
 proc m4v {u y1 y2} {lvp metal4 $u $y1 $y2 0.3}
+# Two nets swap tracks on the axis: one jumps from ya to yb on metal2, the other crosses over it
+# on metal3, so that each net is the mirror image of the other
+proc axis_crossing {left right ya yb} {
+    m2 [expr {-$left}] 0 $ya
+    m2v 0 $ya $yb
+    m2 0 $right $yb
+    m2 [expr {-$right}] -0.45 $yb
+    m2 0.45 $left $ya
+    lvia2 -0.45 $yb
+    lvia2 0.45 $ya
+    lvp metal3 -0.45 $ya $yb 0.33
+    m3 -0.45 0.45 $ya
+}
 # Strap between two strips, as tall as a via pad on it
 proc strap {u1 u2 y} {lh metal1 $u1 $u2 $y 0.32}
 
@@ -228,16 +241,8 @@ proc strongarm {half} {
     lvia1 3.155 $quad_low h
     lvia1 -2.445 $quad_low h
     lvia1 2.445 $quad_high h
-    m2 -3.155 0 $quad_high
-    m2v 0 $quad_low $quad_high
-    m2 0 3.155 $quad_low
     # ref_side's tracks reach as far out as din_side's, so that the two nets are mirror images
-    m2 -3.155 -0.45 $quad_low
-    m2 0.45 3.155 $quad_high
-    lvia2 -0.45 $quad_low
-    lvia2 0.45 $quad_high
-    lvp metal3 -0.45 $quad_low $quad_high 0.33
-    m3 -0.45 0.45 $quad_high
+    axis_crossing 3.155 3.155 $quad_high $quad_low
 
     # Tail devices: VSS strips to the rail
     foreach u {-0.78 0.78} {
@@ -311,15 +316,7 @@ proc strongarm {half} {
     lvia1 3.4 $track_low h
     lvia1 -2.2 $track_high h
     lvia1 2.2 $track_high h
-    m2 -3.4 0 $track_low
-    m2v 0 $track_low $track_high
-    m2 0 2.2 $track_high
-    m2 -2.2 -0.45 $track_high
-    m2 0.45 3.4 $track_low
-    lvia2 -0.45 $track_high
-    lvia2 0.45 $track_low
-    lvp metal3 -0.45 $track_low $track_high 0.33
-    m3 -0.45 0.45 $track_low
+    axis_crossing 3.4 2.2 $track_low $track_high
 
     # set and reset: the inverter's drains meet on a riser beside it, away from its own gate
     # link, which carries out_n. The riser takes the pull-down's gate from the channel and the
