@@ -100,6 +100,14 @@ proc axis_crossing {left right ya yb} {
     lvp metal3 -0.45 $ya $yb 0.33
     m3 -0.45 0.45 $ya
 }
+# Drain strips joined at each level to a metal3 riser beside them
+proc drain_jogs {drain u levels} {
+    foreach y $levels {
+        lvia1 $drain $y
+        m2 $drain $u $y
+        lvia2 $u $y
+    }
+}
 # Strap between two strips, as tall as a via pad on it
 proc strap {u1 u2 y} {lh metal1 $u1 $u2 $y 0.32}
 
@@ -304,11 +312,7 @@ proc strongarm {half} {
     foreach sign {-1 1} {
         set drain [expr {$sign * 2.42}]
         set u [expr {$sign * 2.9}]
-        foreach y [list $drain_n $p1_trunk] {
-            lvia1 $drain $y
-            m2 $drain $u $y
-            lvia2 $u $y
-        }
+        drain_jogs $drain $u [list $drain_n $p1_trunk]
         m3v $u $drain_n $p1_trunk
         lvia2 $u $track_low
     }
@@ -324,11 +328,7 @@ proc strongarm {half} {
     foreach sign {-1 1} {
         set drain [expr {$sign * 3.18}]
         set u [expr {$sign * 4.0}]
-        foreach y [list $strap $p1_set] {
-            lvia1 $drain $y
-            m2 $drain $u $y
-            lvia2 $u $y
-        }
+        drain_jogs $drain $u [list $strap $p1_set]
         lvp metal3 $u $gap $p1_set 0.33
         lvia2 $u $track_set
         set pull_down [expr {$sign * 4.6}]
