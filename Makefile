@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel layout layout-plot lane logic test clean crossed crossed-renew stated
+.PHONY: all deps netlists channel layout layout-plot lane logic margin-scan-plot test clean crossed crossed-renew stated
 
 all: deps netlists channel layout
 
@@ -48,6 +48,12 @@ lane: all
 
 logic:
 	signoff sim signoff/murva.toml logic --corner tt
+
+# the slow margin scan of the last logic bench run against the stated slow model
+SCAN_RUN ?= build/signoff/logic/logic/scan_slow
+
+margin-scan-plot: | build/.deps
+	$(PYTHON) -m murva.plot_scan $(SCAN_RUN) --output doc/margin_scan_slow.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

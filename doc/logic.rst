@@ -36,6 +36,8 @@ Modules
      - rxd pairs at strobe/4 into 16-bit words at ck100, one FIFO per DQ with one shared start
    * - word_alignment
      - bit and word alignment against the transmitted PRBS15
+   * - margin_scan
+     - error map of one slicer over every Vref and delay code, with a four-entry result FIFO
    * - synchronizer, reset_sync
      - two-flop synchroniser and reset release
 
@@ -160,6 +162,31 @@ Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written t
    * - 0x40 + DQ
      - alignment
      - word delay (bits 7:4) and bit shift (bits 3:0)
+   * - 0x50
+     - scan control
+     - write: bit 0 start, bit 1 stop; read: bit 0 busy, bit 1 done, bit 2 refused, bit 3 stalled,
+       bits 6:4 results waiting
+   * - 0x51
+     - scan slicer
+     - slicer scanned, 2 x DQ + edge (0)
+   * - 0x52
+     - scan words
+     - words counted a point, 8 bits of the slicer each (16)
+   * - 0x53, 0x54
+     - scan delay range
+     - first and last delay code (0, 335)
+   * - 0x55, 0x56
+     - scan Vref range
+     - first and last Vref code (0, 127)
+   * - 0x57
+     - scan saved code
+     - {polarity, delay code} saved at the start and written back at the end
+   * - 0x58
+     - scan point
+     - delay code (bits 15:7) and Vref code (bits 6:0) of the oldest result
+   * - 0x59
+     - scan errors
+     - bit 15 a result is waiting, bits 9:0 its error count (saturating at 1023); a write drops it
 
 Calibration
 -----------
@@ -213,6 +240,37 @@ After training every DQ sends the same PRBS15. Each DQ's received stream is comp
 words sent, at every bit shift of a 32-bit window and every word delay from 0 to 15, four words a
 candidate. A DQ that matches nowhere sets align_fail, and DQ matching at different word delays
 set align_skew, which is what a FIFO starting a word late looks like.
+
+Margin scan
+-----------
+
+The margin scan maps the errors of one slicer over a rectangle of Vref codes and strobe delay
+codes at the trained polarity, by default every Vref code (0 to 127) against every delay code
+(0 to 335). A write of 1 to 0x50 starts it in mission; in any other step the start is refused
+and status bit refused is set. During the scan every DQ sends its training PRBS7 in place of the
+core words, rx_valid stays low, the mission error counts stop and the manual delay load is
+ignored. The scanned slicer's Vref line follows the scan, and the other fifteen keep their
+trained codes.
+
+Delay is the outer loop. Each delay code starts with a write through strobe_control, so the
+dividers and both sides of every FIFO are held in reset while the lines move and a tap boundary
+is crossed in two writes, as in training. The Vref codes of that delay then follow one by one. A
+point is counted under the rules of training: no sooner than two words after the FIFOs restart
+and vref_settle clocks (150 ns) after the Vref write. Its error count is the checker's errors of
+the scanned slicer summed over the set number of words, 16 words (128 bits of the slicer) by
+default, and saturates at 1023.
+
+Each point goes into a four-entry FIFO as {delay code, Vref code, errors}. The oldest entry is
+read at 0x58 and 0x59 and dropped by a write to 0x59, because the register port has no read
+strobe. A full FIFO holds the scan before its next point, so no point is ever lost, and status
+bit stalled shows that it waited. After the last point, or on a write of 2 to 0x50, the saved
+delay code is written back and the Vref line is returned to the trained code. Once the FIFOs
+have restarted and the Vref has settled, busy falls, done is set and the byte is back in
+mission. A start of the sequencer during a scan ends the scan at once, since training reloads
+every code.
+
+A point costs about 33 clocks (334 ns), so the whole map of 43008 points is about 14.4 ms of
+simulated time. The block is 243 flops after Yosys (``proc; opt; techmap``), 104 of them the FIFO.
 
 Testbench
 ---------

@@ -92,6 +92,16 @@ module murva_byte #(
   logic [7:0]       locked;
   logic [10:0]      flags_seen;
 
+  logic [15:0]      scan_read_data;
+  logic             scan_active;
+  logic             scan_load;
+  logic [9:0]       scan_code;
+  logic [3:0]       scan_slicer;
+  logic             scan_override;
+  logic [6:0]       scan_vref;
+  logic             scan_counting;
+  logic [1:0]       pattern_mode;
+
   // RESETS
   reset_sync reset100 (.clk(ck100), .rst_n(rst_n), .rst_n_out(rst100_n));
   reset_sync reset200 (.clk(ck200), .rst_n(rst_n), .rst_n_out(rst200_n));
@@ -109,12 +119,12 @@ module murva_byte #(
     .drive_code(drive_code), .flip_low(flip_low), .flip_swapped(flip_swapped),
     .delay_code(applied_code), .window_low(window_low), .window_high(window_high),
     .vref_edge(vref_edge), .slicer_dead(slicer_dead), .vref(vref), .errors(checker_errors),
-    .count_now(check_enable && received_valid && step == 3'd5), .shift(shift),
-    .word_delay(word_delay), .underflow(underflow)
+    .count_now(check_enable && received_valid && step == 3'd5 && !scan_active), .shift(shift),
+    .word_delay(word_delay), .underflow(underflow), .scan_data(scan_read_data)
   );
 
   sequencer steps (
-    .clk(ck100), .rst_n(rst100_n), .start(start), .manual_load(manual_load),
+    .clk(ck100), .rst_n(rst100_n), .start(start), .manual_load(manual_load && !scan_active),
     .manual_delay(manual_delay), .reset_limit(reset_limit), .cal_limit(cal_limit),
     .train_limit(train_limit), .align_limit(align_limit),
     .strobe_ready(strobe_ready), .rx_valid(received_valid),
@@ -148,8 +158,8 @@ module murva_byte #(
 
   // STROBE
   strobe_control #(.TAPS(TAPS), .SELECTORS(SELECTORS)) strobe (
-    .clk(ck100), .rst_n(rst100_n), .load(sequencer_load | training_load),
-    .delay_code(training_load ? training_code : sequencer_code), .settle_cycles(strobe_settle),
+    .clk(ck100), .rst_n(rst100_n), .load(sequencer_load | training_load | scan_load),
+    .delay_code(scan_load ? scan_code : training_load ? training_code : sequencer_code), .settle_cycles(strobe_settle),
     .sel_even(sel_even), .sel_odd(sel_odd), .wb(wb), .pol(pol), .strobe_rst_n(strobe_rst_n),
     .ready(strobe_ready), .applied_code(applied_code)
   );
@@ -166,30 +176,43 @@ module murva_byte #(
     .window_high(window_high)
   );
 
+  // MARGIN SCAN
+  margin_scan #(.TAPS(TAPS)) scan (
+    .clk(ck100), .rst_n(rst100_n), .address(reg_address), .write(reg_write),
+    .write_data(reg_write_data), .read_data(scan_read_data), .mission(step == 3'd5),
+    .applied_code(applied_code), .vref_settle(vref_settle), .strobe_ready(strobe_ready),
+    .rx_valid(received_valid), .errors(checker_errors), .active(scan_active),
+    .delay_load(scan_load), .delay_code(scan_code), .slicer(scan_slicer),
+    .vref_override(scan_override), .vref_code(scan_vref), .counting(scan_counting)
+  );
+
   for (genvar dq = 0; dq < 8; dq++) begin : vref_lines
-    assign vref_code_rise[dq] = vref[2 * dq];
-    assign vref_code_fall[dq] = vref[2 * dq + 1];
+    assign vref_code_rise[dq] = (scan_override && scan_slicer == 4'(2 * dq)) ? scan_vref : vref[2 * dq];
+    assign vref_code_fall[dq] = (scan_override && scan_slicer == 4'(2 * dq + 1)) ? scan_vref : vref[2 * dq + 1];
   end
 
   // TRANSMIT
   // Generators reload on every mode change: their own seeds for training, one shared seed for
-  // alignment, so that every DQ then carries the reference.
+  // alignment, so that every DQ then carries the reference. A margin scan sends the training
+  // pattern in place of the mission words.
+  assign pattern_mode = scan_active ? 2'd0 : transmit_mode;
+
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) mode_seen <= 2'd0;
-    else           mode_seen <= transmit_mode;
+    else           mode_seen <= pattern_mode;
   end
 
   for (genvar dq = 0; dq < 8; dq++) begin : transmit
     prbs_generator #(.RESET_SEED({7'(dq + 1), 8'ha5})) generator (
-      .clk(ck100), .rst_n(rst100_n), .long_sequence(transmit_mode == 2'd1),
-      .load(mode_seen != transmit_mode),
-      .seed(transmit_mode == 2'd1 ? 15'h2b5d : {7'(dq + 1), 8'ha5}), .word(generated[dq])
+      .clk(ck100), .rst_n(rst100_n), .long_sequence(pattern_mode == 2'd1),
+      .load(mode_seen != pattern_mode),
+      .seed(pattern_mode == 2'd1 ? 15'h2b5d : {7'(dq + 1), 8'ha5}), .word(generated[dq])
     );
   end
 
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) sent <= '0;
-    else           sent <= (transmit_mode == 2'd2) ? tx_word : generated;
+    else           sent <= (pattern_mode == 2'd2) ? tx_word : generated;
   end
 
   serializer transmit_words (
@@ -211,11 +234,11 @@ module murva_byte #(
       assign fall_bits[index] = received[dq][2 * index];
     end
     prbs_checker rise (
-      .clk(ck100), .rst_n(rst100_n), .long_sequence(transmit_mode == 2'd1), .valid(received_valid),
+      .clk(ck100), .rst_n(rst100_n), .long_sequence(pattern_mode == 2'd1), .valid(received_valid),
       .bits(rise_bits), .errors(checker_errors[2 * dq])
     );
     prbs_checker fall (
-      .clk(ck100), .rst_n(rst100_n), .long_sequence(transmit_mode == 2'd1), .valid(received_valid),
+      .clk(ck100), .rst_n(rst100_n), .long_sequence(pattern_mode == 2'd1), .valid(received_valid),
       .bits(fall_bits), .errors(checker_errors[2 * dq + 1])
     );
   end
@@ -234,7 +257,7 @@ module murva_byte #(
       rx_valid <= 1'b0;
     end else begin
       rx_word  <= aligned;
-      rx_valid <= received_valid && step == 3'd5;
+      rx_valid <= received_valid && step == 3'd5 && !scan_active;
     end
   end
 

@@ -46,7 +46,8 @@ module registers (
   input  logic             count_now,
   input  logic [7:0][3:0]  shift,
   input  logic [7:0][3:0]  word_delay,
-  input  logic [7:0]       underflow
+  input  logic [7:0]       underflow,
+  input  logic [15:0]      scan_data        // the margin scan's register at address
 );
 
   logic [10:0]       flags_held;
@@ -59,6 +60,7 @@ module registers (
   // 0x10 manual delay 0x11-0x14 time-outs 0x15 strobe settle 0x16 Vref settle
   // 0x17 calibration settle 0x18 coarse start 0x19 coarse step 0x1a, 0x1b shortest windows
   // 0x20 + slicer Vref code, 0x30 + slicer error count, 0x40 + DQ alignment
+  // 0x50 to 0x5f margin scan, decoded by the scan itself
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start         <= 1'b0;
@@ -165,6 +167,7 @@ module registers (
         4'h2: read_data <= {9'd0, vref[address[3:0]]};
         4'h3: read_data <= error_count[address[3:0]];
         4'h4: read_data <= address[3] ? 16'h0000 : {8'd0, word_delay[address[2:0]], shift[address[2:0]]};
+        4'h5: read_data <= scan_data;
         default: read_data <= 16'h0000;
       endcase
     end

@@ -84,6 +84,28 @@ def test_training_finds_the_known_centre(icarus):
     assert result["loopback_latency"] is not None
 
 
+def test_scan_maps_the_known_corner_of_the_eye(icarus):
+    """DQ 2's fall slicer passes at codes up to 150 and Vref codes 30 to 66 of the stand-in."""
+    runner, folder = icarus
+    case = {"name": "scan_double", "corner": "tt", "model": "tests.link_double", "slicer": 5, "words": 4,
+            "delay_codes": [148, 152], "vref_codes": [64, 69], "early_start": True}
+    result = training.run_case(runner, folder, case, "scan_case")
+    assert result["early_status"] & 0x7 == 0x4
+    scan = result["scan"]
+    assert scan["status"] == {"busy": 0, "done": 1, "refused": 0, "stalled": 0}
+    assert [point[:2] for point in scan["points"]] == [[delay, level] for delay in range(148, 153)
+                                                       for level in range(64, 70)]
+    failing = [point for point in scan["points"] if point[0] > 150 or point[1] > 66]
+    assert [point for point in scan["points"] if point[2] == 0] == [
+        [delay, level, 0] for delay in range(148, 151) for level in range(64, 67)]
+    # half the 32 bits of a point are wrong outside the eye
+    assert 12 * len(failing) < sum(point[2] for point in failing) < 20 * len(failing)
+    assert scan["after"]["delay_code"] == result["delay_code"] and scan["after"]["step"] == 5
+    assert scan["after"]["vref_lines"] == scan["before_vref_lines"]
+    assert scan["after"]["loopback_latency"] == result["loopback_latency"]
+    assert result["rules"]["s2"] == 0 and result["rules"]["r8"] == 0 and result["rules"]["early_count"] == 0
+
+
 def test_rule_monitors_count_forced_violations(icarus):
     runner, folder = icarus
     counts = training.run_case(runner, folder, {"name": "rules"}, "rules_case")["counts"]

@@ -111,10 +111,11 @@ class Rules:
                 self.note(f"R8: odd selector moved with weights {weights:#06x} -> {new_weights:#06x}")
             last = now
 
-    async def counting(self):
+    async def counting(self, signal=None):
         dut = self.dut
+        signal = dut.dut.training.counting if signal is None else signal
         while True:
-            await RisingEdge(dut.dut.training.counting)
+            await RisingEdge(signal)
             now = cocotb.utils.get_sim_time("ns")
             if now < self.last_stale:
                 self.early_count += 1
@@ -259,19 +260,8 @@ async def mission_loopback(dut, words=24, seed=7):
     return None
 
 
-@cocotb.test()
-async def training_case(dut):
-    """One case of calibration, training, alignment and mission on a corner's model."""
-    params = case_params()
-    rules = Rules(dut)
-    trace = plant.TraceWriter(CASE["trace"]) if CASE.get("trace") else None
-    link_plant = Plant(dut, params, rules, trace)
-    await reset(dut)
-    cocotb.start_soon(rules.strobe_writes())
-    cocotb.start_soon(rules.counting())
-    cocotb.start_soon(link_plant.comparator_loop())
-    cocotb.start_soon(link_plant.run())
-
+async def train_byte(dut, params):
+    """Training settings and start through the register port; returns the step reached."""
     # an eighth of a UI is the shortest delay window taken; the short line of the range-end case
     # spreads half a UI over every code
     coarse_step = plant.quarter_ui_codes(params.strobe_delay)
@@ -283,8 +273,11 @@ async def training_case(dut):
     await write_register(dut, 0x1A, delay_minimum)
     await write_register(dut, 0x00, 1)
     step = await wait_finished(dut, CASE.get("cycles", 200000))
+    return step, {"case": CASE["name"], "step": step, "coarse_step": coarse_step, "delay_minimum": delay_minimum}
 
-    result = {"case": CASE["name"], "step": step, "coarse_step": coarse_step, "delay_minimum": delay_minimum}
+
+async def read_training(dut, link_plant, step, result):
+    """Flags, codes and the model's view of the trained point, read through the register port."""
     flags = await read_register(dut, 0x02)
     result["flags"] = {name: (flags >> bit) & 1 for bit, name in enumerate(FLAG_NAMES)}
     result["drive_code"] = await read_register(dut, 0x04)
@@ -318,6 +311,25 @@ async def training_case(dut):
         result["margin_ui"] = [float(margin[0]) for margin in margins]
         result["margin_mv"] = [1e3 * float(margin[1]) for margin in margins]
         result["loopback_latency"] = await mission_loopback(dut)
+    result["vref_lines"] = [int(dut.vref_code_rise.value), int(dut.vref_code_fall.value)]
+    return result
+
+
+@cocotb.test()
+async def training_case(dut):
+    """One case of calibration, training, alignment and mission on a corner's model."""
+    params = case_params()
+    rules = Rules(dut)
+    trace = plant.TraceWriter(CASE["trace"]) if CASE.get("trace") else None
+    link_plant = Plant(dut, params, rules, trace)
+    await reset(dut)
+    cocotb.start_soon(rules.strobe_writes())
+    cocotb.start_soon(rules.counting())
+    cocotb.start_soon(link_plant.comparator_loop())
+    cocotb.start_soon(link_plant.run())
+
+    step, result = await train_byte(dut, params)
+    result = await read_training(dut, link_plant, step, result)
     result["rules"] = {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8, "early_count": rules.early_count,
                        "messages": rules.messages}
     result["transmit"] = {"checked": link_plant.tx_checked, "errors": link_plant.tx_errors,
@@ -326,6 +338,97 @@ async def training_case(dut):
     if trace is not None:
         trace.close()
         result["trace_rows"] = trace.rows
+    save(result)
+
+
+# MARGIN SCAN REGISTERS
+SCAN_CONTROL, SCAN_SLICER, SCAN_WORDS = 0x50, 0x51, 0x52
+SCAN_DELAY_FIRST, SCAN_DELAY_LAST, SCAN_VREF_FIRST, SCAN_VREF_LAST = 0x53, 0x54, 0x55, 0x56
+SCAN_POINT, SCAN_ERRORS = 0x58, 0x59
+SCAN_BUSY, SCAN_DONE, SCAN_REFUSED, SCAN_STALLED = 1, 2, 4, 8
+SCAN_CYCLES_A_POINT = 400         # ck100 cycles allowed a point before the bench gives up
+SCAN_POLL_NS = 100
+
+
+def weakest_slicer(result):
+    """The slicer with the least time margin at the trained point, the lower number on a tie."""
+    margins = result["margin_ui"]
+    return min(range(16), key=lambda slicer: (margins[slicer], slicer))
+
+
+async def read_scan(dut, points):
+    """Pop every result of the running scan through the register port until it reports done."""
+    found = []
+    for _ in range(points * SCAN_CYCLES_A_POINT // 3):
+        head = await read_register(dut, SCAN_ERRORS)
+        if head >> 15:
+            point = await read_register(dut, SCAN_POINT)
+            await write_register(dut, SCAN_ERRORS, 1)
+            found.append([point >> 7, point & 0x7F, head & 0x3FF])
+            continue
+        status = await read_register(dut, SCAN_CONTROL)
+        if not status & SCAN_BUSY and not (status >> 4) & 7:
+            return found, status
+        # a point takes at least 300 ns, so one wait in place of many polls keeps the bench fast
+        await Timer(SCAN_POLL_NS, "ns")
+    return found, await read_register(dut, SCAN_CONTROL)
+
+
+@cocotb.test()
+async def scan_case(dut):
+    """Training on a corner's model, then the margin scan of one slicer through the register port."""
+    params = case_params()
+    rules = Rules(dut)
+    link_plant = Plant(dut, params, rules)
+    await reset(dut)
+    cocotb.start_soon(rules.strobe_writes())
+    cocotb.start_soon(rules.counting())
+    cocotb.start_soon(rules.counting(dut.dut.scan.counting))
+    cocotb.start_soon(link_plant.comparator_loop())
+    cocotb.start_soon(link_plant.run())
+
+    if CASE.get("early_start"):
+        await write_register(dut, SCAN_CONTROL, 1)
+        result_early = await read_register(dut, SCAN_CONTROL)
+    step, result = await train_byte(dut, params)
+    result = await read_training(dut, link_plant, step, result)
+    if CASE.get("early_start"):
+        result["early_status"] = result_early
+    if step == STEP_MISSION:
+        slicer = CASE.get("slicer")
+        if slicer is None:
+            slicer = weakest_slicer(result)
+        delays = CASE.get("delay_codes", [0, strobe.CODES - 1])
+        levels = CASE.get("vref_codes", [0, plant.VREF_CODES - 1])
+        words = CASE.get("words", 16)
+        result["scan"] = scan = {"slicer": slicer, "dq": slicer // 2, "edge": slicer % 2, "words": words,
+                                 "bits_per_point": 8 * words, "delay_codes": delays, "vref_codes": levels,
+                                 "trained_vref_code": (result["vref_rise"], result["vref_fall"])[slicer % 2][slicer // 2],
+                                 "start_us": cocotb.utils.get_sim_time("ns") / 1000}
+        for address, value in ((SCAN_SLICER, slicer), (SCAN_WORDS, words), (SCAN_DELAY_FIRST, delays[0]),
+                               (SCAN_DELAY_LAST, delays[1]), (SCAN_VREF_FIRST, levels[0]),
+                               (SCAN_VREF_LAST, levels[1])):
+            await write_register(dut, address, value)
+        await write_register(dut, SCAN_CONTROL, 1)
+        expected = (delays[1] - delays[0] + 1) * (levels[1] - levels[0] + 1)
+        scan["points"], status = await read_scan(dut, expected)
+        scan["status"] = {"busy": status & SCAN_BUSY, "done": int(bool(status & SCAN_DONE)),
+                          "refused": int(bool(status & SCAN_REFUSED)), "stalled": int(bool(status & SCAN_STALLED))}
+        scan["end_us"] = cocotb.utils.get_sim_time("ns") / 1000
+
+        # trained codes and mission after the scan
+        for _ in range(40):
+            await FallingEdge(dut.ck100)
+        delay = await read_register(dut, 0x06)
+        scan["after"] = {"step": int(dut.dut.step.value), "polarity": delay >> 9, "delay_code": delay & 0x1FF,
+                         "vref_lines": [int(dut.vref_code_rise.value), int(dut.vref_code_fall.value)],
+                         "loopback_latency": await mission_loopback(dut)}
+        scan["before_vref_lines"] = result.get("vref_lines")
+    result["rules"] = {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8, "early_count": rules.early_count,
+                       "messages": rules.messages}
+    result["transmit"] = {"checked": link_plant.tx_checked, "errors": link_plant.tx_errors,
+                          "dqs_errors": link_plant.dqs_errors}
+    result["sim_time_us"] = cocotb.utils.get_sim_time("ns") / 1000
     save(result)
 
 
