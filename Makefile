@@ -49,8 +49,8 @@ lane: all
 logic:
 	signoff sim signoff/murva.toml logic --corner tt
 
-# the slow margin scan of the last logic bench run against the stated slow model
-SCAN_RUN ?= build/signoff/logic/logic/scan_slow
+# the slow margin scan of the last `make logic` run against the stated slow model
+SCAN_RUN ?= build/signoff/murva.sim.logic/spec/logic/tt/logic/scan_slow
 
 margin-scan-plot: | build/.deps
 	$(PYTHON) -m murva.plot_scan $(SCAN_RUN) --output doc/margin_scan_slow.png

@@ -317,12 +317,63 @@ Testbench
        512 clocks: each sets its own time-out flag alone and stops the byte
    * - reset
      - no output X or Z after reset (Icarus starts every flop at X)
+   * - scan_slow
+     - the margin scan of the slicer with the least time margin at the trained point, on the slow
+       model, judged as below
 
 On every change of the strobe lines the bench checks that the dividers and both FIFO sides are
 held (S2) and that a selector moves only while its weights are zero and alone (R8). It also
-checks that counting never starts before the last random word after a restart, and that the
-transmitted streams keep the PRBS7 recurrence. The good tt case writes the codes against time to
-``trace.csv`` in its run folder.
+checks that counting, of training or of the scan, never starts before the last random word after
+a restart, and that the transmitted streams keep the PRBS7 recurrence. The good tt case writes
+the codes against time to ``trace.csv`` in its run folder.
+
+The bench runs up to three simulations at once (``MURVA_LOGIC_JOBS`` sets fewer). The scan is
+split into three delay ranges (0 to 111, 112 to 223, 224 to 335), each in its own simulation
+that calibrates and trains the byte from the same seed and then scans its range through the
+register port. The parts must reach the same drive code, trained point and slicer. The scanned
+slicer is the one with the least time margin at 1e-12 at the trained point in the model, because
+time is the tighter axis at slow. The map is judged against the model's error map of the same
+slicer and polarity at the calibrated drive code:
+
+- every point of the 336 x 128 is present exactly once (``murva.scan_map.read``)
+- the trained point passes
+- every point of the model's 1e-12 region through the trained point lies in the passing piece
+  (eight-connected) that holds the trained point
+- no point passes where the model's rate is 0.2 or more, and none fails where it is below 1e-12
+- the scan ends with done and neither refused nor busy, the trained delay code, polarity and Vref
+  lines are back, the byte is in mission and the mission words come back at the latency found
+  before the scan
+- no S2, R8 or early-count violation
+
+The passing region of a scan over 336 codes is not one piece. Every other bit of a PRBS is the
+same PRBS, so a slicer's checker also passes one UI either side of the trained eye, and lucky
+passes at the edges form small islands. The judgement therefore asks for the piece through the
+trained point and checks it against the model's contour. The map goes to ``scan_slow`` in the
+run folder as ``margin_scan.csv`` and ``margin_scan.json``, and ``make margin-scan-plot`` draws
+it over the model's 1e-12 contour into ``doc/margin_scan_slow.png`` (``SCAN_RUN`` names another
+run folder).
+
+One scan alone runs with
+
+.. code-block:: sh
+
+   python3 benches/logic/run.py --scan CORNER --dq N --edge rise|fall --out DIR [--jobs 1..3] [--words N]
+
+It trains on that corner's stated model, scans the slicer in ``--jobs`` delay ranges side by side
+and writes the two files into DIR with the same judgement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - File
+     - Contents
+   * - margin_scan.csv
+     - ``delay_code,vref_code,bits,errors``, one row a point, at the trained polarity
+   * - margin_scan.json
+     - corner, dq, edge, polarity, trained_delay_code, trained_vref_code, bits_per_point,
+       delay_codes, vref_codes, sim_time_us (the scan's simulated time summed over its parts),
+       and also training_sim_time_us, drive_code and processes
 
 ``murva.training.train(params, folder, seed)`` runs the same good case on the model built from
 any Params and raises if the simulation fails or the training flags an error.

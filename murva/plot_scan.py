@@ -28,8 +28,9 @@ def plot(scan, model_log_rate, output):
     measured = scan.log_rate()
     floor = math.log10(0.5 / meta["bits_per_point"])
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=80)
-    shade = axes.pcolormesh(scan.delay_codes, scan.vref_codes, measured.T, shading="nearest", cmap="viridis",
-                            vmin=floor, vmax=0, rasterized=True)
+    # eight colour steps keep the noisy failing area from bloating the picture
+    shade = axes.pcolormesh(scan.delay_codes, scan.vref_codes, measured.T, shading="nearest",
+                            cmap=plt.get_cmap("viridis", 8), vmin=floor, vmax=0, rasterized=True)
     axes.contour(scan.delay_codes, scan.vref_codes, model_log_rate.T, levels=[math.log10(scan_map.PASS_RATE)],
                  colors="white", linewidths=1.0, linestyles="solid")
     axes.plot([meta["trained_delay_code"]], [meta["trained_vref_code"]], marker="+", color="red", markersize=10,
