@@ -404,6 +404,11 @@ Logic
   4 codes for Vref) is no longer taken.
 - prbs_generator: the reset loaded the seed input, which is a mux of the transmit mode, so Yosys
   made 67 flops with an asynchronous load. The reset now loads a constant seed per DQ.
+- margin_scan bench: the whole map of one slicer (43008 points, 14.2 ms of simulated time) costs
+  about 22 CPU minutes in Icarus with the word-level plant, more than the logic bench's 20 minutes
+  in one simulation (``run.py --scan tt`` in two parts as a scratch run: 22.6 CPU minutes, 11.5
+  minutes wall). The scan now runs as three delay ranges side by side, each part training the
+  byte again from the same seed, with every point still counted over 128 bits.
 
 Link model
 ----------

@@ -246,8 +246,8 @@ Margin scan
 
 The margin scan maps the errors of one slicer over a rectangle of Vref codes and strobe delay
 codes at the trained polarity, by default every Vref code (0 to 127) against every delay code
-(0 to 335). A write of 1 to 0x50 starts it in mission; in any other step the start is refused
-and status bit refused is set. During the scan every DQ sends its training PRBS7 in place of the
+(0 to 335). A write of 1 to 0x50 starts it in mission. In any other step, or when a first code
+is above its last, the start is refused and status bit refused is set. During the scan every DQ sends its training PRBS7 in place of the
 core words, rx_valid stays low, the mission error counts stop and the manual delay load is
 ignored. The scanned slicer's Vref line follows the scan, and the other fifteen keep their
 trained codes.

@@ -46,7 +46,7 @@ module margin_scan #(
 
   // STATUS
   logic        done;
-  logic        refused;                    // start seen outside mission
+  logic        refused;                    // start outside mission or over an empty range
   logic        stalled;                    // the scan waited on a full result FIFO
 
   // POINT
@@ -173,8 +173,9 @@ module margin_scan #(
         state    <= RESTORE;
       end else begin
         case (state)
+          // a start outside mission or over a range that runs backwards is refused
           IDLE: if (start) begin
-            if (!mission) begin
+            if (!mission || delay_first > delay_last || vref_first > vref_last) begin
               refused <= 1'b1;
             end else begin
               refused    <= 1'b0;

@@ -88,7 +88,7 @@ def test_scan_maps_the_known_corner_of_the_eye(icarus):
     """DQ 2's fall slicer passes at codes up to 150 and Vref codes 30 to 66 of the stand-in."""
     runner, folder = icarus
     case = {"name": "scan_double", "corner": "tt", "model": "tests.link_double", "slicer": 5, "words": 4,
-            "delay_codes": [148, 152], "vref_codes": [64, 69], "early_start": True}
+            "delay_codes": [148, 152], "vref_codes": [64, 69], "early_start": True, "backward_start": True}
     result = training.run_case(runner, folder, case, "scan_case")
     assert result["early_status"] & 0x7 == 0x4
     scan = result["scan"]
@@ -104,6 +104,7 @@ def test_scan_maps_the_known_corner_of_the_eye(icarus):
     assert scan["after"]["vref_lines"] == scan["before_vref_lines"]
     assert scan["after"]["loopback_latency"] == result["loopback_latency"]
     assert result["rules"]["s2"] == 0 and result["rules"]["r8"] == 0 and result["rules"]["early_count"] == 0
+    assert scan["backward_status"] & 0x7 == 0x6
 
 
 def test_rule_monitors_count_forced_violations(icarus):

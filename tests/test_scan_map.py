@@ -187,3 +187,63 @@ def test_plot_is_small(tmp_path):
     output = tmp_path / "map.png"
     plot_scan.plot(scan, np.log10(model_rates(errors) + 1e-30), output)
     assert 0 < output.stat().st_size < 100_000
+
+
+# BENCH PARTS
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "logic" / "run.py"
+    spec = importlib.util.spec_from_file_location("logic_run", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def part(delays, slicer=7, delay_code=12, trained_vref=21):
+    """A scan part's result as the cocotb case saves it, every point passing."""
+    scan = {"slicer": slicer, "dq": slicer // 2, "edge": slicer % 2, "words": 16, "delay_codes": delays,
+            "vref_codes": [LEVELS[0], LEVELS[-1]], "trained_vref_code": trained_vref, "start_us": 400.0,
+            "end_us": 410.0, "status": {"busy": 0, "done": 1, "refused": 0, "stalled": 0},
+            "points": [[delay, level, 0] for delay in range(delays[0], delays[1] + 1) for level in LEVELS],
+            "before_vref_lines": [1, 2],
+            "after": {"step": 5, "polarity": 1, "delay_code": delay_code, "vref_lines": [1, 2],
+                      "loopback_latency": 10}}
+    return {"step": 5, "drive_code": 45, "delay_code": delay_code, "polarity": 1, "loopback_latency": 10,
+            "scan": scan, "rules": {"writes": 10, "s2": 0, "r8": 0, "early_count": 0},
+            "transmit": {"errors": 0, "dqs_errors": 0, "checked": {"7": 64, "15": 64}}}
+
+
+def test_parts_merge_into_one_map(tmp_path):
+    bench = load_bench()
+    meta, merged = bench.merge_scan("slow", [part([10, 11]), part([12, 14])])
+    assert meta["delay_codes"] == DELAYS and meta["vref_codes"] == LEVELS
+    assert (meta["dq"], meta["edge"], meta["polarity"]) == (3, "fall", 1)
+    assert meta["sim_time_us"] == pytest.approx(20.0) and meta["bits_per_point"] == 128
+    assert len(merged) == 20 and merged[0] == [10, 20, 128, 0]
+    scan_map.write(tmp_path, meta, merged)
+    assert scan_map.read(tmp_path).trained_index == (2, 1)
+
+
+def test_parts_that_trained_apart_raise():
+    bench = load_bench()
+    with pytest.raises(bench.training.TrainingError):
+        bench.merge_scan("slow", [part([10, 11]), part([12, 14], delay_code=13)])
+    with pytest.raises(bench.training.TrainingError):
+        bench.merge_scan("slow", [part([10, 11]), part([12, 14], slicer=6)])
+
+
+@pytest.mark.parametrize("path, value, words", [
+    (("scan", "after", "delay_code"), 13, "delay code"), (("scan", "after", "step"), 6, "step 6"),
+    (("scan", "after", "vref_lines"), [1, 3], "Vref lines"), (("scan", "after", "loopback_latency"), None, "latency"),
+    (("scan", "status", "done"), 0, "status"), (("rules", "r8"), 1, "R8"), (("rules", "early_count"), 2, "early")])
+def test_a_scan_part_that_breaks_a_rule_is_a_miss(path, value, words):
+    bench = load_bench()
+    result = part([10, 14])
+    assert bench.judge_scan_part(result) == []
+    target = result
+    for key in path[:-1]:
+        target = target[key]
+    target[path[-1]] = value
+    misses = bench.judge_scan_part(result)
+    assert len(misses) == 1 and words in misses[0]

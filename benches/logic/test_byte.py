@@ -424,6 +424,11 @@ async def scan_case(dut):
                          "vref_lines": [int(dut.vref_code_rise.value), int(dut.vref_code_fall.value)],
                          "loopback_latency": await mission_loopback(dut)}
         scan["before_vref_lines"] = result.get("vref_lines")
+        if CASE.get("backward_start"):
+            await write_register(dut, SCAN_DELAY_FIRST, delays[1])
+            await write_register(dut, SCAN_DELAY_LAST, delays[0])
+            await write_register(dut, SCAN_CONTROL, 1)
+            scan["backward_status"] = await read_register(dut, SCAN_CONTROL)
     result["rules"] = {"writes": rules.writes, "s2": rules.s2, "r8": rules.r8, "early_count": rules.early_count,
                        "messages": rules.messages}
     result["transmit"] = {"checked": link_plant.tx_checked, "errors": link_plant.tx_errors,
