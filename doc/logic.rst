@@ -247,10 +247,10 @@ Margin scan
 The margin scan maps the errors of one slicer over a rectangle of Vref codes and strobe delay
 codes at the trained polarity, by default every Vref code (0 to 127) against every delay code
 (0 to 335). A write of 1 to 0x50 starts it in mission. In any other step, or when a first code
-is above its last, the start is refused and status bit refused is set. During the scan every DQ sends its training PRBS7 in place of the
-core words, rx_valid stays low, the mission error counts stop and the manual delay load is
-ignored. The scanned slicer's Vref line follows the scan, and the other fifteen keep their
-trained codes.
+is above its last, the start is refused and status bit refused is set. During the scan every DQ
+sends its training PRBS7 in place of the core words, rx_valid stays low, the mission error counts
+stop and the manual delay load is ignored. The scanned slicer's Vref line follows the scan, and
+the other fifteen keep their trained codes.
 
 Delay is the outer loop. Each delay code starts with a write through strobe_control, so the
 dividers and both sides of every FIFO are held in reset while the lines move and a tap boundary
@@ -269,8 +269,9 @@ have restarted and the Vref has settled, busy falls, done is set and the byte is
 mission. A start of the sequencer during a scan ends the scan at once, since training reloads
 every code.
 
-A point costs about 33 clocks (334 ns), so the whole map of 43008 points is about 14.4 ms of
-simulated time. The block is 243 flops after Yosys (``proc; opt; techmap``), 104 of them the FIFO.
+A point costs about 33 clocks (331 ns with the delay writes), so the whole map of 43008 points
+is 14.2 ms of simulated time. The block is 243 flops after Yosys (``proc; opt; techmap``), 104 of
+them the FIFO.
 
 Testbench
 ---------
@@ -381,9 +382,11 @@ any Params and raises if the simulation fails or the training flags an error.
 Results
 -------
 
-From ``signoff sim signoff/murva.toml logic --corner tt`` (the bench runs the tt, slow and fast
-models itself), about 1.6 CPU minutes. Rates and margins are the model's estimates at the trained
-point, with its 10 ps rms jitter and 2 mV rms noise.
+From ``signoff sim signoff/murva.toml logic --corner tt`` on the stated models from the drawn
+pair's extraction (the bench runs the tt, slow and fast models itself). With two simulations at
+once (``MURVA_LOGIC_JOBS=2``) it took 16.5 minutes and 27.8 CPU minutes, most of it the scan.
+With the default three it was not timed. Rates and margins are the model's estimates at the
+trained point, with its 10 ps rms jitter and 2 mV rms noise.
 
 .. list-table::
    :header-rows: 1
@@ -398,9 +401,9 @@ point, with its 10 ps rms jitter and 2 mV rms noise.
      - 53
      - 38
    * - delay code, polarity
-     - 68, 0
-     - 78, 1
-     - 149, 0
+     - 176, 0
+     - 162, 0
+     - 147, 1
    * - DQ trained
      - 8
      - 8
@@ -410,18 +413,48 @@ point, with its 10 ps rms jitter and 2 mV rms noise.
      - 1e-300
      - 1e-300
    * - Vref code against the model's centre, largest
-     - 1
+     - 2
      - 1
      - 1
    * - smallest margin at 1e-12, UI and mV
-     - 0.473, 119.9
-     - 0.302, 125.1
-     - 0.540, 124.3
+     - 0.421, 49.6
+     - 0.238, 110.5
+     - 0.519, 61.8
 
 Every case passed (failures 0), the failing calibration was flagged, and no output was unknown
-after reset. With the planted fault checker_zero_history on a copy, the stuck_low case is missed
-and the bench prints failures = 1. Scratch runs of the good case with noise seeds 2 to 4 at
-each corner also trained all eight DQ with no flag, with smallest margins of 0.463 to 0.474 UI
-(tt), 0.318 to 0.336 UI (slow) and 0.531 to 0.556 UI (fast). The training cases ran with the
-14 taps of today's strobe path; the decoder and the reset test also ran at 22 taps
-(tests/test_logic_training.py).
+after reset. The cases ran with the 22 taps (336 codes) of the strobe path.
+
+The slow scan took the DQ 7 fall slicer (0.238 UI at its trained point, the least of the
+sixteen) at delay code 162, Vref code 51 and polarity 0. All 43008 points came back once and
+none was judged a miss. The scan never waited on its FIFO, and each part ended in mission with
+the trained codes and the mission latency of 10 words it had before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Scan figure (slow)
+     - Value
+   * - points passing 128 bits
+     - 5963
+   * - the passing piece through the trained point, points
+     - 2101
+   * - the model's 1e-12 region through the trained point, points
+     - 1012
+   * - passing delay codes through the trained point, at Vref code 51
+     - 56
+   * - passing Vref codes through the trained point, at delay code 162
+     - 41
+   * - simulated time of the scan, three parts
+     - 14.2 ms
+
+The passing runs through the trained point include the edge points that pass 128 bits by luck,
+so they are wider than the model's 1e-12 opening. ``doc/margin_scan_slow.png`` is drawn from
+this run.
+
+.. image:: margin_scan_slow.png
+
+Earlier runs, on the stated models from the schematic pair and the 14-tap strobe path, also
+showed that with the planted fault checker_zero_history on a copy the stuck_low case is missed
+(failures = 1), and that scratch runs with noise seeds 2 to 4 trained all eight DQ at every
+corner. Neither was repeated on the present models.
