@@ -36,6 +36,8 @@ Modules
      - rxd pairs at strobe/4 into 16-bit words at ck100, one FIFO per DQ with one shared start
    * - word_alignment
      - bit and word alignment against the transmitted PRBS15
+   * - margin_scan
+     - error map of one slicer over every Vref and delay code, with a four-entry result FIFO
    * - synchronizer, reset_sync
      - two-flop synchroniser and reset release
 
@@ -160,6 +162,31 @@ Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written t
    * - 0x40 + DQ
      - alignment
      - word delay (bits 7:4) and bit shift (bits 3:0)
+   * - 0x50
+     - scan control
+     - write: bit 0 start, bit 1 stop; read: bit 0 busy, bit 1 done, bit 2 refused, bit 3 stalled,
+       bits 6:4 results waiting
+   * - 0x51
+     - scan slicer
+     - slicer scanned, 2 x DQ + edge (0)
+   * - 0x52
+     - scan words
+     - words counted a point, 8 bits of the slicer each (16)
+   * - 0x53, 0x54
+     - scan delay range
+     - first and last delay code (0, 335)
+   * - 0x55, 0x56
+     - scan Vref range
+     - first and last Vref code (0, 127)
+   * - 0x57
+     - scan saved code
+     - {polarity, delay code} saved at the start and written back at the end
+   * - 0x58
+     - scan point
+     - delay code (bits 15:7) and Vref code (bits 6:0) of the oldest result
+   * - 0x59
+     - scan errors
+     - bit 15 a result is waiting, bits 9:0 its error count (saturating at 1023); a write drops it
 
 Calibration
 -----------
@@ -214,6 +241,38 @@ words sent, at every bit shift of a 32-bit window and every word delay from 0 to
 candidate. A DQ that matches nowhere sets align_fail, and DQ matching at different word delays
 set align_skew, which is what a FIFO starting a word late looks like.
 
+Margin scan
+-----------
+
+The margin scan maps the errors of one slicer over a rectangle of Vref codes and strobe delay
+codes at the trained polarity, by default every Vref code (0 to 127) against every delay code
+(0 to 335). A write of 1 to 0x50 starts it in mission. In any other step, or when a first code
+is above its last, the start is refused and status bit refused is set. During the scan every DQ
+sends its training PRBS7 in place of the core words, rx_valid stays low, the mission error counts
+stop and the manual delay load is ignored. The scanned slicer's Vref line follows the scan, and
+the other fifteen keep their trained codes.
+
+Delay is the outer loop. Each delay code starts with a write through strobe_control, so the
+dividers and both sides of every FIFO are held in reset while the lines move and a tap boundary
+is crossed in two writes, as in training. The Vref codes of that delay then follow one by one. A
+point is counted under the rules of training: no sooner than two words after the FIFOs restart
+and vref_settle clocks (150 ns) after the Vref write. Its error count is the checker's errors of
+the scanned slicer summed over the set number of words, 16 words (128 bits of the slicer) by
+default, and saturates at 1023.
+
+Each point goes into a four-entry FIFO as {delay code, Vref code, errors}. The oldest entry is
+read at 0x58 and 0x59 and dropped by a write to 0x59, because the register port has no read
+strobe. A full FIFO holds the scan before its next point, so no point is ever lost, and status
+bit stalled shows that it waited. After the last point, or on a write of 2 to 0x50, the saved
+delay code is written back and the Vref line is returned to the trained code. Once the FIFOs
+have restarted and the Vref has settled, busy falls, done is set and the byte is back in
+mission. A start of the sequencer during a scan ends the scan at once, since training reloads
+every code.
+
+A point costs about 33 clocks (331 ns with the delay writes), so the whole map of 43008 points
+is 14.2 ms of simulated time. The block is 243 flops after Yosys (``proc; opt; techmap``), 104 of
+them the FIFO.
+
 Testbench
 ---------
 
@@ -259,12 +318,63 @@ Testbench
        512 clocks: each sets its own time-out flag alone and stops the byte
    * - reset
      - no output X or Z after reset (Icarus starts every flop at X)
+   * - scan_slow
+     - the margin scan of the slicer with the least time margin at the trained point, on the slow
+       model, judged as below
 
 On every change of the strobe lines the bench checks that the dividers and both FIFO sides are
 held (S2) and that a selector moves only while its weights are zero and alone (R8). It also
-checks that counting never starts before the last random word after a restart, and that the
-transmitted streams keep the PRBS7 recurrence. The good tt case writes the codes against time to
-``trace.csv`` in its run folder.
+checks that counting, of training or of the scan, never starts before the last random word after
+a restart, and that the transmitted streams keep the PRBS7 recurrence. The good tt case writes
+the codes against time to ``trace.csv`` in its run folder.
+
+The bench runs up to three simulations at once (``MURVA_LOGIC_JOBS`` sets fewer). The scan is
+split into three delay ranges (0 to 111, 112 to 223, 224 to 335), each in its own simulation
+that calibrates and trains the byte from the same seed and then scans its range through the
+register port. The parts must reach the same drive code, trained point and slicer. The scanned
+slicer is the one with the least time margin at 1e-12 at the trained point in the model, because
+time is the tighter axis at slow. The map is judged against the model's error map of the same
+slicer and polarity at the calibrated drive code:
+
+- every point of the 336 x 128 is present exactly once (``murva.scan_map.read``)
+- the trained point passes
+- every point of the model's 1e-12 region through the trained point lies in the passing piece
+  (eight-connected) that holds the trained point
+- no point passes where the model's rate is 0.2 or more, and none fails where it is below 1e-12
+- the scan ends with done and neither refused nor busy, the trained delay code, polarity and Vref
+  lines are back, the byte is in mission and the mission words come back at the latency found
+  before the scan
+- no S2, R8 or early-count violation
+
+The passing region of a scan over 336 codes is not one piece. Every other bit of a PRBS is the
+same PRBS, so a slicer's checker also passes one UI either side of the trained eye, and lucky
+passes at the edges form small islands. The judgement therefore asks for the piece through the
+trained point and checks it against the model's contour. The map goes to ``scan_slow`` in the
+run folder as ``margin_scan.csv`` and ``margin_scan.json``, and ``make margin-scan-plot`` draws
+it over the model's 1e-12 contour into ``doc/margin_scan_slow.png`` (``SCAN_RUN`` names another
+run folder).
+
+One scan alone runs with
+
+.. code-block:: sh
+
+   python3 benches/logic/run.py --scan CORNER --dq N --edge rise|fall --out DIR [--jobs 1..3] [--words N]
+
+It trains on that corner's stated model, scans the slicer in ``--jobs`` delay ranges side by side
+and writes the two files into DIR with the same judgement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - File
+     - Contents
+   * - margin_scan.csv
+     - ``delay_code,vref_code,bits,errors``, one row a point, at the trained polarity
+   * - margin_scan.json
+     - corner, dq, edge, polarity, trained_delay_code, trained_vref_code, bits_per_point,
+       delay_codes, vref_codes, sim_time_us (the scan's simulated time summed over its parts),
+       and also training_sim_time_us, drive_code and processes
 
 ``murva.training.train(params, folder, seed)`` runs the same good case on the model built from
 any Params and raises if the simulation fails or the training flags an error.
@@ -272,9 +382,11 @@ any Params and raises if the simulation fails or the training flags an error.
 Results
 -------
 
-From ``signoff sim signoff/murva.toml logic --corner tt`` (the bench runs the tt, slow and fast
-models itself), about 1.6 CPU minutes. Rates and margins are the model's estimates at the trained
-point, with its 10 ps rms jitter and 2 mV rms noise.
+From ``signoff sim signoff/murva.toml logic --corner tt`` on the stated models from the drawn
+pair's extraction (the bench runs the tt, slow and fast models itself). With two simulations at
+once (``MURVA_LOGIC_JOBS=2``) it took 16.5 minutes and 27.8 CPU minutes, most of it the scan.
+With the default three it was not timed. Rates and margins are the model's estimates at the
+trained point, with its 10 ps rms jitter and 2 mV rms noise.
 
 .. list-table::
    :header-rows: 1
@@ -289,9 +401,9 @@ point, with its 10 ps rms jitter and 2 mV rms noise.
      - 53
      - 38
    * - delay code, polarity
-     - 68, 0
-     - 78, 1
-     - 149, 0
+     - 176, 0
+     - 162, 0
+     - 147, 1
    * - DQ trained
      - 8
      - 8
@@ -301,18 +413,48 @@ point, with its 10 ps rms jitter and 2 mV rms noise.
      - 1e-300
      - 1e-300
    * - Vref code against the model's centre, largest
-     - 1
+     - 2
      - 1
      - 1
    * - smallest margin at 1e-12, UI and mV
-     - 0.473, 119.9
-     - 0.302, 125.1
-     - 0.540, 124.3
+     - 0.421, 49.6
+     - 0.238, 110.5
+     - 0.519, 61.8
 
 Every case passed (failures 0), the failing calibration was flagged, and no output was unknown
-after reset. With the planted fault checker_zero_history on a copy, the stuck_low case is missed
-and the bench prints failures = 1. Scratch runs of the good case with noise seeds 2 to 4 at
-each corner also trained all eight DQ with no flag, with smallest margins of 0.463 to 0.474 UI
-(tt), 0.318 to 0.336 UI (slow) and 0.531 to 0.556 UI (fast). The training cases ran with the
-14 taps of today's strobe path; the decoder and the reset test also ran at 22 taps
-(tests/test_logic_training.py).
+after reset. The cases ran with the 22 taps (336 codes) of the strobe path.
+
+The slow scan took the DQ 7 fall slicer (0.238 UI at its trained point, the least of the
+sixteen) at delay code 162, Vref code 51 and polarity 0. All 43008 points came back once and
+none was judged a miss. The scan never waited on its FIFO, and each part ended in mission with
+the trained codes and the mission latency of 10 words it had before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Scan figure (slow)
+     - Value
+   * - points passing 128 bits
+     - 5963
+   * - the passing piece through the trained point, points
+     - 2101
+   * - the model's 1e-12 region through the trained point, points
+     - 1012
+   * - passing delay codes through the trained point, at Vref code 51
+     - 56
+   * - passing Vref codes through the trained point, at delay code 162
+     - 41
+   * - simulated time of the scan, three parts
+     - 14.2 ms
+
+The passing runs through the trained point include the edge points that pass 128 bits by luck,
+so they are wider than the model's 1e-12 opening. ``doc/margin_scan_slow.png`` is drawn from
+this run.
+
+.. image:: margin_scan_slow.png
+
+Earlier runs, on the stated models from the schematic pair and the 14-tap strobe path, also
+showed that with the planted fault checker_zero_history on a copy the stuck_low case is missed
+(failures = 1), and that scratch runs with noise seeds 2 to 4 trained all eight DQ at every
+corner. Neither was repeated on the present models.
