@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel layout layout-plot lane logic test clean crossed crossed-renew stated
+.PHONY: all deps netlists channel layout layout-plot lane logic test clean crossed crossed-renew stated spot-check
 
 all: deps netlists channel layout
 
@@ -86,3 +86,18 @@ stated: all
 	  signoff sim signoff/murva.toml model --corner $$corner || exit 1; \
 	  cp build/signoff/murva.sim.model/spec/model/$$corner/params.json murva/stated/$$corner.json; \
 	done
+
+# SPOT CHECK
+# Outside CI. The margin scan on the tt model for DQ 0 rise, the corners of the largest passing box
+# about its trained point, and the transistor lane at each corner, four decks on cores 0 to 3. The
+# results are written even when a lane fails, and the target then fails.
+SPOT := build/spot
+
+spot-check: all
+	rm -rf $(SPOT) build/signoff/spot.sim.spot
+	@mkdir -p $(SPOT)
+	$(PYTHON) benches/logic/run.py --scan tt --dq 0 --edge rise --out $(SPOT)/scan
+	$(PYTHON) -m murva.spot points $(SPOT)/scan --out $(SPOT)/points.json
+	MURVA_WORKERS=4 taskset -c 0-3 signoff sim benches/spot/spot.toml spot --corner tt; status=$$?; \
+	$(PYTHON) -m murva.spot results $(SPOT)/scan --points $(SPOT)/points.json --lanes $(SPOT)/lanes.json \
+	  --out benches/spot/results.csv && exit $$status

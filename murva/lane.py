@@ -1,4 +1,5 @@
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, replace
 
 import numpy as np
 
@@ -194,14 +195,20 @@ def model_eye(params, codes, stimulus, serial, aggressor, far_first_bit):
 
 
 # RUN
-def run(setup, folder):
-    folder = folder / "lane"
+def prepare(setup, folder):
+    """Block runs, the model from them, and the logic's codes on that model."""
     found = block_runs.characterise(setup, folder)
     params = block_runs.to_params(found)
     params.slicer_offset[0] = found.slicer_offset
     params.source["slicer_offset"] += "; DQ 0 is the lane's own pair, as simulated"
     params.to_json(folder / "params.json")
     codes = trained_codes(params, folder / "training")
+    return found, params, codes
+
+
+def run(setup, folder):
+    folder = folder / "lane"
+    found, params, codes = prepare(setup, folder)
 
     stimulus = Stimulus()
     serial = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
@@ -234,15 +241,21 @@ def run(setup, folder):
     return figures
 
 
+def lane_bits(waves, setup, stimulus, serial):
+    """Received bits and their best alignment with the bits sent, as (received, errors, compared, shift)."""
+    # the deserializer pipeline fills in the first strobe/4 period after the dividers leave reset
+    received = received_bits(waves, stimulus.receive_request + 2 * CK200_PERIOD, setup["vdd"])
+    errors, compared, shift = measure.compare_bits(received, serial, max_shift=len(received) // 2,
+                                                   min_shift=-len(serial) // 2)
+    return received, errors, compared, shift
+
+
 def measure_lane(path, setup, stimulus, serial):
     """Bits, far-end eye, sampling point and energy of a finished lane run."""
     waves = waveform.read_wrdata(path, single_scale=True)
 
     # BITS
-    # the deserializer pipeline fills in the first strobe/4 period after the dividers leave reset
-    received = received_bits(waves, stimulus.receive_request + 2 * CK200_PERIOD, setup["vdd"])
-    errors, compared, shift = measure.compare_bits(received, serial, max_shift=len(received) // 2,
-                                                   min_shift=-len(serial) // 2)
+    _, errors, compared, shift = lane_bits(waves, setup, stimulus, serial)
 
     # FAR-END EYE
     far = waves["v(dq_far)"]
@@ -287,3 +300,76 @@ def measure_lane(path, setup, stimulus, serial):
     return figures
 
 
+
+
+# LANE AT GIVEN CODES
+def slicer_errors(received, sent, shift):
+    """Errors and bits compared for each slicer at one alignment: received[i] against sent[i - shift].
+
+    received is in time order, whole words from the first, so a bit's place in its word names the
+    rxd line and with it the slicer (rxd 7 to 4 from the rise slicer).
+    """
+    received = measure._bit_list(received, "received")
+    sent = measure._bit_list(sent, "sent")
+    if isinstance(shift, bool) or not isinstance(shift, (int, np.integer)):
+        raise ValueError(f"shift must be an integer, not {shift!r}")
+    if len(received) % 8:
+        raise ValueError(f"{len(received)} received bits are not whole words")
+    counts = {"rise_errors": 0, "rise_bits": 0, "fall_errors": 0, "fall_bits": 0}
+    for index, bit in enumerate(received):
+        if not 0 <= index - shift < len(sent):
+            continue
+        slicer = "rise" if RECEIVE_ORDER[index % 8] >= 4 else "fall"
+        counts[f"{slicer}_bits"] += 1
+        counts[f"{slicer}_errors"] += int(bit != sent[index - shift])
+    if counts["rise_bits"] + counts["fall_bits"] == 0:
+        raise ValueError(f"shift {shift} leaves no bit to compare")
+    return counts
+
+
+def point_codes(trained, delay_code, vref_code, edge, polarity=None):
+    """The trained codes with the strobe delay and one slicer's Vref moved."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    for name, value, limit in (("delay_code", delay_code, strobe.CODES), ("vref_code", vref_code, 128)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < limit:
+            raise ValueError(f"{name} must be 0 to {limit - 1}, not {value!r}")
+    moved = {"strobe": int(delay_code), f"vref_{edge}": int(vref_code)}
+    if polarity is not None:
+        moved["polarity"] = int(polarity)
+    return replace(trained, **moved)
+
+
+def run_points(setup, folder, points, edge, polarity=None, workers=4):
+    """The lane at each given (delay code, Vref code) of one slicer, the rest as trained.
+
+    Blocks and training run once, then one lane deck a point, up to workers at a time. A point
+    whose deck or measurement fails keeps its error text in place of the counts.
+    """
+    folder = folder / "spot"
+    found, params, trained = prepare(setup, folder)
+    stimulus = Stimulus()
+    serial = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
+    aggressor = prbs.prbs15(int(stimulus.stop / UI) + 1, seed=stimulus.aggressor_seed)
+    named = [(point["point"], point_codes(trained, point["delay_code"], point["vref_code"], edge, polarity))
+             for point in points]
+
+    def one(name, codes):
+        lane_folder = folder / name
+        try:
+            deck = lane_deck(codes, stimulus, serial, aggressor, setup["vdd"])
+            ngspice.run(f"MURVA lane at {name}", deck, lane_folder, "lane", setup,
+                        levels=["clocking", "tx_slice", "strobe_tx", "rx_slice", "strobe_rx"],
+                        control=lane_control(stimulus))
+            waves = waveform.read_wrdata(lane_folder / "lane.txt", single_scale=True)
+            received, errors, compared, shift = lane_bits(waves, setup, stimulus, serial)
+            result = slicer_errors(received, serial, shift)
+            result.update({"errors": errors, "bits": compared, "codes": asdict(codes)})
+            return result
+        except (ngspice.SimulationError, ValueError, KeyError, OSError) as failure:
+            return {"error": str(failure), "codes": asdict(codes)}
+
+    with ThreadPoolExecutor(max(1, int(workers))) as pool:
+        results = list(pool.map(lambda item: one(*item), named))
+    return {"trained": asdict(trained), "params": str(folder / "params.json"),
+            "points": {name: result for (name, _), result in zip(named, results)}}
