@@ -102,7 +102,7 @@ SPOT := build/spot
 spot-check: all
 	rm -rf $(SPOT) build/signoff/spot.sim.spot
 	@mkdir -p $(SPOT)
-	$(PYTHON) benches/logic/run.py --scan tt --dq 0 --edge rise --out $(SPOT)/scan
+	taskset -c 0-3 $(PYTHON) benches/logic/run.py --scan tt --dq 0 --edge rise --out $(SPOT)/scan
 	$(PYTHON) -m murva.spot points $(SPOT)/scan --out $(SPOT)/points.json
 	MURVA_WORKERS=4 taskset -c 0-3 signoff sim benches/spot/spot.toml spot --corner tt; status=$$?; \
 	$(PYTHON) -m murva.spot results $(SPOT)/scan --points $(SPOT)/points.json --lanes $(SPOT)/lanes.json \

@@ -8,9 +8,6 @@ from pathlib import Path
 
 import numpy as np
 
-SCAN_COLUMNS = ["delay_code", "vref_code", "bits", "errors"]
-SCAN_FIELDS = ["corner", "dq", "edge", "polarity", "trained_delay_code", "trained_vref_code", "bits_per_point",
-               "delay_codes", "vref_codes", "sim_time_us"]
 STEPS = 64                      # box scale k runs over 1/64 to 1
 CORNER_NAMES = ["low_delay_low_vref", "low_delay_high_vref", "high_delay_low_vref", "high_delay_high_vref"]
 RESULT_COLUMNS = ["point", "delay_code", "vref_code", "model_error_probability", "lane_model_error_probability",
@@ -31,93 +28,39 @@ class ScanMap:
     polarity: int
     trained_delay: int
     trained_vref: int
-    delay_codes: np.ndarray     # sorted codes of the first axis
-    vref_codes: np.ndarray      # sorted codes of the second axis
+    delay_codes: np.ndarray     # rising codes of the first axis
+    vref_codes: np.ndarray      # rising codes of the second axis
     errors: np.ndarray          # [delay, vref]
     bits: np.ndarray            # [delay, vref]
+    drive_code: int = None      # the drive code that the scan trained to, when the scan names it
 
     @property
     def passing(self):
         return self.errors == 0
 
     def index(self, delay_code, vref_code):
-        row = np.searchsorted(self.delay_codes, delay_code)
-        column = np.searchsorted(self.vref_codes, vref_code)
-        if (row >= len(self.delay_codes) or self.delay_codes[row] != delay_code or column >= len(self.vref_codes)
-                or self.vref_codes[column] != vref_code):
+        rows = np.flatnonzero(self.delay_codes == delay_code)
+        columns = np.flatnonzero(self.vref_codes == vref_code)
+        if rows.size != 1 or columns.size != 1:
             raise SpotError(f"point ({delay_code}, {vref_code}) is not in the scan")
-        return int(row), int(column)
-
-
-def _integer(value, name):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise SpotError(f"{name} = {value!r} is not an integer")
-    return value
-
-
-def _code_axis(value, name):
-    """An axis given as a count (codes 0 to count - 1) or as a list of codes."""
-    if isinstance(value, list):
-        codes = [_integer(code, name) for code in value]
-    else:
-        codes = list(range(_integer(value, name)))
-    if not codes or any(code < 0 for code in codes) or len(set(codes)) != len(codes):
-        raise SpotError(f"{name} holds no codes, a negative code or a repeated code")
-    return np.array(sorted(codes))
+        return int(rows[0]), int(columns[0])
 
 
 def read_scan(folder):
-    """margin_scan.csv and margin_scan.json of one scan as a ScanMap; every point must be there once."""
-    folder = Path(folder)
-    try:
-        meta = json.loads((folder / "margin_scan.json").read_text())
-    except (OSError, json.JSONDecodeError) as failure:
-        raise SpotError(f"{folder / 'margin_scan.json'}: {failure}") from None
-    if not isinstance(meta, dict):
-        raise SpotError(f"{folder / 'margin_scan.json'} is not an object")
-    missing = [name for name in SCAN_FIELDS if name not in meta]
-    if missing:
-        raise SpotError(f"{folder / 'margin_scan.json'} has no {', '.join(missing)}")
-    if meta["edge"] not in ("rise", "fall"):
-        raise SpotError(f"edge {meta['edge']!r} is neither rise nor fall")
-    delay_codes = _code_axis(meta["delay_codes"], "delay_codes")
-    vref_codes = _code_axis(meta["vref_codes"], "vref_codes")
-    errors = np.full((len(delay_codes), len(vref_codes)), -1, dtype=np.int64)
-    bits = np.zeros_like(errors)
-    scan = ScanMap(str(meta["corner"]), _integer(meta["dq"], "dq"), meta["edge"], _integer(meta["polarity"], "polarity"),
-                   _integer(meta["trained_delay_code"], "trained_delay_code"),
-                   _integer(meta["trained_vref_code"], "trained_vref_code"), delay_codes, vref_codes, errors, bits)
+    """margin_scan.csv and margin_scan.json of one scan; a missing, garbled or repeated point raises."""
+    from murva import scan_map
 
-    path = folder / "margin_scan.csv"
     try:
-        handle = open(path, newline="")
-    except OSError as failure:
-        raise SpotError(f"{path}: {failure}") from None
-    with handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != SCAN_COLUMNS:
-            raise SpotError(f"{path}: header {header} is not {SCAN_COLUMNS}")
-        for number, row in enumerate(reader, start=2):
-            try:
-                delay, vref, count, wrong = (int(field) for field in row)
-            except ValueError:
-                raise SpotError(f"{path}:{number}: {row} is not four integers") from None
-            if count <= 0 or not 0 <= wrong <= count:
-                raise SpotError(f"{path}:{number}: {wrong} errors in {count} bits")
-            try:
-                place = scan.index(delay, vref)
-            except SpotError as failure:
-                raise SpotError(f"{path}:{number}: {failure}") from None
-            if errors[place] >= 0:
-                raise SpotError(f"{path}:{number}: point ({delay}, {vref}) is listed twice")
-            errors[place], bits[place] = wrong, count
-    absent = np.argwhere(errors < 0)
-    if absent.size:
-        delay, vref = absent[0]
-        raise SpotError(f"{path}: {len(absent)} points missing, first ({delay_codes[delay]}, {vref_codes[vref]})")
-    scan.index(scan.trained_delay, scan.trained_vref)
-    return scan
+        found = scan_map.read(folder)
+    except scan_map.ScanMapError as failure:
+        raise SpotError(str(failure)) from None
+    meta = found.meta
+    drive_code = meta.get("drive_code")
+    if drive_code is not None and (isinstance(drive_code, bool) or not isinstance(drive_code, int)):
+        raise SpotError(f"{folder}: drive_code {drive_code!r} is not a code")
+    return ScanMap(str(meta["corner"]), meta["dq"], meta["edge"], meta["polarity"], meta["trained_delay_code"],
+                   meta["trained_vref_code"], np.asarray(meta["delay_codes"]), np.asarray(meta["vref_codes"]),
+                   found.errors, found.bits, drive_code)
 
 
 # SPOT POINTS
@@ -274,7 +217,8 @@ def main(argv=None):
         if arguments.command == "points":
             box, found = spot_points(scan)
             record = {"scan": str(Path(arguments.scan).resolve()), "corner": scan.corner, "dq": scan.dq,
-                      "edge": scan.edge, "polarity": scan.polarity, "trained_delay_code": scan.trained_delay,
+                      "edge": scan.edge, "polarity": scan.polarity, "drive_code": scan.drive_code,
+                      "trained_delay_code": scan.trained_delay,
                       "trained_vref_code": scan.trained_vref, "scale": box.scale, "extents": box.extents,
                       "points": found}
             Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
@@ -288,12 +232,13 @@ def main(argv=None):
 
         record = json.loads(Path(arguments.points).read_text())
         lanes = json.loads(Path(arguments.lanes).read_text())
-        # the scan's json names no drive code; the stated model's own calibrated code stands in
         stated = model.stated(scan.corner)
+        if scan.drive_code is None:
+            raise SpotError("the scan names no drive code, so the model's probabilities cannot be taken")
         own = None
         if lanes.get("params"):
             own = (model.Params.from_json(lanes["params"]), lanes["trained"]["drive"])
-        probabilities = model_probabilities(scan, (stated, record.get("drive_code", stated.pulse_code)), own)
+        probabilities = model_probabilities(scan, (stated, scan.drive_code), own)
         rows = result_rows(scan, record["points"], lanes["points"], probabilities)
         trained = lanes["trained"]
         notes = [f"scan: DQ {scan.dq} {scan.edge} slicer at {scan.corner}, polarity {scan.polarity}, trained point "

@@ -13,7 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 def test_scan_map_reads_every_point():
     scan = spot.read_scan(CASES / "spot_diamond")
     assert scan.errors.shape == (41, 21)
-    assert (scan.trained_delay, scan.trained_vref, scan.edge) == (20, 10, "rise")
+    assert (scan.trained_delay, scan.trained_vref, scan.edge, scan.drive_code) == (20, 10, "rise", 45)
     # |d|/16 + |v|/8 <= 1 about (20, 10)
     assert scan.passing[20 + 16, 10] and not scan.passing[20 + 17, 10]
     assert scan.passing[20, 10 - 8] and not scan.passing[20, 10 - 9]
@@ -21,7 +21,7 @@ def test_scan_map_reads_every_point():
 
 
 def test_missing_point_fails():
-    with pytest.raises(spot.SpotError, match=r"missing, first \(23, 11\)"):
+    with pytest.raises(spot.SpotError, match=r"1 points missing, the first \(23, 11\)"):
         spot.read_scan(CASES / "spot_missing_point")
 
 
@@ -69,6 +69,7 @@ def test_bad_rows_fail(tmp_path, change):
     lambda meta: meta.update(edge="both"),
     lambda meta: meta.update(trained_delay_code=60),
     lambda meta: meta.update(delay_codes="41"),
+    lambda meta: meta.update(drive_code="45"),
 ])
 def test_bad_description_fails(tmp_path, change):
     with pytest.raises(spot.SpotError):
