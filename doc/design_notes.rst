@@ -491,3 +491,17 @@ slow and fast (``signoff run signoff/slicer_pair.toml --only drc,lvs,pex,faults`
 strips and contacts included, each StrongARM output carries 5.3 to 5.4 fF, din_side and
 ref_side 4.9 fF, set and reset 3.2 to 3.4 fF, q and q_b 4.8 to 6.9 fF (6.4 fF on rise_q and
 6.9 fF on fall_q_b, which feed the retiming).
+
+Margin scan spot check
+----------------------
+
+- Spot check at tt (``make spot-check``, DQ 0 rise): the scan's box corner at delay 213 and Vref
+  52 reads 10 of 68 rise-slicer bits wrong in the transistor lane, every one a 0 read as 1, where
+  the scan counted 0 of 128 and the model gives 5.9e-4 on the stated tt figures and 4.3e-3 on the
+  lane's own blocks. The point samples 0.30 UI after the transistor eye centre with Vref at
+  VDDQ - 228 mV, on the model's steep edge (9e-5 three delay codes earlier on the lane's own
+  model). The lane's rate is what its own model gives about 7 delay codes (34 ps) later or 7 Vref
+  codes (28 mV) deeper, so the model is optimistic at the eye's late and deep corner. Because the
+  box is drawn on the 128-bit passing region, which reaches rates near 1e-2, its corners sit close
+  to that edge. The cause is not traced and nothing is changed; the miss is in signoff/pending as
+  spot_check.

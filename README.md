@@ -177,6 +177,38 @@ left, all listed in `signoff/pending`: the pad edges at ff with high resistors, 
 fast, and the deserializer setup at ss and -40 C (142 ps against 150 ps), where the drawn pair
 decides in 470 ps.
 
+## Spot check of the margin scan
+
+The margin scan counts errors on the link model, so `make spot-check` puts four of its points
+into the transistor lane, outside CI. It runs the scan on the tt model for the rise slicer of DQ 0
+(`benches/logic/run.py --scan tt --dq 0 --edge rise`, 128 bits a point) and takes the points with
+no error as the passing region. About the scan's trained point we take the largest box whose
+half-extents are k times the distance to the last passing code along the trained row and column,
+in each of the four directions, with k in steps of 1/64 up to 1 and every scanned point in the box
+passing (`murva/spot.py`). The box's corners go to the lane at tt from their own configuration
+(`benches/spot/spot.toml`). The blocks and the training run once, and the four lane decks run side
+by side with the strobe delay and the rise slicer's Vref at the corner's codes and every other code
+as trained on the lane's own blocks. Errors are counted on each slicer's own bits (rxd 7 to 4 from
+the rise slicer, 3 to 0 from the fall slicer), and a point passes when the scanned slicer has none.
+
+The last run is in `benches/spot/results.csv` (one whole `make spot-check` at tt, 45 minutes on
+four cores). The scan trained to delay 177 and Vref 43, and the box has k = 48/64. The lane trained
+on its own blocks to delay 176 and Vref 40, because the scan's stated model predates the drawn
+slicer pair.
+
+| Corner (delay, Vref code) | Model error probability, stated tt | Same, lane's own blocks | Scan errors | Lane errors, rise slicer | Lane errors, fall slicer | Passed |
+|---|---|---|---|---|---|---|
+| 147, 33 | 1.7e-11 | 8.7e-18 | 0 of 128 | 0 of 68 | 0 of 69 | yes |
+| 147, 52 | 6.2e-4 | 5.7e-3 | 0 of 128 | 0 of 68 | 0 of 69 | yes |
+| 213, 33 | 1.7e-22 | 2.6e-18 | 0 of 128 | 0 of 68 | 0 of 69 | yes |
+| 213, 52 | 5.9e-4 | 4.3e-3 | 0 of 128 | 10 of 68 (missed) | 0 of 69 | no |
+
+The late corner with the deep threshold misses: every wrong bit is a 0 read as 1, and the lane's
+rate there (0.15) is what its own model gives about 7 delay codes (34 ps) later or 7 Vref codes
+(28 mV) deeper. The miss is listed in `signoff/pending`. A lane compares only 68 bits a slicer, so
+the three passing corners show no low error rate. The model's figures assume 10 ps rms jitter and
+2 mV rms noise, which the transistor lane does not have.
+
 ## Set-up and use
 
 On a fresh machine with the kit under `$PDK_ROOT` and ngspice, xschem, Magic, Icarus Verilog 13
@@ -195,6 +227,7 @@ make test    # the project's tests (pytest)
 | `make logic` | the byte's RTL in Icarus (cocotb) around the link model at tt, slow and fast |
 | `make stated` | the model bench at tt, slow and fast, kept as the stated figures in murva/stated |
 | `make -j2 crossed` | the short benches at the crossed corners, outside CI (benches/crossed) |
+| `make spot-check` | the margin scan at tt and the transistor lane at four of its points, outside CI (benches/spot) |
 | `make layout` | the slicer pair drawn in Magic (layout/slicer_pair.tcl) into build/layout/slicer_pair.gds |
 | `make layout-plot` | doc/slicer_pair_layout.png from that GDS |
 | `signoff run signoff/murva.toml` | every bench at every corner against the specification's limits |
@@ -212,7 +245,7 @@ figure, in `signoff/pending`.
 | spice/ | the levels above the leaves: clocking, tx_slice, strobe_tx, rx_slice, strobe_rx, calibration |
 | rtl/ | the byte's logic in SystemVerilog (doc/logic.rst) |
 | layout/ | the slicer pair's Magic script and its plot script |
-| benches/ | ngspice decks and Python command benches (lane, model, strobe, offset); unit benches under benches/cells; the logic's cocotb bench under benches/logic; crossed corners under benches/crossed |
+| benches/ | ngspice decks and Python command benches (lane, model, strobe, offset); unit benches under benches/cells; the logic's cocotb bench under benches/logic; crossed corners under benches/crossed; the scan's spot check under benches/spot |
 | murva/ | Python: channel, bench sources, strobe path, block runs, link model (doc/link_model.rst), the logic's training runner, lane deck and measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, link model, logic, plots |
