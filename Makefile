@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel layout layout-plot lane logic margin-scan-plot test clean crossed crossed-renew stated spot-check
+.PHONY: all deps netlists channel layout layout-plot lane logic margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check
 
 all: deps netlists channel layout
 
@@ -54,6 +54,12 @@ SCAN_RUN ?= build/signoff/murva.sim.logic/spec/logic/tt/logic/scan_slow
 
 margin-scan-plot: | build/.deps
 	$(PYTHON) -m murva.plot_scan $(SCAN_RUN) --output doc/margin_scan_slow.png
+
+# codes against time of the last `make logic` run's good tt case
+TRACE ?= build/signoff/murva.sim.logic/spec/logic/tt/logic/good_tt/trace.csv
+
+trace-plot: | build/.deps
+	$(PYTHON) -m murva.plot_trace $(TRACE) --output doc/training_trace.png
 
 test: all
 	$(PYTHON) -m pytest -q tests
