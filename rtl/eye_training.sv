@@ -102,11 +102,19 @@ module eye_training #(
   end
 
   // worst slicer's run of passing coarse Vref codes
+  // A run is at most 16 codes long, so the minimum is read off a thermometer of "every slicer
+  // reaches this length". A chain of sixteen compares took 45 ns at the slow corner.
   always_comb begin
-    metric = 5'd31;
-    for (int slicer = 0; slicer < 16; slicer++)
-      if (best_length[slicer] < metric)
-        metric = best_length[slicer];
+    logic [17:1] reach;
+    reach[17] = 1'b0;
+    for (int length = 1; length <= 16; length++) begin
+      reach[length] = 1'b1;
+      for (int slicer = 0; slicer < 16; slicer++)
+        reach[length] &= best_length[slicer] >= 5'(length);
+    end
+    metric = 5'd0;
+    for (int length = 1; length <= 16; length++)
+      metric |= (reach[length] && !reach[length + 1]) ? 5'(length) : 5'd0;
   end
 
   // coarse delay codes a quarter UI apart, clipped to the last code
