@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel layout layout-plot lane logic test clean crossed crossed-renew stated
+.PHONY: all deps netlists channel layout layout-plot lane logic test clean crossed crossed-renew stated flow
 
 all: deps netlists channel layout
 
@@ -86,3 +86,12 @@ stated: all
 	  signoff sim signoff/murva.toml model --corner $$corner || exit 1; \
 	  cp build/signoff/murva.sim.model/spec/model/$$corner/params.json murva/stated/$$corner.json; \
 	done
+
+# STOCK OPENROAD FLOW
+# Outside `make all`. FLOW_WORK moves the run folder.
+FLOW_WORK ?= build/flow
+FLOW_HOME ?= /opt/orfs/flow
+
+flow:
+	@mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk

@@ -404,6 +404,22 @@ Logic
   4 codes for Vref) is no longer taken.
 - prbs_generator: the reset loaded the seed input, which is a mux of the transmit mode, so Yosys
   made 67 flops with an asynchronous load. The reset now loads a constant seed per DQ.
+- eye_training: the coarse search's metric, the shortest best run over sixteen slicers, was a
+  chain of sixteen compares. After placement it was a 45 ns path from best_length to start_vref,
+  with a worst slack of -34.9 ns at the slow corner (``make flow``, detailed placement report).
+  Because a run is at most 16 codes long, the minimum is now read off a thermometer of "every
+  slicer reaches this length", sixteen compares side by side. The logic is unchanged (200,000
+  random sets of lengths agreed with the chain in Icarus, and the ``logic`` bench gave the same
+  codes and margins at tt, slow and fast), and the worst slack after placement became -0.75 ns,
+  which the flow's repair closed.
+- flow: the floorplan's timing repair worked on the unbuffered reset and enable nets under a
+  wire load model, saw a worst slack of -143 ns and made no progress in 420 passes (``make flow``,
+  slow corner). The floorplan now removes the synthesis buffers and leaves repair to placement
+  (``REMOVE_ABC_BUFFERS``).
+- flow: synthesis merges the top bit of each FIFO's Gray write pointer with the top bit of its
+  binary count, so a constraint naming the write_gray registers reached 24 of the 32 pointer bits.
+  The Gray crossing is now named from the s4_clk clock to the first synchroniser flops, and a
+  check on the synthesised netlist found every s4_clk to ck100 path under one of the three bounds.
 
 Link model
 ----------

@@ -316,3 +316,106 @@ each corner also trained all eight DQ with no flag, with smallest margins of 0.4
 (tt), 0.318 to 0.336 UI (slow) and 0.531 to 0.556 UI (fast). The training cases ran with the
 14 taps of today's strobe path; the decoder and the reset test also ran at 22 taps
 (tests/test_logic_training.py).
+
+Stock flow
+----------
+
+``make flow`` takes ``rtl/*.sv`` through the stock OpenROAD flow on sky130hd, read by Yosys's
+built-in ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``). The flow's settings are in
+``flow/config.mk`` and the constraints in ``flow/constraint.sdc``, and the run folder is
+``build/flow`` unless ``FLOW_WORK`` names another. The command bench ``flow``
+(``benches/flow.py``) runs the same target in its own folder and reads the figures from the
+flow's reports with ``murva/flow_report.py``.
+
+The flow times two corners in one session (``CORNERS = slow fast``) with the kit's Liberty at
+ss, 100 C, 1.60 V and at ff, -40 C, 1.95 V. Both lie outside the project's slow and fast supplies
+(1.71 V and 1.89 V), so they err on the safe side. Synthesis runs with ``-noabc``, because adders
+on sky130hd otherwise map to ripple chains, and timing repair aims at 0.1 ns of setup and hold
+margin at both corners. ``OR_SEED`` is 1.
+
+Clocks
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Clock
+     - Period
+     - Relation
+   * - ck100
+     - 10 ns
+     - word clock, from the transmit divider chain
+   * - ck200
+     - 5 ns
+     - edge-aligned with ck100 (the same chain leaves reset on one ck800 edge), timed as synchronous
+   * - s4_clk
+     - 5 ns
+     - strobe/4, asynchronous to both
+
+The uncertainty is 0.1 ns for setup and 0.05 ns for hold on every clock. ``cal_clk`` is a register
+output of the calibration state machine that clocks only the comparator outside the logic, so it
+is timed as a ck100 output and has no generated clock.
+
+Ports
+~~~~~
+
+The far end of every port takes 30% of its clock period (3 ns on ck100, 1.5 ns on ck200 and
+s4_clk). Inputs arrive up to that long after the clock edge, and outputs must settle that long
+before the capturing edge. The earliest input change is taken at the edge itself, so hold repair
+pads the input paths by the clock tree's latency. Inputs are driven by a ``buf_4`` and outputs carry 10 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Ports
+     - Clock
+     - Budget
+   * - reg_address, reg_write, reg_write_data, tx_word
+     - ck100
+     - input, 3 ns
+   * - reg_read_data, rx_word, rx_valid, trained, error, the Vref, drive, calibration and strobe lines
+     - ck100
+     - output, 3 ns
+   * - txd, dqs_txd
+     - ck200
+     - output, 1.5 ns
+   * - rxd
+     - s4_clk
+     - input, 1.5 ns
+
+Crossings
+~~~~~~~~~
+
+Each crossing is bounded to 5 ns, one period of the faster clock, without the clock trees
+(``set_max_delay -ignore_clock_latency``, OpenSTA's form of ``-datapath_only``), and has no hold
+check. No clock group is set, so any other path between the clocks would be timed as synchronous.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Crossing
+     - Exception
+     - Why
+   * - Gray write pointers into the first synchroniser flops (s4_clk to ck100)
+     - 5 ns
+     - named from the s4_clk clock, because synthesis merges each pointer's top bit with the binary count
+   * - FIFO entries into the read word (s4_clk to ck100)
+     - 5 ns
+     - an entry is read two ck100 edges after its pointer crosses
+   * - fill_done into the shared read start synchroniser (s4_clk to ck100)
+     - 5 ns
+     -
+   * - strobe_rst_n into the write-side reset synchroniser (ck100 to s4_clk)
+     - 5 ns
+     - asserts asynchronously and is released by the synchroniser
+   * - rst_n, cal_high
+     - false path
+     - each meets a two-flop synchroniser in every domain that uses it
+
+Every path is timed with a 5% on-chip variation derate (``set_timing_derate -early 0.95 -late
+1.05``) on cells and nets, clock and data. The bench reads back the derate that the timer applied
+as the ratio of a launch arc's delay inside a timed path to its bare delay calculation, at each
+corner (``6_derate.rpt``).

@@ -1,0 +1,42 @@
+MURVA_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+MURVA_ROOT := $(abspath $(MURVA_FLOW)/..)
+MURVA_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = murva_byte
+export DESIGN_NICKNAME = murva_byte
+export PLATFORM        = sky130hd
+
+# SOURCES
+export VERILOG_FILES      = $(sort $(wildcard $(MURVA_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(MURVA_FLOW)/constraint.sdc
+export MURVA_SDC          = $(MURVA_FLOW)/constraint.sdc
+
+# Without -noabc the adders and counters map to slow ripple chains on sky130hd.
+export SYNTH_ARGS = -noabc
+
+# CORNERS
+# The kit's slow Liberty at 1.60 V lies below the slow corner's 1.71 V, and its fast one at 1.95 V
+# above the fast corner's 1.89 V, so both err on the safe side.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(MURVA_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(MURVA_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.55
+export CORE_ASPECT_RATIO = 1
+
+# REPAIR
+export HOLD_SLACK_MARGIN  = 0.10
+export SETUP_SLACK_MARGIN = 0.10
+export TNS_END_PERCENT    = 100
+
+# The floorplan repair sees the unbuffered reset and enable nets under a wire load model and
+# grinds for many minutes to no effect. Placement repairs them properly.
+export REMOVE_ABC_BUFFERS = 1
+export POST_FINAL_REPORT_TCL = $(MURVA_FLOW)/corner_reports.tcl
+
+# RUN
+export OR_SEED   = 1
+export NUM_CORES = 2

@@ -1,0 +1,35 @@
+# WORST PATHS AT EACH CORNER
+# One report for each check, holding the worst path of every path group at each corner in turn.
+foreach {check delay} {setup max hold min} {
+  set report $::env(REPORTS_DIR)/6_worst_$check.rpt
+  file delete -force $report
+  foreach corner $::env(CORNERS) {
+    report_checks -scenes $corner -path_delay $delay -group_path_count 1 -format full -digits 4 \
+      >> $report
+  }
+}
+
+# DERATE AS APPLIED
+# The launch arc of the worst register path is reported twice at each corner, as the bare delay
+# calculation and inside a timed path. The ratio of the two is the derate that the timer used.
+set path_end [lindex [find_timing_paths -from [all_registers -clock_pins] -scenes slow \
+  -path_delay max -group_path_count 1 -sort_by_slack] 0]
+set launch_pins [[$path_end path] pins]
+set start [lsearch -exact [lmap pin $launch_pins {get_full_name $pin}] \
+  [get_full_name [get_property $path_end startpoint]]]
+set output_pin [lindex $launch_pins $start]
+set clock_pin [lindex $launch_pins [expr {$start + 1}]]
+
+set report $::env(REPORTS_DIR)/6_derate.rpt
+file delete -force $report
+foreach {corner delay} {slow max fast min} {
+  sta::redirect_file_append_begin $report
+  puts "scene $corner $delay"
+  report_dcalc -from $clock_pin -to $output_pin -scene $corner -$delay -digits 6
+  sta::redirect_file_end
+  report_checks -from $clock_pin -through $output_pin -scenes $corner -path_delay $delay \
+    -format full -digits 6 >> $report
+}
+
+# ROUTE AND ANTENNA CHECKS OF THE FINAL DESIGN
+check_antennas -report_file $::env(REPORTS_DIR)/6_antennas.rpt
