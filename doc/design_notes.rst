@@ -411,7 +411,7 @@ Logic
   slicer reaches this length", sixteen compares side by side. The logic is unchanged (200,000
   random sets of lengths agreed with the chain in Icarus, and the ``logic`` bench gave the same
   codes and margins at tt, slow and fast), and the worst slack after placement became -0.75 ns,
-  which the flow's repair closed.
+  which the flow's repair brought to +0.079 ns by the end of global routing.
 - flow: the floorplan's timing repair worked on the unbuffered reset and enable nets under a
   wire load model, saw a worst slack of -143 ns and made no progress in 420 passes (``make flow``,
   slow corner). The floorplan now removes the synthesis buffers and leaves repair to placement

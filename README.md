@@ -139,6 +139,19 @@ of wiring and each input-pair drain 4.9 fF, above the 3 fF and 1.5 fF aimed at (
 
 ![Drawn slicer pair](doc/slicer_pair_layout.png)
 
+## Logic flow
+
+`make flow` takes the byte's RTL through the kit's stock OpenROAD flow on sky130hd (flow/,
+doc/logic.rst), with the slow and fast Liberty corners in one session and a 5% derate. The
+command bench `flow` runs it and reads the figures from the flow's reports.
+
+The first whole run of the bench (`signoff sim signoff/murva.toml flow --corner tt`, NUM_CORES =
+2) had not finished after 72 minutes. By then the detailed router had reached 0 DRC
+violations and the antenna repair was rerouting with one antenna net left. Its global-route
+repair had left a worst setup slack of +0.079 ns over both corners. No final slack, derate or
+route figure has been read yet, and the rows stand in `signoff/pending`. The flow's own `make lvs`
+fails as installed and is left out; LVS of a drawn block goes through Magic and Netgen.
+
 ## CPU time
 
 One lane corner costs about 35 CPU minutes: the block runs (the strobe table alone about 10),
@@ -195,6 +208,7 @@ make test    # the project's tests (pytest)
 | `make logic` | the byte's RTL in Icarus (cocotb) around the link model at tt, slow and fast |
 | `make stated` | the model bench at tt, slow and fast, kept as the stated figures in murva/stated |
 | `make -j2 crossed` | the short benches at the crossed corners, outside CI (benches/crossed) |
+| `make flow` | the byte's RTL through the stock OpenROAD flow on sky130hd into build/flow (FLOW_WORK moves it), outside `make all` |
 | `make layout` | the slicer pair drawn in Magic (layout/slicer_pair.tcl) into build/layout/slicer_pair.gds |
 | `make layout-plot` | doc/slicer_pair_layout.png from that GDS |
 | `signoff run signoff/murva.toml` | every bench at every corner against the specification's limits |
@@ -211,6 +225,7 @@ figure, in `signoff/pending`.
 | cells/ | one xschem schematic and symbol per leaf cell |
 | spice/ | the levels above the leaves: clocking, tx_slice, strobe_tx, rx_slice, strobe_rx, calibration |
 | rtl/ | the byte's logic in SystemVerilog (doc/logic.rst) |
+| flow/ | settings, constraints and the corner report step of the logic's stock OpenROAD flow |
 | layout/ | the slicer pair's Magic script and its plot script |
 | benches/ | ngspice decks and Python command benches (lane, model, strobe, offset); unit benches under benches/cells; the logic's cocotb bench under benches/logic; crossed corners under benches/crossed |
 | murva/ | Python: channel, bench sources, strobe path, block runs, link model (doc/link_model.rst), the logic's training runner, lane deck and measurements |
