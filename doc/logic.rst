@@ -419,3 +419,43 @@ Every path is timed with a 5% on-chip variation derate (``set_timing_derate -ear
 1.05``) on cells and nets, clock and data. The bench reads back the derate that the timer applied
 as the ratio of a launch arc's delay inside a timed path to its bare delay calculation, at each
 corner (``6_derate.rpt``).
+
+Results of the flow
+~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/murva.toml flow --corner tt`` on commit fa892cf (84 minutes of wall
+time on two cores). Slack is read from the final design with the flow's own extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slow
+     - fast
+     - Limit
+   * - worst setup slack
+     - -0.020 ns (unmet)
+     - 2.482 ns
+     - 0 ns
+   * - worst hold slack
+     - 0.254 ns
+     - 0.095 ns
+     - 0 ns
+   * - derate, late and early
+     - 5.00%, 5.00%
+     -
+     - 5%
+   * - detailed-routing DRC and antenna nets
+     - 0, 0
+     -
+     - 0
+   * - standard cells, area
+     - 35,725, 311,640 um2
+     -
+     -
+
+The slow setup miss is the reg_address input, with its 3 ns budget, through the register read
+mux to read_data. At the slow corner the ck100 tree is about 3.0 ns deep and the ck200 tree about
+1.0 ns (global-route database of a scratch run), so the ck100 to ck200 transfer into the
+serializer has about 3 ns rather than 5 ns.

@@ -145,12 +145,18 @@ of wiring and each input-pair drain 4.9 fF, above the 3 fF and 1.5 fF aimed at (
 doc/logic.rst), with the slow and fast Liberty corners in one session and a 5% derate. The
 command bench `flow` runs it and reads the figures from the flow's reports.
 
-The first whole run of the bench (`signoff sim signoff/murva.toml flow --corner tt`, NUM_CORES =
-2) had not finished after 72 minutes. By then the detailed router had reached 0 DRC
-violations and the antenna repair was rerouting with one antenna net left. Its global-route
-repair had left a worst setup slack of +0.079 ns over both corners. No final slack, derate or
-route figure has been read yet, and the rows stand in `signoff/pending`. The flow's own `make lvs`
-fails as installed and is left out; LVS of a drawn block goes through Magic and Netgen.
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Worst setup slack | -0.020 ns (unmet) | 2.482 ns | 0 ns |
+| Worst hold slack | 0.254 ns | 0.095 ns | 0 ns |
+| Derate as applied by the timer, late and early | 5.00%, 5.00% | | 5% |
+| Detailed-routing DRC and antenna violations | 0 (0 DRC, 0 antenna nets) | | 0 |
+| Standard cells, area | 35,725, 311,640 um2 | | |
+
+The figures are from `signoff sim signoff/murva.toml flow --corner tt` on commit fa892cf, which
+took 84 minutes of wall time with NUM_CORES = 2. The slow setup miss is the path from the
+reg_address input (3 ns budget) through the register read mux to read_data. The flow's own
+`make lvs` fails as installed and is left out; LVS of a drawn block goes through Magic and Netgen.
 
 ## CPU time
 
