@@ -420,6 +420,10 @@ Logic
   binary count, so a constraint naming the write_gray registers reached 24 of the 32 pointer bits.
   The Gray crossing is now named from the s4_clk clock to the first synchroniser flops, and a
   check on the synthesised netlist found every s4_clk to ck100 path under one of the three bounds.
+- flow: the repair left +0.079 ns of setup slack after global routing, but with the final
+  extraction the path from reg_address through the register read mux to read_data misses by
+  0.020 ns at the slow corner (``flow`` bench, commit fa892cf). It is not fixed yet and stands in
+  signoff/pending.
 
 Link model
 ----------
