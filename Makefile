@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel layout layout-plot lane logic margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check
+.PHONY: all deps netlists channel layout layout-plot lane logic margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check flow
 
 all: deps netlists channel layout
 
@@ -116,3 +116,12 @@ spot-check: all
 	MURVA_WORKERS=4 taskset -c 0-3 signoff sim benches/spot/spot.toml spot --corner tt; status=$$?; \
 	$(PYTHON) -m murva.spot results $(SPOT)/scan --points $(SPOT)/points.json --lanes $(SPOT)/lanes.json \
 	  --out benches/spot/results.csv && exit $$status
+
+# STOCK OPENROAD FLOW
+# Outside `make all`. FLOW_WORK moves the run folder.
+FLOW_WORK ?= build/flow
+FLOW_HOME ?= /opt/orfs/flow
+
+flow:
+	@mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk

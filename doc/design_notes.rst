@@ -409,6 +409,26 @@ Logic
   in one simulation (``run.py --scan tt`` in two parts as a scratch run: 22.6 CPU minutes, 11.5
   minutes wall). The scan now runs as three delay ranges side by side, each part training the
   byte again from the same seed, with every point still counted over 128 bits.
+- eye_training: the coarse search's metric, the shortest best run over sixteen slicers, was a
+  chain of sixteen compares. After placement it was a 45 ns path from best_length to start_vref,
+  with a worst slack of -34.9 ns at the slow corner (``make flow``, detailed placement report).
+  Because a run is at most 16 codes long, the minimum is now read off a thermometer of "every
+  slicer reaches this length", sixteen compares side by side. The logic is unchanged (200,000
+  random sets of lengths agreed with the chain in Icarus, and the ``logic`` bench gave the same
+  codes and margins at tt, slow and fast), and the worst slack after placement became -0.75 ns,
+  which the flow's repair brought to +0.079 ns by the end of global routing.
+- flow: the floorplan's timing repair worked on the unbuffered reset and enable nets under a
+  wire load model, saw a worst slack of -143 ns and made no progress in 420 passes (``make flow``,
+  slow corner). The floorplan now removes the synthesis buffers and leaves repair to placement
+  (``REMOVE_ABC_BUFFERS``).
+- flow: synthesis merges the top bit of each FIFO's Gray write pointer with the top bit of its
+  binary count, so a constraint naming the write_gray registers reached 24 of the 32 pointer bits.
+  The Gray crossing is now named from the s4_clk clock to the first synchroniser flops, and a
+  check on the synthesised netlist found every s4_clk to ck100 path under one of the three bounds.
+- flow: the repair left +0.079 ns of setup slack after global routing, but with the final
+  extraction the path from reg_address through the register read mux to read_data misses by
+  0.020 ns at the slow corner (``flow`` bench, commit fa892cf). It is not fixed yet and stands in
+  signoff/pending.
 
 Link model
 ----------

@@ -139,6 +139,25 @@ of wiring and each input-pair drain 4.9 fF, above the 3 fF and 1.5 fF aimed at (
 
 ![Drawn slicer pair](doc/slicer_pair_layout.png)
 
+## Logic flow
+
+`make flow` takes the byte's RTL through the kit's stock OpenROAD flow on sky130hd (flow/,
+doc/logic.rst), with the slow and fast Liberty corners in one session and a 5% derate. The
+command bench `flow` runs it and reads the figures from the flow's reports.
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Worst setup slack | -0.020 ns (unmet) | 2.482 ns | 0 ns |
+| Worst hold slack | 0.254 ns | 0.095 ns | 0 ns |
+| Derate as applied by the timer, late and early | 5.00%, 5.00% | | 5% |
+| Detailed-routing DRC and antenna violations | 0 (0 DRC, 0 antenna nets) | | 0 |
+| Standard cells, area | 35,725, 311,640 um2 | | |
+
+The figures are from `signoff sim signoff/murva.toml flow --corner tt` on commit fa892cf, which
+took 84 minutes of wall time with NUM_CORES = 2. The slow setup miss is the path from the
+reg_address input (3 ns budget) through the register read mux to read_data. The flow's own
+`make lvs` fails as installed and is left out; LVS of a drawn block goes through Magic and Netgen.
+
 ## CPU time
 
 One lane corner costs about 35 CPU minutes: the block runs (the strobe table alone about 10),
@@ -228,6 +247,7 @@ make test    # the project's tests (pytest)
 | `make stated` | the model bench at tt, slow and fast, kept as the stated figures in murva/stated |
 | `make -j2 crossed` | the short benches at the crossed corners, outside CI (benches/crossed) |
 | `make spot-check` | the margin scan at tt and the transistor lane at four of its points, outside CI (benches/spot) |
+| `make flow` | the byte's RTL through the stock OpenROAD flow on sky130hd into build/flow (FLOW_WORK moves it), outside `make all` |
 | `make layout` | the slicer pair drawn in Magic (layout/slicer_pair.tcl) into build/layout/slicer_pair.gds |
 | `make layout-plot` | doc/slicer_pair_layout.png from that GDS |
 | `signoff run signoff/murva.toml` | every bench at every corner against the specification's limits |
@@ -244,6 +264,7 @@ figure, in `signoff/pending`.
 | cells/ | one xschem schematic and symbol per leaf cell |
 | spice/ | the levels above the leaves: clocking, tx_slice, strobe_tx, rx_slice, strobe_rx, calibration |
 | rtl/ | the byte's logic in SystemVerilog (doc/logic.rst) |
+| flow/ | settings, constraints and the corner report step of the logic's stock OpenROAD flow |
 | layout/ | the slicer pair's Magic script and its plot script |
 | benches/ | ngspice decks and Python command benches (lane, model, strobe, offset); unit benches under benches/cells; the logic's cocotb bench under benches/logic; crossed corners under benches/crossed; the scan's spot check under benches/spot |
 | murva/ | Python: channel, bench sources, strobe path, block runs, link model (doc/link_model.rst), the logic's training runner, lane deck and measurements |
