@@ -427,8 +427,11 @@ Logic
   check on the synthesised netlist found every s4_clk to ck100 path under one of the three bounds.
 - flow: the repair left +0.079 ns of setup slack after global routing, but with the final
   extraction the path from reg_address through the register read mux to read_data misses by
-  0.020 ns at the slow corner (``flow`` bench, commit fa892cf). It is not fixed yet and stands in
-  signoff/pending.
+  0.020 ns at the slow corner (``flow`` bench, commit fa892cf). On the tree with the margin scan
+  merged (``make flow`` on 18a199a, NUM_CORES = 5) the same repair left 0.042 ns, with no change
+  to the path, so the row is met by the placement of that run and the path stays the first to
+  watch. Registering the register port's address ahead of the read mux is the fix held in
+  reserve.
 
 Link model
 ----------

@@ -565,8 +565,9 @@ corner (``6_derate.rpt``).
 Results of the flow
 ~~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/murva.toml flow --corner tt`` on commit fa892cf (84 minutes of wall
-time on two cores). Slack is read from the final design with the flow's own extraction.
+From ``make flow`` on the tree of commit 18a199a, which holds the margin scan, with NUM_CORES = 5
+(50 minutes of wall time), read with ``murva/flow_report.py``. Slack is read from the final
+design with the flow's own extraction.
 
 .. list-table::
    :header-rows: 1
@@ -577,12 +578,12 @@ time on two cores). Slack is read from the final design with the flow's own extr
      - fast
      - Limit
    * - worst setup slack
-     - -0.020 ns (unmet)
-     - 2.482 ns
+     - 0.042 ns
+     - 2.388 ns
      - 0 ns
    * - worst hold slack
-     - 0.254 ns
-     - 0.095 ns
+     - 0.289 ns
+     - 0.101 ns
      - 0 ns
    * - derate, late and early
      - 5.00%, 5.00%
@@ -592,12 +593,14 @@ time on two cores). Slack is read from the final design with the flow's own extr
      - 0, 0
      -
      - 0
-   * - standard cells, area
-     - 35,725, 311,640 um2
+   * - standard cells with fill, area
+     - 38,376, 331,168 um2
      -
      -
 
-The slow setup miss is the reg_address input, with its 3 ns budget, through the register read
-mux to read_data. At the slow corner the ck100 tree is about 3.0 ns deep and the ck200 tree about
-1.0 ns (global-route database of a scratch run), so the ck100 to ck200 transfer into the
-serializer has about 3 ns rather than 5 ns.
+The first run of the ``flow`` bench, on commit fa892cf before the margin scan and with
+NUM_CORES = 2 (84 minutes), missed setup at slow by 0.020 ns, on the reg_address input with its
+3 ns budget through the register read mux to read_data. That path was not changed, so the
+0.042 ns above comes from the placement of the larger design and is thin. At the slow corner the
+ck100 tree is about 3.0 ns deep and the ck200 tree about 1.0 ns (global-route database of a
+scratch run), so the ck100 to ck200 transfer into the serializer has about 3 ns rather than 5 ns.

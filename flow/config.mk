@@ -38,5 +38,7 @@ export REMOVE_ABC_BUFFERS = 1
 export POST_FINAL_REPORT_TCL = $(MURVA_FLOW)/corner_reports.tcl
 
 # RUN
+# Five threads beside the six ngspice runs of the lane and strobe benches. On two the flow took
+# 84 minutes, most of it detailed routing, close to the bench's 90-minute limit.
 export OR_SEED   = 1
-export NUM_CORES = 2
+export NUM_CORES = 5

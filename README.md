@@ -11,6 +11,9 @@ drives the CAL pin into an external 25 ohm, a comparator holds that pin at VDDQ 
 and IREF is itself a bandgap voltage across a resistor of R_T's type. The calibrated swing into
 a 50 ohm line therefore depends only on the external 25 ohm and a resistor ratio.
 
+The datasheet is `doc/datasheet.rst`: ports, registers, modes, results at each corner with their
+sources, energy by supply, the margin scan and the open items.
+
 ## Block diagram
 
 ```
@@ -83,17 +86,21 @@ the lane compares the bits that it simulated and no more.
 | ck800 duty error | 0.09% | 0.57% | 0.11% | 2% | dividers |
 | Vref ladder current | 77 uA | 64 uA | 94 uA | 100 uA | vref_taps |
 | Logic bench: cases failed, DQ trained, failing calibration flagged, unknown outputs after reset | 0, 8, 1, 0 | | | 0, 8, 1, 0 | logic (tt, slow and fast models) |
-| Smallest margin at the logic's trained point (model) | 0.449 UI, 48 mV | 0.241 UI, 106 mV | 0.513 UI, 59 mV | | logic |
+| Smallest margin at the logic's trained point (model) | 0.421 UI, 49.6 mV | 0.238 UI, 110.5 mV | 0.519 UI, 61.8 mV | | logic |
+| Margin scan of the worst slicer (DQ 7 fall), passing codes through the trained point, delay and Vref | | 56, 41 | | | logic (scan on the model) |
 
-The lane, model, strobe, offset, logic and review figures are from one whole `signoff run
-signoff/murva.toml` on a clean clone of commit 2f6eba2, through `.ci/run`. The Vref taps
+The lane, model, strobe, offset and review figures are from one whole `signoff run
+signoff/murva.toml` on a clean clone of commit 2f6eba2, through `.ci/run`. The logic figures are
+from `signoff sim signoff/murva.toml logic` on commit 18a199a, with the stated models that `make
+stated` made from the drawn pair's extraction (11.5 minutes of wall time, three simulations at
+once). The Vref taps
 (20 and 528 mV below VDDQ scaled to 1.8 V, 4 mV steps) and the pad capacitance (250 fF) are in the
 same run. The other seven slicer pairs of the byte load the strobe clock as a fixed clock-pin
 charge (12.6 fF and 12.9 fF a pair), because ngspice's netlist expansion grows with the square
 of the device count. That charge was measured on the schematic pair, and the drawn pair takes
 28.9 and 27.5 fF, so the strobe clock tree is still loaded too lightly in the lane and the strobe
 bench (listed in `signoff/pending`). The worst slicer at the logic's trained point on the tt model has
-48 mV of vertical margin; the margin rows are set at slow, where it is 106 mV.
+49.6 mV of vertical margin; the margin rows are set at slow, where it is 110.5 mV.
 
 ![Far-end eyes of the lane](doc/eyes.png)
 
@@ -101,8 +108,17 @@ bench (listed in `signoff/pending`). The worst slicer at the logic's trained poi
 
 ![Channel loss and crosstalk](doc/channel_loss.png)
 
+![Margin scan at slow on the model](doc/margin_scan_slow.png)
+
+![Training trace on the tt model](doc/training_trace.png)
+
 The eyes are drawn by `murva/plot_eye.py` from the lane folders of the CI run of 2f6eba2, and the
-statistical eye by `murva/plot_margin.py` from that run's model bench parameters at slow.
+statistical eye by `murva/plot_margin.py` from that run's model bench parameters at slow. The
+margin scan map (`make margin-scan-plot`, `murva/plot_scan.py`) and the training trace (`make
+trace-plot`, `murva/plot_trace.py`) are drawn from the logic bench run of 18a199a: the scan of
+the slicer with the least time margin at slow, every Vref code against every delay code at 128
+bits a point, with the model's 1e-12 contour and the trained point, and the codes against time
+of the good tt case.
 
 The channel is the project's own RLGC model: 5.0 dB of loss and -30.0 dB of far-end crosstalk at
 800 MHz between 50 ohm ports, 50 ohm and 500 ps within 3% from 10 MHz to 1.6 GHz
@@ -147,16 +163,20 @@ command bench `flow` runs it and reads the figures from the flow's reports.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack | -0.020 ns (unmet) | 2.482 ns | 0 ns |
-| Worst hold slack | 0.254 ns | 0.095 ns | 0 ns |
+| Worst setup slack | 0.042 ns | 2.388 ns | 0 ns |
+| Worst hold slack | 0.289 ns | 0.101 ns | 0 ns |
 | Derate as applied by the timer, late and early | 5.00%, 5.00% | | 5% |
 | Detailed-routing DRC and antenna violations | 0 (0 DRC, 0 antenna nets) | | 0 |
-| Standard cells, area | 35,725, 311,640 um2 | | |
+| Standard cells with fill, area | 38,376, 331,168 um2 | | |
 
-The figures are from `signoff sim signoff/murva.toml flow --corner tt` on commit fa892cf, which
-took 84 minutes of wall time with NUM_CORES = 2. The slow setup miss is the path from the
-reg_address input (3 ns budget) through the register read mux to read_data. The flow's own
-`make lvs` fails as installed and is left out; LVS of a drawn block goes through Magic and Netgen.
+The figures are from `make flow` on the tree of commit 18a199a (the margin scan included), read
+with the bench's own report reader. It took 50 minutes of wall time with NUM_CORES = 5, 34 of
+them in detailed routing. The first bench run, on commit fa892cf before the margin scan was
+merged and with NUM_CORES = 2, missed setup at slow by 0.020 ns on the path from the reg_address
+input (3 ns budget) through the register read mux to read_data, and took 84 minutes. No fix was
+made to that path, so its 0.042 ns is what the placement of the larger design gave, and it is
+thin. The flow's own `make lvs` fails as installed and is left out; LVS of a drawn block goes
+through Magic and Netgen.
 
 ## CPU time
 
@@ -212,8 +232,9 @@ the rise slicer, 3 to 0 from the fall slicer), and a point passes when the scann
 
 The last run is in `benches/spot/results.csv` (one whole `make spot-check` at tt, 45 minutes on
 four cores). The scan trained to delay 177 and Vref 43, and the box has k = 48/64. The lane trained
-on its own blocks to delay 176 and Vref 40, because the scan's stated model predates the drawn
-slicer pair.
+on its own blocks to delay 176 and Vref 40, because the scan's stated model then was the one from
+the schematic slicer pair. `make stated` has since renewed the stated models from the drawn pair's
+extraction, and the spot check was not rerun on them.
 
 | Corner (delay, Vref code) | Model error probability, stated tt | Same, lane's own blocks | Scan errors | Lane errors, rise slicer | Lane errors, fall slicer | Passed |
 |---|---|---|---|---|---|---|
@@ -247,6 +268,7 @@ make test    # the project's tests (pytest)
 | `make stated` | the model bench at tt, slow and fast, kept as the stated figures in murva/stated |
 | `make -j2 crossed` | the short benches at the crossed corners, outside CI (benches/crossed) |
 | `make spot-check` | the margin scan at tt and the transistor lane at four of its points, outside CI (benches/spot) |
+| `make margin-scan-plot`, `make trace-plot` | doc/margin_scan_slow.png and doc/training_trace.png from the last `make logic` |
 | `make flow` | the byte's RTL through the stock OpenROAD flow on sky130hd into build/flow (FLOW_WORK moves it), outside `make all` |
 | `make layout` | the slicer pair drawn in Magic (layout/slicer_pair.tcl) into build/layout/slicer_pair.gds |
 | `make layout-plot` | doc/slicer_pair_layout.png from that GDS |
