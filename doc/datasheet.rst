@@ -303,7 +303,7 @@ link model. Model figures are estimates of the peak-distortion link model with 1
 and 2 mV rms noise at 1e-12. A short transient proves no low error rate: the lane compares the
 bits that it simulated and no more.
 
-.. list-table:: Characteristics (CI run of 2f6eba2; transistors: slicer pair from its extracted layout, every other cell from its schematic)
+.. list-table:: Characteristics (CI run of b43ba22, with the same transistor figures as that of 2f6eba2; transistors: slicer pair from its extracted layout, every other cell from its schematic)
    :header-rows: 1
    :widths: 28 11 11 11 15 12 12
 
@@ -364,7 +364,7 @@ bits that it simulated and no more.
      - transistors
      - swing
    * - Slicer offset at the pad after training, worse slicer, 10 mismatch samples
-     - 1.01 to 5.07 mV in 9 samples, sample 2 not measured
+     - 0.22 to 7.06 mV in 7 samples; samples 2, 4 and 8 not measured (unmet)
      -
      -
      - at most 12 mV
@@ -482,7 +482,7 @@ Energy
 The lane measures the energy of one DQ slice and one eighth of the strobe path over its compared
 bits, from each supply's current. Termination current dominates, and it is drawn from VDDQ.
 
-.. list-table:: Energy per bit by supply and part, pJ/bit (lane bench, CI run of 2f6eba2)
+.. list-table:: Energy per bit by supply and part, pJ/bit (lane bench, CI runs of 2f6eba2 and b43ba22, the same figures)
    :header-rows: 1
    :widths: 16 44 13 13 14
 

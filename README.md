@@ -77,7 +77,7 @@ the lane compares the bits that it simulated and no more.
 | Strobe delay range, one polarity | 1628 ps | 2090 ps | 1305 ps | 700 ps (1260 ps for one UI and a window) | strobe |
 | Strobe clock duty at the slicers, every code and polarity | 52.2 to 52.6% | 52.6 to 53.9% | 51.0 to 51.3% | 40 to 60% | strobe |
 | Runts in the code walk (clk, clk_b, strobe dividers) | 0 | 0 | 0 | 0 | strobe |
-| Slicer offset at the pad after training, worse slicer | 1.01 to 5.07 mV in 9 samples; sample 2 not measured | | | 12 mV | offset (10 mismatch samples) |
+| Slicer offset at the pad after training, worse slicer | 0.22 to 7.06 mV in 7 samples; samples 2, 4 and 8 not measured (unmet) | | | 12 mV | offset (10 mismatch samples) |
 | Serializer input-to-select margin | 289 ps | 231 ps | 223 ps | 150 ps | serializer_timing |
 | Serializer output UI error | 0.67% | 1.17% | 1.22% | 2% | serializer_timing |
 | Deserializer setup, 10 mV at the slicer | 298 ps | 188 ps | 379 ps | 150 ps | deserializer_timing |
@@ -90,7 +90,9 @@ the lane compares the bits that it simulated and no more.
 | Margin scan of the worst slicer (DQ 7 fall), passing codes through the trained point, delay and Vref | | 56, 41 | | | logic (scan on the model) |
 
 The lane, model, strobe, offset and review figures are from one whole `signoff run
-signoff/murva.toml` on a clean clone of commit 2f6eba2, through `.ci/run`. The logic figures are
+signoff/murva.toml` on a clean clone of commit b43ba22, through `.ci/run`. Its lane, model,
+strobe and review figures are the same as in the CI run of 2f6eba2, and the offset figures moved
+with the stated models that `make stated` renewed from the drawn pair's extraction. The logic figures are
 from `signoff sim signoff/murva.toml logic` on commit 18a199a, with the stated models that `make
 stated` made from the drawn pair's extraction (11.5 minutes of wall time, three simulations at
 once). The Vref taps
@@ -182,12 +184,13 @@ through Magic and Netgen.
 
 One lane corner costs about 35 CPU minutes: the block runs (the strobe table alone about 10),
 the model and the logic's training (about a minute), and the transistor lane of 144 bits with
-`.options klu` (about 20). In the CI run of 2f6eba2 each lane corner took 29 to 35 minutes of wall
-time beside the other benches, and the strobe bench's code walk 42 to 44 minutes a corner, which
-is the longest path of CI. The whole CI run took 64 minutes of wall time on 8 cores (3848 s, of
-which 14 minutes rerun the three planted faults of the models configuration and under a minute
-checks the drawn slicer pair), against its 30-minute aim; the strobe walk's cost is listed in
-`signoff/pending`.
+`.options klu` (about 20). In the CI run of b43ba22 each lane corner took 48 to 55 minutes of
+wall time beside the other benches, the strobe bench's code walk 74 to 78 minutes a corner, the
+logic bench with the margin scan 12 minutes, and the flow 63 minutes at five threads. The walk is
+the longest path. The whole CI run took 106 minutes of wall time on 8 cores, against its 30-minute
+aim. With the flow's five threads beside the six lane and walk runs the load stood at 10 to 11,
+and the walk took 75% longer than in the CI run of 2f6eba2, where the whole run took 64 minutes.
+The walk's cost and the flow's are listed in `signoff/pending`.
 
 ## Crossed corners
 
