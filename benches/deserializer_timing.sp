@@ -88,9 +88,11 @@ cload_rll rx_rll 0 5f
 * The SR latches have a metastable operating point with both StrongARMs in reset.
 .nodeset v(xslicer.rise_q)=0 v(xslicer.fall_q)=0
 
+.options klu
+
 .control
 set num_threads=1
-tran 5p 98n
+tran 5p 98n 0 5p
 
 let half = v(vdd)[0]/2
 let npoints = length(time)

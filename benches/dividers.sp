@@ -59,9 +59,11 @@ Xdes_s4b VSS s4 s4_b des_s4b_early des_s4b_late VDD VSS deserializer
 Xdes_s4c VSS s4 s4_b des_s4c_early des_s4c_late VDD VSS deserializer
 Xdes_s4d VSS s4 s4_b des_s4d_early des_s4d_late VDD VSS deserializer
 
+.options klu
+
 .control
 set num_threads=1
-tran 5p 12n
+tran 5p 12n 0 5p
 let half = v(vdd)[0]/2
 meas tran release_a when v(rst_n)=$&half rise=1 > /dev/null
 meas tran release_b when v(rst_s_n)=$&half rise=1 > /dev/null

@@ -79,6 +79,8 @@ xdriver pad g5 g4 g3 g2 g1 g0 iref VSS driver
 iref VDD iref 100u
 rpad VDDQ pad 50
 
+.options klu
+
 .control
 set num_threads=1
 let vsupply = @vdd[dc]
@@ -125,7 +127,7 @@ end
 
 save v(txd0) v(txd1) v(txd2) v(txd3) v(txd4) v(txd5) v(txd6) v(txd7) v(a0) v(a1) v(a2) v(a3) v(b0) v(b1) v(serial)
 save v(ck800) v(ck800_b) v(ck400) v(ck400_b) v(ck200) v(ck200_b) v(rst_n)
-tran 4p $&tstop
+tran 4p $&tstop 0 4p
 
 * CROSSINGS AT VDD/2
 * Each net gets tc_NET (times) and dir_NET (+1 rising, -1 falling), found by bisection on

@@ -62,6 +62,8 @@ xdata_driver dq g5 g4 g3 g2 g1 g0 iref_data 0 driver
 xdata_pad dq vddq 0 pad_esd
 rload vddq dq 50
 
+.options klu
+
 .control
 set num_threads=1
 let high_level = vdd_level
@@ -117,7 +119,7 @@ repeat 2
     alter @vcode1[pwl] = [ 0 $&from1 1n $&from1 1.1n $&to1 ]
     alter @vcode0[pwl] = [ 0 $&from0 1n $&from0 1.1n $&to0 ]
 
-    tran 50p 30n
+    tran 50p 30n 0 50p
     meas tran decision find v(cal_high) at=29.5n > /dev/null
     meas tran vtgt_before find v(xcal.vtgt) at=20.9n > /dev/null
     meas tran vtgt_high max v(xcal.vtgt) from=20.9n to=30n > /dev/null
@@ -149,7 +151,9 @@ repeat 2
   end
   let pass = pass + 1
 end
-let cal_code = floor((threshold_straight + threshold_swapped) / 2 + 0.5)
+* The mean of the two thresholds is rounded to the nearer code, and a mean halfway between two
+* codes goes to the lower one, as the calibration logic does.
+let cal_code = floor((threshold_straight + threshold_swapped) / 2)
 
 * SWING AT THE CALIBRATED CODE
 alter vcal_en dc = 0
@@ -172,7 +176,7 @@ alter @vcode3[pwl] = [ 0 $&level3 1n $&level3 ]
 alter @vcode2[pwl] = [ 0 $&level2 1n $&level2 ]
 alter @vcode1[pwl] = [ 0 $&level1 1n $&level1 ]
 alter @vcode0[pwl] = [ 0 $&level0 1n $&level0 ]
-tran 20p 40n
+tran 20p 40n 0 20p
 meas tran dq_low avg v(dq) from=10n to=19.5n > /dev/null
 meas tran dq_high avg v(dq) from=30n to=39.5n > /dev/null
 

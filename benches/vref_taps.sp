@@ -63,7 +63,7 @@ r2 b2 c2 50
 r1 b1 c1 50
 r0 b0 c0 50
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1
@@ -117,7 +117,7 @@ set tap1 = "$&static"
 
 * SELECT SETTLING
 * vref is read 150 ns after each code change and compared with the static tap.
-tran 1n 1.6u
+tran 1n 1.6u 0 1n
 linearize v(vref)
 let errors = vector(8)
 let errors[0] = abs(v(vref)[150] - $tap0)
