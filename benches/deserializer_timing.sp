@@ -301,6 +301,9 @@ end
 let deser_bits_compared = 8*words
 echo "deser_bit_errors = $&errors"
 echo "deser_bits_compared = $&deser_bits_compared"
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

@@ -157,5 +157,8 @@ echo "divider_phase_errors = $&phase_errors"
 echo "clk_to_q_ps = $&clk_to_q"
 echo "ck800_duty_error_pct = $&duty_pct"
 echo "ck800_skew_ps = $&skew_ps"
+
+* RUN TIME
+rusage totalcputime
 .endc
 .end

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from murva import blocks, lane, model, ngspice, prbs  # noqa: E402
+from murva import blocks, lane, model, ngspice, prbs, usage  # noqa: E402
 from murva.bench import UI  # noqa: E402
 
 
@@ -76,6 +76,7 @@ def main():
         return 1
     for name, value in result.items():
         print(f"{name} = {float(value):.6g}")
+    print(f"cpu_minutes = {usage.cpu_minutes():.2f}")
     return 0
 
 

@@ -273,6 +273,9 @@ while k < ncross
 end
 let ui_error = 100*worst/tbit
 echo "ui_error_pct = $&ui_error"
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

@@ -193,5 +193,8 @@ echo "threshold_straight = $&threshold_straight"
 echo "threshold_swapped = $&threshold_swapped"
 echo "decisions = $&decisions"
 echo "vtgt_kick_mv = $&kick"
+
+* RUN TIME
+rusage totalcputime
 .endc
 .end

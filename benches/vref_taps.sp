@@ -132,6 +132,9 @@ let full_scale = errors[1] * 1000
 let select_error = vecmax(errors) * 1000
 echo "vref_select_error_mv = $&select_error"
 echo "vref_full_scale_error_mv = $&full_scale"
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

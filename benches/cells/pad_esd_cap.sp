@@ -16,6 +16,9 @@ ac lin 1 100meg 100meg
 let cpad = abs(imag(i(vpad))) / (2*pi*100e6)
 let pad_cap = cpad * 1e15
 echo "pad_cap_ff = $&pad_cap"
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

@@ -1,0 +1,50 @@
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from murva import usage
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_cpu_minutes_counts_a_waited_child():
+    before = usage.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 1.2\nwhile time.process_time() < end: pass"],
+                   check=True)
+    spent = (usage.cpu_minutes() - before) * 60
+    assert 1.1 < spent < 2.0
+
+
+def test_cpu_minutes_leaves_out_a_sleeping_child():
+    before = usage.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time; time.sleep(1.0)"], check=True)
+    assert (usage.cpu_minutes() - before) * 60 < 0.5
+
+
+def test_deck_seconds_reads_the_last_line():
+    text = (CASES / "ngspice_rusage.txt").read_text()
+    assert usage.deck_seconds(text) == pytest.approx(84.512)
+
+
+@pytest.mark.parametrize("text", ["", "Total analysis time (seconds) = 3.2\n",
+                                  "Total elapsed time (seconds) = fast\n", "Total elapsed time (seconds) = 0\n"])
+def test_deck_seconds_refuses_a_missing_or_garbled_line(text):
+    with pytest.raises(ValueError):
+        usage.deck_seconds(text)
+
+
+def test_post_step_prints_minutes(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "ngspice_rusage.txt").read_text())
+    done = subprocess.run([sys.executable, "-m", "murva.usage"], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, cwd=Path(__file__).parents[1])
+    assert done.returncode == 0
+    assert done.stdout.strip() == "run_minutes = 1.409"
+
+
+def test_post_step_fails_without_a_log(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "murva.usage"], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, cwd=Path(__file__).parents[1])
+    assert done.returncode == 1
