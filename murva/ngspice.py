@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from murva import cores
+
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ROOT / "spice"
 ERROR = re.compile(r"(?im)^(?:.*\berror\b.*|.*timestep too small.*|.*singular matrix.*|.*no convergence.*|.*simulation(?:s)? (?:aborted|interrupted).*)$")
@@ -39,10 +41,10 @@ def preamble(setup, levels=()):
     return "\n".join(lines)
 
 
-def run(title, body, folder, name, setup, levels=(), control=""):
+def run(title, body, folder, name, setup, levels=(), control="", priority=None):
     """Write and run one deck; raise with the log's first error on any failure."""
     text = f"{body}\n.control\nset num_threads=1\n{control}\nquit\n.endc\n.end\n"
-    return run_deck(title, text, folder, name, setup, levels)
+    return run_deck(title, text, folder, name, setup, levels, priority)
 
 
 def project_deck(path):
@@ -57,15 +59,16 @@ def project_deck(path):
     return "\n".join(kept), levels
 
 
-def run_deck(title, text, folder, name, setup, levels=()):
-    """Run a deck that carries its own control block."""
+def run_deck(title, text, folder, name, setup, levels=(), priority=None):
+    """Run a deck that carries its own control block, on a core of the pool where there is one."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(f"{title}\n{preamble(setup, levels)}\n{text}\n")
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with cores.held(priority=priority) as hold:
+        result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder, env=os.environ | hold,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
     text += result.stdout
     errors = [line for line in ERROR.findall(text) if not IGNORED_ERROR.search(line)]

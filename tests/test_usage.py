@@ -48,3 +48,28 @@ def test_post_step_fails_without_a_log(tmp_path):
     done = subprocess.run([sys.executable, "-m", "murva.usage"], capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, cwd=Path(__file__).parents[1])
     assert done.returncode == 1
+
+
+def test_run_minutes_by_run_folder():
+    runs = dict(usage.run_minutes(CASES / "usage_runs"))
+    assert runs == {"spec/lane/slow": 41.5, "spec/lane/tt": 33.25, "spec/swing/tt": 0.75,
+                    "faults/termination_length/run/spec/model/slow": 17.5}
+
+
+def test_report_totals_by_bench():
+    lines = usage.report(CASES / "usage_runs")
+    assert "spec/lane" in " ".join(lines)
+    totals = {line.split()[0]: float(line.split()[-1]) for line in lines[lines.index("") + 1:]}
+    assert totals["spec/lane"] == pytest.approx(74.75)
+    assert totals["spec/swing"] == pytest.approx(0.75)
+    assert totals["all"] == pytest.approx(93.0)
+
+
+def test_report_fails_on_a_run_without_its_time():
+    with pytest.raises(ValueError):
+        usage.run_minutes(CASES / "usage_missing")
+
+
+def test_report_fails_on_an_empty_folder(tmp_path):
+    with pytest.raises(ValueError):
+        usage.run_minutes(tmp_path)
