@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel layout layout-plot lane logic margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check flow
+.PHONY: all deps netlists channel layout layout-plot lane logic margin-map margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check flow
 
 all: deps netlists channel layout
 
@@ -49,11 +49,25 @@ lane: all
 logic:
 	signoff sim signoff/murva.toml logic --corner tt
 
-# the slow margin scan of the last `make logic` run against the stated slow model
+# WHOLE MARGIN MAP
+# Outside CI. The slow scan of the slicer with the least time margin over every delay and Vref
+# code, in MAP_JOBS delay ranges side by side, judged against the model, drawn into
+# doc/margin_scan_slow.png and summarised with the commit it ran on. The map is written and drawn
+# even when the judgement fails, and the target then fails.
+MAP      ?= build/margin_map
+MAP_JOBS ?= 3
+
+margin-map: | build/.deps
+	rm -rf $(MAP)
+	$(PYTHON) benches/logic/run.py --scan slow --out $(MAP) --jobs $(MAP_JOBS) \
+	  --summary benches/logic/margin_map_slow.json; status=$$?; \
+	$(PYTHON) -m murva.plot_scan $(MAP) --output doc/margin_scan_slow.png && exit $$status
+
+# the bench's slow scan window, or any scan folder, against the stated slow model
 SCAN_RUN ?= build/signoff/murva.sim.logic/spec/logic/tt/logic/scan_slow
 
 margin-scan-plot: | build/.deps
-	$(PYTHON) -m murva.plot_scan $(SCAN_RUN) --output doc/margin_scan_slow.png
+	$(PYTHON) -m murva.plot_scan $(SCAN_RUN) --output $(SCAN_RUN)/margin_scan.png
 
 # codes against time of the last `make logic` run's good tt case
 TRACE ?= build/signoff/murva.sim.logic/spec/logic/tt/logic/good_tt/trace.csv

@@ -10,12 +10,9 @@ from murva.lane import RECEIVE_ORDER, SERIAL_ORDER
 
 VREF_CODES = 128
 LINK_LATENCY = 3        # ck200 cycles from txd to the slicers' decisions
-STALE_WORDS = 2         # rxd words after a strobe start that still hold bits from before it
 COMPARATOR_OFFSET = 0.004   # V, at the comparator's own inputs, so the swap inverts its sign
 PASS_RATE = 1e-12
 
-# time position of a received word -> slicer: rxd 7 to 4 come from the rise slicer (edge 0)
-POSITION_EDGE = np.array([0 if line >= 4 else 1 for line in RECEIVE_ORDER])
 RECEIVE_LINES = np.argsort(RECEIVE_ORDER)      # rxd line -> time position
 
 
@@ -104,8 +101,8 @@ def expected_calibration(comparator):
             if code == 63:
                 return {"drive_code": None, "cal_fail": 1, "flips": flips}
             code += 1
-    code = (flips[0] + flips[1] + 2) // 2
-    return {"drive_code": code, "cal_fail": int(code >= 63), "flips": flips}
+    # thresholds flips + 1/2, their mean rounded to the nearer code and a tie to the lower
+    return {"drive_code": (flips[0] + flips[1] + 1) // 2, "cal_fail": 0, "flips": flips}
 
 
 # SLICERS
@@ -122,50 +119,76 @@ def error_maps(link, dq_count=8):
 
 
 class Receiver:
-    """Word-level receive path: each bit is wrong with the model's probability at its slicer's point.
+    """Each slicer's error probability at the setting on the control lines, from the model's maps.
 
-    Bits of stale words (just after a strobe start) and of settings that are no delay code are
-    random. stuck_low lists DQ that read 0, and late maps a DQ to extra rxd words of latency.
+    The testbench's link flips each received bit with its slicer's probability. code_map maps the
+    RTL's delay codes onto the model's, for a stand-in delay line.
     """
 
-    def __init__(self, maps, seed=1, code_map=None, stuck_low=(), late=None):
+    def __init__(self, maps, code_map=None):
         self.maps = maps
-        self.rng = np.random.default_rng(seed)
         self.table = code_table()
         self.code_map = np.arange(strobe.CODES) if code_map is None else np.asarray(code_map)
-        self.stuck_low = list(stuck_low)
-        late = dict(late or {})
-        self.delays = np.array([LINK_LATENCY + late.get(dq, 0) for dq in range(8)])
-        self.probability = None
         self.point = None
 
     def settle(self, controls):
-        """Per-position error probabilities for these control lines; None when no code is set."""
+        """[dq, edge] error probabilities for these control lines; None when no code is set."""
         key = (controls["sel_even"], controls["sel_odd"], controls["wb"])
         if key not in self.table:
-            self.probability, self.point = None, None
+            self.point = None
             return None
         code = int(self.code_map[self.table[key]])
         pol = controls["pol"]
-        dq = np.arange(8)[:, None]
-        edge = POSITION_EDGE[None, :]
-        vref = np.where(edge == 0, np.array(controls["vref_rise"])[:, None], np.array(controls["vref_fall"])[:, None])
-        self.probability = self.maps[dq, edge, pol, code, vref]
+        dq = np.arange(8)
+        rates = np.stack([self.maps[dq, edge, pol, code, np.asarray(controls[name])]
+                          for edge, name in ((0, "vref_rise"), (1, "vref_fall"))], axis=1)
         self.point = (pol, self.table[key])
-        return self.probability
+        return rates
 
-    def word(self, ring, cycle, stale):
-        """rxd vector of one strobe/4 word; ring[cycle % len(ring)] holds the txd bits of a ck200 cycle."""
-        if stale or self.probability is None:
-            return pack_rxd(self.rng.integers(0, 2, (8, 8), dtype=np.uint8))
-        shift = self.point[0]
-        lanes = np.arange(8)
-        newer = ring[(cycle - self.delays) % len(ring), lanes]
-        older = ring[(cycle - self.delays - 1) % len(ring), lanes]
-        bits = np.concatenate([older, newer], axis=1)[:, shift:shift + 8]
-        bits = bits ^ (self.rng.random((8, 8)) < self.probability).astype(np.uint8)
-        bits[self.stuck_low] = 0
-        return pack_rxd(bits)
+
+# LINK SETTINGS
+THRESHOLD_BITS = 33     # a probability as a fraction of 2^32, so that 1 fits
+
+
+def link_thresholds(rates):
+    """The testbench's link_threshold vector: slicer 2 x DQ + edge, each round(p x 2^32)."""
+    rates = np.asarray(rates, dtype=float)
+    if rates.shape != (8, 2) or not np.all(np.isfinite(rates)) or np.any(rates < 0) or np.any(rates > 1):
+        raise PlantError(f"slicer error rates must be 8 x 2 probabilities, not {rates.shape}")
+    value = 0
+    for slicer, rate in enumerate(rates.reshape(16)):
+        value |= int(round(float(rate) * 2 ** 32)) << (THRESHOLD_BITS * slicer)
+    return value
+
+
+def link_delays(late=None):
+    """The testbench's link_delay vector: ck200 cycles from txd to the slicers, three bits a DQ."""
+    late = dict(late or {})
+    value = 0
+    for dq in range(8):
+        delay = LINK_LATENCY + int(late.get(dq, 0))
+        if not 0 <= delay <= 6:
+            raise PlantError(f"DQ {dq} delay of {delay} cycles is outside the link's ring")
+        value |= delay << (3 * dq)
+    return value
+
+
+def lane_mask(lanes):
+    """DQ numbers as an eight-bit mask."""
+    mask = 0
+    for dq in lanes:
+        if isinstance(dq, bool) or not isinstance(dq, int) or not 0 <= dq < 8:
+            raise PlantError(f"{dq!r} is not a DQ")
+        mask |= 1 << dq
+    return mask
+
+
+def rxd_bits(value):
+    """The 64-bit rxd vector as received bits in time order, [dq, bit]."""
+    if not isinstance(value, int) or value < 0 or value >> 64:
+        raise PlantError(f"rxd value {value!r} does not fit 64 bits")
+    lines = np.unpackbits(np.frombuffer(value.to_bytes(8, "little"), dtype=np.uint8), bitorder="little").reshape(8, 8)
+    return lines[:, RECEIVE_ORDER]
 
 
 # TRAINING SETTINGS

@@ -2,6 +2,7 @@
 module calibration (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       abort,
   input  logic       start,
   input  logic [7:0] settle_cycles,   // clocks from a code or swap change to the comparator clock
   input  logic       cal_high,        // comparator decision, asynchronous
@@ -12,7 +13,8 @@ module calibration (
   output logic       done,
   output logic       fail,
   output logic [5:0] flip_low,        // last code below the target in the direct pass
-  output logic [5:0] flip_swapped     // the same in the swapped pass
+  output logic [5:0] flip_swapped,    // the same in the swapped pass
+  output logic       idle
 );
 
   typedef enum logic [2:0] {IDLE, SETTLE, CLOCK, WAIT, DECIDE, FINISH} state_t;
@@ -22,13 +24,18 @@ module calibration (
   logic [5:0] code;
   logic       decision;
   logic       too_low;
-  logic [6:0] threshold_sum;
+  logic [6:0] rounded;
 
   synchronizer decision_sync (.clk(clk), .rst_n(rst_n), .d(cal_high), .q(decision));
 
   // The swap inverts the comparator, so its output is turned back before use.
-  assign too_low       = cal_swap ? !decision : decision;
-  assign threshold_sum = 7'(flip_low) + 7'(flip_swapped) + 7'd1;
+  assign too_low = cal_swap ? !decision : decision;
+  assign idle    = state == IDLE;
+
+  // Each pass's threshold is its flip code plus a half, so the mean of the two is
+  // (a + b + 1) / 2. Rounded to the nearer code, a mean halfway between two codes goes to the
+  // lower one: two passes that flip at the same code k give k.
+  assign rounded = (7'(flip_low) + 7'(flip_swapped) + 7'd1) >> 1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -43,6 +50,13 @@ module calibration (
       fail         <= 1'b0;
       flip_low     <= 6'd0;
       flip_swapped <= 6'd0;
+    end else if (abort) begin
+      state    <= IDLE;
+      count    <= 8'd0;
+      cal_en   <= 1'b0;
+      cal_swap <= 1'b0;
+      cal_clk  <= 1'b0;
+      done     <= 1'b0;
     end else begin
       done <= 1'b0;
       case (state)
@@ -107,17 +121,13 @@ module calibration (
           end
         end
 
-        // each threshold is its flip code plus a half; their mean is rounded to the nearer code
         FINISH: begin
           cal_en   <= 1'b0;
           cal_swap <= 1'b0;
           done     <= 1'b1;
           state    <= IDLE;
-          if (!fail) begin
-            drive_code <= 6'((threshold_sum + 7'd1) >> 1);
-            if (((threshold_sum + 7'd1) >> 1) >= 7'd63)
-              fail <= 1'b1;
-          end
+          if (!fail)
+            drive_code <= 6'(rounded);
         end
 
         default: state <= IDLE;

@@ -1,6 +1,9 @@
-// 8:16 receive path of the byte: eight FIFOs from strobe/4 into ck100 with one shared read start.
+// 8:16 receive path of the byte: one FIFO for the eight DQ from strobe/4 into ck100.
 module deserializer #(
-  parameter int FILL = 2               // pairs written before the reads start
+  // DEPTH rule: FILL, plus three words of start latency, one of read-pointer synchronisation and
+  // one of drift, rounded up to a power of two for the Gray pointers (8 for a fill of two).
+  parameter int FILL  = 2,             // pairs written before the reads start
+  parameter int DEPTH = 8
 ) (
   input  logic             s4_clk,
   input  logic [7:0][7:0]  rxd,
@@ -10,7 +13,8 @@ module deserializer #(
   input  logic             strobe_rst_n,
   output logic [7:0][15:0] word,
   output logic             valid,
-  output logic [7:0]       underflow
+  output logic             underflow,
+  output logic             overflow
 );
 
   logic       hold_n;
@@ -28,8 +32,8 @@ module deserializer #(
   reset_sync write_release (.clk(s4_clk), .rst_n(hold_n), .rst_n_out(write_rst_n));
 
   // SHARED START
-  // Every FIFO is written on the same strobe/4 edges from the same reset, so one fill count and
-  // one synchronised enable start all eight reads on the same entry.
+  // Every DQ is written on the same strobe/4 edges from the same reset, so one fill count and one
+  // synchronised enable start all eight reads on the same entry.
   always_ff @(posedge s4_clk or negedge write_rst_n) begin
     if (!write_rst_n) begin
       write_phase <= 1'b0;
@@ -47,18 +51,16 @@ module deserializer #(
 
   synchronizer start_sync (.clk(ck100), .rst_n(read_rst_n), .d(fill_done), .q(read_enable));
 
-  // valid follows the first word read
+  // valid follows the first word read and falls for good on a FIFO fault
   always_ff @(posedge ck100 or negedge read_rst_n) begin
     if (!read_rst_n) valid <= 1'b0;
-    else             valid <= read_enable;
+    else             valid <= read_enable && !underflow && !overflow;
   end
 
-  for (genvar dq = 0; dq < 8; dq++) begin : lane
-    receive_fifo fifo (
-      .s4_clk(s4_clk), .write_rst_n(write_rst_n), .write_phase(write_phase), .rxd(rxd[dq]),
-      .ck100(ck100), .read_rst_n(read_rst_n), .read_enable(read_enable),
-      .word(word[dq]), .underflow(underflow[dq])
-    );
-  end
+  receive_fifo #(.DEPTH(DEPTH)) fifo (
+    .s4_clk(s4_clk), .write_rst_n(write_rst_n), .write_phase(write_phase), .rxd(rxd),
+    .ck100(ck100), .read_rst_n(read_rst_n), .read_enable(read_enable),
+    .word(word), .underflow(underflow), .overflow(overflow)
+  );
 
 endmodule

@@ -1,12 +1,13 @@
 // Eye training of the byte: strobe delay and the sixteen slicers' Vref codes in one loop.
 module eye_training #(
-  parameter int TAPS  = 14,
+  parameter int TAPS  = 22,
   parameter int CODES = (TAPS - 1) * 16,
   parameter int SKIP  = 2,             // words dropped after a delay write, 32 bits of each DQ
   parameter int WORDS = 16             // words counted a point, 256 bits of each DQ
 ) (
   input  logic             clk,
   input  logic             rst_n,
+  input  logic             abort,
   input  logic             start,
   input  logic [8:0]       coarse_start,   // first delay code of the coarse search
   input  logic [8:0]       coarse_step,    // delay codes in a quarter UI
@@ -29,40 +30,52 @@ module eye_training #(
   output logic [15:0]      vref_edge,      // slicers whose Vref window touches a range end
   output logic [15:0]      slicer_dead,    // slicers that pass at no coarse point
   output logic [8:0]       window_low,
-  output logic [8:0]       window_high
+  output logic [8:0]       window_high,
+  output logic             idle
 );
 
   localparam logic [8:0] LAST_CODE = 9'(CODES - 1);
 
   typedef enum logic [3:0] {
     IDLE, COARSE_POINT, COARSE_NEXT, COARSE_JUDGE, SWEEP_START, SWEEP_POINT, SWEEP_NEXT, SWEEP_END,
-    VREF_POINT, VREF_NEXT, VREF_END, FINAL_POINT, FINAL_END, MEASURE, FINISH
+    VREF_POINT, VREF_NEXT, VREF_END, FINAL_POINT, FINAL_END, MEASURE, TALLY, FINISH
   } state_t;
 
   state_t      state;
   state_t      after_measure;
   logic        recentre;                   // second delay sweep
 
+  // VREF LINES
+  // The coarse search and the Vref sweep drive one code onto every slicer, so while they run the
+  // slicers' own registers hold the start codes or the best run found so far.
+  logic        shared;
+  logic [6:0]  shared_code;
+  logic [15:0][6:0] held;
+
   // MEASUREMENT
   logic [7:0]  since_vref;
   logic [7:0]  fresh;
-  logic [5:0]  counted;
-  logic [15:0][7:0] point_errors;
+  logic [4:0]  counted;
+  logic        tallying;                   // the checkers' errors are of a counted word
+  logic [15:0] fail;
+  logic [15:0] wrong;                      // errors in the word the checkers report now
   logic [15:0] pass;
   logic        pass_all;
+
+  // RUNS OF PASSING VREF CODES, PER SLICER
+  logic [15:0][6:0] run;                   // length of the run up to the last code
+  logic [15:0][6:0] best;                  // longest run taken so far
+  logic [15:0][3:0] centre;                // coarse index at the centre of the best coarse run
+  logic [15:0] touched;
+  logic [15:0] taken;                      // some run long enough was taken
+  logic [15:0] seen;
 
   // COARSE SEARCH
   logic        coarse_pol;
   logic [1:0]  coarse_index;
   logic [3:0]  coarse_vref;
-  logic [15:0][3:0] run_start;
-  logic [15:0][4:0] run_length;
-  logic [15:0][3:0] best_start;
-  logic [15:0][4:0] best_length;
   logic [4:0]  best_metric;
   logic        best_pol;
-  logic [15:0][6:0] start_vref;
-  logic [15:0] seen;
   logic [4:0]  metric;
   logic [9:0]  coarse_code;
 
@@ -74,30 +87,32 @@ module eye_training #(
   logic [8:0]  found_low;
   logic [8:0]  found_high;
 
-  // VREF SWEEP
   logic [6:0]  level;
-  logic [15:0] vref_in_run;
-  logic [15:0][6:0] vref_run_low;
-  logic [15:0] vref_found;
-  logic [15:0][6:0] vref_low;
-  logic [15:0][6:0] vref_high;
-  logic [15:0] touched;
 
+  assign idle     = state == IDLE;
+  assign pass     = ~fail;
   assign pass_all = &pass;
 
-  // error tally of each slicer, cleared while a point waits to be counted
-  for (genvar slicer = 0; slicer < 16; slicer++) begin : tally
-    logic [8:0] sum;
-    assign sum          = 9'(point_errors[slicer]) + 9'(errors[slicer]);
-    assign pass[slicer] = point_errors[slicer] == 8'd0;
+  for (genvar slicer = 0; slicer < 16; slicer++) begin : lines
+    assign vref[slicer]  = shared ? shared_code : held[slicer];
+    assign taken[slicer] = best[slicer] != 7'd0;
+  end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-      if (!rst_n)
-        point_errors[slicer] <= 8'd0;
-      else if (state == MEASURE && !counting)
-        point_errors[slicer] <= 8'd0;
-      else if (counting)
-        point_errors[slicer] <= sum[8] ? 8'hff : sum[7:0];
+  // a slicer fails a point on any error in its counted words
+  for (genvar slicer = 0; slicer < 16; slicer++) begin : tally
+    assign wrong[slicer] = errors[slicer] != 4'd0;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fail     <= '0;
+      tallying <= 1'b0;
+    end else begin
+      tallying <= counting && rx_valid;
+      if (state == MEASURE && !counting)
+        fail <= '0;
+      else if (tallying)
+        fail <= fail | wrong;
     end
   end
 
@@ -110,7 +125,7 @@ module eye_training #(
     for (int length = 1; length <= 16; length++) begin
       reach[length] = 1'b1;
       for (int slicer = 0; slicer < 16; slicer++)
-        reach[length] &= best_length[slicer] >= 5'(length);
+        reach[length] &= best[slicer] >= 7'(length);
     end
     metric = 5'd0;
     for (int length = 1; length <= 16; length++)
@@ -129,20 +144,22 @@ module eye_training #(
       state            <= IDLE;
       after_measure    <= IDLE;
       recentre         <= 1'b0;
+      shared           <= 1'b0;
+      shared_code      <= 7'd0;
+      held             <= '0;
       since_vref       <= 8'd0;
       fresh            <= 8'd0;
-      counted          <= 6'd0;
+      counted          <= 5'd0;
+      run              <= '0;
+      best             <= '0;
+      centre           <= '0;
+      touched          <= '0;
+      seen             <= '0;
       coarse_pol       <= 1'b0;
       coarse_index     <= 2'd0;
       coarse_vref      <= 4'd0;
-      run_start        <= '0;
-      run_length       <= '0;
-      best_start       <= '0;
-      best_length      <= '0;
       best_metric      <= 5'd0;
       best_pol         <= 1'b0;
-      start_vref       <= '0;
-      seen             <= '0;
       code             <= 9'd0;
       in_run           <= 1'b0;
       run_low          <= 9'd0;
@@ -150,15 +167,8 @@ module eye_training #(
       found_low        <= 9'd0;
       found_high       <= 9'd0;
       level            <= 7'd0;
-      vref_in_run      <= '0;
-      vref_run_low     <= '0;
-      vref_found       <= '0;
-      vref_low         <= '0;
-      vref_high        <= '0;
-      touched          <= '0;
       delay_load       <= 1'b0;
       delay_code       <= 10'd0;
-      vref             <= '0;
       counting         <= 1'b0;
       done             <= 1'b0;
       coarse_fail      <= 1'b0;
@@ -170,6 +180,12 @@ module eye_training #(
       slicer_dead      <= '0;
       window_low       <= 9'd0;
       window_high      <= 9'd0;
+    end else if (abort) begin
+      state      <= IDLE;
+      shared     <= 1'b0;
+      delay_load <= 1'b0;
+      counting   <= 1'b0;
+      done       <= 1'b0;
     end else begin
       delay_load <= 1'b0;
       done       <= 1'b0;
@@ -194,9 +210,10 @@ module eye_training #(
           coarse_pol       <= 1'b0;
           coarse_index     <= 2'd0;
           coarse_vref      <= 4'd0;
-          run_length       <= '0;
-          best_length      <= '0;
+          run              <= '0;
+          best             <= '0;
           recentre         <= 1'b0;
+          shared           <= 1'b1;
           state            <= COARSE_POINT;
         end
 
@@ -204,9 +221,8 @@ module eye_training #(
         // Every eighth Vref code at four delay codes and both polarities. The point whose worst
         // slicer has the longest run of passing Vref codes sets the polarity and each start Vref.
         COARSE_POINT: begin
-          for (int slicer = 0; slicer < 16; slicer++)
-            vref[slicer] <= {coarse_vref, 3'b100};
-          since_vref <= 8'd0;
+          shared_code <= {coarse_vref, 3'b100};
+          since_vref  <= 8'd0;
           if (coarse_vref == 4'd0) begin
             delay_code <= coarse_code;
             delay_load <= 1'b1;
@@ -215,19 +231,18 @@ module eye_training #(
           state         <= MEASURE;
         end
 
+        // a run of n passes ending here is centred (n - 1) / 2 codes from its start, rounded down
         COARSE_NEXT: begin
           seen <= seen | pass;
           for (int slicer = 0; slicer < 16; slicer++) begin
             if (pass[slicer]) begin
-              if (run_length[slicer] == 5'd0)
-                run_start[slicer] <= coarse_vref;
-              run_length[slicer] <= run_length[slicer] + 5'd1;
-              if (run_length[slicer] + 5'd1 > best_length[slicer]) begin
-                best_length[slicer] <= run_length[slicer] + 5'd1;
-                best_start[slicer]  <= (run_length[slicer] == 5'd0) ? coarse_vref : run_start[slicer];
+              run[slicer] <= run[slicer] + 7'd1;
+              if (run[slicer] + 7'd1 > best[slicer]) begin
+                best[slicer]   <= run[slicer] + 7'd1;
+                centre[slicer] <= coarse_vref - 4'((run[slicer] + 7'd1) >> 1);
               end
             end else begin
-              run_length[slicer] <= 5'd0;
+              run[slicer] <= 7'd0;
             end
           end
           if (coarse_vref != 4'd15) begin
@@ -239,10 +254,48 @@ module eye_training #(
           end
         end
 
+        // the last Vref of a coarse delay is in best one clock after COARSE_NEXT
+        COARSE_JUDGE: begin
+          if (metric > best_metric) begin
+            best_metric <= metric;
+            best_pol    <= coarse_pol;
+            for (int slicer = 0; slicer < 16; slicer++)
+              held[slicer] <= {centre[slicer], 3'b100};
+          end
+          run  <= '0;
+          best <= '0;
+          if (coarse_index != 2'd3) begin
+            coarse_index <= coarse_index + 2'd1;
+            state        <= COARSE_POINT;
+          end else if (!coarse_pol) begin
+            coarse_index <= 2'd0;
+            coarse_pol   <= 1'b1;
+            state        <= COARSE_POINT;
+          end else begin
+            slicer_dead <= ~seen;
+            if (metric == 5'd0 && best_metric == 5'd0) begin
+              coarse_fail <= 1'b1;
+              state       <= FINISH;
+            end else begin
+              state <= SWEEP_START;
+            end
+          end
+        end
+
         // DELAY SWEEP
-        // Every code of the chosen polarity at the slicers' current Vref codes. The longest run of
-        // codes where all sixteen slicers pass, clear of both range ends, is centred on. A run
-        // shorter than delay_minimum is a lucky pass near an edge of the eye and is never taken.
+        // Every code of the chosen polarity at the slicers' own codes: the start codes, or the
+        // centred ones when re-centring. The longest run of codes where all sixteen slicers pass,
+        // clear of both range ends, is centred on. A run shorter than delay_minimum is a lucky
+        // pass near an edge of the eye and is never taken.
+        SWEEP_START: begin
+          shared     <= 1'b0;
+          since_vref <= 8'd0;
+          code       <= 9'd0;
+          in_run     <= 1'b0;
+          found      <= 1'b0;
+          state      <= SWEEP_POINT;
+        end
+
         SWEEP_POINT: begin
           delay_code    <= {best_pol, code};
           delay_load    <= 1'b1;
@@ -273,45 +326,6 @@ module eye_training #(
           end
         end
 
-        // the last Vref of a coarse delay is in best_length one clock after COARSE_NEXT
-        COARSE_JUDGE: begin
-          if (metric > best_metric) begin
-            best_metric <= metric;
-            best_pol    <= coarse_pol;
-            for (int slicer = 0; slicer < 16; slicer++)
-              start_vref[slicer] <= {best_start[slicer] + 4'((best_length[slicer] - 5'd1) >> 1), 3'b100};
-          end
-          run_length  <= '0;
-          best_length <= '0;
-          if (coarse_index != 2'd3) begin
-            coarse_index <= coarse_index + 2'd1;
-            state        <= COARSE_POINT;
-          end else if (!coarse_pol) begin
-            coarse_index <= 2'd0;
-            coarse_pol   <= 1'b1;
-            state        <= COARSE_POINT;
-          end else begin
-            slicer_dead <= ~seen;
-            if (metric == 5'd0 && best_metric == 5'd0) begin
-              coarse_fail <= 1'b1;
-              state       <= FINISH;
-            end else begin
-              state <= SWEEP_START;
-            end
-          end
-        end
-
-        // sweeps start from the start Vref codes, or the centred ones when re-centring
-        SWEEP_START: begin
-          if (!recentre)
-            vref <= start_vref;
-          since_vref <= 8'd0;
-          code       <= 9'd0;
-          in_run     <= 1'b0;
-          found      <= 1'b0;
-          state      <= SWEEP_POINT;
-        end
-
         SWEEP_END: begin
           if (!found) begin
             delay_window_end <= 1'b1;
@@ -322,11 +336,11 @@ module eye_training #(
             delay_code  <= {best_pol, 9'((10'(found_low) + 10'(found_high)) >> 1)};
             delay_load  <= 1'b1;
             if (!recentre) begin
-              level       <= 7'd0;
-              vref_in_run <= '0;
-              vref_found  <= '0;
-              touched     <= '0;
-              state       <= VREF_POINT;
+              level   <= 7'd0;
+              run     <= '0;
+              best    <= '0;
+              touched <= '0;
+              state   <= VREF_POINT;
             end else begin
               state <= FINAL_POINT;
             end
@@ -335,10 +349,11 @@ module eye_training #(
 
         // VREF SWEEP
         // All 128 codes on every slicer at once, at the centred delay. Each slicer is centred on
-        // its longest passing run clear of both ends; a run at an end is flagged.
+        // its longest passing run clear of both ends, and a run at an end is flagged. A run of n
+        // passes that ends at the code below this one is centred at this code less (n + 1) / 2.
         VREF_POINT: begin
-          for (int slicer = 0; slicer < 16; slicer++)
-            vref[slicer] <= level;
+          shared        <= 1'b1;
+          shared_code   <= level;
           since_vref    <= 8'd0;
           after_measure <= VREF_NEXT;
           state         <= MEASURE;
@@ -347,22 +362,16 @@ module eye_training #(
         VREF_NEXT: begin
           for (int slicer = 0; slicer < 16; slicer++) begin
             if (pass[slicer]) begin
-              if (!vref_in_run[slicer]) begin
-                vref_in_run[slicer]  <= 1'b1;
-                vref_run_low[slicer] <= level;
-              end
+              run[slicer] <= run[slicer] + 7'd1;
               if (level == 7'd127)
                 touched[slicer] <= 1'b1;
-            end else if (vref_in_run[slicer]) begin
-              vref_in_run[slicer] <= 1'b0;
-              if (vref_run_low[slicer] == 7'd0)
+            end else if (run[slicer] != 7'd0) begin
+              run[slicer] <= 7'd0;
+              if (run[slicer] == level)
                 touched[slicer] <= 1'b1;
-              else if (level - vref_run_low[slicer] >= vref_minimum
-                       && (!vref_found[slicer]
-                           || level - 7'd1 - vref_run_low[slicer] > vref_high[slicer] - vref_low[slicer])) begin
-                vref_found[slicer] <= 1'b1;
-                vref_low[slicer]   <= vref_run_low[slicer];
-                vref_high[slicer]  <= level - 7'd1;
+              else if (run[slicer] >= vref_minimum && run[slicer] > best[slicer]) begin
+                best[slicer] <= run[slicer];
+                held[slicer] <= 7'((8'({level, 1'b0}) - 8'(run[slicer]) - 8'd1) >> 1);
               end
             end
           end
@@ -374,14 +383,12 @@ module eye_training #(
           end
         end
 
+        // a slicer with no run taken keeps its start code
         VREF_END: begin
-          vref_edge <= touched | ~vref_found;
-          for (int slicer = 0; slicer < 16; slicer++)
-            vref[slicer] <= vref_found[slicer]
-                            ? 7'((8'(vref_low[slicer]) + 8'(vref_high[slicer])) >> 1)
-                            : start_vref[slicer];
+          shared     <= 1'b0;
           since_vref <= 8'd0;
-          if ((touched | ~vref_found) != 16'd0) begin
+          vref_edge  <= touched | ~taken;
+          if ((touched | ~taken) != 16'd0) begin
             vref_window_end <= 1'b1;
             state           <= FINISH;
           end else begin
@@ -405,25 +412,28 @@ module eye_training #(
 
         // MEASUREMENT
         // Counting starts SKIP words after the FIFOs restart from a delay write, and no sooner
-        // than vref_settle clocks after a Vref write.
+        // than vref_settle clocks after a Vref write. Exactly WORDS words are counted, and the
+        // checkers report the last of them during TALLY.
         MEASURE: begin
           if (!counting) begin
-            counted <= 6'd0;
+            counted <= 5'd0;
             if (!delay_load && strobe_ready && rx_valid && fresh >= 8'(SKIP) && since_vref >= vref_settle)
               counting <= 1'b1;
-          end else begin
-            if (rx_valid)
-              counted <= counted + 6'd1;
-            if (counted == 6'(WORDS)) begin
+          end else if (rx_valid) begin
+            counted <= counted + 5'd1;
+            if (counted == 5'(WORDS - 1)) begin
               counting <= 1'b0;
-              state    <= after_measure;
+              state    <= TALLY;
             end
           end
         end
 
+        TALLY: state <= after_measure;
+
         FINISH: begin
-          done  <= 1'b1;
-          state <= IDLE;
+          done   <= 1'b1;
+          shared <= 1'b0;
+          state  <= IDLE;
         end
 
         default: state <= IDLE;

@@ -1,12 +1,13 @@
 // Margin scan of one slicer: PRBS errors at every Vref code against every strobe delay code.
 module margin_scan #(
-  parameter int TAPS  = 14,
+  parameter int TAPS  = 22,
   parameter int CODES = (TAPS - 1) * 16,
   parameter int SKIP  = 2,             // words dropped after a delay write, as in training
   parameter int DEPTH = 4              // result FIFO entries
 ) (
   input  logic             clk,
   input  logic             rst_n,
+  input  logic             abort,
 
   // REGISTER PORT (0x50 to 0x5f)
   input  logic [7:0]       address,
@@ -27,13 +28,15 @@ module margin_scan #(
   output logic [3:0]       slicer,         // 2 x DQ + edge
   output logic             vref_override,
   output logic [6:0]       vref_code,
-  output logic             counting
+  output logic             counting,
+  output logic             restored,       // pulse: the trained codes are back and the FIFOs run
+  output logic             idle
 );
 
   localparam logic [8:0] LAST_CODE = 9'(CODES - 1);
   localparam int         LEVEL_WIDTH = $clog2(DEPTH + 1);
 
-  typedef enum logic [2:0] {IDLE, LOAD, MEASURE, PUSH, RESTORE, SETTLE} state_t;
+  typedef enum logic [2:0] {IDLE, LOAD, MEASURE, TALLY, PUSH, RESTORE, SETTLE} state_t;
 
   state_t      state;
 
@@ -56,7 +59,7 @@ module margin_scan #(
   logic [7:0]  since_vref;
   logic [7:0]  fresh;
   logic [7:0]  counted;
-  logic        valid_before;               // the checker's errors are of this word
+  logic        tallying;                   // the checker's errors are of a counted word
   logic [9:0]  point_errors;
   logic [10:0] sum;
 
@@ -70,6 +73,7 @@ module margin_scan #(
   assign pop   = write && address == 8'h59 && filled != '0;
   assign push  = state == PUSH && filled != LEVEL_WIDTH'(DEPTH);
   assign sum   = 11'(point_errors) + 11'(errors[slicer]);
+  assign idle  = state == IDLE;
 
   // SETTINGS AND STATUS
   always_ff @(posedge clk or negedge rst_n) begin
@@ -151,10 +155,22 @@ module margin_scan #(
       vref_override <= 1'b0;
       vref_code     <= 7'd0;
       counting      <= 1'b0;
-      valid_before  <= 1'b0;
+      tallying      <= 1'b0;
+      restored      <= 1'b0;
+    end else if (abort) begin
+      state         <= IDLE;
+      active        <= 1'b0;
+      delay_load    <= 1'b0;
+      vref_override <= 1'b0;
+      counting      <= 1'b0;
+      tallying      <= 1'b0;
+      restored      <= 1'b0;
     end else begin
-      delay_load   <= 1'b0;
-      valid_before <= rx_valid;
+      delay_load <= 1'b0;
+      restored   <= 1'b0;
+      tallying   <= counting && rx_valid;
+      if (tallying)
+        point_errors <= sum[10] ? 10'h3ff : sum[9:0];
       if (since_vref != 8'hff)
         since_vref <= since_vref + 8'd1;
       if (delay_load)
@@ -201,22 +217,23 @@ module margin_scan #(
           end
 
           // The start rules of training: SKIP words after the FIFOs restart, Vref settled. The
-          // checker reports a word's errors one clock later, so valid_before marks the words summed.
+          // words valid while counting are summed, and the checker reports the last one in TALLY.
           MEASURE: begin
             if (!counting) begin
               counted      <= 8'd0;
               point_errors <= 10'd0;
               if (!delay_load && strobe_ready && rx_valid && fresh >= 8'(SKIP) && since_vref >= vref_settle)
                 counting <= 1'b1;
-            end else if (valid_before) begin
-              counted      <= counted + 8'd1;
-              point_errors <= sum[10] ? 10'h3ff : sum[9:0];
+            end else if (rx_valid) begin
+              counted <= counted + 8'd1;
               if (counted + 8'd1 == words) begin
                 counting <= 1'b0;
-                state    <= PUSH;
+                state    <= TALLY;
               end
             end
           end
+
+          TALLY: state <= PUSH;
 
           PUSH: begin
             if (!push) begin
@@ -244,11 +261,13 @@ module margin_scan #(
             state         <= SETTLE;
           end
 
+          // the sequencer then aligns the words again
           SETTLE: begin
             if (!delay_load && strobe_ready && rx_valid && since_vref >= vref_settle) begin
-              active <= 1'b0;
-              done   <= 1'b1;
-              state  <= IDLE;
+              active   <= 1'b0;
+              done     <= 1'b1;
+              restored <= 1'b1;
+              state    <= IDLE;
             end
           end
 

@@ -1,5 +1,7 @@
 // Register port of the byte: settings, limits, status, flags, trained codes and error counts.
-module registers (
+module registers #(
+  parameter logic [15:0] ALIGN_LIMIT = 16'd26   // default alignment time-out
+) (
   input  logic             clk,
   input  logic             rst_n,
 
@@ -31,7 +33,7 @@ module registers (
   input  logic [2:0]       step,
   input  logic             busy,
   input  logic             finished,
-  input  logic [10:0]      flags,           // set by the sequencer, held here until cleared
+  input  logic [11:0]      flags,           // set by the sequencer, held here until cleared
   input  logic [7:0]       dq_trained,
   input  logic [5:0]       drive_code,
   input  logic [5:0]       flip_low,
@@ -46,17 +48,17 @@ module registers (
   input  logic             count_now,
   input  logic [7:0][3:0]  shift,
   input  logic [7:0][3:0]  word_delay,
-  input  logic [7:0]       underflow,
+  input  logic [1:0]       fifo_status,     // overflow, underflow since the FIFOs last started
   input  logic [15:0]      scan_data        // the margin scan's register at address
 );
 
-  logic [10:0]       flags_held;
+  logic [11:0]       flags_held;
   logic [15:0][15:0] error_count;
 
   // MAP
   // 0x00 control    0x01 status     0x02 flags (write 1 to clear)  0x03 trained DQ
   // 0x04 drive code 0x05 flip codes 0x06 delay code                0x07 window low
-  // 0x08 window high 0x09 Vref edge 0x0a dead slicers              0x0b underflow
+  // 0x08 window high 0x09 Vref edge 0x0a dead slicers              0x0b FIFO status
   // 0x10 manual delay 0x11-0x14 time-outs 0x15 strobe settle 0x16 Vref settle
   // 0x17 calibration settle 0x18 coarse start 0x19 coarse step 0x1a, 0x1b shortest windows
   // 0x20 + slicer Vref code, 0x30 + slicer error count, 0x40 + DQ alignment
@@ -71,7 +73,7 @@ module registers (
       reset_limit   <= 16'd4;
       cal_limit     <= 16'd64;
       train_limit   <= 16'd1024;
-      align_limit   <= 16'd32;
+      align_limit   <= ALIGN_LIMIT;
       strobe_settle <= 8'd8;
       vref_settle   <= 8'd15;
       cal_settle    <= 8'd4;
@@ -79,7 +81,7 @@ module registers (
       coarse_step   <= 9'd24;
       delay_minimum <= 9'd8;
       vref_minimum  <= 7'd4;
-      flags_held    <= 11'd0;
+      flags_held    <= 12'd0;
     end else begin
       start        <= 1'b0;
       manual_load  <= 1'b0;
@@ -93,7 +95,7 @@ module registers (
             check_enable <= write_data[2];
             clear_counts <= write_data[3];
           end
-          8'h02: flags_held    <= (flags_held & ~write_data[10:0]) | flags;
+          8'h02: flags_held    <= (flags_held & ~write_data[11:0]) | flags;
           8'h10: manual_delay  <= write_data[9:0];
           8'h11: reset_limit   <= write_data;
           8'h12: cal_limit     <= write_data;
@@ -137,7 +139,7 @@ module registers (
         4'h0: case (address[3:0])
           4'h0: read_data <= {13'd0, check_enable, 2'd0};
           4'h1: read_data <= {11'd0, finished, busy, 1'b0, step};
-          4'h2: read_data <= {5'd0, flags_held};
+          4'h2: read_data <= {4'd0, flags_held};
           4'h3: read_data <= {8'd0, dq_trained};
           4'h4: read_data <= {10'd0, drive_code};
           4'h5: read_data <= {2'd0, flip_swapped, 2'd0, flip_low};
@@ -146,7 +148,7 @@ module registers (
           4'h8: read_data <= {7'd0, window_high};
           4'h9: read_data <= vref_edge;
           4'ha: read_data <= slicer_dead;
-          4'hb: read_data <= {8'd0, underflow};
+          4'hb: read_data <= {14'd0, fifo_status};
           default: read_data <= 16'h0000;
         endcase
         4'h1: case (address[3:0])

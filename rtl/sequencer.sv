@@ -10,13 +10,17 @@ module sequencer (
   input  logic [15:0] train_limit,
   input  logic [15:0] align_limit,
 
-  // STROBE
+  // STROBE AND RECEIVE
   input  logic        strobe_ready,
   input  logic        rx_valid,
+  input  logic        fifo_fault,       // receive FIFO underflow or overflow, held until a restart
+  input  logic        scan_restored,    // the margin scan wrote the trained delay back
   output logic        delay_load,
   output logic [9:0]  delay_code,
 
   // STEPS
+  output logic        abort,            // every step back to idle
+  input  logic        steps_idle,
   output logic        cal_start,
   input  logic        cal_done,
   input  logic        cal_fail,
@@ -32,16 +36,18 @@ module sequencer (
   output logic        busy,
   output logic        finished,
   output logic [1:0]  transmit_mode,    // 0 PRBS7 per DQ, 1 PRBS15 on every DQ, 2 mission words
-  output logic [10:0] flags             // reset, cal, train, align time-outs, then the steps' errors
+  output logic [11:0] flags             // reset, cal, train, align time-outs, the steps' errors, FIFO
 );
 
   localparam logic [2:0] IDLE = 3'd0, RESET = 3'd1, CALIBRATE = 3'd2, TRAIN = 3'd3, ALIGN = 3'd4,
-                         MISSION = 3'd5, STOPPED = 3'd6;
+                         MISSION = 3'd5, STOPPED = 3'd6, CLEAR = 3'd7;
 
   logic [7:0]  prescale;
   logic [15:0] elapsed;
   logic        launched;
+  logic [6:0]  receiving;               // clocks of valid words since the alignment step began
   logic [15:0] limit;
+  logic        timed;
 
   always_comb begin
     case (step)
@@ -53,7 +59,8 @@ module sequencer (
     endcase
   end
 
-  assign busy = (step == RESET) || (step == CALIBRATE) || (step == TRAIN) || (step == ALIGN);
+  assign timed = (step == RESET) || (step == CALIBRATE) || (step == TRAIN) || (step == ALIGN);
+  assign busy  = timed || (step == CLEAR);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -61,6 +68,8 @@ module sequencer (
       prescale      <= 8'd0;
       elapsed       <= 16'd0;
       launched      <= 1'b0;
+      receiving     <= 7'd0;
+      abort         <= 1'b0;
       delay_load    <= 1'b0;
       delay_code    <= 10'd0;
       cal_start     <= 1'b0;
@@ -68,43 +77,59 @@ module sequencer (
       align_start   <= 1'b0;
       finished      <= 1'b0;
       transmit_mode <= 2'd0;
-      flags         <= 11'd0;
+      flags         <= 12'd0;
     end else begin
+      abort       <= 1'b0;
       delay_load  <= 1'b0;
       cal_start   <= 1'b0;
       train_start <= 1'b0;
       align_start <= 1'b0;
-      flags       <= 11'd0;
+      flags       <= 12'd0;
 
-      // TIME-OUT
-      // Counted from the step's own start; a step that runs out sets its flag and stops the byte.
-      if (busy) begin
+      if (timed) begin
         prescale <= prescale + 8'd1;
         if (prescale == 8'hff)
           elapsed <= elapsed + 16'd1;
       end
-      if (busy && elapsed >= limit) begin
+
+      // START
+      // Every step is aborted and must be seen idle before the reset step begins, so no step's
+      // done or command from an earlier run can reach the new one.
+      if (start) begin
+        abort         <= 1'b1;
+        finished      <= 1'b0;
+        transmit_mode <= 2'd0;
+        step          <= CLEAR;
+
+      // TIME-OUT
+      // Counted from the step's own start; a step that runs out sets its flag and stops the byte.
+      end else if (timed && elapsed >= limit) begin
         case (step)
           RESET:     flags[0] <= 1'b1;
           CALIBRATE: flags[1] <= 1'b1;
           TRAIN:     flags[2] <= 1'b1;
           default:   flags[3] <= 1'b1;
         endcase
-        step <= STOPPED;
+        abort    <= 1'b1;
+        finished <= 1'b0;
+        step     <= STOPPED;
+
       end else begin
         case (step)
-          IDLE, MISSION, STOPPED: begin
-            if (start) begin
-              step          <= RESET;
-              finished      <= 1'b0;
-              launched      <= 1'b0;
-              prescale      <= 8'd0;
-              elapsed       <= 16'd0;
-              transmit_mode <= 2'd0;
-            end else if (manual_load) begin
-              delay_code <= manual_delay;
-              delay_load <= 1'b1;
+          CLEAR: begin
+            abort <= 1'b1;
+            if (abort && steps_idle) begin
+              abort    <= 1'b0;
+              launched <= 1'b0;
+              prescale <= 8'd0;
+              elapsed  <= 16'd0;
+              step     <= RESET;
             end
+          end
+
+          IDLE, STOPPED: if (manual_load) begin
+            delay_code <= manual_delay;
+            delay_load <= 1'b1;
           end
 
           // strobe at the manual code, dividers released, FIFOs filled
@@ -127,6 +152,7 @@ module sequencer (
             elapsed  <= 16'd0;
             if (cal_fail) begin
               flags[4] <= 1'b1;
+              abort    <= 1'b1;
               step     <= STOPPED;
             end else begin
               train_start <= 1'b1;
@@ -139,18 +165,25 @@ module sequencer (
             elapsed  <= 16'd0;
             if (train_errors != 4'd0) begin
               flags[8:5] <= train_errors;
+              abort      <= 1'b1;
               step       <= STOPPED;
             end else begin
               transmit_mode <= 2'd1;
               launched      <= 1'b0;
+              receiving     <= 7'd0;
               step          <= ALIGN;
             end
           end
 
-          // the PRBS15 reaches the receivers before the search starts
+          // The PRBS15 and, after a restart, the FIFOs need 64 clocks of valid words before the
+          // search starts.
           ALIGN: begin
             if (!launched) begin
-              if (elapsed == 16'd0 && prescale == 8'd64) begin
+              if (delay_load || !strobe_ready || !rx_valid)
+                receiving <= 7'd0;
+              else if (receiving != 7'd64)
+                receiving <= receiving + 7'd1;
+              else begin
                 launched    <= 1'b1;
                 align_start <= 1'b1;
               end
@@ -158,6 +191,8 @@ module sequencer (
               if (align_fail || align_skew) begin
                 flags[9]  <= align_fail;
                 flags[10] <= align_skew;
+                abort     <= 1'b1;
+                finished  <= 1'b0;
                 step      <= STOPPED;
               end else begin
                 transmit_mode <= 2'd2;
@@ -167,7 +202,28 @@ module sequencer (
             end
           end
 
-          default: step <= STOPPED;
+          // Any restart of the FIFOs in mission is followed by word alignment, because the new
+          // start may move the words by a word or by bits.
+          MISSION: begin
+            if (fifo_fault) begin
+              flags[11] <= 1'b1;
+              abort     <= 1'b1;
+              finished  <= 1'b0;
+              step      <= STOPPED;
+            end else if (manual_load || scan_restored) begin
+              if (manual_load) begin
+                delay_code <= manual_delay;
+                delay_load <= 1'b1;
+              end
+              transmit_mode <= 2'd1;
+              launched      <= 1'b0;
+              receiving     <= 7'd0;
+              prescale      <= 8'd0;
+              elapsed       <= 16'd0;
+              step          <= ALIGN;
+            end
+          end
+
         endcase
       end
     end

@@ -1,6 +1,6 @@
 // Strobe delay and polarity writes, made with the strobe dividers and receive FIFOs held in reset.
 module strobe_control #(
-  parameter int TAPS      = 14,
+  parameter int TAPS      = 22,
   parameter int SELECTORS = (TAPS + 1) / 2
 ) (
   input  logic                 clk,
@@ -14,7 +14,8 @@ module strobe_control #(
   output logic                 pol,
   output logic                 strobe_rst_n,
   output logic                 ready,
-  output logic [9:0]           applied_code
+  output logic [9:0]           applied_code,
+  output logic                 idle            // no write under way
 );
 
   typedef enum logic [1:0] {HOLD, STEP, SETTLE, RUN} state_t;
@@ -25,6 +26,8 @@ module strobe_control #(
   logic [SELECTORS-1:0] target_even;
   logic [SELECTORS-1:0] target_odd;
   logic [15:0]          target_wb;
+
+  assign idle = state == RUN && !load;
 
   // DECODER
   // In an even interval k both selectors sit at k/2 and the field counts weights onto the odd

@@ -94,14 +94,26 @@ def test_comparator_and_its_swap():
 def test_expected_calibration_known_answer():
     # direct pass flips after 45 (offset +4 mV), swapped after 43: thresholds 45.5 and 43.5
     result = plant.expected_calibration(plant.Comparator(LinearLink(), 1.6, 1.8, offset=0.004))
-    assert result == {"drive_code": 45, "cal_fail": 0, "flips": [45, 43]}
+    assert result == {"drive_code": 44, "cal_fail": 0, "flips": [45, 43]}
 
 
-@pytest.mark.parametrize("offset, flips", [(0.004, [45, 43]), (-0.004, [43, 45]), (0.0, [44, 44])])
+@pytest.mark.parametrize("offset, flips", [(0.004, [45, 43]), (-0.004, [43, 45]), (0.0, [44, 44]),
+                                           (0.00225, [44, 43]), (-0.00225, [43, 44])])
 def test_expected_calibration_offset_cancels_in_both_orders(offset, flips):
     result = plant.expected_calibration(plant.Comparator(LinearLink(), 1.6, 1.8, offset=offset))
     assert result["flips"] == flips
-    assert result["drive_code"] == 45                   # threshold 44.44 rounds to 44.5, then up
+    # the crossing at 44.44 is nearest 44; a mean of 44.5 goes to the lower code, 44.0 is exact
+    assert result["drive_code"] == 44
+
+
+def test_expected_calibration_rounds_an_odd_sum_up():
+    class SteepLink:
+        def cal_pin_voltage(self, code):
+            return 1.8 - 0.0045 * (code - 0.6)        # crossing at 45.04
+
+    # flips 45 and 44: thresholds 45.5 and 44.5, mean 45.0
+    result = plant.expected_calibration(plant.Comparator(SteepLink(), 1.6, 1.8, offset=0.00225))
+    assert result["flips"] == [45, 44] and result["drive_code"] == 45
 
 
 def test_expected_calibration_fails_when_current_is_short():
@@ -113,72 +125,75 @@ def test_expected_calibration_fails_when_current_is_short():
 
 
 # RECEIVER
-def receiver_setup(probability, **options):
-    maps = np.full((8, 2, 2, strobe.CODES, 128), probability)
-    receiver = plant.Receiver(maps, seed=3, **options)
-    ring = np.random.default_rng(5).integers(0, 2, (64, 8, 8), dtype=np.uint8)
-    return receiver, ring
-
-
-def settle_at(receiver, code, pol=0):
+def settle_at(receiver, code, pol=0, vref=60):
     lines = strobe.strobe_controls(code)
     return receiver.settle({"sel_even": lines["sel_even"], "sel_odd": lines["sel_odd"], "wb": lines["wb"], "pol": pol,
-                            "vref_rise": [60] * 8, "vref_fall": [60] * 8})
+                            "vref_rise": [vref] * 8, "vref_fall": [vref] * 8})
 
 
-def unpack(value):
-    lines = np.unpackbits(np.frombuffer(value.to_bytes(8, "little"), dtype=np.uint8), bitorder="little").reshape(8, 8)
-    return lines[:, RECEIVE_ORDER]
-
-
-def test_receiver_passes_the_delayed_stream_without_errors():
-    receiver, ring = receiver_setup(0.0)
-    settle_at(receiver, 100)
-    word = unpack(receiver.word(ring, 40, stale=False))
-    assert np.array_equal(word, ring[40 - plant.LINK_LATENCY - 1])
-
-
-def test_receiver_polarity_moves_one_bit():
-    receiver, ring = receiver_setup(0.0)
-    settle_at(receiver, 100, pol=1)
-    word = unpack(receiver.word(ring, 40, stale=False))
-    older, newer = ring[40 - plant.LINK_LATENCY - 1], ring[40 - plant.LINK_LATENCY]
-    assert np.array_equal(word[:, :7], older[:, 1:]) and np.array_equal(word[:, 7], newer[:, 0])
-
-
-def test_receiver_certain_errors_invert_every_bit():
-    receiver, ring = receiver_setup(1.0)
-    settle_at(receiver, 3)
-    word = unpack(receiver.word(ring, 12, stale=False))
-    assert np.array_equal(word, 1 - ring[12 - plant.LINK_LATENCY - 1])
-
-
-def test_receiver_probability_is_per_slicer():
+def test_receiver_rates_are_per_slicer():
     maps = np.zeros((8, 2, 2, strobe.CODES, 128))
     maps[2, 1, 0, 50, 60] = 1.0                          # DQ 2's fall slicer only
-    receiver = plant.Receiver(maps, seed=1)
-    probability = settle_at(receiver, 50)
-    assert probability[2].tolist() == [1.0 if line < 4 else 0.0 for line in RECEIVE_ORDER]
-    assert probability[[0, 1, 3, 4, 5, 6, 7]].sum() == 0
+    maps[5, 0, 1, 50, 60] = 0.25                         # DQ 5's rise slicer at polarity 1
+    receiver = plant.Receiver(maps)
+    rates = settle_at(receiver, 50)
+    assert rates.shape == (8, 2) and rates[2].tolist() == [0.0, 1.0] and rates.sum() == 1.0
+    assert settle_at(receiver, 50, pol=1)[5].tolist() == [0.25, 0.0]
+    assert settle_at(receiver, 51).sum() == 0 and settle_at(receiver, 50, vref=61).sum() == 0
 
 
-def test_receiver_stuck_low_and_late_lanes():
-    receiver, ring = receiver_setup(0.0, stuck_low=[3], late={5: 2})
-    settle_at(receiver, 10)
-    word = unpack(receiver.word(ring, 30, stale=False))
-    assert not word[3].any()
-    assert np.array_equal(word[5], ring[30 - plant.LINK_LATENCY - 3][5])
-    assert np.array_equal(word[4], ring[30 - plant.LINK_LATENCY - 1][4])
+def test_receiver_takes_the_code_map():
+    maps = np.zeros((8, 2, 2, strobe.CODES, 128))
+    maps[:, :, 0, 200, 60] = 0.5
+    receiver = plant.Receiver(maps, code_map=np.arange(strobe.CODES) + 100)
+    assert settle_at(receiver, 100).min() == 0.5 and settle_at(receiver, 200).max() == 0
 
 
-def test_receiver_gives_noise_between_codes_and_when_stale():
-    receiver, ring = receiver_setup(0.0)
+def test_receiver_has_no_rates_between_codes():
+    receiver = plant.Receiver(np.zeros((8, 2, 2, strobe.CODES, 128)))
     assert receiver.settle({"sel_even": 3, "sel_odd": 1, "wb": 0, "pol": 0,
                             "vref_rise": [0] * 8, "vref_fall": [0] * 8}) is None
-    words = {receiver.word(ring, cycle, stale=False) for cycle in range(10, 20)}
-    settle_at(receiver, 10)
-    stale = {receiver.word(ring, 20, stale=True) for _ in range(10)}
-    assert len(words) > 5 and len(stale) > 5
+
+
+# LINK SETTINGS
+def test_link_thresholds_known_answer():
+    rates = np.zeros((8, 2))
+    rates[0, 0] = 1.0                                    # slicer 0: 2^32, which needs the 33rd bit
+    rates[7, 1] = 0.5                                    # slicer 15
+    rates[3, 1] = 1e-12                                  # rounds to nothing
+    value = plant.link_thresholds(rates)
+    assert value & ((1 << 33) - 1) == 1 << 32
+    assert value >> (33 * 15) == 1 << 31
+    assert (value >> (33 * 7)) & ((1 << 33) - 1) == 0
+    assert value == (1 << 32) | (1 << (31 + 33 * 15))
+
+
+@pytest.mark.parametrize("rates", [np.zeros((8, 3)), np.zeros(16), np.full((8, 2), 1.5), np.full((8, 2), -0.1),
+                                   np.full((8, 2), np.nan)])
+def test_link_thresholds_garbled(rates):
+    with pytest.raises(plant.PlantError):
+        plant.link_thresholds(rates)
+
+
+def test_link_delays_and_lane_mask():
+    assert plant.link_delays() == sum(plant.LINK_LATENCY << (3 * dq) for dq in range(8))
+    late = plant.link_delays({5: 2})
+    assert (late >> 15) & 7 == plant.LINK_LATENCY + 2 and (late >> 12) & 7 == plant.LINK_LATENCY
+    assert plant.lane_mask([3]) == 8 and plant.lane_mask([0, 7]) == 0x81 and plant.lane_mask([]) == 0
+    with pytest.raises(plant.PlantError):
+        plant.link_delays({1: 4})
+    for lanes in ([8], [-1], [True], ["3"]):
+        with pytest.raises(plant.PlantError):
+            plant.lane_mask(lanes)
+
+
+def test_rxd_bits_inverts_rxd_value():
+    bits = np.random.default_rng(4).integers(0, 2, (8, 8), dtype=np.uint8)
+    assert np.array_equal(plant.rxd_bits(plant.rxd_value(bits)), bits)
+    assert plant.rxd_bits(1 << 11)[1].tolist() == [1, 0, 0, 0, 0, 0, 0, 0]     # rxd line 3 is the first bit
+    for value in (-1, 1 << 64, "1"):
+        with pytest.raises(plant.PlantError):
+            plant.rxd_bits(value)
 
 
 def test_error_maps_shape_and_range():

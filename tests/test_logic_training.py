@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import link_double
@@ -76,7 +77,7 @@ def test_training_finds_the_known_centre(icarus):
     runner, folder = icarus
     result = training.run_case(runner, folder, {"name": "double", "corner": "tt", "model": "tests.link_double"})
     assert not any(result["flags"].values())
-    assert result["drive_code"] == 45 and result["flips"] == [45, 43]
+    assert result["drive_code"] == 44 and result["flips"] == [45, 43]      # mean threshold 44.5, to the lower
     assert result["window"] == list(link_double.DELAY_WINDOW)
     assert result["delay_code"] == sum(link_double.DELAY_WINDOW) // 2
     assert result["vref_rise"] == [centre[0] for centre in link_double.VREF_CENTRES]
@@ -107,6 +108,48 @@ def test_scan_maps_the_known_corner_of_the_eye(icarus):
     assert scan["backward_status"] & 0x7 == 0x6
 
 
+# TESTBENCH LINK
+def link_run(icarus, name, **case):
+    runner, folder = icarus
+    result = training.run_case(runner, folder, dict(case, name=name, words=30), "link_case")
+    sent = np.array(result["sent"])
+    words = [(np.array(bits), count) for bits, count in result["received"]]
+    return sent, words
+
+
+def test_link_passes_the_delayed_stream(icarus):
+    """After two stale words each word is the transmitted word of five ck200 edges earlier."""
+    sent, words = link_run(icarus, "link_plain")
+    assert all(np.array_equal(bits, sent[count - 5]) for bits, count in words[2:])
+    assert sum(np.array_equal(bits, sent[count - 5]) for bits, count in words[:2]) == 0
+
+
+def test_link_polarity_moves_one_bit(icarus):
+    """At polarity 1 a word starts one bit later: seven bits of that word and one of the next."""
+    sent, words = link_run(icarus, "link_polarity", polarity=1)
+    for bits, count in words[2:]:
+        assert np.array_equal(bits, np.concatenate([sent[count - 5], sent[count - 4]], axis=1)[:, 1:9])
+
+
+def test_link_errors_stuck_and_late_lanes(icarus):
+    """DQ 2's fall slicer always wrong (even positions), DQ 4's rise slicer wrong at 1/2, DQ 3 stuck
+    low, DQ 5 a word late."""
+    rates = np.zeros((8, 2))
+    rates[2, 1] = 1.0
+    rates[4, 0] = 0.5
+    sent, words = link_run(icarus, "link_faults", rates=rates.tolist(), stuck_low=[3], late={"5": 2})
+    flips = np.zeros(8)
+    for bits, count in words[2:]:
+        expected = sent[count - 5]
+        assert np.array_equal(bits[2, 0::2], 1 - expected[2, 0::2]) and np.array_equal(bits[2, 1::2], expected[2, 1::2])
+        assert not bits[3].any()
+        assert np.array_equal(bits[5], sent[count - 7][5])
+        assert np.array_equal(bits[4, 0::2], expected[4, 0::2])
+        flips += bits[4] != expected[4]
+        assert np.array_equal(bits[[0, 1, 6, 7]], expected[[0, 1, 6, 7]])
+    assert 0.3 < flips[1::2].sum() / (4 * len(words[2:])) < 0.7
+
+
 def test_rule_monitors_count_forced_violations(icarus):
     runner, folder = icarus
     counts = training.run_case(runner, folder, {"name": "rules"}, "rules_case")["counts"]
@@ -114,11 +157,11 @@ def test_rule_monitors_count_forced_violations(icarus):
                       "r8_after_odd_loaded": 2}
 
 
-def test_decoder_with_a_longer_delay_line(tmp_path):
-    """The strobe path may grow to 22 taps: every one of its 336 codes must still decode."""
-    runner = training.build(tmp_path, taps=22)
+def test_decoder_with_a_shorter_delay_line(tmp_path):
+    """TAPS stays a parameter: a 14-tap build must decode every one of its 208 codes."""
+    runner = training.build(tmp_path, taps=14)
     result = training.run_case(runner, tmp_path, {"name": "decoder"}, "decoder_case")
-    assert result["taps"] == 22 and result["codes"] >= 21 * 16
+    assert result["taps"] == 14 and result["codes"] >= 13 * 16
     assert result["mismatch_count"] == 0 and result["rules"]["r8"] == 0
 
 
