@@ -407,8 +407,10 @@ Logic
 - margin_scan bench: the whole map of one slicer (43008 points, 14.2 ms of simulated time) costs
   about 22 CPU minutes in Icarus with the word-level plant, more than the logic bench's 20 minutes
   in one simulation (``run.py --scan tt`` in two parts as a scratch run: 22.6 CPU minutes, 11.5
-  minutes wall). The scan now runs as three delay ranges side by side, each part training the
-  byte again from the same seed, with every point still counted over 128 bits.
+  minutes wall). The scan runs as delay ranges side by side, each part training the byte again
+  from the same seed, with every point still counted over 128 bits. It then took 22 of the
+  bench's 28 CPU minutes, so the whole map moved to ``make margin-map`` outside CI and the bench
+  scans a window about the trained point.
 - eye_training: the coarse search's metric, the shortest best run over sixteen slicers, was a
   chain of sixteen compares. After placement it was a 45 ns path from best_length to start_vref,
   with a worst slack of -34.9 ns at the slow corner (``make flow``, detailed placement report).
@@ -432,6 +434,58 @@ Logic
   to the path, so the row is met by the placement of that run and the path stays the first to
   watch. Registering the register port's address ahead of the read mux is the fix held in
   reserve.
+- sequencer: a time-out stopped the sequencer but not the step. With a calibration limit of one
+  unit cal_en stayed high in the stopped byte, a new start landed while calibration still waited
+  and was dropped, and the new run took the old search's done; with a training limit of eight the
+  old training ran on through the recalibration and its done was accepted (review case B10,
+  Icarus probes at tt). Every step now takes an abort, and a start raises it and waits for every
+  step to be idle before the reset step (``logic`` bench, restart cases at tt).
+- deserializer: with the strobe stopped in mission the FIFO's underflow showed only in register
+  0x0b, while rx_valid stayed high, error low and trained high (review case B11). Underflow and
+  overflow now set fifo_fault and error, drop rx_valid and stop the byte (``logic`` bench,
+  strobe_stop at tt: rx_valid falls 6 clocks after the last strobe edge, once the words already
+  written are read).
+- word_alignment: a FIFO restart after training kept the old alignment (review case B12). In the
+  bench's phase sweep on the tt model a one-cycle slip of the FIFO start moves every DQ's word
+  delay from 6 to 7, and a start one strobe/4 edge later moves the bit shift from 8 to 0 and the
+  word delay up by one, so the mission latency runs from 9 to 11 words over the sixteen
+  restarts. Every FIFO restart in mission is now followed by alignment (``logic`` bench,
+  strobe_phase at tt).
+- eye_training: a measure point counted 17 words, because counting stayed high through the
+  clock in which the count reached 16 (review case B13). The count now ends on the sixteenth valid
+  word and the last word's errors are taken in a clock of their own. The bench counts the valid
+  words of every counting pulse (929 points a training, none other than 16).
+- calibration: (a + b + 2) >> 1 gave the common flip code plus one whenever the two passes'
+  thresholds had a mean halfway between codes, which with the bench's +4 mV comparator offset
+  happens at all three corners (flips 45 and 43 at tt). The mean of the thresholds is now rounded with a tie to
+  the lower code, (a + b + 1) >> 1. On the stated models the CAL crossing lies at code 44.88,
+  52.08 and 37.64 at tt, slow and fast, and the result moved from 45, 53 and 38 to 44, 52 and 37,
+  so a tie still leaves up to one code of error (0.88 code at tt). The slow eye at the trained
+  point is smaller at 52 than at 53, and the smallest model margin there fell from 0.250 to
+  0.189 UI at delay code 160 (model at the RTL's codes, slow).
+- byte: 22,807 cells and 252,991 um2 at TAPS 22 before the clock tree (quick Yosys synthesis,
+  ``benches/logic/area.py`` on d315e09), 27% of it training, 20% the eight FIFOs and 17% word
+  alignment with its sixteen shifters (review case B17). One FIFO for the byte, one alignment
+  compare through the mission shifters, and a pass flag and two run lengths per slicer in
+  training bring it to 18,408 cells and 206,506 um2 (ba3b394). The FIFO keeps eight entries,
+  because four overflow with a fill of two (review case E1).
+- word_alignment: searching each DQ in full in turn would take 8 x 256 candidates of six clocks,
+  12,288 clocks, beyond the 8,192-clock limit of the time (review case E6). DQ 0 is searched in
+  full and the others only within two word delays of it, four clocks a candidate, at most 3,264
+  clocks, and the limit is set to twice that.
+- logic bench: the training in Icarus ran at about 4.5 us of simulated time a CPU second, most
+  of it in the Python plant, which woke on every ck200 edge (``logic`` bench, good_tt, 90 s). The
+  link now runs in the testbench and Python only follows the control lines, and the PRBS
+  checker is one procedural block instead of a network of continuous assignments, which Icarus
+  evaluates bit by bit. A tt training now costs about 60 CPU seconds beside other benches.
+- prbs_checker: temporaries declared inside the asynchronously reset always_ff drew a warning
+  from ``read_slang`` for each (asynchronous load value missing). They moved into an
+  always_comb block.
+- logic bench, slow: the trained delay is 160 against 162 on the earlier bench, from other lucky
+  passes at the window edges, and the smallest model margin at 160 is 0.189 UI against 0.280 at
+  162 with the same Vref codes (stated slow model, drive code 52). The margin at the point the
+  training picks moves by a tenth of a UI with two codes of delay, which bears on the margin rows
+  judged at the RTL's point.
 
 Link model
 ----------

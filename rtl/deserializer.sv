@@ -1,7 +1,8 @@
 // 8:16 receive path of the byte: one FIFO for the eight DQ from strobe/4 into ck100.
 module deserializer #(
-  // DEPTH rule: FILL, plus three words of start latency, one of read-pointer synchronisation and
-  // one of drift, rounded up to a power of two for the Gray pointers (8 for a fill of two).
+  // DEPTH rule: FILL, plus up to three words of start latency, one of read-pointer
+  // synchronisation and one of drift, rounded up to a power of two for the Gray pointers, so
+  // eight entries for a fill of two. Four entries overflow.
   parameter int FILL  = 2,             // pairs written before the reads start
   parameter int DEPTH = 8
 ) (
