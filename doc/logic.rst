@@ -2,10 +2,11 @@ Byte logic
 ==========
 
 The logic of the byte is synthesisable SystemVerilog under ``rtl/``, one module a file. It runs
-on ck100 and ck200, and the receive side runs on strobe/4 up to its FIFOs. Every reset asserts
+on ck100 and ck200, and the receive side runs on strobe/4 up to its FIFO. Every reset asserts
 asynchronously and releases through two flops of its own clock. The code stays within what
 Icarus 13 (``-g2012``) and Yosys's ``read_slang`` both accept, because the same files go through
-the stock OpenROAD flow.
+the stock OpenROAD flow. The top's parameter TAPS is 22, the tap count of the strobe path, so
+the delay code runs from 0 to 335 in each polarity.
 
 Modules
 -------
@@ -21,7 +22,8 @@ Modules
    * - registers
      - register port, settings, time-out limits, status, held flags, error counts
    * - sequencer
-     - reset, calibration, training, word alignment and mission, each step with its own time-out
+     - reset, calibration, training, word alignment and mission, each step with its own time-out;
+       aborts every step on a time-out or a new start
    * - calibration
      - two-pass code search against the comparator, inputs swapped in the second pass
    * - strobe_control
@@ -33,11 +35,11 @@ Modules
    * - serializer
      - 16:8 from ck100 to txd at ck200 for every DQ, and the DQS pattern
    * - deserializer, receive_fifo
-     - rxd pairs at strobe/4 into 16-bit words at ck100, one FIFO per DQ with one shared start
+     - rxd pairs at strobe/4 into 16-bit words at ck100, one FIFO for the eight DQ with one start
    * - word_alignment
      - bit and word alignment against the transmitted PRBS15
    * - margin_scan
-     - error map of one slicer over every Vref and delay code, with a four-entry result FIFO
+     - error map of one slicer over a range of Vref and delay codes, with a four-entry result FIFO
    * - synchronizer, reset_sync
      - two-flop synchroniser and reset release
 
@@ -92,10 +94,10 @@ Ports
      - in
      - async
      - comparator decision, synchronised before use
-   * - sel_even, sel_odd [SELECTORS-1:0], wb[15:0], pol
+   * - sel_even, sel_odd [10:0], wb[15:0], pol
      - out
      - static
-     - strobe tap selectors, mixer weights, polarity
+     - strobe tap selectors (SELECTORS = 11 at 22 taps), mixer weights, polarity
    * - strobe_rst_n
      - out
      - ck100
@@ -104,7 +106,8 @@ Ports
 Registers
 ---------
 
-Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written to them.
+Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written to them, and a
+start clears the error output.
 
 .. list-table::
    :header-rows: 1
@@ -118,11 +121,13 @@ Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written t
      - bit 0 start, bit 1 apply the manual delay, bit 2 count checker errors in mission, bit 3 clear the counts
    * - 0x01
      - status
-     - step (0 idle, 1 reset, 2 calibration, 3 training, 4 alignment, 5 mission, 6 stopped), busy, finished
+     - step (0 idle, 1 reset, 2 calibration, 3 training, 4 alignment, 5 mission, 6 stopped,
+       7 aborting), busy, finished
    * - 0x02
      - flags
      - time-outs of reset, calibration, training and alignment (bits 0 to 3), cal_fail, coarse_fail,
-       delay_window_end, vref_window_end, final_fail, align_fail, align_skew (bits 4 to 10)
+       delay_window_end, vref_window_end, final_fail, align_fail, align_skew (bits 4 to 10),
+       fifo_fault (bit 11)
    * - 0x03
      - trained
      - DQ whose two slicers pass at the trained point
@@ -135,15 +140,18 @@ Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written t
    * - 0x07, 0x08
      - window
      - first and last code of the delay window centred on
-   * - 0x09, 0x0a, 0x0b
-     - Vref edge, dead, underflow
-     - slicers whose Vref window touches a range end; slicers passing at no coarse point; FIFO underflow
+   * - 0x09, 0x0a
+     - Vref edge, dead
+     - slicers whose Vref window touches a range end; slicers passing at no coarse point
+   * - 0x0b
+     - FIFO status
+     - bit 0 underflow, bit 1 overflow of the receive FIFO since it last started
    * - 0x10
      - manual delay
      - delay code used at reset and by control bit 1
    * - 0x11 to 0x14
      - limits
-     - reset 4, calibration 64, training 1024, alignment 32 (defaults)
+     - reset 4, calibration 64, training 1024, alignment 26 (defaults)
    * - 0x15 to 0x17
      - settling
      - clocks after a strobe write 8, after a Vref write 15, before a comparator decision 4
@@ -188,6 +196,32 @@ Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written t
      - scan errors
      - bit 15 a result is waiting, bits 9:0 its error count (saturating at 1023); a write drops it
 
+Sequencer
+---------
+
+A start runs reset, calibration, eye training and word alignment in turn and ends in mission.
+The reset step writes the manual delay to the strobe and waits for the FIFO to deliver words.
+Each step has its own time-out, counted from the step's start. A time-out sets the step's flag,
+sets error and stops the byte (step 6). So does a flag raised by a step.
+
+Every step module (calibration, eye training, word alignment and margin scan) takes an abort
+from the sequencer, which returns it to idle at once. A time-out or a stop pulses abort. A start
+is taken in any step. It raises abort and holds it (step 7) until every step reports idle and no
+strobe write is under way, and only then does the reset step begin. A step's done can therefore
+only come from the run that the sequencer started, and no command of an aborted run (cal_en, a
+strobe write, a Vref line) outlives it.
+
+In mission, the receive FIFO's underflow and overflow are watched. Either one sets fifo_fault
+and error, drops rx_valid in the same clock and stops the byte, so a strobe lost in mission is
+never passed on as data. A restart is needed to leave the stop.
+
+Any restart of the FIFO after training is followed by word alignment, because a new start can
+move the words by a word or by bits against the transmitted ones. A manual delay write in
+mission (control bit 1) and the end of a margin scan both send the sequencer from mission back
+to the alignment step, which waits for 64 clocks of valid words and searches again. During the
+realignment rx_valid is low, trained stays high, and an alignment that fails or times out stops
+the byte. A manual delay write while the byte is idle or stopped only moves the strobe.
+
 Calibration
 -----------
 
@@ -195,27 +229,49 @@ The replica is enabled and the code steps up from 0, one comparator decision at 
 the decision says that CAL is below the target. The last code above it plus a half is the pass's
 threshold. The second pass does the same with the comparator inputs swapped and its output
 inverted. The result is the mean of the two thresholds rounded to the nearer code, so the
-comparator's offset cancels. A pass that finds no flip, or a result at code 63, sets cal_fail.
+comparator's offset cancels. With flip codes a and b the mean is (a + b + 1) / 2, and a mean that
+falls halfway between two codes (a + b even) goes to the lower one, so two passes that flip at
+the same code k give k. The crossing then lies anywhere between k and k + 1, so the result can
+still be up to one code from it. A pass that finds no flip between codes 0 and 63 sets cal_fail.
 
-Strobe writes
--------------
+Strobe writes and the receive FIFO
+----------------------------------
 
 Every delay or polarity write first takes strobe_rst_n low, which holds the strobe dividers and
-both sides of every receive FIFO in reset. Then the lines move one at a time, once a clock: the
+both sides of the receive FIFO in reset. Then the lines move one at a time, once a clock: the
 polarity, then a selector only after the weights have left its tap (wb all zero before the odd
 selector moves, all ones before the even one), then the final weights. A step to the next code
 across a tap boundary is therefore two writes. After the last write the reset is held for the
-settling time and released. The FIFOs start writing two strobe/4 edges after the release, and all
-eight reads start together from one synchronised enable once two pairs are written.
+settling time and released.
+
+The eight DQ share one FIFO (``receive_fifo``), because they are written on the same strobe/4
+edges from the same reset and read on the same ck100 edges. One write pointer and one read
+pointer, each a 4-bit Gray count, serve 128-bit entries. The write side leaves reset two
+strobe/4 edges after the release and pairs two rxd words into an entry. The reads start
+together from one synchronised enable once two pairs are written (the fill).
+
+The depth follows a written rule: the fill, up to three words of start latency, one word of
+read-pointer synchronisation and one of drift, rounded up to a power of two for the Gray
+pointers. With a fill of two that is seven, so the FIFO has eight entries, and the eighth also
+takes a one-cycle slip of the start synchroniser. With a fill of one the rule gives six, and four
+entries overflow.
+
+Both faults are detected on the read side from the synchronised write pointer, which runs two
+reads behind the true one. A read that finds no newer entry there is an underflow, and more than
+eight unread entries there is an overflow. With a fill of two the synchronised view still shows
+one to two entries at each read, so neither check fires on a healthy link. Each fault is held
+in register 0x0b until the FIFO restarts, and it also takes the FIFO's valid low.
 
 Eye training
 ------------
 
-Each point counts checker errors over 256 bits of every DQ (16 words, 128 bits a slicer). It
-starts two words after the FIFOs restart from a delay write, and no sooner than the Vref settling
-time (150 ns) after a Vref write. Each slicer has its own self-synchronising checker on its own
-bits, because every other bit of a PRBS is the same PRBS. A history of all zeros counts as an
-error, so a stuck-low DQ never passes.
+Each point counts checker errors over exactly 16 words (256 bits of each DQ, 128 bits a slicer),
+and a slicer fails the point on any error. Counting starts two words after the FIFO restarts
+from a delay write, and no sooner than the Vref settling time (150 ns) after a Vref write. The
+checkers report a word's errors one clock after it, so the last word is taken in a clock of its
+own before the next step. Each slicer has its own self-synchronising checker on its own bits,
+because every other bit of a PRBS is the same PRBS. A history of all zeros counts as an error,
+so a stuck-low DQ never passes.
 
 1. Coarse search: every eighth Vref code (4, 12 to 124) at four delay codes a quarter UI apart,
    at both polarities. The polarity and delay whose worst slicer has the longest run of passing
@@ -230,16 +286,28 @@ error, so a stuck-low DQ never passes.
 
 A delay window touching a range end is never centred on, and if no other exists the training
 stops with delay_window_end. The shortest windows keep out runs of lucky passes where the error
-rate is near 1e-3, which pass 256 bits often enough to form runs of a few codes at an eye edge. A Vref run touching code 0 or 127 stops it with vref_window_end. The
-polarity is chosen by the coarse search only and the sweeps never change it.
+rate is near 1e-3, which pass 256 bits often enough to form runs of a few codes at an eye edge.
+A Vref run touching code 0 or 127 stops it with vref_window_end. The polarity is chosen by the
+coarse search only and the sweeps never change it.
+
+The coarse search and the Vref sweep drive one code onto all sixteen Vref lines, so while they
+run each slicer's own Vref register holds its start code or the centre of its best run so far.
+Each slicer keeps a pass flag, the length of its current run and of its best run (7 bits each)
+and the coarse centre (4 bits), and the run lengths serve both searches.
 
 Word alignment
 --------------
 
-After training every DQ sends the same PRBS15. Each DQ's received stream is compared with the
-words sent, at every bit shift of a 32-bit window and every word delay from 0 to 15, four words a
-candidate. A DQ that matches nowhere sets align_fail, and DQ matching at different word delays
-set align_skew, which is what a FIFO starting a word late looks like.
+After training every DQ sends the same PRBS15. DQ 0's received stream is compared with the words
+sent at every bit shift of a 32-bit window and every word delay from 0 to 15, four words a
+candidate, until one matches. Each other DQ is then tried at every bit shift but only at word
+delays within two of DQ 0's. The candidate goes through the DQ's own mission shifter, so one
+compare serves the byte. A DQ that matches nowhere sets align_fail, and a DQ matching at another
+word delay than DQ 0 sets align_skew, which is what a FIFO starting a word late looks like.
+
+The longest search is (16 x 16 + 7 x 16 x 5) candidates of four words, 3264 clocks, after 64
+clocks of PRBS15. The default limit (register 0x14) is twice that, rounded up to 26 units of
+256 clocks, and is set in ``murva_byte`` from the same constants as the search.
 
 Margin scan
 -----------
@@ -253,44 +321,128 @@ stop and the manual delay load is ignored. The scanned slicer's Vref line follow
 the other fifteen keep their trained codes.
 
 Delay is the outer loop. Each delay code starts with a write through strobe_control, so the
-dividers and both sides of every FIFO are held in reset while the lines move and a tap boundary
-is crossed in two writes, as in training. The Vref codes of that delay then follow one by one. A
-point is counted under the rules of training: no sooner than two words after the FIFOs restart
+dividers and both sides of the FIFO are held in reset while the lines move and a tap boundary is
+crossed in two writes, as in training. The Vref codes of that delay then follow one by one. A
+point is counted under the rules of training: no sooner than two words after the FIFO restarts
 and vref_settle clocks (150 ns) after the Vref write. Its error count is the checker's errors of
-the scanned slicer summed over the set number of words, 16 words (128 bits of the slicer) by
+the scanned slicer over exactly the set number of words, 16 words (128 bits of the slicer) by
 default, and saturates at 1023.
 
 Each point goes into a four-entry FIFO as {delay code, Vref code, errors}. The oldest entry is
 read at 0x58 and 0x59 and dropped by a write to 0x59, because the register port has no read
 strobe. A full FIFO holds the scan before its next point, so no point is ever lost, and status
 bit stalled shows that it waited. After the last point, or on a write of 2 to 0x50, the saved
-delay code is written back and the Vref line is returned to the trained code. Once the FIFOs
-have restarted and the Vref has settled, busy falls, done is set and the byte is back in
-mission. A start of the sequencer during a scan ends the scan at once, since training reloads
-every code.
+delay code is written back and the Vref line is returned to the trained code. Once the FIFO has
+restarted and the Vref has settled, busy falls, done is set and the sequencer aligns the words
+again before mission. A start or a stop of the sequencer during a scan aborts it at once, since
+training reloads every code.
 
 A point costs about 33 clocks (331 ns with the delay writes), so the whole map of 43008 points
-is 14.2 ms of simulated time. The block is 243 flops after Yosys (``proc; opt; techmap``), 104 of
-them the FIFO.
+is 14.2 ms of simulated time.
+
+Area
+----
+
+We measure the area with a quick Yosys synthesis of ``rtl/*.sv`` at TAPS 22 with the hierarchy
+kept (``read_slang --keep-hierarchy``, ``synth``, ``dfflibmap`` and ``abc`` on the kit's tt
+Liberty, ``stat -liberty``), one process, with
+
+.. code-block:: sh
+
+   python3 benches/logic/area.py [--rtl DIR] [--taps N]
+
+The figures are cells and um2 before placement, the clock tree and fill. They come out close to
+the flow's own synthesis, which gave 24,287 cells and 250,535 um2 for the byte of commit d315e09.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Block
+     - d315e09 cells
+     - d315e09 um2
+     - ba3b394 cells
+     - ba3b394 um2
+   * - eye_training
+     - 7,134
+     - 68,011
+     - 4,955
+     - 40,773
+   * - deserializer with its FIFO
+     - 2,718
+     - 50,802
+     - 2,468
+     - 44,803
+   * - word_alignment
+     - 4,355
+     - 42,490
+     - 2,171
+     - 26,895
+   * - registers
+     - 2,337
+     - 23,452
+     - 2,353
+     - 23,588
+   * - 16 prbs_checker
+     - 2,288
+     - 21,140
+     - 2,288
+     - 21,140
+   * - margin_scan
+     - 1,260
+     - 12,160
+     - 1,277
+     - 12,372
+   * - 8 prbs_generator
+     - 912
+     - 10,837
+     - 912
+     - 10,837
+   * - top's own logic
+     - 572
+     - 10,018
+     - 709
+     - 11,522
+   * - serializer, strobe_control, sequencer, calibration, resets
+     - 1,231
+     - 14,079
+     - 1,275
+     - 14,576
+   * - byte
+     - 22,807
+     - 252,991
+     - 18,408
+     - 206,506
+
+The byte lost 19% of its cells and 18% of its area for the same function. Training lost 40% of
+its area to the single pass flag per slicer, the shared Vref registers and the run lengths that
+serve both searches. Word alignment lost 37% to one compare for the byte and the mission
+shifters that serve the search. The FIFO kept its eight entries (its rule allows no fewer with a
+fill of two), and sharing the pointers, synchronisers and fill control across the eight DQ saved
+12%. The d315e09 column was synthesised with ``-G TAPS=22``, since that commit's default was 14.
 
 Testbench
 ---------
 
 ``benches/logic/run.py`` is the command bench ``logic``. It compiles the RTL and
 ``benches/logic/tb_byte.sv`` with TAPS from ``murva.strobe`` and runs the cocotb cases in
-``benches/logic/test_byte.py`` one after the other in Icarus. The plant is the link model
-(``murva/model.py``), and at each corner it is ``model.stated(corner)``:
+``benches/logic/test_byte.py`` in Icarus, up to three at once (``MURVA_LOGIC_JOBS`` sets fewer).
+The plant is the link model (``murva/model.py``), and at each corner it is
+``model.stated(corner)``:
 
 - The comparator compares ``link.cal_pin_voltage(code)`` with ``params.target`` with an offset of
   +4 mV at its own inputs, so the swap inverts it, and answers 2 ns after cal_clk rises.
 - Each slicer decides each bit from ``link.error_map`` at its Vref code and the strobe delay code
-  and polarity. A bit is wrong with that probability, drawn from a numpy Generator with a fixed
-  seed. The plant works on words: rxd carries the txd bits of three ck200 cycles earlier, one bit
-  later at polarity 1, and the first two words after the dividers start are random.
+  and polarity. Python works out the sixteen slicers' error rates whenever a control line
+  changes, and the testbench's word-level link applies them. It delays each DQ's serial transmit
+  bits by three ck200 cycles (one bit more at polarity 1), flips each bit with its slicer's rate
+  from a seeded ``$random``, and gives random words for the first two words after the dividers
+  start and while the lines hold no delay code. The link in Verilog keeps Python out of the
+  per-cycle loop, which took most of the bench's time before.
 - The bench sets the coarse step to a quarter UI and the shortest delay window to an eighth of a
   UI, from the mean step of ``params.strobe_delay``.
 - The strobe dividers stop while strobe_rst_n is low and start glitch-free two strobe/4 edges
-  after it rises. strobe/4 runs at the ck200 rate 1.2 ns after it.
+  after it rises. strobe/4 runs at the ck200 rate, 1.2 ns after it unless a case moves it.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +453,10 @@ Testbench
    * - good_tt, good_slow, good_fast
      - no flag; drive code equal to the search worked out from the model; all DQ trained; every
        slicer's estimated error rate at the trained point at most 1e-12; mission words come back
-       at one latency; no rule broken
+       at one latency; FIFO status clear; no rule broken
+   * - scan_slow
+     - the margin scan of good_slow's run over a window of 16 delay codes by 48 Vref codes about
+       the trained point of the slicer with the least time margin, judged as below
    * - cal_fail
      - replica current halved: cal_fail is set and the sequencer stops
    * - stuck_low
@@ -311,6 +466,24 @@ Testbench
    * - window_end
      - the fast model behind a delay line half a UI long laid across a window edge:
        delay_window_end is set
+   * - restart_reset, restart_cal, restart_train, restart_align
+     - the step times out (dividers that never start, a calibration limit of 256 clocks, a
+       training limit of 2048 clocks, an alignment limit of 256 clocks after a manual delay write
+       in mission): the byte stops with that flag alone, error high and trained low, every step
+       idle, cal_en and cal_clk low, no counting and no abort; then a start with the default
+       limits passes as a good case
+   * - restart_scan
+     - a start written 2000 clocks into a margin scan: in the first clock of the reset step the
+       scan has let go of the byte and every step is idle; the new run passes as a good case
+   * - strobe_phase
+     - after good training on the tt model, a manual delay write of the trained code at each of
+       eight strobe/4 phases 1.25 ns apart across a ck100 period (0.3 to 9.05 ns), each once with
+       and once without a one-cycle slip of the FIFO start, 16 restarts: each comes back to
+       mission with no flag and a clear FIFO status, all DQ at one word delay, and mission words
+       at a latency that differs from the word delay by the same count as after training
+   * - strobe_stop
+     - the strobe stops in mission after strobe_phase: fifo_fault, error, step 6 and the FIFO's
+       underflow are set, and rx_valid is low within 8 clocks and stays low
    * - decoder
      - every code written through the register port gives ``strobe_controls(code)`` on the lines
    * - timeouts
@@ -318,50 +491,166 @@ Testbench
        512 clocks: each sets its own time-out flag alone and stops the byte
    * - reset
      - no output X or Z after reset (Icarus starts every flop at X)
-   * - scan_slow
-     - the margin scan of the slicer with the least time margin at the trained point, on the slow
-       model, judged as below
+
+A phase from 5 to 10 ns is made as the same strobe/4 waveform 5 ns earlier with one more strobe
+edge before the dividers start, since strobe/4 runs at the ck200 rate. The slip holds the start
+synchroniser's first flop for one ck100 edge, as a metastable capture may.
 
 On every change of the strobe lines the bench checks that the dividers and both FIFO sides are
 held (S2) and that a selector moves only while its weights are zero and alone (R8). It also
 checks that counting, of training or of the scan, never starts before the last random word after
-a restart, and that the transmitted streams keep the PRBS7 recurrence. The good tt case writes
-the codes against time to ``trace.csv`` in its run folder.
+a restart, that every counting pulse holds exactly its number of valid words, and that the
+transmitted streams keep their PRBS7 and PRBS15 recurrences and DQS its pattern. The good tt
+case writes the codes against time to ``trace.csv`` in its run folder.
 
-The bench runs up to three simulations at once (``MURVA_LOGIC_JOBS`` sets fewer). The scan is
-split into three delay ranges (0 to 111, 112 to 223, 224 to 335), each in its own simulation
-that calibrates and trains the byte from the same seed and then scans its range through the
-register port. The parts must reach the same drive code, trained point and slicer. The scanned
-slicer is the one with the least time margin at 1e-12 at the trained point in the model, because
-time is the tighter axis at slow. The map is judged against the model's error map of the same
-slicer and polarity at the calibrated drive code:
+The scan is judged against the model's error map of the same slicer and polarity at the
+calibrated drive code:
 
-- every point of the 336 x 128 is present exactly once (``murva.scan_map.read``)
+- every point of the window is present exactly once (``murva.scan_map.read``)
 - the trained point passes
 - every point of the model's 1e-12 region through the trained point lies in the passing piece
   (eight-connected) that holds the trained point
 - no point passes where the model's rate is 0.2 or more, and none fails where it is below 1e-12
 - the scan ends with done and neither refused nor busy, the trained delay code, polarity and Vref
-  lines are back, the byte is in mission and the mission words come back at the latency found
-  before the scan
-- no S2, R8 or early-count violation
+  lines are back, the byte is aligned again and in mission with no flag, and the mission words
+  come back at the latency found before the scan
+- no S2, R8, early-count or word-count violation
 
-The passing region of a scan over 336 codes is not one piece. Every other bit of a PRBS is the
-same PRBS, so a slicer's checker also passes one UI either side of the trained eye, and lucky
-passes at the edges form small islands. The judgement therefore asks for the piece through the
-trained point and checks it against the model's contour. The map goes to ``scan_slow`` in the
-run folder as ``margin_scan.csv`` and ``margin_scan.json``, and ``make margin-scan-plot`` draws
-it over the model's 1e-12 contour into ``doc/margin_scan_slow.png`` (``SCAN_RUN`` names another
-run folder).
+A case that still misses for a known reason can be listed in ``LISTED_MISSES`` of ``run.py`` with
+its cause. It is then printed as ``listed miss: NAME: CAUSE`` and not counted in failures, and it
+has a row in ``signoff/pending``. No case is listed today.
+
+``murva.training.train(params, folder, seed)`` runs the same good case on the model built from
+any Params and raises if the simulation fails or the training flags an error.
+
+Results
+-------
+
+From ``MURVA_LOGIC_JOBS=2 signoff sim signoff/murva.toml logic --corner tt`` on commit 2de6271
+(run folder ``build/signoff/murva.sim.logic/spec/logic/tt``), on the stated models from the drawn
+pair's extraction (the bench runs the tt, slow and fast models itself). Every case passed
+(failures 0), the failing calibration was flagged and no output was unknown after reset. Rates
+and margins are the model's estimates at the trained point, with its 10 ps rms jitter and 2 mV
+rms noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - drive code
+     - 44
+     - 52
+     - 37
+   * - delay code, polarity
+     - 175, 0
+     - 160, 0
+     - 146, 0
+   * - DQ trained
+     - 8
+     - 8
+     - 8
+   * - largest estimated error rate at a trained point
+     - 1e-300
+     - 2e-35
+     - 1e-300
+   * - Vref code against the model's centre, largest
+     - 3
+     - 3
+     - 1
+   * - smallest margin at 1e-12, UI and mV
+     - 0.406, 34.7
+     - 0.189, 57.1
+     - 0.516, 59.3
+   * - points counted in training, all of 16 words
+     - 929
+     - 929
+     - 929
+
+The slow scan took the DQ 0 fall slicer (0.189 UI at its trained point, the least of the
+sixteen) over delay codes 152 to 167 and Vref codes 26 to 73 about its trained point (160, 50).
+645 of the 768 points passed 128 bits, the passing piece through the trained point held 644 of
+them and the model's 1e-12 region there 447, and 39 Vref codes passed through the trained point.
+No point was judged a miss, and after the scan the byte aligned again and returned to mission at
+the latency it had before.
+
+Each of the five stops left every step idle, and each new start trained all eight DQ to a point
+below 1e-12 with drive code 44 (at delay code 175 or 176, or 47 in the other eye of the tt model
+after the reset and scan stops). All sixteen strobe/4 phase restarts came back aligned with no
+flag. A start slip moved the word delay from 6 to 7 and a start one strobe edge later moved the
+bit shift from 8 to 0, so the mission latency was 9, 10 or 11 words, always three more than the
+word delay. With the strobe stopped, rx_valid stayed high for 6 clocks while the words already
+written were read, then fell with fifo_fault set and both FIFO status bits up (the read pointer
+passes the stopped write pointer).
+
+The run took 12.5 CPU minutes (739 s user and 9 s system) and 6.6 minutes of wall time with two
+simulations at once, beside other benches at a load of about 8 on 8 cores. The same bench on
+ba3b394 took 12.7 CPU minutes and 7.6 minutes at a load of about 10. A tt training costs about
+a minute of CPU, and the bench runs ten whole trainings and parts of four more. A planted fault
+reruns the whole bench. The
+bench was not timed with three simulations at once. ``doc/training_trace.png`` is drawn from the
+good tt case of this run (``make trace-plot``).
+
+.. image:: training_trace.png
+
+Whole margin map
+----------------
+
+``make margin-map`` scans the slicer with the least time margin at the slow trained point over
+every delay code (0 to 335) and every Vref code, in ``MAP_JOBS`` delay ranges side by side
+(three by default), each part training the byte again from the same seed. It writes
+``margin_scan.csv`` and ``margin_scan.json`` into ``build/margin_map``, judges the map as the
+bench judges its window, draws it over the model's 1e-12 contour into
+``doc/margin_scan_slow.png`` and writes the figures with the commit and the command into
+``benches/logic/margin_map_slow.json``. It runs outside CI.
+
+The map below is from ``make margin-map MAP_JOBS=2`` on commit f37e224, whose RTL is the RTL of
+the results above less one comment. It scanned the DQ 0 fall slicer at polarity 0 with drive
+code 52, trained at delay code 160 and Vref code 50. All 43008 points came back once and none was
+judged a miss. It took 45 CPU minutes and 25 minutes of wall time beside other benches at a load
+of about 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure (slow)
+     - Value
+   * - points passing 128 bits
+     - 5826
+   * - passing pieces
+     - 34
+   * - the passing piece through the trained point, points
+     - 2059
+   * - the model's 1e-12 region through the trained point, points
+     - 970
+   * - passing delay codes through the trained point, at Vref code 50
+     - 54
+   * - passing Vref codes through the trained point, at delay code 160
+     - 39
+   * - simulated time of the scan, two parts
+     - 14.7 ms
+
+The passing region is not one piece. Every other bit of a PRBS is the same PRBS, so a slicer's
+checker also passes one UI either side of the trained eye, and lucky passes at the edges form
+small islands. The judgement therefore asks for the piece through the trained point and checks
+it against the model's contour. The passing runs through the trained point include the edge
+points that pass 128 bits by luck, so they are wider than the model's 1e-12 opening.
+
+.. image:: margin_scan_slow.png
 
 One scan alone runs with
 
 .. code-block:: sh
 
-   python3 benches/logic/run.py --scan CORNER --dq N --edge rise|fall --out DIR [--jobs 1..3] [--words N]
+   python3 benches/logic/run.py --scan CORNER [--dq N --edge rise|fall] --out DIR [--jobs 1..3] [--words N]
 
-It trains on that corner's stated model, scans the slicer in ``--jobs`` delay ranges side by side
-and writes the two files into DIR with the same judgement.
+It trains on that corner's stated model, scans the slicer (by default the one with the least
+time margin) in ``--jobs`` delay ranges side by side and writes the two files into DIR with the
+same judgement. ``make margin-scan-plot SCAN_RUN=DIR`` draws any such folder.
 
 .. list-table::
    :header-rows: 1
@@ -375,89 +664,6 @@ and writes the two files into DIR with the same judgement.
      - corner, dq, edge, polarity, trained_delay_code, trained_vref_code, bits_per_point,
        delay_codes, vref_codes, sim_time_us (the scan's simulated time summed over its parts),
        and also training_sim_time_us, drive_code and processes
-
-``murva.training.train(params, folder, seed)`` runs the same good case on the model built from
-any Params and raises if the simulation fails or the training flags an error.
-
-Results
--------
-
-From ``signoff sim signoff/murva.toml logic --corner tt`` on the stated models from the drawn
-pair's extraction (the bench runs the tt, slow and fast models itself). With two simulations at
-once (``MURVA_LOGIC_JOBS=2``) it took 16.5 minutes and 27.8 CPU minutes, most of it the scan.
-With the default three it was not timed. Rates and margins are the model's estimates at the
-trained point, with its 10 ps rms jitter and 2 mV rms noise.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - drive code
-     - 45
-     - 53
-     - 38
-   * - delay code, polarity
-     - 176, 0
-     - 162, 0
-     - 147, 1
-   * - DQ trained
-     - 8
-     - 8
-     - 8
-   * - largest estimated error rate at a trained point
-     - 1e-300
-     - 1e-300
-     - 1e-300
-   * - Vref code against the model's centre, largest
-     - 2
-     - 1
-     - 1
-   * - smallest margin at 1e-12, UI and mV
-     - 0.421, 49.6
-     - 0.238, 110.5
-     - 0.519, 61.8
-
-Every case passed (failures 0), the failing calibration was flagged, and no output was unknown
-after reset. The cases ran with the 22 taps (336 codes) of the strobe path.
-
-The slow scan took the DQ 7 fall slicer (0.238 UI at its trained point, the least of the
-sixteen) at delay code 162, Vref code 51 and polarity 0. All 43008 points came back once and
-none was judged a miss. The scan never waited on its FIFO, and each part ended in mission with
-the trained codes and the mission latency of 10 words it had before.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
-
-   * - Scan figure (slow)
-     - Value
-   * - points passing 128 bits
-     - 5963
-   * - the passing piece through the trained point, points
-     - 2101
-   * - the model's 1e-12 region through the trained point, points
-     - 1012
-   * - passing delay codes through the trained point, at Vref code 51
-     - 56
-   * - passing Vref codes through the trained point, at delay code 162
-     - 41
-   * - simulated time of the scan, three parts
-     - 14.2 ms
-
-The passing runs through the trained point include the edge points that pass 128 bits by luck,
-so they are wider than the model's 1e-12 opening. ``doc/margin_scan_slow.png`` is drawn from
-this run.
-
-.. image:: margin_scan_slow.png
-
-Earlier runs, on the stated models from the schematic pair and the 14-tap strobe path, also
-showed that with the planted fault checker_zero_history on a copy the stuck_low case is missed
-(failures = 1), and that scratch runs with noise seeds 2 to 4 trained all eight DQ at every
-corner. Neither was repeated on the present models.
 
 Stock flow
 ----------

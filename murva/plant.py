@@ -13,7 +13,6 @@ LINK_LATENCY = 3        # ck200 cycles from txd to the slicers' decisions
 COMPARATOR_OFFSET = 0.004   # V, at the comparator's own inputs, so the swap inverts its sign
 PASS_RATE = 1e-12
 
-RECEIVE_LINES = np.argsort(RECEIVE_ORDER)      # rxd line -> time position
 
 
 class PlantError(RuntimeError):
@@ -52,18 +51,6 @@ def txd_bits(value):
     lines = np.unpackbits(np.frombuffer(int(value).to_bytes(8, "little"), dtype=np.uint8),
                           bitorder="little").reshape(8, 8)
     return lines[:, SERIAL_ORDER]
-
-
-def rxd_value(bits):
-    """Received bits in time order, [dq, bit], as the 64-bit rxd vector."""
-    bits = np.asarray(bits, dtype=np.uint8)
-    if bits.shape != (8, 8) or np.any(bits > 1):
-        raise PlantError(f"received bits must be 8 x 8 zeros and ones, not shape {bits.shape}")
-    return pack_rxd(bits)
-
-
-def pack_rxd(bits):
-    return int.from_bytes(np.packbits(bits[:, RECEIVE_LINES], axis=1, bitorder="little").tobytes(), "little")
 
 
 # CALIBRATION COMPARATOR

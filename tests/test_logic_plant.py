@@ -66,18 +66,11 @@ def test_txd_bits_follow_the_tree_order():
     assert bits.sum() == 2
 
 
-def test_rxd_value_known_answer_and_round_trip():
-    bits = np.zeros((8, 8), dtype=np.uint8)
-    bits[1, 0] = 1                                     # DQ 1, first bit in time: rxd line 3
-    assert plant.rxd_value(bits) == 1 << (8 + RECEIVE_ORDER[0]) == 1 << 11
-    bits[7, 7] = 1                                     # DQ 7, last bit: rxd line 4
-    assert plant.rxd_value(bits) == (1 << 11) | (1 << (56 + 4))
-
-
-@pytest.mark.parametrize("bits", [np.zeros((8, 7)), np.full((8, 8), 2), np.zeros(64)])
-def test_rxd_value_garbled(bits):
-    with pytest.raises(plant.PlantError):
-        plant.rxd_value(bits)
+def test_rxd_bits_known_answer():
+    bits = plant.rxd_bits(1 << (8 + RECEIVE_ORDER[0]))       # DQ 1, rxd line 3: the first bit in time
+    assert bits[1].tolist() == [1, 0, 0, 0, 0, 0, 0, 0] and bits.sum() == 1
+    bits = plant.rxd_bits(1 << (56 + 4))                     # DQ 7, rxd line 4: the last bit in time
+    assert bits[7].tolist() == [0, 0, 0, 0, 0, 0, 0, 1] and bits.sum() == 1
 
 
 # CALIBRATION
@@ -187,10 +180,11 @@ def test_link_delays_and_lane_mask():
             plant.lane_mask(lanes)
 
 
-def test_rxd_bits_inverts_rxd_value():
+def test_rxd_bits_round_trip_and_garbled():
     bits = np.random.default_rng(4).integers(0, 2, (8, 8), dtype=np.uint8)
-    assert np.array_equal(plant.rxd_bits(plant.rxd_value(bits)), bits)
-    assert plant.rxd_bits(1 << 11)[1].tolist() == [1, 0, 0, 0, 0, 0, 0, 0]     # rxd line 3 is the first bit
+    value = sum(int(bits[dq, position]) << (8 * dq + RECEIVE_ORDER[position])
+                for dq in range(8) for position in range(8))
+    assert np.array_equal(plant.rxd_bits(value), bits)
     for value in (-1, 1 << 64, "1"):
         with pytest.raises(plant.PlantError):
             plant.rxd_bits(value)

@@ -207,10 +207,11 @@ def part(delays, slicer=7, delay_code=12, trained_vref=21):
             "end_us": 410.0, "status": {"busy": 0, "done": 1, "refused": 0, "stalled": 0},
             "points": [[delay, level, 0] for delay in range(delays[0], delays[1] + 1) for level in LEVELS],
             "before_vref_lines": [1, 2],
-            "after": {"step": 5, "polarity": 1, "delay_code": delay_code, "vref_lines": [1, 2],
+            "after": {"step": 5, "polarity": 1, "delay_code": delay_code, "vref_lines": [1, 2], "flags": [],
                       "loopback_latency": 10}}
     return {"step": 5, "drive_code": 45, "delay_code": delay_code, "polarity": 1, "loopback_latency": 10,
-            "scan": scan, "rules": {"writes": 10, "s2": 0, "r8": 0, "early_count": 0},
+            "scan": scan, "rules": {"writes": 10, "s2": 0, "r8": 0, "early_count": 0, "train_points": 929,
+                                    "train_miscounts": 0, "scan_points": 100, "scan_miscounts": 0},
             "transmit": {"errors": 0, "dqs_errors": 0, "checked": {"7": 64, "15": 64}}}
 
 
@@ -236,7 +237,9 @@ def test_parts_that_trained_apart_raise():
 @pytest.mark.parametrize("path, value, words", [
     (("scan", "after", "delay_code"), 13, "delay code"), (("scan", "after", "step"), 6, "step 6"),
     (("scan", "after", "vref_lines"), [1, 3], "Vref lines"), (("scan", "after", "loopback_latency"), None, "latency"),
-    (("scan", "status", "done"), 0, "status"), (("rules", "r8"), 1, "R8"), (("rules", "early_count"), 2, "early")])
+    (("scan", "status", "done"), 0, "status"), (("rules", "r8"), 1, "R8"), (("rules", "early_count"), 2, "early"),
+    (("scan", "after", "flags"), ["align_timeout"], "flags"), (("rules", "scan_miscounts"), 1, "words"),
+    (("rules", "train_miscounts"), 3, "words"), (("rules", "train_points"), 0, "words")])
 def test_a_scan_part_that_breaks_a_rule_is_a_miss(path, value, words):
     bench = load_bench()
     result = part([10, 14])
