@@ -209,7 +209,8 @@ from the sequencer, which returns it to idle at once. A time-out or a stop pulse
 is taken in any step. It raises abort and holds it (step 7) until every step reports idle and no
 strobe write is under way, and only then does the reset step begin. A step's done can therefore
 only come from the run that the sequencer started, and no command of an aborted run (cal_en, a
-strobe write, a Vref line) outlives it.
+Vref line, a counting point) outlives it. A strobe write that is under way at the abort finishes
+its sequence, with the dividers held, so the lines never move out of their order.
 
 In mission, the receive FIFO's underflow and overflow are watched. Either one sets fifo_fault
 and error, drops rx_valid in the same clock and stops the byte, so a strobe lost in mission is
