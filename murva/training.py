@@ -3,7 +3,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from murva import strobe
+from murva import cores, strobe
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
@@ -32,9 +32,10 @@ def build(folder, taps=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=sources(), hdl_toplevel=TOP, parameters={"TAPS": taps},
-                 build_dir=folder / "sim_build", timescale=("1ns", "1ps"), always=True,
-                 log_file=folder / "build.log")
+    with cores.held():
+        runner.build(sources=sources(), hdl_toplevel=TOP, parameters={"TAPS": taps},
+                     build_dir=folder / "sim_build", timescale=("1ns", "1ps"), always=True,
+                     log_file=folder / "build.log")
     return runner
 
 
@@ -54,10 +55,11 @@ def run_case(runner, folder, case, testcase="training_case"):
         if path not in sys.path:
             sys.path.insert(0, path)
     results_xml = case_folder / "results.xml"
-    runner.test(test_module="test_byte", hdl_toplevel=TOP, testcase=testcase,
-                extra_env={"MURVA_LOGIC_CASE": str(case_path)},
-                build_dir=folder / "sim_build", test_dir=case_folder, results_xml=str(results_xml),
-                log_file=case_folder / "sim.log", seed=case.get("seed", 1))
+    with cores.held():
+        runner.test(test_module="test_byte", hdl_toplevel=TOP, testcase=testcase,
+                    extra_env={"MURVA_LOGIC_CASE": str(case_path)},
+                    build_dir=folder / "sim_build", test_dir=case_folder, results_xml=str(results_xml),
+                    log_file=case_folder / "sim.log", seed=case.get("seed", 1))
     failures = ElementTree.parse(results_xml).getroot().findall(".//failure") if results_xml.exists() else None
     if failures is None or failures:
         raise TrainingError(f"case {case['name']}: the simulation failed (see {case_folder / 'sim.log'})")

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from murva import plant, scan_map, strobe, training  # noqa: E402
+from murva import plant, scan_map, strobe, training, usage  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 MODEL = os.environ.get("MURVA_LOGIC_MODEL", "murva.model")
@@ -403,6 +403,7 @@ def main():
     if mission.get("valid_after_stop") is not None:
         print(f"stop_valid_cycles = {sum(mission['valid_after_stop'])}")
     print(f"wall_minutes = {(time.monotonic() - start) / 60:.1f}")
+    print(f"cpu_minutes = {usage.cpu_minutes():.2f}")
     (folder / "summary.json").write_text(json.dumps(dict(detail, **{name: results[name] for name in
                                                                    ["mission"] + [case["name"] for case in chains]}),
                                                     indent=1))
