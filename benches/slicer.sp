@@ -83,6 +83,37 @@ let decision = max(decision_rise, decision_fall)
 echo "decision_rise_ps = $&decision_rise"
 echo "decision_fall_ps = $&decision_fall"
 echo "decision_ps = $&decision"
+
+* CLOCK PIN CHARGE
+* Charge that each clock source delivers over the same eight periods, split into windows of half
+* a period centred on its edges so that the Miller charge of the evaluating StrongARM is counted,
+* and given as the capacitance that would take the same charge over VDD. A clock without all
+* its edges prints no figure.
+let period = 1.25e-9
+let half_period = period/2
+foreach clock clk clk_b
+  let charge = 0
+  let edges = 0
+  let k = 3
+  while k <= 10
+    let tedge = -1
+    meas tran tedge when v($clock)=$&half rise=$&k > /dev/null
+    if tedge > 0
+      let from = tedge - half_period/2
+      let middle = tedge + half_period/2
+      let to = tedge + 3*half_period/2
+      meas tran rising integ i(v$clock) from=$&from to=$&middle > /dev/null
+      meas tran falling integ i(v$clock) from=$&middle to=$&to > /dev/null
+      let charge = charge + falling - rising
+      let edges = edges + 1
+    end
+    let k = k + 1
+  end
+  if edges = 8
+    let load = charge/(2*edges*v(vdd)[0])*1e15
+    echo {$clock}_load_ff = $&load
+  end
+end
 .endc
 
 .end
