@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel layout layout-plot lane logic margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check flow
+.PHONY: all deps netlists channel layout layout-plot lane logic margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check strobe-solver flow
 
 all: deps netlists channel layout
 
@@ -116,6 +116,23 @@ spot-check: all
 	MURVA_WORKERS=4 taskset -c 0-3 signoff sim benches/spot/spot.toml spot --corner tt; status=$$?; \
 	$(PYTHON) -m murva.spot results $(SPOT)/scan --points $(SPOT)/points.json --lanes $(SPOT)/lanes.json \
 	  --out benches/spot/results.csv && exit $$status
+
+# STROBE SOLVER COMPARISON
+# Outside CI. The first and the last segment of the strobe walk under the Sparse and the KLU solver,
+# one corner after another, up to MURVA_WORKERS runs at once. The table is written when a corner
+# fails too, and the target then fails.
+STROBE_SOLVER_CORNERS ?= slow fast tt
+
+strobe-solver: all
+	rm -rf build/strobe_solver
+	@mkdir -p build/strobe_solver
+	status=0; for corner in $(STROBE_SOLVER_CORNERS); do \
+	  echo "signoff sim benches/strobe_solver/solver.toml solver --corner $$corner"; \
+	  signoff sim benches/strobe_solver/solver.toml solver --corner $$corner > build/strobe_solver/$$corner.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) benches/strobe_solver/compare.py --collect build/strobe_solver --corners $(STROBE_SOLVER_CORNERS) \
+	  --revision "$$(git describe --always --dirty)" --out benches/strobe_solver/results.csv || status=1; \
+	exit $$status
 
 # STOCK OPENROAD FLOW
 # Outside `make all`. FLOW_WORK moves the run folder.

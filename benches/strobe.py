@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import resource
 import sys
 from pathlib import Path
 
@@ -11,14 +12,16 @@ def main():
     setup = ngspice.corner()
     folder = setup["folder"] / "strobe"
     try:
-        steps, waves = strobe.run_walk(setup, folder)
-        delays, duty, runt_count = strobe.measure_walk(steps, waves, setup["vdd"])
-        figures = strobe.walk_figures(delays, duty, runt_count)
+        segments = strobe.split_walk(strobe.walk_steps())
+        parts = strobe.run_segments(setup, folder, segments)
+        figures = strobe.walk_figures(parts)
     except (ngspice.SimulationError, ValueError, KeyError) as failure:
         print(f"strobe bench failed: {failure}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    simulators = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulator_cpu_min = {(simulators.ru_utime + simulators.ru_stime) / 60:.4g}")
     return 0
 
 

@@ -89,7 +89,7 @@ def word_bits(serial, words):
     return table
 
 
-def lane_deck(codes, stimulus, serial, aggressor, vdd):
+def lane_deck(codes, stimulus, serial, aggressor, vdd, corner):
     # KLU halves the transient's time on this deck; the lane runs no .noise, which KLU breaks
     lines = [".options klu", "* SUPPLIES"]
     for node, level, _ in LANE_SUPPLIES.values():
@@ -133,7 +133,7 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd):
                  f"{bus('rxd', 8)} vdd_rx vddq_rx 0 rx_slice")
     lines += strobe.strobe_rx("srx", "dqs_t_far dqs_c_far", strobe.strobe_controls(codes.strobe), "clk clk_b s2 s2_b s4 s4_b",
                        "rst_n_rx", "vdd_srx", "vddq_srx", polarity=codes.polarity)
-    lines += strobe.slicer_loads("clk", "clk_b")
+    lines += strobe.slicer_loads("clk", "clk_b", corner)
     # the SR latches would otherwise start from a metastable operating point
     lines += [".nodeset v(xrx.xslicer.rise_q)=0 v(xrx.xslicer.fall_q)=0"]
     lines += [f"vrx_request rx_request 0 pwl(0 0 {stimulus.receive_request} 0 "
@@ -213,7 +213,7 @@ def run(setup, folder):
     stimulus = Stimulus()
     serial = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
     aggressor = prbs.prbs15(int(stimulus.stop / UI) + 1, seed=stimulus.aggressor_seed)
-    deck = lane_deck(codes, stimulus, serial, aggressor, setup["vdd"])
+    deck = lane_deck(codes, stimulus, serial, aggressor, setup["vdd"], setup["name"])
     ngspice.run("MURVA lane", deck, folder, "lane", setup,
                 levels=["clocking", "tx_slice", "strobe_tx", "rx_slice", "strobe_rx"], control=lane_control(stimulus))
 
@@ -357,7 +357,7 @@ def run_points(setup, folder, points, edge, polarity=None, workers=4):
     def one(name, codes):
         lane_folder = folder / name
         try:
-            deck = lane_deck(codes, stimulus, serial, aggressor, setup["vdd"])
+            deck = lane_deck(codes, stimulus, serial, aggressor, setup["vdd"], setup["name"])
             ngspice.run(f"MURVA lane at {name}", deck, lane_folder, "lane", setup,
                         levels=["clocking", "tx_slice", "strobe_tx", "rx_slice", "strobe_rx"],
                         control=lane_control(stimulus))

@@ -1,6 +1,6 @@
 import os
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -52,13 +52,20 @@ def latch_nodeset(name):
     return f".nodeset v(x{name}.xtree.set_x)=1.7 v(x{name}.xtree.set_y)=0"
 
 
-def slicer_loads(clock, clock_b, count=LOAD_PAIRS):
+# Clock pin charge of the drawn pair over VDD, fF on clk and clk_b, from clk_load_ff and
+# clk_b_load_ff of the slicer bench on the extraction (signoff/slicer_pair.toml, commit b6e6082)
+SLICER_CLOCK_LOAD = {"tt": (28.263, 27.846), "slow": (27.612, 27.241), "fast": (28.608, 28.155)}
+
+
+def slicer_loads(clock, clock_b, corner, count=LOAD_PAIRS):
     """The byte's other slicer pairs on the strobe clock, as their clock pins' measured charge.
 
-    12.6 fF on clk and 12.9 fF on clk_b a pair, from the slicer_pair's clock-input charge at tt.
     Real cells here would cost ten minutes of netlist expansion a run.
     """
-    return [f"cload_pairs_clk {clock} 0 {12.6 * count:.1f}f", f"cload_pairs_clk_b {clock_b} 0 {12.9 * count:.1f}f"]
+    if corner not in SLICER_CLOCK_LOAD:
+        raise ValueError(f"no slicer clock load measured at corner {corner!r}")
+    load, load_b = SLICER_CLOCK_LOAD[corner]
+    return [f"cload_pairs_clk {clock} 0 {load * count:.2f}f", f"cload_pairs_clk_b {clock_b} 0 {load_b * count:.2f}f"]
 
 
 def worker_count():
@@ -67,13 +74,16 @@ def worker_count():
 
 # CODE WALK
 PERIOD = CK800_PERIOD
-HOLD = 1.6 * PERIOD          # time between writes; a settled full period follows each write
-SETTLE = 700e-12             # write to settled mixer outputs: weight lines, then the mixing edge
+HOLD = 1.8 * PERIOD          # time between writes; its last full period starts 1 ns after the write
+SEGMENTS = 6                 # transients of the walk, run side by side on the bench's workers
+SOLVER = "sparse"            # or "klu"; see the solver comparison (make strobe-solver)
 WRITE_EDGE = 50e-12
 WRITE_OHMS = 200
 FIRST_EDGE = 1.0e-9          # first DQS_T rise; DQS_T is driven low before it
 RELEASE = 3.3e-9             # strobe dividers leave reset
-WALK_START = 6.0e-9          # first write, after the channel has settled on the strobe pattern
+# The DQS crossings through the channel settle for about 1.5 ns a decade after DQS starts, so a
+# segment's first code read up to 1 ps late on clk and 2 ps early on clk_b at 6 ns (slow)
+WALK_START = 13.0e-9         # first write
 DRIVE_CURRENT = 8e-3         # driver-like DQS source: 8 mA into 50 ohm gives 400 mV
 DRIVER_EDGE = 100e-12
 PAD_CAP = 250e-15
@@ -112,9 +122,32 @@ def walk_steps(codes=range(CODES), polarity_codes=POLARITY_CODES):
         # held for one step before it is measured
         steps.append(Step(0.0, strobe_controls(code), 1))
         steps.append(Step(0.0, strobe_controls(code), 1, code))
-    for index, step in enumerate(steps):
-        step.time = WALK_START + index * HOLD
-    return steps
+    return retimed(steps)
+
+
+def retimed(steps):
+    return [replace(step, time=WALK_START + index * HOLD) for index, step in enumerate(steps)]
+
+
+def split_walk(steps, count=SEGMENTS):
+    """The walk as count segments of about equal length.
+
+    Each segment starts from reset at a measured polarity-0 code that also ends the segment
+    before it, so every step between two codes, a boundary's two writes included, lies inside
+    one segment.
+    """
+    joins = [index for index, step in enumerate(steps[1:-1], 1) if step.code >= 0 and step.polarity == 0]
+    if count < 1 or len(joins) < count - 1:
+        raise ValueError(f"a walk of {len(steps)} steps cannot be split into {count} segments")
+    cuts = []
+    for part in range(1, count):
+        target = part * (len(steps) - 1) / count
+        later = [index for index in joins if not cuts or index > cuts[-1]]
+        if len(later) < count - part:
+            raise ValueError(f"a walk of {len(steps)} steps cannot be split into {count} segments")
+        cuts.append(min(later[:len(later) - (count - 1 - part)], key=lambda index: abs(index - target)))
+    bounds = [0] + cuts + [len(steps) - 1]
+    return [retimed(steps[first:last + 1]) for first, last in zip(bounds, bounds[1:])]
 
 
 def line_sources(name, steps, vdd):
@@ -151,9 +184,12 @@ WALK_VECTORS = ["v(dqs_t)", "v(dqs_c)", "v(xsrx.mixed_t)", "v(xsrx.mixed_c)", "v
                 "v(s2)", "v(s2_b)", "v(s4)", "v(s4_b)"]
 
 
-def walk_deck(steps, vdd):
+def walk_deck(steps, vdd, corner, solver=SOLVER):
+    if solver not in ("sparse", "klu"):
+        raise ValueError(f"unknown solver {solver!r}")
     stop = steps[-1].time + HOLD + PERIOD
-    body = [supply("vdd"), supply("vddq", "{vddq}")] + dqs_sources()
+    body = [".options klu"] if solver == "klu" else []
+    body += [supply("vdd"), supply("vddq", "{vddq}")] + dqs_sources()
     body += [f"vrst rst_drive 0 pwl(0 0 {RELEASE} 0 {RELEASE + WRITE_EDGE} {vdd})", f"rrst rst_drive rst_n {WRITE_OHMS}"]
     body += line_sources("srx", steps, vdd)
     body += digital("srx_odt", "srx_odt_en_b", 0)
@@ -161,21 +197,58 @@ def walk_deck(steps, vdd):
              f"{bus('srx_wb', WEIGHTS)} srx_pol rst_n clk clk_b s2 s2_b s4 s4_b vdd vddq 0 strobe_rx",
              latch_nodeset("srx")]
     # the eighth pair's clock pins stand in the same way as the other seven
-    body += slicer_loads("clk", "clk_b", LOAD_PAIRS + 1)
+    body += slicer_loads("clk", "clk_b", corner, LOAD_PAIRS + 1)
     control = [f"tran 1p {stop:.5e} 0 10p", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                f"wrdata walk.txt {' '.join(WALK_VECTORS)}"]
     return "\n".join(body), "\n".join(control)
 
 
-def run_walk(setup, folder, steps=None):
-    """One transient over the whole walk; the waveforms as {vector: Waveform}."""
-    steps = steps or walk_steps()
-    body, control = walk_deck(steps, setup["vdd"])
+def run_walk(setup, folder, steps, solver=SOLVER):
+    """One transient over a walk; the waveforms as {vector: Waveform}."""
+    body, control = walk_deck(steps, setup["vdd"], setup["name"], solver)
     ngspice.run("strobe path code walk", body, folder, "walk", setup, levels=["strobe_rx"], control=control)
-    return steps, read_wrdata(folder / "walk.txt", single_scale=True)
+    return read_wrdata(Path(folder) / "walk.txt", single_scale=True)
+
+
+def run_segments(setup, folder, segments, workers=None, solver=SOLVER):
+    """Every segment's transient, up to workers at once, each measured in walk order.
+
+    Segments are measured in order because a polarity-1 code takes its DQS edge from the
+    polarity-0 delays that the segments before it measured.
+    """
+    folder = Path(folder)
+
+    def one(index):
+        return run_walk(setup, folder / f"segment{index}", segments[index], solver)
+
+    with ThreadPoolExecutor(max(1, min(workers or worker_count(), len(segments)))) as pool:
+        runs = [pool.submit(one, index) for index in range(len(segments))]
+        try:
+            records = [run.result() for run in runs]
+        except BaseException:
+            for run in runs:
+                run.cancel()
+            raise
+    parts = []
+    guide = {}
+    for steps, waves in zip(segments, records):
+        part = measure_walk(steps, waves, setup["vdd"], guide)
+        for code, found in part.delays[0].items():
+            guide.setdefault(code, found)
+        parts.append(part)
+    return parts
 
 
 # MEASUREMENT
+@dataclass
+class Walk:
+    order: list = field(default_factory=list)                   # polarity-0 codes in walk order
+    delays: dict = field(default_factory=lambda: {0: {}, 1: {}})  # s, DQS crossing to (clk, clk_b) rise
+    duty: dict = field(default_factory=lambda: {0: {}, 1: {}})    # clk high time over the period
+    settle: dict = field(default_factory=lambda: {0: {}, 1: {}})  # s, last period less the one before
+    runts: dict = field(default_factory=dict)
+
+
 def crossings(time, values, level, rising=True):
     """Times at which values cross level in one direction, linearly interpolated."""
     shifted = np.asarray(values, dtype=float) - level
@@ -220,8 +293,14 @@ def runts(time, values, vdd, nominal_width, start, stop):
     return int(np.sum(np.diff(np.concatenate([[0], bad])) == 1))
 
 
-def measure_walk(steps, waves, vdd):
-    """Delay of both edges and duty at every measured step, and the runts of the polarity-0 walk."""
+def measure_walk(steps, waves, vdd, guide=None):
+    """Both clock edges and the duty of every measured step on the last full period of its hold,
+    the change from the period before, and the runts of the polarity-0 part.
+
+    guide holds polarity-0 delays measured in other runs, {code: (clk, clk_b)}; a polarity-1 code
+    takes the DQS edge nearest to them when this run did not measure the code at polarity 0.
+    """
+    guide = guide or {}
     time = waves["v(clk)"].time
     dqs = waves["v(dqs_t)"].values - waves["v(dqs_c)"].values
     dqs_rise = crossings(time, dqs, 0.0)
@@ -243,8 +322,20 @@ def measure_walk(steps, waves, vdd):
             raise ValueError("a clock edge has no DQS crossing before it")
         return candidates[np.argmin(abs(candidates - guess))]
 
-    delays = {0: {}, 1: {}}
-    duty = {0: {}, 1: {}}
+    def period(start, polarity, guess):
+        """Delays and duty from the mixer edges of the period that begins at start."""
+        own, other = ("t", "c") if polarity == 0 else ("c", "t")
+        rise_source = first_after(mixer[own], start, "mixer")
+        fall_source = first_after(mixer[other], start, "mixer")
+        if max(rise_source, fall_source) > start + PERIOD:
+            raise ValueError(f"no mixer edge in the period from {start * 1e9:.3f} ns")
+        rise = first_after(clk_rise, rise_source, "clk")
+        fall = first_after(clk_fall, fall_source, "clk")
+        rise_b = first_after(clk_b_rise, fall_source, "clk_b")
+        high = fall - rise if fall > rise else PERIOD - (rise - fall)
+        return (delay(rise, guess[0]), delay(rise_b, guess[1])), high / PERIOD, min(rise_source, fall_source)
+
+    walk = Walk()
     polarity = 0
     for step in steps:
         if step.code < 0:
@@ -252,43 +343,70 @@ def measure_walk(steps, waves, vdd):
         if step.polarity != polarity:
             # the polarity swap exchanges the two clock edges
             previous, polarity = previous[::-1], step.polarity
-        settled = step.time + SETTLE
-        own, other = ("t", "c") if step.polarity == 0 else ("c", "t")
-        rise_source = first_after(mixer[own], settled, "mixer")
-        fall_source = first_after(mixer[other], settled, "mixer")
-        if max(rise_source, fall_source) > step.time + HOLD:
-            raise ValueError(f"code {step.code}: no settled mixer edge before the next write")
-        rise = first_after(clk_rise, rise_source, "clk")
-        fall = first_after(clk_fall, fall_source, "clk")
-        rise_b = first_after(clk_b_rise, fall_source, "clk_b")
-        if step.polarity == 1 and step.code in delays[0]:
-            previous = [delays[0][step.code][1], delays[0][step.code][0]]
-        found = (delay(rise, previous[0]), delay(rise_b, previous[1]))
-        delays[step.polarity][step.code] = found
+        if step.polarity == 1:
+            known = walk.delays[0].get(step.code) or guide.get(step.code)
+            if known is not None:
+                previous = [known[1], known[0]]
+        last = step.time + HOLD - PERIOD
+        found, duty, _ = period(last, step.polarity, previous)
+        earlier, _, source = period(last - PERIOD, step.polarity, found)
+        walk.delays[step.polarity][step.code] = found
+        walk.duty[step.polarity][step.code] = duty
+        if source > step.time + WRITE_EDGE:
+            walk.settle[step.polarity][step.code] = (found[0] - earlier[0], found[1] - earlier[1], source - step.time)
+        if step.polarity == 0:
+            walk.order.append(step.code)
         previous = list(found)
-        high = fall - rise if fall > rise else PERIOD - (rise - fall)
-        duty[step.polarity][step.code] = high / PERIOD
 
     walked = [step for step in steps if step.polarity == 0]
     start, stop = walked[0].time, walked[-1].time + HOLD
-    runt_count = {name: runts(time, waves[f"v({name})"].values, vdd, width, start, stop)
+    walk.runts = {name: runts(time, waves[f"v({name})"].values, vdd, width, start, stop)
                   for name, width in CLOCKS.items()}
-    return delays, duty, runt_count
+    return walk
 
 
-def walk_figures(delays, duty, runt_count):
-    """The bench's printed figures; steps and range over both edges of the polarity-0 walk."""
-    codes = sorted(delays[0])
-    if codes != list(range(CODES)):
-        raise ValueError("the polarity-0 walk does not hold every code")
-    table = np.array([delays[0][code] for code in codes])
-    steps = np.diff(table, axis=0)
+def code_steps(parts):
+    """Delay steps of consecutive polarity-0 codes, each taken inside the one segment that walked
+    both codes, and the overlapping codes' differences between the two segments that hold them."""
+    steps = {}
+    first = {}
+    joins = []
+    for part in parts:
+        for before, after in zip(part.order, part.order[1:]):
+            if after != before + 1:
+                raise ValueError(f"a segment steps from code {before} to code {after}")
+            if before in steps:
+                raise ValueError(f"the step from code {before} is measured twice")
+            steps[before] = np.subtract(part.delays[0][after], part.delays[0][before])
+        for code in part.order:
+            if code in first:
+                joins.append(np.subtract(part.delays[0][code], first[code]))
+            else:
+                first[code] = part.delays[0][code]
+    return steps, first, joins
+
+
+def walk_figures(parts):
+    """The bench's figures over the segments of one walk. Steps and range are over both edges of
+    the polarity-0 walk; the delay table chains the steps from the first segment's code 0."""
+    steps, first, joins = code_steps(parts)
+    if sorted(first) != list(range(CODES)) or sorted(steps) != list(range(CODES - 1)):
+        raise ValueError("the polarity-0 walk does not step through every code")
+    step_table = np.array([steps[code] for code in range(CODES - 1)])
+    table = np.vstack([first[0], first[0] + np.cumsum(step_table, axis=0)])
     taps = table[::WEIGHTS]
-    duties = list(duty[0].values()) + list(duty[1].values())
+    duties = [value for part in parts for polarity in (0, 1) for value in part.duty[polarity].values()]
+    settle = [max(abs(rise), abs(rise_b)) for part in parts for polarity in (0, 1)
+              for rise, rise_b, _ in part.settle[polarity].values()]
+    runt_count = {}
+    for part in parts:
+        for name, count in part.runts.items():
+            runt_count[name] = runt_count.get(name, 0) + count
     figures = {
-        "codes": len(codes),
-        "step_max_ps": steps.max() * 1e12,
-        "step_min_ps": steps.min() * 1e12,
+        "codes": len(first),
+        "segments": len(parts),
+        "step_max_ps": step_table.max() * 1e12,
+        "step_min_ps": step_table.min() * 1e12,
         "range_ps": (table[-1] - table[0]).min() * 1e12,
         "tap_min_ps": np.diff(taps, axis=0).min() * 1e12,
         "tap_max_ps": np.diff(taps, axis=0).max() * 1e12,
@@ -299,11 +417,64 @@ def walk_figures(delays, duty, runt_count):
     }
     for name, count in runt_count.items():
         figures[f"runts_{name}"] = count
-    for polarity_code in sorted(delays[1]):
-        for edge in range(2):
-            skew = delays[1][polarity_code][edge] - delays[0][polarity_code][1 - edge]
-            figures["polarity_skew_max_ps"] = max(figures.get("polarity_skew_max_ps", 0.0), abs(skew) * 1e12)
+    if settle:
+        figures["settle_max_ps"] = max(settle) * 1e12
+    if joins:
+        figures["join_max_ps"] = np.abs(joins).max() * 1e12
+    for part in parts:
+        for polarity_code, found in part.delays[1].items():
+            for edge in range(2):
+                skew = found[edge] - first[polarity_code][1 - edge]
+                figures["polarity_skew_max_ps"] = max(figures.get("polarity_skew_max_ps", 0.0), abs(skew) * 1e12)
     return figures
+
+
+# SOLVER COMPARISON
+SOLVER_TOLERANCE = 0.1e-12
+
+
+def interpolated_guide(parts):
+    """Polarity-0 delays of every code, interpolated from the codes that the parts measured, as a
+    guide to the DQS edge behind polarity-1 codes that no run measured at polarity 0."""
+    measured = {}
+    for part in parts:
+        for code, found in part.delays[0].items():
+            measured.setdefault(code, found)
+    if len(measured) < 2:
+        raise ValueError("a guide needs two or more measured codes")
+    codes = sorted(measured)
+    table = np.array([measured[code] for code in codes])
+    return {code: tuple(np.interp(code, codes, table[:, edge]) for edge in range(2)) for code in range(CODES)}
+
+
+def compare_walks(reference, other):
+    """Largest differences between two runs of one walk: each code step and each delay over both
+    edges and polarities, and the clk high time; match is 1 when every one is within
+    SOLVER_TOLERANCE and every clock has the same runts."""
+    if reference.order != other.order or any(sorted(reference.delays[polarity]) != sorted(other.delays[polarity])
+                                             for polarity in (0, 1)):
+        raise ValueError("the two runs measured different codes")
+    if len(reference.order) < 2:
+        raise ValueError("the runs hold no step to compare")
+    step_difference = [np.subtract(np.subtract(reference.delays[0][after], reference.delays[0][before]),
+                                   np.subtract(other.delays[0][after], other.delays[0][before]))
+                       for before, after in zip(reference.order, reference.order[1:])]
+    delay_difference = [np.subtract(reference.delays[polarity][code], other.delays[polarity][code])
+                        for polarity in (0, 1) for code in reference.delays[polarity]]
+    high_difference = [(reference.duty[polarity][code] - other.duty[polarity][code]) * PERIOD
+                       for polarity in (0, 1) for code in reference.duty[polarity]]
+    compared = {
+        "steps": len(step_difference),
+        "step_difference_max_ps": np.abs(step_difference).max() * 1e12,
+        "delay_difference_max_ps": np.abs(delay_difference).max() * 1e12,
+        "high_difference_max_ps": np.abs(high_difference).max() * 1e12,
+        "runts_reference": sum(reference.runts.values()),
+        "runts_other": sum(other.runts.values()),
+    }
+    within = max(compared["step_difference_max_ps"], compared["delay_difference_max_ps"],
+                 compared["high_difference_max_ps"]) <= SOLVER_TOLERANCE * 1e12
+    compared["match"] = int(within and reference.runts == other.runts)
+    return compared
 
 
 # TABLE FOR THE MODEL
@@ -389,9 +560,8 @@ def characterise(setup, folder, workers=None):
     folder = Path(folder)
 
     def one(index):
-        steps, waves = run_walk(setup, folder / f"walk{index}", walks[index])
-        delays, duty, _ = measure_walk(steps, waves, setup["vdd"])
-        return delays, duty
+        walk = measure_walk(walks[index], run_walk(setup, folder / f"walk{index}", walks[index]), setup["vdd"])
+        return walk.delays, walk.duty
 
     with ThreadPoolExecutor(min(workers or worker_count(), len(walks))) as pool:
         parts = list(pool.map(one, range(len(walks))))

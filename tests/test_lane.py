@@ -10,7 +10,7 @@ def deck():
     stimulus = lane.Stimulus(words=2)
     serial = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
     aggressor = prbs.prbs15(64, seed=stimulus.aggressor_seed)
-    return lane.lane_deck(lane.Codes(45, 40, 41, 100), stimulus, serial, aggressor, 1.8)
+    return lane.lane_deck(lane.Codes(45, 40, 41, 100), stimulus, serial, aggressor, 1.8, "tt")
 
 
 def instances(deck, subckt):

@@ -3,6 +3,7 @@ import pytest
 
 from murva import strobe
 from murva.bench import UI
+from murva.waveform import Waveform
 
 PERIOD = strobe.PERIOD
 
@@ -57,6 +58,53 @@ def test_control_lines_change_only_at_writes():
     assert even0.endswith("pwl(0.00000e+00 1.8)")
 
 
+# SEGMENTS
+def test_segments_overlap_by_one_measured_code():
+    steps = strobe.walk_steps()
+    segments = strobe.split_walk(steps, 6)
+    assert len(segments) == 6
+    for before, after in zip(segments, segments[1:]):
+        assert after[0].code >= 0 and after[0].polarity == 0
+        assert before[-1].code == after[0].code and before[-1].controls == after[0].controls
+    assert sum(len(segment) for segment in segments) == len(steps) + 5
+    for segment in segments:
+        assert segment[0].time == pytest.approx(strobe.WALK_START)
+        assert all(b.time - a.time == pytest.approx(strobe.HOLD) for a, b in zip(segment, segment[1:]))
+    lengths = [len(segment) for segment in segments]
+    assert max(lengths) - min(lengths) <= 2
+
+
+def test_segments_keep_every_write_of_the_walk():
+    steps = strobe.walk_steps()
+    segments = strobe.split_walk(steps, 6)
+    joined = segments[0] + [step for segment in segments[1:] for step in segment[1:]]
+    assert [(step.controls, step.polarity, step.code) for step in joined] == \
+           [(step.controls, step.polarity, step.code) for step in steps]
+    # the polarity write and every polarity-1 code stay in the last segment
+    assert all(step.polarity == 0 for segment in segments[:-1] for step in segment)
+    assert sum(step.polarity == 1 for step in segments[-1]) == 2 * len(strobe.POLARITY_CODES)
+
+
+def test_a_boundary_and_its_two_writes_stay_in_one_segment():
+    steps = strobe.walk_steps()
+    for segment in strobe.split_walk(steps, 6):
+        for index, step in enumerate(segment):
+            if step.code < 0 and index + 1 < len(segment) and segment[index + 1].polarity == 0:
+                assert index > 0 and segment[index + 1].code == segment[index - 1].code + 1
+
+
+def test_walk_cannot_be_split_finer_than_its_codes():
+    steps = strobe.walk_steps(range(3), ())
+    assert len(strobe.split_walk(steps, 2)) == 2
+    with pytest.raises(ValueError):
+        strobe.split_walk(steps, 3)
+
+
+def test_hold_leaves_a_full_period_from_one_ns_after_the_write():
+    assert strobe.HOLD == pytest.approx(2.25e-9)
+    assert strobe.HOLD - PERIOD == pytest.approx(1.0e-9)
+
+
 # MEASUREMENT
 def test_crossings_of_a_ramp():
     time = np.array([0.0, 1.0, 2.0, 3.0])
@@ -103,6 +151,112 @@ def test_runts_refuses_a_bad_record():
         strobe.runts(time, broken, 1.8, PERIOD / 2, 1e-9, 4e-9)
 
 
+def _edges(time, rises, falls, vdd=1.8, edge=20e-12):
+    """A clock that starts low and crosses vdd / 2 at the given rising and falling times."""
+    points = sorted([(when, 1) for when in rises] + [(when, 0) for when in falls])
+    knots, levels = [time[0]], [0.0]
+    for when, level in points:
+        knots += [when - edge / 2, when + edge / 2]
+        levels += [levels[-1], level * vdd]
+    return np.interp(time, knots + [time[-1]], levels + [levels[-1]])
+
+
+def _synthetic_walk(steps, mixer_delay, settling=3e-12, settled_after=800e-12, high=0.5, tree=100e-12):
+    """Waves of a walk whose mixer edges come mixer_delay(code) after each DQS edge, early by
+    settling when less than settled_after from the last write. At polarity 1 the tree builds
+    clk from the DQS_C half, as the polarity bit does."""
+    stop = steps[-1].time + strobe.HOLD + PERIOD
+    time = np.arange(0.0, stop, 1e-12)
+    dqs = strobe.FIRST_EDGE + PERIOD * np.arange(int(stop / PERIOD) + 1)
+    writes = np.array([step.time for step in steps])
+
+    def mixed(launch):
+        # the code in force when the edge reaches the mixer sets its delay
+        edges, polarity = [], []
+        for when in launch:
+            index = np.searchsorted(writes, when + mixer_delay(0), side="right") - 1
+            step = steps[max(index, 0)]
+            code = step.code if step.code >= 0 else next(s.code for s in steps[index:] if s.code >= 0)
+            edge = when + mixer_delay(code)
+            since = edge - writes[index] if index >= 0 else np.inf
+            edges.append(edge - (settling if 0 <= since < settled_after else 0.0))
+            polarity.append(step.polarity)
+        return np.array(edges), np.array(polarity)
+
+    (mixed_t, polarity_t), (mixed_c, polarity_c) = mixed(dqs), mixed(dqs + UI)
+    rise = np.concatenate([mixed_t[polarity_t == 0], mixed_c[polarity_c == 1]]) + tree
+    other = np.concatenate([mixed_c[polarity_c == 0], mixed_t[polarity_t == 1]]) + tree
+    waves = {
+        "v(dqs_t)": _edges(time, dqs, dqs + UI),
+        "v(dqs_c)": _edges(time, dqs + UI, dqs + PERIOD),
+        "v(xsrx.mixed_t)": _edges(time, mixed_t, mixed_t + 200e-12),
+        "v(xsrx.mixed_c)": _edges(time, mixed_c, mixed_c + 200e-12),
+        "v(clk)": _edges(time, rise, other - (0.5 - high) * PERIOD),
+        "v(clk_b)": _edges(time, other, rise + PERIOD),
+    }
+    for name, width in (("s2", PERIOD), ("s4", 2 * PERIOD)):
+        starts = np.arange(strobe.FIRST_EDGE, stop, 2 * width)
+        waves[f"v({name})"] = _edges(time, starts, starts + width)
+        waves[f"v({name}_b)"] = _edges(time, starts + width, starts + 2 * width)
+    return {name: Waveform(time, values) for name, values in waves.items()}
+
+
+def _delay(code):
+    return 1.2e-9 + 5e-12 * code
+
+
+def test_measure_takes_the_last_full_period_of_each_hold():
+    steps = strobe.walk_steps(range(12), ())
+    walk = strobe.measure_walk(steps, _synthetic_walk(steps, _delay), 1.8)
+    assert walk.order == list(range(12))
+    for code in range(12):
+        rise, rise_b = walk.delays[0][code]
+        assert rise == pytest.approx(_delay(code) + 100e-12, abs=0.05e-12)
+        assert rise_b == pytest.approx(_delay(code) + 100e-12 + UI, abs=0.05e-12)
+        assert walk.duty[0][code] == pytest.approx(0.5, abs=1e-4)
+    assert walk.runts == {name: 0 for name in strobe.CLOCKS}
+
+
+def test_settle_shows_an_early_period_that_the_delay_does_not():
+    # edges less than 800 ps after a write read 3 ps early
+    steps = strobe.walk_steps(range(12), ())
+    walk = strobe.measure_walk(steps, _synthetic_walk(steps, _delay), 1.8)
+    assert walk.delays[0][5][0] == pytest.approx(_delay(5) + 100e-12, abs=0.05e-12)
+    early = 0
+    for code, (rise, rise_b, since) in walk.settle[0].items():
+        assert since > strobe.WRITE_EDGE
+        change = max(rise, rise_b, key=abs)
+        assert change == pytest.approx(3e-12 if since < 800e-12 else 0.0, abs=0.05e-12)
+        early += since < 800e-12
+    assert early
+
+
+def test_measure_reads_a_short_high_time_as_low_duty():
+    steps = strobe.walk_steps(range(4), ())
+    walk = strobe.measure_walk(steps, _synthetic_walk(steps, _delay, high=0.45), 1.8)
+    assert all(value == pytest.approx(0.45, abs=1e-4) for value in walk.duty[0].values())
+
+
+def test_measure_swaps_the_edges_at_polarity_one():
+    steps = strobe.walk_steps(range(4), (0, 3))
+    walk = strobe.measure_walk(steps, _synthetic_walk(steps, _delay), 1.8)
+    for code in (0, 3):
+        assert walk.delays[1][code][0] == pytest.approx(walk.delays[0][code][1], abs=0.05e-12)
+        assert walk.delays[1][code][1] == pytest.approx(walk.delays[0][code][0], abs=0.05e-12)
+        assert walk.duty[1][code] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_measure_takes_a_polarity_one_code_from_the_guide():
+    # code 200 lies a period and more from the walk's own codes, so only the guide finds its DQS edge
+    steps = strobe.walk_steps(range(4), (200,))
+    waves = _synthetic_walk(steps, _delay)
+    guide = {200: (_delay(200) + 100e-12, _delay(200) + 100e-12 + UI)}
+    walk = strobe.measure_walk(steps, waves, 1.8, guide)
+    assert walk.delays[1][200] == pytest.approx((guide[200][1], guide[200][0]), abs=0.05e-12)
+    unguided = strobe.measure_walk(steps, waves, 1.8)
+    assert unguided.delays[1][200][0] == pytest.approx(guide[200][1] - PERIOD, abs=0.05e-12)
+
+
 def _walk(rise=1.0e-9, step=5e-12, polarity_codes=(0, strobe.CODES - 1)):
     delays = {0: {}, 1: {}}
     duty = {0: {}, 1: {}}
@@ -115,17 +269,50 @@ def _walk(rise=1.0e-9, step=5e-12, polarity_codes=(0, strobe.CODES - 1)):
     return delays, duty
 
 
-def test_figures_of_a_linear_walk():
+def _parts(delays, duty, joins=(100, 250), runts=None):
+    """A walk measured in segments that overlap by one code at each join."""
+    bounds = [0, *joins, strobe.CODES - 1]
+    parts = []
+    for index, (first, last) in enumerate(zip(bounds, bounds[1:])):
+        part = strobe.Walk(order=list(range(first, last + 1)))
+        for code in part.order:
+            part.delays[0][code] = delays[0][code]
+            part.duty[0][code] = duty[0][code]
+        if index == len(bounds) - 2:
+            part.delays[1] = dict(delays[1])
+            part.duty[1] = dict(duty[1])
+        part.runts = dict(runts or {"clk": 0, "s2": 0})
+        parts.append(part)
+    return parts
+
+
+def test_figures_of_a_linear_walk_in_segments():
     delays, duty = _walk()
-    figures = strobe.walk_figures(delays, duty, {"clk": 0, "s2": 2})
+    parts = _parts(delays, duty, runts={"clk": 0, "s2": 1})
+    figures = strobe.walk_figures(parts)
+    assert figures["segments"] == 3
     assert figures["step_max_ps"] == pytest.approx(5.0)
     assert figures["step_min_ps"] == pytest.approx(5.0)
     assert figures["range_ps"] == pytest.approx(5.0 * (strobe.CODES - 1))
     assert figures["tap_min_ps"] == pytest.approx(80.0)
+    assert figures["delay_first_ps"] == pytest.approx(1000.0)
     assert figures["duty_min_pct"] == pytest.approx(51.0)
     assert figures["duty_max_pct"] == pytest.approx(52.0)
-    assert figures["runts"] == 2
+    assert figures["runts"] == 3 and figures["runts_s2"] == 3
     assert figures["polarity_skew_max_ps"] == pytest.approx(3.0)
+    assert figures["join_max_ps"] == pytest.approx(0.0)
+
+
+def test_steps_stay_inside_their_segment():
+    # the second segment reads 40 ps late throughout: its steps are right, and only the join shows it
+    delays, duty = _walk()
+    parts = _parts(delays, duty)
+    parts[1].delays[0] = {code: (rise + 40e-12, rise_b + 40e-12) for code, (rise, rise_b) in parts[1].delays[0].items()}
+    figures = strobe.walk_figures(parts)
+    assert figures["step_min_ps"] == pytest.approx(5.0)
+    assert figures["step_max_ps"] == pytest.approx(5.0)
+    assert figures["range_ps"] == pytest.approx(5.0 * (strobe.CODES - 1))
+    assert figures["join_max_ps"] == pytest.approx(40.0)
 
 
 @pytest.mark.parametrize("edge", [0, 1])
@@ -133,9 +320,21 @@ def test_figures_take_the_worst_step_of_either_edge(edge):
     delays, duty = _walk()
     first, second = delays[0][100]
     delays[0][100] = (first - 9e-12, second) if edge == 0 else (first, second - 9e-12)
-    figures = strobe.walk_figures(delays, duty, {})
+    parts = _parts(delays, duty, joins=(50, 250))
+    figures = strobe.walk_figures(parts)
     assert figures["step_min_ps"] == pytest.approx(-4.0)
     assert figures["step_max_ps"] == pytest.approx(14.0)
+
+
+def test_a_step_at_a_join_is_taken_from_the_earlier_segment_alone():
+    delays, duty = _walk()
+    parts = _parts(delays, duty)
+    first, second = parts[1].delays[0][100]
+    parts[1].delays[0][100] = (first - 9e-12, second)
+    figures = strobe.walk_figures(parts)
+    assert figures["step_min_ps"] == pytest.approx(5.0)
+    assert figures["step_max_ps"] == pytest.approx(14.0)
+    assert figures["join_max_ps"] == pytest.approx(9.0)
 
 
 @pytest.mark.parametrize("polarity", [0, 1])
@@ -143,15 +342,42 @@ def test_figures_take_the_duty_of_either_polarity(polarity):
     delays, duty = _walk()
     duty[polarity][0] = 0.30
     duty[polarity][strobe.CODES - 1] = 0.70
-    figures = strobe.walk_figures(delays, duty, {})
+    figures = strobe.walk_figures(_parts(delays, duty))
     assert (figures["duty_min_pct"], figures["duty_max_pct"]) == pytest.approx((30.0, 70.0))
+
+
+@pytest.mark.parametrize("order", [(0.4e-12, -1.5e-12), (-1.5e-12, 0.4e-12)])
+def test_settle_takes_the_largest_change_of_either_edge(order):
+    delays, duty = _walk()
+    parts = _parts(delays, duty)
+    parts[0].settle[0][10] = (order[0], 0.1e-12, 300e-12)
+    parts[2].settle[1][0] = (0.2e-12, order[1], 900e-12)
+    assert strobe.walk_figures(parts)["settle_max_ps"] == pytest.approx(1.5)
 
 
 def test_figures_refuse_a_walk_with_a_code_missing():
     delays, duty = _walk()
-    del delays[0][17]
+    parts = _parts(delays, duty)
+    parts[1].order.remove(170)
     with pytest.raises(ValueError):
-        strobe.walk_figures(delays, duty, {})
+        strobe.walk_figures(parts)
+
+
+def test_figures_refuse_segments_that_do_not_overlap():
+    delays, duty = _walk()
+    parts = _parts(delays, duty)
+    parts[1].order.remove(100)
+    with pytest.raises(ValueError):
+        strobe.walk_figures(parts)
+
+
+def test_figures_refuse_a_step_measured_twice():
+    delays, duty = _walk()
+    parts = _parts(delays, duty)
+    parts[1].order.insert(0, 99)
+    parts[1].delays[0][99] = delays[0][99]
+    with pytest.raises(ValueError):
+        strobe.walk_figures(parts)
 
 
 def test_table_interpolates_polarity_one_from_the_other_edge():
@@ -207,3 +433,133 @@ def test_fill_codes_needs_both_profiles():
     del delays[0][strobe.PROFILE_INTERVALS[1] * strobe.WEIGHTS + 3]
     with pytest.raises(KeyError):
         strobe.fill_codes(delays, duty)
+
+
+# LOADS AND DECK
+def test_slicer_loads_scale_with_the_pairs_and_follow_the_corner():
+    tt = strobe.slicer_loads("clk", "clk_b", "tt", 8)
+    slow = strobe.slicer_loads("clk", "clk_b", "slow", 8)
+    assert tt[0] == f"cload_pairs_clk clk 0 {8 * strobe.SLICER_CLOCK_LOAD['tt'][0]:.2f}f"
+    assert tt[1].startswith("cload_pairs_clk_b clk_b 0 ")
+    assert float(tt[1].split()[-1][:-1]) == pytest.approx(8 * strobe.SLICER_CLOCK_LOAD["tt"][1], abs=0.01)
+    assert tt != slow
+    for clk, clk_b in strobe.SLICER_CLOCK_LOAD.values():
+        assert 20 < clk < 40 and 20 < clk_b < 40
+
+
+def test_slicer_loads_refuse_an_unmeasured_corner():
+    with pytest.raises(ValueError):
+        strobe.slicer_loads("clk", "clk_b", "ss_cold")
+
+
+def test_walk_deck_takes_the_solver():
+    steps = strobe.walk_steps(range(2), ())
+    body, control = strobe.walk_deck(steps, 1.8, "tt", "klu")
+    assert body.splitlines()[0] == ".options klu"
+    body, _ = strobe.walk_deck(steps, 1.8, "tt", "sparse")
+    assert "klu" not in body
+    assert "tran 1p" in control and " 10p" in control
+    with pytest.raises(ValueError):
+        strobe.walk_deck(steps, 1.8, "tt", "gmres")
+
+
+# SOLVER COMPARISON
+def _segment(step=5e-12, codes=range(10, 20), polarity_codes=(0, 16)):
+    part = strobe.Walk(order=list(codes))
+    for code in codes:
+        part.delays[0][code] = (1e-9 + code * step, 1e-9 + UI + code * step)
+        part.duty[0][code] = 0.52
+    for code in polarity_codes:
+        part.delays[1][code] = (1e-9 + UI + code * step, 1e-9 + code * step)
+        part.duty[1][code] = 0.51
+    part.runts = {"clk": 0, "clk_b": 0}
+    return part
+
+
+def test_same_runs_match():
+    found = strobe.compare_walks(_segment(), _segment())
+    assert found["match"] == 1 and found["steps"] == 9
+    assert found["step_difference_max_ps"] == 0.0
+
+
+@pytest.mark.parametrize("shift", [0.15e-12, -0.15e-12])
+def test_a_step_off_by_more_than_the_tolerance_differs(shift):
+    other = _segment()
+    rise, rise_b = other.delays[0][14]
+    other.delays[0][14] = (rise, rise_b + shift)
+    found = strobe.compare_walks(_segment(), other)
+    assert found["step_difference_max_ps"] == pytest.approx(0.15)
+    assert found["match"] == 0
+    for order in ((_segment(), other), (other, _segment())):
+        assert strobe.compare_walks(*order)["step_difference_max_ps"] == pytest.approx(0.15)
+
+
+def test_a_walk_moved_by_a_period_differs_with_equal_steps():
+    other = _segment()
+    other.delays[0] = {code: (rise + PERIOD, rise_b + PERIOD) for code, (rise, rise_b) in other.delays[0].items()}
+    found = strobe.compare_walks(_segment(), other)
+    assert found["step_difference_max_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert found["delay_difference_max_ps"] == pytest.approx(1250.0)
+    assert found["match"] == 0
+
+
+def test_duty_and_runts_must_agree():
+    other = _segment()
+    other.duty[1][16] = 0.52            # 12.5 ps more high time
+    found = strobe.compare_walks(_segment(), other)
+    assert found["high_difference_max_ps"] == pytest.approx(12.5)
+    assert found["match"] == 0
+    other = _segment()
+    other.runts = {"clk": 0, "clk_b": 1}
+    found = strobe.compare_walks(_segment(), other)
+    assert (found["runts_reference"], found["runts_other"], found["match"]) == (0, 1, 0)
+
+
+def test_runs_of_different_codes_are_refused():
+    with pytest.raises(ValueError):
+        strobe.compare_walks(_segment(), _segment(codes=range(10, 21)))
+    with pytest.raises(ValueError):
+        strobe.compare_walks(_segment(), _segment(polarity_codes=(0,)))
+    with pytest.raises(ValueError):
+        strobe.compare_walks(_segment(codes=[10]), _segment(codes=[10]))
+
+
+def test_guide_interpolates_between_the_measured_codes():
+    guide = strobe.interpolated_guide([_segment(codes=range(0, 5)), _segment(codes=range(300, 305))])
+    assert len(guide) == strobe.CODES
+    assert guide[150][0] == pytest.approx(1e-9 + 150 * 5e-12)
+    assert guide[150][1] - guide[150][0] == pytest.approx(UI)
+    with pytest.raises(ValueError):
+        strobe.interpolated_guide([_segment(codes=[3])])
+
+
+def _collector():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "strobe_solver" / "compare.py"
+    spec = importlib.util.spec_from_file_location("strobe_solver_compare", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_solver_table_lists_a_corner_without_result_as_failed(tmp_path):
+    import csv
+    import json
+    compare = _collector()
+    (tmp_path / "slow.json").write_text(json.dumps([{"corner": "slow", "segment": "first", "result": "match"}]))
+    out = tmp_path / "results.csv"
+    assert compare.collect(tmp_path, ["slow", "fast"], out, "abc1234") == 1
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith("# generated by make strobe-solver")
+    rows = list(csv.DictReader(lines[1:]))
+    assert [(row["corner"], row["result"]) for row in rows] == [("slow", "match"), ("fast", "failed")]
+
+
+def test_solver_table_passes_only_when_every_segment_matches(tmp_path):
+    import json
+    compare = _collector()
+    for corner, result in (("slow", "match"), ("fast", "differs")):
+        (tmp_path / f"{corner}.json").write_text(json.dumps([{"corner": corner, "result": result}]))
+    assert compare.collect(tmp_path, ["slow"], tmp_path / "one.csv", "") == 0
+    assert compare.collect(tmp_path, ["slow", "fast"], tmp_path / "two.csv", "") == 1
