@@ -126,12 +126,12 @@ STROBE_SOLVER_CORNERS ?= slow fast tt
 strobe-solver: all
 	rm -rf build/strobe_solver
 	@mkdir -p build/strobe_solver
-	status=0; for corner in $(STROBE_SOLVER_CORNERS); do \
+	status=0; revision=$$(git describe --always --dirty); for corner in $(STROBE_SOLVER_CORNERS); do \
 	  echo "signoff sim benches/strobe_solver/solver.toml solver --corner $$corner"; \
 	  signoff sim benches/strobe_solver/solver.toml solver --corner $$corner > build/strobe_solver/$$corner.log 2>&1 || status=1; \
 	done; \
 	$(PYTHON) benches/strobe_solver/compare.py --collect build/strobe_solver --corners $(STROBE_SOLVER_CORNERS) \
-	  --revision "$$(git describe --always --dirty)" --out benches/strobe_solver/results.csv || status=1; \
+	  --revision "$$revision" --out benches/strobe_solver/results.csv || status=1; \
 	exit $$status
 
 # STOCK OPENROAD FLOW

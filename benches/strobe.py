@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import csv
 import resource
 import sys
 from pathlib import Path
@@ -18,6 +19,11 @@ def main():
     except (ngspice.SimulationError, ValueError, KeyError) as failure:
         print(f"strobe bench failed: {failure}", file=sys.stderr)
         return 1
+    rows = strobe.walk_rows(parts)
+    with open(folder / "walk.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     simulators = resource.getrusage(resource.RUSAGE_CHILDREN)

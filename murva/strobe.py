@@ -407,6 +407,7 @@ def walk_figures(parts):
         "segments": len(parts),
         "step_max_ps": step_table.max() * 1e12,
         "step_min_ps": step_table.min() * 1e12,
+        "step_min_code": int(np.argmin(step_table.min(axis=1))),
         "range_ps": (table[-1] - table[0]).min() * 1e12,
         "tap_min_ps": np.diff(taps, axis=0).min() * 1e12,
         "tap_max_ps": np.diff(taps, axis=0).max() * 1e12,
@@ -427,6 +428,24 @@ def walk_figures(parts):
                 skew = found[edge] - first[polarity_code][1 - edge]
                 figures["polarity_skew_max_ps"] = max(figures.get("polarity_skew_max_ps", 0.0), abs(skew) * 1e12)
     return figures
+
+
+def walk_rows(parts):
+    """Every measured code of every segment, for the run folder."""
+    rows = []
+    for index, part in enumerate(parts):
+        for polarity in (0, 1):
+            for code, (rise, rise_b) in part.delays[polarity].items():
+                settle = part.settle[polarity].get(code)
+                rows.append({
+                    "segment": index, "polarity": polarity, "code": code,
+                    "clk_ps": f"{rise * 1e12:.4f}", "clk_b_ps": f"{rise_b * 1e12:.4f}",
+                    "duty_pct": f"{part.duty[polarity][code] * 100:.4f}",
+                    "settle_clk_ps": "" if settle is None else f"{settle[0] * 1e12:.4f}",
+                    "settle_clk_b_ps": "" if settle is None else f"{settle[1] * 1e12:.4f}",
+                    "earlier_after_write_ps": "" if settle is None else f"{settle[2] * 1e12:.1f}",
+                })
+    return rows
 
 
 # SOLVER COMPARISON

@@ -301,6 +301,10 @@ def test_figures_of_a_linear_walk_in_segments():
     assert figures["runts"] == 3 and figures["runts_s2"] == 3
     assert figures["polarity_skew_max_ps"] == pytest.approx(3.0)
     assert figures["join_max_ps"] == pytest.approx(0.0)
+    rows = strobe.walk_rows(parts)
+    assert len(rows) == strobe.CODES + 2 + 2
+    assert rows[0] == {"segment": 0, "polarity": 0, "code": 0, "clk_ps": "1000.0000", "clk_b_ps": "1625.0000",
+                       "duty_pct": "52.0000", "settle_clk_ps": "", "settle_clk_b_ps": "", "earlier_after_write_ps": ""}
 
 
 def test_steps_stay_inside_their_segment():
@@ -324,6 +328,7 @@ def test_figures_take_the_worst_step_of_either_edge(edge):
     figures = strobe.walk_figures(parts)
     assert figures["step_min_ps"] == pytest.approx(-4.0)
     assert figures["step_max_ps"] == pytest.approx(14.0)
+    assert figures["step_min_code"] == 99         # the step from code 99 to 100
 
 
 def test_a_step_at_a_join_is_taken_from_the_earlier_segment_alone():
