@@ -311,9 +311,15 @@ def measure_walk(steps, waves, vdd, guide=None):
     if len(dqs_rise) < 3:
         raise ValueError("the DQS record holds fewer than three rising crossings")
 
-    # the first mixer edge after the first DQS rise belongs to it, since the path idled before
+    # The first mixer edge after the first DQS rise belongs to it, since the path idled before.
+    # The clock tree's delay is taken from the first measured period instead of the launch,
+    # because the edge latch can miss the first mixer edge from its start state.
     launch = first_after(mixer["t"], dqs_rise[0], "mixer")
-    previous = [first_after(clk_rise, launch, "clk") - dqs_rise[0]]
+    first = next(step for step in steps if step.code >= 0)
+    if first.polarity != 0:
+        raise ValueError("a walk must measure a polarity-0 code first")
+    source = first_after(mixer["t"], first.time + HOLD - PERIOD, "mixer")
+    previous = [launch - dqs_rise[0] + first_after(clk_rise, source, "clk") - source]
     previous.append(previous[0] + UI)
 
     def delay(edge, guess):

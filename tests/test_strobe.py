@@ -161,7 +161,8 @@ def _edges(time, rises, falls, vdd=1.8, edge=20e-12):
     return np.interp(time, knots + [time[-1]], levels + [levels[-1]])
 
 
-def _synthetic_walk(steps, mixer_delay, settling=3e-12, settled_after=800e-12, high=0.5, tree=100e-12):
+def _synthetic_walk(steps, mixer_delay, settling=3e-12, settled_after=800e-12, high=0.5, tree=100e-12,
+                    missed=0):
     """Waves of a walk whose mixer edges come mixer_delay(code) after each DQS edge, early by
     settling when less than settled_after from the last write. At polarity 1 the tree builds
     clk from the DQS_C half, as the polarity bit does."""
@@ -186,9 +187,11 @@ def _synthetic_walk(steps, mixer_delay, settling=3e-12, settled_after=800e-12, h
     (mixed_t, polarity_t), (mixed_c, polarity_c) = mixed(dqs), mixed(dqs + UI)
     rise = np.concatenate([mixed_t[polarity_t == 0], mixed_c[polarity_c == 1]]) + tree
     other = np.concatenate([mixed_c[polarity_c == 0], mixed_t[polarity_t == 1]]) + tree
+    # an edge latch that starts in the wrong state misses its first edges
+    rise, other = np.sort(rise)[missed:], np.sort(other)[missed:]
     waves = {
         "v(dqs_t)": _edges(time, dqs, dqs + UI),
-        "v(dqs_c)": _edges(time, dqs + UI, dqs + PERIOD),
+        "v(dqs_c)": _edges(time, np.concatenate([[20e-12], dqs + UI]), dqs),     # high before DQS starts
         "v(xsrx.mixed_t)": _edges(time, mixed_t, mixed_t + 200e-12),
         "v(xsrx.mixed_c)": _edges(time, mixed_c, mixed_c + 200e-12),
         "v(clk)": _edges(time, rise, other - (0.5 - high) * PERIOD),
@@ -215,6 +218,19 @@ def test_measure_takes_the_last_full_period_of_each_hold():
         assert rise_b == pytest.approx(_delay(code) + 100e-12 + UI, abs=0.05e-12)
         assert walk.duty[0][code] == pytest.approx(0.5, abs=1e-4)
     assert walk.runts == {name: 0 for name in strobe.CLOCKS}
+
+
+def test_measure_survives_a_clock_that_misses_its_first_edge():
+    steps = strobe.walk_steps(range(3), ())
+    walk = strobe.measure_walk(steps, _synthetic_walk(steps, _delay, missed=1), 1.8)
+    for code in range(3):
+        assert walk.delays[0][code][0] == pytest.approx(_delay(code) + 100e-12, abs=0.05e-12)
+
+
+def test_measure_refuses_a_walk_that_starts_at_polarity_one():
+    steps = [step for step in strobe.walk_steps(range(2), (0,)) if step.polarity == 1]
+    with pytest.raises(ValueError):
+        strobe.measure_walk(steps, _synthetic_walk(strobe.walk_steps(range(2), (0,)), _delay), 1.8)
 
 
 def test_settle_shows_an_early_period_that_the_delay_does_not():
