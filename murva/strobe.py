@@ -90,6 +90,7 @@ PAD_CAP = 250e-15
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
 POLARITY_CODES = tuple(interval * WEIGHTS for interval in range(0, INTERVALS, 2)) + (CODES - 1,)
 RUNT_FRACTION = 0.6          # a pulse shorter than this share of its nominal width is a runt
+SETTLE_SHOWN = 700e-12       # settle_max_ps counts an edge whose earlier period came this long after the write
 CLOCKS = {"clk": PERIOD / 2, "clk_b": PERIOD / 2, "s2": PERIOD, "s2_b": PERIOD, "s4": 2 * PERIOD, "s4_b": 2 * PERIOD}
 
 
@@ -245,7 +246,8 @@ class Walk:
     order: list = field(default_factory=list)                   # polarity-0 codes in walk order
     delays: dict = field(default_factory=lambda: {0: {}, 1: {}})  # s, DQS crossing to (clk, clk_b) rise
     duty: dict = field(default_factory=lambda: {0: {}, 1: {}})    # clk high time over the period
-    settle: dict = field(default_factory=lambda: {0: {}, 1: {}})  # s, last period less the one before
+    settle: dict = field(default_factory=lambda: {0: {}, 1: {}})  # s, last period less the one before, and
+                                                                  # the earlier mixer edges' time after the write
     runts: dict = field(default_factory=dict)
 
 
@@ -328,18 +330,22 @@ def measure_walk(steps, waves, vdd, guide=None):
             raise ValueError("a clock edge has no DQS crossing before it")
         return candidates[np.argmin(abs(candidates - guess))]
 
-    def period(start, polarity, guess):
-        """Delays and duty from the mixer edges of the period that begins at start."""
+    def sources(start, polarity):
+        """The mixer edges that make the clk rise and fall in the period that begins at start,
+        or None where an edge moved out of the period."""
         own, other = ("t", "c") if polarity == 0 else ("c", "t")
         rise_source = first_after(mixer[own], start, "mixer")
         fall_source = first_after(mixer[other], start, "mixer")
-        if max(rise_source, fall_source) > start + PERIOD:
-            raise ValueError(f"no mixer edge in the period from {start * 1e9:.3f} ns")
+        return None if max(rise_source, fall_source) > start + PERIOD else (rise_source, fall_source)
+
+    def period(edges, guess):
+        """Delays and duty from one period's mixer edges."""
+        rise_source, fall_source = edges
         rise = first_after(clk_rise, rise_source, "clk")
         fall = first_after(clk_fall, fall_source, "clk")
         rise_b = first_after(clk_b_rise, fall_source, "clk_b")
         high = fall - rise if fall > rise else PERIOD - (rise - fall)
-        return (delay(rise, guess[0]), delay(rise_b, guess[1])), high / PERIOD, min(rise_source, fall_source)
+        return (delay(rise, guess[0]), delay(rise_b, guess[1])), high / PERIOD
 
     walk = Walk()
     polarity = 0
@@ -354,12 +360,19 @@ def measure_walk(steps, waves, vdd, guide=None):
             if known is not None:
                 previous = [known[1], known[0]]
         last = step.time + HOLD - PERIOD
-        found, duty, _ = period(last, step.polarity, previous)
-        earlier, _, source = period(last - PERIOD, step.polarity, found)
+        edges = sources(last, step.polarity)
+        if edges is None:
+            raise ValueError(f"code {step.code}: no mixer edge in the period from {last * 1e9:.3f} ns")
+        found, duty = period(edges, previous)
         walk.delays[step.polarity][step.code] = found
         walk.duty[step.polarity][step.code] = duty
-        if source > step.time + WRITE_EDGE:
-            walk.settle[step.polarity][step.code] = (found[0] - earlier[0], found[1] - earlier[1], source - step.time)
+
+        # the period before; an edge that the write moved across its start leaves it without one
+        earlier = sources(last - PERIOD, step.polarity)
+        if earlier is not None:
+            before, _ = period(earlier, found)
+            walk.settle[step.polarity][step.code] = (found[0] - before[0], found[1] - before[1],
+                                                     earlier[0] - step.time, earlier[1] - step.time)
         if step.polarity == 0:
             walk.order.append(step.code)
         previous = list(found)
@@ -402,8 +415,8 @@ def walk_figures(parts):
     table = np.vstack([first[0], first[0] + np.cumsum(step_table, axis=0)])
     taps = table[::WEIGHTS]
     duties = [value for part in parts for polarity in (0, 1) for value in part.duty[polarity].values()]
-    settle = [max(abs(rise), abs(rise_b)) for part in parts for polarity in (0, 1)
-              for rise, rise_b, _ in part.settle[polarity].values()]
+    settle = [abs(change) for part in parts for polarity in (0, 1) for found in part.settle[polarity].values()
+              for change, since in zip(found[:2], found[2:]) if since >= SETTLE_SHOWN]
     runt_count = {}
     for part in parts:
         for name, count in part.runts.items():
@@ -443,14 +456,12 @@ def walk_rows(parts):
         for polarity in (0, 1):
             for code, (rise, rise_b) in part.delays[polarity].items():
                 settle = part.settle[polarity].get(code)
-                rows.append({
-                    "segment": index, "polarity": polarity, "code": code,
-                    "clk_ps": f"{rise * 1e12:.4f}", "clk_b_ps": f"{rise_b * 1e12:.4f}",
-                    "duty_pct": f"{part.duty[polarity][code] * 100:.4f}",
-                    "settle_clk_ps": "" if settle is None else f"{settle[0] * 1e12:.4f}",
-                    "settle_clk_b_ps": "" if settle is None else f"{settle[1] * 1e12:.4f}",
-                    "earlier_after_write_ps": "" if settle is None else f"{settle[2] * 1e12:.1f}",
-                })
+                row = {"segment": index, "polarity": polarity, "code": code,
+                       "clk_ps": f"{rise * 1e12:.4f}", "clk_b_ps": f"{rise_b * 1e12:.4f}",
+                       "duty_pct": f"{part.duty[polarity][code] * 100:.4f}"}
+                for position, name in enumerate(("settle_clk_ps", "settle_clk_b_ps", "earlier_clk_ps", "earlier_clk_b_ps")):
+                    row[name] = "" if settle is None else f"{settle[position] * 1e12:.4f}"
+                rows.append(row)
     return rows
 
 

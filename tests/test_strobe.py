@@ -239,11 +239,11 @@ def test_settle_shows_an_early_period_that_the_delay_does_not():
     walk = strobe.measure_walk(steps, _synthetic_walk(steps, _delay), 1.8)
     assert walk.delays[0][5][0] == pytest.approx(_delay(5) + 100e-12, abs=0.05e-12)
     early = 0
-    for code, (rise, rise_b, since) in walk.settle[0].items():
-        assert since > strobe.WRITE_EDGE
-        change = max(rise, rise_b, key=abs)
-        assert change == pytest.approx(3e-12 if since < 800e-12 else 0.0, abs=0.05e-12)
-        early += since < 800e-12
+    for code, found in walk.settle[0].items():
+        for change, since in zip(found[:2], found[2:]):
+            if since > 0:
+                assert change == pytest.approx(3e-12 if since < 800e-12 else 0.0, abs=0.05e-12)
+                early += since < 800e-12
     assert early
 
 
@@ -320,7 +320,8 @@ def test_figures_of_a_linear_walk_in_segments():
     rows = strobe.walk_rows(parts)
     assert len(rows) == strobe.CODES + 2 + 2
     assert rows[0] == {"segment": 0, "polarity": 0, "code": 0, "clk_ps": "1000.0000", "clk_b_ps": "1625.0000",
-                       "duty_pct": "52.0000", "settle_clk_ps": "", "settle_clk_b_ps": "", "earlier_after_write_ps": ""}
+                       "duty_pct": "52.0000", "settle_clk_ps": "", "settle_clk_b_ps": "", "earlier_clk_ps": "",
+                       "earlier_clk_b_ps": ""}
 
 
 def test_steps_stay_inside_their_segment():
@@ -371,9 +372,17 @@ def test_figures_take_the_duty_of_either_polarity(polarity):
 def test_settle_takes_the_largest_change_of_either_edge(order):
     delays, duty = _walk()
     parts = _parts(delays, duty)
-    parts[0].settle[0][10] = (order[0], 0.1e-12, 300e-12)
-    parts[2].settle[1][0] = (0.2e-12, order[1], 900e-12)
+    parts[0].settle[0][10] = (order[0], 0.1e-12, 800e-12, 800e-12)
+    parts[2].settle[1][0] = (0.2e-12, order[1], 900e-12, 900e-12)
     assert strobe.walk_figures(parts)["settle_max_ps"] == pytest.approx(1.5)
+
+
+def test_settle_leaves_out_an_edge_taken_soon_after_its_write():
+    delays, duty = _walk()
+    parts = _parts(delays, duty)
+    parts[0].settle[0][10] = (6e-12, 0.3e-12, 300e-12, 925e-12)
+    parts[1].settle[0][150] = (0.2e-12, 5e-12, 710e-12, 100e-12)
+    assert strobe.walk_figures(parts)["settle_max_ps"] == pytest.approx(0.3)
 
 
 def test_figures_refuse_a_walk_with_a_code_missing():

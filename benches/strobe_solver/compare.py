@@ -15,7 +15,8 @@ from murva import ngspice, strobe  # noqa: E402
 RESULTS = Path("build") / "strobe_solver"
 SOLVERS = ("sparse", "klu")
 COLUMNS = ["corner", "segment", "codes", "steps", "step_difference_max_ps", "delay_difference_max_ps",
-           "high_difference_max_ps", "runts_sparse", "runts_klu", "sparse_cpu_s", "klu_cpu_s", "result", "run"]
+           "high_difference_max_ps", "runts_sparse", "runts_klu", "first_clk_ns_sparse", "first_clk_ns_klu",
+           "sparse_cpu_s", "klu_cpu_s", "result", "run"]
 
 
 def chosen_segments(segments):
@@ -34,6 +35,14 @@ def simulate(setup, folder, steps, solver):
     before = simulator_seconds()
     waves = strobe.run_walk(setup, folder, steps, solver)
     return waves, simulator_seconds() - before
+
+
+def first_clk(waves, vdd):
+    """The first clk rise, which sets the strobe dividers' phase for the whole run."""
+    rises = strobe.crossings(waves["v(clk)"].time, waves["v(clk)"].values, vdd / 2)
+    if not len(rises):
+        raise ValueError("clk never rises")
+    return rises[0]
 
 
 def measure(segments, chosen, records, solver, vdd):
@@ -73,6 +82,8 @@ def compare(setup):
             "delay_difference_max_ps": round(found["delay_difference_max_ps"], 4),
             "high_difference_max_ps": round(found["high_difference_max_ps"], 4),
             "runts_sparse": found["runts_reference"], "runts_klu": found["runts_other"],
+            "first_clk_ns_sparse": round(first_clk(records[label, "sparse"][0], setup["vdd"]) * 1e9, 4),
+            "first_clk_ns_klu": round(first_clk(records[label, "klu"][0], setup["vdd"]) * 1e9, 4),
             "sparse_cpu_s": round(records[label, "sparse"][1], 1), "klu_cpu_s": round(records[label, "klu"][1], 1),
             "result": "match" if found["match"] else "differs",
         })
