@@ -90,6 +90,7 @@ PAD_CAP = 250e-15
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
 POLARITY_CODES = tuple(interval * WEIGHTS for interval in range(0, INTERVALS, 2)) + (CODES - 1,)
 RUNT_FRACTION = 0.6          # a pulse shorter than this share of its nominal width is a runt
+DRIFT = 100e-12              # largest change of a mixer edge's period while a write settles
 SETTLE_SHOWN = 700e-12       # settle_max_ps counts an edge whose earlier period came this long after the write
 CLOCKS = {"clk": PERIOD / 2, "clk_b": PERIOD / 2, "s2": PERIOD, "s2_b": PERIOD, "s4": 2 * PERIOD, "s4_b": 2 * PERIOD}
 
@@ -262,6 +263,13 @@ def crossings(time, values, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def last_before(times, when, name):
+    earlier = times[times < when]
+    if not len(earlier):
+        raise ValueError(f"no {name} edge before {when * 1e9:.3f} ns")
+    return earlier[-1]
+
+
 def first_after(times, when, name):
     later = times[times > when]
     if not len(later):
@@ -320,7 +328,7 @@ def measure_walk(steps, waves, vdd, guide=None):
     first = next(step for step in steps if step.code >= 0)
     if first.polarity != 0:
         raise ValueError("a walk must measure a polarity-0 code first")
-    source = first_after(mixer["t"], first.time + HOLD - PERIOD, "mixer")
+    source = last_before(mixer["t"], first.time + HOLD, "mixer")
     previous = [launch - dqs_rise[0] + first_after(clk_rise, source, "clk") - source]
     previous.append(previous[0] + UI)
 
@@ -330,13 +338,10 @@ def measure_walk(steps, waves, vdd, guide=None):
             raise ValueError("a clock edge has no DQS crossing before it")
         return candidates[np.argmin(abs(candidates - guess))]
 
-    def sources(start, polarity):
-        """The mixer edges that make the clk rise and fall in the period that begins at start,
-        or None where an edge moved out of the period."""
+    def sources(before, polarity):
+        """The last mixer edges ahead of a time that make the clk rise and fall."""
         own, other = ("t", "c") if polarity == 0 else ("c", "t")
-        rise_source = first_after(mixer[own], start, "mixer")
-        fall_source = first_after(mixer[other], start, "mixer")
-        return None if max(rise_source, fall_source) > start + PERIOD else (rise_source, fall_source)
+        return last_before(mixer[own], before, "mixer"), last_before(mixer[other], before, "mixer")
 
     def period(edges, guess):
         """Delays and duty from one period's mixer edges."""
@@ -359,20 +364,19 @@ def measure_walk(steps, waves, vdd, guide=None):
             known = walk.delays[0].get(step.code) or guide.get(step.code)
             if known is not None:
                 previous = [known[1], known[0]]
-        last = step.time + HOLD - PERIOD
-        edges = sources(last, step.polarity)
-        if edges is None:
-            raise ValueError(f"code {step.code}: no mixer edge in the period from {last * 1e9:.3f} ns")
+        # the last full period of the hold: the last mixer edges before the next write, which
+        # come a period less a few ps of drift after the measured period's start
+        edges = sources(step.time + HOLD, step.polarity)
+        if min(edges) < step.time + HOLD - PERIOD - DRIFT:
+            raise ValueError(f"code {step.code}: no mixer edge in the last period of its hold")
         found, duty = period(edges, previous)
         walk.delays[step.polarity][step.code] = found
         walk.duty[step.polarity][step.code] = duty
 
-        # the period before; an edge that the write moved across its start leaves it without one
-        earlier = sources(last - PERIOD, step.polarity)
-        if earlier is not None:
-            before, _ = period(earlier, found)
-            walk.settle[step.polarity][step.code] = (found[0] - before[0], found[1] - before[1],
-                                                     earlier[0] - step.time, earlier[1] - step.time)
+        earlier = sources(min(edges), step.polarity)
+        before, _ = period(earlier, found)
+        walk.settle[step.polarity][step.code] = (found[0] - before[0], found[1] - before[1],
+                                                 earlier[0] - step.time, earlier[1] - step.time)
         if step.polarity == 0:
             walk.order.append(step.code)
         previous = list(found)

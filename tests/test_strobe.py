@@ -171,13 +171,24 @@ def _synthetic_walk(steps, mixer_delay, settling=3e-12, settled_after=800e-12, h
     dqs = strobe.FIRST_EDGE + PERIOD * np.arange(int(stop / PERIOD) + 1)
     writes = np.array([step.time for step in steps])
 
+    def code_of(index):
+        # a write that is not measured holds the code whose lines it sets, or else the one before
+        for other in list(steps[index:]) + list(reversed(steps[:index])):
+            if other.code >= 0 and other.controls == steps[index].controls:
+                return other.code
+        return max(other.code for other in steps[:index])
+
+    def in_force(when):
+        index = max(np.searchsorted(writes, when, side="right") - 1, 0)
+        return index, steps[index], code_of(index)
+
     def mixed(launch):
-        # the code in force when the edge reaches the mixer sets its delay
+        # the code in force 100 ps before the edge leaves the mixer sets its delay
         edges, polarity = [], []
         for when in launch:
-            index = np.searchsorted(writes, when + mixer_delay(0), side="right") - 1
-            step = steps[max(index, 0)]
-            code = step.code if step.code >= 0 else next(s.code for s in steps[index:] if s.code >= 0)
+            index, step, code = in_force(when + mixer_delay(0) - 100e-12)
+            for _ in range(3):
+                index, step, code = in_force(when + mixer_delay(code) - 100e-12)
             edge = when + mixer_delay(code)
             since = edge - writes[index] if index >= 0 else np.inf
             edges.append(edge - (settling if 0 <= since < settled_after else 0.0))
@@ -195,7 +206,7 @@ def _synthetic_walk(steps, mixer_delay, settling=3e-12, settled_after=800e-12, h
         "v(xsrx.mixed_t)": _edges(time, mixed_t, mixed_t + 200e-12),
         "v(xsrx.mixed_c)": _edges(time, mixed_c, mixed_c + 200e-12),
         "v(clk)": _edges(time, rise, other - (0.5 - high) * PERIOD),
-        "v(clk_b)": _edges(time, other, rise + PERIOD),
+        "v(clk_b)": _edges(time, other, rise),
     }
     for name, width in (("s2", PERIOD), ("s4", 2 * PERIOD)):
         starts = np.arange(strobe.FIRST_EDGE, stop, 2 * width)
@@ -234,14 +245,15 @@ def test_measure_refuses_a_walk_that_starts_at_polarity_one():
 
 
 def test_settle_shows_an_early_period_that_the_delay_does_not():
-    # edges less than 800 ps after a write read 3 ps early
+    # edges less than 800 ps after a write read 3 ps early; an edge in the first 100 ps still
+    # carries the code before
     steps = strobe.walk_steps(range(12), ())
     walk = strobe.measure_walk(steps, _synthetic_walk(steps, _delay), 1.8)
     assert walk.delays[0][5][0] == pytest.approx(_delay(5) + 100e-12, abs=0.05e-12)
     early = 0
     for code, found in walk.settle[0].items():
         for change, since in zip(found[:2], found[2:]):
-            if since > 0:
+            if since > 150e-12:
                 assert change == pytest.approx(3e-12 if since < 800e-12 else 0.0, abs=0.05e-12)
                 early += since < 800e-12
     assert early
@@ -271,6 +283,33 @@ def test_measure_takes_a_polarity_one_code_from_the_guide():
     assert walk.delays[1][200] == pytest.approx((guide[200][1], guide[200][0]), abs=0.05e-12)
     unguided = strobe.measure_walk(steps, waves, 1.8)
     assert unguided.delays[1][200][0] == pytest.approx(guide[200][1] - PERIOD, abs=0.05e-12)
+
+
+def test_whole_walk_in_segments_gives_the_figures_of_its_delay_table():
+    # a bowed table whose steps lie between 6.1 - 0.67 and 6.1 + 0.67 ps, read from synthetic
+    # waves of every segment as the bench reads the simulated ones
+    def bowed(code):
+        return 1.2e-9 + 6.1e-12 * code + 0.7e-12 * np.sin(code)
+
+    parts, guide = [], {}
+    for segment in strobe.split_walk(strobe.walk_steps()):
+        part = strobe.measure_walk(segment, _synthetic_walk(segment, bowed), 1.8, guide)
+        for code, found in part.delays[0].items():
+            guide.setdefault(code, found)
+        parts.append(part)
+    figures = strobe.walk_figures(parts)
+    steps = [bowed(code + 1) - bowed(code) for code in range(strobe.CODES - 1)]
+    assert figures["segments"] == strobe.SEGMENTS
+    assert figures["step_min_ps"] == pytest.approx(min(steps) * 1e12, abs=0.01)
+    assert figures["step_max_ps"] == pytest.approx(max(steps) * 1e12, abs=0.01)
+    assert figures["step_min_code"] == int(np.argmin(steps))
+    assert figures["range_ps"] == pytest.approx((bowed(strobe.CODES - 1) - bowed(0)) * 1e12, abs=0.01)
+    assert figures["delay_first_ps"] == pytest.approx(1300.0, abs=0.01)
+    assert (figures["duty_min_pct"], figures["duty_max_pct"]) == pytest.approx((50.0, 50.0), abs=0.01)
+    assert figures["runts"] == 0
+    assert figures["join_max_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["polarity_skew_max_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["settle_max_ps"] == pytest.approx(3.0, abs=0.01)
 
 
 def _walk(rise=1.0e-9, step=5e-12, polarity_codes=(0, strobe.CODES - 1)):
