@@ -343,10 +343,52 @@ Strobe path
   700 to 800 ps after the write (mean -1.2 ps), against about 0.1 ps for every later edge. This
   set the smallest step at slow, 0.33 ps from code 28 to 29. The cause is the mixing edge still
   settling at slow, not the circuit, so measuring the last full period of a longer hold would
-  remove it. That costs 12% more walk and was not run; it is listed in signoff/pending.
+  remove it.
 - strobe bench, slow, in the CI run with the final walk: the smallest step is -0.024 ps, so
-  strobe_monotonic is unmet at slow by 24 fs, well inside the early reads above. It is listed in
-  signoff/pending; the longer hold above is the next attempt.
+  strobe_monotonic is unmet at slow by 24 fs, well inside the early reads above.
+- strobe bench, code walk in segments: one transient over the whole walk took 42 to 78 minutes
+  a corner in CI. The walk now runs as six transients (``SEGMENTS``), up to ``MURVA_WORKERS`` at a
+  time. Each starts from reset at a polarity-0 code that also ends the segment before it, so
+  every step between two codes, a boundary's two writes included, is measured inside one run.
+  The delay table chains the steps from the first segment's code 0, and join_max_ps gives how far
+  the overlapping codes differ between their two runs. The polarity write and every polarity-1
+  code are in the last segment, and a polarity-1 code takes its DQS edge from the polarity-0
+  delays that the segments before it measured.
+- strobe bench, segments, slow: the first code of a segment read 0.56 ps late on clk and 4.2 ps
+  early on clk_b against the same code walked to in the segment before (scratch run of codes 20
+  to 51 in two segments). The DQS crossings through the channel settle for about 1.5 ns a decade
+  after DQS starts: holding one code from reset, the mixer_c edge came 2.0 ps early 8 ns after
+  the start and 0.07 ps early at 13 ns (scratch run at slow). The first write now comes at 13 ns
+  instead of 6 ns.
+- strobe bench, measurement: each code is held 2.25 ns and measured on the last full strobe
+  period before the next write, so every measured mixer edge comes 1 ns or more after its write.
+  Runs that held codes 45 to 50 for 10 ns each (scratch runs at tt, slow and fast) show what a
+  delay reads at a given time after its write. At slow the codes of interval 3, whose writes
+  clear a weight line, read 2.9 ps early 0.87 ns after the write, 0.29 ps early at 2.1 ns and
+  within 0.01 ps at 3.4 ns; the codes of interval 2 read 0.46 ps late at 0.85 ns and within
+  0.02 ps at 2.1 ns. At tt codes read about 0.4 ps late 1.7 ns after the write. So a delay taken
+  1.0 to 2.25 ns after its write can still be about 2 ps early at slow. settle_max_ps gives the
+  largest change of an edge between the last two periods where the earlier one came 700 ps or
+  more after the write, which is where the old walk measured.
+- strobe bench, measurement: every delay alternates between strobe periods with the state of
+  the s2 divider on the clock tree, by 0.21 ps at slow and 0.18 ps at fast (same scratch runs).
+  With a 2.25 ns hold consecutive codes are not always measured in the same s2 phase, so a step
+  can carry up to about 0.4 ps of it.
+- strobe bench, measurement, tt: in one run the clock tree's edge latch missed the first mixer
+  edge from its start state, so clk and the strobe dividers started a period late. The walk took
+  the tree delay from that first edge and read every delay of the run a whole period long. The
+  tree delay now comes from the first measured period. A settling edge could also move out of a
+  fixed measuring window, so the measured period is the one that ends at the next write (found
+  with synthetic waves of the whole walk, tests/test_strobe.py).
+- strobe bench, solver: ``make strobe-solver`` runs the first and the last of the six segments
+  under the default Sparse solver and under KLU, both at the 10 ps step limit, at slow, fast and
+  tt, and writes benches/strobe_solver/results.csv (run on 1336415). KLU took 33 to 44% less
+  simulator time. At fast both segments agree within 0.015 ps. At slow the first segment's steps
+  differ by up to 0.43 ps, and at tt the last segment's by 0.56 ps, against 0.1 ps. The tt
+  difference is the start-up above: under KLU the edge latch missed the first mixer edge, so the
+  s2 divider ran in the other phase for the whole run and every delay moved by the 0.2 ps of
+  the s2 alternation. Re-measured with the tree delay from the first measured period, the tt
+  waves give 0.43 ps on a step and 0.22 ps on a delay. The walk keeps the default solver.
 
 Lane
 ----
@@ -510,8 +552,11 @@ is named.
 - The lane and the strobe bench load the strobe clock with the other slicer pairs as a fixed
   charge that was measured on the schematic pair (12.6 and 12.9 fF). The drawn pair takes 28.9
   and 27.5 fF on clk and clk_b, because each clock carries 12.7 to 12.9 fF of wiring (scratch
-  ngspice run at tt on the extraction). The fixed charge is not yet renewed, and the row
-  slicer_clock_load in signoff/pending holds it.
+  ngspice run at tt on the extraction). The slicer bench now prints each clock's charge over
+  VDD (clk_load_ff and clk_b_load_ff, in windows of half a period about each edge so that the
+  StrongARM's Miller charge is counted): 28.26 and 27.85 fF at tt, 27.61 and 27.24 fF at slow,
+  28.61 and 28.16 fF at fast (``signoff sim signoff/slicer_pair.toml slicer`` at each corner on
+  b6e6082). ``murva.strobe.slicer_loads`` takes these per corner.
 
 Drawn pair figures: 980.3 um2, 161.5 fF of wiring, decision 327.2, 435.9 and 245.3 ps at tt,
 slow and fast (``signoff run signoff/slicer_pair.toml --only drc,lvs,pex,faults`` and the

@@ -80,7 +80,11 @@ SOLVER = "sparse"            # or "klu"; see the solver comparison (make strobe-
 WRITE_EDGE = 50e-12
 WRITE_OHMS = 200
 FIRST_EDGE = 1.0e-9          # first DQS_T rise; DQS_T is driven low before it
-RELEASE = 3.3e-9             # strobe dividers leave reset
+# The strobe dividers leave reset through two flops on clk, as in the lane, once clk runs at
+# every code. Released straight from a source before the first clk edges, their phase followed
+# whether the clock tree's edge latch took the first mixer edge, which differed between solvers.
+RELEASE = 9.5e-9             # release request
+RELEASE_STAGES = 2
 # The DQS crossings through the channel settle for about 1.5 ns a decade after DQS starts, so a
 # segment's first code read up to 1 ps late on clk and 2 ps early on clk_b at 6 ns (slow)
 WALK_START = 13.0e-9         # first write
@@ -192,7 +196,10 @@ def walk_deck(steps, vdd, corner, solver=SOLVER):
     stop = steps[-1].time + HOLD + PERIOD
     body = [".options klu"] if solver == "klu" else []
     body += [supply("vdd"), supply("vddq", "{vddq}")] + dqs_sources()
-    body += [f"vrst rst_drive 0 pwl(0 0 {RELEASE} 0 {RELEASE + WRITE_EDGE} {vdd})", f"rrst rst_drive rst_n {WRITE_OHMS}"]
+    # the lane imports this module, so its bench flops are taken here
+    from murva.lane import release_flops, release_models
+    body += release_models() + [f"vrst rst_request 0 pwl(0 0 {RELEASE} 0 {RELEASE + WRITE_EDGE} {vdd})"]
+    body += release_flops("rst", "clk", "rst_request", "rst_n", RELEASE_STAGES)
     body += line_sources("srx", steps, vdd)
     body += digital("srx_odt", "srx_odt_en_b", 0)
     body += [f"xsrx dqs_t dqs_c srx_odt_en_b {bus('srx_sel_even', SELECTORS)} {bus('srx_sel_odd', SELECTORS)} "

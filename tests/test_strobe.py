@@ -632,3 +632,17 @@ def test_solver_table_passes_only_when_every_segment_matches(tmp_path):
         (tmp_path / f"{corner}.json").write_text(json.dumps([{"corner": corner, "result": result}]))
     assert compare.collect(tmp_path, ["slow"], tmp_path / "one.csv", "") == 0
     assert compare.collect(tmp_path, ["slow", "fast"], tmp_path / "two.csv", "") == 1
+
+
+def test_walk_releases_the_dividers_through_flops_on_clk():
+    steps = strobe.walk_steps(range(2), ())
+    body, _ = strobe.walk_deck(steps, 1.8, "tt")
+    lines = body.splitlines()
+    switches = [line.split() for line in lines if line.startswith("srst_")]
+    assert len(switches) == 2 * strobe.RELEASE_STAGES
+    assert all("clk" in switch[3:5] for switch in switches)
+    assert any(line.startswith("rrst_out ") and line.split()[2] == "rst_n" for line in lines)
+    request = next(line for line in lines if line.startswith("vrst "))
+    assert f"{strobe.RELEASE} 0" in request
+    # clk runs at every code before the request, and the dividers run before the first write
+    assert 7.5e-9 < strobe.RELEASE < strobe.WALK_START - strobe.RELEASE_STAGES * PERIOD
