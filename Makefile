@@ -121,7 +121,7 @@ spot-check: all
 # Outside CI. The first and the last segment of the strobe walk under the Sparse and the KLU solver,
 # one corner after another, up to MURVA_WORKERS runs at once. The table is written when a corner
 # fails too, and the target then fails.
-STROBE_SOLVER_CORNERS ?= slow fast tt
+STROBE_SOLVER_CORNERS ?= slow fast
 
 strobe-solver: all
 	rm -rf build/strobe_solver

@@ -388,7 +388,16 @@ Strobe path
   difference is the start-up above: under KLU the edge latch missed the first mixer edge, so the
   s2 divider ran in the other phase for the whole run and every delay moved by the 0.2 ps of
   the s2 alternation. Re-measured with the tree delay from the first measured period, the tt
-  waves give 0.43 ps on a step and 0.22 ps on a delay. The walk keeps the default solver.
+  waves give 0.43 ps on a step and 0.22 ps on a delay. The walk kept the default solver then.
+- strobe bench, solver, after the dividers' release through two flops on clk (ddd9c90): the same
+  comparison at slow and fast (make strobe-solver, STROBE_SOLVER_CORNERS = slow fast) gives
+  0.0008 ps at most on a step, 0.009 ps on a delay and on a high time, and no runts under either
+  solver, on the first segment (codes 0 to 60, four tap boundaries, the reset launch) and the
+  last (codes 299 to 335, the polarity write and polarity-1 codes 12 and up). KLU took 35 to 39%
+  less simulator time (648 against 1006 s at slow, 732 against 1203 s on the first segment at
+  fast). The divider phase no longer depends on the edge latch's first edge, which was the cause
+  of the earlier differences. The walk now runs under KLU at the 10 ps limit. The tt run of the
+  comparison was stopped before it finished and is not in the table.
 
 Lane
 ----

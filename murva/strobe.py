@@ -76,7 +76,9 @@ def worker_count():
 PERIOD = CK800_PERIOD
 HOLD = 1.8 * PERIOD          # time between writes; its last full period starts 1 ns after the write
 SEGMENTS = 6                 # transients of the walk, run side by side on the bench's workers
-SOLVER = "sparse"            # or "klu"; see the solver comparison (make strobe-solver)
+# KLU matches the default Sparse solver on every step of the walk's first and last segments at
+# slow and fast (make strobe-solver, benches/strobe_solver/results.csv) in about 37% less time
+SOLVER = "klu"
 WRITE_EDGE = 50e-12
 WRITE_OHMS = 200
 FIRST_EDGE = 1.0e-9          # first DQS_T rise; DQS_T is driven low before it
