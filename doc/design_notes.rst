@@ -641,3 +641,27 @@ Margin scan spot check
   box is drawn on the 128-bit passing region, which reaches rates near 1e-2, its corners sit close
   to that edge. The cause is not traced and nothing is changed; the miss is in signoff/pending as
   spot_check.
+
+CI cost
+-------
+
+- Short decks, each alone with ``signoff sim`` at a load of about 7 on 8 cores: under ``.options
+  klu`` with a step limit stated for the figure each prints, every figure of deserializer_timing
+  (5 ps), serializer_timing (4 ps), dividers and vref_taps is the same to the printed digit at
+  tt, slow and fast, and the CPU fell from 371, 380 and 328 s to 230, 241 and 281 s
+  (deserializer_timing), 146, 118 and 140 s to 92, 67 and 83 s (serializer_timing), about 52 to
+  34 s (dividers) and 51 to 35 s (vref_taps). A 10 ps or 8 ps limit on deserializer_timing moved
+  its setup or hold by more than 1 ps at some corner, so it keeps 5 ps.
+- swing: both passes flip at the same code at every corner (44.5, 52.5 and 37.5), so the mean is
+  halfway between two codes and the old upward rounding gave codes 45, 53 and 38. The bench
+  now rounds a halfway mean down, as the calibration logic does, and gives codes 44, 52 and 37:
+  391.7, 399.0 and 392.6 mV (2.07, 0.24 and 1.86% against 8%) and 8.3, 1.0 and 7.4 mV of level
+  asymmetry against 20 mV. KLU alone left the thresholds as they were. CPU fell from about 74 to
+  50 s a corner.
+- With signoff starting up to ``-j`` benches and each bench's own workers, jobs and threads on
+  top, the last CI runs stood at a load of 10 to 11 on 8 cores, and every run's CPU grew with
+  it. Every simulator of a CI run now takes a core from one pool of nproc tokens
+  (``murva/cores.py``): signoff's ngspice runs lease one from their init line
+  (``murva-core-lease``), and the benches hold one around each run they start, the flow as many
+  as its threads. The lanes and the flow go first in the queue, because theirs are the longest
+  chains. A run's time-out counts its wait for a core, so ``patience = 3``.
