@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import csv
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from murva import ngspice, strobe  # noqa: E402
+from murva import ngspice, strobe, usage  # noqa: E402
 
 
 def main():
@@ -26,8 +25,7 @@ def main():
         writer.writerows(rows)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    simulators = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"simulator_cpu_min = {(simulators.ru_utime + simulators.ru_stime) / 60:.4g}")
+    print(f"cpu_minutes = {usage.cpu_minutes():.2f}")
     return 0
 
 

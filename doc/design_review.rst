@@ -218,3 +218,127 @@ whose step did not reproduce in the strobe bench's own runs of the old path.
        against the old ladder.
      - ``tests/test_channel.py`` states Z0 and delay from 10 MHz to 1.6 GHz, the step's settling
        and the cursors. The slow eye rows are unmet on this channel (signoff/pending).
+
+Review of the built specification
+---------------------------------
+
+A third review read the landed design at d315e09 in four parts (transmitter and channel, receiver
+and strobe path, logic with flow and model, cost of CI) and ran short checks of its own at one
+corner. A reading of the revised plan added E1 to E7. The cases below on benches, the flow, the
+logic and CI are fixed. B1 to B4, B14 to B16, E3 to E5 and E7 belong to the transmit mode with
+de-emphasis and the model from edge responses, which is not built yet, and are listed at the
+end with no fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 9 30 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B5
+     - The offset bench refused three samples because a slow ramp at the default reltol and a
+       50 ps step limit read mixed decisions over 4 to 5.5 mV, and it took Vref at the operating
+       point with the strobe idle, 1 to 1.6 mV from where the ramp decides.
+     - serious
+     - @@OFFSET_FIX@@
+     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: @@OFFSET_FIGURES@@.
+   * - B6
+     - A 2.0 ns hold put about every fifth code's measured edge 700 to 950 ps after its write,
+       where edges read up to 4.5 ps early at slow, so a step near 0 ps could not be resolved.
+     - serious
+     - Each code is held 2.25 ns and measured on the last full strobe period before the next
+       write, at least 1 ns after its own. The walk runs in six segments side by side, each from
+       reset at its first code and overlapping the next by one code, so every step and both
+       writes of each tap boundary lie inside one run. The previous period's difference is
+       printed as settle_max_ps.
+     - ``strobe`` bench, row strobe_monotonic at every corner: @@STROBE_MONO@@.
+   * - B7
+     - CI cost 470 to 610 CPU minutes and 91 to 106 minutes of wall time on 8 cores.
+     - serious
+     - Every simulator of a CI run (ngspice, Icarus, the flow's threads) first takes a core from
+       one pool of nproc tokens (``murva/cores.py``), so signoff can start every bench at once
+       and never more simulators run than there are cores. Every short deck has a step limit
+       chosen for its figure, the strobe walk and its characterisation run under KLU, the
+       offset bench's tight ramps run only about each located flip, and the faults aim at
+       their shortest rows.
+     - The README's CPU table from the closing CI run: @@CI_FIGURES@@.
+   * - B8
+     - The flow synthesised the byte at TAPS 14 while every other view used 22.
+     - serious
+     - TAPS 22 is the RTL default and is passed by the flow.
+     - ``flow`` bench rows, met on the 22-tap byte: @@FLOW_FIGURES@@.
+   * - B9
+     - Port delays counted from an ideal clock while the capture clock came through a tree
+       about 3 ns deep at slow.
+     - serious
+     - Every port delay is referenced to a register whose clock arrives at the mean arrival of
+       the byte's registers once the tree is built, and the repair after the tree runs on that.
+     - ``flow`` rows flow_setup_slow and flow_hold_slow.
+   * - B10
+     - A time-out stopped the sequencer but not the step, so a restart could take the old
+       run's done.
+     - serious
+     - Every step takes an abort. A time-out or a stop pulses it, and a start holds it until
+       every step is idle, so a done comes only from the run that was started.
+     - ``logic`` bench cases restart_reset, restart_cal, restart_train, restart_align and
+       restart_scan.
+   * - B11
+     - A strobe lost in mission showed only in register 0x0b, with rx_valid high and no error.
+     - serious
+     - FIFO underflow or overflow in mission sets fifo_fault and error, drops rx_valid and stops
+       the byte.
+     - ``logic`` bench case strobe_stop.
+   * - B12
+     - A FIFO restart after training did not rerun word alignment, so a restart could shift the
+       byte by a word or two bits.
+     - moderate
+     - A manual delay write in mission and the end of a scan send the sequencer back to word
+       alignment.
+     - ``logic`` bench case strobe_phase: eight strobe/4 phases across a ck100 period, each with
+       and without a one-cycle start slip.
+   * - B13
+     - A measure point counted 17 words, and the calibration's (a + b + 2) >> 1 always rounded
+       up.
+     - moderate
+     - A point counts exactly 16 words, and the calibration takes (a + b + 1) >> 1, the mean of
+       the two thresholds with a halfway mean to the lower code. The swing bench rounds the
+       same way.
+     - ``logic`` bench word-count check on every counting pulse; ``swing`` rows at every corner.
+   * - B17
+     - The logic was 24,287 cells and 250,535 um2, most of the flow's time.
+     - moderate
+     - One shared eight-entry FIFO for the byte, one alignment compare with DQ 0 searched in
+       full, a pass flag and shared run lengths per slicer: 18,408 cells and 206,506 um2 at
+       TAPS 22 (``benches/logic/area.py``), 19% fewer cells for the same function.
+     - README flow figures: @@FLOW_AREA@@.
+   * - E1
+     - Four-entry receive FIFOs overflow in mission with a fill of two.
+     - serious
+     - The depth follows its rule (fill, three words of start latency, one of pointer
+       synchronisation, one of drift): eight entries with a fill of two.
+     - ``logic`` bench case strobe_phase, with the one-cycle slip.
+   * - E2
+     - The CI budget of 300 CPU minutes did not close, and KLU at a 20 ps step limit had moved
+       the walk's delays.
+     - serious
+     - Budget of 360 CPU minutes and 60 minutes of wall time, measured per bench. KLU is used on
+       the walk only after ``make strobe-solver`` matched the default solver within 0.001 ps
+       on every step of two segments at slow and at fast (benches/strobe_solver/results.csv).
+     - README CPU table; @@E2_STATUS@@.
+   * - E6
+     - Word alignment one DQ at a time needs 12,288 clocks against an 8,192-clock limit.
+     - moderate
+     - DQ 0 is searched in full and the others within two words of its delay, 3264 clocks at
+       most, and align_limit is derived from the same constants (26 units of 256 clocks).
+     - ``logic`` bench good cases on the tt, slow and fast models.
+   * - B1 to B4, B14 to B16, E3 to E5, E7
+     - Transmit and model cases: the isolated 0's charge, the model's single-pulse sum, the
+       aggressor's edges, the aperture centre, the bias mirrors' matching, the flat channel
+       loss, the model's trained point, the timing budget's measured terms, main-to-post skew
+       and the transmit clock load.
+     - serious and moderate
+     - Not fixed yet. They come with the de-emphasis mode and the model from edge responses.
+     - Open, listed in signoff/pending.
