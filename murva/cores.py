@@ -12,6 +12,8 @@ HELD = "MURVA_CORE_HELD"     # set for a child whose token its parent already ho
 TOKEN = "core"
 QUEUE = "queue"
 TICKET = "ticket"
+WAIT_FILE = "core_wait.txt"          # written in the simulator's folder by a lease
+WAIT_FIGURE = "core_wait_seconds"
 
 PRIORITY = "MURVA_CORE_PRIORITY"
 
@@ -173,7 +175,10 @@ def lease(owner_name="ngspice", priority=None):
     if folder is None:
         return
     owner = ancestor(owner_name)
+    start = time.monotonic()
     handles = acquire(folder, 1, priority)
+    # the simulator's own clock runs during the wait, so the run's time report takes it off
+    Path(WAIT_FILE).write_text(f"{WAIT_FIGURE} = {time.monotonic() - start:.3f}\n")
     if os.fork():
         return
     os.setsid()

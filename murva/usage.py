@@ -28,6 +28,26 @@ def deck_seconds(text):
     return seconds
 
 
+WAIT = re.compile(r"^core_wait_seconds = (\S+)\n?$")
+
+
+def wait_seconds(folder):
+    """Seconds that a deck's simulator waited for a core of the pool; 0 where it took none."""
+    path = Path(folder) / "core_wait.txt"
+    if not path.exists():
+        return 0.0
+    found = WAIT.match(path.read_text())
+    if not found:
+        raise ValueError(f"{path} does not give core_wait_seconds")
+    try:
+        seconds = float(found.group(1))
+    except ValueError:
+        raise ValueError(f"{path}: '{found.group(1)}' is not a number of seconds") from None
+    if seconds < 0:
+        raise ValueError(f"{path}: {seconds} s is not a wait")
+    return seconds
+
+
 FIGURE = re.compile(r"(?m)^(cpu_minutes|run_minutes) = (\S+)\s*$")
 
 
@@ -80,14 +100,16 @@ def main():
             return 1
         return 0
 
-    # A deck's post step: ngspice is one process on one core, so its elapsed time is its CPU time
-    # whenever no more simulators than cores run.
+    # A deck's post step: ngspice is one process on one core, so its elapsed time less its wait for
+    # a core is its CPU time whenever no more simulators than cores run.
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        seconds = deck_seconds(Path(folder, "run.log").read_text(errors="replace"))
+        seconds = deck_seconds(Path(folder, "run.log").read_text(errors="replace")) - wait_seconds(folder)
+        if not seconds > 0:
+            raise ValueError("the wait for a core is longer than the run")
     except (OSError, ValueError) as failure:
         print(f"run time: {failure}", file=sys.stderr)
         return 1

@@ -136,6 +136,19 @@ def test_lease_holds_a_core_until_its_owner_ends(pool):
         handle.close()
 
 
+def test_lease_writes_its_wait_beside_the_simulator(pool, tmp_path):
+    first = cores.try_take(pool, 2)
+    owner = subprocess.Popen(["sh", "-c", f"{sys.executable} -m murva.cores lease --owner sh; sleep 0.2"],
+                             cwd=tmp_path, env=os.environ | {cores.POOL: str(pool), "PYTHONPATH": str(ROOT)})
+    time.sleep(1.0)
+    for handle in first:
+        handle.close()
+    owner.wait(timeout=30)
+    figure, value = (tmp_path / cores.WAIT_FILE).read_text().split(" = ")
+    assert figure == cores.WAIT_FIGURE
+    assert 0.8 < float(value) < 5
+
+
 def test_lease_without_its_simulator_voids_the_run(pool):
     done = subprocess.run([sys.executable, "-m", "murva.cores", "lease", "--owner", "no-such-simulator"],
                           capture_output=True, text=True, cwd=ROOT)

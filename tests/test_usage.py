@@ -44,6 +44,27 @@ def test_post_step_prints_minutes(tmp_path):
     assert done.stdout.strip() == "run_minutes = 1.409"
 
 
+def post_step(folder):
+    return subprocess.run([sys.executable, "-m", "murva.usage"], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, cwd=Path(__file__).parents[1])
+
+
+def test_post_step_takes_off_the_wait_for_a_core(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "ngspice_rusage.txt").read_text())
+    (tmp_path / "core_wait.txt").write_text("core_wait_seconds = 24.512\n")
+    done = post_step(tmp_path)
+    assert done.returncode == 0
+    assert done.stdout.strip() == "run_minutes = 1.000"
+
+
+@pytest.mark.parametrize("text", ["", "core_wait_seconds = long\n", "wait = 3\n", "core_wait_seconds = -1\n",
+                                  "core_wait_seconds = 90\n"])
+def test_post_step_fails_on_a_garbled_or_impossible_wait(tmp_path, text):
+    (tmp_path / "run.log").write_text((CASES / "ngspice_rusage.txt").read_text())
+    (tmp_path / "core_wait.txt").write_text(text)
+    assert post_step(tmp_path).returncode == 1
+
+
 def test_post_step_fails_without_a_log(tmp_path):
     done = subprocess.run([sys.executable, "-m", "murva.usage"], capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, cwd=Path(__file__).parents[1])
