@@ -398,6 +398,15 @@ Strobe path
   fast). The divider phase no longer depends on the edge latch's first edge, which was the cause
   of the earlier differences. The walk now runs under KLU at the 10 ps limit. The tt run of the
   comparison was stopped before it finished and is not in the table.
+- strobe bench, solver options: ``.options bypass=1`` on top of KLU cut a 30 ns piece of the
+  first segment at fast from 169 to 134 CPU seconds, but moved clk edges by up to 0.76 ps and
+  the mixer's by 0.82 ps against KLU alone (scratch ngspice runs of the segment's deck), far
+  beyond the 0.1 ps that a step may move. The walk does not use it.
+- strobe bench, cost: under KLU the walk took 78.6 CPU minutes at fast and 31 minutes of wall
+  time with three segments at once, at a load of about 7 on 8 cores (``MURVA_WORKERS=3 signoff
+  sim signoff/murva.toml strobe --corner fast`` on eb2abfb). The 10 ps step limit sets nearly
+  every time point (17853 points in the 158 ns of the first segment), and each point costs
+  about 39 ms of device evaluation and solving.
 
 Lane
 ----
