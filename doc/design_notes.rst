@@ -407,6 +407,15 @@ Strobe path
   sim signoff/murva.toml strobe --corner fast`` on eb2abfb). The 10 ps step limit sets nearly
   every time point (17853 points in the 158 ns of the first segment), and each point costs
   about 39 ms of device evaluation and solving.
+- Strobe table, slow: the characterisation walk jumps from tap to tap, and each jump moved both
+  selectors under weight in one write that was measured in the same hold. On the model bench at
+  slow (ci branch before this fix) its tap delays were up to 37 ps off the strobe bench's code
+  walk at tap 18 and 22 ps at tap 4, and the interpolated codes between them as much, so the
+  model's fall slicers sampled off centre and margin_voltage fell from 98 to 27 mV at the trained
+  point (0.116 UI). With the polarity-1 walk's own rule, a jump written and held one step before
+  it is measured, every tap delay of walk0 at slow lies within 1 ps of the code walk (scratch
+  ngspice run of the new walk0 deck, 938 CPU seconds against about 700). The table built from
+  the code walk's own polarity-0 delays gave 0.187 UI and 84.4 mV at slow on the same model.
 
 Lane
 ----

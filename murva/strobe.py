@@ -119,6 +119,9 @@ def walk_steps(codes=range(CODES), polarity_codes=POLARITY_CODES):
         if previous is not None and code == previous + 1 and code % WEIGHTS == 0:
             # weight to the boundary first, so the selector that moves next carries no weight
             steps.append(Step(0.0, {**strobe_controls(previous), "wb": controls["wb"]}, 0))
+        elif previous is not None and code != previous + 1:
+            # a jump moves both selectors under weight, so the code is held a step before it is measured
+            steps.append(Step(0.0, controls, 0))
         steps.append(Step(0.0, controls, 0, code))
         previous = code
     if polarity_codes:

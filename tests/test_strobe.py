@@ -49,6 +49,15 @@ def test_walk_ends_with_polarity_one():
     assert [step.code for step in steps[-6:]] == [-1, 0, -1, 16, -1, 39]
 
 
+def test_jump_is_held_a_step_before_it_is_measured():
+    steps = strobe.walk_steps((0, 16, 17, 48), ())
+    assert [(step.code, step.controls) for step in steps] == [
+        (0, strobe.strobe_controls(0)),
+        (-1, strobe.strobe_controls(16)), (16, strobe.strobe_controls(16)),
+        (17, strobe.strobe_controls(17)),
+        (-1, strobe.strobe_controls(48)), (48, strobe.strobe_controls(48))]
+
+
 def test_control_lines_change_only_at_writes():
     steps = strobe.walk_steps(range(3), ())
     lines = strobe.line_sources("srx", steps, 1.8)
