@@ -416,6 +416,12 @@ Strobe path
   it is measured, every tap delay of walk0 at slow lies within 1 ps of the code walk (scratch
   ngspice run of the new walk0 deck, 938 CPU seconds against about 700). The table built from
   the code walk's own polarity-0 delays gave 0.187 UI and 84.4 mV at slow on the same model.
+- Strobe table, cost: walk0 held every tap at polarity 1 too, two steps each, about half of its
+  run. In that run at slow the polarity skew (a polarity-1 edge against the other edge at
+  polarity 0) lay within 1.5 ps at every tap but code 0 (3.6 ps on clk_b), and interpolating it
+  from every fourth tap and the last code would have been off by 0.9 ps on clk and 2.3 ps on
+  clk_b at most. Walk0 now measures polarity 1 at those seven codes, 144 ns of transient in
+  place of 212.
 
 Lane
 ----

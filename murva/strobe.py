@@ -539,13 +539,15 @@ class StrobeTable:
 
 PROFILE_INTERVALS = (10, 11)    # one even and one odd interval, every weight
 TAP_CODES = tuple(interval * WEIGHTS for interval in range(INTERVALS)) + (CODES - 1,)
+# The polarity skew moves by under 1.5 ps from tap to tap, so every fourth tap serves
+POLARITY_TAP_CODES = TAP_CODES[::4] + (CODES - 1,)
 
 
 def characterisation_walks():
-    """Two short walks: every tap at both polarities, and every weight of two intervals."""
+    """Two short walks: every tap, every fourth at polarity 1 too, and every weight of two intervals."""
     first = PROFILE_INTERVALS[0] * WEIGHTS
     weights = range(first, first + len(PROFILE_INTERVALS) * WEIGHTS)
-    return [walk_steps(TAP_CODES, TAP_CODES), walk_steps(weights, ())]
+    return [walk_steps(TAP_CODES, POLARITY_TAP_CODES), walk_steps(weights, ())]
 
 
 def merge_walks(parts):
@@ -604,9 +606,11 @@ def characterise(setup, folder, workers=None):
     """Strobe path delay of both clock edges at every code and polarity, and the clk duty.
 
     DQS arrives through the channel from a driver-like source. Two walks run with the strobe
-    running: every tap at both polarities, and every weight of intervals 10 and 11 at polarity 0.
+    running: every tap at polarity 0 and every fourth at polarity 1, and every weight of intervals
+    10 and 11 at polarity 0.
     The other codes take the measured weight profile of an interval of their parity, and
-    polarity 1 between the taps is the other edge at polarity 0 plus the measured polarity skew.
+    polarity 1 is the other edge at polarity 0 plus the polarity skew interpolated between the
+    codes where it was measured.
     """
     walks = characterisation_walks()
     folder = Path(folder)
@@ -620,7 +624,8 @@ def characterise(setup, folder, workers=None):
     delays, duty = fill_codes(*merge_walks(parts))
     delay, table_duty = strobe_table(delays, duty)
     source = ("transistors, strobe running, DQS through the channel from a driver-like source: both edges and the "
-              f"duty simulated at the {len(TAP_CODES)} tap codes at both polarities and at every weight of intervals "
-              f"{PROFILE_INTERVALS[0]} and {PROFILE_INTERVALS[1]} at polarity 0; the other codes interpolated from "
-              "those weight profiles, polarity 1 between taps from the other edge at polarity 0 plus the measured skew")
+              f"duty simulated at the {len(TAP_CODES)} tap codes at polarity 0, {len(POLARITY_TAP_CODES)} of them at "
+              f"polarity 1, and at every weight of intervals {PROFILE_INTERVALS[0]} and {PROFILE_INTERVALS[1]} at "
+              "polarity 0; the other codes interpolated from those weight profiles, polarity 1 from the other edge at "
+              "polarity 0 plus the measured skew")
     return StrobeTable(delay, table_duty, source)

@@ -655,3 +655,10 @@ def test_walk_releases_the_dividers_through_flops_on_clk():
     assert f"{strobe.RELEASE} 0" in request
     # clk runs at every code before the request, and the dividers run before the first write
     assert 7.5e-9 < strobe.RELEASE < strobe.WALK_START - strobe.RELEASE_STAGES * PERIOD
+
+
+def test_table_walk_measures_polarity_one_at_every_fourth_tap_and_the_last_code():
+    walk = strobe.characterisation_walks()[0]
+    measured = [step.code for step in walk if step.polarity == 1 and step.code >= 0]
+    assert measured == [0, 64, 128, 192, 256, 320, strobe.CODES - 1]
+    assert [step.code for step in walk if step.polarity == 0 and step.code >= 0] == list(strobe.TAP_CODES)
