@@ -10,12 +10,15 @@ from murva import ngspice, offset  # noqa: E402
 def main():
     setup = ngspice.corner()
     try:
-        figures = offset.run(setup, setup["folder"])
+        figures, complaint = offset.run(setup, setup["folder"])
     except (ngspice.SimulationError, ValueError, KeyError, OSError) as failure:
         print(f"offset bench failed: {failure}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if complaint:
+        print(f"offset bench failed: {complaint}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,4 +1,6 @@
 import math
+import os
+import resource
 import subprocess
 from pathlib import Path
 from typing import NamedTuple
@@ -35,6 +37,12 @@ class Threshold(NamedTuple):
     decisions: int
 
 
+class Decisions(NamedTuple):
+    levels: np.ndarray      # pad level at each decision
+    bits: np.ndarray
+    vref: np.ndarray        # the slicer's Vref at the same instants
+
+
 def edges(wave, level):
     """Rising crossings of level, interpolated."""
     values = wave.values - level
@@ -43,20 +51,21 @@ def edges(wave, level):
     return wave.time[index] + fraction * (wave.time[index + 1] - wave.time[index])
 
 
-def decisions(pad, clock, output, vdd, start, stop, latency, lead=LEAD):
-    """(pad level, decision) at every rising clock edge from start to stop.
+def decisions(pad, vref, clock, output, vdd, start, stop, latency, lead=LEAD):
+    """Pad level, decision and Vref at every rising clock edge from start to stop.
 
-    The output is read latency after each edge, and the pad lead before it, ahead of the
-    slicer's own kickback. The record must reach latency past stop.
+    The output is read latency after each edge, and the pad and Vref lead before it, ahead of
+    the slicer's own kickback. The record must reach latency past stop.
     """
     pad = waveform.as_waveform(pad, "pad")
+    vref = waveform.as_waveform(vref, "vref")
     clock = waveform.as_waveform(clock, "clock")
     output = waveform.as_waveform(output, "output")
     if not (math.isfinite(vdd) and vdd > 0):
         raise ValueError(f"vdd must be a positive voltage, not {vdd!r}")
     if not (math.isfinite(start) and math.isfinite(stop) and stop > start):
         raise ValueError(f"no decision window from {start!r} to {stop!r}")
-    for name, wave in (("pad", pad), ("clock", clock), ("output", output)):
+    for name, wave in (("pad", pad), ("vref", vref), ("clock", clock), ("output", output)):
         if wave.time[0] > start - lead or wave.time[-1] < stop + latency:
             raise ValueError(f"the {name} record covers {wave.time[0]:.4g} to {wave.time[-1]:.4g} s, "
                              f"not {start - lead:.4g} to {stop + latency:.4g} s")
@@ -66,7 +75,7 @@ def decisions(pad, clock, output, vdd, start, stop, latency, lead=LEAD):
         raise ValueError("no clock edge in the decision window")
     levels = pad.at(times - lead)
     bits = (output.at(times + latency) > vdd / 2).astype(int)
-    return levels, bits
+    return Decisions(levels, bits, vref.at(times - lead))
 
 
 def flip_level(levels, bits, max_band=4e-3):
@@ -112,18 +121,37 @@ def flip_level(levels, bits, max_band=4e-3):
     return Threshold(float((low + high) / 2), float(band), int(len(levels)))
 
 
+def vref_at(record, level):
+    """Vref where the ramp passes a pad level, interpolated between the decisions on either side.
+
+    Vref creeps over a ramp as the slicers' kickback settles on it, so the reading at the
+    operating point, with the strobe idle, does not hold at the flip.
+    """
+    levels = np.asarray(record.levels, dtype=float)
+    vref = np.asarray(record.vref, dtype=float)
+    if levels.ndim != 1 or levels.shape != vref.shape or len(levels) < 2:
+        raise ValueError("pad levels and Vref must be 1-D, of equal length and at least two")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(vref)) and math.isfinite(level)):
+        raise ValueError("a pad level or a Vref is not finite")
+    order = np.argsort(levels, kind="stable")
+    levels, vref = levels[order], vref[order]
+    if not levels[0] <= level <= levels[-1]:
+        raise ValueError(f"{level * 1e3:.2f} mV lies outside the ramp, "
+                         f"{levels[0] * 1e3:.2f} to {levels[-1] * 1e3:.2f} mV")
+    return float(np.interp(level, levels, vref))
+
+
 def read_record(path, vdd, start, stop):
-    """Pad levels and decisions of both slicers, and each Vref with the strobe idle, from one ramp's record."""
+    """Decisions of both slicers from one ramp's record, each with the pad level and its Vref."""
     waves = waveform.read_wrdata(path, single_scale=True)
     missing = [name for name in VECTORS if name not in waves]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)} in the record")
     found = []
-    for clock, output, latency in (("v(clk)", "v(xrx.q_r)", RISE_LATENCY), ("v(clk_b)", "v(xrx.q_f)", FALL_LATENCY)):
-        found.append(decisions(waves["v(dq)"], waves[clock], waves[output], vdd, start, stop, latency))
-    # the record starts at the operating point, with the strobe idle
-    vref = [float(waves[name].values[0]) for name in ("v(xrx.vref_r)", "v(xrx.vref_f)")]
-    return found, vref
+    for clock, output, vref, latency in (("v(clk)", "v(xrx.q_r)", "v(xrx.vref_r)", RISE_LATENCY),
+                                         ("v(clk_b)", "v(xrx.q_f)", "v(xrx.vref_f)", FALL_LATENCY)):
+        found.append(decisions(waves["v(dq)"], waves[vref], waves[clock], waves[output], vdd, start, stop, latency))
+    return found
 
 
 # BENCH
@@ -213,6 +241,11 @@ class Session:
             raise ngspice.SimulationError(f"{self.name}: ngspice failed: {errors[0].strip()} (see {self.log.name})")
         return output
 
+    def cpu_seconds(self):
+        """CPU time that ngspice has used so far, user and system."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         if self.process.poll() is None:
             try:
@@ -234,6 +267,22 @@ class Session:
         self.close()
 
 
+class Tolerance(NamedTuple):
+    reltol: float
+    max_step: float         # s
+
+
+# A slow ramp at the default reltol and a 50 ps step limit gave bands of mixed decisions up
+# to 5.5 mV wide at the trained codes, spaced by the strobe/4 period, where the same ramp at
+# reltol 1e-4 and a 5 ps limit flipped cleanly. The untrained ramps only choose the codes, so
+# they stay at the default. TIGHTER is a decade of reltol and half the step beyond TIGHT.
+DEFAULT = Tolerance(1e-3, 50e-12)
+TIGHT = Tolerance(1e-4, 5e-12)
+TIGHTER = Tolerance(1e-5, 2.5e-12)
+MOVE_LIMIT = 0.5e-3         # largest move of a trained threshold from TIGHT to TIGHTER
+MOVE_MARGIN = 0.75e-3       # the TIGHTER run ends this far above the highest flip it repeats
+
+
 class Ramp(NamedTuple):
     low_v: float            # pad level at the first decision
     high_v: float           # pad level at the last decision
@@ -243,9 +292,28 @@ class Ramp(NamedTuple):
     def stop(self):
         return SETTLE + (self.count - 0.5) * STROBE_PERIOD
 
+    @property
+    def step_v(self):
+        return (self.high_v - self.low_v) / (self.count - 1)
 
-def ramp_run(session, setup, codes, ramp, name):
-    """One ramp at a pair of Vref codes: pad levels and decisions of both slicers, and Vref."""
+    def cut(self, level):
+        """The same ramp ended at the first decision at or above level.
+
+        Up to its end it drives the pad exactly as the whole ramp does, so its decisions
+        below level are the whole ramp's.
+        """
+        count = min(self.count, max(4, math.ceil((level - self.low_v) / self.step_v - 1e-9) + 1))
+        return Ramp(self.low_v, self.low_v + (count - 1) * self.step_v, count)
+
+
+class Reading(NamedTuple):
+    threshold: Threshold
+    vref_v: float           # Vref at the flip
+    ramp: Ramp              # the ramp that held the flip
+
+
+def ramp_run(session, setup, codes, ramp, name, tolerance=DEFAULT):
+    """One ramp at a pair of Vref codes: each slicer's pad levels, decisions and Vref."""
     vdd, vddq = setup["vdd"], setup["vddq"]
     lines = []
     for prefix, code in zip(("vcode_r", "vcode_f"), codes):
@@ -257,46 +325,95 @@ def ramp_run(session, setup, codes, ramp, name):
     first = SETTLE - STROBE_PERIOD / 2
     lines += [f"alter vpad_base dc = {base:.6f}",
               f"alter @vpad_ramp[pulse] = [ 0 {span:.6f} {first:.6e} {duration:.6e} 1e-12 1 2 ]",
-              f"tran 5p {ramp.stop + FALL_LATENCY + STROBE_PERIOD / 2:.6e} 0 50p",
+              f"option reltol={tolerance.reltol:g}",
+              f"tran 5p {ramp.stop + FALL_LATENCY + STROBE_PERIOD / 2:.6e} 0 {tolerance.max_step:.4g}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata {name}.txt {' '.join(VECTORS)}", "destroy all"]
     session.command(lines)
     return read_record(session.folder / f"{name}.txt", vdd, SETTLE - STROBE_PERIOD, ramp.stop)
 
 
-def find_thresholds(session, setup, codes, centre, half_span, count, name, max_ramps=6):
-    """Pad thresholds of both slicers at a pair of codes, with each slicer's Vref.
+def find_thresholds(session, setup, codes, centres, half_span, count, name, tolerance=DEFAULT, guard=0.0,
+                    max_ramps=6):
+    """Pad thresholds of both slicers at a pair of codes, each with its Vref and its ramp.
 
-    The first ramp is centred on centre. A slicer whose decisions were all alike gets a ramp
-    of its own one span further up or down, until every flip lies inside a ramp. A slicer that
-    reads all ones on one ramp and all zeros on the next flips where the two meet, a little
-    differently on each approach, so its next ramp is centred there.
+    The first ramp is centred on the rise slicer's centre, and takes the fall slicer's flip
+    too where it lies inside. A slicer whose decisions were all alike gets a ramp of its own
+    one span further up or down, until every flip lies inside a ramp. A slicer that reads all
+    ones on one ramp and all zeros on the next flips where the two meet, a little differently
+    on each approach, so its next ramp is centred there. A flip within guard of the foot of
+    its ramp is measured again on a ramp centred on it.
     """
-    window = [centre, centre]
+    window = [float(centre) for centre in centres]
+    if len(window) != 2:
+        raise ValueError("one ramp centre for each of the two slicers")
     step = [0, 0]
     found = [None, None]
-    vref = [None, None]
     ramps = 0
     while None in found:
         if ramps == max_ramps:
-            raise ngspice.SimulationError(f"{name}: no flip within {max_ramps} ramps of {centre * 1e3:.1f} mV")
+            raise ngspice.SimulationError(f"{name}: no flip within {max_ramps} ramps of "
+                                          f"{centres[0] * 1e3:.1f} and {centres[1] * 1e3:.1f} mV")
         middle = window[found.index(None)]
         ramp = Ramp(middle - half_span, middle + half_span, count)
-        records, levels = ramp_run(session, setup, codes, ramp, f"{name}_{ramps}")
+        records = ramp_run(session, setup, codes, ramp, f"{name}_{ramps}", tolerance)
         ramps += 1
         for edge in (0, 1):
             if found[edge] is not None:
                 continue
-            vref[edge] = levels[edge]
             try:
-                found[edge] = flip_level(*records[edge])
+                threshold = flip_level(records[edge].levels, records[edge].bits)
             except OutsideRamp as outside:
                 if window[edge] == middle:
                     direction = 1 if outside.above else -1
                     size = 1 if step[edge] == -direction else 2
                     window[edge] = middle + direction * size * half_span
                     step[edge] = direction
-    return found, vref, ramps
+                continue
+            # The pad sits at the foot of the ramp from the operating point on, while Vref
+            # is still settling, so a flip there can follow decisions made at the threshold.
+            if threshold.level_v - ramp.low_v < guard:
+                window[edge] = threshold.level_v
+                step[edge] = 0
+                continue
+            found[edge] = Reading(threshold, vref_at(records[edge], threshold.level_v), ramp)
+    return found, ramps
+
+
+def tighter_moves(session, setup, codes, readings, name, tolerance=TIGHTER, margin=MOVE_MARGIN):
+    """Signed move of each threshold when its ramp is run again at a tighter tolerance.
+
+    Each ramp that held a flip is repeated only up to margin above the highest flip on it, which
+    drives the pad exactly as before until then. A flip that leaves that part of the ramp has
+    moved by more than any limit the check is meant for, and fails.
+    """
+    moves = [None, None]
+    runs = 0
+    for ramp in dict.fromkeys(reading.ramp for reading in readings):
+        edges = [edge for edge in (0, 1) if readings[edge].ramp == ramp]
+        cut = ramp.cut(max(readings[edge].threshold.level_v for edge in edges) + margin)
+        records = ramp_run(session, setup, codes, cut, f"{name}_{runs}", tolerance)
+        runs += 1
+        for edge in edges:
+            try:
+                level = flip_level(records[edge].levels, records[edge].bits).level_v
+            except OutsideRamp as outside:
+                raise ValueError(f"{name}: at reltol {tolerance.reltol:g} and a {tolerance.max_step * 1e12:g} ps step "
+                                 f"the {('rise', 'fall')[edge]} slicer reads all {0 if outside.above else 1}s "
+                                 f"up to {cut.high_v * 1e3:.2f} mV") from None
+            moves[edge] = level - readings[edge].threshold.level_v
+    return moves, runs
+
+
+def unconverged(moves, limit=MOVE_LIMIT):
+    """A complaint when a tighter run moved a threshold by limit or more, else None."""
+    if len(moves) != 2 or not all(math.isfinite(move) for move in moves):
+        raise ValueError("one finite move for each of the two slicers")
+    worst = max(range(2), key=lambda edge: abs(moves[edge]))
+    if abs(moves[worst]) < limit:
+        return None
+    return (f"the {('rise', 'fall')[worst]} threshold moved by {moves[worst] * 1e3:+.2f} mV in the tighter run, "
+            f"{limit * 1e3:.2f} mV or more: the trained ramps are not converged")
 
 
 # TRAINING ON THE MODEL
@@ -364,23 +481,33 @@ def worst_distance(thresholds, centres):
 
 # RUN
 UNTRAINED_RAMP = (0.032, 33)    # half span and decisions: 2 mV a decision
-TRAINED_RAMP = (0.006, 25)      # 0.5 mV a decision
+TRAINED_RAMP = (0.006, 49)      # 0.25 mV a decision, so that the tighter run can show a move under 0.5 mV
+GUARD = 1e-3                    # a trained flip this close to the foot of its ramp is measured again
 
 
 def run(setup, folder):
-    """Offsets at the middle code, training on the model, thresholds at the trained codes."""
+    """Offsets at the middle code, training on the model, thresholds at the trained codes.
+
+    Returns the figures and a complaint when the tighter run moved a trained threshold too far.
+    """
     folder = Path(folder) / "offset"
     vddq = setup["vddq"]
+    cpu = {}
     with Session("MURVA slicer offset", offset_deck(), folder, "offset", setup, levels=["rx_slice"]) as session:
-        untrained, vref, ramps = find_thresholds(session, setup, (CENTRE_CODE, CENTRE_CODE), vddq - 0.2,
-                                                 *UNTRAINED_RAMP, "untrained")
-        offsets = [untrained[edge].level_v - vref[edge] for edge in (0, 1)]
+        untrained, ramps = find_thresholds(session, setup, (CENTRE_CODE, CENTRE_CODE), (vddq - 0.2,) * 2,
+                                           *UNTRAINED_RAMP, "untrained", DEFAULT)
+        offsets = [reading.threshold.level_v - reading.vref_v for reading in untrained]
+        cpu["untrained"] = session.cpu_seconds()
 
         training = train(setup["name"], offsets)
 
-        trained, trained_vref, more = find_thresholds(session, setup, training.codes, np.mean(training.centres),
-                                                      *TRAINED_RAMP, "trained")
-    worst, signed = worst_distance([trained[edge].level_v for edge in (0, 1)], training.centres)
+        trained, more = find_thresholds(session, setup, training.codes, (np.mean(training.centres),) * 2,
+                                        *TRAINED_RAMP, "trained", TIGHT, guard=GUARD)
+        ramps += more
+        cpu["trained"] = session.cpu_seconds() - cpu["untrained"]
+        moves, tighter = tighter_moves(session, setup, training.codes, trained, "tighter")
+        cpu["tighter"] = session.cpu_seconds() - cpu["untrained"] - cpu["trained"]
+    worst, signed = worst_distance([reading.threshold.level_v for reading in trained], training.centres)
     figures = {
         "offset_mv": worst * 1e3,
         "offset_rise_mv": offsets[0] * 1e3,
@@ -391,15 +518,25 @@ def run(setup, folder):
         "vref_code_fall": training.codes[1],
         "eye_centre_rise_mv": (vddq - training.centres[0]) * 1e3,
         "eye_centre_fall_mv": (vddq - training.centres[1]) * 1e3,
-        "vref_rise_mv": (vddq - trained_vref[0]) * 1e3,
-        "vref_fall_mv": (vddq - trained_vref[1]) * 1e3,
+        "vref_untrained_rise_mv": (vddq - untrained[0].vref_v) * 1e3,
+        "vref_untrained_fall_mv": (vddq - untrained[1].vref_v) * 1e3,
+        "vref_rise_mv": (vddq - trained[0].vref_v) * 1e3,
+        "vref_fall_mv": (vddq - trained[1].vref_v) * 1e3,
         # offsets move with the input level, so they are read again at the trained codes
-        "offset_trained_rise_mv": (trained[0].level_v - trained_vref[0]) * 1e3,
-        "offset_trained_fall_mv": (trained[1].level_v - trained_vref[1]) * 1e3,
+        "offset_trained_rise_mv": (trained[0].threshold.level_v - trained[0].vref_v) * 1e3,
+        "offset_trained_fall_mv": (trained[1].threshold.level_v - trained[1].vref_v) * 1e3,
         "trained_delay_code": training.delay_code,
         "trained_polarity": training.polarity,
         "drive_code": training.drive_code,
-        "decision_band_mv": max(result.band_v for result in untrained + trained) * 1e3,
-        "ramps": ramps + more,
+        "decision_band_mv": max(reading.threshold.band_v for reading in untrained + trained) * 1e3,
+        "tighter_move_mv": max(abs(move) for move in moves) * 1e3,
+        "tighter_move_rise_mv": moves[0] * 1e3,
+        "tighter_move_fall_mv": moves[1] * 1e3,
+        "ramps": ramps,
+        "tighter_ramps": tighter,
+        "cpu_untrained_s": cpu["untrained"],
+        "cpu_trained_s": cpu["trained"],
+        "cpu_tighter_s": cpu["tighter"],
+        "cpu_s": sum(cpu.values()) + sum(resource.getrusage(resource.RUSAGE_SELF)[:2]),
     }
-    return figures
+    return figures, unconverged(moves)

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import pathlib
 
@@ -7,6 +8,7 @@ import pytest
 from murva import offset
 
 CASES = pathlib.Path(__file__).parent / "cases"
+BENCH = pathlib.Path(__file__).parent.parent / "benches" / "offset.py"
 PERIOD = offset.STROBE_PERIOD
 VDD = 1.8
 FIRST = 0.5e-9
@@ -25,13 +27,15 @@ def trapezoid(time, starts, width, edge, low, high):
     return values
 
 
-def record(rise, fall, count=10, low=1.59, invert=False):
+def record(rise, fall, count=10, low=1.59, invert=False, creep=0.0, kick=0.0):
     """Time and the seven vectors of a ramp record whose slicers flip at rise and fall.
 
     The pad is held at a level around each clock edge, rise edges at low + k * STEP and
     fall edges SPLIT above that, so a slicer read on the other's edge is 20 mV off. Each
     output holds its decision for one period from just after the clk_b rise that follows its
-    own edge: half a period after a clk rise, and a whole period after a clk_b rise.
+    own edge: half a period after a clk rise, and a whole period after a clk_b rise. Vref
+    starts at 1.6 V (rise) and 1.596 V (fall), falls by creep over the record, and jumps
+    by kick for 300 ps from 10 ps after every clock edge of either phase.
     """
     time = np.arange(0, FIRST + (count + 3) * PERIOD, 5e-12)
     clk_edges = FIRST + np.arange(count + 3) * PERIOD
@@ -52,8 +56,14 @@ def record(rise, fall, count=10, low=1.59, invert=False):
         decided = (levels > threshold) != invert
         starts = [edge + delay for edge, bit in zip(edges, decided) if bit]
         outputs.append(trapezoid(time, starts, PERIOD - 50e-12, 50e-12, 0, VDD))
-    vref = np.full_like(time, 1.6)
+    vref = 1.6 - creep * time / time[-1]
+    vref += kick * trapezoid(time, np.sort(np.concatenate([clk_edges, clk_b_edges])) + 10e-12, 300e-12, 1e-12, 0, 1)
     return time, [pad, clk, clk_b, outputs[0], outputs[1], vref, vref - 0.004]
+
+
+def vref_when(time, when, creep):
+    """Vref of the rise slicer at a time, for a record of record(..., creep=creep)."""
+    return 1.6 - creep * when / time[-1]
 
 
 def write_record(path, time, vectors, names=offset.VECTORS):
@@ -70,56 +80,98 @@ def window(count=10):
 def test_record_gives_each_slicer_its_own_threshold(tmp_path):
     path = tmp_path / "record.txt"
     write_record(path, *record(rise=1.6031, fall=1.6149))
-    (rise, fall), vref = offset.read_record(path, VDD, *window())
-    assert offset.flip_level(*rise).level_v == pytest.approx(1.603, abs=0.5e-3)
-    assert offset.flip_level(*fall).level_v == pytest.approx(1.615, abs=0.5e-3)
-    assert len(rise[0]) == 10
-    assert vref == pytest.approx([1.6, 1.596])
+    rise, fall = offset.read_record(path, VDD, *window())
+    assert offset.flip_level(rise.levels, rise.bits).level_v == pytest.approx(1.603, abs=0.5e-3)
+    assert offset.flip_level(fall.levels, fall.bits).level_v == pytest.approx(1.615, abs=0.5e-3)
+    assert len(rise.levels) == 10
+    assert rise.vref == pytest.approx(np.full(10, 1.6))
+    assert fall.vref == pytest.approx(np.full(9, 1.596))
 
 
 def test_record_with_fall_below_rise(tmp_path):
     path = tmp_path / "record.txt"
     write_record(path, *record(rise=1.6069, fall=1.6131))
-    (rise, fall), _ = offset.read_record(path, VDD, *window())
-    assert offset.flip_level(*rise).level_v == pytest.approx(1.607, abs=0.5e-3)
-    assert offset.flip_level(*fall).level_v == pytest.approx(1.613, abs=0.5e-3)
+    rise, fall = offset.read_record(path, VDD, *window())
+    assert offset.flip_level(rise.levels, rise.bits).level_v == pytest.approx(1.607, abs=0.5e-3)
+    assert offset.flip_level(fall.levels, fall.bits).level_v == pytest.approx(1.613, abs=0.5e-3)
 
 
 def test_decisions_follow_their_own_clock():
     time, vectors = record(rise=1.6031, fall=1.6149)
-    pad, clk, clk_b, q_r, q_f = ((time, values) for values in vectors[:5])
+    pad, clk, clk_b, q_r, q_f, vref_r, vref_f = ((time, values) for values in vectors)
     start, stop = window()
-    levels, bits = offset.decisions(pad, clk, q_r, VDD, start, stop, offset.RISE_LATENCY)
+    levels, bits, _ = offset.decisions(pad, vref_r, clk, q_r, VDD, start, stop, offset.RISE_LATENCY)
     assert levels == pytest.approx(1.59 + np.arange(10) * STEP)
     assert list(bits) == [0] * 7 + [1] * 3
-    levels, bits = offset.decisions(pad, clk_b, q_f, VDD, start, stop, offset.FALL_LATENCY)
+    levels, bits, _ = offset.decisions(pad, vref_f, clk_b, q_f, VDD, start, stop, offset.FALL_LATENCY)
     assert levels == pytest.approx(1.61 + np.arange(9) * STEP)
     assert list(bits) == [0] * 3 + [1] * 6
     # the fall output read on the rise clock puts the fall flip 18 mV low
-    levels, bits = offset.decisions(pad, clk, q_f, VDD, start, stop, offset.FALL_LATENCY)
+    levels, bits, _ = offset.decisions(pad, vref_f, clk, q_f, VDD, start, stop, offset.FALL_LATENCY)
     assert offset.flip_level(levels, bits).level_v == pytest.approx(1.597, abs=0.5e-3)
 
 
 def test_output_read_a_period_late_is_a_step_low():
     time, vectors = record(rise=1.6031, fall=1.6149)
-    pad, clk, _, q_r, _ = ((time, values) for values in vectors[:5])
-    levels, bits = offset.decisions(pad, clk, q_r, VDD, *window(), latency=2 * PERIOD)
+    pad, clk, _, q_r, _, vref_r, _ = ((time, values) for values in vectors)
+    levels, bits, _ = offset.decisions(pad, vref_r, clk, q_r, VDD, *window(), latency=2 * PERIOD)
     assert offset.flip_level(levels, bits).level_v == pytest.approx(1.601, abs=0.5e-3)
 
 
 def test_fall_output_read_after_one_latch_is_a_step_high():
     time, vectors = record(rise=1.6031, fall=1.6149)
-    pad, _, clk_b, _, q_f = ((time, values) for values in vectors[:5])
-    levels, bits = offset.decisions(pad, clk_b, q_f, VDD, *window(), latency=PERIOD)
+    pad, _, clk_b, _, q_f, _, vref_f = ((time, values) for values in vectors)
+    levels, bits, _ = offset.decisions(pad, vref_f, clk_b, q_f, VDD, *window(), latency=PERIOD)
     assert offset.flip_level(levels, bits).level_v == pytest.approx(1.617, abs=0.5e-3)
 
 
 def test_inverted_output_fails(tmp_path):
     path = tmp_path / "record.txt"
     write_record(path, *record(rise=1.6031, fall=1.6149, invert=True))
-    (rise, _), _ = offset.read_record(path, VDD, *window())
+    rise, _ = offset.read_record(path, VDD, *window())
     with pytest.raises(ValueError, match="inverted"):
-        offset.flip_level(*rise)
+        offset.flip_level(rise.levels, rise.bits)
+
+
+# VREF DURING THE RAMP
+def test_vref_is_read_at_the_flip_not_at_the_start(tmp_path):
+    time, vectors = record(rise=1.6031, fall=1.6229, creep=2e-3, kick=3e-3)
+    path = tmp_path / "record.txt"
+    write_record(path, time, vectors)
+    rise, fall = offset.read_record(path, VDD, *window())
+    read_at = FIRST + 30e-12 - offset.LEAD       # clock crossing, less the lead
+    for slicer, flip, first, last, start in ((rise, 1.603, 6, 7, 1.6), (fall, 1.623, 6, 7, 1.596)):
+        threshold = offset.flip_level(slicer.levels, slicer.bits).level_v
+        assert threshold == pytest.approx(flip, abs=1e-6)
+        middle = read_at + (first + last) / 2 * PERIOD + (0 if slicer is rise else PERIOD / 2)
+        expected = start - 2e-3 * middle / time[-1]
+        # about 1.2 mV below the record's first point, and clear of the kickback
+        assert start - expected > 1e-3
+        assert offset.vref_at(slicer, threshold) == pytest.approx(expected, abs=0.03e-3)
+
+
+def test_vref_at_interpolates_between_the_decisions_around_the_flip():
+    levels = 1.59 + np.arange(20) * 1e-3
+    vref = 1.6 - np.arange(20) * 0.1e-3
+    record_ = offset.Decisions(levels, (levels > 1.6004).astype(int), vref)
+    assert offset.vref_at(record_, 1.6005) == pytest.approx(1.59895, abs=1e-9)
+    assert offset.vref_at(record_, 1.59) == pytest.approx(1.6, abs=1e-9)
+    order = np.arange(20)[::-1]
+    reversed_ = offset.Decisions(levels[order], record_.bits[order], vref[order])
+    assert offset.vref_at(reversed_, 1.6005) == pytest.approx(1.59895, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, vref, level", [
+    ([1.6, 1.601, 1.602], [1.6, 1.6, 1.6], 1.6025),
+    ([1.6, 1.601, 1.602], [1.6, 1.6, 1.6], 1.5995),
+    ([1.6, 1.601, 1.602], [1.6, 1.6], 1.6005),
+    ([1.6, 1.601, 1.602], [1.6, math.nan, 1.6], 1.6005),
+    ([1.6, 1.601, 1.602], [1.6, 1.6, 1.6], math.nan),
+    ([1.6], [1.6], 1.6),
+])
+def test_vref_at_refuses_bad_input(levels, vref, level):
+    with pytest.raises(ValueError):
+        offset.vref_at(offset.Decisions(np.array(levels), np.zeros(len(levels), dtype=int), np.array(vref)), level)
 
 
 def test_missing_record_fails(tmp_path):
@@ -143,6 +195,16 @@ def test_record_cut_short_fails(tmp_path):
     path = tmp_path / "record.txt"
     write_record(path, time[keep], [values[keep] for values in vectors])
     with pytest.raises(ValueError, match="covers"):
+        offset.read_record(path, VDD, *window())
+
+
+def test_record_without_a_vref_fails(tmp_path):
+    time, vectors = record(rise=1.6031, fall=1.6149)
+    names = list(offset.VECTORS)
+    del names[6], vectors[6]
+    path = tmp_path / "record.txt"
+    write_record(path, time, vectors, names)
+    with pytest.raises(ValueError, match="vref_f"):
         offset.read_record(path, VDD, *window())
 
 
@@ -260,16 +322,23 @@ def test_search_moves_each_slicer_to_its_own_ramp(monkeypatch):
     flips = (1.6155, 1.5905)     # rise above the first ramp, fall below it
     runs = []
 
-    def fake_ramp(session, setup, codes, ramp, name):
+    def fake_ramp(session, setup, codes, ramp, name, tolerance):
         runs.append((ramp.low_v, ramp.high_v))
         levels = np.linspace(ramp.low_v, ramp.high_v, ramp.count)
-        return [(levels, (levels > flip).astype(int)) for flip in flips], [1.6, 1.6]
+        # Vref creeps 1 mV up over each ramp on the rise slicer and 1 mV down on the fall one
+        creep = np.linspace(0, 1e-3, ramp.count)
+        return [offset.Decisions(levels, (levels > flip).astype(int), vref)
+                for flip, vref in zip(flips, (1.6 + creep, 1.59 - creep))]
 
     monkeypatch.setattr(offset, "ramp_run", fake_ramp)
-    found, vref, ramps = offset.find_thresholds(None, {}, (45, 45), 1.6, 0.006, 25, "search")
+    found, ramps = offset.find_thresholds(None, {}, (45, 45), (1.6, 1.6), 0.006, 25, "search")
     assert ramps == 3
     assert runs == [pytest.approx(pair) for pair in ((1.594, 1.606), (1.606, 1.618), (1.582, 1.594))]
-    assert [result.level_v for result in found] == pytest.approx(flips, abs=0.26e-3)
+    assert [reading.threshold.level_v for reading in found] == pytest.approx(flips, abs=0.26e-3)
+    assert [reading.ramp.low_v for reading in found] == pytest.approx([1.606, 1.582])
+    # each Vref is read where its own ramp passes the flip
+    assert found[0].vref_v == pytest.approx(1.6 + (1.6155 - 1.606) / 0.012 * 1e-3, abs=0.03e-3)
+    assert found[1].vref_v == pytest.approx(1.59 - (1.5905 - 1.582) / 0.012 * 1e-3, abs=0.03e-3)
 
 
 def test_search_centres_on_the_meeting_edge_after_a_reversal(monkeypatch):
@@ -277,7 +346,7 @@ def test_search_centres_on_the_meeting_edge_after_a_reversal(monkeypatch):
     # starts 0.8 mV below that and all zeros on one that ends 0.8 mV above it.
     runs = []
 
-    def fake_ramp(session, setup, codes, ramp, name):
+    def fake_ramp(session, setup, codes, ramp, name, tolerance):
         runs.append((ramp.low_v, ramp.high_v))
         levels = np.linspace(ramp.low_v, ramp.high_v, ramp.count)
         if ramp.low_v > 1.599:
@@ -286,23 +355,162 @@ def test_search_centres_on_the_meeting_edge_after_a_reversal(monkeypatch):
             fall = 1.6015
         else:
             fall = 1.5998
-        return [(levels, (levels > 1.6025).astype(int)), (levels, (levels > fall).astype(int))], [1.6, 1.6]
+        vref = np.full(ramp.count, 1.6)
+        return [offset.Decisions(levels, (levels > 1.6025).astype(int), vref),
+                offset.Decisions(levels, (levels > fall).astype(int), vref)]
 
     monkeypatch.setattr(offset, "ramp_run", fake_ramp)
-    found, vref, ramps = offset.find_thresholds(None, {}, (45, 45), 1.6052, 0.006, 25, "search")
+    found, ramps = offset.find_thresholds(None, {}, (45, 45), (1.6052, 1.6052), 0.006, 25, "search")
     assert ramps == 3
     assert runs == [pytest.approx(pair) for pair in ((1.5992, 1.6112), (1.5872, 1.5992), (1.5932, 1.6052))]
-    assert [result.level_v for result in found] == pytest.approx((1.6025, 1.5998), abs=0.26e-3)
+    assert [reading.threshold.level_v for reading in found] == pytest.approx((1.6025, 1.5998), abs=0.26e-3)
 
 
 def test_search_gives_up_when_no_ramp_flips(monkeypatch):
-    def fake_ramp(session, setup, codes, ramp, name):
+    def fake_ramp(session, setup, codes, ramp, name, tolerance):
         levels = np.linspace(ramp.low_v, ramp.high_v, ramp.count)
-        return [(levels, np.zeros(ramp.count, dtype=int))] * 2, [1.6, 1.6]
+        return [offset.Decisions(levels, np.zeros(ramp.count, dtype=int), np.full(ramp.count, 1.6))] * 2
 
     monkeypatch.setattr(offset, "ramp_run", fake_ramp)
     with pytest.raises(Exception, match="no flip"):
-        offset.find_thresholds(None, {}, (45, 45), 1.6, 0.006, 25, "search")
+        offset.find_thresholds(None, {}, (45, 45), (1.6, 1.6), 0.006, 25, "search")
+
+
+# TIGHTER RUN
+def test_cut_ramp_keeps_the_levels_up_to_the_cut():
+    ramp = offset.Ramp(1.594, 1.606, 49)
+    cut = ramp.cut(1.6)
+    assert cut.count == 25 and cut.high_v == pytest.approx(1.6)
+    assert cut.step_v == pytest.approx(ramp.step_v)
+    assert ramp.cut(1.60001).count == 26
+    assert ramp.cut(1.7) == ramp
+    assert ramp.cut(1.5).count == 4
+
+
+def tolerance_ramps(flips, runs):
+    """A ramp_run stand-in whose slicers flip at flips[tolerance], logging each run."""
+    def fake_ramp(session, setup, codes, ramp, name, tolerance):
+        runs.append((ramp, tolerance))
+        levels = ramp.low_v + np.arange(ramp.count) * ramp.step_v
+        return [offset.Decisions(levels, (levels > flip).astype(int), np.full(ramp.count, 1.6))
+                for flip in flips[tolerance]]
+    return fake_ramp
+
+
+def test_tighter_run_gives_each_move_with_its_sign(monkeypatch):
+    runs = []
+    flips = {offset.TIGHT: (1.6021, 1.5987), offset.TIGHTER: (1.6024, 1.5979)}
+    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps(flips, runs))
+    found, _ = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT)
+    moves, count = offset.tighter_moves(None, {}, (40, 41), found, "tighter")
+    assert moves == pytest.approx([0.25e-3, -0.75e-3], abs=1e-9)
+    assert count == 1 and len(runs) == 2
+    assert [tolerance for _, tolerance in runs] == [offset.TIGHT, offset.TIGHTER]
+    # the tighter run repeats the ramp up to 0.75 mV above the higher flip
+    assert runs[1][0] == offset.Ramp(1.594, pytest.approx(1.603), 37)
+
+
+def test_tighter_run_repeats_each_slicer_on_its_own_ramp(monkeypatch):
+    runs = []
+    flips = {offset.TIGHT: (1.6081, 1.5987), offset.TIGHTER: (1.6082, 1.5986)}
+    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps(flips, runs))
+    found, _ = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT)
+    moves, count = offset.tighter_moves(None, {}, (40, 41), found, "tighter")
+    assert count == 2
+    assert sorted(ramp.low_v for ramp, tolerance in runs if tolerance == offset.TIGHTER) == pytest.approx([1.594, 1.606])
+    assert moves == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_tighter_run_that_loses_the_flip_fails(monkeypatch):
+    flips = {offset.TIGHT: (1.6021, 1.5987), offset.TIGHTER: (1.6021, 1.6071)}
+    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps(flips, []))
+    found, _ = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT)
+    with pytest.raises(ValueError, match="fall slicer reads all 0s"):
+        offset.tighter_moves(None, {}, (40, 41), found, "tighter")
+
+
+def test_flip_at_the_foot_of_a_ramp_is_measured_again_around_it(monkeypatch):
+    runs = []
+
+    def fake_ramp(session, setup, codes, ramp, name, tolerance):
+        runs.append((ramp.low_v, ramp.high_v))
+        levels = ramp.low_v + np.arange(ramp.count) * ramp.step_v
+        return [offset.Decisions(levels, (levels > flip).astype(int), np.full(ramp.count, 1.6))
+                for flip in (1.5946, 1.6031)]
+
+    monkeypatch.setattr(offset, "ramp_run", fake_ramp)
+    found, ramps = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT,
+                                          guard=1e-3)
+    assert ramps == 2
+    assert runs[1] == pytest.approx((1.594625 - 0.006, 1.594625 + 0.006))
+    assert [reading.threshold.level_v for reading in found] == pytest.approx((1.5946, 1.6031), abs=0.13e-3)
+    assert found[0].ramp.low_v == pytest.approx(1.588625)
+    assert found[1].ramp.low_v == pytest.approx(1.594)
+
+    # without the guard the first ramp's reading stands
+    found, ramps = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT)
+    assert ramps == 1 and found[0].ramp.low_v == pytest.approx(1.594)
+
+
+class RecordingSession:
+    """Takes the control lines of one ramp and answers with a synthetic record."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.lines = []
+
+    def command(self, lines):
+        self.lines += lines
+        time, vectors = record(rise=1.6031, fall=1.6149, count=16)
+        write_record(self.folder / "ramp.txt", time, vectors)
+
+
+@pytest.mark.parametrize("tolerance, reltol, step", [
+    (offset.DEFAULT, "reltol=0.001", "5e-11"), (offset.TIGHT, "reltol=0.0001", "5e-12"),
+    (offset.TIGHTER, "reltol=1e-05", "2.5e-12")])
+def test_ramp_runs_at_its_tolerance(tmp_path, tolerance, reltol, step):
+    session = RecordingSession(tmp_path)
+    offset.ramp_run(session, {"vdd": VDD, "vddq": VDD}, (45, 45), offset.Ramp(1.594, 1.606, 8), "ramp", tolerance)
+    option = [line for line in session.lines if line.startswith("option reltol")]
+    tran = [line.split() for line in session.lines if line.startswith("tran ")]
+    assert option == [f"option {reltol}"]
+    assert len(tran) == 1 and tran[0][-1] == step
+    assert session.lines.index(option[0]) < session.lines.index(" ".join(tran[0]))
+
+
+@pytest.mark.parametrize("moves, edge", [
+    ((0.3e-3, -0.6e-3), "fall"), ((-0.6e-3, 0.3e-3), "rise"), ((0.5e-3, 0.0), "rise"), ((0.0, -0.5e-3), "fall")])
+def test_a_move_of_half_a_millivolt_is_refused(moves, edge):
+    complaint = offset.unconverged(moves)
+    assert complaint is not None and complaint.startswith(f"the {edge} threshold")
+
+
+@pytest.mark.parametrize("moves", [(0.0, 0.0), (0.25e-3, -0.25e-3), (-0.49e-3, 0.3e-3)])
+def test_a_move_under_half_a_millivolt_passes(moves):
+    assert offset.unconverged(moves) is None
+
+
+@pytest.mark.parametrize("moves", [(0.1e-3,), (0.1e-3, math.nan), (None, 0.0)])
+def test_a_missing_move_fails(moves):
+    with pytest.raises((ValueError, TypeError)):
+        offset.unconverged(moves)
+
+
+def bench_main(monkeypatch, result):
+    spec = importlib.util.spec_from_file_location("offset_bench", BENCH)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    monkeypatch.setattr(bench.ngspice, "corner", lambda: {"folder": pathlib.Path(".")})
+    monkeypatch.setattr(bench.offset, "run", lambda setup, folder: result)
+    return bench.main()
+
+
+def test_bench_prints_the_move_and_fails_on_a_complaint(monkeypatch, capsys):
+    figures = {"offset_mv": 4.5, "tighter_move_mv": 0.5}
+    assert bench_main(monkeypatch, (figures, "the fall threshold moved by +0.50 mV")) == 1
+    printed = capsys.readouterr()
+    assert "tighter_move_mv = 0.5" in printed.out and "moved by +0.50 mV" in printed.err
+    assert bench_main(monkeypatch, ({"offset_mv": 4.5, "tighter_move_mv": 0.25}, None)) == 0
 
 
 # TRAINING ON THE MODEL
