@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
@@ -160,12 +161,33 @@ FIRST_EDGE = 0.5e-9
 SETTLE = FIRST_EDGE + 4 * STROBE_PERIOD     # dividers out of reset before the ramp starts
 
 
+def first_rank_slice():
+    """rx_slice without its second rank of deserializers, as subcircuit rx_first_rank.
+
+    The second rank loads only the first rank's outputs, and it took about a fifth of each
+    time point. Devices after the slicers are the only ones removed, so the rest draw the same
+    mismatch as in the whole slice.
+    """
+    text = (ngspice.LEVELS / "rx_slice.spice").read_text()
+    lines = text.splitlines()
+    kept = [line for line in lines if not re.match(r"xdes_(re|rl|fe|fl)\s", line, re.I)]
+    if len(lines) - len(kept) != 4:
+        raise ValueError(f"rx_slice.spice: {len(lines) - len(kept)} second-rank deserializers, not 4")
+    text = "\n".join(kept)
+    for old, new in ((".subckt rx_slice ", ".subckt rx_first_rank "), (".ends rx_slice", ".ends rx_first_rank")):
+        if text.count(old) != 1:
+            raise ValueError(f"rx_slice.spice: no single '{old.strip()}'")
+        text = text.replace(old, new)
+    return text
+
+
 def offset_deck():
-    """rx_slice with its pad ramped through 50 ohm against its own termination.
+    """The receive slice with its pad ramped through 50 ohm against its own termination.
 
     The strobe clocks come from bench sources through 50 ohm with 60 ps edges, and strobe/2
-    and strobe/4 from two clock_divider cells released from reset, so the deserializers load
-    the slicers as they do in the lane. Codes and the ramp are set by alter before each run.
+    and strobe/4 from two clock_divider cells released from reset, so the first rank of
+    deserializers loads the slicers as in the lane. Codes and the ramp are set by alter
+    before each run.
     """
     half = STROBE_PERIOD / 2
     high = half - CLOCK_EDGE
@@ -186,10 +208,13 @@ def offset_deck():
     lines += ["* PAD", "vpad_base pad_base 0 {vddq-0.4}",
               f"vpad_ramp pad_drive pad_base pulse(0 0 {SETTLE} {STROBE_PERIOD} 1p 1 2)",
               "rpad pad_drive dq 50", "vodt odt_en_b 0 0"]
+    # strobe/4 drives nothing here. Its divider stays ahead of the slice because removing it
+    # would change the mismatch that every device of the slice draws.
     lines += ["* RECEIVER",
               f"xrx dq odt_en_b {bus('vcode_r', 7)} {bus('vcode_f', 7)} clk clk_b s2 s2_b s4 s4_b "
-              f"{bus('rxd', 8)} vdd_rx vddq_rx 0 rx_slice",
-              ".nodeset v(xrx.xslicer.rise_q)=0 v(xrx.xslicer.fall_q)=0"]
+              f"{bus('rxd', 8)} vdd_rx vddq_rx 0 rx_first_rank",
+              ".nodeset v(xrx.xslicer.rise_q)=0 v(xrx.xslicer.fall_q)=0",
+              first_rank_slice()]
     return "\n".join(lines)
 
 
@@ -273,12 +298,13 @@ class Tolerance(NamedTuple):
 
 
 # A slow ramp at the default reltol and a 50 ps step limit gave bands of mixed decisions up
-# to 5.5 mV wide at the trained codes, spaced by the strobe/4 period, where the same ramp at
-# reltol 1e-4 and a 5 ps limit flipped cleanly. The untrained ramps only choose the codes, so
-# they stay at the default. TIGHTER is a decade of reltol and half the step beyond TIGHT.
+# to 5.5 mV wide at the trained codes, spaced by the strobe/4 period. At reltol 1e-4 and a
+# 5 ps limit the flips were clean but still moved by up to 0.5 mV at reltol 1e-5, which costs
+# no more at the same step. The untrained ramps only choose the codes, so they stay at the
+# default. TIGHTER is a decade of reltol and half the step beyond TIGHT.
 DEFAULT = Tolerance(1e-3, 50e-12)
-TIGHT = Tolerance(1e-4, 5e-12)
-TIGHTER = Tolerance(1e-5, 2.5e-12)
+TIGHT = Tolerance(1e-5, 5e-12)
+TIGHTER = Tolerance(1e-6, 2.5e-12)
 MOVE_LIMIT = 0.5e-3         # largest move of a trained threshold from TIGHT to TIGHTER
 MOVE_MARGIN = 0.75e-3       # the TIGHTER run ends this far above the highest flip it repeats
 
@@ -482,7 +508,7 @@ def worst_distance(thresholds, centres):
 # RUN
 UNTRAINED_RAMP = (0.032, 33)    # half span and decisions: 2 mV a decision
 TRAINED_RAMP = (0.006, 49)      # 0.25 mV a decision, so that the tighter run can show a move under 0.5 mV
-GUARD = 1e-3                    # a trained flip this close to the foot of its ramp is measured again
+GUARD = 2e-3                    # a trained flip this close to the foot of its ramp is measured again
 
 
 def run(setup, folder):
@@ -493,7 +519,7 @@ def run(setup, folder):
     folder = Path(folder) / "offset"
     vddq = setup["vddq"]
     cpu = {}
-    with Session("MURVA slicer offset", offset_deck(), folder, "offset", setup, levels=["rx_slice"]) as session:
+    with Session("MURVA slicer offset", offset_deck(), folder, "offset", setup) as session:
         untrained, ramps = find_thresholds(session, setup, (CENTRE_CODE, CENTRE_CODE), (vddq - 0.2,) * 2,
                                            *UNTRAINED_RAMP, "untrained", DEFAULT)
         offsets = [reading.threshold.level_v - reading.vref_v for reading in untrained]

@@ -214,6 +214,28 @@ def test_garbled_record_fails(name):
         offset.read_record(CASES / name, VDD, 0.0, 1e-9)
 
 
+# BENCH DECK
+def test_first_rank_slice_keeps_one_deserializer_a_slicer():
+    text = offset.first_rank_slice()
+    instances = [line.split()[0] for line in text.splitlines() if line.startswith(("x", "X"))]
+    assert [name for name in instances if name.startswith("xdes")] == ["xdes_r", "xdes_f"]
+    assert "xslicer" in instances and "xladder" in instances
+    assert text.count(".subckt rx_first_rank ") == 1 and text.count(".ends rx_first_rank") == 1
+    deck = offset.offset_deck().splitlines()
+    assert [line.split()[-1] for line in deck if line.startswith("xrx ")] == ["rx_first_rank"]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("xdes_fl ", "* xdes_fl "),
+    lambda text: text.replace(".ends rx_slice", ".ends"),
+])
+def test_first_rank_slice_refuses_a_changed_level(tmp_path, monkeypatch, edit):
+    (tmp_path / "rx_slice.spice").write_text(edit((offset.ngspice.LEVELS / "rx_slice.spice").read_text()))
+    monkeypatch.setattr(offset.ngspice, "LEVELS", tmp_path)
+    with pytest.raises(ValueError, match="rx_slice.spice"):
+        offset.first_rank_slice()
+
+
 # FLIP LEVEL
 def test_flip_level_between_last_zero_and_first_one():
     levels = 1.59 + np.arange(20) * 1e-3
@@ -440,7 +462,7 @@ def test_flip_at_the_foot_of_a_ramp_is_measured_again_around_it(monkeypatch):
 
     monkeypatch.setattr(offset, "ramp_run", fake_ramp)
     found, ramps = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT,
-                                          guard=1e-3)
+                                          guard=offset.GUARD)
     assert ramps == 2
     assert runs[1] == pytest.approx((1.594625 - 0.006, 1.594625 + 0.006))
     assert [reading.threshold.level_v for reading in found] == pytest.approx((1.5946, 1.6031), abs=0.13e-3)
@@ -450,6 +472,14 @@ def test_flip_at_the_foot_of_a_ramp_is_measured_again_around_it(monkeypatch):
     # without the guard the first ramp's reading stands
     found, ramps = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT)
     assert ramps == 1 and found[0].ramp.low_v == pytest.approx(1.594)
+
+
+@pytest.mark.parametrize("flip, ramps", [(1.5958, 2), (1.5962, 1)])
+def test_guard_holds_two_millivolts(monkeypatch, flip, ramps):
+    runs = []
+    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps({offset.TIGHT: (flip, 1.6031)}, runs))
+    offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT, guard=offset.GUARD)
+    assert len(runs) == ramps
 
 
 class RecordingSession:
@@ -466,8 +496,8 @@ class RecordingSession:
 
 
 @pytest.mark.parametrize("tolerance, reltol, step", [
-    (offset.DEFAULT, "reltol=0.001", "5e-11"), (offset.TIGHT, "reltol=0.0001", "5e-12"),
-    (offset.TIGHTER, "reltol=1e-05", "2.5e-12")])
+    (offset.DEFAULT, "reltol=0.001", "5e-11"), (offset.TIGHT, "reltol=1e-05", "5e-12"),
+    (offset.TIGHTER, "reltol=1e-06", "2.5e-12")])
 def test_ramp_runs_at_its_tolerance(tmp_path, tolerance, reltol, step):
     session = RecordingSession(tmp_path)
     offset.ramp_run(session, {"vdd": VDD, "vddq": VDD}, (45, 45), offset.Ramp(1.594, 1.606, 8), "ramp", tolerance)
@@ -476,6 +506,12 @@ def test_ramp_runs_at_its_tolerance(tmp_path, tolerance, reltol, step):
     assert option == [f"option {reltol}"]
     assert len(tran) == 1 and tran[0][-1] == step
     assert session.lines.index(option[0]) < session.lines.index(" ".join(tran[0]))
+
+
+def test_trained_and_tighter_tolerances():
+    assert offset.TIGHT.reltol <= 1e-4 and offset.TIGHT.max_step <= 5e-12
+    assert offset.TIGHTER.reltol <= offset.TIGHT.reltol / 10
+    assert offset.TIGHTER.max_step <= offset.TIGHT.max_step / 2
 
 
 @pytest.mark.parametrize("moves, edge", [
