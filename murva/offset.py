@@ -206,7 +206,8 @@ def offset_deck():
     lines += ["* VREF CODES"]
     lines += bus_lines("vcode_r", 7, CENTRE_CODE, ramp=False) + bus_lines("vcode_f", 7, CENTRE_CODE, ramp=False)
     lines += ["* PAD", "vpad_base pad_base 0 {vddq-0.4}",
-              f"vpad_ramp pad_drive pad_base pulse(0 0 {SETTLE} {STROBE_PERIOD} 1p 1 2)",
+              f"vpad_ramp pad_ramp pad_base pulse(0 0 {SETTLE} {STROBE_PERIOD} 1p 1 2)",
+              f"vpad_jump pad_drive pad_ramp pulse(0 0 {SETTLE} {STROBE_PERIOD} 1p 1 2)",
               "rpad pad_drive dq 50", "vodt odt_en_b 0 0"]
     # strobe/4 drives nothing here. Its divider stays ahead of the slice because removing it
     # would change the mismatch that every device of the slice draws.
@@ -308,11 +309,22 @@ TIGHTER = Tolerance(1e-6, 2.5e-12)
 MOVE_LIMIT = 0.5e-3         # largest move of a trained threshold from TIGHT to TIGHTER
 MOVE_MARGIN = 0.75e-3       # the TIGHTER run ends this far above the highest flip it repeats
 
+# Measuring ramps. A step of 0.25 mV lets the tighter run show a move under 0.5 mV. A located
+# flip can read up to 1.3 mV higher on the measuring ramp, whose flips come later, after
+# Vref has risen further.
+FINE_STEP = 0.25e-3
+FOOT = 2.5e-3               # foot of the ramp below the lower located flip
+MIN_FOOT = 1.5e-3           # least distance of a measured flip from the foot
+RESUME = 1.25e-3            # below the higher located flip, where the ramp resumes after its jump
+ABOVE = 1.5e-3              # above each located flip
+
 
 class Ramp(NamedTuple):
     low_v: float            # pad level at the first decision
     high_v: float           # pad level at the last decision
     count: int              # decisions of each slicer
+    skip_at: int = 0        # first decision after a jump, 0 for none
+    skip_v: float = 0.0     # the jump, on top of the ramp's own step
 
     @property
     def stop(self):
@@ -320,7 +332,11 @@ class Ramp(NamedTuple):
 
     @property
     def step_v(self):
-        return (self.high_v - self.low_v) / (self.count - 1)
+        return (self.high_v - self.low_v - self.skip_v) / (self.count - 1)
+
+    def level(self, decision):
+        jumped = self.skip_at and decision >= self.skip_at
+        return self.low_v + decision * self.step_v + (self.skip_v if jumped else 0.0)
 
     def cut(self, level):
         """The same ramp ended at the first decision at or above level.
@@ -328,14 +344,17 @@ class Ramp(NamedTuple):
         Up to its end it drives the pad exactly as the whole ramp does, so its decisions
         below level are the whole ramp's.
         """
-        count = min(self.count, max(4, math.ceil((level - self.low_v) / self.step_v - 1e-9) + 1))
-        return Ramp(self.low_v, self.low_v + (count - 1) * self.step_v, count)
+        count = next((k + 1 for k in range(self.count) if self.level(k) >= level - 1e-9), self.count)
+        count = max(4, count)
+        skip = (self.skip_at, self.skip_v) if 0 < self.skip_at < count else (0, 0.0)
+        return Ramp(self.low_v, self.level(count - 1), count, *skip)
 
 
 class Reading(NamedTuple):
     threshold: Threshold
     vref_v: float           # Vref at the flip
     ramp: Ramp              # the ramp that held the flip
+    settled_v: float        # Vref at the last decision of that ramp
 
 
 def ramp_run(session, setup, codes, ramp, name, tolerance=DEFAULT):
@@ -346,11 +365,13 @@ def ramp_run(session, setup, codes, ramp, name, tolerance=DEFAULT):
         lines += [f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
     # the termination makes the pad the mean of VDDQ and the source
     base = 2 * ramp.low_v - vddq
-    span = 2 * (ramp.high_v - ramp.low_v)
+    span = 2 * (ramp.count - 1) * ramp.step_v
     duration = (ramp.count - 1) * STROBE_PERIOD
     first = SETTLE - STROBE_PERIOD / 2
+    jump = first + (ramp.skip_at - 1) * STROBE_PERIOD if ramp.skip_at else first
     lines += [f"alter vpad_base dc = {base:.6f}",
               f"alter @vpad_ramp[pulse] = [ 0 {span:.6f} {first:.6e} {duration:.6e} 1e-12 1 2 ]",
+              f"alter @vpad_jump[pulse] = [ 0 {2 * ramp.skip_v:.6f} {jump:.6e} {STROBE_PERIOD:.6e} 1e-12 1 2 ]",
               f"option reltol={tolerance.reltol:g}",
               f"tran 5p {ramp.stop + FALL_LATENCY + STROBE_PERIOD / 2:.6e} 0 {tolerance.max_step:.4g}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -359,16 +380,14 @@ def ramp_run(session, setup, codes, ramp, name, tolerance=DEFAULT):
     return read_record(session.folder / f"{name}.txt", vdd, SETTLE - STROBE_PERIOD, ramp.stop)
 
 
-def find_thresholds(session, setup, codes, centres, half_span, count, name, tolerance=DEFAULT, guard=0.0,
-                    max_ramps=6):
+def find_thresholds(session, setup, codes, centres, half_span, count, name, tolerance=DEFAULT, max_ramps=6):
     """Pad thresholds of both slicers at a pair of codes, each with its Vref and its ramp.
 
     The first ramp is centred on the rise slicer's centre, and takes the fall slicer's flip
     too where it lies inside. A slicer whose decisions were all alike gets a ramp of its own
     one span further up or down, until every flip lies inside a ramp. A slicer that reads all
     ones on one ramp and all zeros on the next flips where the two meet, a little differently
-    on each approach, so its next ramp is centred there. A flip within guard of the foot of
-    its ramp is measured again on a ramp centred on it.
+    on each approach, so its next ramp is centred there.
     """
     window = [float(centre) for centre in centres]
     if len(window) != 2:
@@ -396,14 +415,83 @@ def find_thresholds(session, setup, codes, centres, half_span, count, name, tole
                     window[edge] = middle + direction * size * half_span
                     step[edge] = direction
                 continue
-            # The pad sits at the foot of the ramp from the operating point on, while Vref
-            # is still settling, so a flip there can follow decisions made at the threshold.
-            if threshold.level_v - ramp.low_v < guard:
-                window[edge] = threshold.level_v
-                step[edge] = 0
-                continue
-            found[edge] = Reading(threshold, vref_at(records[edge], threshold.level_v), ramp)
+            found[edge] = reading(records[edge], threshold, ramp)
     return found, ramps
+
+
+def reading(record, threshold, ramp):
+    return Reading(threshold, vref_at(record, threshold.level_v), ramp, float(record.vref[-1]))
+
+
+def settled_threshold(reading):
+    """Pad threshold with Vref at the last decision of its ramp, where it has nearly settled.
+
+    Vref is still settling when a flip comes, and the pad threshold follows it, so a flip read
+    at its own instant depends on how far into the ramp it came.
+    """
+    return reading.threshold.level_v - reading.vref_v + reading.settled_v
+
+
+def measuring_ramp(located, step=FINE_STEP, foot=FOOT, resume=RESUME, above=ABOVE):
+    """A ramp at step a decision from foot below the lower located flip to above past the higher.
+
+    Where the flips are far apart, the ramp jumps from above past the lower one to below
+    short of the higher one, so that neither slicer pays for the gap.
+    """
+    if len(located) != 2 or not all(math.isfinite(level) for level in located):
+        raise ValueError("one finite located flip for each of the two slicers")
+    lower, upper = sorted(located)
+    start = lower - foot
+    last = math.ceil((lower + above - start) / step - 1e-9)      # top decision of the lower window
+    resume = upper - resume
+    if resume <= start + (last + 1) * step:
+        count = math.ceil((upper + above - start) / step - 1e-9) + 1
+        return Ramp(start, start + (count - 1) * step, count)
+    skip_at = last + 1
+    skip_v = resume - (start + skip_at * step)
+    count = skip_at + math.ceil((upper + above - resume) / step - 1e-9) + 1
+    return Ramp(start, start + (count - 1) * step + skip_v, count, skip_at, skip_v)
+
+
+def resolved(record, level, step=FINE_STEP, foot=MIN_FOOT):
+    """Whether a flip lies between two decisions at most one step apart, foot or more above the lowest.
+
+    The pad sits at the foot of the ramp from the operating point on, while Vref is still
+    settling, so a flip close to it can follow decisions made at the threshold.
+    """
+    levels = np.sort(np.asarray(record.levels, dtype=float))
+    below, above = levels[levels < level], levels[levels > level]
+    if len(below) == 0 or len(above) == 0:
+        return False
+    return bool(above[0] - below[-1] <= 1.5 * step and level - levels[0] >= foot)
+
+
+def measure(session, setup, codes, located, name, tolerance=TIGHT, attempts=4):
+    """Thresholds of both slicers on a measuring ramp through their located flips.
+
+    A slicer whose flip fell outside the ramp, in its jump or too near its foot is located
+    again from what this ramp showed, and the ramp is built and run again.
+    """
+    located = list(located)
+    for attempt in range(attempts):
+        ramp = measuring_ramp(located)
+        records = ramp_run(session, setup, codes, ramp, f"{name}_{attempt}", tolerance)
+        found = [None, None]
+        for edge in (0, 1):
+            try:
+                threshold = flip_level(records[edge].levels, records[edge].bits)
+            except OutsideRamp as outside:
+                located[edge] = ramp.high_v + ABOVE if outside.above else ramp.low_v - ABOVE
+                continue
+            if resolved(records[edge], threshold.level_v):
+                found[edge] = reading(records[edge], threshold, ramp)
+            else:
+                # the decision below the flip, which the next foot stays clear of
+                levels = np.asarray(records[edge].levels)
+                located[edge] = float(levels[levels < threshold.level_v].max())
+        if None not in found:
+            return found, attempt + 1
+    raise ngspice.SimulationError(f"{name}: no measuring ramp resolved both flips in {attempts} attempts")
 
 
 def tighter_moves(session, setup, codes, readings, name, tolerance=TIGHTER, margin=MOVE_MARGIN):
@@ -507,8 +595,7 @@ def worst_distance(thresholds, centres):
 
 # RUN
 UNTRAINED_RAMP = (0.032, 33)    # half span and decisions: 2 mV a decision
-TRAINED_RAMP = (0.006, 49)      # 0.25 mV a decision, so that the tighter run can show a move under 0.5 mV
-GUARD = 2e-3                    # a trained flip this close to the foot of its ramp is measured again
+LOCATE_RAMP = (0.006, 13)       # 1 mV a decision
 
 
 def run(setup, folder):
@@ -527,13 +614,16 @@ def run(setup, folder):
 
         training = train(setup["name"], offsets)
 
-        trained, more = find_thresholds(session, setup, training.codes, (np.mean(training.centres),) * 2,
-                                        *TRAINED_RAMP, "trained", TIGHT, guard=GUARD)
+        located, more = find_thresholds(session, setup, training.codes, (np.mean(training.centres),) * 2,
+                                        *LOCATE_RAMP, "locate", TIGHT)
+        ramps += more
+        trained, more = measure(session, setup, training.codes,
+                                [reading.threshold.level_v for reading in located], "trained")
         ramps += more
         cpu["trained"] = session.cpu_seconds() - cpu["untrained"]
         moves, tighter = tighter_moves(session, setup, training.codes, trained, "tighter")
         cpu["tighter"] = session.cpu_seconds() - cpu["untrained"] - cpu["trained"]
-    worst, signed = worst_distance([reading.threshold.level_v for reading in trained], training.centres)
+    worst, signed = worst_distance([settled_threshold(reading) for reading in trained], training.centres)
     figures = {
         "offset_mv": worst * 1e3,
         "offset_rise_mv": offsets[0] * 1e3,
@@ -548,13 +638,15 @@ def run(setup, folder):
         "vref_untrained_fall_mv": (vddq - untrained[1].vref_v) * 1e3,
         "vref_rise_mv": (vddq - trained[0].vref_v) * 1e3,
         "vref_fall_mv": (vddq - trained[1].vref_v) * 1e3,
+        "vref_settled_rise_mv": (vddq - trained[0].settled_v) * 1e3,
+        "vref_settled_fall_mv": (vddq - trained[1].settled_v) * 1e3,
         # offsets move with the input level, so they are read again at the trained codes
         "offset_trained_rise_mv": (trained[0].threshold.level_v - trained[0].vref_v) * 1e3,
         "offset_trained_fall_mv": (trained[1].threshold.level_v - trained[1].vref_v) * 1e3,
         "trained_delay_code": training.delay_code,
         "trained_polarity": training.polarity,
         "drive_code": training.drive_code,
-        "decision_band_mv": max(reading.threshold.band_v for reading in untrained + trained) * 1e3,
+        "decision_band_mv": max(reading.threshold.band_v for reading in untrained + located + trained) * 1e3,
         "tighter_move_mv": max(abs(move) for move in moves) * 1e3,
         "tighter_move_rise_mv": moves[0] * 1e3,
         "tighter_move_fall_mv": moves[1] * 1e3,

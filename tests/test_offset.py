@@ -451,35 +451,118 @@ def test_tighter_run_that_loses_the_flip_fails(monkeypatch):
         offset.tighter_moves(None, {}, (40, 41), found, "tighter")
 
 
-def test_flip_at_the_foot_of_a_ramp_is_measured_again_around_it(monkeypatch):
-    runs = []
+# MEASURING RAMP
+def test_cut_keeps_the_jump_of_a_ramp():
+    ramp = offset.Ramp(1.5975, 1.60725, 27, 17, 3.25e-3)
+    assert ramp.step_v == pytest.approx(0.25e-3)
+    assert [ramp.level(k) for k in (15, 16, 17, 18)] == pytest.approx([1.60125, 1.6015, 1.605, 1.60525])
+    cut = ramp.cut(1.606)
+    assert cut == offset.Ramp(1.5975, pytest.approx(1.606), 22, 17, pytest.approx(3.25e-3))
+    assert [cut.level(k) for k in range(22)] == pytest.approx([ramp.level(k) for k in range(22)])
+    # cut before the jump, the ramp is plain
+    before = ramp.cut(1.6)
+    assert before == offset.Ramp(1.5975, pytest.approx(1.6), 11, 0, 0.0)
 
+
+def test_close_flips_share_one_plain_measuring_ramp():
+    for located in ([1.6, 1.6021], [1.6021, 1.6]):
+        ramp = offset.measuring_ramp(located)
+        assert ramp.skip_at == 0 and ramp.step_v == pytest.approx(0.25e-3)
+        assert ramp.low_v == pytest.approx(1.5975)
+        # 1.5 mV past the higher flip, in whole steps
+        assert ramp.high_v == pytest.approx(1.60375) and ramp.count == 26
+
+
+def test_distant_flips_get_a_jump_between_their_windows():
+    for located in ([1.6, 1.6063], [1.6063, 1.6]):
+        ramp = offset.measuring_ramp(located)
+        assert ramp.low_v == pytest.approx(1.5975) and ramp.step_v == pytest.approx(0.25e-3)
+        # 16 steps to 1.5015 mV past the lower flip, then 1.25 mV short of the higher one
+        assert ramp.skip_at == 17
+        assert ramp.level(16) == pytest.approx(1.6015) and ramp.level(17) == pytest.approx(1.6063 - 1.25e-3)
+        assert ramp.level(ramp.count - 1) >= 1.6063 + 1.5e-3 - 1e-9 > ramp.level(ramp.count - 2)
+
+
+def test_measuring_ramp_refuses_a_missing_flip():
+    with pytest.raises(ValueError):
+        offset.measuring_ramp([1.6, math.nan])
+
+
+def decisions_at(levels, flip):
+    levels = np.asarray(levels)
+    return offset.Decisions(levels, (levels > flip).astype(int), np.full(len(levels), 1.6))
+
+
+def test_resolved_needs_neighbouring_decisions_and_a_foot():
+    fine = 1.594 + np.arange(20) * 0.25e-3
+    assert offset.resolved(decisions_at(fine, 1.5981), 1.598125)
+    # 1 mV above the lowest decision is too near the foot
+    assert not offset.resolved(decisions_at(fine, 1.5951), 1.595125)
+    jumped = np.concatenate([fine[:10], fine[10:] + 3e-3])
+    assert not offset.resolved(decisions_at(jumped, 1.598), 1.5985)
+    assert offset.resolved(decisions_at(jumped, 1.6011), 1.601125)
+
+
+def flipping_ramps(flips, runs):
+    """A ramp_run stand-in whose slicers flip at flips(ramp), logging each ramp."""
     def fake_ramp(session, setup, codes, ramp, name, tolerance):
-        runs.append((ramp.low_v, ramp.high_v))
-        levels = ramp.low_v + np.arange(ramp.count) * ramp.step_v
-        return [offset.Decisions(levels, (levels > flip).astype(int), np.full(ramp.count, 1.6))
-                for flip in (1.5946, 1.6031)]
-
-    monkeypatch.setattr(offset, "ramp_run", fake_ramp)
-    found, ramps = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT,
-                                          guard=offset.GUARD)
-    assert ramps == 2
-    assert runs[1] == pytest.approx((1.594625 - 0.006, 1.594625 + 0.006))
-    assert [reading.threshold.level_v for reading in found] == pytest.approx((1.5946, 1.6031), abs=0.13e-3)
-    assert found[0].ramp.low_v == pytest.approx(1.588625)
-    assert found[1].ramp.low_v == pytest.approx(1.594)
-
-    # without the guard the first ramp's reading stands
-    found, ramps = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT)
-    assert ramps == 1 and found[0].ramp.low_v == pytest.approx(1.594)
+        runs.append(ramp)
+        levels = np.array([ramp.level(k) for k in range(ramp.count)])
+        return [decisions_at(levels, flip) for flip in flips(ramp)]
+    return fake_ramp
 
 
-@pytest.mark.parametrize("flip, ramps", [(1.5958, 2), (1.5962, 1)])
-def test_guard_holds_two_millivolts(monkeypatch, flip, ramps):
+def test_measure_takes_both_flips_from_one_ramp(monkeypatch):
     runs = []
-    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps({offset.TIGHT: (flip, 1.6031)}, runs))
-    offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT, guard=offset.GUARD)
-    assert len(runs) == ramps
+    monkeypatch.setattr(offset, "ramp_run", flipping_ramps(lambda ramp: (1.6071, 1.6003), runs))
+    found, attempts = offset.measure(None, {}, (40, 41), [1.6068, 1.6], "trained")
+    assert attempts == 1 and runs[0].skip_at > 0
+    assert [reading.threshold.level_v for reading in found] == pytest.approx([1.6071, 1.6003], abs=0.13e-3)
+    assert found[0].ramp == found[1].ramp == runs[0]
+
+
+def test_measure_locates_again_a_flip_that_missed_its_window(monkeypatch):
+    runs = []
+    # the fall slicer flips 2.4 mV above where it was located, in the ramp's jump
+    monkeypatch.setattr(offset, "ramp_run", flipping_ramps(lambda ramp: (1.6071, 1.6024), runs))
+    found, attempts = offset.measure(None, {}, (40, 41), [1.6068, 1.6], "trained")
+    assert attempts == 2
+    # the second ramp's foot is 2.5 mV below the decision under the first flip, 1.6015 V
+    assert runs[1].low_v == pytest.approx(1.599)
+    assert [reading.threshold.level_v for reading in found] == pytest.approx([1.6071, 1.6024], abs=0.13e-3)
+
+
+def test_measure_moves_a_ramp_that_held_no_flip(monkeypatch):
+    runs = []
+    monkeypatch.setattr(offset, "ramp_run", flipping_ramps(lambda ramp: (1.6031, 1.5951), runs))
+    found, attempts = offset.measure(None, {}, (40, 41), [1.6031, 1.6], "trained")
+    # all ones on the first ramp: the fall slicer is located 1.5 mV below its foot
+    assert attempts == 2 and runs[1].low_v == pytest.approx(1.5975 - 1.5e-3 - 2.5e-3)
+    assert [reading.threshold.level_v for reading in found] == pytest.approx([1.6031, 1.5951], abs=0.13e-3)
+
+
+def test_measure_gives_up(monkeypatch):
+    monkeypatch.setattr(offset, "ramp_run", flipping_ramps(lambda ramp: (ramp.high_v + 1e-3, 1.6), []))
+    with pytest.raises(offset.ngspice.SimulationError, match="resolved"):
+        offset.measure(None, {}, (40, 41), [1.6031, 1.6], "trained")
+
+
+def test_reading_keeps_vref_at_the_flip_and_at_the_end():
+    levels = 1.594 + np.arange(20) * 0.25e-3
+    record_ = offset.Decisions(levels, (levels > 1.5981).astype(int), 1.59 + np.arange(20) * 0.1e-3)
+    threshold = offset.flip_level(record_.levels, record_.bits)
+    result = offset.reading(record_, threshold, offset.Ramp(1.594, 1.59875, 20))
+    assert result.vref_v == pytest.approx(1.59 + 16.5 * 0.1e-3)
+    assert result.settled_v == pytest.approx(1.59 + 19 * 0.1e-3)
+
+
+def test_settled_threshold_follows_vref_after_the_flip():
+    ramp = offset.Ramp(1.594, 1.606, 49)
+    threshold = offset.Threshold(1.6012, 0.0, 49)
+    rising = offset.Reading(threshold, 1.5967, ramp, 1.5974)
+    falling = offset.Reading(threshold, 1.5974, ramp, 1.5967)
+    assert offset.settled_threshold(rising) == pytest.approx(1.6019)
+    assert offset.settled_threshold(falling) == pytest.approx(1.6005)
 
 
 class RecordingSession:
