@@ -265,6 +265,39 @@ Receiver
   After such a reversal the next ramp is now centred on that edge, and both samples are
   measured (3.99 and 2.99 mV). Sample 2 still stops at a 5.52 mV band of mixed decisions
   (``offset`` bench, tt, ten samples, extraction).
+- offset bench: the bands of mixed decisions were a simulation artefact. At sample 2's trained
+  codes, at the default reltol and a 50 ps step limit, the fall slicer read 0s at 1611.55,
+  1613.54 and 1615.56 mV among 1s from 1610.04 mV, spaced by the strobe/4 period, while at
+  reltol 1e-4 and a 5 ps limit both slicers flipped cleanly. Even at reltol 1e-4 a flip moved
+  by 0.5 mV when the run was repeated at reltol 1e-5 and a 2.5 ps limit (fall slicer of
+  sample 4). On a 13-decision ramp of sample 2 the rise flip was 1607.81 mV at reltol 1e-4 and
+  1607.56 mV at reltol 1e-5 and 1e-6 with 5 and 2.5 ps limits alike, and reltol 1e-5 at 5 ps
+  cost no more CPU than 1e-4 (179 and 203 s, against 288, 356 and 418 s for the three tighter
+  settings). The ramps at the trained codes now run at reltol 1e-5 and a 5 ps limit, at
+  0.25 mV a decision where they measure. Each sample repeats its measuring ramp at reltol 1e-6
+  and a 2.5 ps limit up to 0.75 mV past the higher flip, prints the larger move and fails at
+  0.5 mV or more (scratch runs of samples 2, 4 and 8 with the signoff headers, tt, extraction).
+- offset bench: Vref was read at the operating point, with the strobe idle. Once the strobe
+  runs, the slicers' kickback lifts it by about 1.3 mV with a time constant near 15 ns, so the
+  offsets that chose the trained codes were biased by 1 to 1.6 mV. Vref is now read at every
+  decision, at the same instant as the pad, and interpolated at the flip. The pad threshold
+  follows Vref while it settles: two ramps of sample 2 put the rise flip at 1607.49 and
+  1608.05 mV, while the flip less Vref agreed within 0.04 mV. The trained threshold is
+  therefore taken to the pad with Vref at the last decision of its ramp. Vref's path over a
+  ramp does not depend on the pad level or the tolerance (within 0.015 mV at equal times).
+- offset bench: ramps that began near a flip did not converge. With the pad held at the
+  threshold while Vref settled, the first decisions came out differently at the two
+  tolerances, and the flip after them moved by 0.5 mV (scratch runs of samples 2 and 8). The
+  measuring ramp starts 2.5 mV below the lower located flip, and a flip less than 1.5 mV above
+  its foot is located again.
+- offset bench: at a 5 ps step limit a ramp costs about 8 s of CPU a nanosecond, against
+  1.9 s at the default, and the tighter repeat about 2.2 times as much again. A 49-decision
+  ramp at 0.25 mV across both flips and its tighter repeat cost sample 1 1762 s. Each sample
+  now locates both flips on a 13-decision ramp at 1 mV, then measures them on one ramp that
+  jumps across the gap between them. The bench's slice also leaves out the second rank of
+  deserializers, which loads only the first rank's outputs and took 13% of each time point.
+  Sample 2's trained flip and Vref at reltol 1e-5, and sample 4's untrained flips, are the same
+  without it to 1 uV.
 - slicer_pair: the untrained offset over the ten samples of the ``offset`` bench (tt) is -18.2
   to 22.0 mV on the rise slicer and -13.5 to 24.6 mV on the fall slicer, a spread of about
   12 to 13 mV rms against the 10 mV in the cell's sizing comment. Training leaves at most

@@ -597,6 +597,22 @@ def test_trained_and_tighter_tolerances():
     assert offset.TIGHTER.max_step <= offset.TIGHT.max_step / 2
 
 
+def test_ramp_run_drives_the_jump_on_its_own_source(tmp_path):
+    session = RecordingSession(tmp_path)
+    ramp = offset.Ramp(1.594, 1.594 + 7 * 0.25e-3 + 3e-3, 8, 5, 3e-3)
+    offset.ramp_run(session, {"vdd": VDD, "vddq": VDD}, (45, 45), ramp, "ramp", offset.TIGHT)
+    pulses = {line.split()[1]: [float(value) for value in line.split("[")[-1].split("]")[0].split()]
+              for line in session.lines if line.startswith("alter @vpad")}
+    first = offset.SETTLE - PERIOD / 2
+    # the source drives twice the pad's move through the termination
+    assert pulses["@vpad_ramp[pulse]"][1:4] == pytest.approx([2 * 7 * 0.25e-3, first, 7 * PERIOD], rel=1e-5)
+    assert pulses["@vpad_jump[pulse]"][1:4] == pytest.approx([6e-3, first + 4 * PERIOD, PERIOD], rel=1e-5)
+    session.lines.clear()
+    offset.ramp_run(session, {"vdd": VDD, "vddq": VDD}, (45, 45), offset.Ramp(1.594, 1.596, 9), "ramp")
+    jump = [line for line in session.lines if line.startswith("alter @vpad_jump")]
+    assert len(jump) == 1 and jump[0].split()[5] == "0.000000"
+
+
 @pytest.mark.parametrize("moves, edge", [
     ((0.3e-3, -0.6e-3), "fall"), ((-0.6e-3, 0.3e-3), "rise"), ((0.5e-3, 0.0), "rise"), ((0.0, -0.5e-3), "fall")])
 def test_a_move_of_half_a_millivolt_is_refused(moves, edge):
