@@ -164,9 +164,9 @@ SETTLE = FIRST_EDGE + 4 * STROBE_PERIOD     # dividers out of reset before the r
 def first_rank_slice():
     """rx_slice without its second rank of deserializers, as subcircuit rx_first_rank.
 
-    The second rank loads only the first rank's outputs, and it took about a fifth of each
-    time point. Devices after the slicers are the only ones removed, so the rest draw the same
-    mismatch as in the whole slice.
+    The second rank loads only the first rank's outputs, and it took 13% of each time point.
+    Devices after the slicers are the only ones removed, so the rest draw the same mismatch as
+    in the whole slice.
     """
     text = (ngspice.LEVELS / "rx_slice.spice").read_text()
     lines = text.splitlines()
@@ -443,13 +443,13 @@ def measuring_ramp(located, step=FINE_STEP, foot=FOOT, resume=RESUME, above=ABOV
     lower, upper = sorted(located)
     start = lower - foot
     last = math.ceil((lower + above - start) / step - 1e-9)      # top decision of the lower window
-    resume = upper - resume
-    if resume <= start + (last + 1) * step:
+    restart = upper - resume
+    if restart <= start + (last + 1) * step:
         count = math.ceil((upper + above - start) / step - 1e-9) + 1
         return Ramp(start, start + (count - 1) * step, count)
     skip_at = last + 1
-    skip_v = resume - (start + skip_at * step)
-    count = skip_at + math.ceil((upper + above - resume) / step - 1e-9) + 1
+    skip_v = restart - (start + skip_at * step)
+    count = skip_at + math.ceil((upper + above - restart) / step - 1e-9) + 1
     return Ramp(start, start + (count - 1) * step + skip_v, count, skip_at, skip_v)
 
 
