@@ -298,6 +298,14 @@ Receiver
   deserializers, which loads only the first rank's outputs and took 13% of each time point.
   Sample 2's trained flip and Vref at reltol 1e-5, and sample 4's untrained flips, are the same
   without it to 1 uV.
+- offset bench: with these changes all ten samples at tt are measured, at 0.29 to 4.75 mV
+  against 12 mV, with no band of mixed decisions. The tighter repeat moved no threshold by more
+  than 0.25 mV, one decision (fall slicer of samples 6, 8 and 9). Vref at the flip stood 0.68
+  to 1.62 mV above its operating point on the untrained ramps. The run took 195 CPU minutes,
+  924 to 1394 s a sample of which the tighter repeat took 417 to 688 s, and 100 minutes of wall
+  time two samples at a time (``signoff sim signoff/murva.toml offset --corner tt -j 2`` on
+  7b91f0c, extraction). That is about four times the plan's 50 CPU minutes for the offset,
+  model and short benches together.
 - slicer_pair: the untrained offset over the ten samples of the ``offset`` bench (tt) is -18.2
   to 22.0 mV on the rise slicer and -13.5 to 24.6 mV on the fall slicer, a spread of about
   12 to 13 mV rms against the 10 mV in the cell's sizing comment. Training leaves at most
