@@ -15,12 +15,10 @@ STROBE_PERIOD = CK800_PERIOD
 CENTRE_CODE = 45            # VDDQ - 200 mV, the middle of the expected eye at tt
 LEAD = 50e-12               # the pad is read this long before a clock edge
 
-# Output delays from a slicer's clock edge to the middle of its retimed output's valid time.
-# q_r passes one latch that opens on clk_b and holds from half a period to one and a half
-# periods after the clk edge. q_f passes two latches, on clk and then on clk_b, and holds from
-# one to two periods after the clk_b edge.
-RISE_LATENCY = STROBE_PERIOD
-FALL_LATENCY = 1.5 * STROBE_PERIOD
+# Each slicer's decision is read at its own SR latch, which settles within 200 ps of the
+# clock edge and holds for a period. The retimed outputs would keep every ramp running up to
+# one and a half periods longer.
+READ_DELAY = 0.6 * STROBE_PERIOD
 
 
 # SLICER THRESHOLD
@@ -142,23 +140,31 @@ def vref_at(record, level):
     return float(np.interp(level, levels, vref))
 
 
-def read_record(path, vdd, start, stop):
+def read_record(path, vdd, count):
     """Decisions of both slicers from one ramp's record, each with the pad level and its Vref."""
     waves = waveform.read_wrdata(path, single_scale=True)
     missing = [name for name in VECTORS if name not in waves]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)} in the record")
     found = []
-    for clock, output, vref, latency in (("v(clk)", "v(xrx.q_r)", "v(xrx.vref_r)", RISE_LATENCY),
-                                         ("v(clk_b)", "v(xrx.q_f)", "v(xrx.vref_f)", FALL_LATENCY)):
-        found.append(decisions(waves["v(dq)"], waves[vref], waves[clock], waves[output], vdd, start, stop, latency))
+    for clock, output, vref, shift in (("v(clk)", RISE_OUTPUT, "v(xrx.vref_r)", 0.0),
+                                       ("v(clk_b)", FALL_OUTPUT, "v(xrx.vref_f)", STROBE_PERIOD / 2)):
+        start = FIRST_EDGE + shift - 0.1e-9
+        stop = FIRST_EDGE + shift + (count - 1) * STROBE_PERIOD + 0.1e-9
+        found.append(decisions(waves["v(dq)"], waves[vref], waves[clock], waves[output], vdd, start, stop,
+                               READ_DELAY))
+        if len(found[-1].bits) != count:
+            raise ValueError(f"{path}: {len(found[-1].bits)} {clock} edges, not {count}")
     return found
 
 
 # BENCH
-VECTORS = ["v(dq)", "v(clk)", "v(clk_b)", "v(xrx.q_r)", "v(xrx.q_f)", "v(xrx.vref_r)", "v(xrx.vref_f)"]
+RISE_OUTPUT = "v(xrx.xslicer.rise_q)"
+FALL_OUTPUT = "v(xrx.xslicer.fall_q)"
+VECTORS = ["v(dq)", "v(clk)", "v(clk_b)", RISE_OUTPUT, FALL_OUTPUT, "v(xrx.vref_r)", "v(xrx.vref_f)"]
 FIRST_EDGE = 0.5e-9
-SETTLE = FIRST_EDGE + 4 * STROBE_PERIOD     # dividers out of reset before the ramp starts
+SWITCH = 250e-12            # the pad moves this long after each clock edge
+PAD_EDGE = 50e-12
 
 
 def first_rank_slice():
@@ -182,12 +188,12 @@ def first_rank_slice():
 
 
 def offset_deck():
-    """The receive slice with its pad ramped through 50 ohm against its own termination.
+    """The receive slice with its pad driven through 50 ohm against its own termination.
 
     The strobe clocks come from bench sources through 50 ohm with 60 ps edges, and strobe/2
     and strobe/4 from two clock_divider cells released from reset, so the first rank of
-    deserializers loads the slicers as in the lane. Codes and the ramp are set by alter
-    before each run.
+    deserializers loads the slicers as in the lane. Codes and the pad's levels are set by
+    alter before each run.
     """
     half = STROBE_PERIOD / 2
     high = half - CLOCK_EDGE
@@ -198,16 +204,14 @@ def offset_deck():
               f"{STROBE_PERIOD})",
               "rclk clk_drive clk 50", "rclk_b clk_b_drive clk_b 50"]
     # reset leaves while clk is low, so the clk rise after it sets s2
-    release = FIRST_EDGE + 2 * STROBE_PERIOD - 0.3e-9
+    release = FIRST_EDGE + STROBE_PERIOD - 0.3e-9
     lines += ["* STROBE/2 AND STROBE/4",
               f"vrst rst_drive 0 pwl(0 0 {release} 0 {release + 60e-12} {{vdd}})", "rrst rst_drive rst_n 50",
               "xdivide_s2 clk clk_b rst_n s2 s2_b vdd_rx 0 clock_divider",
               "xdivide_s4 s2_b s2 rst_n s4 s4_b vdd_rx 0 clock_divider"]
     lines += ["* VREF CODES"]
     lines += bus_lines("vcode_r", 7, CENTRE_CODE, ramp=False) + bus_lines("vcode_f", 7, CENTRE_CODE, ramp=False)
-    lines += ["* PAD", "vpad_base pad_base 0 {vddq-0.4}",
-              f"vpad_ramp pad_ramp pad_base pulse(0 0 {SETTLE} {STROBE_PERIOD} 1p 1 2)",
-              f"vpad_jump pad_drive pad_ramp pulse(0 0 {SETTLE} {STROBE_PERIOD} 1p 1 2)",
+    lines += ["* PAD", "vpad pad_drive 0 pwl(0 {vddq-0.4} 1 {vddq-0.4})",
               "rpad pad_drive dq 50", "vodt odt_en_b 0 0"]
     # strobe/4 drives nothing here. Its divider stays ahead of the slice because removing it
     # would change the mismatch that every device of the slice draws.
@@ -223,8 +227,8 @@ class Session:
     """One ngspice process in pipe mode for every ramp of a sample.
 
     Expanding the netlist costs about as much as a ramp, so the deck is loaded once and the
-    codes and the ramp change by alter. The ramps before and after training then also share
-    one mismatch draw by construction.
+    codes and the pad's levels change by alter. The ramps before and after training then also
+    share one mismatch draw by construction.
     """
 
     def __init__(self, title, body, folder, name, setup, levels=()):
@@ -296,225 +300,223 @@ class Session:
 class Tolerance(NamedTuple):
     reltol: float
     max_step: float         # s
+    bypass: int = 0
 
 
 # A slow ramp at the default reltol and a 50 ps step limit gave bands of mixed decisions up
 # to 5.5 mV wide at the trained codes, spaced by the strobe/4 period. At reltol 1e-4 and a
 # 5 ps limit the flips were clean but still moved by up to 0.5 mV at reltol 1e-5, which costs
 # no more at the same step. The untrained ramps only choose the codes, so they stay at the
-# default. TIGHTER is a decade of reltol and half the step beyond TIGHT.
+# default. Device bypass saves about a sixth of each time point at reltol 1e-5 and is left
+# out of the tighter run, which therefore vouches for it along with the step.
 DEFAULT = Tolerance(1e-3, 50e-12)
-TIGHT = Tolerance(1e-5, 5e-12)
-TIGHTER = Tolerance(1e-6, 2.5e-12)
+TIGHT = Tolerance(1e-5, 5e-12, 1)
+TIGHTER = Tolerance(1e-5, 2.5e-12, 0)
 MOVE_LIMIT = 0.5e-3         # largest move of a trained threshold from TIGHT to TIGHTER
-MOVE_MARGIN = 0.75e-3       # the TIGHTER run ends this far above the highest flip it repeats
+MOVE_MARGIN = 0.5e-3        # the TIGHTER run ends at the first decision this far above each flip it repeats
 
-# Measuring ramps. A step of 0.25 mV lets the tighter run show a move under 0.5 mV. A located
-# flip can read up to 1.3 mV higher on the measuring ramp, whose flips come later, after
-# Vref has risen further.
+# Every ramp starts with SETTLING decisions BELOW under its first level, left out of its
+# threshold, because a ramp that began at a flip did not converge while Vref and the
+# dividers left the operating point. The fine ramp steps by FINE_STEP, so that the tighter
+# run can show a move under 0.5 mV, over FINE_HALF steps either side of the located flip.
+SETTLING = 1
+BELOW = 1.5e-3
 FINE_STEP = 0.25e-3
-FOOT = 2.5e-3               # foot of the ramp below the lower located flip
-MIN_FOOT = 1.5e-3           # least distance of a measured flip from the foot
-RESUME = 1.25e-3            # below the higher located flip, where the ramp resumes after its jump
-ABOVE = 1.5e-3              # above each located flip
+FINE_HALF = 3
 
 
-class Ramp(NamedTuple):
-    low_v: float            # pad level at the first decision
-    high_v: float           # pad level at the last decision
-    count: int              # decisions of each slicer
-    skip_at: int = 0        # first decision after a jump, 0 for none
-    skip_v: float = 0.0     # the jump, on top of the ramp's own step
+class Schedule(NamedTuple):
+    """Pad level at each decision of the rise slicer and of the fall slicer."""
+    rise: tuple
+    fall: tuple
 
     @property
-    def stop(self):
-        return SETTLE + (self.count - 0.5) * STROBE_PERIOD
+    def count(self):
+        return len(self.rise)
 
-    @property
-    def step_v(self):
-        return (self.high_v - self.low_v - self.skip_v) / (self.count - 1)
+    def edge(self, edge):
+        return (self.rise, self.fall)[edge]
 
-    def level(self, decision):
-        jumped = self.skip_at and decision >= self.skip_at
-        return self.low_v + decision * self.step_v + (self.skip_v if jumped else 0.0)
+    def cut(self, count):
+        """The first count decisions, which drive the pad exactly as the whole schedule does."""
+        count = min(max(count, SETTLING + 2), self.count)
+        return Schedule(self.rise[:count], self.fall[:count])
 
-    def cut(self, level):
-        """The same ramp ended at the first decision at or above level.
+    def end(self, edge, level):
+        """Decisions up to and including the first at or above level on one slicer."""
+        levels = self.edge(edge)
+        return next((k + 1 for k in range(SETTLING, self.count) if levels[k] >= level - 1e-9), self.count)
 
-        Up to its end it drives the pad exactly as the whole ramp does, so its decisions
-        below level are the whole ramp's.
-        """
-        count = next((k + 1 for k in range(self.count) if self.level(k) >= level - 1e-9), self.count)
-        count = max(4, count)
-        skip = (self.skip_at, self.skip_v) if 0 < self.skip_at < count else (0, 0.0)
-        return Ramp(self.low_v, self.level(count - 1), count, *skip)
+
+def schedule(rise, fall):
+    rise, fall = tuple(float(level) for level in rise), tuple(float(level) for level in fall)
+    if len(rise) != len(fall) or len(rise) < SETTLING + 2:
+        raise ValueError("both slicers need the same number of decisions, and a few more than the settling ones")
+    if not all(math.isfinite(level) for level in rise + fall):
+        raise ValueError("a pad level is not finite")
+    return Schedule(rise, fall)
+
+
+def plain_ramp(centre, half_span, count):
+    """Settling decisions, then count decisions evenly from centre - half_span to centre + half_span."""
+    levels = list(np.linspace(centre - half_span, centre + half_span, count))
+    return [levels[0] - BELOW] * SETTLING + levels
+
+
+def fine_ramp(offset_v, vref_path, step=FINE_STEP, half=FINE_HALF):
+    """Settling decisions, then 2 * half + 1 decisions at step around a located flip.
+
+    The flip was located as an offset on Vref, and Vref creeps over every ramp along the same
+    path whatever the pad does, so each decision is placed on the Vref that the locating ramp
+    saw at the same decision.
+    """
+    count = SETTLING + 2 * half + 1
+    vref_path = np.asarray(vref_path, dtype=float)
+    if len(vref_path) < count or not np.all(np.isfinite(vref_path[:count])) or not math.isfinite(offset_v):
+        raise ValueError(f"a fine ramp needs an offset and a finite Vref at each of {count} decisions")
+    levels = [offset_v + vref_path[k] - half * step - BELOW for k in range(SETTLING)]
+    levels += [offset_v + vref_path[k] + (k - SETTLING - half) * step for k in range(SETTLING, count)]
+    return levels
+
+
+def pad_source(plan, vddq):
+    """PWL points of the pad source: each slicer's level held across its own clock edge."""
+    def drive(pad):
+        # the termination makes the pad the mean of VDDQ and the source
+        return 2 * pad - vddq
+    points = [(0.0, drive(plan.rise[0]))]
+    for k in range(plan.count):
+        rise_edge = FIRST_EDGE + k * STROBE_PERIOD
+        fall_edge = rise_edge + STROBE_PERIOD / 2
+        points += [(rise_edge + SWITCH, drive(plan.rise[k])), (rise_edge + SWITCH + PAD_EDGE, drive(plan.fall[k]))]
+        if k + 1 < plan.count:
+            points += [(fall_edge + SWITCH, drive(plan.fall[k])),
+                       (fall_edge + SWITCH + PAD_EDGE, drive(plan.rise[k + 1]))]
+    return points
+
+
+def ramp_run(session, setup, codes, plan, name, tolerance=DEFAULT):
+    """One run at a pair of Vref codes: each slicer's pad levels, decisions and Vref."""
+    vdd, vddq = setup["vdd"], setup["vddq"]
+    lines = []
+    for prefix, code in zip(("vcode_r", "vcode_f"), codes):
+        lines += [f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
+    points = " ".join(f"{time:.6e} {value:.7f}" for time, value in pad_source(plan, vddq))
+    stop = FIRST_EDGE + (plan.count - 0.5) * STROBE_PERIOD + 0.1e-9 + READ_DELAY + LEAD
+    lines += [f"alter @vpad[pwl] = [ {points} ]",
+              f"option reltol={tolerance.reltol:g}", f"option bypass={tolerance.bypass}",
+              f"tran 5p {stop:.6e} 0 {tolerance.max_step:.4g}",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"wrdata {name}.txt {' '.join(VECTORS)}", "destroy all"]
+    session.command(lines)
+    return read_record(session.folder / f"{name}.txt", vdd, plan.count)
 
 
 class Reading(NamedTuple):
     threshold: Threshold
     vref_v: float           # Vref at the flip
-    ramp: Ramp              # the ramp that held the flip
-    settled_v: float        # Vref at the last decision of that ramp
+    plan: Schedule          # the run that held the flip
+    record: Decisions       # that run's decisions of this slicer
+
+    @property
+    def offset_v(self):
+        return self.threshold.level_v - self.vref_v
 
 
-def ramp_run(session, setup, codes, ramp, name, tolerance=DEFAULT):
-    """One ramp at a pair of Vref codes: each slicer's pad levels, decisions and Vref."""
-    vdd, vddq = setup["vdd"], setup["vddq"]
-    lines = []
-    for prefix, code in zip(("vcode_r", "vcode_f"), codes):
-        lines += [f"alter v{prefix}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
-    # the termination makes the pad the mean of VDDQ and the source
-    base = 2 * ramp.low_v - vddq
-    span = 2 * (ramp.count - 1) * ramp.step_v
-    duration = (ramp.count - 1) * STROBE_PERIOD
-    first = SETTLE - STROBE_PERIOD / 2
-    jump = first + (ramp.skip_at - 1) * STROBE_PERIOD if ramp.skip_at else first
-    lines += [f"alter vpad_base dc = {base:.6f}",
-              f"alter @vpad_ramp[pulse] = [ 0 {span:.6f} {first:.6e} {duration:.6e} 1e-12 1 2 ]",
-              f"alter @vpad_jump[pulse] = [ 0 {2 * ramp.skip_v:.6f} {jump:.6e} {STROBE_PERIOD:.6e} 1e-12 1 2 ]",
-              f"option reltol={tolerance.reltol:g}",
-              f"tran 5p {ramp.stop + FALL_LATENCY + STROBE_PERIOD / 2:.6e} 0 {tolerance.max_step:.4g}",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"wrdata {name}.txt {' '.join(VECTORS)}", "destroy all"]
-    session.command(lines)
-    return read_record(session.folder / f"{name}.txt", vdd, SETTLE - STROBE_PERIOD, ramp.stop)
+def ramp_part(record):
+    """A run's decisions after its settling ones."""
+    return Decisions(*(np.asarray(values)[SETTLING:] for values in record))
 
 
-def find_thresholds(session, setup, codes, centres, half_span, count, name, tolerance=DEFAULT, max_ramps=6):
-    """Pad thresholds of both slicers at a pair of codes, each with its Vref and its ramp.
+def flip_on_ramp(record):
+    part = ramp_part(record)
+    return flip_level(part.levels, part.bits)
 
-    The first ramp is centred on the rise slicer's centre, and takes the fall slicer's flip
-    too where it lies inside. A slicer whose decisions were all alike gets a ramp of its own
-    one span further up or down, until every flip lies inside a ramp. A slicer that reads all
-    ones on one ramp and all zeros on the next flips where the two meet, a little differently
-    on each approach, so its next ramp is centred there.
+
+def reading(record, threshold, plan):
+    return Reading(threshold, vref_at(ramp_part(record), threshold.level_v), plan, record)
+
+
+def find_thresholds(session, setup, codes, centres, half_span, count, name, tolerance=DEFAULT, max_runs=6):
+    """Pad thresholds of both slicers at a pair of codes, each with its Vref and its run.
+
+    Each slicer ramps around its own centre. A slicer whose decisions were all alike ramps one
+    span further up or down on the next run, until every flip lies inside a ramp. A slicer
+    that reads all ones on one ramp and all zeros on the next flips where the two meet, a
+    little differently on each approach, so its next ramp is centred there.
     """
     window = [float(centre) for centre in centres]
     if len(window) != 2:
         raise ValueError("one ramp centre for each of the two slicers")
     step = [0, 0]
     found = [None, None]
-    ramps = 0
+    runs = 0
     while None in found:
-        if ramps == max_ramps:
-            raise ngspice.SimulationError(f"{name}: no flip within {max_ramps} ramps of "
+        if runs == max_runs:
+            raise ngspice.SimulationError(f"{name}: no flip within {max_runs} ramps of "
                                           f"{centres[0] * 1e3:.1f} and {centres[1] * 1e3:.1f} mV")
-        middle = window[found.index(None)]
-        ramp = Ramp(middle - half_span, middle + half_span, count)
-        records = ramp_run(session, setup, codes, ramp, f"{name}_{ramps}", tolerance)
-        ramps += 1
+        plan = schedule(*(plain_ramp(middle, half_span, count) for middle in window))
+        records = ramp_run(session, setup, codes, plan, f"{name}_{runs}", tolerance)
+        runs += 1
         for edge in (0, 1):
             if found[edge] is not None:
                 continue
             try:
-                threshold = flip_level(records[edge].levels, records[edge].bits)
+                threshold = flip_on_ramp(records[edge])
             except OutsideRamp as outside:
-                if window[edge] == middle:
-                    direction = 1 if outside.above else -1
-                    size = 1 if step[edge] == -direction else 2
-                    window[edge] = middle + direction * size * half_span
-                    step[edge] = direction
+                direction = 1 if outside.above else -1
+                size = 1 if step[edge] == -direction else 2
+                window[edge] += direction * size * half_span
+                step[edge] = direction
                 continue
-            found[edge] = reading(records[edge], threshold, ramp)
-    return found, ramps
-
-
-def reading(record, threshold, ramp):
-    return Reading(threshold, vref_at(record, threshold.level_v), ramp, float(record.vref[-1]))
-
-
-def settled_threshold(reading):
-    """Pad threshold with Vref at the last decision of its ramp, where it has nearly settled.
-
-    Vref is still settling when a flip comes, and the pad threshold follows it, so a flip read
-    at its own instant depends on how far into the ramp it came.
-    """
-    return reading.threshold.level_v - reading.vref_v + reading.settled_v
-
-
-def measuring_ramp(located, step=FINE_STEP, foot=FOOT, resume=RESUME, above=ABOVE):
-    """A ramp at step a decision from foot below the lower located flip to above past the higher.
-
-    Where the flips are far apart, the ramp jumps from above past the lower one to below
-    short of the higher one, so that neither slicer pays for the gap.
-    """
-    if len(located) != 2 or not all(math.isfinite(level) for level in located):
-        raise ValueError("one finite located flip for each of the two slicers")
-    lower, upper = sorted(located)
-    start = lower - foot
-    last = math.ceil((lower + above - start) / step - 1e-9)      # top decision of the lower window
-    restart = upper - resume
-    if restart <= start + (last + 1) * step:
-        count = math.ceil((upper + above - start) / step - 1e-9) + 1
-        return Ramp(start, start + (count - 1) * step, count)
-    skip_at = last + 1
-    skip_v = restart - (start + skip_at * step)
-    count = skip_at + math.ceil((upper + above - restart) / step - 1e-9) + 1
-    return Ramp(start, start + (count - 1) * step + skip_v, count, skip_at, skip_v)
-
-
-def resolved(record, level, step=FINE_STEP, foot=MIN_FOOT):
-    """Whether a flip lies between two decisions at most one step apart, foot or more above the lowest.
-
-    The pad sits at the foot of the ramp from the operating point on, while Vref is still
-    settling, so a flip close to it can follow decisions made at the threshold.
-    """
-    levels = np.sort(np.asarray(record.levels, dtype=float))
-    below, above = levels[levels < level], levels[levels > level]
-    if len(below) == 0 or len(above) == 0:
-        return False
-    return bool(above[0] - below[-1] <= 1.5 * step and level - levels[0] >= foot)
+            found[edge] = reading(records[edge], threshold, plan)
+    return found, runs
 
 
 def measure(session, setup, codes, located, name, tolerance=TIGHT, attempts=4):
-    """Thresholds of both slicers on a measuring ramp through their located flips.
+    """Thresholds of both slicers on fine ramps around their located flips, in one run.
 
-    A slicer whose flip fell outside the ramp, in its jump or too near its foot is located
-    again from what this ramp showed, and the ramp is built and run again.
+    A slicer whose decisions on its fine ramp were all alike is placed a whole ramp further
+    up or down, and both are measured again, so that one tighter run repeats both.
     """
-    located = list(located)
+    offsets = [reading.offset_v for reading in located]
+    paths = [reading.record.vref for reading in located]
+    span = 2 * FINE_HALF * FINE_STEP
     for attempt in range(attempts):
-        ramp = measuring_ramp(located)
-        records = ramp_run(session, setup, codes, ramp, f"{name}_{attempt}", tolerance)
+        plan = schedule(*(fine_ramp(offsets[edge], paths[edge]) for edge in (0, 1)))
+        records = ramp_run(session, setup, codes, plan, f"{name}_{attempt}", tolerance)
         found = [None, None]
         for edge in (0, 1):
             try:
-                threshold = flip_level(records[edge].levels, records[edge].bits)
+                found[edge] = reading(records[edge], flip_on_ramp(records[edge]), plan)
             except OutsideRamp as outside:
-                located[edge] = ramp.high_v + ABOVE if outside.above else ramp.low_v - ABOVE
-                continue
-            if resolved(records[edge], threshold.level_v):
-                found[edge] = reading(records[edge], threshold, ramp)
-            else:
-                # the decision below the flip, which the next foot stays clear of
-                levels = np.asarray(records[edge].levels)
-                located[edge] = float(levels[levels < threshold.level_v].max())
+                offsets[edge] += span if outside.above else -span
         if None not in found:
             return found, attempt + 1
-    raise ngspice.SimulationError(f"{name}: no measuring ramp resolved both flips in {attempts} attempts")
+    raise ngspice.SimulationError(f"{name}: no fine ramp held both flips in {attempts} attempts")
 
 
 def tighter_moves(session, setup, codes, readings, name, tolerance=TIGHTER, margin=MOVE_MARGIN):
-    """Signed move of each threshold when its ramp is run again at a tighter tolerance.
+    """Signed move of each threshold when its run is repeated at a tighter tolerance.
 
-    Each ramp that held a flip is repeated only up to margin above the highest flip on it, which
-    drives the pad exactly as before until then. A flip that leaves that part of the ramp has
-    moved by more than any limit the check is meant for, and fails.
+    Each run that held a flip is repeated only up to the first decision margin above every
+    flip it held, which drives the pad exactly as before until then. A flip that leaves that
+    part of the run has moved by more than any limit the check is meant for, and fails.
     """
     moves = [None, None]
     runs = 0
-    for ramp in dict.fromkeys(reading.ramp for reading in readings):
-        edges = [edge for edge in (0, 1) if readings[edge].ramp == ramp]
-        cut = ramp.cut(max(readings[edge].threshold.level_v for edge in edges) + margin)
+    for plan in dict.fromkeys(reading.plan for reading in readings):
+        edges = [edge for edge in (0, 1) if readings[edge].plan == plan]
+        cut = plan.cut(max(plan.end(edge, readings[edge].threshold.level_v + margin) for edge in edges))
         records = ramp_run(session, setup, codes, cut, f"{name}_{runs}", tolerance)
         runs += 1
         for edge in edges:
             try:
-                level = flip_level(records[edge].levels, records[edge].bits).level_v
+                level = flip_on_ramp(records[edge]).level_v
             except OutsideRamp as outside:
                 raise ValueError(f"{name}: at reltol {tolerance.reltol:g} and a {tolerance.max_step * 1e12:g} ps step "
                                  f"the {('rise', 'fall')[edge]} slicer reads all {0 if outside.above else 1}s "
-                                 f"up to {cut.high_v * 1e3:.2f} mV") from None
+                                 f"up to {max(cut.edge(edge)) * 1e3:.2f} mV") from None
             moves[edge] = level - readings[edge].threshold.level_v
     return moves, runs
 
@@ -528,6 +530,21 @@ def unconverged(moves, limit=MOVE_LIMIT):
         return None
     return (f"the {('rise', 'fall')[worst]} threshold moved by {moves[worst] * 1e3:+.2f} mV in the tighter run, "
             f"{limit * 1e3:.2f} mV or more: the trained ramps are not converged")
+
+
+def settled_vref(record, reference):
+    """Vref of a short run carried on to the end of a longer one, along the longer one's creep.
+
+    Vref creeps by about a millivolt over the first 40 ns of every run, with the same path at
+    either code to within 0.1 mV, and a fine ramp ends long before it has settled.
+    """
+    short = np.asarray(record.vref, dtype=float)
+    long = np.asarray(reference.vref, dtype=float)
+    if len(short) < 1 or len(long) < len(short):
+        raise ValueError(f"a reference run of {len(long)} decisions can't carry on one of {len(short)}")
+    if not (np.all(np.isfinite(short)) and np.all(np.isfinite(long))):
+        raise ValueError("a Vref is not finite")
+    return float(short[-1] + long[-1] - long[len(short) - 1])
 
 
 # TRAINING ON THE MODEL
@@ -594,7 +611,7 @@ def worst_distance(thresholds, centres):
 
 
 # RUN
-UNTRAINED_RAMP = (0.032, 33)    # half span and decisions: 2 mV a decision
+UNTRAINED_RAMP = (0.048, 33)    # half span and decisions: 3 mV a decision
 LOCATE_RAMP = (0.006, 13)       # 1 mV a decision
 
 
@@ -607,23 +624,25 @@ def run(setup, folder):
     vddq = setup["vddq"]
     cpu = {}
     with Session("MURVA slicer offset", offset_deck(), folder, "offset", setup) as session:
-        untrained, ramps = find_thresholds(session, setup, (CENTRE_CODE, CENTRE_CODE), (vddq - 0.2,) * 2,
-                                           *UNTRAINED_RAMP, "untrained", DEFAULT)
-        offsets = [reading.threshold.level_v - reading.vref_v for reading in untrained]
+        untrained, runs = find_thresholds(session, setup, (CENTRE_CODE, CENTRE_CODE), (vddq - 0.2,) * 2,
+                                          *UNTRAINED_RAMP, "untrained", DEFAULT)
+        offsets = [reading.offset_v for reading in untrained]
         cpu["untrained"] = session.cpu_seconds()
 
         training = train(setup["name"], offsets)
 
-        located, more = find_thresholds(session, setup, training.codes, (np.mean(training.centres),) * 2,
+        located, more = find_thresholds(session, setup, training.codes, training.centres,
                                         *LOCATE_RAMP, "locate", TIGHT)
-        ramps += more
-        trained, more = measure(session, setup, training.codes,
-                                [reading.threshold.level_v for reading in located], "trained")
-        ramps += more
-        cpu["trained"] = session.cpu_seconds() - cpu["untrained"]
+        runs += more
+        cpu["locate"] = session.cpu_seconds() - sum(cpu.values())
+        trained, more = measure(session, setup, training.codes, located, "trained")
+        runs += more
+        cpu["trained"] = session.cpu_seconds() - sum(cpu.values())
         moves, tighter = tighter_moves(session, setup, training.codes, trained, "tighter")
-        cpu["tighter"] = session.cpu_seconds() - cpu["untrained"] - cpu["trained"]
-    worst, signed = worst_distance([settled_threshold(reading) for reading in trained], training.centres)
+        cpu["tighter"] = session.cpu_seconds() - sum(cpu.values())
+    settled = [settled_vref(trained[edge].record, untrained[edge].record) for edge in (0, 1)]
+    worst, signed = worst_distance([reading.offset_v + vref for reading, vref in zip(trained, settled)],
+                                   training.centres)
     figures = {
         "offset_mv": worst * 1e3,
         "offset_rise_mv": offsets[0] * 1e3,
@@ -638,11 +657,15 @@ def run(setup, folder):
         "vref_untrained_fall_mv": (vddq - untrained[1].vref_v) * 1e3,
         "vref_rise_mv": (vddq - trained[0].vref_v) * 1e3,
         "vref_fall_mv": (vddq - trained[1].vref_v) * 1e3,
-        "vref_settled_rise_mv": (vddq - trained[0].settled_v) * 1e3,
-        "vref_settled_fall_mv": (vddq - trained[1].settled_v) * 1e3,
+        "vref_settled_rise_mv": (vddq - settled[0]) * 1e3,
+        "vref_settled_fall_mv": (vddq - settled[1]) * 1e3,
+        "threshold_rise_mv": (vddq - trained[0].threshold.level_v) * 1e3,
+        "threshold_fall_mv": (vddq - trained[1].threshold.level_v) * 1e3,
         # offsets move with the input level, so they are read again at the trained codes
-        "offset_trained_rise_mv": (trained[0].threshold.level_v - trained[0].vref_v) * 1e3,
-        "offset_trained_fall_mv": (trained[1].threshold.level_v - trained[1].vref_v) * 1e3,
+        "offset_trained_rise_mv": trained[0].offset_v * 1e3,
+        "offset_trained_fall_mv": trained[1].offset_v * 1e3,
+        "offset_located_rise_mv": located[0].offset_v * 1e3,
+        "offset_located_fall_mv": located[1].offset_v * 1e3,
         "trained_delay_code": training.delay_code,
         "trained_polarity": training.polarity,
         "drive_code": training.drive_code,
@@ -650,9 +673,10 @@ def run(setup, folder):
         "tighter_move_mv": max(abs(move) for move in moves) * 1e3,
         "tighter_move_rise_mv": moves[0] * 1e3,
         "tighter_move_fall_mv": moves[1] * 1e3,
-        "ramps": ramps,
+        "ramps": runs,
         "tighter_ramps": tighter,
         "cpu_untrained_s": cpu["untrained"],
+        "cpu_locate_s": cpu["locate"],
         "cpu_trained_s": cpu["trained"],
         "cpu_tighter_s": cpu["tighter"],
         "cpu_s": sum(cpu.values()) + sum(resource.getrusage(resource.RUSAGE_SELF)[:2]),

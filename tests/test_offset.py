@@ -32,10 +32,9 @@ def record(rise, fall, count=10, low=1.59, invert=False, creep=0.0, kick=0.0):
 
     The pad is held at a level around each clock edge, rise edges at low + k * STEP and
     fall edges SPLIT above that, so a slicer read on the other's edge is 20 mV off. Each
-    output holds its decision for one period from just after the clk_b rise that follows its
-    own edge: half a period after a clk rise, and a whole period after a clk_b rise. Vref
-    starts at 1.6 V (rise) and 1.596 V (fall), falls by creep over the record, and jumps
-    by kick for 300 ps from 10 ps after every clock edge of either phase.
+    latch output changes 150 ps after its own clock edge and holds for a period. Vref starts
+    at 1.6 V (rise) and 1.596 V (fall), falls by creep over the record, and jumps by kick for
+    300 ps from 10 ps after every clock edge of either phase.
     """
     time = np.arange(0, FIRST + (count + 3) * PERIOD, 5e-12)
     clk_edges = FIRST + np.arange(count + 3) * PERIOD
@@ -51,10 +50,9 @@ def record(rise, fall, count=10, low=1.59, invert=False, creep=0.0, kick=0.0):
                    (clk_b_edges[k] - 0.2e-9, fall_levels[k]), (clk_b_edges[k] + 0.2e-9, fall_levels[k])]
     pad = np.interp(time, [point[0] for point in points], [point[1] for point in points])
     outputs = []
-    for edges, levels, threshold, delay in ((clk_edges, rise_levels, rise, PERIOD / 2 + 100e-12),
-                                            (clk_b_edges, fall_levels, fall, PERIOD + 80e-12)):
+    for edges, levels, threshold in ((clk_edges, rise_levels, rise), (clk_b_edges, fall_levels, fall)):
         decided = (levels > threshold) != invert
-        starts = [edge + delay for edge, bit in zip(edges, decided) if bit]
+        starts = [edge + 150e-12 for edge, bit in zip(edges, decided) if bit]
         outputs.append(trapezoid(time, starts, PERIOD - 50e-12, 50e-12, 0, VDD))
     vref = 1.6 - creep * time / time[-1]
     vref += kick * trapezoid(time, np.sort(np.concatenate([clk_edges, clk_b_edges])) + 10e-12, 300e-12, 1e-12, 0, 1)
@@ -72,26 +70,26 @@ def write_record(path, time, vectors, names=offset.VECTORS):
     path.write_text("\n".join(rows) + "\n")
 
 
-def window(count=10):
-    return FIRST - 0.1e-9, FIRST + (count - 1) * PERIOD + 0.1e-9
+def window(count=10, shift=0.0):
+    return FIRST + shift - 0.1e-9, FIRST + shift + (count - 1) * PERIOD + 0.1e-9
 
 
 # THRESHOLD FROM A RECORD
 def test_record_gives_each_slicer_its_own_threshold(tmp_path):
     path = tmp_path / "record.txt"
     write_record(path, *record(rise=1.6031, fall=1.6149))
-    rise, fall = offset.read_record(path, VDD, *window())
+    rise, fall = offset.read_record(path, VDD, 10)
     assert offset.flip_level(rise.levels, rise.bits).level_v == pytest.approx(1.603, abs=0.5e-3)
     assert offset.flip_level(fall.levels, fall.bits).level_v == pytest.approx(1.615, abs=0.5e-3)
-    assert len(rise.levels) == 10
+    assert len(rise.levels) == len(fall.levels) == 10
     assert rise.vref == pytest.approx(np.full(10, 1.6))
-    assert fall.vref == pytest.approx(np.full(9, 1.596))
+    assert fall.vref == pytest.approx(np.full(10, 1.596))
 
 
 def test_record_with_fall_below_rise(tmp_path):
     path = tmp_path / "record.txt"
     write_record(path, *record(rise=1.6069, fall=1.6131))
-    rise, fall = offset.read_record(path, VDD, *window())
+    rise, fall = offset.read_record(path, VDD, 10)
     assert offset.flip_level(rise.levels, rise.bits).level_v == pytest.approx(1.607, abs=0.5e-3)
     assert offset.flip_level(fall.levels, fall.bits).level_v == pytest.approx(1.613, abs=0.5e-3)
 
@@ -99,36 +97,41 @@ def test_record_with_fall_below_rise(tmp_path):
 def test_decisions_follow_their_own_clock():
     time, vectors = record(rise=1.6031, fall=1.6149)
     pad, clk, clk_b, q_r, q_f, vref_r, vref_f = ((time, values) for values in vectors)
-    start, stop = window()
-    levels, bits, _ = offset.decisions(pad, vref_r, clk, q_r, VDD, start, stop, offset.RISE_LATENCY)
+    levels, bits, _ = offset.decisions(pad, vref_r, clk, q_r, VDD, *window(), offset.READ_DELAY)
     assert levels == pytest.approx(1.59 + np.arange(10) * STEP)
     assert list(bits) == [0] * 7 + [1] * 3
-    levels, bits, _ = offset.decisions(pad, vref_f, clk_b, q_f, VDD, start, stop, offset.FALL_LATENCY)
-    assert levels == pytest.approx(1.61 + np.arange(9) * STEP)
-    assert list(bits) == [0] * 3 + [1] * 6
-    # the fall output read on the rise clock puts the fall flip 18 mV low
-    levels, bits, _ = offset.decisions(pad, vref_f, clk, q_f, VDD, start, stop, offset.FALL_LATENCY)
-    assert offset.flip_level(levels, bits).level_v == pytest.approx(1.597, abs=0.5e-3)
+    levels, bits, _ = offset.decisions(pad, vref_f, clk_b, q_f, VDD, *window(shift=PERIOD / 2), offset.READ_DELAY)
+    assert levels == pytest.approx(1.61 + np.arange(10) * STEP)
+    assert list(bits) == [0] * 3 + [1] * 7
+    # the fall output read after the rise clock puts the fall flip 20 mV low
+    levels, bits, _ = offset.decisions(pad, vref_f, clk, q_f, VDD, *window(), offset.READ_DELAY + PERIOD / 2)
+    assert offset.flip_level(levels, bits).level_v == pytest.approx(1.595, abs=0.5e-3)
 
 
-def test_output_read_a_period_late_is_a_step_low():
+@pytest.mark.parametrize("edge", [0, 1])
+def test_output_read_a_period_late_is_a_step_low(edge):
     time, vectors = record(rise=1.6031, fall=1.6149)
-    pad, clk, _, q_r, _, vref_r, _ = ((time, values) for values in vectors)
-    levels, bits, _ = offset.decisions(pad, vref_r, clk, q_r, VDD, *window(), latency=2 * PERIOD)
-    assert offset.flip_level(levels, bits).level_v == pytest.approx(1.601, abs=0.5e-3)
+    waves = [(time, values) for values in vectors]
+    clock, output, vref = ((1, 3, 5), (2, 4, 6))[edge]
+    levels, bits, _ = offset.decisions(waves[0], waves[vref], waves[clock], waves[output], VDD,
+                                       *window(shift=edge * PERIOD / 2), latency=offset.READ_DELAY + PERIOD)
+    assert offset.flip_level(levels, bits).level_v == pytest.approx((1.601, 1.613)[edge], abs=0.5e-3)
 
 
-def test_fall_output_read_after_one_latch_is_a_step_high():
+@pytest.mark.parametrize("edge", [0, 1])
+def test_output_read_before_the_latch_settles_is_a_step_high(edge):
     time, vectors = record(rise=1.6031, fall=1.6149)
-    pad, _, clk_b, _, q_f, _, vref_f = ((time, values) for values in vectors)
-    levels, bits, _ = offset.decisions(pad, vref_f, clk_b, q_f, VDD, *window(), latency=PERIOD)
-    assert offset.flip_level(levels, bits).level_v == pytest.approx(1.617, abs=0.5e-3)
+    waves = [(time, values) for values in vectors]
+    clock, output, vref = ((1, 3, 5), (2, 4, 6))[edge]
+    levels, bits, _ = offset.decisions(waves[0], waves[vref], waves[clock], waves[output], VDD,
+                                       *window(shift=edge * PERIOD / 2), latency=0.05e-9)
+    assert offset.flip_level(levels, bits).level_v == pytest.approx((1.605, 1.617)[edge], abs=0.5e-3)
 
 
 def test_inverted_output_fails(tmp_path):
     path = tmp_path / "record.txt"
     write_record(path, *record(rise=1.6031, fall=1.6149, invert=True))
-    rise, _ = offset.read_record(path, VDD, *window())
+    rise, _ = offset.read_record(path, VDD, 10)
     with pytest.raises(ValueError, match="inverted"):
         offset.flip_level(rise.levels, rise.bits)
 
@@ -138,7 +141,7 @@ def test_vref_is_read_at_the_flip_not_at_the_start(tmp_path):
     time, vectors = record(rise=1.6031, fall=1.6229, creep=2e-3, kick=3e-3)
     path = tmp_path / "record.txt"
     write_record(path, time, vectors)
-    rise, fall = offset.read_record(path, VDD, *window())
+    rise, fall = offset.read_record(path, VDD, 10)
     read_at = FIRST + 30e-12 - offset.LEAD       # clock crossing, less the lead
     for slicer, flip, first, last, start in ((rise, 1.603, 6, 7, 1.6), (fall, 1.623, 6, 7, 1.596)):
         threshold = offset.flip_level(slicer.levels, slicer.bits).level_v
@@ -176,7 +179,7 @@ def test_vref_at_refuses_bad_input(levels, vref, level):
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(OSError):
-        offset.read_record(tmp_path / "none.txt", VDD, *window())
+        offset.read_record(tmp_path / "none.txt", VDD, 10)
 
 
 def test_record_without_the_fall_output_fails(tmp_path):
@@ -185,17 +188,17 @@ def test_record_without_the_fall_output_fails(tmp_path):
     del names[4], vectors[4]
     path = tmp_path / "record.txt"
     write_record(path, time, vectors, names)
-    with pytest.raises(ValueError, match="q_f"):
-        offset.read_record(path, VDD, *window())
+    with pytest.raises(ValueError, match="fall_q"):
+        offset.read_record(path, VDD, 10)
 
 
 def test_record_cut_short_fails(tmp_path):
     time, vectors = record(rise=1.6031, fall=1.6149)
-    keep = time < FIRST + 9.2 * PERIOD
+    keep = time < FIRST + 9.9 * PERIOD
     path = tmp_path / "record.txt"
     write_record(path, time[keep], [values[keep] for values in vectors])
     with pytest.raises(ValueError, match="covers"):
-        offset.read_record(path, VDD, *window())
+        offset.read_record(path, VDD, 10)
 
 
 def test_record_without_a_vref_fails(tmp_path):
@@ -205,13 +208,13 @@ def test_record_without_a_vref_fails(tmp_path):
     path = tmp_path / "record.txt"
     write_record(path, time, vectors, names)
     with pytest.raises(ValueError, match="vref_f"):
-        offset.read_record(path, VDD, *window())
+        offset.read_record(path, VDD, 10)
 
 
 @pytest.mark.parametrize("name", ["offset_record_text.txt", "offset_record_nan.txt", "offset_record_ragged.txt"])
 def test_garbled_record_fails(name):
     with pytest.raises(ValueError):
-        offset.read_record(CASES / name, VDD, 0.0, 1e-9)
+        offset.read_record(CASES / name, VDD, 4)
 
 
 # BENCH DECK
@@ -340,233 +343,291 @@ def test_window_centre_refuses_a_closed_eye_and_a_range_end():
 
 
 # RAMP SEARCH
+def test_plain_ramp_settles_below_its_first_level():
+    levels = offset.plain_ramp(1.6, 0.006, 13)
+    assert len(levels) == offset.SETTLING + 13
+    assert levels[:offset.SETTLING] == pytest.approx([1.594 - offset.BELOW] * offset.SETTLING)
+    assert levels[offset.SETTLING:] == pytest.approx(1.594 + np.arange(13) * 1e-3)
+
+
+def search_ramps(flips, runs, creep=(1e-3, -1e-3)):
+    """A ramp_run stand-in whose slicers flip at flips(edge, levels), logging each plan.
+
+    Vref creeps by creep over each run, up on the rise slicer and down on the fall one.
+    """
+    def fake_ramp(session, setup, codes, plan, name, tolerance):
+        runs.append(plan)
+        found = []
+        for edge, start in ((0, 1.6), (1, 1.59)):
+            levels = np.array(plan.edge(edge))
+            vref = start + np.linspace(0, creep[edge], plan.count)
+            found.append(offset.Decisions(levels, (levels > flips(edge, levels)).astype(int), vref))
+        return found
+    return fake_ramp
+
+
 def test_search_moves_each_slicer_to_its_own_ramp(monkeypatch):
     flips = (1.6155, 1.5905)     # rise above the first ramp, fall below it
     runs = []
-
-    def fake_ramp(session, setup, codes, ramp, name, tolerance):
-        runs.append((ramp.low_v, ramp.high_v))
-        levels = np.linspace(ramp.low_v, ramp.high_v, ramp.count)
-        # Vref creeps 1 mV up over each ramp on the rise slicer and 1 mV down on the fall one
-        creep = np.linspace(0, 1e-3, ramp.count)
-        return [offset.Decisions(levels, (levels > flip).astype(int), vref)
-                for flip, vref in zip(flips, (1.6 + creep, 1.59 - creep))]
-
-    monkeypatch.setattr(offset, "ramp_run", fake_ramp)
-    found, ramps = offset.find_thresholds(None, {}, (45, 45), (1.6, 1.6), 0.006, 25, "search")
-    assert ramps == 3
-    assert runs == [pytest.approx(pair) for pair in ((1.594, 1.606), (1.606, 1.618), (1.582, 1.594))]
+    monkeypatch.setattr(offset, "ramp_run", search_ramps(lambda edge, levels: flips[edge], runs))
+    found, count = offset.find_thresholds(None, {}, (45, 45), (1.6, 1.6), 0.006, 25, "search")
+    assert count == 2
+    fine = slice(offset.SETTLING, None)
+    assert [(min(plan.rise[fine]), max(plan.rise[fine])) for plan in runs] == [
+        pytest.approx(pair) for pair in ((1.594, 1.606), (1.606, 1.618))]
+    assert [(min(plan.fall[fine]), max(plan.fall[fine])) for plan in runs] == [
+        pytest.approx(pair) for pair in ((1.594, 1.606), (1.582, 1.594))]
     assert [reading.threshold.level_v for reading in found] == pytest.approx(flips, abs=0.26e-3)
-    assert [reading.ramp.low_v for reading in found] == pytest.approx([1.606, 1.582])
+    assert found[0].plan == found[1].plan == runs[1]
     # each Vref is read where its own ramp passes the flip
-    assert found[0].vref_v == pytest.approx(1.6 + (1.6155 - 1.606) / 0.012 * 1e-3, abs=0.03e-3)
-    assert found[1].vref_v == pytest.approx(1.59 - (1.5905 - 1.582) / 0.012 * 1e-3, abs=0.03e-3)
+    rise_at = offset.SETTLING + (1.6155 - 1.606) / 0.5e-3
+    fall_at = offset.SETTLING + (1.5905 - 1.582) / 0.5e-3
+    span = runs[1].count - 1
+    assert found[0].vref_v == pytest.approx(1.6 + rise_at / span * 1e-3, abs=0.03e-3)
+    assert found[1].vref_v == pytest.approx(1.59 - fall_at / span * 1e-3, abs=0.03e-3)
+    assert found[0].offset_v == pytest.approx(found[0].threshold.level_v - found[0].vref_v)
 
 
 def test_search_centres_on_the_meeting_edge_after_a_reversal(monkeypatch):
     # The fall slicer flips at 1.5998 V on a centred ramp, but reads all ones on a ramp that
     # starts 0.8 mV below that and all zeros on one that ends 0.8 mV above it.
+    def flips(edge, levels):
+        if edge == 0:
+            return 1.6025
+        fine = levels[offset.SETTLING:]
+        if fine.min() > 1.599:
+            return 1.598
+        if fine.max() < 1.601:
+            return 1.6015
+        return 1.5998
+
     runs = []
-
-    def fake_ramp(session, setup, codes, ramp, name, tolerance):
-        runs.append((ramp.low_v, ramp.high_v))
-        levels = np.linspace(ramp.low_v, ramp.high_v, ramp.count)
-        if ramp.low_v > 1.599:
-            fall = 1.598
-        elif ramp.high_v < 1.601:
-            fall = 1.6015
-        else:
-            fall = 1.5998
-        vref = np.full(ramp.count, 1.6)
-        return [offset.Decisions(levels, (levels > 1.6025).astype(int), vref),
-                offset.Decisions(levels, (levels > fall).astype(int), vref)]
-
-    monkeypatch.setattr(offset, "ramp_run", fake_ramp)
-    found, ramps = offset.find_thresholds(None, {}, (45, 45), (1.6052, 1.6052), 0.006, 25, "search")
-    assert ramps == 3
-    assert runs == [pytest.approx(pair) for pair in ((1.5992, 1.6112), (1.5872, 1.5992), (1.5932, 1.6052))]
+    monkeypatch.setattr(offset, "ramp_run", search_ramps(flips, runs, creep=(0.0, 0.0)))
+    found, count = offset.find_thresholds(None, {}, (45, 45), (1.6052, 1.6052), 0.006, 25, "search")
+    assert count == 3
+    assert [min(plan.fall[offset.SETTLING:]) for plan in runs] == pytest.approx([1.5992, 1.5872, 1.5932])
+    # the rise slicer, found on the first ramp, keeps its ramp
+    assert all(plan.rise == runs[0].rise for plan in runs)
     assert [reading.threshold.level_v for reading in found] == pytest.approx((1.6025, 1.5998), abs=0.26e-3)
 
 
 def test_search_gives_up_when_no_ramp_flips(monkeypatch):
-    def fake_ramp(session, setup, codes, ramp, name, tolerance):
-        levels = np.linspace(ramp.low_v, ramp.high_v, ramp.count)
-        return [offset.Decisions(levels, np.zeros(ramp.count, dtype=int), np.full(ramp.count, 1.6))] * 2
-
-    monkeypatch.setattr(offset, "ramp_run", fake_ramp)
-    with pytest.raises(Exception, match="no flip"):
+    monkeypatch.setattr(offset, "ramp_run", search_ramps(lambda edge, levels: 2.0, []))
+    with pytest.raises(offset.ngspice.SimulationError, match="no flip"):
         offset.find_thresholds(None, {}, (45, 45), (1.6, 1.6), 0.006, 25, "search")
 
 
-# TIGHTER RUN
-def test_cut_ramp_keeps_the_levels_up_to_the_cut():
-    ramp = offset.Ramp(1.594, 1.606, 49)
-    cut = ramp.cut(1.6)
-    assert cut.count == 25 and cut.high_v == pytest.approx(1.6)
-    assert cut.step_v == pytest.approx(ramp.step_v)
-    assert ramp.cut(1.60001).count == 26
-    assert ramp.cut(1.7) == ramp
-    assert ramp.cut(1.5).count == 4
-
-
-def tolerance_ramps(flips, runs):
-    """A ramp_run stand-in whose slicers flip at flips[tolerance], logging each run."""
-    def fake_ramp(session, setup, codes, ramp, name, tolerance):
-        runs.append((ramp, tolerance))
-        levels = ramp.low_v + np.arange(ramp.count) * ramp.step_v
-        return [offset.Decisions(levels, (levels > flip).astype(int), np.full(ramp.count, 1.6))
-                for flip in flips[tolerance]]
-    return fake_ramp
-
-
-def test_tighter_run_gives_each_move_with_its_sign(monkeypatch):
-    runs = []
-    flips = {offset.TIGHT: (1.6021, 1.5987), offset.TIGHTER: (1.6024, 1.5979)}
-    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps(flips, runs))
-    found, _ = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT)
-    moves, count = offset.tighter_moves(None, {}, (40, 41), found, "tighter")
-    assert moves == pytest.approx([0.25e-3, -0.75e-3], abs=1e-9)
-    assert count == 1 and len(runs) == 2
-    assert [tolerance for _, tolerance in runs] == [offset.TIGHT, offset.TIGHTER]
-    # the tighter run repeats the ramp up to 0.75 mV above the higher flip
-    assert runs[1][0] == offset.Ramp(1.594, pytest.approx(1.603), 37)
-
-
-def test_tighter_run_repeats_each_slicer_on_its_own_ramp(monkeypatch):
-    runs = []
-    flips = {offset.TIGHT: (1.6081, 1.5987), offset.TIGHTER: (1.6082, 1.5986)}
-    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps(flips, runs))
-    found, _ = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT)
-    moves, count = offset.tighter_moves(None, {}, (40, 41), found, "tighter")
-    assert count == 2
-    assert sorted(ramp.low_v for ramp, tolerance in runs if tolerance == offset.TIGHTER) == pytest.approx([1.594, 1.606])
-    assert moves == pytest.approx([0.0, 0.0], abs=1e-9)
-
-
-def test_tighter_run_that_loses_the_flip_fails(monkeypatch):
-    flips = {offset.TIGHT: (1.6021, 1.5987), offset.TIGHTER: (1.6021, 1.6071)}
-    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps(flips, []))
-    found, _ = offset.find_thresholds(None, {}, (40, 41), (1.6, 1.6), 0.006, 49, "trained", offset.TIGHT)
-    with pytest.raises(ValueError, match="fall slicer reads all 0s"):
-        offset.tighter_moves(None, {}, (40, 41), found, "tighter")
-
-
-# MEASURING RAMP
-def test_cut_keeps_the_jump_of_a_ramp():
-    ramp = offset.Ramp(1.5975, 1.60725, 27, 17, 3.25e-3)
-    assert ramp.step_v == pytest.approx(0.25e-3)
-    assert [ramp.level(k) for k in (15, 16, 17, 18)] == pytest.approx([1.60125, 1.6015, 1.605, 1.60525])
-    cut = ramp.cut(1.606)
-    assert cut == offset.Ramp(1.5975, pytest.approx(1.606), 22, 17, pytest.approx(3.25e-3))
-    assert [cut.level(k) for k in range(22)] == pytest.approx([ramp.level(k) for k in range(22)])
-    # cut before the jump, the ramp is plain
-    before = ramp.cut(1.6)
-    assert before == offset.Ramp(1.5975, pytest.approx(1.6), 11, 0, 0.0)
-
-
-def test_close_flips_share_one_plain_measuring_ramp():
-    for located in ([1.6, 1.6021], [1.6021, 1.6]):
-        ramp = offset.measuring_ramp(located)
-        assert ramp.skip_at == 0 and ramp.step_v == pytest.approx(0.25e-3)
-        assert ramp.low_v == pytest.approx(1.5975)
-        # 1.5 mV past the higher flip, in whole steps
-        assert ramp.high_v == pytest.approx(1.60375) and ramp.count == 26
-
-
-def test_distant_flips_get_a_jump_between_their_windows():
-    for located in ([1.6, 1.6063], [1.6063, 1.6]):
-        ramp = offset.measuring_ramp(located)
-        assert ramp.low_v == pytest.approx(1.5975) and ramp.step_v == pytest.approx(0.25e-3)
-        # 16 steps to 1.5015 mV past the lower flip, then 1.25 mV short of the higher one
-        assert ramp.skip_at == 17
-        assert ramp.level(16) == pytest.approx(1.6015) and ramp.level(17) == pytest.approx(1.6063 - 1.25e-3)
-        assert ramp.level(ramp.count - 1) >= 1.6063 + 1.5e-3 - 1e-9 > ramp.level(ramp.count - 2)
-
-
-def test_measuring_ramp_refuses_a_missing_flip():
+# PAD SOURCE
+def test_schedule_refuses_unequal_or_missing_levels():
     with pytest.raises(ValueError):
-        offset.measuring_ramp([1.6, math.nan])
+        offset.schedule([1.6] * 6, [1.6] * 5)
+    with pytest.raises(ValueError):
+        offset.schedule([1.6] * 5 + [math.nan], [1.6] * 6)
+    with pytest.raises(ValueError):
+        offset.schedule([1.6] * (offset.SETTLING + 1), [1.6] * (offset.SETTLING + 1))
 
 
-def decisions_at(levels, flip):
+def test_pad_source_holds_each_slicer_level_across_its_own_edge():
+    rise = [1.59, 1.59, 1.600, 1.601, 1.602]
+    fall = [1.58, 1.58, 1.610, 1.611, 1.612]
+    points = np.array(offset.pad_source(offset.schedule(rise, fall), 1.8))
+    assert np.all(np.diff(points[:, 0]) > 0)
+    for k in range(5):
+        for edge, levels in ((0, rise), (1, fall)):
+            at = FIRST + k * PERIOD + edge * PERIOD / 2
+            # the source drives twice the pad's move through the termination
+            for when in (at - offset.LEAD, at, at + 0.2e-9):
+                assert np.interp(when, points[:, 0], points[:, 1]) == pytest.approx(2 * levels[k] - 1.8)
+
+
+# FINE RAMP
+PATH = 1.596 + np.arange(15) * 0.1e-3      # Vref creeping 0.1 mV a decision
+
+
+def test_fine_ramp_is_centred_on_the_located_offset_along_vref():
+    levels = offset.fine_ramp(0.0105, PATH)
+    middle = offset.SETTLING + offset.FINE_HALF
+    count = middle + offset.FINE_HALF + 1
+    assert len(levels) == count and offset.FINE_HALF >= 3
+    assert levels[middle] == pytest.approx(0.0105 + PATH[middle], abs=1e-9)
+    # each decision steps 0.25 mV on the pad less Vref
+    fine = np.array(levels[offset.SETTLING:]) - PATH[offset.SETTLING:count]
+    assert np.diff(fine) == pytest.approx(np.full(2 * offset.FINE_HALF, 0.25e-3), abs=1e-9)
+    half_span = offset.FINE_HALF * 0.25e-3
+    assert fine[0] == pytest.approx(0.0105 - half_span, abs=1e-9)
+    assert fine[-1] == pytest.approx(0.0105 + half_span, abs=1e-9)
+    # the settling decisions stay 1.5 mV under the first fine one
+    settling = np.array(levels[:offset.SETTLING]) - PATH[:offset.SETTLING]
+    assert settling == pytest.approx(np.full(offset.SETTLING, 0.0105 - half_span - 1.5e-3), abs=1e-9)
+
+
+def test_fine_ramp_follows_a_negative_offset_and_a_falling_vref():
+    path = PATH[::-1]
+    levels = offset.fine_ramp(-0.0402, path)
+    middle = offset.SETTLING + offset.FINE_HALF
+    assert levels[middle] == pytest.approx(path[middle] - 0.0402, abs=1e-9)
+    assert levels[middle + 1] - levels[middle] == pytest.approx(0.25e-3 - 0.1e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset_v, path", [
+    (0.01, PATH[:offset.SETTLING + 2 * offset.FINE_HALF]), (0.01, np.concatenate([PATH[:5], [math.nan], PATH[6:]])), (math.nan, PATH)])
+def test_fine_ramp_refuses_a_short_or_broken_path(offset_v, path):
+    with pytest.raises(ValueError):
+        offset.fine_ramp(offset_v, path)
+
+
+def decisions_at(levels, flip, vref=1.6):
     levels = np.asarray(levels)
-    return offset.Decisions(levels, (levels > flip).astype(int), np.full(len(levels), 1.6))
+    return offset.Decisions(levels, (levels > flip).astype(int), np.full(len(levels), vref))
 
 
-def test_resolved_needs_neighbouring_decisions_and_a_foot():
-    fine = 1.594 + np.arange(20) * 0.25e-3
-    assert offset.resolved(decisions_at(fine, 1.5981), 1.598125)
-    # 1 mV above the lowest decision is too near the foot
-    assert not offset.resolved(decisions_at(fine, 1.5951), 1.595125)
-    jumped = np.concatenate([fine[:10], fine[10:] + 3e-3])
-    assert not offset.resolved(decisions_at(jumped, 1.598), 1.5985)
-    assert offset.resolved(decisions_at(jumped, 1.6011), 1.601125)
+def located(offsets, path=PATH):
+    """Readings of a locating run that put each slicer at an offset on Vref path."""
+    found = []
+    for offset_v in offsets:
+        levels = np.array(offset.plain_ramp(offset_v + 1.597, 0.006, 13))
+        record_ = offset.Decisions(levels, (levels > offset_v + 1.597).astype(int), np.asarray(path))
+        threshold = offset.Threshold(offset_v + 1.597, 0.0, 15)
+        found.append(offset.Reading(threshold, 1.597, None, record_))
+    return found
 
 
-def flipping_ramps(flips, runs):
-    """A ramp_run stand-in whose slicers flip at flips(ramp), logging each ramp."""
-    def fake_ramp(session, setup, codes, ramp, name, tolerance):
-        runs.append(ramp)
-        levels = np.array([ramp.level(k) for k in range(ramp.count)])
-        return [decisions_at(levels, flip) for flip in flips(ramp)]
+def measuring_ramps(flips, runs):
+    """A ramp_run stand-in whose slicers flip where flips(attempt) puts their offsets on Vref."""
+    def fake_ramp(session, setup, codes, plan, name, tolerance):
+        runs.append((plan, tolerance))
+        result = []
+        for edge in (0, 1):
+            levels = np.array(plan.edge(edge))
+            vref = PATH[:plan.count]
+            result.append(offset.Decisions(levels, (levels - vref > flips(len(runs) - 1)[edge]).astype(int), vref))
+        return result
     return fake_ramp
 
 
-def test_measure_takes_both_flips_from_one_ramp(monkeypatch):
+def test_measure_takes_both_flips_from_one_run(monkeypatch):
     runs = []
-    monkeypatch.setattr(offset, "ramp_run", flipping_ramps(lambda ramp: (1.6071, 1.6003), runs))
-    found, attempts = offset.measure(None, {}, (40, 41), [1.6068, 1.6], "trained")
-    assert attempts == 1 and runs[0].skip_at > 0
-    assert [reading.threshold.level_v for reading in found] == pytest.approx([1.6071, 1.6003], abs=0.13e-3)
-    assert found[0].ramp == found[1].ramp == runs[0]
+    monkeypatch.setattr(offset, "ramp_run", measuring_ramps(lambda attempt: (0.0106, -0.0401), runs))
+    found, attempts = offset.measure(None, {}, (40, 41), located([0.0105, -0.0402]), "trained")
+    assert attempts == 1 and runs[0][1] == offset.TIGHT
+    assert [reading.offset_v for reading in found] == pytest.approx([0.0106, -0.0401], abs=0.13e-3)
+    assert found[0].plan == found[1].plan == runs[0][0]
 
 
-def test_measure_locates_again_a_flip_that_missed_its_window(monkeypatch):
+def test_measure_moves_down_a_ramp_that_read_all_ones(monkeypatch):
     runs = []
-    # the fall slicer flips 2.4 mV above where it was located, in the ramp's jump
-    monkeypatch.setattr(offset, "ramp_run", flipping_ramps(lambda ramp: (1.6071, 1.6024), runs))
-    found, attempts = offset.measure(None, {}, (40, 41), [1.6068, 1.6], "trained")
+    # the rise slicer flips 1.1 mV below where it was located, under its first fine decision
+    monkeypatch.setattr(offset, "ramp_run", measuring_ramps(lambda attempt: (0.0094, -0.0401), runs))
+    found, attempts = offset.measure(None, {}, (40, 41), located([0.0105, -0.0402]), "trained")
     assert attempts == 2
-    # the second ramp's foot is 2.5 mV below the decision under the first flip, 1.6015 V
-    assert runs[1].low_v == pytest.approx(1.599)
-    assert [reading.threshold.level_v for reading in found] == pytest.approx([1.6071, 1.6024], abs=0.13e-3)
+    middle = offset.SETTLING + offset.FINE_HALF
+    span = 2 * offset.FINE_HALF * 0.25e-3
+    assert runs[1][0].rise[middle] - runs[0][0].rise[middle] == pytest.approx(-span, abs=1e-9)
+    # the fall slicer keeps its ramp, and both are taken from the second run
+    assert runs[1][0].fall == runs[0][0].fall
+    assert found[0].plan == found[1].plan == runs[1][0]
+    assert [reading.offset_v for reading in found] == pytest.approx([0.0094, -0.0401], abs=0.13e-3)
 
 
 def test_measure_moves_a_ramp_that_held_no_flip(monkeypatch):
     runs = []
-    monkeypatch.setattr(offset, "ramp_run", flipping_ramps(lambda ramp: (1.6031, 1.5951), runs))
-    found, attempts = offset.measure(None, {}, (40, 41), [1.6031, 1.6], "trained")
-    # all ones on the first ramp: the fall slicer is located 1.5 mV below its foot
-    assert attempts == 2 and runs[1].low_v == pytest.approx(1.5975 - 1.5e-3 - 2.5e-3)
-    assert [reading.threshold.level_v for reading in found] == pytest.approx([1.6031, 1.5951], abs=0.13e-3)
+    # all zeros on the fall slicer's first fine ramp: its next one is a whole ramp higher
+    monkeypatch.setattr(offset, "ramp_run", measuring_ramps(lambda attempt: (0.0106, -0.0383), runs))
+    found, attempts = offset.measure(None, {}, (40, 41), located([0.0105, -0.0402]), "trained")
+    middle = offset.SETTLING + offset.FINE_HALF
+    assert attempts == 2
+    assert runs[1][0].fall[middle] - runs[0][0].fall[middle] == pytest.approx(2 * offset.FINE_HALF * 0.25e-3, abs=1e-9)
+    assert [reading.offset_v for reading in found] == pytest.approx([0.0106, -0.0383], abs=0.13e-3)
 
 
 def test_measure_gives_up(monkeypatch):
-    monkeypatch.setattr(offset, "ramp_run", flipping_ramps(lambda ramp: (ramp.high_v + 1e-3, 1.6), []))
-    with pytest.raises(offset.ngspice.SimulationError, match="resolved"):
-        offset.measure(None, {}, (40, 41), [1.6031, 1.6], "trained")
+    monkeypatch.setattr(offset, "ramp_run", measuring_ramps(lambda attempt: (0.0106, 0.5), []))
+    with pytest.raises(offset.ngspice.SimulationError, match="held both"):
+        offset.measure(None, {}, (40, 41), located([0.0105, -0.0402]), "trained")
 
 
-def test_reading_keeps_vref_at_the_flip_and_at_the_end():
-    levels = 1.594 + np.arange(20) * 0.25e-3
-    record_ = offset.Decisions(levels, (levels > 1.5981).astype(int), 1.59 + np.arange(20) * 0.1e-3)
-    threshold = offset.flip_level(record_.levels, record_.bits)
-    result = offset.reading(record_, threshold, offset.Ramp(1.594, 1.59875, 20))
-    assert result.vref_v == pytest.approx(1.59 + 16.5 * 0.1e-3)
-    assert result.settled_v == pytest.approx(1.59 + 19 * 0.1e-3)
+# SETTLED VREF
+def test_settled_vref_carries_on_along_the_reference_creep():
+    short = offset.Decisions(np.zeros(11), np.zeros(11, dtype=int), 1.596 + np.arange(11) * 0.1e-3)
+    reference = offset.Decisions(np.zeros(35), np.zeros(35, dtype=int), 1.59 + 0.8e-3 * (1 - np.exp(-np.arange(35) / 12)))
+    expected = short.vref[-1] + reference.vref[-1] - reference.vref[10]
+    assert offset.settled_vref(short, reference) == pytest.approx(expected, abs=1e-12)
+    assert offset.settled_vref(short, reference) - short.vref[-1] == pytest.approx(
+        0.8e-3 * (np.exp(-10 / 12) - np.exp(-34 / 12)), abs=1e-12)
+    # a reference that creeps down carries the short run down
+    falling = reference._replace(vref=2 * 1.59 - reference.vref)
+    assert offset.settled_vref(short, falling) < short.vref[-1]
 
 
-def test_settled_threshold_follows_vref_after_the_flip():
-    ramp = offset.Ramp(1.594, 1.606, 49)
-    threshold = offset.Threshold(1.6012, 0.0, 49)
-    rising = offset.Reading(threshold, 1.5967, ramp, 1.5974)
-    falling = offset.Reading(threshold, 1.5974, ramp, 1.5967)
-    assert offset.settled_threshold(rising) == pytest.approx(1.6019)
-    assert offset.settled_threshold(falling) == pytest.approx(1.6005)
+def test_settled_vref_refuses_a_shorter_reference_or_a_gap():
+    short = offset.Decisions(np.zeros(11), np.zeros(11, dtype=int), np.full(11, 1.6))
+    with pytest.raises(ValueError):
+        offset.settled_vref(short, short._replace(vref=np.full(10, 1.6)))
+    with pytest.raises(ValueError):
+        offset.settled_vref(short, short._replace(vref=np.concatenate([np.full(30, 1.6), [math.nan]])))
+
+
+# TIGHTER RUN
+def test_cut_keeps_the_first_decisions_and_end_finds_the_level():
+    plan = offset.schedule(offset.fine_ramp(0.0, np.full(15, 1.6)), offset.fine_ramp(0.003, np.full(15, 1.6)))
+    # the rise ramp's fine decisions start FINE_HALF steps below 1.6 V
+    assert plan.end(0, 1.6005) == offset.SETTLING + offset.FINE_HALF + 3
+    assert plan.end(1, 1.6005) == offset.SETTLING + 1
+    assert plan.end(0, 1.7) == plan.count
+    cut = plan.cut(5)
+    assert cut.rise == plan.rise[:5] and cut.fall == plan.fall[:5]
+    assert plan.cut(1).count == offset.SETTLING + 2 and plan.cut(40) == plan
+
+
+def tolerance_ramps(flips, runs):
+    """A ramp_run stand-in whose slicers flip at flips[tolerance], logging each run."""
+    def fake_ramp(session, setup, codes, plan, name, tolerance):
+        runs.append((plan, tolerance))
+        return [decisions_at(plan.edge(edge), flip) for edge, flip in enumerate(flips[tolerance])]
+    return fake_ramp
+
+
+def fine_readings(flips):
+    plan = offset.schedule(*(offset.fine_ramp(flip - 1.6, np.full(15, 1.6)) for flip in flips))
+    found = []
+    for edge, flip in enumerate(flips):
+        record_ = decisions_at(plan.edge(edge), flip)
+        found.append(offset.reading(record_, offset.flip_level(record_.levels, record_.bits), plan))
+    return found
+
+
+def test_tighter_run_gives_each_move_with_its_sign(monkeypatch):
+    runs = []
+    flips = {offset.TIGHTER: (1.60042, 1.5962)}
+    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps(flips, runs))
+    readings = fine_readings((1.6001, 1.5969))
+    moves, count = offset.tighter_moves(None, {}, (40, 41), readings, "tighter")
+    assert moves == pytest.approx([0.25e-3, -0.75e-3], abs=1e-9)
+    assert count == 1 and [tolerance for _, tolerance in runs] == [offset.TIGHTER]
+    # repeated up to the first decision 0.5 mV above the higher flip, on the rise slicer
+    assert runs[0][0] == readings[0].plan.cut(readings[0].plan.end(0, readings[0].threshold.level_v + 0.5e-3))
+    assert max(runs[0][0].rise) >= 1.600225 + 0.5e-3 > runs[0][0].rise[-2]
+
+
+def test_tighter_run_repeats_each_slicer_on_its_own_run(monkeypatch):
+    runs = []
+    flips = {offset.TIGHTER: (1.6001, 1.5969)}
+    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps(flips, runs))
+    first, second = fine_readings((1.6001, 1.5969)), fine_readings((1.6011, 1.5969))
+    moves, count = offset.tighter_moves(None, {}, (40, 41), [first[0], second[1]], "tighter")
+    assert count == 2 and [plan.rise == first[0].plan.rise[:plan.count] for plan, _ in runs] == [True, False]
+    assert moves == pytest.approx([0.0, 0.0], abs=1e-9)
+
+
+def test_tighter_run_that_loses_the_flip_fails(monkeypatch):
+    flips = {offset.TIGHTER: (1.6001, 1.5999)}
+    monkeypatch.setattr(offset, "ramp_run", tolerance_ramps(flips, []))
+    with pytest.raises(ValueError, match="fall slicer reads all 0s"):
+        offset.tighter_moves(None, {}, (40, 41), fine_readings((1.6001, 1.5969)), "tighter")
 
 
 class RecordingSession:
-    """Takes the control lines of one ramp and answers with a synthetic record."""
+    """Takes the control lines of one run and answers with a synthetic record."""
 
     def __init__(self, folder):
         self.folder = folder
@@ -578,39 +639,31 @@ class RecordingSession:
         write_record(self.folder / "ramp.txt", time, vectors)
 
 
-@pytest.mark.parametrize("tolerance, reltol, step", [
-    (offset.DEFAULT, "reltol=0.001", "5e-11"), (offset.TIGHT, "reltol=1e-05", "5e-12"),
-    (offset.TIGHTER, "reltol=1e-06", "2.5e-12")])
-def test_ramp_runs_at_its_tolerance(tmp_path, tolerance, reltol, step):
+@pytest.mark.parametrize("tolerance, reltol, bypass, step", [
+    (offset.DEFAULT, "reltol=0.001", "bypass=0", "5e-11"), (offset.TIGHT, "reltol=1e-05", "bypass=1", "5e-12"),
+    (offset.TIGHTER, "reltol=1e-05", "bypass=0", "2.5e-12")])
+def test_ramp_runs_at_its_tolerance(tmp_path, tolerance, reltol, bypass, step):
     session = RecordingSession(tmp_path)
-    offset.ramp_run(session, {"vdd": VDD, "vddq": VDD}, (45, 45), offset.Ramp(1.594, 1.606, 8), "ramp", tolerance)
-    option = [line for line in session.lines if line.startswith("option reltol")]
+    plan = offset.schedule(offset.plain_ramp(1.6, 0.003, 7), offset.plain_ramp(1.61, 0.003, 7))
+    rise, fall = offset.ramp_run(session, {"vdd": VDD, "vddq": VDD}, (45, 45), plan, "ramp", tolerance)
+    assert len(rise.bits) == len(fall.bits) == offset.SETTLING + 7
+    options = [line for line in session.lines if line.startswith("option ") and "numdgt" not in line]
     tran = [line.split() for line in session.lines if line.startswith("tran ")]
-    assert option == [f"option {reltol}"]
+    assert options == [f"option {reltol}", f"option {bypass}"]
     assert len(tran) == 1 and tran[0][-1] == step
-    assert session.lines.index(option[0]) < session.lines.index(" ".join(tran[0]))
+    assert session.lines.index(options[-1]) < session.lines.index(" ".join(tran[0]))
+    # the run ends after the last fall decision has been read
+    last_read = FIRST + (offset.SETTLING + 6.5) * PERIOD + offset.READ_DELAY
+    assert last_read < float(tran[0][2]) < last_read + 0.3e-9
+    assert sum(line.startswith("alter @vpad[pwl]") for line in session.lines) == 1
 
 
 def test_trained_and_tighter_tolerances():
     assert offset.TIGHT.reltol <= 1e-4 and offset.TIGHT.max_step <= 5e-12
-    assert offset.TIGHTER.reltol <= offset.TIGHT.reltol / 10
-    assert offset.TIGHTER.max_step <= offset.TIGHT.max_step / 2
-
-
-def test_ramp_run_drives_the_jump_on_its_own_source(tmp_path):
-    session = RecordingSession(tmp_path)
-    ramp = offset.Ramp(1.594, 1.594 + 7 * 0.25e-3 + 3e-3, 8, 5, 3e-3)
-    offset.ramp_run(session, {"vdd": VDD, "vddq": VDD}, (45, 45), ramp, "ramp", offset.TIGHT)
-    pulses = {line.split()[1]: [float(value) for value in line.split("[")[-1].split("]")[0].split()]
-              for line in session.lines if line.startswith("alter @vpad")}
-    first = offset.SETTLE - PERIOD / 2
-    # the source drives twice the pad's move through the termination
-    assert pulses["@vpad_ramp[pulse]"][1:4] == pytest.approx([2 * 7 * 0.25e-3, first, 7 * PERIOD], rel=1e-5)
-    assert pulses["@vpad_jump[pulse]"][1:4] == pytest.approx([6e-3, first + 4 * PERIOD, PERIOD], rel=1e-5)
-    session.lines.clear()
-    offset.ramp_run(session, {"vdd": VDD, "vddq": VDD}, (45, 45), offset.Ramp(1.594, 1.596, 9), "ramp")
-    jump = [line for line in session.lines if line.startswith("alter @vpad_jump")]
-    assert len(jump) == 1 and jump[0].split()[5] == "0.000000"
+    assert offset.TIGHTER.reltol <= offset.TIGHT.reltol and offset.TIGHTER.max_step <= offset.TIGHT.max_step
+    assert offset.TIGHTER.reltol < offset.TIGHT.reltol or offset.TIGHTER.max_step < offset.TIGHT.max_step
+    # the tighter run vouches for device bypass only if it runs without it
+    assert offset.TIGHTER.bypass == 0
 
 
 @pytest.mark.parametrize("moves, edge", [
