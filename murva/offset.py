@@ -473,6 +473,20 @@ def find_thresholds(session, setup, codes, centres, half_span, count, name, tole
     return found, runs
 
 
+def pad_error(reading, edge):
+    """Mean of the pad less the level asked of it, over the ramp that held a reading.
+
+    The source is set for a termination of exactly 50 ohm, and the drawn one put the pad about
+    0.55 mV above the asked level near the flips, more than half a fine ramp's reach below its
+    middle.
+    """
+    asked = np.asarray(reading.plan.edge(edge), dtype=float)[SETTLING:]
+    read = ramp_part(reading.record).levels
+    if asked.shape != read.shape or not np.all(np.isfinite(read - asked)):
+        raise ValueError(f"the {('rise', 'fall')[edge]} slicer's record does not match its ramp")
+    return float(np.mean(read - asked))
+
+
 def measure(session, setup, codes, located, name, tolerance=TIGHT, attempts=4):
     """Thresholds of both slicers on fine ramps around their located flips, in one run.
 
@@ -481,9 +495,10 @@ def measure(session, setup, codes, located, name, tolerance=TIGHT, attempts=4):
     """
     offsets = [reading.offset_v for reading in located]
     paths = [reading.record.vref for reading in located]
+    errors = [pad_error(reading, edge) for edge, reading in enumerate(located)]
     span = 2 * FINE_HALF * FINE_STEP
     for attempt in range(attempts):
-        plan = schedule(*(fine_ramp(offsets[edge], paths[edge]) for edge in (0, 1)))
+        plan = schedule(*(np.asarray(fine_ramp(offsets[edge], paths[edge])) - errors[edge] for edge in (0, 1)))
         records = ramp_run(session, setup, codes, plan, f"{name}_{attempt}", tolerance)
         found = [None, None]
         for edge in (0, 1):

@@ -481,14 +481,17 @@ def decisions_at(levels, flip, vref=1.6):
     return offset.Decisions(levels, (levels > flip).astype(int), np.full(len(levels), vref))
 
 
-def located(offsets, path=PATH):
-    """Readings of a locating run that put each slicer at an offset on Vref path."""
+def located(offsets, path=PATH, error=0.0):
+    """Readings of a locating run that put each slicer at an offset on Vref path, with the pad
+    error above each asked level."""
     found = []
-    for offset_v in offsets:
-        levels = np.array(offset.plain_ramp(offset_v + 1.597, 0.006, 13))
+    asked = [offset.plain_ramp(offset_v + 1.597, 0.006, 13) for offset_v in offsets]
+    plan = offset.schedule(*asked)
+    for offset_v, levels in zip(offsets, asked):
+        levels = np.array(levels) + error
         record_ = offset.Decisions(levels, (levels > offset_v + 1.597).astype(int), np.asarray(path))
         threshold = offset.Threshold(offset_v + 1.597, 0.0, 15)
-        found.append(offset.Reading(threshold, 1.597, None, record_))
+        found.append(offset.Reading(threshold, 1.597, plan, record_))
     return found
 
 
@@ -538,6 +541,23 @@ def test_measure_moves_a_ramp_that_held_no_flip(monkeypatch):
     assert attempts == 2
     assert runs[1][0].fall[middle] - runs[0][0].fall[middle] == pytest.approx(2 * offset.FINE_HALF * 0.25e-3, abs=1e-9)
     assert [reading.offset_v for reading in found] == pytest.approx([0.0106, -0.0383], abs=0.13e-3)
+
+
+@pytest.mark.parametrize("error", [0.55e-3, -0.4e-3])
+def test_measure_asks_the_pad_less_its_error_on_the_locating_run(monkeypatch, error):
+    runs = []
+    monkeypatch.setattr(offset, "ramp_run", measuring_ramps(lambda attempt: (0.0106, -0.0401), runs))
+    offset.measure(None, {}, (40, 41), located([0.0105, -0.0402], error=error), "trained")
+    for edge, offset_v in enumerate((0.0105, -0.0402)):
+        asked = np.array(runs[0][0].edge(edge))
+        assert asked == pytest.approx(np.array(offset.fine_ramp(offset_v, PATH)) - error, abs=1e-9)
+
+
+def test_pad_error_refuses_a_record_of_another_ramp():
+    reading = located([0.0105, -0.0402])[0]
+    short = reading._replace(record=offset.Decisions(*(values[:-1] for values in reading.record)))
+    with pytest.raises(ValueError, match="does not match"):
+        offset.pad_error(short, 0)
 
 
 def test_measure_gives_up(monkeypatch):
