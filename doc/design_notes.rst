@@ -306,6 +306,81 @@ Receiver
   time two samples at a time (``signoff sim signoff/murva.toml offset --corner tt -j 2`` on
   7b91f0c, extraction). That is about four times the plan's 50 CPU minutes for the offset,
   model and short benches together.
+- offset bench: the ten samples cost 195 CPU minutes, against the plan's 50 for the offset,
+  model and short benches together. Most of it went into decisions far from either flip. One
+  ramp carried both slicers, so each paid at a 5 ps step for the other's window, every ramp
+  began with 4.4 periods of settling, and the fall output, read after its retiming latches,
+  kept each ramp running 1.5 periods past its last decision. The pad source is now a PWL that
+  moves 250 ps after each clock edge, so each slicer sees its own level at its own edge and
+  both ramp in one run on their own levels. Decisions are read at each slicer's SR latch 0.6
+  periods after its edge, and each run starts with a single settling decision.
+- offset bench: in the first trial of the shorter runs one settling decision, 2.25 mV under the
+  fall slicer's flip, read 1 at a 2.5 ps step (scratch run of sample 2). Settling decisions are
+  therefore left out of every threshold.
+- offset bench: the trained flips are now located on 13 decisions at 1 mV around each slicer's
+  own eye centre from the model, and each is read as an offset on Vref. The fine ramp places its
+  7 decisions, 0.25 mV apart, on that offset along the Vref path that the locating run saw at the
+  same decisions (the paths of the two runs agreed within 0.01 mV on sample 6), so the flip lands
+  near its middle. A slicer whose fine decisions are all alike is moved a whole ramp and both
+  slicers are measured again, so one tighter run repeats both.
+- offset bench: the source was set for a termination of exactly 50 ohm, and the pad stood about
+  0.55 mV above each asked level near the flips. The fine ramps therefore reached only 0.2 mV
+  below their located offsets, and sample 6's rise slicer read all ones on its fine ramp and
+  needed a second one (run on 1e5a9d2). The fine ramp now asks for its levels less the
+  mean error that its locating run showed.
+- offset bench: the fine ramp ends about 10 ns into its run, while Vref creeps by about 1.2 mV
+  over the first 40 ns. The threshold is taken to the pad with the fine run's last Vref carried
+  on along the untrained run's creep after the same decision, which is 33 decisions long. On the
+  ten samples' records of the run on 40fdc2b this estimate agreed with Vref at the end of the
+  trained ramps within 0.11 mV, where the uncorrected Vref at 12 ns stood 0.5 to 0.7 mV low
+  (scratch analysis of those records).
+- offset bench: device bypass (``option bypass=1``) cut a 13-decision ramp of sample 2 from 174
+  to 142 s of CPU with the same flips within 1 uV (scratch runs, tt). The locating and fine runs
+  use it. The tighter run leaves it out and halves the step to 2.5 ps at the same reltol
+  (1e-5), so it vouches for both. It is cheaper than reltol 1e-6 at 5 ps (140 against 180 s on
+  an 11-decision run of sample 2), and reltol 1e-5 and 1e-6 had given the same flips.
+- offset bench: the untrained ramps at 2 mV over 64 mV missed one slicer's flip on four samples
+  (untrained offsets reach 42 mV), and each such sample paid a second ramp. The untrained ramp now
+  spans 96 mV in 33 decisions of 3 mV. A band of mixed decisions showed on one of them (sample 6,
+  one stray 0, 2.99 mV), within the 4 mV that the bench accepts.
+- offset bench: the fine ramp's pad steps include Vref's creep between decisions, so a move of
+  one decision in the tighter run read 0.32 to 0.44 mV on the pad (runs on 1e5a9d2 and cd1ee82), against 0.25 mV on the old
+  uniform ramp. The check still compares pad levels and fails at 0.5 mV, so it is stricter than a
+  check of the offset on Vref, which moves by one step, 0.25 mV.
+- offset bench: before the pad error was taken out, the ten samples at tt measured 0.51 to
+  5.34 mV in 72.7 CPU minutes and 37.6 minutes of wall time two samples at a time (run on
+  1e5a9d2, extraction), with one second fine run (sample 6).
+- offset bench: with these changes the ten samples at tt are measured at 0.52 to 5.13 mV
+  against 12 mV, every one with one untrained, one locating, one fine and one tighter run. The
+  tighter run moved no threshold by more than 0.43 mV. The run took 77.0 CPU minutes (439 to 501 s
+  a sample, 77.3 minutes by ``/usr/bin/time``) and 39.9 minutes of wall time two samples at a
+  time (``signoff sim signoff/murva.toml offset --corner tt -j 2`` on cd1ee82, extraction,
+  figures below), against 195 CPU minutes on 40fdc2b. The training figures moved from the run on
+  40fdc2b with the untrained offsets, because the codes follow them in 4 mV steps (sample 8's
+  fall code went from 36 to 37 and its figure from 4.75 to 0.97 mV). The locating run (139 to
+  161 s) and the tighter run (130 to 154 s) are the largest parts, and the whole is still about
+  one and a half times the 50 CPU minutes of the plan for the offset, model and short benches.
+
+The figures of that run are given below. Offsets are the trained thresholds less the model's eye
+centre, Vref is read at the flip below VDDQ, the move is the tighter run's, and CPU is the
+sample's ngspice and Python time.
+
+======  ==========  ==========  ==========  ==========  ==========  ==========  =====
+Sample  Rise (mV)   Fall (mV)   Vref rise   Vref fall   Move rise   Move fall   CPU
+                                (mV)        (mV)        (mV)        (mV)        (s)
+======  ==========  ==========  ==========  ==========  ==========  ==========  =====
+1       -2.77       5.11        147.78      159.47      -0.43       -0.39       439
+2       -4.14       1.21        203.67      147.60      -0.01       -0.37       450
+3       0.52        0.50        199.09      154.86      0.00        0.01        444
+4       5.06        -1.29       154.65      210.81      0.00        0.02        447
+5       0.63        2.44        211.53      175.41      0.00        0.01        463
+6       -0.38       -1.05       183.56      215.76      0.00        0.37        454
+7       2.07        3.70        167.28      179.40      -0.03       0.00        469
+8       -0.66       0.97        227.55      167.67      -0.01       -0.02       466
+9       0.22        5.13        183.61      183.50      0.00        0.00        501
+10      1.80        2.22        183.30      187.46      0.01        0.00        491
+======  ==========  ==========  ==========  ==========  ==========  ==========  =====
+
 - slicer_pair: the untrained offset over the ten samples of the ``offset`` bench (tt) is -18.2
   to 22.0 mV on the rise slicer and -13.5 to 24.6 mV on the fall slicer, a spread of about
   12 to 13 mV rms against the 10 mV in the cell's sizing comment. Training leaves at most
