@@ -344,9 +344,10 @@ Receiver
   spans 96 mV in 33 decisions of 3 mV. A band of mixed decisions showed on one of them (sample 6,
   one stray 0, 2.99 mV), within the 4 mV that the bench accepts.
 - offset bench: the fine ramp's pad steps include Vref's creep between decisions, so a move of
-  one decision in the tighter run read 0.32 to 0.44 mV on the pad (runs on 1e5a9d2 and cd1ee82), against 0.25 mV on the old
-  uniform ramp. The check still compares pad levels and fails at 0.5 mV, so it is stricter than a
-  check of the offset on Vref, which moves by one step, 0.25 mV.
+  one decision in the tighter run read 0.32 to 0.44 mV on the pad (runs on 1e5a9d2 and
+  cd1ee82), against 0.25 mV on the old uniform ramp. The check still compares pad levels and
+  fails at 0.5 mV, so it is stricter than a check of the offset on Vref, which moves by one
+  step, 0.25 mV.
 - offset bench: before the pad error was taken out, the ten samples at tt measured 0.51 to
   5.34 mV in 72.7 CPU minutes and 37.6 minutes of wall time two samples at a time (run on
   1e5a9d2, extraction), with one second fine run (sample 6).
