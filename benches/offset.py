@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from murva import ngspice, offset  # noqa: E402
+from murva import ngspice, offset, usage  # noqa: E402
 
 
 def main():
@@ -16,6 +16,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_minutes = {usage.cpu_minutes():.2f}")
     if complaint:
         print(f"offset bench failed: {complaint}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import contextlib
 import math
 import os
 import re
@@ -8,7 +9,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from murva import model, ngspice, waveform
+from murva import cores, model, ngspice, waveform
 from murva.bench import CK800_PERIOD, CLOCK_EDGE, bus, bus_lines, supply
 
 STROBE_PERIOD = CK800_PERIOD
@@ -238,8 +239,11 @@ class Session:
         deck.write_text(f"{title}\n{ngspice.preamble(setup, levels)}\n{body}\n"
                         ".options klu\n.control\nset num_threads=1\n.endc\n.end\n")
         self.log = (self.folder / f"{name}.log").open("w")
+        self.core = contextlib.ExitStack()
+        hold = self.core.enter_context(cores.held())
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        env=os.environ | hold)
         self.name = name
         self.count = 0
         self.command([])
@@ -288,6 +292,7 @@ class Session:
             except subprocess.TimeoutExpired:
                 self.process.kill()
                 self.process.wait()
+        self.core.close()
         self.log.close()
 
     def __enter__(self):
