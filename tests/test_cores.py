@@ -120,9 +120,10 @@ def test_ancestor_missing_fails():
         cores.ancestor("no-such-simulator")
 
 
-def test_lease_holds_a_core_until_its_owner_ends(pool):
+def test_lease_holds_a_core_until_its_owner_ends(pool, tmp_path):
     # a shell stands in for the simulator that runs the lease from its start-up file
-    owner = subprocess.Popen(["sh", "-c", f"{sys.executable} -m murva.cores lease --owner sh; sleep 1.5"], cwd=ROOT)
+    owner = subprocess.Popen(["sh", "-c", f"{sys.executable} -m murva.cores lease --owner sh; sleep 1.5"],
+                             cwd=tmp_path, env=os.environ | {"PYTHONPATH": str(ROOT)})
     time.sleep(1.0)
     assert cores.try_take(pool, 2) is None
     taken = cores.try_take(pool, 1)
