@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -7,30 +8,49 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from murva.flow_report import ReportError, derates, design_size, route_violations, worst_slacks  # noqa: E402
+from murva.flow_report import (ReportError, clock_arrivals, derates, design_size,  # noqa: E402
+                               route_violations, step_times, worst_slacks)
 
 CORNERS = ("slow", "fast")
 RUN = Path("sky130hd") / "murva_byte" / "base"
+STAGES = (("synth", "1_"), ("floorplan", "2_"), ("place", "3_"), ("cts", "4_"),
+          ("global_route", "5_1"), ("detailed_route", "5_2"), ("fill", "5_3"), ("finish", "6_"))
 
 
-def run_flow(folder):
+def flow_cores():
+    value = os.environ.get("MURVA_FLOW_CORES", "").strip()
+    if value and not (value.isdigit() and int(value) > 0):
+        raise RuntimeError(f"MURVA_FLOW_CORES is {value!r}, not a thread count")
+    return value
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# The CPU time is that of every process of the flow, which the make below waits for.
+def run_flow(folder, cores):
     log = folder / "flow.log"
-    started = time.monotonic()
+    command = ["make", "--no-print-directory", "flow", f"FLOW_WORK={folder}"]
+    if cores:
+        command.append(f"MURVA_FLOW_CORES={cores}")
+    started, cpu_before = time.monotonic(), cpu_seconds()
     with log.open("w") as output:
-        result = subprocess.run(["make", "--no-print-directory", "flow", f"FLOW_WORK={folder}"],
-                                cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
-    minutes = (time.monotonic() - started) / 60.0
+        result = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+    wall = (time.monotonic() - started) / 60.0
+    cpu = (cpu_seconds() - cpu_before) / 60.0
     if result.returncode != 0:
         print("".join(log.read_text(errors="replace").splitlines(keepends=True)[-30:]))
         raise RuntimeError(f"the flow stopped with exit code {result.returncode} (log {log})")
-    return minutes
+    return wall, cpu
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "scratch" / "flow")).resolve() / "flow"
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        minutes = run_flow(folder)
+        wall, cpu = run_flow(folder, flow_cores())
         reports = folder / "reports" / RUN
         logs = folder / "logs" / RUN
         setup = worst_slacks(reports / "6_worst_setup.rpt", "max", CORNERS)
@@ -38,6 +58,8 @@ def main():
         derate = derates(reports / "6_derate.rpt")
         routing = route_violations(logs / "5_2_route.log", logs / "6_report.log")
         size = design_size(logs / "6_report.json")
+        arrivals = clock_arrivals(reports / "6_clock_arrival.rpt", CORNERS)
+        steps = step_times(logs)
     except (ReportError, RuntimeError, OSError) as error:
         print(f"error: {error}")
         return 1
@@ -53,7 +75,14 @@ def main():
     print(f"antenna_nets = {routing['antenna_nets']}")
     print(f"cell_count = {size['cells']}")
     print(f"area_um2 = {size['area_um2']:.0f}")
-    print(f"wall_minutes = {minutes:.1f}")
+    for clock, corners in arrivals.items():
+        for corner in CORNERS:
+            print(f"arrival_{clock}_{corner}_ns = {corners[corner]:.4f}")
+    for stage, prefix in STAGES:
+        seconds = sum(times["cpu_s"] for step, times in steps.items() if step.startswith(prefix))
+        print(f"cpu_minutes_{stage} = {seconds / 60.0:.1f}")
+    print(f"wall_minutes = {wall:.1f}")
+    print(f"cpu_minutes = {cpu:.1f}")
     return 0
 
 

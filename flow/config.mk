@@ -9,6 +9,7 @@ export PLATFORM        = sky130hd
 # SOURCES
 export VERILOG_FILES      = $(sort $(wildcard $(MURVA_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_TOP_PARAMS = TAPS 22
 export SDC_FILE           = $(MURVA_FLOW)/constraint.sdc
 export MURVA_SDC          = $(MURVA_FLOW)/constraint.sdc
 
@@ -35,10 +36,15 @@ export TNS_END_PERCENT    = 100
 # The floorplan repair sees the unbuffered reset and enable nets under a wire load model and
 # grinds for many minutes to no effect. Placement repairs them properly.
 export REMOVE_ABC_BUFFERS = 1
+
+# The port budgets count from the clock tree once it is built, so the SDC is read again after the
+# tree and the repair that the flow would run inside its CTS step runs from flow/clock_tree.tcl.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(MURVA_FLOW)/clock_tree.tcl
 export POST_FINAL_REPORT_TCL = $(MURVA_FLOW)/corner_reports.tcl
 
 # RUN
-# Five threads beside the six ngspice runs of the lane and strobe benches. On two the flow took
-# 84 minutes, most of it detailed routing, close to the bench's 90-minute limit.
+# Five threads beside the six ngspice runs of the lane and strobe benches unless MURVA_FLOW_CORES
+# gives another count.
 export OR_SEED   = 1
-export NUM_CORES = 5
+export NUM_CORES = $(or $(MURVA_FLOW_CORES),5)

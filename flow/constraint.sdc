@@ -19,8 +19,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # PORT BUDGETS
-# The far end takes 30% of each period for its clock-to-output and wiring, on inputs and outputs
-# alike. The earliest input change is taken as the clock edge itself.
+# The far end of every port runs on a tree balanced with the byte's own, so each budget counts
+# from the mean arrival of its clock at the byte's registers, at each corner (a reference pin on
+# the register nearest that mean). Before the tree is built the clocks are ideal and the budgets
+# count from the edge. The far end takes 30% of each period for its clock-to-output and wiring,
+# on inputs and outputs alike, and the earliest input change is taken at its clock's arrival.
+source /opt/signoff/sdc.tcl
 set budget 0.30
 
 set ck100_inputs [get_ports {reg_address[*] reg_write reg_write_data[*] tx_word[*]}]
@@ -30,16 +34,20 @@ set ck100_outputs [get_ports {reg_read_data[*] rx_word[*] rx_valid trained error
 set ck200_outputs [get_ports {txd[*] dqs_txd[*]}]
 set s4_inputs [get_ports {rxd[*]}]
 
-set_input_delay -clock ck100 -max [expr {$budget * 10.0}] $ck100_inputs
-set_input_delay -clock ck100 -min 0.0 $ck100_inputs
-set_output_delay -clock ck100 -max [expr {$budget * 10.0}] $ck100_outputs
-set_output_delay -clock ck100 -min 0.0 $ck100_outputs
+set ck100_far [at_mean_arrival ck100]
+set ck200_far [at_mean_arrival ck200]
+set s4_far [at_mean_arrival s4_clk]
 
-set_output_delay -clock ck200 -max [expr {$budget * 5.0}] $ck200_outputs
-set_output_delay -clock ck200 -min 0.0 $ck200_outputs
+set_input_delay {*}$ck100_far -max [expr {$budget * 10.0}] $ck100_inputs
+set_input_delay {*}$ck100_far -min 0.0 $ck100_inputs
+set_output_delay {*}$ck100_far -max [expr {$budget * 10.0}] $ck100_outputs
+set_output_delay {*}$ck100_far -min 0.0 $ck100_outputs
 
-set_input_delay -clock s4_clk -max [expr {$budget * 5.0}] $s4_inputs
-set_input_delay -clock s4_clk -min 0.0 $s4_inputs
+set_output_delay {*}$ck200_far -max [expr {$budget * 5.0}] $ck200_outputs
+set_output_delay {*}$ck200_far -min 0.0 $ck200_outputs
+
+set_input_delay {*}$s4_far -max [expr {$budget * 5.0}] $s4_inputs
+set_input_delay {*}$s4_far -min 0.0 $s4_inputs
 
 # ASYNCHRONOUS INPUTS
 # rst_n asserts every reset at once and is released through a two-flop synchroniser in each domain.

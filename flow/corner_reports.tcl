@@ -33,3 +33,15 @@ foreach {corner delay} {slow max fast min} {
 
 # ROUTE AND ANTENNA CHECKS OF THE FINAL DESIGN
 check_antennas -report_file $::env(REPORTS_DIR)/6_antennas.rpt
+
+# CLOCK ARRIVAL AT EACH CORNER
+# The mean arrival at the registers, from which the port budgets count.
+source /opt/signoff/sdc.tcl
+set ::clock_tree_built 1
+set report [open $::env(REPORTS_DIR)/6_clock_arrival.rpt w]
+foreach clock {ck100 ck200 s4_clk} {
+  foreach corner $::env(CORNERS) {
+    puts $report [format "%s %s %.4f" $clock $corner [mean_clock_arrival $clock $corner]]
+  }
+}
+close $report

@@ -14,6 +14,9 @@ SCENE_LINE = re.compile(r"^scene\s+(\S+)\s+(max|min)\s*$")
 ROUTE_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations\s*=\s*(\d+)")
 ANTENNA_NET_LINE = re.compile(r"\[INFO ANT-0002\]\s+Found\s+(\d+)\s+net violations")
 ANTENNA_PIN_LINE = re.compile(r"\[INFO ANT-0001\]\s+Found\s+(\d+)\s+pin violations")
+ARRIVAL_LINE = re.compile(rf"^(\S+)\s+(\S+)\s+({NUMBER})$")
+STEP_TIME_LINE = re.compile(rf"Elapsed time:\s*(?:(\d+):)?(\d+):({NUMBER})\[h:\]min:sec\.\s*"
+                            rf"CPU time:\s*user\s+({NUMBER})\s+sys\s+({NUMBER})")
 
 
 class ReportError(ValueError):
@@ -186,3 +189,51 @@ def design_size(metrics_file):
     if not isinstance(count, (int, float)) or not isinstance(area, (int, float)):
         raise ReportError(f"{metrics_file}: cell count {count!r}, area {area!r}")
     return {"cells": int(count), "area_um2": float(area)}
+
+
+# CLOCK ARRIVAL
+
+def clock_arrivals(source, corners):
+    """Mean clock arrival at the registers (ns) of each clock at each corner."""
+    arrivals = {}
+    for line in _text(source).splitlines():
+        if not line.strip():
+            continue
+        match = ARRIVAL_LINE.match(line.strip())
+        if match is None:
+            raise ReportError(f"{source}: unread line {line.strip()!r}")
+        clock, corner, value = match.group(1), match.group(2), float(match.group(3))
+        if corner not in corners:
+            raise ReportError(f"{source}: {clock} at unknown corner {corner}")
+        if corner in arrivals.get(clock, {}):
+            raise ReportError(f"{source}: {clock} twice at corner {corner}")
+        if value <= 0:
+            raise ReportError(f"{source}: {clock} arrives at {value} ns at {corner}, before its edge")
+        arrivals.setdefault(clock, {})[corner] = value
+    for clock, times in arrivals.items():
+        missing = [corner for corner in corners if corner not in times]
+        if missing:
+            raise ReportError(f"{source}: no arrival of {clock} at corner {', '.join(missing)}")
+    return arrivals
+
+
+# RUN TIME
+
+def step_times(log_folder):
+    """Wall and CPU seconds of each flow step, from the time line that closes the step's log."""
+    folder = Path(log_folder)
+    if not folder.is_dir():
+        raise ReportError(f"{folder}: no log folder")
+    steps = {}
+    for log in sorted(folder.glob("*.log")):
+        lines = STEP_TIME_LINE.findall(log.read_text(errors="replace"))
+        if not lines:
+            continue
+        if len(lines) > 1:
+            raise ReportError(f"{log}: {len(lines)} time lines")
+        hours, minutes, seconds, user, system = lines[0]
+        wall = int(hours or 0) * 3600 + int(minutes) * 60 + float(seconds)
+        steps[log.stem] = {"wall_s": wall, "cpu_s": float(user) + float(system)}
+    if not steps:
+        raise ReportError(f"{folder}: no step log with a time line")
+    return steps

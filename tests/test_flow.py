@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from murva.flow_report import ReportError, derates, design_size, route_violations, worst_slacks
+from murva.flow_report import (ReportError, clock_arrivals, derates, design_size, route_violations,
+                               step_times, worst_slacks)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 CORNERS = ("slow", "fast")
@@ -111,3 +112,49 @@ def test_design_size():
 def test_cut_metrics_raise():
     with pytest.raises(ReportError):
         design_size(CASES / "metrics_cut.json")
+
+
+# CLOCK ARRIVAL
+
+def test_clock_arrivals():
+    arrivals = clock_arrivals(CASES / "clock_arrival.rpt", CORNERS)
+    assert arrivals["ck100"] == {"slow": pytest.approx(3.0125), "fast": pytest.approx(1.1042)}
+    assert arrivals["s4_clk"] == {"slow": pytest.approx(1.9530), "fast": pytest.approx(0.7316)}
+    assert set(arrivals) == {"ck100", "ck200", "s4_clk"}
+
+
+def test_clock_arrivals_in_either_order():
+    arrivals = clock_arrivals(CASES / "clock_arrival_fast_first.rpt", CORNERS)
+    assert arrivals == {"ck100": {"slow": pytest.approx(3.0125), "fast": pytest.approx(1.1042)}}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("clock_arrival_no_fast.rpt", "no arrival of ck200 at corner fast"),
+    ("clock_arrival_twice.rpt", "ck100 twice at corner slow"),
+    ("clock_arrival_garbled.rpt", "unread line"),
+    ("clock_arrival_ideal.rpt", "before its edge"),
+    ("absent.rpt", "no such report"),
+])
+def test_bad_clock_arrival_report_raises(name, message):
+    with pytest.raises(ReportError, match=message):
+        clock_arrivals(CASES / name, CORNERS)
+
+
+# RUN TIME
+
+def test_step_times():
+    steps = step_times(CASES / "steps")
+    assert set(steps) == {"1_2_yosys", "3_3_place_gp", "5_2_route"}
+    assert steps["1_2_yosys"] == {"wall_s": pytest.approx(4.58), "cpu_s": pytest.approx(4.48)}
+    assert steps["3_3_place_gp"] == {"wall_s": pytest.approx(750.0), "cpu_s": pytest.approx(1320.0)}
+    assert steps["5_2_route"] == {"wall_s": pytest.approx(3723.5), "cpu_s": pytest.approx(7013.0)}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("steps_twice", "2 time lines"),
+    ("steps_none", "no step log"),
+    ("absent", "no log folder"),
+])
+def test_bad_step_logs_raise(name, message):
+    with pytest.raises(ReportError, match=message):
+        step_times(CASES / name)
