@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from murva.flow_report import (ReportError, clock_arrivals, derates, design_size,  # noqa: E402
-                               route_violations, step_times, worst_slacks)
+                               route_violations, size_report, step_times, worst_slacks)
 
 CORNERS = ("slow", "fast")
 RUN = Path("sky130hd") / "murva_byte" / "base"
@@ -58,6 +58,7 @@ def main():
         derate = derates(reports / "6_derate.rpt")
         routing = route_violations(logs / "5_2_route.log", logs / "6_report.log")
         size = design_size(logs / "6_report.json")
+        cells = size_report(reports / "6_size.rpt")
         arrivals = clock_arrivals(reports / "6_clock_arrival.rpt", CORNERS)
         steps = step_times(logs)
     except (ReportError, RuntimeError, OSError) as error:
@@ -75,6 +76,10 @@ def main():
     print(f"antenna_nets = {routing['antenna_nets']}")
     print(f"cell_count = {size['cells']}")
     print(f"area_um2 = {size['area_um2']:.0f}")
+    print(f"cells_without_fill = {cells['cells']}")
+    print(f"tap_cells = {cells['tap_cells']}")
+    print(f"cell_area_without_fill_um2 = {cells['cell_area_um2']:.0f}")
+    print(f"core_area_um2 = {cells['core_area_um2']:.0f}")
     for clock, corners in arrivals.items():
         for corner in CORNERS:
             print(f"arrival_{clock}_{corner}_ns = {corners[corner]:.4f}")

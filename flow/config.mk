@@ -28,6 +28,12 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.55
 export CORE_ASPECT_RATIO = 1
 
+# One free site on each side of every cell. Without it most cells abut, and the router's pin
+# access checks every pair of access patterns of every two abutting cells.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export GPL_ROUTABILITY_DRIVEN = 0
+
 # REPAIR
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.10
@@ -42,6 +48,13 @@ export REMOVE_ABC_BUFFERS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(MURVA_FLOW)/clock_tree.tcl
 export POST_FINAL_REPORT_TCL = $(MURVA_FLOW)/corner_reports.tcl
+
+# ROUTING
+# The global router's pin access is stored with the design and kept up to date through its own
+# repairs, so the detailed router takes it as it is instead of computing it again, which cost as
+# much CPU time as the first detailed-routing pass.
+export FASTROUTE_TCL = $(MURVA_FLOW)/fastroute.tcl
+export DETAILED_ROUTE_ARGS = -no_pin_access -or_seed $(OR_SEED) -drc_report_iter_step 5 -verbose 1
 
 # RUN
 # Five threads beside the six ngspice runs of the lane and strobe benches unless MURVA_FLOW_CORES

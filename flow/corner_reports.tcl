@@ -45,3 +45,27 @@ foreach clock {ck100 ck200 s4_clk} {
   }
 }
 close $report
+
+# SIZE
+# Fill cells are the masters of class CORE SPACER. Tap cells count among the cells without fill.
+set block [ord::get_db_block]
+set counts [dict create cells 0 fill 0 taps 0]
+set areas [dict create cells 0.0 fill 0.0]
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  set area [expr {[$master getWidth] * [$master getHeight] / double([$block getDbUnitsPerMicron])**2}]
+  set kind [expr {[$master getType] eq "CORE_SPACER" ? "fill" : "cells"}]
+  dict incr counts $kind
+  dict set areas $kind [expr {[dict get $areas $kind] + $area}]
+  if {[$master getType] eq "CORE_WELLTAP"} { dict incr counts taps }
+}
+set core [$block getCoreArea]
+set core_area [expr {[$core dx] * [$core dy] / double([$block getDbUnitsPerMicron])**2}]
+set report [open $::env(REPORTS_DIR)/6_size.rpt w]
+puts $report "cells [dict get $counts cells]"
+puts $report "tap_cells [dict get $counts taps]"
+puts $report "fill_cells [dict get $counts fill]"
+puts $report [format "cell_area_um2 %.1f" [dict get $areas cells]]
+puts $report [format "fill_area_um2 %.1f" [dict get $areas fill]]
+puts $report [format "core_area_um2 %.1f" $core_area]
+close $report

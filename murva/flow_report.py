@@ -15,6 +15,8 @@ ROUTE_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations\s*=\s*(\d+)")
 ANTENNA_NET_LINE = re.compile(r"\[INFO ANT-0002\]\s+Found\s+(\d+)\s+net violations")
 ANTENNA_PIN_LINE = re.compile(r"\[INFO ANT-0001\]\s+Found\s+(\d+)\s+pin violations")
 ARRIVAL_LINE = re.compile(rf"^(\S+)\s+(\S+)\s+({NUMBER})$")
+SIZE_LINE = re.compile(rf"^(\w+)\s+({NUMBER})$")
+SIZE_KEYS = ("cells", "tap_cells", "fill_cells", "cell_area_um2", "fill_area_um2", "core_area_um2")
 STEP_TIME_LINE = re.compile(rf"Elapsed time:\s*(?:(\d+):)?(\d+):({NUMBER})\[h:\]min:sec\.\s*"
                             rf"CPU time:\s*user\s+({NUMBER})\s+sys\s+({NUMBER})")
 
@@ -189,6 +191,31 @@ def design_size(metrics_file):
     if not isinstance(count, (int, float)) or not isinstance(area, (int, float)):
         raise ReportError(f"{metrics_file}: cell count {count!r}, area {area!r}")
     return {"cells": int(count), "area_um2": float(area)}
+
+
+def size_report(source):
+    """Cells with and without fill, their areas and the core area, from the final report step."""
+    values = {}
+    for line in _text(source).splitlines():
+        if not line.strip():
+            continue
+        match = SIZE_LINE.match(line.strip())
+        if match is None or match.group(1) not in SIZE_KEYS:
+            raise ReportError(f"{source}: unread line {line.strip()!r}")
+        if match.group(1) in values:
+            raise ReportError(f"{source}: {match.group(1)} twice")
+        values[match.group(1)] = float(match.group(2))
+    missing = [key for key in SIZE_KEYS if key not in values]
+    if missing:
+        raise ReportError(f"{source}: no {', '.join(missing)}")
+    if values["cells"] <= 0 or values["cell_area_um2"] <= 0:
+        raise ReportError(f"{source}: no cells")
+    if values["cell_area_um2"] + values["fill_area_um2"] > values["core_area_um2"]:
+        raise ReportError(f"{source}: cells and fill exceed the core area")
+    for key in ("cells", "tap_cells", "fill_cells"):
+        values[key] = int(values[key])
+    values["cells_with_fill"] = values["cells"] + values["fill_cells"]
+    return values
 
 
 # CLOCK ARRIVAL

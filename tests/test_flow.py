@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from murva.flow_report import (ReportError, clock_arrivals, derates, design_size, route_violations,
-                               step_times, worst_slacks)
+                               size_report, step_times, worst_slacks)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 CORNERS = ("slow", "fast")
@@ -112,6 +112,26 @@ def test_design_size():
 def test_cut_metrics_raise():
     with pytest.raises(ReportError):
         design_size(CASES / "metrics_cut.json")
+
+
+def test_size_report():
+    size = size_report(CASES / "size.rpt")
+    assert size["cells"] == 24012 and size["fill_cells"] == 14250 and size["tap_cells"] == 6120
+    assert size["cells_with_fill"] == 38262
+    assert size["cell_area_um2"] == pytest.approx(262345.5)
+    assert size["core_area_um2"] == pytest.approx(640000.0)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("size_no_core.rpt", "no core_area_um2"),
+    ("size_garbled.rpt", "unread line"),
+    ("size_overfull.rpt", "exceed the core area"),
+    ("metrics.json", "unread line"),
+    ("absent.rpt", "no such report"),
+])
+def test_bad_size_report_raises(name, message):
+    with pytest.raises(ReportError, match=message):
+        size_report(CASES / name)
 
 
 # CLOCK ARRIVAL
