@@ -28,10 +28,15 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.55
 export CORE_ASPECT_RATIO = 1
 
+# PLACEMENT
 # One free site on each side of every cell. Without it most cells abut, and the router's pin
-# access checks every pair of access patterns of every two abutting cells.
+# access checks every pair of access patterns of every two abutting cells (11 minutes of a
+# 23-minute global route step on two threads).
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# The placer's congestion estimate stayed above its target through 22 passes while the global
+# routes used under half of every layer, so routability-driven placement is left off.
 export GPL_ROUTABILITY_DRIVEN = 0
 
 # REPAIR
@@ -51,8 +56,8 @@ export POST_FINAL_REPORT_TCL = $(MURVA_FLOW)/corner_reports.tcl
 
 # ROUTING
 # The global router's pin access is stored with the design and kept up to date through its own
-# repairs, so the detailed router takes it as it is instead of computing it again, which cost as
-# much CPU time as the first detailed-routing pass.
+# repairs, so the detailed router takes it as it is instead of computing it again (25 CPU
+# minutes before the padding, the same violations after). These arguments replace the flow's own.
 export FASTROUTE_TCL = $(MURVA_FLOW)/fastroute.tcl
 export DETAILED_ROUTE_ARGS = -no_pin_access -or_seed $(OR_SEED) -drc_report_iter_step 5 -verbose 1
 
