@@ -434,6 +434,29 @@ Logic
   to the path, so the row is met by the placement of that run and the path stays the first to
   watch. Registering the register port's address ahead of the read mux is the fix held in
   reserve.
+- flow: the flow synthesised murva_byte at the RTL's default TAPS of 14 (208 codes, 7-bit
+  selectors), while the strobe path, the logic bench and the scan use 22 (review case B8). The
+  flow now passes TAPS = 22 itself (``VERILOG_TOP_PARAMS``). The synthesis of d315e09 grew from
+  24,287 to 26,492 cells.
+- flow: the port budgets counted from the ideal clock edge while the registers were clocked
+  through a tree about 3 ns deep at slow (review case B9), so input setup was about 3 ns
+  optimistic and hold repair padded the input paths by the tree's depth. The 0.042 ns of setup
+  slack on reg_address to read_data above was that padding cancelling the latency. Every port
+  delay now counts from the mean arrival of its clock at the byte's registers at each corner (a
+  reference pin after the tree). On d315e09 at TAPS 22 the same path then held 0.277 ns at slow
+  after the clock tree with no hold buffer on it (``make flow`` to the clock tree step, placement
+  parasitics).
+- flow: pin access took 951 s of a 22-minute global routing step on two threads, and the
+  detailed router computed it again for 25 CPU minutes (``make flow`` on d315e09 at TAPS 22,
+  NUM_CORES = 2). Most cells abutted, and pin access checks every pair of access patterns of every
+  two abutting cells. A free site on each side of every cell brought it to 171 s on ba3b394, and
+  the detailed router now takes the access points stored by the global router
+  (``-no_pin_access``), which gave the same violation counts through its first pass.
+- flow: the detailed router's first pass took 22.5 CPU minutes and left 11,988 violations, 6,088
+  of them shorts on met1, with 414 mm of wire on met1 against 67 mm on met3 (``make flow`` on
+  ba3b394, one global routing adjustment of 0.4 on every layer). With 0.6 on met1, 0.4 on met2 and
+  0.2 above, the first pass took 17.9 CPU minutes and left 6,674, and the second left 1,312
+  against 5,570 (scratch routing runs from the same clock tree).
 - sequencer: a time-out stopped the sequencer but not the step. With a calibration limit of one
   unit cal_en stayed high in the stopped byte, a new start landed while calibration still waited
   and was dropped, and the new run took the old search's done; with a training limit of eight the

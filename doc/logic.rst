@@ -674,7 +674,8 @@ built-in ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``). The flow's settings ar
 ``flow/config.mk`` and the constraints in ``flow/constraint.sdc``, and the run folder is
 ``build/flow`` unless ``FLOW_WORK`` names another. The command bench ``flow``
 (``benches/flow.py``) runs the same target in its own folder and reads the figures from the
-flow's reports with ``murva/flow_report.py``.
+flow's reports with ``murva/flow_report.py``. The flow passes ``TAPS = 22`` to the top itself
+(``VERILOG_TOP_PARAMS``), so what it builds does not hang on the RTL's default.
 
 The flow times two corners in one session (``CORNERS = slow fast``) with the kit's Liberty at
 ss, 100 C, 1.60 V and at ff, -40 C, 1.95 V. Both lie outside the project's slow and fast supplies
@@ -710,9 +711,24 @@ Ports
 ~~~~~
 
 The far end of every port takes 30% of its clock period (3 ns on ck100, 1.5 ns on ck200 and
-s4_clk). Inputs arrive up to that long after the clock edge, and outputs must settle that long
-before the capturing edge. The earliest input change is taken at the edge itself, so hold repair
-pads the input paths by the clock tree's latency. Inputs are driven by a ``buf_4`` and outputs carry 10 fF.
+s4_clk). Inputs arrive up to that long after the far end's clock edge, and outputs must settle
+that long before it. The earliest input change is taken at the edge itself. Inputs are driven by
+a ``buf_4`` and outputs carry 10 fF.
+
+The far end is taken to run on a clock tree balanced with the byte's own, so its edge comes at
+the mean arrival of the same clock at the byte's registers, at each corner. The SDC gets this
+from ``at_mean_arrival`` in ``/opt/signoff/sdc.tcl``. Once the tree is built it names, as
+``-reference_pin`` of every port delay, the register whose clock arrives nearest that mean at
+both corners, and before the tree it gives the bare clock, whose ideal edge is then the right
+reference. The flow's own timing repair inside its clock tree step is skipped
+(``SKIP_CTS_REPAIR_TIMING = 1``), and ``flow/clock_tree.tcl`` reads the SDC again after the tree
+and repairs there. The SDC that the flow writes from then on keeps the reference pins.
+
+The timer gives no reconvergence credit between the reference pin's clock path and the
+capturing register's, although they share the tree's upper levels, so the 5% derate on the tree
+counts against a port path at both ends (about 0.25 ns on ck100 at slow). The table gives the
+mean arrivals of the final design (``6_clock_arrival.rpt``), from the run named under the
+results below.
 
 .. list-table::
    :header-rows: 1
