@@ -450,13 +450,26 @@ Logic
   detailed router computed it again for 25 CPU minutes (``make flow`` on d315e09 at TAPS 22,
   NUM_CORES = 2). Most cells abutted, and pin access checks every pair of access patterns of every
   two abutting cells. A free site on each side of every cell brought it to 171 s on ba3b394, and
-  the detailed router now takes the access points stored by the global router
+  the detailed router then took the access points stored by the global router
   (``-no_pin_access``), which gave the same violation counts through its first pass.
 - flow: the detailed router's first pass took 22.5 CPU minutes and left 11,988 violations, 6,088
   of them shorts on met1, with 414 mm of wire on met1 against 67 mm on met3 (``make flow`` on
   ba3b394, one global routing adjustment of 0.4 on every layer). With 0.6 on met1, 0.4 on met2 and
   0.2 above, the first pass took 17.9 CPU minutes and left 6,674, and the second left 1,312
   against 5,570 (scratch routing runs from the same clock tree).
+- flow: with the detailed router taking the global router's access points, its second route
+  after the antenna repair aborted on an assertion in the guide processing (``flow`` bench at tt
+  on 81b2c20, after 31 minutes of routing to no violations). The repair had inserted 50 diodes
+  after routing, and they had no access points. The router now computes pin access itself.
+- flow: on the final RTL (b4e7670) the alignment search misses setup at slow. The path runs from
+  ``lane`` through the searched DQ's shift select, its shifter and the DQ mux, the compare with
+  ``history[candidate_delay]`` and ``match_now`` into the next candidate (``last_delay``,
+  ``candidate_delay``, ``shift``), about sixteen cells and 11.1 ns from clock pin to D at slow.
+  The repair after the clock tree left -0.75 ns. After global routing the repair ran 562 s and
+  gained 0.02 ns on that path after its first hundred passes, and the report gave -1.34 ns
+  (``flow`` bench at tt on 81b2c20, ck100 minimum period 11.34 ns). No flow setting other than the
+  repair's own sizing and buffering was tried on it. The fix is in the RTL: register the searched
+  DQ's compare and count a candidate's words one clock later.
 - sequencer: a time-out stopped the sequencer but not the step. With a calibration limit of one
   unit cal_en stayed high in the stopped byte, a new start landed while calibration still waited
   and was dropped, and the new run took the old search's done; with a training limit of eight the

@@ -710,25 +710,10 @@ is timed as a ck100 output and has no generated clock.
 Ports
 ~~~~~
 
-The far end of every port takes 30% of its clock period (3 ns on ck100, 1.5 ns on ck200 and
-s4_clk). Inputs arrive up to that long after the far end's clock edge, and outputs must settle
-that long before it. The earliest input change is taken at the edge itself. Inputs are driven by
-a ``buf_4`` and outputs carry 10 fF.
-
-The far end is taken to run on a clock tree balanced with the byte's own, so its edge comes at
-the mean arrival of the same clock at the byte's registers, at each corner. The SDC gets this
-from ``at_mean_arrival`` in ``/opt/signoff/sdc.tcl``. Once the tree is built it names, as
-``-reference_pin`` of every port delay, the register whose clock arrives nearest that mean at
-both corners, and before the tree it gives the bare clock, whose ideal edge is then the right
-reference. The flow's own timing repair inside its clock tree step is skipped
-(``SKIP_CTS_REPAIR_TIMING = 1``), and ``flow/clock_tree.tcl`` reads the SDC again after the tree
-and repairs there. The SDC that the flow writes from then on keeps the reference pins.
-
-The timer gives no reconvergence credit between the reference pin's clock path and the
-capturing register's, although they share the tree's upper levels, so the 5% derate on the tree
-counts against a port path at both ends (about 0.25 ns on ck100 at slow). The table gives the
-mean arrivals of the final design (``6_clock_arrival.rpt``), from the run named under the
-results below.
+The far end of every port takes 30% of its clock period for its clock-to-output and wiring.
+Inputs arrive up to that long after the far end's clock edge, and outputs must settle that long
+before it. The earliest input change is taken at the edge itself. Inputs are driven by a
+``buf_4`` and outputs carry 10 fF.
 
 .. list-table::
    :header-rows: 1
@@ -749,6 +734,20 @@ results below.
    * - rxd
      - s4_clk
      - input, 1.5 ns
+
+The far end is taken to run on a clock tree balanced with the byte's own, so its edge comes at
+the mean arrival of the same clock at the byte's registers, at each corner. The SDC gets this
+from ``at_mean_arrival`` in ``/opt/signoff/sdc.tcl``. Once the tree is built it names, as
+``-reference_pin`` of every port delay, the register whose clock arrives nearest that mean at
+both corners. Before the tree it gives the bare clock, whose ideal edge is then the right
+reference. The flow's own timing repair inside its clock tree step is skipped
+(``SKIP_CTS_REPAIR_TIMING = 1``), and ``flow/clock_tree.tcl`` reads the SDC again after the tree
+and repairs there. The SDC that the flow writes from then on keeps the reference pins.
+
+The timer gives no reconvergence credit between the reference pin's clock path and the
+capturing register's, although they share the tree's upper levels, so the 5% derate on the tree
+counts against a port path at both ends (about 0.25 ns on ck100 at slow). The mean arrivals of
+the final design are written to ``6_clock_arrival.rpt`` and given under the results below.
 
 Crossings
 ~~~~~~~~~

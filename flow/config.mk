@@ -55,11 +55,11 @@ export POST_CTS_TCL = $(MURVA_FLOW)/clock_tree.tcl
 export POST_FINAL_REPORT_TCL = $(MURVA_FLOW)/corner_reports.tcl
 
 # ROUTING
-# The global router's pin access is stored with the design and kept up to date through its own
-# repairs, so the detailed router takes it as it is instead of computing it again (25 CPU
-# minutes before the padding, the same violations after). These arguments replace the flow's own.
+# The detailed router computes pin access again. Taking the global router's (-no_pin_access)
+# aborts the second route after the antenna repair, because the diodes inserted after routing
+# have no access points. These arguments replace the flow's own.
 export FASTROUTE_TCL = $(MURVA_FLOW)/fastroute.tcl
-export DETAILED_ROUTE_ARGS = -no_pin_access -or_seed $(OR_SEED) -drc_report_iter_step 5 -verbose 1
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -drc_report_iter_step 5 -verbose 1
 
 # RUN
 # Five threads beside the six ngspice runs of the lane and strobe benches unless MURVA_FLOW_CORES
