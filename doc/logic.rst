@@ -787,42 +787,86 @@ corner (``6_derate.rpt``).
 Results of the flow
 ~~~~~~~~~~~~~~~~~~~
 
-From ``make flow`` on the tree of commit 18a199a, which holds the margin scan, with NUM_CORES = 5
-(50 minutes of wall time), read with ``murva/flow_report.py``. Slack is read from the final
-design with the flow's own extraction.
+The latest figures come from the ``flow`` bench at tt on commit 81b2c20 with
+MURVA_FLOW_CORES = 2 (run folder ``build/signoff/murva.sim.flow/spec/flow/tt``), on the final RTL
+at TAPS 22. That run aborted in the second detailed route after the antenna repair (see the
+design notes), so it has no final design and the slack is read from its global route report, with
+the global router's parasitics after timing repair. The first detailed route had reached no
+violations before the abort. The same folder was then routed again from the global route by
+``make flow`` with the settings of d6eaacc, and that route was still running when these figures
+were written.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure
+   * - Figure, end of global routing
      - slow
      - fast
      - Limit
    * - worst setup slack
-     - 0.042 ns
-     - 2.388 ns
+     - -1.34 ns
+     - not reported
      - 0 ns
    * - worst hold slack
-     - 0.289 ns
-     - 0.101 ns
+     - not reported
+     - 0.10 ns
      - 0 ns
-   * - derate, late and early
-     - 5.00%, 5.00%
+   * - standard cells, tap cells included, no fill
+     - 32,383
      -
-     - 5%
-   * - detailed-routing DRC and antenna nets
-     - 0, 0
      -
-     - 0
-   * - standard cells with fill, area
-     - 38,376, 331,168 um2
+   * - cell area
+     - 283,033 um2
+     -
+     -
+   * - core area
+     - 582,609 um2
      -
      -
 
-The first run of the ``flow`` bench, on commit fa892cf before the margin scan and with
-NUM_CORES = 2 (84 minutes), missed setup at slow by 0.020 ns, on the reg_address input with its
-3 ns budget through the register read mux to read_data. That path was not changed, so the
-0.042 ns above comes from the placement of the larger design and is thin. At the slow corner the
-ck100 tree is about 3.0 ns deep and the ck200 tree about 1.0 ns (global-route database of a
-scratch run), so the ck100 to ck200 transfer into the serializer has about 3 ns rather than 5 ns.
+The worst setup path is the alignment search's, from ``lane`` through the searched DQ's shifter
+and the compare into the next candidate (``last_delay``, ``candidate_delay``, ``shift``), about
+sixteen cells deep. The minimum ck100 period is 11.34 ns at slow, and 201 endpoints miss setup.
+The repair did not close the path, and the row stays unmet until the RTL registers that compare.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Step, bench run on 81b2c20
+     - CPU minutes
+     - Wall minutes
+   * - synthesis
+     - 1.8
+     - 1.8
+   * - floorplan
+     - 0.8
+     - 0.7
+   * - placement
+     - 7.2
+     - 5.7
+   * - clock tree and its repair
+     - 11.2
+     - 5.7
+   * - global route and its repair
+     - 28.0
+     - 17.2
+   * - detailed route to no violations, antenna repair and the abort
+     - 60.0
+     - 31.0
+   * - whole run to the abort (``/usr/bin/time``)
+     - 109.6
+     - 62.4
+
+The global route step spends 562 s of its wall time in the timing repair after routing. The
+detailed router takes 16 to 17 CPU minutes a pass for its first three passes, which leave 7,865,
+1,950 and 1,597 violations, most of them shorts and spacing on met1, and reaches none in the fifth.
+The flow's 60 CPU minutes in CI needs far fewer cells (review case B17) or a first routing pass
+with far fewer violations.
+
+The run before it, ``make flow`` on commit 18a199a at the RTL's default TAPS of 14 (review case
+B8), with the margin scan and NUM_CORES = 5 (50 minutes of wall time), met every row: setup 0.042
+and 2.388 ns, hold 0.289 and 0.101 ns at slow and fast, a 5.00% derate, no DRC or antenna
+violations, and 38,376 standard cells with fill on 331,168 um2. Its port budgets still counted
+from the ideal clock edge (review case B9).
