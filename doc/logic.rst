@@ -790,45 +790,62 @@ Results of the flow
 The latest figures come from the ``flow`` bench at tt on commit 81b2c20 with
 MURVA_FLOW_CORES = 2 (run folder ``build/signoff/murva.sim.flow/spec/flow/tt``), on the final RTL
 at TAPS 22. That run aborted in the second detailed route after the antenna repair (see the
-design notes), so it has no final design and the slack is read from its global route report, with
-the global router's parasitics after timing repair. The first detailed route had reached no
-violations before the abort. The same folder was then routed again from the global route by
-``make flow`` with the settings of d6eaacc, and that route was still running when these figures
-were written.
+design notes). The same folder was then finished from the global route by ``make flow`` with the
+settings of d6eaacc, in which the detailed router computes pin access itself, and the figures are
+read from that final design with ``murva/flow_report.py`` and the flow's own extraction.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure, end of global routing
+   * - Figure, final design
      - slow
      - fast
      - Limit
    * - worst setup slack
-     - -1.34 ns
-     - not reported
+     - -1.315 ns
+     - 2.741 ns
      - 0 ns
    * - worst hold slack
-     - not reported
-     - 0.10 ns
+     - 0.294 ns
+     - 0.088 ns
      - 0 ns
-   * - standard cells, tap cells included, no fill
-     - 32,383
+   * - derate, late and early
+     - 5.00%, 5.00%
+     -
+     - 5%
+   * - detailed-routing DRC and antenna nets
+     - 0, 0
+     -
+     - 0
+   * - mean clock arrival, ck100
+     - 2.331 ns
+     - 0.926 ns
+     -
+   * - mean clock arrival, ck200
+     - 1.044 ns
+     - 0.417 ns
+     -
+   * - mean clock arrival, s4_clk
+     - 1.951 ns
+     - 0.773 ns
+     -
+   * - standard cells with fill, without fill (7,755 tap cells included)
+     - 94,471, 32,433
      -
      -
-   * - cell area
-     - 283,033 um2
-     -
-     -
-   * - core area
-     - 582,609 um2
+   * - cell area without fill, core area
+     - 283,158 um2, 582,609 um2
      -
      -
 
+Fill adds 62,038 cells on 299,451 um2. Every row is met except setup at slow.
+
 The worst setup path is the alignment search's, from ``lane`` through the searched DQ's shifter
 and the compare into the next candidate (``last_delay``, ``candidate_delay``, ``shift``), about
-sixteen cells deep. The minimum ck100 period is 11.34 ns at slow, and 201 endpoints miss setup.
-The repair did not close the path, and the row stays unmet until the RTL registers that compare.
+sixteen cells deep. At the end of global routing the minimum ck100 period was 11.34 ns at slow
+and 201 endpoints missed setup. The repair did not close the path, and the row stays unmet until the
+RTL registers that compare.
 
 .. list-table::
    :header-rows: 1
@@ -858,11 +875,17 @@ The repair did not close the path, and the row stays unmet until the RTL registe
    * - whole run to the abort (``/usr/bin/time``)
      - 109.6
      - 62.4
+   * - ``make flow`` from the global route to the end
+     - 104.2
+     - 56.1
 
 The global route step spends 562 s of its wall time in the timing repair after routing. The
 detailed router takes 16 to 17 CPU minutes a pass for its first three passes, which leave 7,865,
 1,950 and 1,597 violations, most of them shorts and spacing on met1, and reaches none in the fifth.
-The flow's 60 CPU minutes in CI needs far fewer cells (review case B17) or a first routing pass
+In the finishing run the detailed route step took 99.3 CPU minutes, with pin access computed
+twice (6.2 and 7.4 CPU minutes) and a second route of 16 CPU minutes after 50 diodes went in, and
+the final report 4.3. A whole flow therefore costs about 150 CPU minutes at two threads. The
+flow's 60 CPU minutes in CI needs far fewer cells (review case B17) or a first routing pass
 with far fewer violations.
 
 The run before it, ``make flow`` on commit 18a199a at the RTL's default TAPS of 14 (review case
