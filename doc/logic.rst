@@ -674,7 +674,8 @@ built-in ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``). The flow's settings ar
 ``flow/config.mk`` and the constraints in ``flow/constraint.sdc``, and the run folder is
 ``build/flow`` unless ``FLOW_WORK`` names another. The command bench ``flow``
 (``benches/flow.py``) runs the same target in its own folder and reads the figures from the
-flow's reports with ``murva/flow_report.py``.
+flow's reports with ``murva/flow_report.py``. The flow passes ``TAPS = 22`` to the top itself
+(``VERILOG_TOP_PARAMS``), so what it builds does not hang on the RTL's default.
 
 The flow times two corners in one session (``CORNERS = slow fast``) with the kit's Liberty at
 ss, 100 C, 1.60 V and at ff, -40 C, 1.95 V. Both lie outside the project's slow and fast supplies
@@ -709,10 +710,10 @@ is timed as a ck100 output and has no generated clock.
 Ports
 ~~~~~
 
-The far end of every port takes 30% of its clock period (3 ns on ck100, 1.5 ns on ck200 and
-s4_clk). Inputs arrive up to that long after the clock edge, and outputs must settle that long
-before the capturing edge. The earliest input change is taken at the edge itself, so hold repair
-pads the input paths by the clock tree's latency. Inputs are driven by a ``buf_4`` and outputs carry 10 fF.
+The far end of every port takes 30% of its clock period for its clock-to-output and wiring.
+Inputs arrive up to that long after the far end's clock edge, and outputs must settle that long
+before it. The earliest input change is taken at the edge itself. Inputs are driven by a
+``buf_4`` and outputs carry 10 fF.
 
 .. list-table::
    :header-rows: 1
@@ -733,6 +734,20 @@ pads the input paths by the clock tree's latency. Inputs are driven by a ``buf_4
    * - rxd
      - s4_clk
      - input, 1.5 ns
+
+The far end is taken to run on a clock tree balanced with the byte's own, so its edge comes at
+the mean arrival of the same clock at the byte's registers, at each corner. The SDC gets this
+from ``at_mean_arrival`` in ``/opt/signoff/sdc.tcl``. Once the tree is built it names, as
+``-reference_pin`` of every port delay, the register whose clock arrives nearest that mean at
+both corners. Before the tree it gives the bare clock, whose ideal edge is then the right
+reference. The flow's own timing repair inside its clock tree step is skipped
+(``SKIP_CTS_REPAIR_TIMING = 1``), and ``flow/clock_tree.tcl`` reads the SDC again after the tree
+and repairs there. The SDC that the flow writes from then on keeps the reference pins.
+
+The timer gives no reconvergence credit between the reference pin's clock path and the
+capturing register's, although they share the tree's upper levels, so the 5% derate on the tree
+counts against a port path at both ends (about 0.25 ns on ck100 at slow). The mean arrivals of
+the final design are written to ``6_clock_arrival.rpt`` and given under the results below.
 
 Crossings
 ~~~~~~~~~
@@ -772,25 +787,28 @@ corner (``6_derate.rpt``).
 Results of the flow
 ~~~~~~~~~~~~~~~~~~~
 
-From ``make flow`` on the tree of commit 18a199a, which holds the margin scan, with NUM_CORES = 5
-(50 minutes of wall time), read with ``murva/flow_report.py``. Slack is read from the final
-design with the flow's own extraction.
+The latest figures come from the ``flow`` bench at tt on commit 81b2c20 with
+MURVA_FLOW_CORES = 2 (run folder ``build/signoff/murva.sim.flow/spec/flow/tt``), on the final RTL
+at TAPS 22. That run aborted in the second detailed route after the antenna repair (see the
+design notes). The same folder was then finished from the global route by ``make flow`` with the
+settings of d6eaacc, in which the detailed router computes pin access itself, and the figures are
+read from that final design with ``murva/flow_report.py`` and the flow's own extraction.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Figure
+   * - Figure, final design
      - slow
      - fast
      - Limit
    * - worst setup slack
-     - 0.042 ns
-     - 2.388 ns
+     - -1.315 ns
+     - 2.741 ns
      - 0 ns
    * - worst hold slack
-     - 0.289 ns
-     - 0.101 ns
+     - 0.294 ns
+     - 0.088 ns
      - 0 ns
    * - derate, late and early
      - 5.00%, 5.00%
@@ -800,14 +818,78 @@ design with the flow's own extraction.
      - 0, 0
      -
      - 0
-   * - standard cells with fill, area
-     - 38,376, 331,168 um2
+   * - mean clock arrival, ck100
+     - 2.331 ns
+     - 0.926 ns
+     -
+   * - mean clock arrival, ck200
+     - 1.044 ns
+     - 0.417 ns
+     -
+   * - mean clock arrival, s4_clk
+     - 1.951 ns
+     - 0.773 ns
+     -
+   * - standard cells with fill, without fill (7,755 tap cells included)
+     - 94,471, 32,433
+     -
+     -
+   * - cell area without fill, core area
+     - 283,158 um2, 582,609 um2
      -
      -
 
-The first run of the ``flow`` bench, on commit fa892cf before the margin scan and with
-NUM_CORES = 2 (84 minutes), missed setup at slow by 0.020 ns, on the reg_address input with its
-3 ns budget through the register read mux to read_data. That path was not changed, so the
-0.042 ns above comes from the placement of the larger design and is thin. At the slow corner the
-ck100 tree is about 3.0 ns deep and the ck200 tree about 1.0 ns (global-route database of a
-scratch run), so the ck100 to ck200 transfer into the serializer has about 3 ns rather than 5 ns.
+Fill adds 62,038 cells on 299,451 um2. Every row is met except setup at slow.
+
+The worst setup path is the alignment search's, from ``lane`` through the searched DQ's shifter
+and the compare into the next candidate (``last_delay``, ``candidate_delay``, ``shift``), about
+sixteen cells deep. At the end of global routing the minimum ck100 period was 11.34 ns at slow
+and 201 endpoints missed setup. The repair did not close the path, and the row stays unmet until the
+RTL registers that compare.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Step, bench run on 81b2c20
+     - CPU minutes
+     - Wall minutes
+   * - synthesis
+     - 1.8
+     - 1.8
+   * - floorplan
+     - 0.8
+     - 0.7
+   * - placement
+     - 7.2
+     - 5.7
+   * - clock tree and its repair
+     - 11.2
+     - 5.7
+   * - global route and its repair
+     - 28.0
+     - 17.2
+   * - detailed route to no violations, antenna repair and the abort
+     - 60.0
+     - 31.0
+   * - whole run to the abort (``/usr/bin/time``)
+     - 109.6
+     - 62.4
+   * - ``make flow`` from the global route to the end
+     - 104.2
+     - 56.1
+
+The global route step spends 562 s of its wall time in the timing repair after routing. The
+detailed router takes 16 to 17 CPU minutes a pass for its first three passes, which leave 7,865,
+1,950 and 1,597 violations, most of them shorts and spacing on met1, and reaches none in the fifth.
+In the finishing run the detailed route step took 99.3 CPU minutes, with pin access computed
+twice (6.2 and 7.4 CPU minutes) and a second route of 16 CPU minutes after 50 diodes went in, and
+the final report 4.3. A whole flow therefore costs about 150 CPU minutes at two threads. The
+flow's 60 CPU minutes in CI needs far fewer cells (review case B17) or a first routing pass
+with far fewer violations.
+
+The run before it, ``make flow`` on commit 18a199a at the RTL's default TAPS of 14 (review case
+B8), with the margin scan and NUM_CORES = 5 (50 minutes of wall time), met every row: setup 0.042
+and 2.388 ns, hold 0.289 and 0.101 ns at slow and fast, a 5.00% derate, no DRC or antenna
+violations, and 38,376 standard cells with fill on 331,168 um2. Its port budgets still counted
+from the ideal clock edge (review case B9).

@@ -9,6 +9,7 @@ export PLATFORM        = sky130hd
 # SOURCES
 export VERILOG_FILES      = $(sort $(wildcard $(MURVA_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_TOP_PARAMS = TAPS 22
 export SDC_FILE           = $(MURVA_FLOW)/constraint.sdc
 export MURVA_SDC          = $(MURVA_FLOW)/constraint.sdc
 
@@ -27,6 +28,17 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.55
 export CORE_ASPECT_RATIO = 1
 
+# PLACEMENT
+# One free site on each side of every cell. Without it most cells abut, and the router's pin
+# access checks every pair of access patterns of every two abutting cells (11 minutes of a
+# 23-minute global route step on two threads).
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# The placer's congestion estimate stayed above its target through 22 passes while the global
+# routes used under half of every layer, so routability-driven placement is left off.
+export GPL_ROUTABILITY_DRIVEN = 0
+
 # REPAIR
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.10
@@ -35,10 +47,22 @@ export TNS_END_PERCENT    = 100
 # The floorplan repair sees the unbuffered reset and enable nets under a wire load model and
 # grinds for many minutes to no effect. Placement repairs them properly.
 export REMOVE_ABC_BUFFERS = 1
+
+# The port budgets count from the clock tree once it is built, so the SDC is read again after the
+# tree and the repair that the flow would run inside its CTS step runs from flow/clock_tree.tcl.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(MURVA_FLOW)/clock_tree.tcl
 export POST_FINAL_REPORT_TCL = $(MURVA_FLOW)/corner_reports.tcl
 
+# ROUTING
+# The detailed router computes pin access again. Taking the global router's (-no_pin_access)
+# aborts the second route after the antenna repair, because the diodes inserted after routing
+# have no access points. These arguments replace the flow's own.
+export FASTROUTE_TCL = $(MURVA_FLOW)/fastroute.tcl
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -drc_report_iter_step 5 -verbose 1
+
 # RUN
-# Five threads beside the six ngspice runs of the lane and strobe benches. On two the flow took
-# 84 minutes, most of it detailed routing, close to the bench's 90-minute limit.
+# Five threads beside the six ngspice runs of the lane and strobe benches unless MURVA_FLOW_CORES
+# gives another count.
 export OR_SEED   = 1
-export NUM_CORES = 5
+export NUM_CORES = $(or $(MURVA_FLOW_CORES),5)
