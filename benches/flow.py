@@ -8,8 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from murva import cores  # noqa: E402
 from murva.flow_report import (ReportError, clock_arrivals, derates, design_size,  # noqa: E402
                                route_violations, size_report, step_times, worst_slacks)
+
+DEFAULT_CORES = 5            # flow/config.mk's NUM_CORES without MURVA_FLOW_CORES
 
 CORNERS = ("slow", "fast")
 RUN = Path("sky130hd") / "murva_byte" / "base"
@@ -30,14 +33,16 @@ def cpu_seconds():
 
 
 # The CPU time is that of every process of the flow, which the make below waits for.
-def run_flow(folder, cores):
+def run_flow(folder, cores_count):
     log = folder / "flow.log"
     command = ["make", "--no-print-directory", "flow", f"FLOW_WORK={folder}"]
-    if cores:
-        command.append(f"MURVA_FLOW_CORES={cores}")
-    started, cpu_before = time.monotonic(), cpu_seconds()
-    with log.open("w") as output:
-        result = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+    if cores_count:
+        command.append(f"MURVA_FLOW_CORES={cores_count}")
+    # every thread of the flow takes a core of the pool, and the flow is among the longest chains
+    with cores.held(int(cores_count or DEFAULT_CORES), cores.LONG) as hold:
+        started, cpu_before = time.monotonic(), cpu_seconds()
+        with log.open("w") as output:
+            result = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, env=os.environ | hold)
     wall = (time.monotonic() - started) / 60.0
     cpu = (cpu_seconds() - cpu_before) / 60.0
     if result.returncode != 0:
