@@ -243,7 +243,10 @@ end with no fix.
        50 ps step limit read mixed decisions over 4 to 5.5 mV, and it took Vref at the operating
        point with the strobe idle, 1 to 1.6 mV from where the ramp decides.
      - serious
-     - @@OFFSET_FIX@@
+     - Each slicer's flip is located at reltol 1e-5 and a 5 ps step, then measured on a fine
+       ramp of 0.25 mV steps about it, with Vref read at the flip during the ramp. A tighter
+       run (2.5 ps step, no device bypass) repeats the fine ramp, and the bench fails if any
+       threshold moves by 0.5 mV or more.
      - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: @@OFFSET_FIGURES@@.
    * - B6
      - A 2.0 ns hold put about every fifth code's measured edge 700 to 950 ps after its write,
