@@ -225,9 +225,10 @@ Review of the built specification
 A third review read the landed design at d315e09 in four parts (transmitter and channel, receiver
 and strobe path, logic with flow and model, cost of CI) and ran short checks of its own at one
 corner. A reading of the revised plan added E1 to E7. The cases below on benches, the flow, the
-logic and CI are fixed. B1 to B4, B14 to B16, E3 to E5 and E7 belong to the transmit mode with
-de-emphasis and the model from edge responses, which is not built yet, and are listed at the
-end with no fix.
+logic and CI have their fixes in the design. The CI budget of B7 and E2 is not met yet, and the
+flow misses setup at slow on a path that the smaller logic brought in. B1 to B4, B14 to B16, E3
+to E5 and E7 belong to the transmit mode with de-emphasis and the model from edge responses,
+which is not built yet, and are listed at the end with no fix.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +248,7 @@ end with no fix.
        ramp of 0.25 mV steps about it, with Vref read at the flip during the ramp. A tighter
        run (2.5 ps step, no device bypass) repeats the fine ramp, and the bench fails if any
        threshold moves by 0.5 mV or more.
-     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: @@OFFSET_FIGURES@@.
+     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: 0.52 to 5.13 mV against 12 mV, largest move of the tighter run 0.43 mV (``signoff sim`` on cd1ee82).
    * - B6
      - A 2.0 ns hold put about every fifth code's measured edge 700 to 950 ps after its write,
        where edges read up to 4.5 ps early at slow, so a step near 0 ps could not be resolved.
@@ -257,7 +258,7 @@ end with no fix.
        reset at its first code and overlapping the next by one code, so every step and both
        writes of each tap boundary lie inside one run. The previous period's difference is
        printed as settle_max_ps.
-     - ``strobe`` bench, row strobe_monotonic at every corner: @@STROBE_MONO@@.
+     - ``strobe`` bench, row strobe_monotonic at every corner: 3.40 ps at tt and 4.29 ps at slow under the default solver (``signoff sim`` on 8ed8a51), 2.17 ps at fast under KLU (eb2abfb).
    * - B7
      - CI cost 470 to 610 CPU minutes and 91 to 106 minutes of wall time on 8 cores.
      - serious
@@ -267,19 +268,21 @@ end with no fix.
        chosen for its figure, the strobe walk and its characterisation run under KLU, the
        offset bench's tight ramps run only about each located flip, and the faults aim at
        their shortest rows.
-     - The README's CPU table from the closing CI run: @@CI_FIGURES@@.
+     - The README's CPU table, by bench and corner, from the closing CI run. The budget is not
+       met yet (signoff/pending).
    * - B8
      - The flow synthesised the byte at TAPS 14 while every other view used 22.
      - serious
      - TAPS 22 is the RTL default and is passed by the flow.
-     - ``flow`` bench rows, met on the 22-tap byte: @@FLOW_FIGURES@@.
+     - ``flow`` bench rows, met on the 22-tap byte: hold, derate, routing and setup at fast met, setup at slow missed by 1.315 ns on a register-to-register path of the alignment search (listed in signoff/pending).
    * - B9
      - Port delays counted from an ideal clock while the capture clock came through a tree
        about 3 ns deep at slow.
      - serious
      - Every port delay is referenced to a register whose clock arrives at the mean arrival of
        the byte's registers once the tree is built, and the repair after the tree runs on that.
-     - ``flow`` rows flow_setup_slow and flow_hold_slow.
+     - ``flow`` rows flow_setup_slow and flow_hold_slow: hold at slow 0.294 ns. Setup at slow
+       misses on a register-to-register path, not a port path.
    * - B10
      - A time-out stopped the sequencer but not the step, so a restart could take the old
        run's done.
@@ -316,7 +319,7 @@ end with no fix.
      - One shared eight-entry FIFO for the byte, one alignment compare with DQ 0 searched in
        full, a pass flag and shared run lengths per slicer: 18,408 cells and 206,506 um2 at
        TAPS 22 (``benches/logic/area.py``), 19% fewer cells for the same function.
-     - README flow figures: @@FLOW_AREA@@.
+     - README flow figures: 32,433 cells without fill and 283,158 um2 of cells in the flow, whose 150 CPU minutes are listed in signoff/pending.
    * - E1
      - Four-entry receive FIFOs overflow in mission with a fill of two.
      - serious
@@ -330,7 +333,7 @@ end with no fix.
      - Budget of 360 CPU minutes and 60 minutes of wall time, measured per bench. KLU is used on
        the walk only after ``make strobe-solver`` matched the default solver within 0.001 ps
        on every step of two segments at slow and at fast (benches/strobe_solver/results.csv).
-     - README CPU table; @@E2_STATUS@@.
+     - ``make strobe-solver`` (benches/strobe_solver/results.csv); the README's CPU table.
    * - E6
      - Word alignment one DQ at a time needs 12,288 clocks against an 8,192-clock limit.
      - moderate
