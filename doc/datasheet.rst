@@ -150,7 +150,8 @@ dividers, and s4_clk is the strobe divided by four.
 Registers
 ---------
 
-Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written to them.
+Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written to them, and a
+start clears the error output.
 
 .. list-table::
    :header-rows: 1
@@ -164,11 +165,13 @@ Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written t
      - bit 0 start, bit 1 apply the manual delay, bit 2 count checker errors in mission, bit 3 clear the counts
    * - 0x01
      - status
-     - step (0 idle, 1 reset, 2 calibration, 3 training, 4 alignment, 5 mission, 6 stopped), busy, finished
+     - step (0 idle, 1 reset, 2 calibration, 3 training, 4 alignment, 5 mission, 6 stopped,
+       7 aborting), busy, finished
    * - 0x02
      - flags
      - time-outs of reset, calibration, training and alignment (bits 0 to 3), cal_fail, coarse_fail,
-       delay_window_end, vref_window_end, final_fail, align_fail, align_skew (bits 4 to 10)
+       delay_window_end, vref_window_end, final_fail, align_fail, align_skew (bits 4 to 10),
+       fifo_fault (bit 11)
    * - 0x03
      - trained
      - DQ whose two slicers pass at the trained point
@@ -181,15 +184,18 @@ Limits count in units of 256 ck100 cycles. Flags are held until a 1 is written t
    * - 0x07, 0x08
      - window
      - first and last code of the delay window centred on
-   * - 0x09, 0x0a, 0x0b
-     - Vref edge, dead, underflow
-     - slicers whose Vref window touches a range end; slicers passing at no coarse point; FIFO underflow
+   * - 0x09, 0x0a
+     - Vref edge, dead
+     - slicers whose Vref window touches a range end; slicers passing at no coarse point
+   * - 0x0b
+     - FIFO status
+     - bit 0 underflow, bit 1 overflow of the receive FIFO since it last started
    * - 0x10
      - manual delay
      - delay code used at reset and by control bit 1
    * - 0x11 to 0x14
      - limits
-     - reset 4, calibration 64, training 1024, alignment 32 (defaults)
+     - reset 4, calibration 64, training 1024, alignment 26 (defaults)
    * - 0x15 to 0x17
      - settling
      - clocks after a strobe write 8, after a Vref write 15, before a comparator decision 4
@@ -240,13 +246,14 @@ Modes
 **Calibration.** The replica leg drives CAL into the external 25 ohm while the code steps up from
 0, one comparator decision every 20 ns or more. Each of two passes, the second with the
 comparator's inputs swapped, finds the code where CAL crosses VTGT = VDDQ - IREF x R_T. The
-rounded mean of the two flip points is kept, so the comparator's offset cancels. A pass with no
+mean of the two thresholds is kept, rounded to the nearer code and a halfway mean to the lower
+one, so the comparator's offset cancels. A pass with no
 flip, or a result at code 63, sets cal_fail and stops the byte.
 
 **Training.** A coarse search (every eighth Vref code at four delays a quarter UI apart, both
 polarities) places every slicer inside its eye. The byte's strobe delay is then centred on the
 intersection of the sixteen slicers' passing windows, each Vref on its own window, and the delay
-once more. Each point counts PRBS errors over 256 bits, 16 bits after a delay write (with the
+once more. Each point counts PRBS errors over exactly 16 words (256 bits), 16 bits after a delay write (with the
 strobe dividers and receive FIFOs held in reset during the write) and 150 ns after a Vref write.
 A window that touches either end of a range is flagged and never centred on.
 
