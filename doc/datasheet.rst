@@ -266,10 +266,21 @@ in reset and a tap boundary crossed in two writes. Each point counts under the r
 slicer. The results leave through a four-entry FIFO read at 0x58 and 0x59. A full FIFO holds the
 scan, so no point is lost, and a scan of the whole map reads 43008 points. The other fifteen
 slicers keep their trained codes, and at the end the trained delay and Vref are written back and
-the byte returns to mission.
+the byte aligns its words again before it returns to mission.
 
-**Mission.** After word alignment against the transmitted PRBS15 the byte carries the core's
-words. The PRBS checkers can keep counting errors in mission when the core sends PRBS.
+**Word alignment.** DQ 0 is searched at every bit shift and word delay against the transmitted
+PRBS15, and the other DQ within two words of DQ 0's delay, so a DQ a word apart is flagged as
+skew. The search takes 3264 clocks at most, and its default limit is twice that. Every restart of
+the receive FIFO after training, a manual delay write in mission or the end of a scan, is
+followed by a new alignment.
+
+**Mission.** After word alignment the byte carries the core's words. The PRBS checkers can keep
+counting errors in mission when the core sends PRBS. An underflow or overflow of the receive FIFO
+in mission, as when the strobe stops, sets fifo_fault and error, drops rx_valid and stops the
+byte until the next start.
+
+**Aborts.** A time-out or a stop returns every step to idle at once, and a start waits in step 7
+until every step is idle, so a step's done comes only from the run that was started.
 
 Operating conditions
 --------------------
