@@ -12,6 +12,13 @@ from murva import cores
 ROOT = Path(__file__).resolve().parents[1]
 
 
+@pytest.fixture(autouse=True)
+def outside_any_pool(monkeypatch):
+    # CI runs the tests themselves while holding a core of its own pool
+    for name in (cores.POOL, cores.HELD, cores.PRIORITY):
+        monkeypatch.delenv(name, raising=False)
+
+
 @pytest.fixture
 def pool(tmp_path, monkeypatch):
     folder = cores.create(tmp_path / "pool", 2)
