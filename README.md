@@ -116,11 +116,12 @@ bench (listed in `signoff/pending`). The worst slicer at the logic's trained poi
 
 The eyes are drawn by `murva/plot_eye.py` from the lane folders of the CI run of 2f6eba2, and the
 statistical eye by `murva/plot_margin.py` from that run's model bench parameters at slow. The
-margin scan map (`make margin-scan-plot`, `murva/plot_scan.py`) and the training trace (`make
-trace-plot`, `murva/plot_trace.py`) are drawn from the logic bench run of 18a199a: the scan of
-the slicer with the least time margin at slow, every Vref code against every delay code at 128
-bits a point, with the model's 1e-12 contour and the trained point, and the codes against time
-of the good tt case.
+margin map is the whole map of `make margin-map` on f37e224 (`murva/plot_scan.py`): the slicer
+with the least time margin at slow, every Vref code against every delay code at 128 bits a point,
+with the model's 1e-12 contour and the trained point. The training trace (`make trace-plot`,
+`murva/plot_trace.py`) gives the codes against time of the good tt case of the logic bench run of
+2de6271. CI's logic bench scans a window of 16 delay codes by 48 Vref codes about the trained
+point and judges it against the model in the same way.
 
 The channel is the project's own RLGC model: 5.0 dB of loss and -30.0 dB of far-end crosstalk at
 800 MHz between 50 ohm ports, 50 ohm and 500 ps within 3% from 10 MHz to 1.6 GHz
@@ -271,7 +272,10 @@ make test    # the project's tests (pytest)
 | `make stated` | the model bench at tt, slow and fast, kept as the stated figures in murva/stated |
 | `make -j2 crossed` | the short benches at the crossed corners, outside CI (benches/crossed) |
 | `make spot-check` | the margin scan at tt and the transistor lane at four of its points, outside CI (benches/spot) |
-| `make margin-scan-plot`, `make trace-plot` | doc/margin_scan_slow.png and doc/training_trace.png from the last `make logic` |
+| `make margin-map` | the whole margin map of the slicer with the least time margin at slow, judged against the model, into benches/logic/margin_map_slow.json and doc/margin_scan_slow.png, outside CI |
+| `make margin-scan-plot` | a plot of the logic bench's scan window next to its run folder |
+| `make trace-plot` | doc/training_trace.png from the last `make logic` |
+| `make strobe-solver` | the strobe walk's first and last segments under the Sparse and KLU solvers at slow and fast, into benches/strobe_solver/results.csv, outside CI |
 | `make flow` | the byte's RTL through the stock OpenROAD flow on sky130hd into build/flow (FLOW_WORK moves it), outside `make all` |
 | `make layout` | the slicer pair drawn in Magic (layout/slicer_pair.tcl) into build/layout/slicer_pair.gds |
 | `make layout-plot` | doc/slicer_pair_layout.png from that GDS |
@@ -294,5 +298,6 @@ figure, in `signoff/pending`.
 | benches/ | ngspice decks and Python command benches (lane, model, strobe, offset); unit benches under benches/cells; the logic's cocotb bench under benches/logic; crossed corners under benches/crossed; the scan's spot check under benches/spot |
 | murva/ | Python: channel, bench sources, strobe path, block runs, link model (doc/link_model.rst), the logic's training runner, lane deck and measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| bin/ | `murva-core-lease`, which signoff's ngspice runs call from their init line to take a core of CI's pool |
 | doc/ | design review, design notes, link model, logic, plots |
 | tests/ | pytest tests; test inputs in tests/cases; planted faults in tests/faults |
