@@ -350,11 +350,8 @@ def crosstalk_response(setup, folder):
 
 
 # ALL BLOCKS
-def characterise(setup, folder):
-    """Every block figure that the model and the codes are made from, runs side by side."""
-    folder = folder / "blocks"
-    count = workers()
-    blocks = Blocks(corner=setup.get("name", ""), vdd=setup["vdd"], vddq=setup["vddq"])
+def other_blocks(blocks, setup, folder, count):
+    """Every block run but the strobe table's, on count workers."""
     with ThreadPoolExecutor(count) as pool:
         calibration = pool.submit(calibrate, setup, folder)
         driver = pool.submit(driver_currents, setup, folder)
@@ -377,8 +374,20 @@ def characterise(setup, folder):
                             blocks.driver_current[blocks.drive_code])
         blocks.pulse, blocks.driver_fall, blocks.driver_rise = pulse.result()
         blocks.pulse_code = blocks.drive_code
-    # the strobe path takes the whole worker share for its own batches
-    blocks.strobe_table = strobe.characterise(setup, folder, count)
+
+
+def characterise(setup, folder):
+    """Every block figure that the model and the codes are made from, runs side by side."""
+    folder = folder / "blocks"
+    count = workers()
+    blocks = Blocks(corner=setup.get("name", ""), vdd=setup["vdd"], vddq=setup["vddq"])
+    # the strobe table's walks are the longest runs and need no other block, so they start first
+    # on a share of the workers
+    walk_workers = min(2, count - 1)
+    with ThreadPoolExecutor(1) as walks:
+        table = walks.submit(strobe.characterise, setup, folder, walk_workers) if walk_workers else None
+        other_blocks(blocks, setup, folder, count - walk_workers)
+        blocks.strobe_table = table.result() if table else strobe.characterise(setup, folder, count)
     corner = blocks.corner or "this corner"
     blocks.runs = {
         "driver_current": f"driver_current deck at {corner}",

@@ -18,9 +18,12 @@ WAIT_FIGURE = "core_wait_seconds"
 PRIORITY = "MURVA_CORE_PRIORITY"
 
 # PRIORITIES
-# The head of the queue is its lowest priority number, then its oldest ticket.
-LONG = 0        # the lanes and the flow, whose runs make the longest chains
-NORMAL = 1
+# The head of the queue is its lowest priority number, then its oldest ticket. A bench of many
+# runs in turn takes a new ticket for each, so the chains go first, the short decks next, and the
+# many long runs that no other run waits for last, where they fill the cores.
+LONG = 0        # the lanes, the model, the logic and the flow, whose runs make the longest chains
+NORMAL = 1      # signoff's decks, the tests and the drawn pair
+BULK = 2        # the strobe walk's segments and the offset samples
 
 
 class PoolError(RuntimeError):

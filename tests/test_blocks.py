@@ -82,3 +82,60 @@ def test_params_from_garbled_blocks_fail():
         blocks.to_params(found(driver_current=[8e-3] * 63))
     with pytest.raises(ValueError):
         blocks.to_params(found(pulse=[1.0] * 100))
+
+
+class _Table:
+    source = "fake walks"
+
+
+TABLE = _Table()
+
+
+def _fake_blocks(monkeypatch, events):
+    import threading
+    import time as clock
+
+    def fake_table(setup, folder, workers=None):
+        events.append(("table start", workers, threading.current_thread().name))
+        clock.sleep(0.3)
+        events.append(("table end",))
+        return TABLE
+
+    def block(name, value):
+        def run(*args):
+            events.append((name,))
+            return value
+        return run
+
+    monkeypatch.setattr(strobe, "characterise", fake_table)
+    monkeypatch.setattr(blocks, "calibrate", block("calibrate", {"code": 2}))
+    monkeypatch.setattr(blocks, "driver_currents", block("driver", [0.0, 1e-3, 2e-3]))
+    monkeypatch.setattr(blocks, "replica_currents", block("replica", [0.0]))
+    monkeypatch.setattr(blocks, "reference_levels", block("reference", (np.zeros(3), 50.0, 1.5, 2.5e-13)))
+    monkeypatch.setattr(blocks, "slicer_offsets", block("offsets", np.zeros(2)))
+    monkeypatch.setattr(blocks, "slicer_apertures", block("apertures", 5e-11))
+    monkeypatch.setattr(blocks, "vref_kickback", block("kickback", 4e-3))
+    monkeypatch.setattr(blocks, "crosstalk_response", block("crosstalk", np.zeros(4)))
+    monkeypatch.setattr(blocks, "pulse_response", block("pulse", (np.zeros(4), 1e-10, 1e-10)))
+
+
+def test_strobe_table_runs_beside_the_other_blocks(monkeypatch, tmp_path):
+    events = []
+    _fake_blocks(monkeypatch, events)
+    monkeypatch.setenv("MURVA_WORKERS", "6")
+    found = blocks.characterise({"name": "tt", "vdd": 1.8, "vddq": 1.8}, tmp_path)
+    assert found.strobe_table is TABLE and found.drive_code == 2
+    names = [event[0] for event in events]
+    assert events[0][:2] == ("table start", 2)
+    assert names.index("pulse") < names.index("table end")
+
+
+def test_one_worker_runs_the_strobe_table_after_the_other_blocks(monkeypatch, tmp_path):
+    events = []
+    _fake_blocks(monkeypatch, events)
+    monkeypatch.setenv("MURVA_WORKERS", "1")
+    found = blocks.characterise({"name": "tt", "vdd": 1.8, "vddq": 1.8}, tmp_path)
+    assert found.strobe_table is TABLE
+    names = [event[0] for event in events]
+    assert names.index("pulse") < names.index("table start")
+    assert events[names.index("table start")][1] == 1
