@@ -842,3 +842,12 @@ CI cost
   (``murva-core-lease``), and the benches hold one around each run they start, the flow as many
   as its threads. The lanes and the flow go first in the queue, because theirs are the longest
   chains. A run's time-out counts its wait for a core, so ``patience = 3``.
+- Closing CI run of c47c008, one FIFO queue after the lanes and the flow: each run of a bench
+  that runs many in turn took a new ticket behind the eighteen strobe segments and ten offset
+  samples, which had all asked at the start. The logic bench timed out at 60 minutes, the model
+  bench at 90, and the deserializer and drawn-pair decks waited 75 minutes for a core. The
+  queue now has three priorities: the lanes, the model, the logic and the flow first, signoff's
+  decks, the tests and the drawn pair next, and the strobe segments and offset samples last,
+  where no other run waits for them. The model and logic time-outs are doubled, and the strobe
+  table's two walks, the longest block runs, start beside the other block runs instead of after
+  them.
