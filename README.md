@@ -62,22 +62,23 @@ the lane compares the bits that it simulated and no more.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, through channel and aggressor | 0 of 137 bits | 0 of 136 | 0 of 139 | 0, at least 127 bits | lane |
-| Eye height at the far-end pad | 172 mV | 144 mV (unmet) | 185 mV | 170 mV at slow | lane |
-| Eye width at the far-end pad | 0.714 UI | 0.589 UI (unmet) | 0.800 UI | 0.65 UI at slow | lane |
-| Energy, data path, termination, clocks and one eighth of the strobe path | 7.30 pJ/bit | 6.78 | 7.99 | 26 pJ/bit at tt (stretch 13) | lane |
-| Model eye height against the lane's, same bits | 5.3% | 19.1% | 3.4% | 20% | lane and model |
-| Trained codes: drive, strobe code and polarity, Vref rise and fall (DQ 0) | 45; 176, 0; 40, 40 | 53; 162, 0; 49, 50 | 38; 147, 1; 40, 40 | | lane (logic on the model) |
-| Estimated margin at 1e-12, worst slicer of the byte | | 0.213 UI (unmet), 98 mV | | 0.25 UI and 60 mV at slow | model |
-| Worst-case eye at the far-end pad (peak distortion) | | 91 mV, 0.598 UI | | | model |
-| Calibrated swing into 50 ohm | 400.6 mV | 406.7 mV | 403.2 mV | 400 mV within 8% | swing |
-| Level asymmetry against VDDQ - 200 mV | 0.6 mV | 6.7 mV | 3.2 mV | 20 mV | swing |
-| Strobe delay step, largest | 6.6 ps | 12.2 ps | 5.2 ps | 25 ps | strobe |
-| Strobe delay step, smallest | 3.0 ps | -0.024 (unmet) ps | 2.2 ps | 0 ps (monotonic) | strobe |
-| Strobe delay range, one polarity | 1628 ps | 2090 ps | 1305 ps | 700 ps (1260 ps for one UI and a window) | strobe |
-| Strobe clock duty at the slicers, every code and polarity | 52.2 to 52.6% | 52.6 to 53.9% | 51.0 to 51.3% | 40 to 60% | strobe |
+| PRBS7 errors, through channel and aggressor | 0 of 138 bits | 0 of 137 bits | 0 of 138 bits | 0, at least 127 bits | lane |
+| Eye height at the far-end pad | 168 mV | 143 mV (unmet) | 180 mV | 170 mV at slow | lane |
+| Eye width at the far-end pad | 0.714 UI | 0.589 UI (unmet) | 0.798 UI | 0.65 UI at slow | lane |
+| Energy, data path, termination, clocks and one eighth of the strobe path | 7.21 pJ/bit | 6.71 pJ/bit | 7.89 pJ/bit | 26 pJ/bit at tt (stretch 13) | lane |
+| Model eye height against the lane's, same bits | 5.3% | 17.7% | 3.6% | 20% | lane and model |
+| Trained codes: drive, strobe code and polarity, Vref rise and fall (DQ 0) | 44; 39, 0; 40, 41 | 52; 56, 0; 48, 48 | 37; 137, 0; 38, 39 |  | lane (logic on the model) |
+| Estimated margin at 1e-12, worst slicer of the byte | | 0.180 UI (unmet), 79.9 mV | | 0.25 UI and 60 mV at slow | model |
+| Worst-case eye at the far-end pad (peak distortion) | | 87 mV, 0.594 UI | | | model |
+| Calibrated swing into 50 ohm (drive code) | 391.7 mV (44) | 399.0 mV (52) | 392.6 mV (37) | 400 mV within 8% | swing |
+| Level asymmetry against VDDQ - 200 mV | 8.3 mV | 1.0 mV | 7.4 mV | 20 mV | swing |
+| Strobe delay step, largest | 6.6 ps | 8.2 ps | 5.2 ps | 25 ps | strobe |
+| Strobe delay step, smallest | 3.31 ps | 4.21 ps | 2.17 ps | 0 ps (monotonic) | strobe |
+| Strobe delay range, one polarity | 1626 ps | 2088 ps | 1304 ps | 700 ps (1260 ps for one UI and a window) | strobe |
+| Strobe clock duty at the slicers, every code and polarity | 52.3 to 52.7% | 53.1 to 53.7% | 50.7 to 51.0% | 40 to 60% | strobe |
 | Runts in the code walk (clk, clk_b, strobe dividers) | 0 | 0 | 0 | 0 | strobe |
-| Slicer offset at the pad after training, worse slicer | 0.22 to 7.06 mV in 7 samples; samples 2, 4 and 8 not measured (unmet) | | | 12 mV | offset (10 mismatch samples) |
+| Strobe edge change over the period before the measured one, largest | 2.2 ps | 6.5 ps | 1.5 ps |  | strobe |
+| Slicer offset at the pad after training, worse slicer | 0.52 to 5.13 mV in 10 of 10 samples | | | 12 mV | offset (10 mismatch samples) |
 | Serializer input-to-select margin | 289 ps | 231 ps | 223 ps | 150 ps | serializer_timing |
 | Serializer output UI error | 0.67% | 1.17% | 1.22% | 2% | serializer_timing |
 | Deserializer setup, 10 mV at the slicer | 298 ps | 188 ps | 379 ps | 150 ps | deserializer_timing |
@@ -86,23 +87,25 @@ the lane compares the bits that it simulated and no more.
 | ck800 duty error | 0.09% | 0.57% | 0.11% | 2% | dividers |
 | Vref ladder current | 77 uA | 64 uA | 94 uA | 100 uA | vref_taps |
 | Logic bench: cases failed, DQ trained, failing calibration flagged, unknown outputs after reset | 0, 8, 1, 0 | | | 0, 8, 1, 0 | logic (tt, slow and fast models) |
-| Smallest margin at the logic's trained point (model) | 0.421 UI, 49.6 mV | 0.238 UI, 110.5 mV | 0.519 UI, 61.8 mV | | logic |
-| Margin scan of the worst slicer (DQ 7 fall), passing codes through the trained point, delay and Vref | | 56, 41 | | | logic (scan on the model) |
+| Smallest margin at the logic's trained point (model) | 0.406 UI, 34.7 mV | 0.189 UI, 57.1 mV | 0.516 UI, 59.3 mV | | logic |
+| Margin scan window about the slow trained point (DQ 0 fall), passing codes through it, delay and Vref | | 16 of 16, 39 | | | logic (scan on the model) |
 
-The lane, model, strobe, offset and review figures are from one whole `signoff run
-signoff/murva.toml` on a clean clone of commit b43ba22, through `.ci/run`. Its lane, model,
-strobe and review figures are the same as in the CI run of 2f6eba2, and the offset figures moved
-with the stated models that `make stated` renewed from the drawn pair's extraction. The logic figures are
-from `signoff sim signoff/murva.toml logic` on commit 18a199a, with the stated models that `make
-stated` made from the drawn pair's extraction (11.5 minutes of wall time, three simulations at
-once). The Vref taps
-(20 and 528 mV below VDDQ scaled to 1.8 V, 4 mV steps) and the pad capacitance (250 fF) are in the
-same run. The other seven slicer pairs of the byte load the strobe clock as a fixed clock-pin
-charge (12.6 fF and 12.9 fF a pair), because ngspice's netlist expansion grows with the square
-of the device count. That charge was measured on the schematic pair, and the drawn pair takes
-28.9 and 27.5 fF, so the strobe clock tree is still loaded too lightly in the lane and the strobe
-bench (listed in `signoff/pending`). The worst slicer at the logic's trained point on the tt model has
-49.6 mV of vertical margin; the margin rows are set at slow, where it is 110.5 mV.
+The lane, swing, strobe, offset and short-deck figures are from the closing CI run, `.ci/run` on
+a clean clone of commit c47c008 with an empty HOME. In that run the model and logic benches timed
+out while they waited for cores (see CPU time below), so their figures are from `signoff sim
+signoff/murva.toml model --corner slow` on a77a15b, which holds the same strobe table and model
+as c47c008, and from `signoff sim signoff/murva.toml logic` on 54db913, whose RTL and bench are
+those of c47c008 (4.6 minutes of wall time, three simulations at once). The Vref taps (20 and 528
+mV below VDDQ scaled to 1.8 V, 4 mV steps) and the pad capacitance (250 fF) are in the same CI
+run. The other seven slicer pairs of the byte load the strobe clock as their clock pins' charge,
+because ngspice's netlist expansion grows with the square of the device count. The slicer bench
+of `signoff/slicer_pair.toml` measures that charge on the drawn pair's extraction in every CI run:
+28.3 and 27.8 fF on clk and clk_b a pair at tt, 27.6 and 27.2 fF at slow and 28.6 and 28.2 fF at
+fast (`signoff sim signoff/slicer_pair.toml slicer` on b6e6082), and the lane and the strobe
+bench take those figures. The strobe bench walks every code in six segments side by side under
+KLU, each code held 2.25 ns and measured on the last full strobe period of its hold. The worst
+slicer at the logic's trained point on the tt model has 34.7 mV of vertical margin; the margin
+rows are set at slow, where it is 57.1 mV.
 
 ![Far-end eyes of the lane](doc/eyes.png)
 
@@ -160,38 +163,78 @@ of wiring and each input-pair drain 4.9 fF, above the 3 fF and 1.5 fF aimed at (
 
 ## Logic flow
 
-`make flow` takes the byte's RTL through the kit's stock OpenROAD flow on sky130hd (flow/,
-doc/logic.rst), with the slow and fast Liberty corners in one session and a 5% derate. The
-command bench `flow` runs it and reads the figures from the flow's reports.
+`make flow` takes the byte's RTL at TAPS 22 through the kit's stock OpenROAD flow on sky130hd
+(flow/, doc/logic.rst), with the slow and fast Liberty corners in one session and a 5% derate.
+Every port delay counts from the mean clock arrival at the byte's registers, through a reference
+register once the clock tree is built. The command bench `flow` runs it and reads the figures
+from the flow's reports.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack | 0.042 ns | 2.388 ns | 0 ns |
-| Worst hold slack | 0.289 ns | 0.101 ns | 0 ns |
+| Worst setup slack | -1.315 ns (unmet) | 2.741 ns | 0 ns |
+| Worst hold slack | 0.294 ns | 0.088 ns | 0 ns |
 | Derate as applied by the timer, late and early | 5.00%, 5.00% | | 5% |
 | Detailed-routing DRC and antenna violations | 0 (0 DRC, 0 antenna nets) | | 0 |
-| Standard cells with fill, area | 38,376, 331,168 um2 | | |
+| Standard cells without fill, tap cells among them | 32,433, 7,755 | | |
+| Cell area, core area | 283,158 um2, 582,609 um2 | | |
+| CPU and wall time, two threads | 143.2 CPU minutes, 86.5 minutes | | |
 
-The figures are from `make flow` on the tree of commit 18a199a (the margin scan included), read
-with the bench's own report reader. It took 50 minutes of wall time with NUM_CORES = 5, 34 of
-them in detailed routing. The first bench run, on commit fa892cf before the margin scan was
-merged and with NUM_CORES = 2, missed setup at slow by 0.020 ns on the path from the reg_address
-input (3 ns budget) through the register read mux to read_data, and took 84 minutes. No fix was
-made to that path, so its 0.042 ns is what the placement of the larger design gave, and it is
-thin. The flow's own `make lvs` fails as installed and is left out; LVS of a drawn block goes
-through Magic and Netgen.
+The slack, violations and times are from the flow bench of the closing CI run (c47c008), the
+areas from the same design in the flow's run on 81b2c20, finished by `make flow` on d6eaacc
+(doc/logic.rst). Detailed routing takes 90 of the 143 CPU minutes, global routing with its timing
+repair 27 and the clock tree with its repair 12. Setup at slow misses on the word alignment
+search, from the searched DQ's shift select through its shifter, the DQ mux and the compare into
+the next candidate, about 16 cells and 11.1 ns at slow. The RTL needs a register in that compare
+(signoff/pending). The flow's own `make lvs` fails as installed and is left out; LVS of a drawn
+block goes through Magic and Netgen.
 
 ## CPU time
 
-One lane corner costs about 35 CPU minutes: the block runs (the strobe table alone about 10),
-the model and the logic's training (about a minute), and the transistor lane of 144 bits with
-`.options klu` (about 20). In the CI run of b43ba22 each lane corner took 48 to 55 minutes of
-wall time beside the other benches, the strobe bench's code walk 74 to 78 minutes a corner, the
-logic bench with the margin scan 12 minutes, and the flow 63 minutes at five threads. The walk is
-the longest path. The whole CI run took 106 minutes of wall time on 8 cores, against its 30-minute
-aim. With the flow's five threads beside the six lane and walk runs the load stood at 10 to 11,
-and the walk took 75% longer than in the CI run of 2f6eba2, where the whole run took 64 minutes.
-The walk's cost and the flow's are listed in `signoff/pending`.
+Every simulator of a CI run, ngspice, Icarus or an OpenROAD thread, first takes a core from one
+pool of as many tokens as the machine has cores (`murva/cores.py`). signoff's own ngspice runs
+lease one from their init line (`bin/murva-core-lease`), and the command benches hold one around
+each run that they start, the flow one for each of its threads. signoff can therefore start every
+run at once (`-j 48`) without more simulators running than there are cores. The queue serves the
+lanes, the model, the logic and the flow first, because theirs are the longest chains, then
+signoff's decks, the tests and the drawn pair, and last the strobe segments and offset samples,
+which no other run waits for. A run's time-out counts its wait for a core, so `patience = 3`.
+CI runs the tests and `signoff/slicer_pair.toml` beside the models configuration, with
+MURVA_WORKERS = 6, MURVA_LOGIC_JOBS = 3 and MURVA_FLOW_CORES = 2, and stops sign-off 117 minutes
+after its start, because a run past 120 minutes does not land.
+
+The closing CI run (`.ci/run` on a clean clone of c47c008 with an empty HOME) took 102 minutes
+of wall time and 697 CPU minutes (user and system of the whole run), against the plan's 60
+minutes and 360 CPU minutes. It ended in SIGNOFF FAIL: with one first-come queue after the lanes
+and the flow, the logic bench timed out at 60 minutes and the model bench at 90 while their runs
+waited behind the strobe segments and offset samples, and the two faults aimed at their rows
+could then catch nothing. The drawn pair's configuration passed, and `make test` passed 624
+tests. The queue's priorities above and the longer model and logic time-outs came after that
+run, and no whole CI run has been made with them. In the same run's own tables the lanes, the
+strobe walks and the flow are three quarters of the CPU:
+
+| Bench, CPU minutes | tt | slow | fast |
+|---|---|---|---|
+| lane | 52.3 | 51.0 | 60.2 |
+| strobe | 77.8 | 78.9 | 85.3 |
+| flow (two threads, 86.5 minutes of wall time) | 143.2 | | |
+| offset (ten samples) | 66.8 | | |
+| model | | timed out | |
+| logic | timed out | | |
+| swing | 1.3 | 1.3 | 1.4 |
+| serializer_timing | 2.4 | 2.4 | 2.4 |
+| deserializer_timing | 5.1 | 5.6 | 5.1 |
+| dividers | 0.8 | 0.9 | 0.8 |
+| vref_taps | 0.5 | 0.5 | 0.5 |
+| pad_cap | 0.02 | | |
+| fault termination_length (model) | | 19.5 | |
+| fault checker_zero_history (logic) | 10.4 | | |
+| fault divider_reset_gate (dividers) | 0.5 | 0.5 | 0.6 |
+
+A command bench gives its own CPU time and its children's, and a deck its simulator's run time
+less its wait for a core (`python3 -m murva.usage report build/signoff/murva`, which CI prints
+and which fails on a run without its time, as it did here on the timed-out logic bench). The
+model and logic benches took 31 and 13 CPU minutes in their `signoff sim` runs named under the
+results above. The budget is not met (signoff/pending).
 
 ## Crossed corners
 
