@@ -33,7 +33,7 @@ every Vref code and every strobe delay code.
      - 336 codes in one polarity (21 tap intervals of 16 mixer steps), and a polarity bit that adds
        one UI
    * - Energy
-     - 7.30 pJ/bit at tt, termination included (transistor lane)
+     - 7.21 pJ/bit at tt, termination included (transistor lane)
    * - Process
      - SKY130 (sky130_fd_pr devices, sky130_fd_sc_hd cells for the logic)
 
@@ -321,7 +321,7 @@ link model. Model figures are estimates of the peak-distortion link model with 1
 and 2 mV rms noise at 1e-12. A short transient proves no low error rate: the lane compares the
 bits that it simulated and no more.
 
-.. list-table:: Characteristics (CI run of b43ba22, with the same transistor figures as that of 2f6eba2; transistors: slicer pair from its extracted layout, every other cell from its schematic)
+.. list-table:: Characteristics (closing CI run of c47c008; margin from the model bench at slow on a77a15b; transistors: slicer pair from its extracted layout, every other cell from its schematic)
    :header-rows: 1
    :widths: 28 11 11 11 15 12 12
 
@@ -333,56 +333,56 @@ bits that it simulated and no more.
      - Source
      - Bench
    * - PRBS7 errors through channel and aggressor, bits compared
+     - 0 of 138
      - 0 of 137
-     - 0 of 136
-     - 0 of 139
+     - 0 of 138
      - 0, at least 127 bits
      - transistors
      - lane
    * - Eye height at the far-end pad
-     - 172 mV
-     - 144 mV (unmet)
-     - 185 mV
+     - 168 mV
+     - 143 mV (unmet)
+     - 180 mV
      - at least 170 mV
      - transistors
      - lane
    * - Eye width at the far-end pad
      - 0.714 UI
      - 0.589 UI (unmet)
-     - 0.800 UI
+     - 0.798 UI
      - at least 0.65 UI
      - transistors
      - lane
    * - Model eye height against the lane's, same bits
      - 5.3%
-     - 19.1%
-     - 3.4%
+     - 17.7%
+     - 3.6%
      - at most 20%
      - model against transistors
      - lane, model
    * - Margin at 1e-12 through the trained point, worst slicer (model)
      -
-     - 0.213 UI (unmet), 98 mV
+     - 0.180 UI (unmet), 79.9 mV
      -
      - at least 0.25 UI and 60 mV at slow
      - model
      - model
    * - Calibrated swing into 50 ohm
-     - 400.6 mV
-     - 406.7 mV
-     - 403.2 mV
+     - 391.7 mV
+     - 399.0 mV
+     - 392.6 mV
      - 400 mV within 8%
      - transistors
      - swing
    * - Level asymmetry against VDDQ - 200 mV
-     - 0.6 mV
-     - 6.7 mV
-     - 3.2 mV
+     - 8.3 mV
+     - 1.0 mV
+     - 7.4 mV
      - at most 20 mV
      - transistors
      - swing
    * - Slicer offset at the pad after training, worse slicer, 10 mismatch samples
-     - 0.22 to 7.06 mV in 7 samples; samples 2, 4 and 8 not measured (unmet)
+     - 0.52 to 5.13 mV in 10 of 10 samples
      -
      -
      - at most 12 mV
@@ -390,29 +390,29 @@ bits that it simulated and no more.
      - offset
    * - Strobe delay step, largest
      - 6.6 ps
-     - 12.2 ps
+     - 8.2 ps
      - 5.2 ps
      - at most 25 ps
      - transistors
      - strobe
    * - Strobe delay step, smallest
-     - 3.0 ps
-     - -0.024 ps (unmet)
-     - 2.2 ps
+     - 3.31 ps
+     - 4.21 ps
+     - 2.17 ps
      - at least 0 ps
      - transistors
      - strobe
    * - Strobe delay range, one polarity
-     - 1628 ps
-     - 2090 ps
-     - 1305 ps
+     - 1626 ps
+     - 2088 ps
+     - 1304 ps
      - at least 1260 ps
      - transistors
      - strobe
    * - Strobe clock high time at the slicers, every code and polarity
-     - 52.2 to 52.6%
-     - 52.6 to 53.9%
-     - 51.0 to 51.3%
+     - 52.3 to 52.7%
+     - 53.1 to 53.7%
+     - 50.7 to 51.0%
      - 40 to 60%
      - transistors
      - strobe
@@ -500,7 +500,7 @@ Energy
 The lane measures the energy of one DQ slice and one eighth of the strobe path over its compared
 bits, from each supply's current. Termination current dominates, and it is drawn from VDDQ.
 
-.. list-table:: Energy per bit by supply and part, pJ/bit (lane bench, CI runs of 2f6eba2 and b43ba22, the same figures)
+.. list-table:: Energy per bit by supply and part, pJ/bit (lane bench, closing CI run of c47c008)
    :header-rows: 1
    :widths: 16 44 13 13 14
 
@@ -516,9 +516,9 @@ bits, from each supply's current. Termination current dominates, and it is drawn
      - 0.65
    * - VDD
      - transmit (serializer and predriver)
-     - 0.31
-     - 0.31
-     - 0.31
+     - 0.30
+     - 0.30
+     - 0.30
    * - VDD
      - receive (slicers, deserializer, Vref ladder)
      - 0.28
@@ -531,34 +531,34 @@ bits, from each supply's current. Termination current dominates, and it is drawn
      - 0.14
    * - VDD
      - one eighth of the strobe transmit, receive and bias
-     - 0.81
-     - 0.71
-     - 0.92
+     - 0.85
+     - 0.74
+     - 0.96
    * - VDDQ
      - DQ driver current through the termination
-     - 4.22
-     - 3.97
-     - 4.60
+     - 4.13
+     - 3.89
+     - 4.48
    * - VDDQ
      - one eighth of the two strobe lines' termination
-     - 0.96
-     - 0.89
-     - 1.08
+     - 0.94
+     - 0.88
+     - 1.05
    * - VDD
      - total
-     - 2.11
-     - 1.92
-     - 2.31
+     - 2.14
+     - 1.94
+     - 2.36
    * - VDDQ
      - total
-     - 5.19
-     - 4.87
-     - 5.68
+     - 5.07
+     - 4.77
+     - 5.53
    * -
      - **all supplies** (limit 26 pJ/bit at tt, stretch 13)
-     - **7.30**
-     - **6.78**
-     - **7.99**
+     - **7.21**
+     - **6.71**
+     - **7.89**
 
 The limit covers the data path, termination and clock buffers plus one eighth of the strobe
 path, with the calibration replica off.
@@ -572,9 +572,10 @@ timed at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
 with a 5% on-chip variation derate on every cell and net. ck100 is 10 ns, ck200 5 ns and
 edge-aligned with it, and s4_clk 5 ns and asynchronous to both. Every port budget is 30% of its
 clock period, and every crossing between s4_clk and ck100 is bounded to 5 ns without the clock
-trees (doc/logic.rst). The flow's own ``make lvs`` fails as installed and is not run.
+trees (doc/logic.rst). Port delays count from the mean clock arrival at the byte's registers once
+the tree is built. The flow's own ``make lvs`` fails as installed and is not run.
 
-.. list-table:: Logic timing after routing (make flow on the tree of commit 18a199a, NUM_CORES = 5)
+.. list-table:: Logic timing after routing (flow bench of the closing CI run of c47c008, two threads)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -583,12 +584,12 @@ trees (doc/logic.rst). The flow's own ``make lvs`` fails as installed and is not
      - fast
      - Limit
    * - worst setup slack
-     - 0.042 ns
-     - 2.388 ns
+     - -1.315 ns (unmet)
+     - 2.741 ns
      - 0 ns
    * - worst hold slack
-     - 0.289 ns
-     - 0.101 ns
+     - 0.294 ns
+     - 0.088 ns
      - 0 ns
    * - derate as the timer applied it, late and early
      - 5.00%, 5.00%
@@ -598,22 +599,25 @@ trees (doc/logic.rst). The flow's own ``make lvs`` fails as installed and is not
      - 0
      -
      - 0
-   * - standard cells with fill, area
-     - 38,376, 331,168 um2
+   * - standard cells without fill, cell area
+     - 32,433, 283,158 um2
      -
      -
+
+Setup at slow misses on the word alignment search's compare path, which needs a register in the
+RTL (signoff/pending).
 
 Margin scan and spot check
 --------------------------
 
-The logic bench runs the scan on the slow model for the slicer with the least time margin at
-1e-12 at its trained point (DQ 7 fall, trained at delay code 162, Vref code 51, polarity 0), over
+``make margin-map`` scans the slicer with the least time margin at 1e-12 at the slow trained
+point (DQ 0 fall, trained at delay code 160, Vref code 50, polarity 0) on the slow model, over
 every one of the 43008 points at 128 bits a point. The passing piece through the trained point
-holds 2101 points, 56 delay codes wide and 41 Vref codes high through the trained point, and
-holds the model's whole 1e-12 region (1012 points). Two more eyes pass one UI either side,
-because every other bit of a PRBS is the same PRBS. These figures are from ``signoff sim
-signoff/murva.toml logic`` on the stated models from the drawn pair's extraction (commit
-1c6ac9a), and the map is ``margin_scan_slow.png`` below.
+holds 2059 points, 54 delay codes wide and 39 Vref codes high through the trained point, and
+holds the model's whole 1e-12 region (970 points). More eyes pass one UI either side, because
+every other bit of a PRBS is the same PRBS. These figures are from ``make margin-map`` on commit
+f37e224 (benches/logic/margin_map_slow.json), and the map is ``margin_scan_slow.png`` below. CI's
+logic bench scans a window of 16 delay codes by 48 Vref codes about the same trained point.
 
 The spot check (``make spot-check``, outside CI) scans DQ 0's rise slicer on the tt model and runs
 the transistor lane at tt at the four corners of the largest box about the trained point whose
