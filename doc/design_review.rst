@@ -248,7 +248,7 @@ which is not built yet, and are listed at the end with no fix.
        ramp of 0.25 mV steps about it, with Vref read at the flip during the ramp. A tighter
        run (2.5 ps step, no device bypass) repeats the fine ramp, and the bench fails if any
        threshold moves by 0.5 mV or more.
-     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: 0.52 to 5.13 mV against 12 mV, largest move of the tighter run 0.43 mV (``signoff sim`` on cd1ee82).
+     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: 0.52 to 5.13 mV against 12 mV in the closing CI run of c47c008, largest move of the tighter run 0.43 mV (``signoff sim`` on cd1ee82).
    * - B6
      - A 2.0 ns hold put about every fifth code's measured edge 700 to 950 ps after its write,
        where edges read up to 4.5 ps early at slow, so a step near 0 ps could not be resolved.
@@ -258,7 +258,7 @@ which is not built yet, and are listed at the end with no fix.
        reset at its first code and overlapping the next by one code, so every step and both
        writes of each tap boundary lie inside one run. The previous period's difference is
        printed as settle_max_ps.
-     - ``strobe`` bench, row strobe_monotonic at every corner: 3.40 ps at tt and 4.29 ps at slow under the default solver (``signoff sim`` on 8ed8a51), 2.17 ps at fast under KLU (eb2abfb).
+     - ``strobe`` bench, row strobe_monotonic at every corner: 3.31, 4.21 and 2.17 ps at tt, slow and fast under KLU in the closing CI run of c47c008.
    * - B7
      - CI cost 470 to 610 CPU minutes and 91 to 106 minutes of wall time on 8 cores.
      - serious
