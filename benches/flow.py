@@ -1,5 +1,4 @@
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -8,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from murva import cores  # noqa: E402
+from murva import cores, usage  # noqa: E402
 from murva.flow_report import (ReportError, clock_arrivals, derates, design_size,  # noqa: E402
                                route_violations, size_report, step_times, worst_slacks)
 
@@ -27,11 +26,6 @@ def flow_cores():
     return value
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # The CPU time is that of every process of the flow, which the make below waits for.
 def run_flow(folder, cores_count):
     log = folder / "flow.log"
@@ -40,11 +34,11 @@ def run_flow(folder, cores_count):
         command.append(f"MURVA_FLOW_CORES={cores_count}")
     # every thread of the flow takes a core of the pool, and the flow is among the longest chains
     with cores.held(int(cores_count or DEFAULT_CORES), cores.LONG) as hold:
-        started, cpu_before = time.monotonic(), cpu_seconds()
+        started, cpu_before = time.monotonic(), usage.cpu_minutes()
         with log.open("w") as output:
             result = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, env=os.environ | hold)
     wall = (time.monotonic() - started) / 60.0
-    cpu = (cpu_seconds() - cpu_before) / 60.0
+    cpu = usage.cpu_minutes() - cpu_before
     if result.returncode != 0:
         print("".join(log.read_text(errors="replace").splitlines(keepends=True)[-30:]))
         raise RuntimeError(f"the flow stopped with exit code {result.returncode} (log {log})")

@@ -4,6 +4,8 @@ import resource
 import sys
 from pathlib import Path
 
+from murva import cores
+
 ELAPSED = re.compile(r"(?m)^Total elapsed time \(seconds\) = (\S+)\s*$")
 
 
@@ -28,17 +30,17 @@ def deck_seconds(text):
     return seconds
 
 
-WAIT = re.compile(r"^core_wait_seconds = (\S+)\n?$")
+WAIT = re.compile(rf"^{cores.WAIT_FIGURE} = (\S+)\n?$")
 
 
 def wait_seconds(folder):
     """Seconds that a deck's simulator waited for a core of the pool; 0 where it took none."""
-    path = Path(folder) / "core_wait.txt"
+    path = Path(folder) / cores.WAIT_FILE
     if not path.exists():
         return 0.0
     found = WAIT.match(path.read_text())
     if not found:
-        raise ValueError(f"{path} does not give core_wait_seconds")
+        raise ValueError(f"{path} does not give {cores.WAIT_FIGURE}")
     try:
         seconds = float(found.group(1))
     except ValueError:
