@@ -66,7 +66,7 @@ def figures(params, drive_code):
 def main():
     setup = ngspice.corner()
     try:
-        found = blocks.characterise(setup, setup["folder"])
+        found = blocks.shared_characterise(setup, setup["folder"])
         params = blocks.to_params(found)
         params.source["run"] = f"model bench, signoff sim signoff/murva.toml model --corner {setup['name']}"
         params.to_json(setup["folder"] / "params.json")

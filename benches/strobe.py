@@ -12,12 +12,14 @@ def main():
     setup = ngspice.corner()
     folder = setup["folder"] / "strobe"
     try:
-        segments = strobe.split_walk(strobe.walk_steps())
-        parts = strobe.run_segments(setup, folder, segments)
+        folder.mkdir(parents=True, exist_ok=True)
+        parts, kept = strobe.walk(setup, folder)
         figures = strobe.walk_figures(parts)
     except (ngspice.SimulationError, ValueError, KeyError) as failure:
         print(f"strobe bench failed: {failure}", file=sys.stderr)
         return 1
+    if kept:
+        print(f"the walk's segments ran in another bench at this corner, read from {kept}")
     rows = strobe.walk_rows(parts)
     with open(folder / "walk.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, list(rows[0]))

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from murva import ngspice, prbs, strobe, waveform
+from murva import ngspice, prbs, shared, strobe, waveform
 from murva.bench import CK800_PERIOD, CLOCK_EDGE, UI, bus, bus_lines, digital, echo_lines, iref_sources, supply
 
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
@@ -46,6 +46,7 @@ class Blocks:
     strobe_table: object = None                           # strobe.StrobeTable
     dq_pad_to_slicer: float = 0.0                         # s; the DQ pad is the slicer input node
     runs: dict = field(default_factory=dict)              # figure: what made it
+    folder: str = ""                                      # where the block runs were made
 
 
 # DRIVER AND REPLICA
@@ -380,14 +381,17 @@ def characterise(setup, folder):
     """Every block figure that the model and the codes are made from, runs side by side."""
     folder = folder / "blocks"
     count = workers()
-    blocks = Blocks(corner=setup.get("name", ""), vdd=setup["vdd"], vddq=setup["vddq"])
-    # the strobe table's walks are the longest runs and need no other block, so they start first
-    # on a share of the workers
-    walk_workers = min(2, count - 1)
-    with ThreadPoolExecutor(1) as walks:
-        table = walks.submit(strobe.characterise, setup, folder, walk_workers) if walk_workers else None
-        other_blocks(blocks, setup, folder, count - walk_workers)
-        blocks.strobe_table = table.result() if table else strobe.characterise(setup, folder, count)
+    blocks = Blocks(corner=setup.get("name", ""), vdd=setup["vdd"], vddq=setup["vddq"], folder=str(folder))
+    if count == 1:
+        other_blocks(blocks, setup, folder, 1)
+        blocks.strobe_table = strobe.characterise(setup, folder, 1)
+    else:
+        # the strobe walk's segments are the longest runs and need no other block, so they start
+        # first, and the short runs share a third of the workers beside them
+        with ThreadPoolExecutor(1) as walks:
+            table = walks.submit(strobe.characterise, setup, folder, count)
+            other_blocks(blocks, setup, folder, max(1, count // 3))
+            blocks.strobe_table = table.result()
     corner = blocks.corner or "this corner"
     blocks.runs = {
         "driver_current": f"driver_current deck at {corner}",
@@ -402,6 +406,21 @@ def characterise(setup, folder):
         "strobe": f"murva.strobe.characterise at {corner}: {blocks.strobe_table.source}",
     }
     return blocks
+
+
+# SHARED RUNS
+# every cell that a block run simulates, as the model bench lists them in signoff/murva.toml
+BLOCK_CELLS = ("predriver", "driver", "pad_esd", "termination", "calibration_target", "calibration_comparator",
+               "vref_ladder", "vref_select", "slicer_pair", "deserializer", "strobe_receiver", "delay_cell",
+               "tap_select", "phase_mixer", "strobe_clock_tree", "clock_divider")
+
+
+def shared_characterise(setup, folder):
+    """characterise(), made once for the lane and the model bench at a corner."""
+    found, kept = shared.run(setup, "blocks", BLOCK_CELLS, lambda: characterise(setup, folder))
+    if kept:
+        found.runs = {figure: f"{text} (block runs in {found.folder})" for figure, text in found.runs.items()}
+    return found
 
 
 # MODEL PARAMETERS

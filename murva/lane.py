@@ -197,7 +197,7 @@ def model_eye(params, codes, stimulus, serial, aggressor, far_first_bit):
 # RUN
 def prepare(setup, folder):
     """Block runs, the model from them, and the logic's codes on that model."""
-    found = block_runs.characterise(setup, folder)
+    found = block_runs.shared_characterise(setup, folder)
     params = block_runs.to_params(found)
     params.slicer_offset[0] = found.slicer_offset
     params.source["slicer_offset"] += "; DQ 0 is the lane's own pair, as simulated"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from murva import ngspice
+from murva import ngspice, shared
 from murva.bench import CK800_PERIOD, UI, bus, bus_lines, digital, supply
 from murva.waveform import read_wrdata
 
@@ -537,51 +537,31 @@ class StrobeTable:
     source: str          # what was simulated and what was assumed
 
 
-PROFILE_INTERVALS = (10, 11)    # one even and one odd interval, every weight
-TAP_CODES = tuple(interval * WEIGHTS for interval in range(INTERVALS)) + (CODES - 1,)
-# The polarity skew moves by under 1.5 ps from tap to tap, so every fourth tap serves
-POLARITY_TAP_CODES = TAP_CODES[::4] + (CODES - 1,)
+# every cell of the walk deck, as the strobe bench lists them in signoff/murva.toml
+STROBE_CELLS = ("pad_esd", "termination", "strobe_receiver", "delay_cell", "tap_select", "phase_mixer",
+                "strobe_clock_tree", "clock_divider")
 
 
-def characterisation_walks():
-    """Two short walks: every tap, every fourth at polarity 1 too, and every weight of two intervals."""
-    first = PROFILE_INTERVALS[0] * WEIGHTS
-    weights = range(first, first + len(PROFILE_INTERVALS) * WEIGHTS)
-    return [walk_steps(TAP_CODES, POLARITY_TAP_CODES), walk_steps(weights, ())]
+def walk(setup, folder, workers=None):
+    """The walk of every code in its segments, made once for every bench at the corner, and the
+    file it was read from where another bench made it."""
+    def make():
+        return run_segments(setup, folder, split_walk(walk_steps()), workers)
+    return shared.run(setup, "strobe_walk", STROBE_CELLS, make)
 
 
-def merge_walks(parts):
-    delays = {0: {}, 1: {}}
-    duty = {0: {}, 1: {}}
-    for part_delays, part_duty in parts:
+def walk_table(parts):
+    """Each code's edges and duty from the first segment that measured it, at both polarities."""
+    delays, duty = {0: {}, 1: {}}, {0: {}, 1: {}}
+    for part in parts:
         for polarity in (0, 1):
-            delays[polarity].update(part_delays[polarity])
-            duty[polarity].update(part_duty[polarity])
+            for code, found in part.delays[polarity].items():
+                delays[polarity].setdefault(code, found)
+                duty[polarity].setdefault(code, part.duty[polarity][code])
+    missing = sorted(set(range(CODES)) - set(delays[0]))
+    if missing:
+        raise ValueError(f"the walk measured no delay at polarity 0 for codes {missing[:4]}")
     return delays, duty
-
-
-def fill_codes(delays, duty):
-    """Polarity-0 delay of every code from its taps and the weight profiles of PROFILE_INTERVALS."""
-    taps = {code // WEIGHTS: np.array(delays[0][code]) for code in TAP_CODES[:-1]}
-    profiles = {}
-    for interval in PROFILE_INTERVALS:
-        span = taps[interval + 1] - taps[interval]
-        profiles[interval % 2] = [(np.array(delays[0][interval * WEIGHTS + field]) - taps[interval]) / span
-                                  for field in range(WEIGHTS)]
-    # the last tap is not a code, so the last interval's span comes from its last code
-    last = INTERVALS - 1
-    taps[last + 1] = taps[last] + (np.array(delays[0][CODES - 1]) - taps[last]) / profiles[last % 2][WEIGHTS - 1]
-    filled = {}
-    for code in range(CODES):
-        interval, field = divmod(code, WEIGHTS)
-        if code in delays[0]:
-            filled[code] = tuple(delays[0][code])
-        else:
-            span = taps[interval + 1] - taps[interval]
-            filled[code] = tuple(taps[interval] + profiles[interval % 2][field] * span)
-    measured = sorted(duty[0])
-    filled_duty = dict(zip(range(CODES), np.interp(range(CODES), measured, [duty[0][code] for code in measured])))
-    return {0: filled, 1: dict(delays[1])}, {0: filled_duty, 1: dict(duty[1])}
 
 
 def strobe_table(delays, duty):
@@ -605,27 +585,16 @@ def strobe_table(delays, duty):
 def characterise(setup, folder, workers=None):
     """Strobe path delay of both clock edges at every code and polarity, and the clk duty.
 
-    DQS arrives through the channel from a driver-like source. Two walks run with the strobe
-    running: every tap at polarity 0 and every fourth at polarity 1, and every weight of intervals
-    10 and 11 at polarity 0.
-    The other codes take the measured weight profile of an interval of their parity, and
-    polarity 1 is the other edge at polarity 0 plus the polarity skew interpolated between the
-    codes where it was measured.
+    DQS arrives through the channel from a driver-like source, and the strobe runs through the
+    walk. Polarity 1 is the other edge at polarity 0 plus the polarity skew interpolated between
+    the codes where the walk measured it.
     """
-    walks = characterisation_walks()
-    folder = Path(folder)
-
-    def one(index):
-        walk = measure_walk(walks[index], run_walk(setup, folder / f"walk{index}", walks[index]), setup["vdd"])
-        return walk.delays, walk.duty
-
-    with ThreadPoolExecutor(min(workers or worker_count(), len(walks))) as pool:
-        parts = list(pool.map(one, range(len(walks))))
-    delays, duty = fill_codes(*merge_walks(parts))
+    parts, kept = walk(setup, Path(folder) / "walk", workers)
+    delays, duty = walk_table(parts)
     delay, table_duty = strobe_table(delays, duty)
     source = ("transistors, strobe running, DQS through the channel from a driver-like source: both edges and the "
-              f"duty simulated at the {len(TAP_CODES)} tap codes at polarity 0, {len(POLARITY_TAP_CODES)} of them at "
-              f"polarity 1, and at every weight of intervals {PROFILE_INTERVALS[0]} and {PROFILE_INTERVALS[1]} at "
-              "polarity 0; the other codes interpolated from those weight profiles, polarity 1 from the other edge at "
-              "polarity 0 plus the measured skew")
+              f"duty measured at all {CODES} codes at polarity 0 and at {len(delays[1])} codes at polarity 1 in the "
+              "strobe bench's walk, polarity 1 from the other edge at polarity 0 plus the measured skew")
+    if kept:
+        source += f" (walk made by another bench, read from {kept.name})"
     return StrobeTable(delay, table_duty, source)

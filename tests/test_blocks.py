@@ -126,7 +126,7 @@ def test_strobe_table_runs_beside_the_other_blocks(monkeypatch, tmp_path):
     found = blocks.characterise({"name": "tt", "vdd": 1.8, "vddq": 1.8}, tmp_path)
     assert found.strobe_table is TABLE and found.drive_code == 2
     names = [event[0] for event in events]
-    assert events[0][:2] == ("table start", 2)
+    assert events[0][:2] == ("table start", 6)
     assert names.index("pulse") < names.index("table end")
 
 
@@ -139,3 +139,4 @@ def test_one_worker_runs_the_strobe_table_after_the_other_blocks(monkeypatch, tm
     names = [event[0] for event in events]
     assert names.index("pulse") < names.index("table start")
     assert events[names.index("table start")][1] == 1
+

@@ -477,40 +477,51 @@ def test_table_needs_two_polarity_one_codes():
         strobe.strobe_table(delays, duty)
 
 
-def _characterised(step=5e-12, bow=2e-12):
-    """A walk measured only where characterise() measures, with a bowed weight profile."""
-    def delay(code):
-        interval, field = divmod(code, strobe.WEIGHTS)
-        rise = 1.0e-9 + code * step + bow * np.sin(np.pi * field / strobe.WEIGHTS)
-        return rise, rise + UI
-    delays = {0: {}, 1: {}}
-    duty = {0: {}, 1: {}}
-    first = strobe.PROFILE_INTERVALS[0] * strobe.WEIGHTS
-    for code in list(strobe.TAP_CODES) + list(range(first, first + 2 * strobe.WEIGHTS)):
-        delays[0][code] = delay(code)
-        duty[0][code] = 0.50 + code * 1e-5
-    for code in strobe.TAP_CODES:
-        delays[1][code] = (delay(code)[1], delay(code)[0])
-        duty[1][code] = 0.51
-    return delays, duty, delay
+def test_table_takes_each_code_from_the_first_segment_that_measured_it():
+    delays, duty = _walk()
+    parts = _parts(delays, duty)
+    # the later segment reads the join code 0.4 ps later
+    parts[1].delays[0][100] = (delays[0][100][0] + 0.4e-12, delays[0][100][1])
+    found, found_duty = strobe.walk_table(parts)
+    assert found[0][100] == delays[0][100]
+    assert sorted(found[0]) == list(range(strobe.CODES))
+    assert found[1] == delays[1] and found_duty[1] == duty[1]
+    table, _ = strobe.strobe_table(found, found_duty)
+    assert table[0, 250, 0] == pytest.approx(1.0e-9 + 250 * 5e-12)
 
 
-def test_fill_codes_reproduces_a_walk_from_taps_and_profiles():
-    delays, duty, delay = _characterised()
-    filled, filled_duty = strobe.fill_codes(delays, duty)
-    for code in (1, 37, 100, 250, strobe.CODES - 2):
-        assert filled[0][code][0] == pytest.approx(delay(code)[0], abs=0.05e-12)
-        assert filled[0][code][1] == pytest.approx(delay(code)[1], abs=0.05e-12)
-    assert filled_duty[0][100] == pytest.approx(0.50 + 100e-5)
-    delay_table, _ = strobe.strobe_table(filled, filled_duty)
-    assert delay_table[1, 100, 1] == pytest.approx(delay(100)[0], abs=0.05e-12)
+def test_table_refuses_a_walk_with_a_code_missing():
+    delays, duty = _walk()
+    parts = _parts(delays, duty)
+    del parts[1].delays[0][180]
+    with pytest.raises(ValueError):
+        strobe.walk_table(parts)
 
 
-def test_fill_codes_needs_both_profiles():
-    delays, duty, _ = _characterised()
-    del delays[0][strobe.PROFILE_INTERVALS[1] * strobe.WEIGHTS + 3]
-    with pytest.raises(KeyError):
-        strobe.fill_codes(delays, duty)
+def test_characterise_reads_the_walk_that_another_bench_made(monkeypatch, tmp_path):
+    delays, duty = _walk()
+    calls = []
+
+    def segments(setup, folder, steps, workers=None):
+        calls.append(str(folder))
+        return _parts(delays, duty)
+
+    monkeypatch.setattr(strobe, "run_segments", segments)
+    monkeypatch.setenv("MURVA_SHARED_BLOCKS", str(tmp_path / "shared"))
+    setup = _shared_setup(tmp_path)
+    parts, kept = strobe.walk(setup, tmp_path / "strobe")
+    table = strobe.characterise(setup, tmp_path / "lane")
+    assert kept is None and calls == [str(tmp_path / "strobe")]
+    assert "another bench" in table.source
+    assert table.delay[0, 7, 1] == pytest.approx(delays[0][7][1])
+
+
+def _shared_setup(tmp_path):
+    cells = "".join(f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n" for cell in strobe.STROBE_CELLS)
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "header.spice").write_text(".temp 25\n")
+    return {"name": "tt", "vdd": 1.8, "vddq": 1.8, "temp": 25.0, "header": str(tmp_path / "header.spice"),
+            "netlist": str(tmp_path / "cells.spice")}
 
 
 # LOADS AND DECK
@@ -655,10 +666,3 @@ def test_walk_releases_the_dividers_through_flops_on_clk():
     assert f"{strobe.RELEASE} 0" in request
     # clk runs at every code before the request, and the dividers run before the first write
     assert 7.5e-9 < strobe.RELEASE < strobe.WALK_START - strobe.RELEASE_STAGES * PERIOD
-
-
-def test_table_walk_measures_polarity_one_at_every_fourth_tap_and_the_last_code():
-    walk = strobe.characterisation_walks()[0]
-    measured = [step.code for step in walk if step.polarity == 1 and step.code >= 0]
-    assert measured == [0, 64, 128, 192, 256, 320, strobe.CODES - 1]
-    assert [step.code for step in walk if step.polarity == 0 and step.code >= 0] == list(strobe.TAP_CODES)
