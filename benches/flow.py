@@ -32,8 +32,8 @@ def run_flow(folder, cores_count):
     command = ["make", "--no-print-directory", "flow", f"FLOW_WORK={folder}"]
     if cores_count:
         command.append(f"MURVA_FLOW_CORES={cores_count}")
-    # every thread of the flow takes a core of the pool, and the flow is among the longest chains
-    with cores.held(int(cores_count or DEFAULT_CORES), cores.LONG) as hold:
+    # every thread of the flow takes a core of the pool
+    with cores.held(int(cores_count or DEFAULT_CORES)) as hold:
         started, cpu_before = time.monotonic(), usage.cpu_minutes()
         with log.open("w") as output:
             result = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, env=os.environ | hold)

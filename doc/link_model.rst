@@ -94,7 +94,8 @@ Block runs
        400 mV pattern that changes every UI for 24 strobe periods; the peak-to-peak vref
        excursion of the worse slicer
    * - strobe delay and duty
-     - ``murva.strobe.characterise``
+     - ``murva.strobe.characterise``, the strobe bench's walk of every code in six segments,
+       both edges and the duty at every code at polarity 0 and at 12 codes at polarity 1
 
 The trained offset term of the voltage budget (12 mV, the specification's offset row) is a
 stated figure, not simulated here. With one worker the block runs and the model cost about 5
@@ -170,4 +171,7 @@ Planted fault
 The fault ``termination_length`` (``tests/faults/termination_length.patch``) draws the
 termination's poly resistors at twice their length. On a patched copy the model bench at slow
 gave a 96 ohm termination, a worst-case eye of 34 mV and margins of 0.046 UI and 18.6 mV, so
-both margin rows fail there.
+both margin rows fail there. CI aims the fault at the termination bench's row
+termination_resistance (41 to 62 ohm at every corner), which reads 82, 96 and 76 ohm at tt, slow
+and fast on the patched copy (``signoff sim signoff/murva.toml termination`` on 8fe24a7 with the
+patch applied) and costs seconds where the model bench costs a strobe walk.

@@ -21,9 +21,9 @@ PRIORITY = "MURVA_CORE_PRIORITY"
 # The head of the queue is its lowest priority number, then its oldest ticket. A bench of many
 # runs in turn takes a new ticket for each, so the chains go first, the short decks next, and the
 # many long runs that no other run waits for last, where they fill the cores.
-LONG = 0        # the lanes, the model, the logic and the flow, whose runs make the longest chains
+LONG = 0        # the lanes, the model, the strobe walk, the logic and the flow, the longest chains
 NORMAL = 1      # signoff's decks, the tests and the drawn pair
-BULK = 2        # the strobe walk's segments and the offset samples
+BULK = 2        # the offset samples
 
 
 class PoolError(RuntimeError):

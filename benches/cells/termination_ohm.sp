@@ -54,6 +54,9 @@ alter ven dc = $&level
 op
 let off = i(vpad) * 1e6
 echo "termination_off_split_ua = $&off"
+
+* RUN TIME
+rusage totalcputime
 .endc
 
 .end

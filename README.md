@@ -103,7 +103,8 @@ of `signoff/slicer_pair.toml` measures that charge on the drawn pair's extractio
 28.3 and 27.8 fF on clk and clk_b a pair at tt, 27.6 and 27.2 fF at slow and 28.6 and 28.2 fF at
 fast (`signoff sim signoff/slicer_pair.toml slicer` on b6e6082), and the lane and the strobe
 bench take those figures. The strobe bench walks every code in six segments side by side under
-KLU, each code held 2.25 ns and measured on the last full strobe period of its hold. The worst
+KLU, each code held 2.25 ns and measured on the last full strobe period of its hold, and the
+lane's and the model's strobe table is that same walk, every code measured. The worst
 slicer at the logic's trained point on the tt model has 34.7 mV of vertical margin; the margin
 rows are set at slow, where it is 57.1 mV.
 
@@ -195,9 +196,17 @@ pool of as many tokens as the machine has cores (`murva/cores.py`). signoff's ow
 lease one from their init line (`bin/murva-core-lease`), and the command benches hold one around
 each run that they start, the flow one for each of its threads. signoff can therefore start every
 run at once (`-j 48`) without more simulators running than there are cores. The queue serves the
-lanes, the model, the logic and the flow first, because theirs are the longest chains, then
-signoff's decks, the tests and the drawn pair, and last the strobe segments and offset samples,
-which no other run waits for. A run's time-out counts its wait for a core, so `patience = 3`.
+lanes, the model, the strobe walk, the logic and the flow first, because theirs are the longest
+chains, then signoff's decks, the tests and the drawn pair, and last the offset samples, which no
+other run waits for. A run's time-out counts its wait for a core, so `patience = 3`.
+The lane, the model and the strobe bench at one corner need some of the same runs: the lane
+and the model make the same block runs, and all three need the strobe walk. In CI
+(`MURVA_SHARED_BLOCKS`, `murva/shared.py`) the first bench to reach such a run makes it and keeps
+its result under a digest of every input (the corner and its header, the netlists of the cells
+it simulates, the scripts and decks), and the others wait for it and read it. A fault's rerun
+patches a cell or a script, so it gets a new digest and makes its own runs. Each shared run's
+CPU is counted in the bench that made it, so the table below gives the three benches of a
+corner together.
 CI runs the tests and `signoff/slicer_pair.toml` beside the models configuration, with
 MURVA_WORKERS = 6, MURVA_LOGIC_JOBS = 3 and MURVA_FLOW_CORES = 2, and stops sign-off 117 minutes
 after its start, because a run past 120 minutes does not land.
