@@ -195,7 +195,7 @@ start clears the error output.
      - delay code used at reset and by control bit 1
    * - 0x11 to 0x14
      - limits
-     - reset 4, calibration 64, training 1024, alignment 26 (defaults)
+     - reset 4, calibration 64, training 1024, alignment 33 (defaults)
    * - 0x15 to 0x17
      - settling
      - clocks after a strobe write 8, after a Vref write 15, before a comparator decision 4
@@ -270,7 +270,7 @@ the byte aligns its words again before it returns to mission.
 
 **Word alignment.** DQ 0 is searched at every bit shift and word delay against the transmitted
 PRBS15, and the other DQ within two words of DQ 0's delay, so a DQ a word apart is flagged as
-skew. The search takes 3264 clocks at most, and its default limit is twice that. Every restart of
+skew. The search takes 4080 clocks at most, and its default limit is twice that. Every restart of
 the receive FIFO after training, a manual delay write in mission or the end of a scan, is
 followed by a new alignment.
 

@@ -337,8 +337,9 @@ which is not built yet, and are listed at the end with no fix.
    * - E6
      - Word alignment one DQ at a time needs 12,288 clocks against an 8,192-clock limit.
      - moderate
-     - DQ 0 is searched in full and the others within two words of its delay, 3264 clocks at
-       most, and align_limit is derived from the same constants (26 units of 256 clocks).
+     - DQ 0 is searched in full and the others within two words of its delay, 4080 clocks at
+       most with the registered compare, and align_limit is derived from the same constants
+       (33 units of 256 clocks).
      - ``logic`` bench good cases on the tt, slow and fast models.
    * - B1 to B4, B14 to B16, E3 to E5, E7
      - Transmit and model cases: the isolated 0's charge, the model's single-pulse sum, the

@@ -151,7 +151,7 @@ start clears the error output.
      - delay code used at reset and by control bit 1
    * - 0x11 to 0x14
      - limits
-     - reset 4, calibration 64, training 1024, alignment 26 (defaults)
+     - reset 4, calibration 64, training 1024, alignment 33 (defaults)
    * - 0x15 to 0x17
      - settling
      - clocks after a strobe write 8, after a Vref write 15, before a comparator decision 4
@@ -303,11 +303,14 @@ After training every DQ sends the same PRBS15. DQ 0's received stream is compare
 sent at every bit shift of a 32-bit window and every word delay from 0 to 15, four words a
 candidate, until one matches. Each other DQ is then tried at every bit shift but only at word
 delays within two of DQ 0's. The candidate goes through the DQ's own mission shifter, so one
-compare serves the byte. A DQ that matches nowhere sets align_fail, and a DQ matching at another
-word delay than DQ 0 sets align_skew, which is what a FIFO starting a word late looks like.
+compare serves the byte. The shifted word and its reference are registered ahead of the compare
+to keep the compare and the choice of the next candidate within a ck100 clock at slow, so a
+candidate takes five clocks, one for each of its four words and one more in which the last word
+is compared. A DQ that matches nowhere sets align_fail, and a DQ matching at another word delay
+than DQ 0 sets align_skew, which is what a FIFO starting a word late looks like.
 
-The longest search is (16 x 16 + 7 x 16 x 5) candidates of four words, 3264 clocks, after 64
-clocks of PRBS15. The default limit (register 0x14) is twice that, rounded up to 26 units of
+The longest search is (16 x 16 + 7 x 16 x 5) candidates of five clocks, 4080 clocks, after 64
+clocks of PRBS15. The default limit (register 0x14) is twice that, rounded up to 33 units of
 256 clocks, and is set in ``murva_byte`` from the same constants as the search.
 
 Margin scan

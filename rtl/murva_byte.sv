@@ -44,11 +44,12 @@ module murva_byte #(
 );
 
   // WORD ALIGNMENT SEARCH
-  // DQ 0 tries 16 shifts at 16 word delays, each other DQ 16 shifts at five, COMPARE words each,
-  // after 64 clocks of PRBS15. The default time-out is twice that, in units of 256 clocks.
+  // DQ 0 tries 16 shifts at 16 word delays, each other DQ 16 shifts at five, COMPARE words and
+  // one clock for the registered compare each, after 64 clocks of PRBS15. The default time-out
+  // is twice that, in units of 256 clocks.
   localparam int ALIGN_COMPARE = 4;
   localparam int ALIGN_REACH   = 2;
-  localparam int ALIGN_CLOCKS  = (16 * 16 + 7 * 16 * (2 * ALIGN_REACH + 1)) * ALIGN_COMPARE + 64;
+  localparam int ALIGN_CLOCKS  = (16 * 16 + 7 * 16 * (2 * ALIGN_REACH + 1)) * (ALIGN_COMPARE + 1) + 64;
   localparam int ALIGN_LIMIT   = (2 * ALIGN_CLOCKS + 255) / 256;
 
   logic             rst100_n;

@@ -1,6 +1,6 @@
 // Register port of the byte: settings, limits, status, flags, trained codes and error counts.
 module registers #(
-  parameter logic [15:0] ALIGN_LIMIT = 16'd26   // default alignment time-out
+  parameter logic [15:0] ALIGN_LIMIT = 16'd33   // default alignment time-out
 ) (
   input  logic             clk,
   input  logic             rst_n,

@@ -30,8 +30,11 @@ module word_alignment #(
   logic [3:0]        candidate_shift;
   logic [3:0]        candidate_delay;
   logic [3:0]        last_delay;
-  logic [2:0]        compared;
+  logic [2:0]        compared;   // words of the candidate taken into the compare
   logic              match;
+  logic [15:0]       searched_word;
+  logic [15:0]       searched_reference;
+  logic              searched;   // a word of the candidate waits in the compare registers
   logic [7:0][31:0]  window;
   logic [7:0][3:0]   selected;
   logic              hit;
@@ -58,7 +61,16 @@ module word_alignment #(
     assign aligned[dq]  = window[dq][selected[dq] +: 16];
   end
 
-  assign hit       = aligned[lane] == history[candidate_delay];
+  // COMPARE
+  // The searched DQ's word and its reference are registered before the compare, because the
+  // shift select, shifter, DQ mux, compare and the choice of the next candidate took more than
+  // a ck100 clock at slow. A candidate's words are counted one clock later.
+  always_ff @(posedge clk) begin
+    searched_word      <= aligned[lane];
+    searched_reference <= history[candidate_delay];
+  end
+
+  assign hit       = searched_word == searched_reference;
   assign match_now = match && hit;
 
   // word delays that the other DQ may take, about DQ 0's
@@ -72,7 +84,8 @@ module word_alignment #(
   // SEARCH
   // DQ 0 tries every bit shift at every word delay of the reference. Each other DQ then tries
   // every bit shift at the word delays within REACH of DQ 0's, so a DQ a word or two apart is
-  // still found and reported as skew.
+  // still found and reported as skew. A candidate takes COMPARE words and one clock more, in
+  // which its last word is compared and the next candidate is set.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state           <= IDLE;
@@ -82,6 +95,7 @@ module word_alignment #(
       last_delay      <= 4'd15;
       compared        <= 3'd0;
       match           <= 1'b1;
+      searched        <= 1'b0;
       shift           <= '0;
       word_delay      <= '0;
       locked          <= '0;
@@ -89,10 +103,12 @@ module word_alignment #(
       fail            <= 1'b0;
       skew            <= 1'b0;
     end else if (abort) begin
-      state <= IDLE;
-      done  <= 1'b0;
+      state    <= IDLE;
+      done     <= 1'b0;
+      searched <= 1'b0;
     end else begin
-      done <= 1'b0;
+      done     <= 1'b0;
+      searched <= 1'b0;
       case (state)
         IDLE: if (start) begin
           lane            <= 3'd0;
@@ -107,31 +123,37 @@ module word_alignment #(
           state           <= SEARCH;
         end
 
-        SEARCH: if (rx_valid) begin
-          compared <= compared + 3'd1;
-          match    <= match_now;
-          if (compared == 3'(COMPARE - 1)) begin
-            compared <= 3'd0;
-            match    <= 1'b1;
-            if (match_now || (candidate_shift == 4'd15 && candidate_delay == last_delay)) begin
-              if (match_now) begin
-                locked[lane]     <= 1'b1;
-                shift[lane]      <= candidate_shift;
-                word_delay[lane] <= candidate_delay;
-              end
-              if (lane == 3'd7 || (lane == 3'd0 && !match_now)) begin
-                state <= FINISH;
+        SEARCH: begin
+          if (rx_valid && compared != 3'(COMPARE)) begin
+            compared <= compared + 3'd1;
+            searched <= 1'b1;
+          end
+
+          if (searched) begin
+            match <= match_now;
+            if (compared == 3'(COMPARE)) begin
+              compared <= 3'd0;
+              match    <= 1'b1;
+              if (match_now || (candidate_shift == 4'd15 && candidate_delay == last_delay)) begin
+                if (match_now) begin
+                  locked[lane]     <= 1'b1;
+                  shift[lane]      <= candidate_shift;
+                  word_delay[lane] <= candidate_delay;
+                end
+                if (lane == 3'd7 || (lane == 3'd0 && !match_now)) begin
+                  state <= FINISH;
+                end else begin
+                  lane            <= lane + 3'd1;
+                  candidate_shift <= 4'd0;
+                  candidate_delay <= first_near;
+                  last_delay      <= last_near;
+                end
+              end else if (candidate_shift != 4'd15) begin
+                candidate_shift <= candidate_shift + 4'd1;
               end else begin
-                lane            <= lane + 3'd1;
                 candidate_shift <= 4'd0;
-                candidate_delay <= first_near;
-                last_delay      <= last_near;
+                candidate_delay <= candidate_delay + 4'd1;
               end
-            end else if (candidate_shift != 4'd15) begin
-              candidate_shift <= candidate_shift + 4'd1;
-            end else begin
-              candidate_shift <= 4'd0;
-              candidate_delay <= candidate_delay + 4'd1;
             end
           end
         end
