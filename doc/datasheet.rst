@@ -604,8 +604,9 @@ the tree is built. The flow's own ``make lvs`` fails as installed and is not run
      -
      -
 
-Setup at slow misses on the word alignment search's compare path, which needs a register in the
-RTL (signoff/pending).
+Setup at slow missed in that run on the word alignment search's compare path. With that compare
+registered it is met at 0.467 ns at slow and 2.693 ns at fast (``signoff sim signoff/murva.toml
+flow`` on e3d6e43, four threads, doc/logic.rst).
 
 Margin scan and spot check
 --------------------------

@@ -662,6 +662,18 @@ Logic
   (``flow`` bench at tt on 81b2c20, ck100 minimum period 11.34 ns). No flow setting other than the
   repair's own sizing and buffering was tried on it. The fix is in the RTL: register the searched
   DQ's compare and count a candidate's words one clock later.
+- flow: word_alignment now registers the searched DQ's shifted word and its reference word, and
+  the compare and the choice of the next candidate take the next clock. A candidate takes five
+  clocks instead of four, the longest search 4080 clocks, and align_limit defaults to 33 units.
+  The logic bench trains to the same codes and margins as before at all three corners, and every
+  DQ aligns at word delay 6 and shift 8 with a loopback latency of 9 words (``signoff sim
+  signoff/murva.toml logic`` on e3d6e43). Setup is met at 0.467 ns at slow and 2.693 ns at fast,
+  hold at 0.275 and 0.087 ns, with no routing, DRC or antenna violations, 30,811 cells and 271,824
+  um2 without fill, in 58.4 CPU minutes and 20.8 minutes of wall time (``signoff sim
+  signoff/murva.toml flow`` on e3d6e43, MURVA_FLOW_CORES=4). The worst ck100 path at slow is now a
+  PRBS checker's error count. The alignment search's worst is the registered word at 0.87 ns, and
+  the next candidate has 2.79 ns (OpenSTA on that run's final netlist, SDC and extraction with the
+  slow Liberty). Global routing with its repair took 2.1 minutes of wall time.
 - sequencer: a time-out stopped the sequencer but not the step. With a calibration limit of one
   unit cal_en stayed high in the stopped byte, a new start landed while calibration still waited
   and was dropped, and the new run took the old search's done; with a training limit of eight the

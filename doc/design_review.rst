@@ -226,9 +226,10 @@ A third review read the landed design at d315e09 in four parts (transmitter and 
 and strobe path, logic with flow and model, cost of CI) and ran short checks of its own at one
 corner. A reading of the revised plan added E1 to E7. The cases below on benches, the flow, the
 logic and CI have their fixes in the design. The CI budget of B7 and E2 is not met yet, and the
-flow misses setup at slow on a path that the smaller logic brought in. B1 to B4, B14 to B16, E3
-to E5 and E7 belong to the transmit mode with de-emphasis and the model from edge responses,
-which is not built yet, and are listed at the end with no fix.
+flow missed setup at slow on a path that the smaller logic brought in, until the alignment
+compare was registered on e3d6e43. B1 to B4, B14 to B16, E3 to E5 and E7 belong to the transmit
+mode with de-emphasis and the model from edge responses, which is not built yet, and are listed
+at the end with no fix.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +275,7 @@ which is not built yet, and are listed at the end with no fix.
      - The flow synthesised the byte at TAPS 14 while every other view used 22.
      - serious
      - TAPS 22 is the RTL default and is passed by the flow.
-     - ``flow`` bench rows, met on the 22-tap byte: hold, derate, routing and setup at fast met, setup at slow missed by 1.315 ns on a register-to-register path of the alignment search (listed in signoff/pending).
+     - ``flow`` bench rows, met on the 22-tap byte: hold, derate, routing and setup at fast met, setup at slow missed by 1.315 ns on a register-to-register path of the alignment search, and met at 0.467 ns once that compare was registered (flow bench on e3d6e43).
    * - B9
      - Port delays counted from an ideal clock while the capture clock came through a tree
        about 3 ns deep at slow.

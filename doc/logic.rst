@@ -790,12 +790,10 @@ corner (``6_derate.rpt``).
 Results of the flow
 ~~~~~~~~~~~~~~~~~~~
 
-The latest figures come from the ``flow`` bench at tt on commit 81b2c20 with
-MURVA_FLOW_CORES = 2 (run folder ``build/signoff/murva.sim.flow/spec/flow/tt``), on the final RTL
-at TAPS 22. That run aborted in the second detailed route after the antenna repair (see the
-design notes). The same folder was then finished from the global route by ``make flow`` with the
-settings of d6eaacc, in which the detailed router computes pin access itself, and the figures are
-read from that final design with ``murva/flow_report.py`` and the flow's own extraction.
+The latest figures come from the ``flow`` bench at tt on commit e3d6e43 with
+MURVA_FLOW_CORES = 4 (``signoff sim signoff/murva.toml flow``, run folder
+``build/signoff/murva.sim.flow/spec/flow/tt``), on the final RTL at TAPS 22 with the registered
+alignment compare.
 
 .. list-table::
    :header-rows: 1
@@ -806,12 +804,12 @@ read from that final design with ``murva/flow_report.py`` and the flow's own ext
      - fast
      - Limit
    * - worst setup slack
-     - -1.315 ns
-     - 2.741 ns
+     - 0.467 ns
+     - 2.693 ns
      - 0 ns
    * - worst hold slack
-     - 0.294 ns
-     - 0.088 ns
+     - 0.275 ns
+     - 0.087 ns
      - 0 ns
    * - derate, late and early
      - 5.00%, 5.00%
@@ -822,33 +820,40 @@ read from that final design with ``murva/flow_report.py`` and the flow's own ext
      -
      - 0
    * - mean clock arrival, ck100
-     - 2.331 ns
-     - 0.926 ns
+     - 2.312 ns
+     - 0.918 ns
      -
    * - mean clock arrival, ck200
-     - 1.044 ns
-     - 0.417 ns
+     - 1.460 ns
+     - 0.581 ns
      -
    * - mean clock arrival, s4_clk
-     - 1.951 ns
-     - 0.773 ns
+     - 1.758 ns
+     - 0.700 ns
      -
    * - standard cells with fill, without fill (7,755 tap cells included)
-     - 94,471, 32,433
+     - 92,732, 30,811
      -
      -
    * - cell area without fill, core area
-     - 283,158 um2, 582,609 um2
+     - 271,824 um2, 580,857 um2
      -
      -
 
-Fill adds 62,038 cells on 299,451 um2. Every row is met except setup at slow.
+Fill adds 61,921 cells on 309,033 um2. Every row is met. The worst setup path at slow is a PRBS
+checker's error count, and the alignment search's worst path now ends at the registered word. The
+run took 58.4 CPU minutes and 20.8 minutes of wall time, 42.6 and 11.7 of them in detailed routing
+and 5.7 and 2.1 in global routing with its repair.
 
-The worst setup path is the alignment search's, from ``lane`` through the searched DQ's shifter
-and the compare into the next candidate (``last_delay``, ``candidate_delay``, ``shift``), about
-sixteen cells deep. At the end of global routing the minimum ck100 period was 11.34 ns at slow
-and 201 endpoints missed setup. The repair did not close the path, and the row stays unmet until the
-RTL registers that compare.
+The run before it, the ``flow`` bench at tt on commit 81b2c20 with MURVA_FLOW_CORES = 2, aborted
+in the second detailed route after the antenna repair (see the design notes). The same folder was
+then finished from the global route by ``make flow`` with the settings of d6eaacc, in which the
+detailed router computes pin access itself. That design missed setup at slow by 1.315 ns on the
+alignment search's compare, from ``lane`` through the searched DQ's shifter and the compare into
+the next candidate (``last_delay``, ``candidate_delay``, ``shift``), about sixteen cells deep. At
+the end of global routing the minimum ck100 period was 11.34 ns at slow and 201 endpoints missed
+setup, and the repair did not close the path. Its other figures were setup 2.741 ns at fast, hold
+0.294 and 0.088 ns, no DRC or antenna violations, and 32,433 cells on 283,158 um2 without fill.
 
 .. list-table::
    :header-rows: 1
@@ -891,7 +896,7 @@ the final report 4.3. A whole flow therefore costs about 150 CPU minutes at two 
 flow's 60 CPU minutes in CI needs far fewer cells (review case B17) or a first routing pass
 with far fewer violations.
 
-The run before it, ``make flow`` on commit 18a199a at the RTL's default TAPS of 14 (review case
+The run before those, ``make flow`` on commit 18a199a at the RTL's default TAPS of 14 (review case
 B8), with the margin scan and NUM_CORES = 5 (50 minutes of wall time), met every row: setup 0.042
 and 2.388 ns, hold 0.289 and 0.101 ns at slow and fast, a 5.00% derate, no DRC or antenna
 violations, and 38,376 standard cells with fill on 331,168 um2. Its port budgets still counted

@@ -182,11 +182,12 @@ from the flow's reports.
 The slack, violations and times are from the flow bench of the closing CI run (c47c008), the
 areas from the same design in the flow's run on 81b2c20, finished by `make flow` on d6eaacc
 (doc/logic.rst). Detailed routing takes 90 of the 143 CPU minutes, global routing with its timing
-repair 27 and the clock tree with its repair 12. Setup at slow misses on the word alignment
-search, from the searched DQ's shift select through its shifter, the DQ mux and the compare into
-the next candidate, about 16 cells and 11.1 ns at slow. The RTL needs a register in that compare
-(signoff/pending). The flow's own `make lvs` fails as installed and is left out; LVS of a drawn
-block goes through Magic and Netgen.
+repair 27 and the clock tree with its repair 12. In that run setup at slow missed on the word
+alignment search, from the searched DQ's shift select through its shifter, the DQ mux and the
+compare into the next candidate, about 16 cells and 11.1 ns at slow. With that compare registered
+setup is met at 0.467 ns at slow (`signoff sim signoff/murva.toml flow` on e3d6e43, four threads,
+58.4 CPU minutes and 20.8 minutes of wall time, doc/logic.rst). The flow's own `make lvs` fails
+as installed and is left out; LVS of a drawn block goes through Magic and Netgen.
 
 ## CPU time
 
