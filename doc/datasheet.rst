@@ -195,7 +195,7 @@ start clears the error output.
      - delay code used at reset and by control bit 1
    * - 0x11 to 0x14
      - limits
-     - reset 4, calibration 64, training 1024, alignment 26 (defaults)
+     - reset 4, calibration 64, training 1024, alignment 33 (defaults)
    * - 0x15 to 0x17
      - settling
      - clocks after a strobe write 8, after a Vref write 15, before a comparator decision 4
@@ -270,7 +270,7 @@ the byte aligns its words again before it returns to mission.
 
 **Word alignment.** DQ 0 is searched at every bit shift and word delay against the transmitted
 PRBS15, and the other DQ within two words of DQ 0's delay, so a DQ a word apart is flagged as
-skew. The search takes 3264 clocks at most, and its default limit is twice that. Every restart of
+skew. The search takes 4080 clocks at most, and its default limit is twice that. Every restart of
 the receive FIFO after training, a manual delay write in mission or the end of a scan, is
 followed by a new alignment.
 
@@ -604,8 +604,9 @@ the tree is built. The flow's own ``make lvs`` fails as installed and is not run
      -
      -
 
-Setup at slow misses on the word alignment search's compare path, which needs a register in the
-RTL (signoff/pending).
+Setup at slow missed in that run on the word alignment search's compare path. With that compare
+registered it is met at 0.467 ns at slow and 2.693 ns at fast (``signoff sim signoff/murva.toml
+flow`` on e3d6e43, four threads, doc/logic.rst).
 
 Margin scan and spot check
 --------------------------
