@@ -863,3 +863,21 @@ CI cost
   where no other run waits for them. The model and logic time-outs are doubled, and the strobe
   table's two walks, the longest block runs, start beside the other block runs instead of after
   them.
+- The lane and the model bench made the same block runs at each corner, and the lane's and the
+  model's strobe table walked the taps and two intervals' weights again after the strobe bench
+  had walked every code. In the CI run of c47c008 the model bench's block runs alone cost 19.5
+  CPU minutes at slow (its fault rerun). The three benches at a corner now share their runs
+  (``murva/shared.py``): the first to reach the block runs or the strobe walk makes it and keeps
+  its result under a digest of every input, and the others wait for it, holding no core. The
+  strobe table is now the walk of every code, measured, where it was interpolated from taps and
+  two weight profiles. On 8fe24a7 at tt (``signoff sim`` of lane, model and strobe side by
+  side) the lane's figures stayed as they were (0 errors in 137 bits, 167.8 mV and 0.708 UI,
+  model agreement 5.4%) and the strobe bench read the lane's walk with the figures of the CI
+  run. At slow the model gave 0.186 UI and 84.0 mV against 0.180 UI and 79.9 mV on the old
+  table (``signoff sim signoff/murva.toml model --corner slow``, a77a15b and 8fe24a7).
+- The termination fault reran the model bench at slow, which now costs a strobe walk, because
+  the termination is part of the strobe path too. A termination bench (``termination``, the
+  cell deck ``benches/cells/termination_ohm.sp``) now holds the resistance at 41 to 62 ohm and
+  the leakage under 1 uA at every corner, the plan's budget, and the fault is aimed at it: 82,
+  96 and 76 ohm on the patched copy against 50.0, 58.4 and 49.5 ohm on the design
+  (``signoff sim signoff/murva.toml termination`` on 4cd07cc).

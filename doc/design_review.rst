@@ -266,9 +266,11 @@ at the end with no fix.
      - Every simulator of a CI run (ngspice, Icarus, the flow's threads) first takes a core from
        one pool of nproc tokens (``murva/cores.py``), so signoff can start every bench at once
        and never more simulators run than there are cores. Every short deck has a step limit
-       chosen for its figure, the strobe walk and its characterisation run under KLU, the
-       offset bench's tight ramps run only about each located flip, and the faults aim at
-       their shortest rows.
+       chosen for its figure, the strobe walk runs under KLU, the offset bench's tight ramps
+       run only about each located flip, and the faults aim at their shortest rows (the
+       termination fault at the termination bench). The lane, the model and the strobe bench
+       at a corner make their block runs and the strobe walk once (``murva/shared.py``), and
+       the lane's and the model's strobe table is that walk.
      - The README's CPU table, by bench and corner, from the closing CI run. The budget is not
        met yet (signoff/pending).
    * - B8
@@ -282,8 +284,8 @@ at the end with no fix.
      - serious
      - Every port delay is referenced to a register whose clock arrives at the mean arrival of
        the byte's registers once the tree is built, and the repair after the tree runs on that.
-     - ``flow`` rows flow_setup_slow and flow_hold_slow: hold at slow 0.294 ns. Setup at slow
-       misses on a register-to-register path, not a port path.
+     - ``flow`` rows flow_setup_slow and flow_hold_slow: 0.467 and 0.275 ns at slow (flow bench
+       on e3d6e43).
    * - B10
      - A time-out stopped the sequencer but not the step, so a restart could take the old
        run's done.
@@ -320,7 +322,8 @@ at the end with no fix.
      - One shared eight-entry FIFO for the byte, one alignment compare with DQ 0 searched in
        full, a pass flag and shared run lengths per slicer: 18,408 cells and 206,506 um2 at
        TAPS 22 (``benches/logic/area.py``), 19% fewer cells for the same function.
-     - README flow figures: 32,433 cells without fill and 283,158 um2 of cells in the flow, whose 150 CPU minutes are listed in signoff/pending.
+     - README flow figures: 30,811 cells without fill and 271,824 um2 of cells in the flow, 58.4
+       CPU minutes and 20.8 minutes of wall time at four threads (flow bench on e3d6e43).
    * - E1
      - Four-entry receive FIFOs overflow in mission with a fill of two.
      - serious

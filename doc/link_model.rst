@@ -173,5 +173,5 @@ termination's poly resistors at twice their length. On a patched copy the model 
 gave a 96 ohm termination, a worst-case eye of 34 mV and margins of 0.046 UI and 18.6 mV, so
 both margin rows fail there. CI aims the fault at the termination bench's row
 termination_resistance (41 to 62 ohm at every corner), which reads 82, 96 and 76 ohm at tt, slow
-and fast on the patched copy (``signoff sim signoff/murva.toml termination`` on 8fe24a7 with the
+and fast on the patched copy (``signoff sim signoff/murva.toml termination`` on 4cd07cc with the
 patch applied) and costs seconds where the model bench costs a strobe walk.
