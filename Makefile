@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel layout layout-plot lane logic margin-map margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check strobe-solver flow
+.PHONY: all deps netlists channel layout layout-plot lane logic margin-map margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check strobe-solver strobe-source flow
 
 all: deps netlists channel layout
 
@@ -146,6 +146,23 @@ strobe-solver: all
 	done; \
 	$(PYTHON) benches/strobe_solver/compare.py --collect build/strobe_solver --corners $(STROBE_SOLVER_CORNERS) \
 	  --revision "$$revision" --out benches/strobe_solver/results.csv || status=1; \
+	exit $$status
+
+# STROBE SOURCE COMPARISON
+# Outside CI. The first and the last segment of the strobe walk with DQS through the channel and
+# from the captured far-end pads, one corner after another. The table is written when a corner
+# fails too, and the target then fails.
+STROBE_SOURCE_CORNERS ?= slow fast
+
+strobe-source: all
+	rm -rf build/strobe_source
+	@mkdir -p build/strobe_source
+	status=0; revision=$$(git describe --always --dirty); for corner in $(STROBE_SOURCE_CORNERS); do \
+	  echo "signoff sim benches/strobe_source/source.toml source --corner $$corner"; \
+	  signoff sim benches/strobe_source/source.toml source --corner $$corner > build/strobe_source/$$corner.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) benches/strobe_source/compare.py --collect build/strobe_source --corners $(STROBE_SOURCE_CORNERS) \
+	  --revision "$$revision" --out benches/strobe_source/results.csv || status=1; \
 	exit $$status
 
 # STOCK OPENROAD FLOW
