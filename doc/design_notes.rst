@@ -524,6 +524,40 @@ Strobe path
   sim signoff/murva.toml strobe --corner fast`` on eb2abfb). The 10 ps step limit sets nearly
   every time point (17853 points in the 158 ns of the first segment), and each point costs
   about 39 ms of device evaluation and solving.
+- strobe bench, DQS source: the DQS path from the current legs to the far-end pads is linear and
+  carries a plain clock, so we tried driving dqs_t and dqs_c from ideal sources taken from a
+  capture run (``strobe.run_capture``). The capture is the walk deck held at code 0 with no
+  writes, run to 40 ns under KLU at the 10 ps limit. Its last two periods differ by 25 uV on
+  both pads, because the strobe dividers kick back through the receiver and the pads repeat
+  over the four periods of s4. The last two divider cycles differ by 0.1 uV at slow and by less
+  than 0.05 uV at fast (capture records of the comparison below).
+  The capture fails above 40 uV between periods or 2 uV between divider cycles.
+- strobe bench, DQS source, grid: the simulator's points are 10 ps apart on the pad edges, where
+  linear interpolation moves a crossing by 0.11 to 0.12 ps against a cubic through the same points. The
+  capture is resampled to 1 ps by cubic Hermite interpolation, which leaves 0.002 ps. The source
+  is a behavioural source whose ``pwl`` folds time onto the last full period. A PWL source with
+  ``r=`` repeats in the same way, but it sets a breakpoint at every point, and ngspice cuts the
+  step to a tenth after each one (scratch deck).
+- strobe bench, DQS source, comparison: ``make strobe-source`` on 02fb000 ran the first and the
+  last segment with each source at slow and fast and wrote benches/strobe_source/results.csv.
+  The two corners ran at once, fast with its own ``--out``. No row matches within 0.1 ps, and
+  neither source gave a runt. The capture run took 152 CPU seconds at slow and 163 s at fast.
+
+  ======  =======  =========  ==========  ==============  ===========  ============
+  Corner  Segment  Step (ps)  Delay (ps)  High time (ps)  Channel (s)  Captured (s)
+  ======  =======  =========  ==========  ==============  ===========  ============
+  slow    first    0.44       0.45        0.38            599          410
+  slow    last     1.12       1.30        0.58            572          427
+  fast    first    1.23       0.83        0.97            608          400
+  fast    last     1.28       0.91        0.96            539          429
+  ======  =======  =========  ==========  ==============  ===========  ============
+
+  The DQS crossings of the two records agree within 0.17 ps, and on average within 0.007 ps.
+  The clk edges move on average by 0.14 and 0.67 ps at slow (first and last segment) and by
+  -0.21 and -0.12 ps at fast. The channel lines add about 15% to the time points (117 against
+  103 a nanosecond, 18429 against 16250 in the first segment at slow), which points to the time
+  grid through the delay line rather than the source. This was not tested further. The walk
+  keeps the channel. The captured source took 20 to 34% less simulator time per segment.
 - Strobe table, slow: the characterisation walk jumps from tap to tap, and each jump moved both
   selectors under weight in one write that was measured in the same hold. On the model bench at
   slow (ci branch before this fix) its tap delays were up to 37 ps off the strobe bench's code
