@@ -745,6 +745,9 @@ STROBE_CELLS = ("pad_esd", "termination", "strobe_receiver", "delay_cell", "tap_
                 "strobe_clock_tree", "clock_divider")
 
 
+# DQS comes through the channel. Driven from the captured far-end pads, the first and last segments
+# moved steps and delays by up to 1.3 ps at slow and fast (make strobe-source,
+# benches/strobe_source/results.csv), against the 0.1 ps that a step may move.
 def walk(setup, folder, workers=None):
     """The walk of every code in its segments, made once for every bench at the corner, and the
     file it was read from where another bench made it."""

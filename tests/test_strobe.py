@@ -688,7 +688,7 @@ def synthetic_capture(stop=20e-9, step=0.5e-12, decay=0.0):
 
 
 def repeated(points_time, points_value, start, when):
-    """The PWL with its repeat, as ngspice evaluates it."""
+    """The source's record with time folded onto its last period."""
     span = points_time[-1] - start
     folded = np.where(when > points_time[-1], start + np.mod(when - start, span), when)
     return np.interp(folded, points_time, points_value)
@@ -783,6 +783,7 @@ def test_captured_walk_deck_drives_the_far_end_pads():
     assert "idqs_t" not in body and "cdqs_t_near" not in body and "channel_line" not in body
     assert body.count(f"floor((time - {capture.start:.12e}) / {PERIOD:.12e}))") == 2
     assert "bdqs_t dqs_t 0 v=pwl(" in body and "bdqs_c dqs_c 0 v=pwl(" in body
-    assert "+ " in body.splitlines()[-1] or body.count("+ ") > 100
+    pads = [line for line in body.splitlines() if line.startswith("+ ")]
+    assert len(pads) > 1000 and sum(line.endswith(")") for line in pads) == 2
     kept = [line for line in channel_body.splitlines() if "dqs" not in line and "channel" not in line]
     assert all(line in body.splitlines() for line in kept)
