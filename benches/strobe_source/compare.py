@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-import argparse
-import csv
-import json
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -10,7 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from murva import ngspice, strobe  # noqa: E402
+from murva import strobe, walk_compare  # noqa: E402
+from murva.walk_compare import chosen_segments, measure, simulator_seconds  # noqa: E402
 
 RESULTS = Path("build") / "strobe_source"
 SOURCES = ("channel", "captured")
@@ -19,15 +16,6 @@ COLUMNS = ["corner", "segment", "codes", "steps", "step_difference_max_ps", "del
            "capture_cpu_s", "channel_cpu_s", "captured_cpu_s", "result", "run"]
 
 
-def chosen_segments(segments):
-    """The first segment leaves idle at code 0 and crosses four tap boundaries; the last crosses
-    two more and holds the polarity write and every polarity-1 code."""
-    return {"first": 0, "last": len(segments) - 1}
-
-
-def simulator_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 def capture(setup, folder):
@@ -42,17 +30,6 @@ def simulate(setup, folder, steps, captured):
     waves = strobe.run_walk(setup, folder, steps, capture=captured)
     return waves, simulator_seconds() - before
 
-
-def measure(segments, chosen, records, source, vdd):
-    """Each chosen segment from one source; polarity-1 codes take their DQS edge from this
-    source's own polarity-0 codes."""
-    walks = {}
-    for label, index in chosen.items():
-        walked = [step for step in segments[index] if step.polarity == 0]
-        walks[label] = strobe.measure_walk(walked, records[label, source][0], vdd)
-    guide = strobe.interpolated_guide(walks.values())
-    return {label: strobe.measure_walk(segments[index], records[label, source][0], vdd, guide)
-            for label, index in chosen.items()}
 
 
 def capture_grid(found):
@@ -77,75 +54,33 @@ def compare(setup):
     grid_ps = capture_grid(found)
     rows = []
     for label, index in chosen.items():
-        codes = walks["channel"][label].order
         compared = strobe.compare_walks(walks["channel"][label], walks["captured"][label])
-        rows.append({
-            "corner": setup["name"], "segment": f"{label} ({index + 1} of {len(segments)})",
-            "codes": f"{codes[0]} to {codes[-1]}, polarity 1: {len(walks['channel'][label].delays[1])}",
-            "steps": compared["steps"],
-            "step_difference_max_ps": round(compared["step_difference_max_ps"], 4),
-            "delay_difference_max_ps": round(compared["delay_difference_max_ps"], 4),
-            "high_difference_max_ps": round(compared["high_difference_max_ps"], 4),
-            "runts_channel": compared["runts_reference"], "runts_captured": compared["runts_other"],
+        row = walk_compare.compared_row(setup["name"], label, index, len(segments), walks["channel"][label], compared,
+                                        SOURCES)
+        row.update({
             "capture_grid_ps": round(grid_ps, 5),
             "capture_cpu_s": round(capture_seconds, 1),
             "channel_cpu_s": round(records[label, "channel"][1], 1),
             "captured_cpu_s": round(records[label, "captured"][1], 1),
-            "result": "match" if compared["match"] else "differs",
         })
+        rows.append(row)
     return rows
 
 
-def bench():
-    setup = ngspice.corner()
-    try:
-        rows = compare(setup)
-    except (ngspice.SimulationError, ValueError, KeyError) as failure:
-        print(f"strobe source comparison failed: {failure}", file=sys.stderr)
-        return 1
-    for row in rows:
-        row["run"] = f"signoff sim benches/strobe_source/source.toml source --corner {setup['name']}"
-    RESULTS.mkdir(parents=True, exist_ok=True)
-    (RESULTS / f"{setup['name']}.json").write_text(json.dumps(rows, indent=1) + "\n")
-    for name in ("step_difference_max_ps", "delay_difference_max_ps", "high_difference_max_ps"):
-        print(f"{name} = {max(row[name] for row in rows):.6g}")
+def summary(rows):
     channel = sum(row["channel_cpu_s"] for row in rows)
     captured = sum(row["captured_cpu_s"] for row in rows)
-    print(f"capture_cpu_s = {rows[0]['capture_cpu_s']:.6g}")
-    print(f"captured_speedup = {channel / captured:.4g}")
-    print(f"match = {int(all(row['result'] == 'match' for row in rows))}")
-    return 0
+    return {"capture_cpu_s": rows[0]["capture_cpu_s"], "captured_speedup": channel / captured}
+
+
+def bench():
+    return walk_compare.bench(compare, "strobe source comparison", RESULTS, "benches/strobe_source/source.toml source", summary)
 
 
 def collect(folder, corners, out, revision):
-    """One row a corner and segment; a corner without a result gets a failed row."""
-    rows = []
-    for corner in corners:
-        path = Path(folder) / f"{corner}.json"
-        if path.exists():
-            rows += json.loads(path.read_text())
-        else:
-            rows.append({"corner": corner, "result": "failed",
-                         "run": f"no result; see {Path(folder) / (corner + '.log')}"})
-    with open(out, "w", newline="") as handle:
-        handle.write(f"# generated by make strobe-source (benches/strobe_source/compare.py) on {revision}; do not edit\n")
-        writer = csv.DictWriter(handle, COLUMNS, restval="", extrasaction="ignore")
-        writer.writeheader()
-        writer.writerows(rows)
-    return 0 if all(row["result"] == "match" for row in rows) else 1
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--collect", type=Path)
-    parser.add_argument("--corners", nargs="+", default=["slow", "fast"])
-    parser.add_argument("--revision", default="")
-    parser.add_argument("--out", type=Path)
-    arguments = parser.parse_args()
-    if arguments.collect is None:
-        return bench()
-    return collect(arguments.collect, arguments.corners, arguments.out, arguments.revision)
+    return walk_compare.collect(folder, corners, out, revision, COLUMNS,
+                                "make strobe-source (benches/strobe_source/compare.py)")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(walk_compare.main(bench, collect))
