@@ -201,6 +201,8 @@ def prepare(setup, folder):
     params = block_runs.to_params(found)
     params.slicer_offset[0] = found.slicer_offset
     params.source["slicer_offset"] += "; DQ 0 is the lane's own pair, as simulated"
+    # the block runs may have been made in another bench's folder, so this one may not exist yet
+    folder.mkdir(parents=True, exist_ok=True)
     params.to_json(folder / "params.json")
     codes = trained_codes(params, folder / "training")
     return found, params, codes

@@ -40,3 +40,25 @@ def test_vref_codes_are_static_from_the_operating_point(deck):
 def test_drive_code_lines_ramp_from_reset(deck):
     line = next(line for line in deck.splitlines() if line.startswith("vcode0 "))
     assert "pwl(0 0" in line
+
+
+# SHARED BLOCK RUNS
+def test_prepare_writes_its_model_where_another_bench_made_the_block_runs(monkeypatch, tmp_path):
+    class Params:
+        def __init__(self):
+            self.slicer_offset = [None, (1e-3, -1e-3)]
+            self.source = {"slicer_offset": "seeded draws"}
+
+        def to_json(self, path):
+            path.write_text("{}\n")
+
+    class Found:
+        slicer_offset = (2e-3, -2e-3)
+
+    monkeypatch.setattr(lane.block_runs, "shared_characterise", lambda setup, folder: Found())
+    monkeypatch.setattr(lane.block_runs, "to_params", lambda found: Params())
+    monkeypatch.setattr(lane, "trained_codes", lambda params, folder: "codes")
+    folder = tmp_path / "lane" / "slow" / "lane"
+    found, params, codes = lane.prepare({"name": "slow"}, folder)
+    assert (folder / "params.json").exists()
+    assert params.slicer_offset[0] == (2e-3, -2e-3) and codes == "codes"
