@@ -2,8 +2,8 @@ Link model
 ==========
 
 The link model (``murva/model.py``) is a peak-distortion model of one byte at one drive code. It
-is built from block runs that the same command makes at the same corner (``murva/blocks.py``),
-so every figure it gives follows the transistors of that corner. Every rate it gives is an
+is built from block runs at the same corner (``murva/blocks.py``), made once for the lane and
+the model bench, so every figure it gives follows the transistors of that corner. Every rate it gives is an
 estimate that assumes 10 ps rms random jitter on the sampling instant and 2 mV rms noise at the
 slicer input, both Gaussian.
 
@@ -161,9 +161,9 @@ The PRBS7 eye of the model is 7% above the lane's transistor eye at tt (198 mV, 
 6% above it at slow (180 mV). The model has no serializer UI error and treats the driver as
 linear, and these are the likely causes.
 
-The strobe table that the model reads today simulates the clk rise at polarity 0 only and assumes
-the clk_b edge one UI later and a 50% duty. The model's timing margin is only as good as that
-table, and the duty collapse seen in the slow lane is not in it.
+The strobe table holds the clk and clk_b rises and the clk duty at every code at polarity 0, as
+the strobe bench's walk measured them, and at 12 codes at polarity 1, between which the polarity
+skew is interpolated. The model's timing margin is only as good as that table.
 
 Planted fault
 -------------
