@@ -321,7 +321,7 @@ link model. Model figures are estimates of the peak-distortion link model with 1
 and 2 mV rms noise at 1e-12. A short transient proves no low error rate: the lane compares the
 bits that it simulated and no more.
 
-.. list-table:: Characteristics (closing CI run of c47c008; margin from the model bench at slow on a77a15b; transistors: slicer pair from its extracted layout, every other cell from its schematic)
+.. list-table:: Characteristics (closing CI run of bdbcb8a; transistors: slicer pair from its extracted layout, every other cell from its schematic)
    :header-rows: 1
    :widths: 28 11 11 11 15 12 12
 
@@ -333,36 +333,36 @@ bits that it simulated and no more.
      - Source
      - Bench
    * - PRBS7 errors through channel and aggressor, bits compared
-     - 0 of 138
      - 0 of 137
+     - 0 of 135
      - 0 of 138
      - 0, at least 127 bits
      - transistors
      - lane
    * - Eye height at the far-end pad
      - 168 mV
-     - 143 mV (unmet)
+     - 142 mV (unmet)
      - 180 mV
      - at least 170 mV
      - transistors
      - lane
    * - Eye width at the far-end pad
-     - 0.714 UI
-     - 0.589 UI (unmet)
+     - 0.708 UI
+     - 0.594 UI (unmet)
      - 0.798 UI
      - at least 0.65 UI
      - transistors
      - lane
    * - Model eye height against the lane's, same bits
-     - 5.3%
-     - 17.7%
-     - 3.6%
+     - 5.4%
+     - 18.0%
+     - 3.4%
      - at most 20%
      - model against transistors
      - lane, model
    * - Margin at 1e-12 through the trained point, worst slicer (model)
      -
-     - 0.180 UI (unmet), 79.9 mV
+     - 0.186 UI (unmet), 84.0 mV
      -
      - at least 0.25 UI and 60 mV at slow
      - model
@@ -381,6 +381,20 @@ bits that it simulated and no more.
      - at most 20 mV
      - transistors
      - swing
+   * - Far-end termination, enabled, pad at VDDQ - 200 mV
+     - 50.0 ohm
+     - 58.4 ohm
+     - 49.5 ohm
+     - 41 to 62 ohm
+     - transistors
+     - termination
+   * - Termination leakage, disabled, pad at VSS
+     - 0.4 nA
+     - 1.3 nA
+     - 0.6 nA
+     - at most 1 uA
+     - transistors
+     - termination
    * - Slicer offset at the pad after training, worse slicer, 10 mismatch samples
      - 0.52 to 5.13 mV in 10 of 10 samples
      -
@@ -500,7 +514,7 @@ Energy
 The lane measures the energy of one DQ slice and one eighth of the strobe path over its compared
 bits, from each supply's current. Termination current dominates, and it is drawn from VDDQ.
 
-.. list-table:: Energy per bit by supply and part, pJ/bit (lane bench, closing CI run of c47c008)
+.. list-table:: Energy per bit by supply and part, pJ/bit (lane bench, closing CI run of bdbcb8a)
    :header-rows: 1
    :widths: 16 44 13 13 14
 
@@ -575,7 +589,7 @@ clock period, and every crossing between s4_clk and ck100 is bounded to 5 ns wit
 trees (doc/logic.rst). Port delays count from the mean clock arrival at the byte's registers once
 the tree is built. The flow's own ``make lvs`` fails as installed and is not run.
 
-.. list-table:: Logic timing after routing (flow bench of the closing CI run of c47c008, two threads)
+.. list-table:: Logic timing after routing (flow bench of the closing CI run of bdbcb8a, two threads)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -584,12 +598,12 @@ the tree is built. The flow's own ``make lvs`` fails as installed and is not run
      - fast
      - Limit
    * - worst setup slack
-     - -1.315 ns (unmet)
-     - 2.741 ns
+     - 0.467 ns
+     - 2.693 ns
      - 0 ns
    * - worst hold slack
-     - 0.294 ns
-     - 0.088 ns
+     - 0.275 ns
+     - 0.087 ns
      - 0 ns
    * - derate as the timer applied it, late and early
      - 5.00%, 5.00%
@@ -600,13 +614,13 @@ the tree is built. The flow's own ``make lvs`` fails as installed and is not run
      -
      - 0
    * - standard cells without fill, cell area
-     - 32,433, 283,158 um2
+     - 30,811, 271,824 um2
      -
      -
 
-Setup at slow missed in that run on the word alignment search's compare path. With that compare
-registered it is met at 0.467 ns at slow and 2.693 ns at fast (``signoff sim signoff/murva.toml
-flow`` on e3d6e43, four threads, doc/logic.rst).
+The word alignment search registers the searched DQ's word and its reference ahead of its
+compare. Without that register setup at slow missed by 1.315 ns on the compare (CI run of
+c47c008).
 
 Margin scan and spot check
 --------------------------
@@ -696,25 +710,17 @@ Open items
 Every row of the specification is built. The rows below are not met, and each stands in
 ``signoff/pending`` with its best figure, the run that gave it and what was tried.
 
-- **Eye at slow.** The far-end eye is 144 mV and 0.589 UI against 170 mV and 0.65 UI, and the
-  model's timing margin at 1e-12 is 0.213 UI against 0.25 UI. The channel's 56.5 ohm of series
+- **Eye at slow.** The far-end eye is 142 mV and 0.594 UI against 170 mV and 0.65 UI, and the
+  model's timing margin at 1e-12 is 0.186 UI against 0.25 UI. The channel's 56.5 ohm of series
   resistance and the open near end behind the current driver spread ISI over several UI.
   Equalisation or a near-end termination would be needed, and neither is in the architecture.
   Three attempts are recorded for each of these rows.
-- **Slicer offset.** Seven of ten mismatch samples give 0.22 to 7.06 mV against 12 mV. In three
-  the offset bench refuses the measurement, because the decisions at the trained Vref are mixed
-  over more than 4 mV of pad level or never flip inside a ramp. The band looks like a decision
-  that depends on the previous one, and it is not traced.
-- **Strobe monotonicity at slow.** The smallest step is -0.024 ps, where codes measured late in
-  the code walk's hold read up to 4.5 ps early.
 - **Spot check.** One of the four scanned corners misses in the transistor lane (above).
 - **Outside the locked rows.** The pad edges at fast are 73 to 80 ps against 80 to 150 ps. The
   deserializer setup at ss, 1.71 V and -40 C with high resistors is 142 ps against 150 ps
-  (outside CI). The strobe clock in the lane is loaded by the other seven slicer pairs as the
-  schematic pair's clock charge, about half of the drawn pair's. The drawn pair's nets carry
-  more wiring than its layout targets. The lane releases its resets through bench flops rather
-  than the logic's synchronisers. CI takes longer than its 30-minute aim, mostly the strobe
-  bench's code walk and the flow.
+  (outside CI). The drawn pair's nets carry more wiring than its layout targets. The lane
+  releases its resets through bench flops rather than the logic's synchronisers. CI takes
+  longer than its 30-minute aim.
 
 The locked rows that are missed have no ``out_of_reach`` entry in the locked limits, so a
 release run (``signoff run --release``) cannot pass while they stand.

@@ -915,3 +915,11 @@ CI cost
   the leakage under 1 uA at every corner, the plan's budget, and the fault is aimed at it: 82,
   96 and 76 ohm on the patched copy against 50.0, 58.4 and 49.5 ohm on the design
   (``signoff sim signoff/murva.toml termination`` on 4cd07cc).
+- With shared runs, the first CI run (``.ci/run`` on a clean clone of 248259c) lost the lane at
+  slow: the model bench had made the block runs, so the lane's own folder did not exist when it
+  wrote its model parameters, and the lane stopped there. The lane now makes its folder first,
+  and a unit test holds it. That run took 50.6 minutes of wall time.
+- CI of 1618fca and of bdbcb8a, the same benches: 48.7 and 54.9 minutes of wall time, 332.6 and
+  368.2 CPU minutes in signoff's runs. The strobe walks alone took 143.9 and 169.8 CPU minutes,
+  the tt walk 42.3 and 58.5, with the same segments and figures. The runs are measured as they
+  come, so the CPU budget is met in the first and missed in the second.

@@ -249,7 +249,7 @@ at the end with no fix.
        ramp of 0.25 mV steps about it, with Vref read at the flip during the ramp. A tighter
        run (2.5 ps step, no device bypass) repeats the fine ramp, and the bench fails if any
        threshold moves by 0.5 mV or more.
-     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: 0.52 to 5.13 mV against 12 mV in the closing CI run of c47c008, largest move of the tighter run 0.43 mV (``signoff sim`` on cd1ee82).
+     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: 0.52 to 5.13 mV against 12 mV, largest move of the tighter run 0.43 mV, in the closing CI run of bdbcb8a.
    * - B6
      - A 2.0 ns hold put about every fifth code's measured edge 700 to 950 ps after its write,
        where edges read up to 4.5 ps early at slow, so a step near 0 ps could not be resolved.
@@ -259,7 +259,7 @@ at the end with no fix.
        reset at its first code and overlapping the next by one code, so every step and both
        writes of each tap boundary lie inside one run. The previous period's difference is
        printed as settle_max_ps.
-     - ``strobe`` bench, row strobe_monotonic at every corner: 3.31, 4.21 and 2.17 ps at tt, slow and fast under KLU in the closing CI run of c47c008.
+     - ``strobe`` bench, row strobe_monotonic at every corner: 3.31, 4.21 and 2.17 ps at tt, slow and fast under KLU in the closing CI run of bdbcb8a.
    * - B7
      - CI cost 470 to 610 CPU minutes and 91 to 106 minutes of wall time on 8 cores.
      - serious
@@ -271,8 +271,10 @@ at the end with no fix.
        termination fault at the termination bench). The lane, the model and the strobe bench
        at a corner make their block runs and the strobe walk once (``murva/shared.py``), and
        the lane's and the model's strobe table is that walk.
-     - The README's CPU table, by bench and corner, from the closing CI run. The budget is not
-       met yet (signoff/pending).
+     - The README's CPU table, by bench and corner, from the closing CI run of bdbcb8a: 54.9
+       minutes of wall time and 373.9 CPU minutes for the whole run. The run of 1618fca took
+       48.7 minutes and 332.6 CPU minutes in its runs. The wall time is met, and the CPU budget
+       stays in signoff/pending.
    * - B8
      - The flow synthesised the byte at TAPS 14 while every other view used 22.
      - serious

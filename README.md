@@ -62,16 +62,18 @@ the lane compares the bits that it simulated and no more.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, through channel and aggressor | 0 of 138 bits | 0 of 137 bits | 0 of 138 bits | 0, at least 127 bits | lane |
-| Eye height at the far-end pad | 168 mV | 143 mV (unmet) | 180 mV | 170 mV at slow | lane |
-| Eye width at the far-end pad | 0.714 UI | 0.589 UI (unmet) | 0.798 UI | 0.65 UI at slow | lane |
+| PRBS7 errors, through channel and aggressor | 0 of 137 bits | 0 of 135 bits | 0 of 138 bits | 0, at least 127 bits | lane |
+| Eye height at the far-end pad | 168 mV | 142 mV (unmet) | 180 mV | 170 mV at slow | lane |
+| Eye width at the far-end pad | 0.708 UI | 0.594 UI (unmet) | 0.798 UI | 0.65 UI at slow | lane |
 | Energy, data path, termination, clocks and one eighth of the strobe path | 7.21 pJ/bit | 6.71 pJ/bit | 7.89 pJ/bit | 26 pJ/bit at tt (stretch 13) | lane |
-| Model eye height against the lane's, same bits | 5.3% | 17.7% | 3.6% | 20% | lane and model |
-| Trained codes: drive, strobe code and polarity, Vref rise and fall (DQ 0) | 44; 39, 0; 40, 41 | 52; 56, 0; 48, 48 | 37; 137, 0; 38, 39 |  | lane (logic on the model) |
-| Estimated margin at 1e-12, worst slicer of the byte | | 0.180 UI (unmet), 79.9 mV | | 0.25 UI and 60 mV at slow | model |
+| Model eye height against the lane's, same bits | 5.4% | 18.0% | 3.4% | 20% | lane and model |
+| Trained codes: drive, strobe code and polarity, Vref rise and fall (DQ 0) | 44; 169, 0; 39, 40 | 52; 255, 0; 48, 47 | 37; 138, 0; 39, 38 |  | lane (logic on the model) |
+| Estimated margin at 1e-12, worst slicer of the byte | | 0.186 UI (unmet), 84.0 mV | | 0.25 UI and 60 mV at slow | model |
 | Worst-case eye at the far-end pad (peak distortion) | | 87 mV, 0.594 UI | | | model |
 | Calibrated swing into 50 ohm (drive code) | 391.7 mV (44) | 399.0 mV (52) | 392.6 mV (37) | 400 mV within 8% | swing |
 | Level asymmetry against VDDQ - 200 mV | 8.3 mV | 1.0 mV | 7.4 mV | 20 mV | swing |
+| Far-end termination, enabled, pad at VDDQ - 200 mV | 50.0 ohm | 58.4 ohm | 49.5 ohm | 41 to 62 ohm | termination |
+| Termination leakage, disabled, pad at VSS | 0.4 nA | 1.3 nA | 0.6 nA | 1 uA | termination |
 | Strobe delay step, largest | 6.6 ps | 8.2 ps | 5.2 ps | 25 ps | strobe |
 | Strobe delay step, smallest | 3.31 ps | 4.21 ps | 2.17 ps | 0 ps (monotonic) | strobe |
 | Strobe delay range, one polarity | 1626 ps | 2088 ps | 1304 ps | 700 ps (1260 ps for one UI and a window) | strobe |
@@ -90,15 +92,10 @@ the lane compares the bits that it simulated and no more.
 | Smallest margin at the logic's trained point (model) | 0.406 UI, 34.7 mV | 0.189 UI, 57.1 mV | 0.516 UI, 59.3 mV | | logic |
 | Margin scan window about the slow trained point (DQ 0 fall), passing codes through it, delay and Vref | | 16 of 16, 39 | | | logic (scan on the model) |
 
-The lane, swing, strobe, offset and short-deck figures are from the closing CI run, `.ci/run` on
-a clean clone of commit c47c008 with an empty HOME. In that run the model and logic benches timed
-out while they waited for cores (see CPU time below), so their figures are from `signoff sim
-signoff/murva.toml model --corner slow` on a77a15b, which holds the same strobe table and model
-as c47c008, and from `signoff sim signoff/murva.toml logic` on 54db913, whose RTL and bench are
-those of c47c008 (4.6 minutes of wall time, three simulations at once). The Vref taps (20 and 528
-mV below VDDQ scaled to 1.8 V, 4 mV steps) and the pad capacitance (250 fF) are in the same CI
-run. The other seven slicer pairs of the byte load the strobe clock as their clock pins' charge,
-because ngspice's netlist expansion grows with the square of the device count. The slicer bench
+Every figure above is from the closing CI run, `.ci/run` on a clean clone of commit bdbcb8a
+with an empty HOME, as are the Vref taps (20 and 528 mV below VDDQ scaled to 1.8 V, 4 mV steps)
+and the pad capacitance (250 fF). The other seven slicer pairs of the byte load the strobe clock
+as their clock pins' charge, because ngspice's netlist expansion grows with the square of the device count. The slicer bench
 of `signoff/slicer_pair.toml` measures that charge on the drawn pair's extraction in every CI run:
 28.3 and 27.8 fF on clk and clk_b a pair at tt, 27.6 and 27.2 fF at slow and 28.6 and 28.2 fF at
 fast (`signoff sim signoff/slicer_pair.toml slicer` on b6e6082), and the lane and the strobe
@@ -172,23 +169,21 @@ from the flow's reports.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack | -1.315 ns (unmet) | 2.741 ns | 0 ns |
-| Worst hold slack | 0.294 ns | 0.088 ns | 0 ns |
+| Worst setup slack | 0.467 ns | 2.693 ns | 0 ns |
+| Worst hold slack | 0.275 ns | 0.087 ns | 0 ns |
 | Derate as applied by the timer, late and early | 5.00%, 5.00% | | 5% |
 | Detailed-routing DRC and antenna violations | 0 (0 DRC, 0 antenna nets) | | 0 |
-| Standard cells without fill, tap cells among them | 32,433, 7,755 | | |
-| Cell area, core area | 283,158 um2, 582,609 um2 | | |
-| CPU and wall time, two threads | 143.2 CPU minutes, 86.5 minutes | | |
+| Standard cells without fill, tap cells among them | 30,811, 7,755 | | |
+| Cell area, core area | 271,824 um2, 580,857 um2 | | |
+| CPU and wall time, two threads | 64.3 CPU minutes, 37.6 minutes | | |
 
-The slack, violations and times are from the flow bench of the closing CI run (c47c008), the
-areas from the same design in the flow's run on 81b2c20, finished by `make flow` on d6eaacc
-(doc/logic.rst). Detailed routing takes 90 of the 143 CPU minutes, global routing with its timing
-repair 27 and the clock tree with its repair 12. In that run setup at slow missed on the word
-alignment search, from the searched DQ's shift select through its shifter, the DQ mux and the
-compare into the next candidate, about 16 cells and 11.1 ns at slow. With that compare registered
-setup is met at 0.467 ns at slow (`signoff sim signoff/murva.toml flow` on e3d6e43, four threads,
-58.4 CPU minutes and 20.8 minutes of wall time, doc/logic.rst). The flow's own `make lvs` fails
-as installed and is left out; LVS of a drawn block goes through Magic and Netgen.
+The figures are from the flow bench of the closing CI run (bdbcb8a). Detailed routing takes
+46.8 of the 64.3 CPU minutes, and global routing with its timing repair 6.5. The word
+alignment search registers the searched DQ's word and its reference ahead of the compare, which
+took setup at slow from -1.315 ns (CI run of c47c008, where global routing and its repair took 27
+CPU minutes) to 0.467 ns. The worst path at slow is now a PRBS checker's error count (flow bench
+on e3d6e43). The flow's own `make lvs` fails as installed and is left out; LVS of a drawn block
+goes through Magic and Netgen.
 
 ## CPU time
 
@@ -200,6 +195,7 @@ run at once (`-j 48`) without more simulators running than there are cores. The 
 lanes, the model, the strobe walk, the logic and the flow first, because theirs are the longest
 chains, then signoff's decks, the tests and the drawn pair, and last the offset samples, which no
 other run waits for. A run's time-out counts its wait for a core, so `patience = 3`.
+
 The lane, the model and the strobe bench at one corner need some of the same runs: the lane
 and the model make the same block runs, and all three need the strobe walk. In CI
 (`MURVA_SHARED_BLOCKS`, `murva/shared.py`) the first bench to reach such a run makes it and keeps
@@ -207,44 +203,44 @@ its result under a digest of every input (the corner and its header, the netlist
 it simulates, the scripts and decks), and the others wait for it and read it. A fault's rerun
 patches a cell or a script, so it gets a new digest and makes its own runs. Each shared run's
 CPU is counted in the bench that made it, so the table below gives the three benches of a
-corner together.
-CI runs the tests and `signoff/slicer_pair.toml` beside the models configuration, with
+corner together. CI runs the tests and `signoff/slicer_pair.toml` beside the models configuration, with
 MURVA_WORKERS = 6, MURVA_LOGIC_JOBS = 3 and MURVA_FLOW_CORES = 2, and stops sign-off 117 minutes
 after its start, because a run past 120 minutes does not land.
 
-The closing CI run (`.ci/run` on a clean clone of c47c008 with an empty HOME) took 102 minutes
-of wall time and 697 CPU minutes (user and system of the whole run), against the plan's 60
-minutes and 360 CPU minutes. It ended in SIGNOFF FAIL: with one first-come queue after the lanes
-and the flow, the logic bench timed out at 60 minutes and the model bench at 90 while their runs
-waited behind the strobe segments and offset samples, and the two faults aimed at their rows
-could then catch nothing. The drawn pair's configuration passed, and `make test` passed 624
-tests. The queue's priorities above and the longer model and logic time-outs came after that
-run, and no whole CI run has been made with them. In the same run's own tables the lanes, the
-strobe walks and the flow are three quarters of the CPU:
+The closing CI run (`.ci/run` on a clean clone of bdbcb8a with an empty HOME, under
+`/usr/bin/time`) took 54.9 minutes of wall time and 373.9 CPU minutes, user and system of the
+whole run, against the plan's 60 minutes and 360 CPU minutes. It ended in SIGNOFF OPEN, every
+miss on the pending list, with `make test` (650 tests) and the drawn pair's configuration passed.
+signoff's run time report gives these CPU minutes for each bench and corner:
 
 | Bench, CPU minutes | tt | slow | fast |
 |---|---|---|---|
-| lane | 52.3 | 51.0 | 60.2 |
-| strobe | 77.8 | 78.9 | 85.3 |
-| flow (two threads, 86.5 minutes of wall time) | 143.2 | | |
-| offset (ten samples) | 66.8 | | |
-| model | | timed out | |
-| logic | timed out | | |
-| swing | 1.3 | 1.3 | 1.4 |
-| serializer_timing | 2.4 | 2.4 | 2.4 |
-| deserializer_timing | 5.1 | 5.6 | 5.1 |
-| dividers | 0.8 | 0.9 | 0.8 |
-| vref_taps | 0.5 | 0.5 | 0.5 |
-| pad_cap | 0.02 | | |
-| fault termination_length (model) | | 19.5 | |
-| fault checker_zero_history (logic) | 10.4 | | |
-| fault divider_reset_gate (dividers) | 0.5 | 0.5 | 0.6 |
+| strobe (the walk, shared with the lane and the model) | 58.5 | 52.9 | 58.4 |
+| lane (block runs but the walk, training on the model, the lane) | 19.6 | 19.0 | 24.2 |
+| model | | 0.02 | |
+| flow (two threads, 37.6 minutes of wall time) | 64.3 | | |
+| offset (ten samples) | 44.6 | | |
+| logic (three simulations at once) | 6.1 | | |
+| deserializer_timing | 2.3 | 2.4 | 1.7 |
+| serializer_timing | 1.0 | 0.7 | 0.7 |
+| swing | 0.7 | 0.7 | 0.7 |
+| dividers | 0.5 | 0.2 | 0.5 |
+| vref_taps | 0.3 | 0.2 | 0.2 |
+| termination | 0.02 | 0.01 | 0.02 |
+| pad_cap | 0.01 | | |
+| fault checker_zero_history (logic) | 6.5 | | |
+| fault divider_reset_gate (dividers) | 0.4 | 0.4 | 0.5 |
+| fault termination_length (termination) | 0.01 | 0.01 | 0.01 |
+| all runs | 368.2 | | |
 
 A command bench gives its own CPU time and its children's, and a deck its simulator's run time
 less its wait for a core (`python3 -m murva.usage report build/signoff/murva`, which CI prints
-and which fails on a run without its time, as it did here on the timed-out logic bench). The
-model and logic benches took 31 and 13 CPU minutes in their `signoff sim` runs named under the
-results above. The budget is not met (signoff/pending).
+and which fails on a run without its time). The whole run's CPU is printed last, from the shell's
+own count of every process that it waited for. The same simulations do not cost the same from
+run to run: the CI run before this one, of 1618fca, whose benches are the same, took 48.7
+minutes and 332.6 CPU minutes in its runs, with the strobe walks at 42.3, 48.4 and 53.1 CPU
+minutes. The CPU budget was met in that run and missed by 14 minutes in this one, so it stays in
+signoff/pending.
 
 ## Crossed corners
 
