@@ -892,9 +892,10 @@ detailed router takes 16 to 17 CPU minutes a pass for its first three passes, wh
 1,950 and 1,597 violations, most of them shorts and spacing on met1, and reaches none in the fifth.
 In the finishing run the detailed route step took 99.3 CPU minutes, with pin access computed
 twice (6.2 and 7.4 CPU minutes) and a second route of 16 CPU minutes after 50 diodes went in, and
-the final report 4.3. A whole flow therefore costs about 150 CPU minutes at two threads. The
-flow's 60 CPU minutes in CI needs far fewer cells (review case B17) or a first routing pass
-with far fewer violations.
+the final report 4.3. A whole flow therefore cost about 150 CPU minutes at two threads. With the
+alignment compare registered, the flow bench in the closing CI run of bdbcb8a took 64.3 CPU
+minutes and 37.6 minutes of wall time at two threads, 46.8 of them in detailed routing, against
+the plan's 60.
 
 The run before those, ``make flow`` on commit 18a199a at the RTL's default TAPS of 14 (review case
 B8), with the margin scan and NUM_CORES = 5 (50 minutes of wall time), met every row: setup 0.042
