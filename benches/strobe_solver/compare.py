@@ -67,7 +67,8 @@ def summary(rows):
 
 
 def bench():
-    return walk_compare.bench(compare, "strobe solver comparison", RESULTS, "benches/strobe_solver/solver.toml solver", summary)
+    return walk_compare.bench(compare, "strobe solver comparison", RESULTS, "benches/strobe_solver/solver.toml solver",
+                              summary)
 
 
 def collect(folder, corners, out, revision):

@@ -74,7 +74,8 @@ def summary(rows):
 
 
 def bench():
-    return walk_compare.bench(compare, "strobe source comparison", RESULTS, "benches/strobe_source/source.toml source", summary)
+    return walk_compare.bench(compare, "strobe source comparison", RESULTS, "benches/strobe_source/source.toml source",
+                              summary)
 
 
 def collect(folder, corners, out, revision):
