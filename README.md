@@ -325,6 +325,7 @@ make test    # the project's tests (pytest)
 | `make margin-scan-plot` | a plot of the logic bench's scan window next to its run folder |
 | `make trace-plot` | doc/training_trace.png from the last `make logic` |
 | `make strobe-solver` | the strobe walk's first and last segments under the Sparse and KLU solvers at slow and fast, into benches/strobe_solver/results.csv, outside CI |
+| `make strobe-source` | the strobe walk's first and last segments with DQS through the channel and from its captured far-end pads at slow and fast, into benches/strobe_source/results.csv, outside CI |
 | `make flow` | the byte's RTL through the stock OpenROAD flow on sky130hd into build/flow (FLOW_WORK moves it), outside `make all` |
 | `make layout` | the slicer pair drawn in Magic (layout/slicer_pair.tcl) into build/layout/slicer_pair.gds |
 | `make layout-plot` | doc/slicer_pair_layout.png from that GDS |
