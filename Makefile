@@ -131,38 +131,22 @@ spot-check: all
 	$(PYTHON) -m murva.spot results $(SPOT)/scan --points $(SPOT)/points.json --lanes $(SPOT)/lanes.json \
 	  --out benches/spot/results.csv && exit $$status
 
-# STROBE SOLVER COMPARISON
-# Outside CI. The first and the last segment of the strobe walk under the Sparse and the KLU solver,
-# one corner after another, up to MURVA_WORKERS runs at once. The table is written when a corner
-# fails too, and the target then fails.
-STROBE_SOLVER_CORNERS ?= slow fast
+# STROBE WALK COMPARISONS
+# Outside CI. The first and the last segment of the strobe walk two ways, one corner after another,
+# up to MURVA_WORKERS runs at once: under the Sparse and the KLU solver (strobe-solver), and with
+# DQS through the channel and from the captured far-end pads (strobe-source). The table is written
+# when a corner fails too, and the target then fails.
+STROBE_CORNERS ?= slow fast
 
-strobe-solver: all
-	rm -rf build/strobe_solver
-	@mkdir -p build/strobe_solver
-	status=0; revision=$$(git describe --always --dirty); for corner in $(STROBE_SOLVER_CORNERS); do \
-	  echo "signoff sim benches/strobe_solver/solver.toml solver --corner $$corner"; \
-	  signoff sim benches/strobe_solver/solver.toml solver --corner $$corner > build/strobe_solver/$$corner.log 2>&1 || status=1; \
+strobe-solver strobe-source: strobe-%: all
+	rm -rf build/strobe_$*
+	@mkdir -p build/strobe_$*
+	status=0; revision=$$(git describe --always --dirty); for corner in $(STROBE_CORNERS); do \
+	  echo "signoff sim benches/strobe_$*/$*.toml $* --corner $$corner"; \
+	  signoff sim benches/strobe_$*/$*.toml $* --corner $$corner > build/strobe_$*/$$corner.log 2>&1 || status=1; \
 	done; \
-	$(PYTHON) benches/strobe_solver/compare.py --collect build/strobe_solver --corners $(STROBE_SOLVER_CORNERS) \
-	  --revision "$$revision" --out benches/strobe_solver/results.csv || status=1; \
-	exit $$status
-
-# STROBE SOURCE COMPARISON
-# Outside CI. The first and the last segment of the strobe walk with DQS through the channel and
-# from the captured far-end pads, one corner after another. The table is written when a corner
-# fails too, and the target then fails.
-STROBE_SOURCE_CORNERS ?= slow fast
-
-strobe-source: all
-	rm -rf build/strobe_source
-	@mkdir -p build/strobe_source
-	status=0; revision=$$(git describe --always --dirty); for corner in $(STROBE_SOURCE_CORNERS); do \
-	  echo "signoff sim benches/strobe_source/source.toml source --corner $$corner"; \
-	  signoff sim benches/strobe_source/source.toml source --corner $$corner > build/strobe_source/$$corner.log 2>&1 || status=1; \
-	done; \
-	$(PYTHON) benches/strobe_source/compare.py --collect build/strobe_source --corners $(STROBE_SOURCE_CORNERS) \
-	  --revision "$$revision" --out benches/strobe_source/results.csv || status=1; \
+	$(PYTHON) benches/strobe_$*/compare.py --collect build/strobe_$* --corners $(STROBE_CORNERS) \
+	  --revision "$$revision" --out benches/strobe_$*/results.csv || status=1; \
 	exit $$status
 
 # STOCK OPENROAD FLOW

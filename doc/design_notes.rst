@@ -507,7 +507,7 @@ Strobe path
   the s2 alternation. Re-measured with the tree delay from the first measured period, the tt
   waves give 0.43 ps on a step and 0.22 ps on a delay. The walk kept the default solver then.
 - strobe bench, solver, after the dividers' release through two flops on clk (ddd9c90): the same
-  comparison at slow and fast (make strobe-solver, STROBE_SOLVER_CORNERS = slow fast) gives
+  comparison at slow and fast (make strobe-solver at slow and fast) gives
   0.0008 ps at most on a step, 0.009 ps on a delay and on a high time, and no runts under either
   solver, on the first segment (codes 0 to 60, four tap boundaries, the reset launch) and the
   last (codes 299 to 335, the polarity write and polarity-1 codes 12 and up). KLU took 35 to 39%

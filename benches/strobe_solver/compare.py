@@ -16,8 +16,6 @@ COLUMNS = ["corner", "segment", "codes", "steps", "step_difference_max_ps", "del
            "sparse_cpu_s", "klu_cpu_s", "result", "run"]
 
 
-
-
 def simulate(setup, folder, steps, solver):
     # a pool process runs several jobs, and its children's time adds up over them
     before = simulator_seconds()
@@ -31,7 +29,6 @@ def first_clk(waves, vdd):
     if not len(rises):
         raise ValueError("clk never rises")
     return rises[0]
-
 
 
 def compare(setup):

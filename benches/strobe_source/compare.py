@@ -9,6 +9,8 @@ sys.path.insert(0, str(ROOT))
 from murva import strobe, walk_compare  # noqa: E402
 from murva.walk_compare import chosen_segments, measure, simulator_seconds  # noqa: E402
 
+import capture  # noqa: E402
+
 RESULTS = Path("build") / "strobe_source"
 SOURCES = ("channel", "captured")
 COLUMNS = ["corner", "segment", "codes", "steps", "step_difference_max_ps", "delay_difference_max_ps",
@@ -16,24 +18,21 @@ COLUMNS = ["corner", "segment", "codes", "steps", "step_difference_max_ps", "del
            "capture_cpu_s", "channel_cpu_s", "captured_cpu_s", "result", "run"]
 
 
-
-
-def capture(setup, folder):
+def capture_run(setup, folder):
     before = simulator_seconds()
-    found = strobe.run_capture(setup, folder)
+    found = capture.run_capture(setup, folder)
     return found, simulator_seconds() - before
 
 
 def simulate(setup, folder, steps, captured):
     # a pool process runs several jobs, and its children's time adds up over them
     before = simulator_seconds()
-    waves = strobe.run_walk(setup, folder, steps, capture=captured)
+    waves = strobe.run_walk(setup, folder, steps, dqs=capture.captured_sources(captured) if captured else None)
     return waves, simulator_seconds() - before
 
 
-
 def capture_grid(found):
-    return strobe.grid_error(found.time, found.values["v(dqs_t)"] - found.values["v(dqs_c)"], 0.0) * 1e12
+    return capture.grid_error(found.time, found.values["v(dqs_t)"] - found.values["v(dqs_c)"], 0.0) * 1e12
 
 
 def compare(setup):
@@ -42,7 +41,7 @@ def compare(setup):
     chosen = chosen_segments(segments)
     # one process a run, so that each run's simulator time is its own
     with ProcessPoolExecutor(max(1, min(strobe.worker_count(), 2 * len(chosen) + 1))) as pool:
-        captured_run = pool.submit(capture, setup, folder / "capture")
+        captured_run = pool.submit(capture_run, setup, folder / "capture")
         futures = {(label, "channel"): pool.submit(simulate, setup, folder / f"{label}_channel", segments[index], None)
                    for label, index in chosen.items()}
         found, capture_seconds = captured_run.result()
