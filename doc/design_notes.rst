@@ -526,7 +526,7 @@ Strobe path
   about 39 ms of device evaluation and solving.
 - strobe bench, DQS source: the DQS path from the current legs to the far-end pads is linear and
   carries a plain clock, so we tried driving dqs_t and dqs_c from ideal sources taken from a
-  capture run (``strobe.run_capture``). The capture is the walk deck held at code 0 with no
+  capture run (``run_capture`` in ``benches/strobe_source/capture.py``). The capture is the walk deck held at code 0 with no
   writes, run to 40 ns under KLU at the 10 ps limit. Its last two periods differ by 25 uV on
   both pads, because the strobe dividers kick back through the receiver and the pads repeat
   over the four periods of s4. The last two divider cycles differ by 0.1 uV at slow and by less
