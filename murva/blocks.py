@@ -409,10 +409,8 @@ def characterise(setup, folder):
 
 
 # SHARED RUNS
-# every cell that a block run simulates, as the model bench lists them in signoff/murva.toml
-BLOCK_CELLS = ("predriver", "driver", "pad_esd", "termination", "calibration_target", "calibration_comparator",
-               "vref_ladder", "vref_select", "slicer_pair", "deserializer", "strobe_receiver", "delay_cell",
-               "tap_select", "phase_mixer", "strobe_clock_tree", "clock_divider")
+# the block runs simulate the model bench's cells
+BLOCK_CELLS = shared.bench_cells("model")
 
 
 def shared_characterise(setup, folder):

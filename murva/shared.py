@@ -2,6 +2,7 @@ import fcntl
 import hashlib
 import os
 import pickle
+import tomllib
 from pathlib import Path
 
 from murva import ngspice
@@ -13,6 +14,17 @@ from murva import ngspice
 SHARED = "MURVA_SHARED_BLOCKS"
 INPUTS = ("murva/*.py", "spice/*.spice", "benches/swing.sp", "benches/include/*.spice",
           "build/channel/channel.spice")
+
+
+def bench_cells(bench, root=ngspice.ROOT):
+    """The cells that a bench of signoff/murva.toml simulates, which a shared run's key covers."""
+    config = tomllib.loads((Path(root) / "signoff" / "murva.toml").read_text())
+    for entry in config.get("bench", []):
+        if entry.get("name") == bench:
+            if not entry.get("cell"):
+                raise ValueError(f"bench {bench} lists no cells in signoff/murva.toml")
+            return tuple(entry["cell"])
+    raise ValueError(f"signoff/murva.toml has no bench {bench}")
 
 
 def netlist_parts(text):

@@ -403,11 +403,21 @@ def measure_walk(steps, waves, vdd, guide=None):
     return walk
 
 
+def first_measured(parts, name, polarity):
+    """Each code's value from the first segment that measured it (name is delays or duty)."""
+    found = {}
+    for part in parts:
+        for code, value in getattr(part, name)[polarity].items():
+            found.setdefault(code, value)
+    return found
+
+
 def code_steps(parts):
     """Delay steps of consecutive polarity-0 codes, each taken inside the one segment that walked
     both codes, and the overlapping codes' differences between the two segments that hold them."""
     steps = {}
-    first = {}
+    first = first_measured(parts, "delays", 0)
+    seen = set()
     joins = []
     for part in parts:
         for before, after in zip(part.order, part.order[1:]):
@@ -417,10 +427,9 @@ def code_steps(parts):
                 raise ValueError(f"the step from code {before} is measured twice")
             steps[before] = np.subtract(part.delays[0][after], part.delays[0][before])
         for code in part.order:
-            if code in first:
+            if code in seen:
                 joins.append(np.subtract(part.delays[0][code], first[code]))
-            else:
-                first[code] = part.delays[0][code]
+            seen.add(code)
     return steps, first, joins
 
 
@@ -540,9 +549,7 @@ class StrobeTable:
     source: str          # what was simulated and what was assumed
 
 
-# every cell of the walk deck, as the strobe bench lists them in signoff/murva.toml
-STROBE_CELLS = ("pad_esd", "termination", "strobe_receiver", "delay_cell", "tap_select", "phase_mixer",
-                "strobe_clock_tree", "clock_divider")
+STROBE_CELLS = shared.bench_cells("strobe")
 
 
 # DQS comes through the channel. Driven from the captured far-end pads, the first and last segments
@@ -558,12 +565,8 @@ def walk(setup, folder, workers=None):
 
 def walk_table(parts):
     """Each code's edges and duty from the first segment that measured it, at both polarities."""
-    delays, duty = {0: {}, 1: {}}, {0: {}, 1: {}}
-    for part in parts:
-        for polarity in (0, 1):
-            for code, found in part.delays[polarity].items():
-                delays[polarity].setdefault(code, found)
-                duty[polarity].setdefault(code, part.duty[polarity][code])
+    delays = {polarity: first_measured(parts, "delays", polarity) for polarity in (0, 1)}
+    duty = {polarity: first_measured(parts, "duty", polarity) for polarity in (0, 1)}
     missing = sorted(set(range(CODES)) - set(delays[0]))
     if missing:
         raise ValueError(f"the walk measured no delay at polarity 0 for codes {missing[:4]}")

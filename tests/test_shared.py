@@ -122,13 +122,21 @@ def test_shared_block_runs_name_the_folder_they_came_from(monkeypatch, tmp_path)
 
 
 # CELL LISTS
-def _bench_cells(name):
-    config = tomllib.loads((ngspice.ROOT / "signoff" / "murva.toml").read_text())
-    return next(bench["cell"] for bench in config["bench"] if bench["name"] == name)
-
-
 def test_the_run_cells_are_the_benches_cells():
-    assert sorted(blocks.BLOCK_CELLS) == sorted(_bench_cells("model"))
-    assert set(blocks.BLOCK_CELLS) <= set(_bench_cells("lane"))
-    assert sorted(strobe.STROBE_CELLS) == sorted(_bench_cells("strobe"))
+    config = tomllib.loads((ngspice.ROOT / "signoff" / "murva.toml").read_text())
+    cells = {bench["name"]: bench.get("cell") for bench in config["bench"]}
+    assert blocks.BLOCK_CELLS == tuple(cells["model"])
+    assert strobe.STROBE_CELLS == tuple(cells["strobe"])
+    assert set(blocks.BLOCK_CELLS) <= set(cells["lane"])
     assert set(strobe.STROBE_CELLS) <= set(blocks.BLOCK_CELLS)
+
+
+def test_bench_cells_fails_on_a_bench_without_cells(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "murva.toml").write_text(
+        '[[bench]]\nname = "strobe"\ncell = ["delay_cell", "tap_select"]\n\n[[bench]]\nname = "logic"\n')
+    assert shared.bench_cells("strobe", tmp_path) == ("delay_cell", "tap_select")
+    with pytest.raises(ValueError, match="lists no cells"):
+        shared.bench_cells("logic", tmp_path)
+    with pytest.raises(ValueError, match="no bench lane"):
+        shared.bench_cells("lane", tmp_path)
