@@ -75,7 +75,9 @@ def worker_count():
 # CODE WALK
 PERIOD = CK800_PERIOD
 HOLD = 1.8 * PERIOD          # time between writes; its last full period starts 1 ns after the write
-SEGMENTS = 6                 # transients of the walk, run side by side on the bench's workers
+# Each segment starts with 16.5 ns that measure nothing, and CI runs the three corners' walks
+# side by side on six cores, so two segments a corner cost the least at the same wall time.
+SEGMENTS = 2                 # transients of the walk, run side by side on the bench's workers
 # KLU matches the default Sparse solver on every step of the walk's first and last segments at
 # slow and fast (make strobe-solver, benches/strobe_solver/results.csv) in about 37% less time
 SOLVER = "klu"
@@ -215,6 +217,8 @@ def walk_deck(steps, vdd, corner, solver=SOLVER, dqs=None, stop=None, vectors=WA
              latch_nodeset("srx")]
     # the eighth pair's clock pins stand in the same way as the other seven
     body += slicer_loads("clk", "clk_b", corner, LOAD_PAIRS + 1)
+    # every node of a segment over all its points would take gigabytes
+    body.append(f".save {' '.join(vectors)}")
     control = [f"tran 1p {stop:.5e} 0 10p", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                f"wrdata walk.txt {' '.join(vectors)}"]
     return "\n".join(body), "\n".join(control)

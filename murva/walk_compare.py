@@ -8,6 +8,10 @@ from pathlib import Path
 from murva import ngspice, strobe
 
 
+# the split of the walk that the recorded comparisons were made on
+SEGMENTS = 6
+
+
 def chosen_segments(segments):
     """The first segment leaves idle at code 0 and crosses four tap boundaries; the last crosses
     two more and holds the polarity write and every polarity-1 code."""

@@ -33,7 +33,7 @@ def first_clk(waves, vdd):
 
 def compare(setup):
     folder = setup["folder"] / "strobe_solver"
-    segments = strobe.split_walk(strobe.walk_steps())
+    segments = strobe.split_walk(strobe.walk_steps(), walk_compare.SEGMENTS)
     chosen = chosen_segments(segments)
     jobs = [(label, solver) for label in chosen for solver in SOLVERS]
     # one process a run, so that each run's simulator time is its own

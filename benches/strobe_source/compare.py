@@ -37,7 +37,7 @@ def capture_grid(found):
 
 def compare(setup):
     folder = setup["folder"] / "strobe_source"
-    segments = strobe.split_walk(strobe.walk_steps())
+    segments = strobe.split_walk(strobe.walk_steps(), walk_compare.SEGMENTS)
     chosen = chosen_segments(segments)
     # one process a run, so that each run's simulator time is its own
     with ProcessPoolExecutor(max(1, min(strobe.worker_count(), 2 * len(chosen) + 1))) as pool:
