@@ -125,17 +125,21 @@ def default_priority():
     return int(value)
 
 
-def acquire(folder, count=1, priority=None, poll=0.1):
+# Forty waiters polling ten times a second took about a third of a core between them, so only
+# the head of the queue polls fast.
+def acquire(folder, count=1, priority=None, poll=0.1, queued_poll=1.0):
     """Wait for count tokens in queue order; returns the open token files that hold them."""
     if count > len(tokens(folder)):
         raise PoolError(f"{count} cores asked of a pool of {len(tokens(folder))}")
     entry = take_ticket(folder, default_priority() if priority is None else priority, count)
     try:
         while True:
-            if head(folder) == entry:
-                held = try_take(folder, count)
-                if held:
-                    return held
+            if head(folder) != entry:
+                time.sleep(queued_poll)
+                continue
+            held = try_take(folder, count)
+            if held:
+                return held
             time.sleep(poll)
     finally:
         entry.unlink(missing_ok=True)
@@ -189,7 +193,7 @@ def lease(owner_name="ngspice", priority=None):
         for stream in (0, 1, 2):
             os.dup2(null.fileno(), stream)
     while alive(owner) and Path(f"/proc/{owner}/comm").exists():
-        time.sleep(0.2)
+        time.sleep(0.5)
     for handle in handles:
         handle.close()
     os._exit(0)
