@@ -923,3 +923,27 @@ CI cost
   368.2 CPU minutes in signoff's runs. The strobe walks alone took 143.9 and 169.8 CPU minutes,
   the tt walk 42.3 and 58.5, with the same segments and figures. The runs are measured as they
   come, so the CPU budget is met in the first and missed in the second.
+- The CPU of a run grows with the load, whatever the simulator. A Python loop that keeps to its
+  cache took 2.1 to 2.9 s alone and 3.0 to 3.8 s with seven other busy threads, and the first
+  strobe segment at tt took 6.7 CPU minutes alone against about 9.8 a segment in the CI run of
+  bdbcb8a, with the same 17,914 points. Only less work lowers CI's CPU at the same wall time.
+- Solver settings for the strobe walk, on the first 60 ns of the first segment at tt (scratch
+  ngspice runs with signoff's start-up file): against reltol 1e-4 at a 2.5 ps limit, today's walk
+  (reltol 1e-3, 10 ps) is off by up to 0.51 ps on a step and 2.2 ps on a delay. Device bypass
+  cuts the time by 30% but moves steps by 0.34 ps against the walk without it, a 20 ps limit
+  moves them by several ps, and reltol 1e-4 or 5e-4 with bypass costs as much as today. None
+  keeps a step within the 0.1 ps that the solver change was held to, so the walk keeps its
+  settings.
+- Each segment of the walk spends 16.5 ns on its start, its closing period and the code it
+  shares with the segment before, measuring nothing new. CI runs the three corners' walks side
+  by side on six cores, so two segments a corner take about as long as six did, in 888 ns
+  instead of 954 ns a corner. ``signoff sim signoff/murva.toml strobe --corner tt`` on 6ca3797
+  (two segments, two workers, next to two flow runs) took 39.6 CPU minutes and 20 minutes of
+  wall time, and the figures moved little: smallest step 3.66 ps at code 330 (3.31 ps at code
+  323 in six segments), largest 6.42 ps (6.57), range 1628.2 ps (1625.9), first delay 1369.6
+  ps, settle 2.09 ps (2.17), and the one join 0.26 ps against 0.70 ps over five. Every node
+  of a 444 ns segment would take gigabytes, so the deck saves only the vectors it reads.
+- Forty processes waiting for a core, each polling the queue ten times a second, took 9.3 CPU
+  seconds a minute between them (a pool of one token held for a minute). Only the head of the
+  queue now polls that often, the rest once a second, which takes 1.3 s a minute, and a lease
+  checks its simulator every half second.

@@ -255,7 +255,7 @@ at the end with no fix.
        where edges read up to 4.5 ps early at slow, so a step near 0 ps could not be resolved.
      - serious
      - Each code is held 2.25 ns and measured on the last full strobe period before the next
-       write, at least 1 ns after its own. The walk runs in six segments side by side, each from
+       write, at least 1 ns after its own. The walk runs in two segments side by side, each from
        reset at its first code and overlapping the next by one code, so every step and both
        writes of each tap boundary lie inside one run. The previous period's difference is
        printed as settle_max_ps.

@@ -94,7 +94,7 @@ Block runs
        400 mV pattern that changes every UI for 24 strobe periods; the peak-to-peak vref
        excursion of the worse slicer
    * - strobe delay and duty
-     - ``murva.strobe.characterise``, the strobe bench's walk of every code in six segments,
+     - ``murva.strobe.characterise``, the strobe bench's walk of every code in two segments,
        both edges and the duty at every code at polarity 0 and at 12 codes at polarity 1
 
 The trained offset term of the voltage budget (12 mV, the specification's offset row) is a

@@ -99,7 +99,7 @@ as their clock pins' charge, because ngspice's netlist expansion grows with the 
 of `signoff/slicer_pair.toml` measures that charge on the drawn pair's extraction in every CI run:
 28.3 and 27.8 fF on clk and clk_b a pair at tt, 27.6 and 27.2 fF at slow and 28.6 and 28.2 fF at
 fast (`signoff sim signoff/slicer_pair.toml slicer` on b6e6082), and the lane and the strobe
-bench take those figures. The strobe bench walks every code in six segments side by side under
+bench take those figures. The strobe bench walks every code in two segments side by side under
 KLU, each code held 2.25 ns and measured on the last full strobe period of its hold, and the
 lane's and the model's strobe table is that same walk, every code measured. The worst
 slicer at the logic's trained point on the tt model has 34.7 mV of vertical margin; the margin
