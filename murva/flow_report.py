@@ -210,7 +210,9 @@ def size_report(source):
         raise ReportError(f"{source}: no {', '.join(missing)}")
     if values["cells"] <= 0 or values["cell_area_um2"] <= 0:
         raise ReportError(f"{source}: no cells")
-    if values["cell_area_um2"] + values["fill_area_um2"] > values["core_area_um2"]:
+    # Fill takes every free site, so a full core sums to the core area up to the 0.1 um2 rounding
+    # of each of the three figures.
+    if values["cell_area_um2"] + values["fill_area_um2"] > values["core_area_um2"] + 0.15:
         raise ReportError(f"{source}: cells and fill exceed the core area")
     for key in ("cells", "tap_cells", "fill_cells"):
         values[key] = int(values[key])

@@ -122,6 +122,11 @@ def test_size_report():
     assert size["core_area_um2"] == pytest.approx(640000.0)
 
 
+def test_full_core_size_report():
+    size = size_report(CASES / "size_full.rpt")
+    assert size["cell_area_um2"] + size["fill_area_um2"] > size["core_area_um2"]
+
+
 @pytest.mark.parametrize("name, message", [
     ("size_no_core.rpt", "no core_area_um2"),
     ("size_garbled.rpt", "unread line"),
