@@ -24,8 +24,11 @@ export SLOW_LIB_FILES = $(MURVA_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(MURVA_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.55
+# At 35% the detailed router's first pass leaves as many violations as at 40% (about 7,500), but
+# its next passes leave fewer and the routing step costs about 10% less CPU, for 14% more core
+# area. At 30% it cost more again.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.50
 export CORE_ASPECT_RATIO = 1
 
 # PLACEMENT
@@ -55,11 +58,27 @@ export POST_CTS_TCL = $(MURVA_FLOW)/clock_tree.tcl
 export POST_FINAL_REPORT_TCL = $(MURVA_FLOW)/corner_reports.tcl
 
 # ROUTING
-# The detailed router computes pin access again. Taking the global router's (-no_pin_access)
-# aborts the second route after the antenna repair, because the diodes inserted after routing
-# have no access points. These arguments replace the flow's own.
+# The detailed router takes the access points that the global route step computed and stored
+# (-no_pin_access). Diodes inserted after detailed routing have none, so the antenna repair after
+# routing runs from flow/detail_route.tcl, where every later route computes pin access itself.
+# These arguments replace the flow's own.
 export FASTROUTE_TCL = $(MURVA_FLOW)/fastroute.tcl
-export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -drc_report_iter_step 5 -verbose 1
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -drc_report_iter_step 5 -verbose 1 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(MURVA_FLOW)/detail_route.tcl
+
+# Any diode inserted after detailed routing costs a second detailed route of 5 to 10 CPU minutes,
+# so the repair after global routing runs from flow/global_route.tcl with a margin, in place of
+# the flow's own.
+export MAX_REPAIR_ANTENNAS_ITER_GRT =
+export POST_GLOBAL_ROUTE_TCL = $(MURVA_FLOW)/global_route.tcl
+
+# REPORTS
+# The bench reads only the final stage's report, and the reports of the earlier stages cost about
+# two CPU minutes in all, so they are left off (SKIP_REPORT_METRICS=0 on the make command line
+# brings them back).
+export SKIP_REPORT_METRICS = 1
+export PRE_FINAL_REPORT_TCL = $(MURVA_FLOW)/final_report.tcl
 
 # RUN
 # Five threads beside the six ngspice runs of the lane and strobe benches unless MURVA_FLOW_CORES
