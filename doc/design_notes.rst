@@ -760,6 +760,25 @@ Logic
   162 with the same Vref codes (stated slow model, drive code 52). The margin at the point the
   training picks moves by a tenth of a UI with two codes of delay, which bears on the margin rows
   judged at the RTL's point.
+- flow: in the closing CI run of bdbcb8a the flow bench took 64.3 CPU minutes at two threads,
+  46.8 of them in detailed routing. The router computed pin access again after the global route
+  step had stored it, and its first route left 30 nets over an antenna limit, so 37 diodes went
+  in and the whole design was routed a second time, with pin access once more. That second route
+  cost 10.7 CPU minutes and the stage reports before the final one about two (``signoff sim
+  signoff/murva.toml flow`` on b75053f, MURVA_FLOW_CORES=2). The router now takes the stored
+  access points, and the repair after detailed routing runs from ``flow/detail_route.tcl``, whose
+  later routes compute pin access themselves, so the second route no longer aborts. The repair
+  after global routing inserts diodes at 70% of each limit, which leaves three nets for the
+  second route instead of 30. At 35% utilization instead of 40% the first route leaves as many
+  violations after its first pass but fewer after the next two. The earlier stage reports are left
+  off. Run side by side, the bench took 40.7 CPU minutes and 22.6 minutes of wall time on 0499bb1
+  and 34.3 and 18.9 on 32597fd, 25.3 of them in detailed routing against 29.7. Every figure is
+  met: setup 0.451 and 2.764 ns and hold 0.313 and 0.098 ns at slow and fast, no routing, DRC or
+  antenna violations, 32,260 cells on a core of 663,295 um2. The same host had run the old flow at
+  61.5 CPU minutes two hours earlier, so the figure to compare is the cut of 16%, which puts the
+  CI run near 54 minutes. That is under the plan's 60 but not under the 48 that leaves room for
+  the load of CI. A 45% margin inserted 665 diodes, cut setup slack at slow to 0.179 ns and still
+  left two nets. 0.6 on met1 or a utilization of 30% each cost more CPU than they saved.
 
 Link model
 ----------
