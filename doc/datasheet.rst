@@ -321,7 +321,7 @@ link model. Model figures are estimates of the peak-distortion link model with 1
 and 2 mV rms noise at 1e-12. A short transient proves no low error rate: the lane compares the
 bits that it simulated and no more.
 
-.. list-table:: Characteristics (closing CI run of bdbcb8a; transistors: slicer pair from its extracted layout, every other cell from its schematic)
+.. list-table:: Characteristics (closing CI run of bf9e9b2; transistors: slicer pair from its extracted layout, every other cell from its schematic)
    :header-rows: 1
    :widths: 28 11 11 11 15 12 12
 
@@ -333,8 +333,8 @@ bits that it simulated and no more.
      - Source
      - Bench
    * - PRBS7 errors through channel and aggressor, bits compared
-     - 0 of 137
-     - 0 of 135
+     - 0 of 138
+     - 0 of 136
      - 0 of 138
      - 0, at least 127 bits
      - transistors
@@ -347,22 +347,22 @@ bits that it simulated and no more.
      - transistors
      - lane
    * - Eye width at the far-end pad
-     - 0.708 UI
-     - 0.594 UI (unmet)
+     - 0.709 UI
+     - 0.588 UI (unmet)
      - 0.798 UI
      - at least 0.65 UI
      - transistors
      - lane
    * - Model eye height against the lane's, same bits
      - 5.4%
-     - 18.0%
-     - 3.4%
+     - 18.1%
+     - 3.6%
      - at most 20%
      - model against transistors
      - lane, model
    * - Margin at 1e-12 through the trained point, worst slicer (model)
      -
-     - 0.186 UI (unmet), 84.0 mV
+     - 0.184 UI (unmet), 82.6 mV
      -
      - at least 0.25 UI and 60 mV at slow
      - model
@@ -403,28 +403,28 @@ bits that it simulated and no more.
      - transistors
      - offset
    * - Strobe delay step, largest
-     - 6.6 ps
+     - 6.4 ps
      - 8.2 ps
-     - 5.2 ps
+     - 5.4 ps
      - at most 25 ps
      - transistors
      - strobe
    * - Strobe delay step, smallest
-     - 3.31 ps
-     - 4.21 ps
-     - 2.17 ps
+     - 3.66 ps
+     - 3.96 ps
+     - 1.72 ps
      - at least 0 ps
      - transistors
      - strobe
    * - Strobe delay range, one polarity
-     - 1626 ps
-     - 2088 ps
+     - 1628 ps
+     - 2090 ps
      - 1304 ps
      - at least 1260 ps
      - transistors
      - strobe
    * - Strobe clock high time at the slicers, every code and polarity
-     - 52.3 to 52.7%
+     - 52.4 to 52.7%
      - 53.1 to 53.7%
      - 50.7 to 51.0%
      - 40 to 60%
@@ -514,7 +514,7 @@ Energy
 The lane measures the energy of one DQ slice and one eighth of the strobe path over its compared
 bits, from each supply's current. Termination current dominates, and it is drawn from VDDQ.
 
-.. list-table:: Energy per bit by supply and part, pJ/bit (lane bench, closing CI run of bdbcb8a)
+.. list-table:: Energy per bit by supply and part, pJ/bit (lane bench, closing CI run of bf9e9b2)
    :header-rows: 1
    :widths: 16 44 13 13 14
 
@@ -589,7 +589,7 @@ clock period, and every crossing between s4_clk and ck100 is bounded to 5 ns wit
 trees (doc/logic.rst). Port delays count from the mean clock arrival at the byte's registers once
 the tree is built. The flow's own ``make lvs`` fails as installed and is not run.
 
-.. list-table:: Logic timing after routing (flow bench of the closing CI run of bdbcb8a, two threads)
+.. list-table:: Logic timing after routing (flow bench of the closing CI run of bf9e9b2, two threads)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -598,12 +598,12 @@ the tree is built. The flow's own ``make lvs`` fails as installed and is not run
      - fast
      - Limit
    * - worst setup slack
-     - 0.467 ns
-     - 2.693 ns
+     - 0.451 ns
+     - 2.764 ns
      - 0 ns
    * - worst hold slack
-     - 0.275 ns
-     - 0.087 ns
+     - 0.313 ns
+     - 0.098 ns
      - 0 ns
    * - derate as the timer applied it, late and early
      - 5.00%, 5.00%
@@ -614,7 +614,7 @@ the tree is built. The flow's own ``make lvs`` fails as installed and is not run
      -
      - 0
    * - standard cells without fill, cell area
-     - 30,811, 271,824 um2
+     - 32,260, 274,712 um2 (core 663,295 um2)
      -
      -
 

@@ -966,3 +966,12 @@ CI cost
   seconds a minute between them (a pool of one token held for a minute). Only the head of the
   queue now polls that often, the rest once a second, which takes 1.3 s a minute, and a lease
   checks its simulator every half second.
+- Closing CI run of bf9e9b2 (``.ci/run`` on a clean clone, empty HOME): 28.9 minutes of wall
+  time and 190.6 CPU minutes, the strobe walks 21.7, 21.6 and 24.0, the flow 36.6, the lanes
+  40.2 and the offset samples 24.7. The benches that did not change took 0.57 to 0.82 of their
+  CPU in the CI run of 1618fca, so the host was faster than in that run, and at that run's speed
+  this one would have taken about 265 CPU minutes. The lane's training on the model took the
+  strobe one UI earlier at tt and slow than in the run of bdbcb8a (codes 41 and 154 against 169
+  and 255), where the walk's table differs from the six-segment one by under 1 ps on a delay;
+  the eyes are those of that run within 0.006 UI. The training's choice between the two windows
+  was not traced.

@@ -249,7 +249,7 @@ at the end with no fix.
        ramp of 0.25 mV steps about it, with Vref read at the flip during the ramp. A tighter
        run (2.5 ps step, no device bypass) repeats the fine ramp, and the bench fails if any
        threshold moves by 0.5 mV or more.
-     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: 0.52 to 5.13 mV against 12 mV, largest move of the tighter run 0.43 mV, in the closing CI run of bdbcb8a.
+     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: 0.52 to 5.13 mV against 12 mV, largest move of the tighter run 0.43 mV, in the closing CI run of bf9e9b2.
    * - B6
      - A 2.0 ns hold put about every fifth code's measured edge 700 to 950 ps after its write,
        where edges read up to 4.5 ps early at slow, so a step near 0 ps could not be resolved.
@@ -259,7 +259,7 @@ at the end with no fix.
        reset at its first code and overlapping the next by one code, so every step and both
        writes of each tap boundary lie inside one run. The previous period's difference is
        printed as settle_max_ps.
-     - ``strobe`` bench, row strobe_monotonic at every corner: 3.31, 4.21 and 2.17 ps at tt, slow and fast under KLU in the closing CI run of bdbcb8a.
+     - ``strobe`` bench, row strobe_monotonic at every corner: 3.66, 3.96 and 1.72 ps at tt, slow and fast under KLU in the closing CI run of bf9e9b2.
    * - B7
      - CI cost 470 to 610 CPU minutes and 91 to 106 minutes of wall time on 8 cores.
      - serious
@@ -270,11 +270,13 @@ at the end with no fix.
        run only about each located flip, and the faults aim at their shortest rows (the
        termination fault at the termination bench). The lane, the model and the strobe bench
        at a corner make their block runs and the strobe walk once (``murva/shared.py``), and
-       the lane's and the model's strobe table is that walk.
-     - The README's CPU table, by bench and corner, from the closing CI run of bdbcb8a: 54.9
-       minutes of wall time and 373.9 CPU minutes for the whole run. The run of 1618fca took
-       48.7 minutes and 332.6 CPU minutes in its runs. The wall time is met, and the CPU budget
-       stays in signoff/pending.
+       the lane's and the model's strobe table is that walk, run in two segments a corner.
+       The flow routes on the access points that its global route step stored and repairs
+       antennas ahead of detailed routing.
+     - The README's CPU table, by bench and corner, from the closing CI run of bf9e9b2: 28.9
+       minutes of wall time and 190.6 CPU minutes for the whole run, against 60 and 360. The
+       benches that did not change took about a quarter less CPU than in the run of 1618fca,
+       so at that run's speed this one would have taken about 265 CPU minutes.
    * - B8
      - The flow synthesised the byte at TAPS 14 while every other view used 22.
      - serious
@@ -287,7 +289,7 @@ at the end with no fix.
      - Every port delay is referenced to a register whose clock arrives at the mean arrival of
        the byte's registers once the tree is built, and the repair after the tree runs on that.
      - ``flow`` rows flow_setup_slow and flow_hold_slow: 0.467 and 0.275 ns at slow (flow bench
-       on e3d6e43).
+       on e3d6e43), 0.451 and 0.313 ns in the closing CI run of bf9e9b2.
    * - B10
      - A time-out stopped the sequencer but not the step, so a restart could take the old
        run's done.
@@ -325,7 +327,9 @@ at the end with no fix.
        full, a pass flag and shared run lengths per slicer: 18,408 cells and 206,506 um2 at
        TAPS 22 (``benches/logic/area.py``), 19% fewer cells for the same function.
      - README flow figures: 30,811 cells without fill and 271,824 um2 of cells in the flow, 58.4
-       CPU minutes and 20.8 minutes of wall time at four threads (flow bench on e3d6e43).
+       CPU minutes and 20.8 minutes of wall time at four threads (flow bench on e3d6e43). In the
+       closing CI run of bf9e9b2, at 35% utilization, 32,260 cells (8,879 taps) and 274,712 um2,
+       36.6 CPU minutes and 20.7 minutes of wall time at two threads.
    * - E1
      - Four-entry receive FIFOs overflow in mission with a fill of two.
      - serious

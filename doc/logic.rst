@@ -893,9 +893,14 @@ detailed router takes 16 to 17 CPU minutes a pass for its first three passes, wh
 In the finishing run the detailed route step took 99.3 CPU minutes, with pin access computed
 twice (6.2 and 7.4 CPU minutes) and a second route of 16 CPU minutes after 50 diodes went in, and
 the final report 4.3. A whole flow therefore cost about 150 CPU minutes at two threads. With the
-alignment compare registered, the flow bench in the closing CI run of bdbcb8a took 64.3 CPU
-minutes and 37.6 minutes of wall time at two threads, 46.8 of them in detailed routing, against
-the plan's 60.
+alignment compare registered, the flow bench in the CI run of bdbcb8a took 64.3 CPU minutes and
+37.6 minutes of wall time at two threads, 46.8 of them in detailed routing, against the plan's
+60. The detailed router now takes the access points that the global route step stored, the
+antenna repair after global routing inserts diodes at 70% of each limit and the core is drawn at
+35% utilization. In the closing CI run of bf9e9b2 the flow took 36.6 CPU minutes and 20.7 minutes
+of wall time, 27.4 of them in detailed routing, with setup 0.451 and 2.764 ns and hold 0.313 and
+0.098 ns at slow and fast, no DRC or antenna violations, and 32,260 cells (8,879 of them taps) on
+a core of 663,295 um2.
 
 The run before those, ``make flow`` on commit 18a199a at the RTL's default TAPS of 14 (review case
 B8), with the margin scan and NUM_CORES = 5 (50 minutes of wall time), met every row: setup 0.042

@@ -62,24 +62,24 @@ the lane compares the bits that it simulated and no more.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, through channel and aggressor | 0 of 137 bits | 0 of 135 bits | 0 of 138 bits | 0, at least 127 bits | lane |
+| PRBS7 errors, through channel and aggressor | 0 of 138 bits | 0 of 136 bits | 0 of 138 bits | 0, at least 127 bits | lane |
 | Eye height at the far-end pad | 168 mV | 142 mV (unmet) | 180 mV | 170 mV at slow | lane |
-| Eye width at the far-end pad | 0.708 UI | 0.594 UI (unmet) | 0.798 UI | 0.65 UI at slow | lane |
+| Eye width at the far-end pad | 0.709 UI | 0.588 UI (unmet) | 0.798 UI | 0.65 UI at slow | lane |
 | Energy, data path, termination, clocks and one eighth of the strobe path | 7.21 pJ/bit | 6.71 pJ/bit | 7.89 pJ/bit | 26 pJ/bit at tt (stretch 13) | lane |
-| Model eye height against the lane's, same bits | 5.4% | 18.0% | 3.4% | 20% | lane and model |
-| Trained codes: drive, strobe code and polarity, Vref rise and fall (DQ 0) | 44; 169, 0; 39, 40 | 52; 255, 0; 48, 47 | 37; 138, 0; 39, 38 |  | lane (logic on the model) |
-| Estimated margin at 1e-12, worst slicer of the byte | | 0.186 UI (unmet), 84.0 mV | | 0.25 UI and 60 mV at slow | model |
+| Model eye height against the lane's, same bits | 5.4% | 18.1% | 3.6% | 20% | lane and model |
+| Trained codes: drive, strobe code and polarity, Vref rise and fall (DQ 0) | 44; 41, 0; 39, 41 | 52; 154, 0; 49, 48 | 37; 137, 0; 38, 39 |  | lane (logic on the model) |
+| Estimated margin at 1e-12, worst slicer of the byte | | 0.184 UI (unmet), 82.6 mV | | 0.25 UI and 60 mV at slow | model |
 | Worst-case eye at the far-end pad (peak distortion) | | 87 mV, 0.594 UI | | | model |
 | Calibrated swing into 50 ohm (drive code) | 391.7 mV (44) | 399.0 mV (52) | 392.6 mV (37) | 400 mV within 8% | swing |
 | Level asymmetry against VDDQ - 200 mV | 8.3 mV | 1.0 mV | 7.4 mV | 20 mV | swing |
 | Far-end termination, enabled, pad at VDDQ - 200 mV | 50.0 ohm | 58.4 ohm | 49.5 ohm | 41 to 62 ohm | termination |
 | Termination leakage, disabled, pad at VSS | 0.4 nA | 1.3 nA | 0.6 nA | 1 uA | termination |
-| Strobe delay step, largest | 6.6 ps | 8.2 ps | 5.2 ps | 25 ps | strobe |
-| Strobe delay step, smallest | 3.31 ps | 4.21 ps | 2.17 ps | 0 ps (monotonic) | strobe |
-| Strobe delay range, one polarity | 1626 ps | 2088 ps | 1304 ps | 700 ps (1260 ps for one UI and a window) | strobe |
-| Strobe clock duty at the slicers, every code and polarity | 52.3 to 52.7% | 53.1 to 53.7% | 50.7 to 51.0% | 40 to 60% | strobe |
+| Strobe delay step, largest | 6.4 ps | 8.2 ps | 5.4 ps | 25 ps | strobe |
+| Strobe delay step, smallest | 3.66 ps | 3.96 ps | 1.72 ps | 0 ps (monotonic) | strobe |
+| Strobe delay range, one polarity | 1628 ps | 2090 ps | 1304 ps | 700 ps (1260 ps for one UI and a window) | strobe |
+| Strobe clock duty at the slicers, every code and polarity | 52.4 to 52.7% | 53.1 to 53.7% | 50.7 to 51.0% | 40 to 60% | strobe |
 | Runts in the code walk (clk, clk_b, strobe dividers) | 0 | 0 | 0 | 0 | strobe |
-| Strobe edge change over the period before the measured one, largest | 2.2 ps | 6.5 ps | 1.5 ps |  | strobe |
+| Strobe edge change over the period before the measured one, largest | 2.1 ps | 6.4 ps | 1.5 ps |  | strobe |
 | Slicer offset at the pad after training, worse slicer | 0.52 to 5.13 mV in 10 of 10 samples | | | 12 mV | offset (10 mismatch samples) |
 | Serializer input-to-select margin | 289 ps | 231 ps | 223 ps | 150 ps | serializer_timing |
 | Serializer output UI error | 0.67% | 1.17% | 1.22% | 2% | serializer_timing |
@@ -92,7 +92,7 @@ the lane compares the bits that it simulated and no more.
 | Smallest margin at the logic's trained point (model) | 0.406 UI, 34.7 mV | 0.189 UI, 57.1 mV | 0.516 UI, 59.3 mV | | logic |
 | Margin scan window about the slow trained point (DQ 0 fall), passing codes through it, delay and Vref | | 16 of 16, 39 | | | logic (scan on the model) |
 
-Every figure above is from the closing CI run, `.ci/run` on a clean clone of commit bdbcb8a
+Every figure above is from the closing CI run, `.ci/run` on a clean clone of commit bf9e9b2
 with an empty HOME, as are the Vref taps (20 and 528 mV below VDDQ scaled to 1.8 V, 4 mV steps)
 and the pad capacitance (250 fF). The other seven slicer pairs of the byte load the strobe clock
 as their clock pins' charge, because ngspice's netlist expansion grows with the square of the device count. The slicer bench
@@ -169,21 +169,25 @@ from the flow's reports.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack | 0.467 ns | 2.693 ns | 0 ns |
-| Worst hold slack | 0.275 ns | 0.087 ns | 0 ns |
+| Worst setup slack | 0.451 ns | 2.764 ns | 0 ns |
+| Worst hold slack | 0.313 ns | 0.098 ns | 0 ns |
 | Derate as applied by the timer, late and early | 5.00%, 5.00% | | 5% |
 | Detailed-routing DRC and antenna violations | 0 (0 DRC, 0 antenna nets) | | 0 |
-| Standard cells without fill, tap cells among them | 30,811, 7,755 | | |
-| Cell area, core area | 271,824 um2, 580,857 um2 | | |
-| CPU and wall time, two threads | 64.3 CPU minutes, 37.6 minutes | | |
+| Standard cells without fill, tap cells among them | 32,260, 8,879 | | |
+| Cell area, core area (35% utilization) | 274,712 um2, 663,295 um2 | | |
+| CPU and wall time, two threads | 36.6 CPU minutes, 20.7 minutes | | |
 
-The figures are from the flow bench of the closing CI run (bdbcb8a). Detailed routing takes
-46.8 of the 64.3 CPU minutes, and global routing with its timing repair 6.5. The word
-alignment search registers the searched DQ's word and its reference ahead of the compare, which
-took setup at slow from -1.315 ns (CI run of c47c008, where global routing and its repair took 27
-CPU minutes) to 0.467 ns. The worst path at slow is now a PRBS checker's error count (flow bench
-on e3d6e43). The flow's own `make lvs` fails as installed and is left out; LVS of a drawn block
-goes through Magic and Netgen.
+The figures are from the flow bench of the closing CI run (bf9e9b2). Detailed routing takes
+27.4 of the 36.6 CPU minutes and global routing with its timing repair 3.7. The detailed router
+takes the access points that the global route step stored, and the antenna repair after
+global routing inserts diodes at 70% of each limit, so the second route after the repair that
+follows detailed routing covers a few nets. The core is drawn at 35% utilization instead of
+40%, which costs 14% of core area and saves about 5% of the flow's CPU (doc/design_notes.rst,
+Logic). The word alignment search registers the searched DQ's word and its reference ahead of
+the compare, which took setup at slow from -1.315 ns (CI run of c47c008) to 0.467 ns (flow
+bench on e3d6e43, where the worst path at slow was a PRBS checker's error count). The flow's
+own `make lvs` fails as installed and is left out; LVS of a drawn block goes through Magic and
+Netgen.
 
 ## CPU time
 
@@ -207,40 +211,50 @@ corner together. CI runs the tests and `signoff/slicer_pair.toml` beside the mod
 MURVA_WORKERS = 6, MURVA_LOGIC_JOBS = 3 and MURVA_FLOW_CORES = 2, and stops sign-off 117 minutes
 after its start, because a run past 120 minutes does not land.
 
-The closing CI run (`.ci/run` on a clean clone of bdbcb8a with an empty HOME, under
-`/usr/bin/time`) took 54.9 minutes of wall time and 373.9 CPU minutes, user and system of the
+The closing CI run (`.ci/run` on a clean clone of bf9e9b2 with an empty HOME, under
+`/usr/bin/time`) took 28.9 minutes of wall time and 190.6 CPU minutes, user and system of the
 whole run, against the plan's 60 minutes and 360 CPU minutes. It ended in SIGNOFF OPEN, every
-miss on the pending list, with `make test` (650 tests) and the drawn pair's configuration passed.
+miss on the pending list, with `make test` (652 tests) and the drawn pair's configuration passed.
 signoff's run time report gives these CPU minutes for each bench and corner:
 
-| Bench, CPU minutes | tt | slow | fast |
-|---|---|---|---|
-| strobe (the walk, shared with the lane and the model) | 58.5 | 52.9 | 58.4 |
-| lane (block runs but the walk, training on the model, the lane) | 19.6 | 19.0 | 24.2 |
-| model | | 0.02 | |
-| flow (two threads, 37.6 minutes of wall time) | 64.3 | | |
-| offset (ten samples) | 44.6 | | |
-| logic (three simulations at once) | 6.1 | | |
-| deserializer_timing | 2.3 | 2.4 | 1.7 |
-| serializer_timing | 1.0 | 0.7 | 0.7 |
-| swing | 0.7 | 0.7 | 0.7 |
-| dividers | 0.5 | 0.2 | 0.5 |
-| vref_taps | 0.3 | 0.2 | 0.2 |
-| termination | 0.02 | 0.01 | 0.02 |
-| pad_cap | 0.01 | | |
-| fault checker_zero_history (logic) | 6.5 | | |
-| fault divider_reset_gate (dividers) | 0.4 | 0.4 | 0.5 |
-| fault termination_length (termination) | 0.01 | 0.01 | 0.01 |
-| all runs | 368.2 | | |
+| Bench, CPU minutes | tt | slow | fast | Plan |
+|---|---|---|---|---|
+| strobe (the walk in two segments, shared with the lane and the model) | 21.7 | 21.6 | 24.0 | 80 to 146 for three |
+| lane (block runs but the walk, training on the model, the lane) | 13.6 | 10.6 | 16.0 | 100 for three |
+| model (at slow it made the block runs that the lane read) | | 2.5 | | |
+| flow (two threads, 20.7 minutes of wall time) | 36.6 | | | 60 |
+| offset (ten samples) | 24.7 | | | |
+| logic (three simulations at once) | 4.3 | | | 15 |
+| deserializer_timing | 1.4 | 1.3 | 1.5 | |
+| serializer_timing | 0.5 | 0.6 | 0.5 | |
+| swing | 0.4 | 0.4 | 0.4 | |
+| dividers | 0.2 | 0.2 | 0.2 | |
+| vref_taps | 0.2 | 0.2 | 0.2 | |
+| termination | 0.01 | 0.01 | 0.01 | |
+| pad_cap | 0.01 | | | |
+| fault checker_zero_history (logic) | 4.1 | | | |
+| fault divider_reset_gate (dividers) | 0.2 | 0.2 | 0.2 | |
+| fault termination_length (termination) | 0.01 | 0.01 | 0.01 | |
+| all runs | 188.3 | | | 360 for the whole run |
+
+The offset, model and short benches come to 35.3 CPU minutes against the plan's 50, and the
+faults to 4.6 against 25.
 
 A command bench gives its own CPU time and its children's, and a deck its simulator's run time
 less its wait for a core (`python3 -m murva.usage report build/signoff/murva`, which CI prints
 and which fails on a run without its time). The whole run's CPU is printed last, from the shell's
-own count of every process that it waited for. The same simulations do not cost the same from
-run to run: the CI run before this one, of 1618fca, whose benches are the same, took 48.7
-minutes and 332.6 CPU minutes in its runs, with the strobe walks at 42.3, 48.4 and 53.1 CPU
-minutes. The CPU budget was met in that run and missed by 14 minutes in this one, so it stays in
-signoff/pending.
+own count of every process that it waited for.
+
+The same simulations do not cost the same from run to run, because the CPU time of every
+process grows with the load on the host. The benches that did not change since the CI run of
+1618fca took 0.57 to 0.82 of their CPU time there in this run (offset 24.7 against 43.8,
+lane 40.2 against 56.1, logic 4.3 against 5.8, deserializer_timing 4.2 against 6.0), so the
+same work cost about a quarter less CPU on this run's host. At that run's speed this one would have taken
+about 265 CPU minutes, still under the budget. The walk fell from 143.9 CPU minutes there to
+67.3 here: two segments a corner where there were six, each saving only the vectors it reads, and
+a core pool whose queued waiters poll once a second (doc/design_notes.rst, CI cost). The flow fell
+from 62.0 to 36.6 CPU minutes, of which the flow's changes account for about 16% in runs made
+side by side.
 
 ## Crossed corners
 
