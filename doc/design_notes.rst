@@ -972,6 +972,6 @@ CI cost
   CPU in the CI run of 1618fca, so the host was faster than in that run, and at that run's speed
   this one would have taken about 265 CPU minutes. The lane's training on the model took the
   strobe one UI earlier at tt and slow than in the run of bdbcb8a (codes 41 and 154 against 169
-  and 255), where the walk's table differs from the six-segment one by under 1 ps on a delay;
-  the eyes are those of that run within 0.006 UI. The training's choice between the two windows
-  was not traced.
+  and 255), with the walk in two segments instead of six, whose strobe ranges moved by 2.4 ps
+  at tt and 1.9 ps at slow. The eyes are those of that run within 0.006 UI and 0.2 mV. The
+  training's choice between the two windows was not traced.
