@@ -973,5 +973,6 @@ CI cost
   this one would have taken about 265 CPU minutes. The lane's training on the model took the
   strobe one UI earlier at tt and slow than in the run of bdbcb8a (codes 41 and 154 against 169
   and 255), with the walk in two segments instead of six, whose strobe ranges moved by 2.4 ps
-  at tt and 1.9 ps at slow. The eyes are those of that run within 0.006 UI and 0.2 mV. The
+  at tt and 1.9 ps at slow. The eye heights are those of that run to the millivolt, and the widths moved by 0.006 UI at
+  most (0.588 against 0.594 UI at slow). The
   training's choice between the two windows was not traced.
