@@ -131,6 +131,7 @@ def test_full_core_size_report():
     ("size_no_core.rpt", "no core_area_um2"),
     ("size_garbled.rpt", "unread line"),
     ("size_overfull.rpt", "exceed the core area"),
+    ("size_over_rounding.rpt", "exceed the core area"),
     ("metrics.json", "unread line"),
     ("absent.rpt", "no such report"),
 ])
