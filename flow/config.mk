@@ -81,7 +81,7 @@ export SKIP_REPORT_METRICS = 1
 export PRE_FINAL_REPORT_TCL = $(MURVA_FLOW)/final_report.tcl
 
 # RUN
-# Five threads beside the six ngspice runs of the lane and strobe benches unless MURVA_FLOW_CORES
-# gives another count.
+# Five threads unless MURVA_FLOW_CORES gives another count; CI gives two, beside the six strobe
+# segments of the three corners.
 export OR_SEED   = 1
 export NUM_CORES = $(or $(MURVA_FLOW_CORES),5)
