@@ -49,3 +49,28 @@ def clock_source(node):
 
 def echo_lines(names):
     return "\n".join(f'echo "{name} = $&{name}"' for name in names)
+
+
+def release_models():
+    return [".model switch_high sw(vt={vdd/2} vh=0.05 ron=100 roff=1e12)",
+            ".model switch_low sw(vt={-vdd/2} vh=0.05 ron=100 roff=1e12)"]
+
+
+def release_flops(name, clock, request, output, stages):
+    """Bench stand-in for the logic's reset release: flops that move just after a falling clock edge.
+
+    Each flop is two sampling switches on small capacitors, the master closed while the clock is
+    high and the slave while it is low. XSPICE flops would do, but ngspice then cuts trtol to 1 for
+    the whole deck and the lane runs a third slower.
+    """
+    lines = []
+    data = request
+    for stage in range(stages):
+        master, slave = f"{name}_master{stage}", f"{name}_slave{stage}"
+        lines += [f"s{name}_m{stage} {data} {master} {clock} 0 switch_high", f"c{name}_m{stage} {master} 0 10f",
+                  f"e{name}_m{stage} {master}_buffer 0 {master} 0 1",
+                  f"s{name}_s{stage} {master}_buffer {slave} 0 {clock} switch_low", f"c{name}_s{stage} {slave} 0 10f",
+                  f"e{name}_s{stage} {slave}_buffer 0 {slave} 0 1"]
+        data = f"{slave}_buffer"
+    lines.append(f"r{name}_out {data} {output} 200")
+    return lines

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from murva import ngspice, prbs, shared, strobe, waveform
+from murva import model, ngspice, prbs, shared, strobe, waveform
 from murva.bench import CK800_PERIOD, CLOCK_EDGE, UI, bus, bus_lines, digital, echo_lines, iref_sources, supply
 
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
@@ -428,8 +428,6 @@ BYTE_SKEW = 30e-12              # s, DQ arrival spread across the byte
 
 def to_params(blocks, seed=1):
     """The model's figures from one corner's block runs, the byte's spread drawn with a fixed seed."""
-    from murva import model
-
     table = blocks.strobe_table
     source = dict(blocks.runs)
     source["slicer_offset"] = (f"{source.get('slicer_offset', 'slicer_offset ramp deck')} plus seeded draws "

@@ -6,37 +6,12 @@ import numpy as np
 from murva import blocks as block_runs
 from murva import measure, model, ngspice, prbs, strobe, training, waveform
 from murva.bench import (CK200_PERIOD, CK800_PERIOD, CLOCK_START, UI, bus, bus_lines, clock_source, digital,
-                         iref_sources, supply)
+                         iref_sources, release_flops, release_models, supply)
 
 SERIAL_ORDER = [0, 4, 2, 6, 1, 5, 3, 7]   # txd bit of each serial bit of a word, in time order
 RECEIVE_ORDER = [3, 7, 1, 5, 2, 6, 0, 4]  # rxd bit of each received bit of a word, in time order
 EYE_SKIP = 16                              # bits left out of the eye while the line fills
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
-
-
-def release_models():
-    return [".model switch_high sw(vt={vdd/2} vh=0.05 ron=100 roff=1e12)",
-            ".model switch_low sw(vt={-vdd/2} vh=0.05 ron=100 roff=1e12)"]
-
-
-def release_flops(name, clock, request, output, stages):
-    """Bench stand-in for the logic's reset release: flops that move just after a falling clock edge.
-
-    Each flop is two sampling switches on small capacitors, the master closed while the clock is
-    high and the slave while it is low. XSPICE flops would do, but ngspice then cuts trtol to 1 for
-    the whole deck and the lane runs a third slower.
-    """
-    lines = []
-    data = request
-    for stage in range(stages):
-        master, slave = f"{name}_master{stage}", f"{name}_slave{stage}"
-        lines += [f"s{name}_m{stage} {data} {master} {clock} 0 switch_high", f"c{name}_m{stage} {master} 0 10f",
-                  f"e{name}_m{stage} {master}_buffer 0 {master} 0 1",
-                  f"s{name}_s{stage} {master}_buffer {slave} 0 {clock} switch_low", f"c{name}_s{stage} {slave} 0 10f",
-                  f"e{name}_s{stage} {slave}_buffer 0 {slave} 0 1"]
-        data = f"{slave}_buffer"
-    lines.append(f"r{name}_out {data} {output} 200")
-    return lines
 
 
 # LANE

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from murva import ngspice, shared
-from murva.bench import CK800_PERIOD, UI, bus, bus_lines, digital, supply
+from murva.bench import CK800_PERIOD, UI, bus, bus_lines, digital, release_flops, release_models, supply
 from murva.waveform import read_wrdata
 
 TAPS = 22
@@ -206,8 +206,6 @@ def walk_deck(steps, vdd, corner, solver=SOLVER, dqs=None, stop=None, vectors=WA
     body = [".options klu"] if solver == "klu" else []
     body += [supply("vdd"), supply("vddq", "{vddq}")]
     body += dqs_sources() if dqs is None else dqs
-    # the lane imports this module, so its bench flops are taken here
-    from murva.lane import release_flops, release_models
     body += release_models() + [f"vrst rst_request 0 pwl(0 0 {RELEASE} 0 {RELEASE + WRITE_EDGE} {vdd})"]
     body += release_flops("rst", "clk", "rst_request", "rst_n", RELEASE_STAGES)
     body += line_sources("srx", steps, vdd)
