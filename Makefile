@@ -3,7 +3,7 @@ PYTHON   ?= python3
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists channel layout layout-plot lane logic margin-map margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check strobe-solver strobe-source flow
+.PHONY: all deps netlists channel layout layout-plot lane logic margin-map margin-scan-plot trace-plot test clean crossed crossed-renew stated spot-check strobe-solver strobe-source strobe-hold flow
 
 all: deps netlists channel layout
 
@@ -106,14 +106,19 @@ clean:
 	rm -rf build
 
 # The model bench's Params at each corner become the stated figures (murva/stated) that the logic
-# and offset benches read. Rerun after any change to a block that the model reads.
+# and offset benches read, each with the commit it was made on, so the tree must be committed.
+# Rerun after any change to a block that the model reads: the lane holds them to its own.
 # signoff sim exits 1 on a row missed at a corner where it does not apply, so its verdict is
 # ignored here and the fresh params.json is required instead (signoff empties the folder first).
+STATED_RUN := build/signoff/murva.sim.model/spec/model
+
 stated: all
-	for corner in tt slow fast; do \
+	@test -z "$$(git status --porcelain --untracked-files=no -- . ':(exclude)murva/stated')" || \
+	  { echo "make stated: commit the tree first"; exit 1; }
+	commit=$$(git rev-parse --short=12 HEAD); for corner in tt slow fast; do \
 	  signoff sim signoff/murva.toml model --corner $$corner; \
-	  test -s build/signoff/murva.sim.model/spec/model/$$corner/params.json || exit 1; \
-	  cp build/signoff/murva.sim.model/spec/model/$$corner/params.json murva/stated/$$corner.json; \
+	  test -s $(STATED_RUN)/$$corner/params.json || exit 1; \
+	  $(PYTHON) -m murva.stamp $(STATED_RUN)/$$corner/params.json murva/stated/$$corner.json --commit $$commit || exit 1; \
 	done
 
 # SPOT CHECK

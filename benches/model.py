@@ -57,6 +57,8 @@ def figures(params, drive_code):
     for name, value in link.timing_budget(trained.code, trained.polarity).terms.items():
         result[f"budget_timing_{name}_ps"] = value * 1e12
     result["aperture_ps"] = params.aperture * 1e12
+    result["aperture_centre_rise_ps"] = params.aperture_centre[0] * 1e12
+    result["aperture_centre_fall_ps"] = params.aperture_centre[1] * 1e12
     result["kickback_mv"] = params.kickback * 1e3
     result["driver_edge_ps"] = params.driver_edge * 1e12
     result["pad_cap_ff"] = params.pad_cap * 1e15
@@ -66,7 +68,7 @@ def figures(params, drive_code):
 def main():
     setup = ngspice.corner()
     try:
-        found = blocks.shared_characterise(setup, setup["folder"])
+        found = blocks.characterise(setup, setup["folder"])
         params = blocks.to_params(found)
         params.source["run"] = f"model bench, signoff sim signoff/murva.toml model --corner {setup['name']}"
         params.to_json(setup["folder"] / "params.json")

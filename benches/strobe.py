@@ -13,13 +13,14 @@ def main():
     folder = setup["folder"] / "strobe"
     try:
         folder.mkdir(parents=True, exist_ok=True)
-        parts, kept = strobe.walk(setup, folder)
+        load = strobe.clock_charge(setup, folder)
+        parts = strobe.walk(setup, folder, load)
         figures = strobe.walk_figures(parts)
+        figures.update(strobe.table_error(*strobe.walk_table(parts)))
     except (ngspice.SimulationError, ValueError, KeyError) as failure:
         print(f"strobe bench failed: {failure}", file=sys.stderr)
         return 1
-    if kept:
-        print(f"the walk's segments ran in another bench at this corner, read from {kept}")
+    figures["slicer_clock_load_ff"], figures["slicer_clock_b_load_ff"] = load
     rows = strobe.walk_rows(parts)
     with open(folder / "walk.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, list(rows[0]))

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from murva import model, ngspice, prbs, shared, strobe, waveform
+from murva import model, ngspice, prbs, strobe, waveform
 from murva.bench import CK800_PERIOD, CLOCK_EDGE, UI, bus, bus_lines, digital, echo_lines, iref_sources, supply
 
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
@@ -42,8 +42,10 @@ class Blocks:
     crosstalk: list = field(default_factory=list)         # V below VDDQ at the victim far pad, one aggressor UI
     slicer_offset: tuple = (0.0, 0.0)                     # V, rise and fall slicers
     aperture: tuple = (0.0, 0.0)                          # s, rise and fall slicers, uniform-window width
+    aperture_centre: tuple = (0.0, 0.0)                   # s, window centre after the clock's mid-point
     kickback: tuple = (0.0, 0.0)                          # V, peak-to-peak vref excursion, rise and fall
     strobe_table: object = None                           # strobe.StrobeTable
+    clock_load: tuple = (0.0, 0.0)                        # fF, a slicer pair's clock charge on clk and clk_b
     dq_pad_to_slicer: float = 0.0                         # s; the DQ pad is the slicer input node
     runs: dict = field(default_factory=dict)              # figure: what made it
     folder: str = ""                                      # where the block runs were made
@@ -199,14 +201,16 @@ def flip_time(steps, ones, tolerance=3):
 
 
 def slicer_apertures(setup, folder):
-    """Uniform-window aperture of each slicer from its 10% and 90% points of the sampling function.
+    """Uniform-window aperture of each slicer from its 10% and 90% points of the sampling function,
+    and the window's centre after the clock's mid-point.
 
     A step at time t reads 1 while the share of the window before t is under (1 + bias) / 2, so
     moving vref by +-0.8 of the step finds the 90% and 10% points, which are 0.8 windows apart.
     """
     late = aperture_run(setup, folder, APERTURE_BIAS)
     early = aperture_run(setup, folder, -APERTURE_BIAS)
-    return tuple(aperture_width(late[slicer], early[slicer]) for slicer in range(2))
+    widths = tuple(aperture_width(late[slicer], early[slicer]) for slicer in range(2))
+    return widths, tuple((late[slicer] + early[slicer]) / 2 for slicer in range(2))
 
 
 def aperture_width(late, early, bias=APERTURE_BIAS):
@@ -366,7 +370,7 @@ def other_blocks(blocks, setup, folder, count):
         blocks.replica_current = replica.result()
         blocks.tap_voltage, blocks.termination_ohm, blocks.target, blocks.pad_cap = reference.result()
         blocks.slicer_offset = offsets.result()
-        blocks.aperture = apertures.result()
+        blocks.aperture, blocks.aperture_centre = apertures.result()
         blocks.kickback = kickback.result()
         blocks.crosstalk = crosstalk.result()
         blocks.calibration = calibration.result()
@@ -382,14 +386,16 @@ def characterise(setup, folder):
     folder = folder / "blocks"
     count = workers()
     blocks = Blocks(corner=setup.get("name", ""), vdd=setup["vdd"], vddq=setup["vddq"], folder=str(folder))
+    # the strobe walk loads its clock tree with the other slicer pairs' charge
+    blocks.clock_load = strobe.clock_charge(setup, folder)
     if count == 1:
         other_blocks(blocks, setup, folder, 1)
-        blocks.strobe_table = strobe.characterise(setup, folder, 1)
+        blocks.strobe_table = strobe.characterise(setup, folder, blocks.clock_load, 1)
     else:
         # the strobe walk's segments are the longest runs and need no other block, so they start
         # first, and the short runs share a third of the workers beside them
         with ThreadPoolExecutor(1) as walks:
-            table = walks.submit(strobe.characterise, setup, folder, count)
+            table = walks.submit(strobe.characterise, setup, folder, blocks.clock_load, count)
             other_blocks(blocks, setup, folder, max(1, count // 3))
             blocks.strobe_table = table.result()
     corner = blocks.corner or "this corner"
@@ -400,30 +406,22 @@ def characterise(setup, folder):
         "tap_voltage termination_ohm target pad_cap": f"reference deck at {corner}",
         "slicer_offset": f"slicer_offset ramp deck at {corner}",
         "aperture": f"aperture_high and aperture_low step decks at {corner}",
+        "aperture_centre": f"aperture_high and aperture_low step decks at {corner}, rise and fall slicers",
         "kickback": f"kickback deck at {corner}, Vref code {KICKBACK_CODE}",
         "pulse driver_edge": f"pulse deck at {corner}, code {blocks.drive_code}",
         "crosstalk": f"crosstalk deck at {corner}",
+        "clock_load": f"clock_charge deck (benches/slicer.sp) at {corner} on the drawn pair's extraction",
         "strobe": f"murva.strobe.characterise at {corner}: {blocks.strobe_table.source}",
     }
     return blocks
 
 
-# SHARED RUNS
-# the block runs simulate the model bench's cells
-BLOCK_CELLS = shared.bench_cells("model")
-
-
-def shared_characterise(setup, folder):
-    """characterise(), made once for the lane and the model bench at a corner."""
-    found, kept = shared.run(setup, "blocks", BLOCK_CELLS, lambda: characterise(setup, folder))
-    if kept:
-        found.runs = {figure: f"{text} (block runs in {found.folder})" for figure, text in found.runs.items()}
-    return found
-
-
 # MODEL PARAMETERS
 TRAINED_OFFSET_SIGMA = 10e-3    # V, slicer offset spread before training
 BYTE_SKEW = 30e-12              # s, DQ arrival spread across the byte
+# short_table_error_ps of the strobe bench, the short table against the whole walk
+STROBE_TABLE_ERROR = {"tt": 0.0, "slow": 0.0, "fast": 0.0}
+STROBE_TABLE_RUN = "strobe bench, signoff sim signoff/murva.toml strobe at each corner on COMMIT"
 
 
 def to_params(blocks, seed=1):
@@ -435,6 +433,14 @@ def to_params(blocks, seed=1):
     source["dq_skew"] = f"stated: {BYTE_SKEW * 1e12:g} ps spread over the byte, seed {seed}"
     source["aperture"] = f"{source.get('aperture', '')}, the wider slicer"
     source["kickback"] = f"{source.get('kickback', '')}, the larger slicer"
+    if blocks.corner in STROBE_TABLE_ERROR:
+        table_error = STROBE_TABLE_ERROR[blocks.corner]
+        source["strobe_table_error"] = f"stated: {table_error * 1e12:.2f} ps at {blocks.corner}, {STROBE_TABLE_RUN}"
+    else:
+        table_error = max(STROBE_TABLE_ERROR.values())
+        source["strobe_table_error"] = (f"stated: {table_error * 1e12:.2f} ps, the largest of the locked corners' "
+                                        f"figures, none measured at {blocks.corner or 'this corner'}; "
+                                        f"{STROBE_TABLE_RUN}")
     return model.Params(
         corner=blocks.corner, vdd=blocks.vdd, vddq=blocks.vddq,
         driver_current=blocks.driver_current, replica_current=blocks.replica_current,
@@ -443,6 +449,7 @@ def to_params(blocks, seed=1):
         pulse=blocks.pulse, pulse_step=PULSE_STEP, pulse_code=blocks.pulse_code, crosstalk=blocks.crosstalk,
         tap_voltage=blocks.tap_voltage,
         slicer_offset=model.byte_offsets(blocks.slicer_offset, TRAINED_OFFSET_SIGMA, seed),
-        aperture=max(blocks.aperture),
+        aperture=max(blocks.aperture), aperture_centre=blocks.aperture_centre,
         strobe_delay=np.asarray(table.delay) - blocks.dq_pad_to_slicer, strobe_duty=table.duty,
+        strobe_table_error=table_error,
         dq_skew=model.byte_skew(BYTE_SKEW, seed), kickback=max(blocks.kickback), source=source)

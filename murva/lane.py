@@ -64,7 +64,7 @@ def word_bits(serial, words):
     return table
 
 
-def lane_deck(codes, stimulus, serial, aggressor, vdd, corner):
+def lane_deck(codes, stimulus, serial, aggressor, vdd, load):
     # KLU halves the transient's time on this deck; the lane runs no .noise, which KLU breaks
     lines = [".options klu", "* SUPPLIES"]
     for node, level, _ in LANE_SUPPLIES.values():
@@ -108,7 +108,7 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd, corner):
                  f"{bus('rxd', 8)} vdd_rx vddq_rx 0 rx_slice")
     lines += strobe.strobe_rx("srx", "dqs_t_far dqs_c_far", strobe.strobe_controls(codes.strobe), "clk clk_b s2 s2_b s4 s4_b",
                        "rst_n_rx", "vdd_srx", "vddq_srx", polarity=codes.polarity)
-    lines += strobe.slicer_loads("clk", "clk_b", corner)
+    lines += strobe.slicer_loads("clk", "clk_b", load)
     # the SR latches would otherwise start from a metastable operating point
     lines += [".nodeset v(xrx.xslicer.rise_q)=0 v(xrx.xslicer.fall_q)=0"]
     lines += [f"vrx_request rx_request 0 pwl(0 0 {stimulus.receive_request} 0 "
@@ -152,10 +152,58 @@ def wrap_ui(time):
 
 # CODES FROM THE LOGIC
 def trained_codes(params, folder):
-    """The logic's calibration and training on the corner's model; DQ 0 of the byte is this lane."""
+    """The logic's calibration and training on a model: the codes of DQ 0, which is this lane, and
+    the whole result."""
     trained = training.train(params, folder)
-    return Codes(trained["drive_code"], trained["vref_rise"][0], trained["vref_fall"][0], trained["delay_code"],
-                 trained["polarity"])
+    codes = Codes(trained["drive_code"], trained["vref_rise"][0], trained["vref_fall"][0], trained["delay_code"],
+                  trained["polarity"])
+    return codes, trained
+
+
+# STATED MODEL AGAINST THE BUILT ONE
+def stated_differences(built, stated):
+    """Largest differences of the block figures that training reads, the built model less the stated."""
+    if built.corner != stated.corner:
+        raise ValueError(f"a model of corner {built.corner!r} compared with one of {stated.corner!r}")
+    if built.strobe_delay.shape != stated.strobe_delay.shape or len(built.pulse) != len(stated.pulse):
+        raise ValueError("the built and the stated model have tables of different sizes")
+
+    def response(params, name):
+        return np.asarray(getattr(params, name)) * (params.driver_current[params.pulse_code] if name == "pulse" else 1.0)
+
+    return {
+        "stated_strobe_ps": np.abs(built.strobe_delay - stated.strobe_delay).max() * 1e12,
+        "stated_strobe_duty_pct": np.abs(built.strobe_duty - stated.strobe_duty).max() * 100,
+        "stated_taps_mv": np.abs(built.tap_voltage - stated.tap_voltage).max() * 1e3,
+        "stated_aperture_centre_ps": np.abs(built.aperture_centre - stated.aperture_centre).max() * 1e12,
+        "stated_pulse_mv": np.abs(response(built, "pulse") - response(stated, "pulse")).max() * 1e3,
+        "stated_crosstalk_mv": np.abs(response(built, "crosstalk") - response(stated, "crosstalk")).max() * 1e3,
+    }
+
+
+def training_differences(built, trained_built, trained_stated):
+    """Differences of what the RTL trained on the built and on the stated model, in the built model's
+    delay (ps) and Vref taps (mV)."""
+    delay = [built.strobe_delay[trained["polarity"], trained["delay_code"], 0]
+             for trained in (trained_built, trained_stated)]
+    vrefs = []
+    for edge in ("vref_rise", "vref_fall"):
+        if len(trained_built[edge]) != len(trained_stated[edge]):
+            raise ValueError(f"the two trainings give {edge} for different numbers of DQ")
+        vrefs += [built.tap_voltage[a] - built.tap_voltage[b] for a, b in zip(trained_built[edge], trained_stated[edge])]
+    return {
+        "stated_trained_delay_ps": abs(delay[0] - delay[1]) * 1e12,
+        "stated_trained_vref_mv": max(abs(value) for value in vrefs) * 1e3,
+        "stated_trained_drive_codes": abs(trained_built["drive_code"] - trained_stated["drive_code"]),
+    }
+
+
+def lane_model(params, found):
+    """The model the lane trains on: DQ 0 is the lane's own slicer pair, as simulated, without a draw."""
+    lane_params = replace(params, slicer_offset=np.array(params.slicer_offset, dtype=float), source=dict(params.source))
+    lane_params.slicer_offset[0] = found.slicer_offset
+    lane_params.source["slicer_offset"] += "; DQ 0 is the lane's own pair, as simulated"
+    return lane_params
 
 
 def model_eye(params, codes, stimulus, serial, aggressor, far_first_bit):
@@ -170,27 +218,39 @@ def model_eye(params, codes, stimulus, serial, aggressor, far_first_bit):
 
 
 # RUN
-def prepare(setup, folder):
-    """Block runs, the model from them, and the logic's codes on that model."""
-    found = block_runs.shared_characterise(setup, folder)
-    params = block_runs.to_params(found)
-    params.slicer_offset[0] = found.slicer_offset
-    params.source["slicer_offset"] += "; DQ 0 is the lane's own pair, as simulated"
-    # the block runs may have been made in another bench's folder, so this one may not exist yet
+def prepare(setup, folder, compare=False):
+    """Block runs, the model from them, and the logic's codes on that model.
+
+    With compare, the stated model of the corner is trained too, with the same DQ 0, and the
+    differences of the two models and of their trainings are returned.
+    """
+    found = block_runs.characterise(setup, folder)
+    built = block_runs.to_params(found)
+    params = lane_model(built, found)
     folder.mkdir(parents=True, exist_ok=True)
     params.to_json(folder / "params.json")
-    codes = trained_codes(params, folder / "training")
-    return found, params, codes
+    if not compare:
+        codes, _ = trained_codes(params, folder / "training")
+        return found, params, codes, {}
+
+    stated = lane_model(model.stated(setup["name"]), found)
+    differences = stated_differences(built, stated)
+    with ThreadPoolExecutor(2) as pool:
+        own = pool.submit(trained_codes, params, folder / "training")
+        other = pool.submit(trained_codes, stated, folder / "training_stated")
+        (codes, trained), (_, trained_stated) = own.result(), other.result()
+    differences.update(training_differences(built, trained, trained_stated))
+    return found, params, codes, differences
 
 
 def run(setup, folder):
     folder = folder / "lane"
-    found, params, codes = prepare(setup, folder)
+    found, params, codes, differences = prepare(setup, folder, compare=setup["name"] in model.STATED_CORNERS)
 
     stimulus = Stimulus()
     serial = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
     aggressor = prbs.prbs15(int(stimulus.stop / UI) + 1, seed=stimulus.aggressor_seed)
-    deck = lane_deck(codes, stimulus, serial, aggressor, setup["vdd"], setup["name"])
+    deck = lane_deck(codes, stimulus, serial, aggressor, setup["vdd"], found.clock_load)
     ngspice.run("MURVA lane", deck, folder, "lane", setup,
                 levels=["clocking", "tx_slice", "strobe_tx", "rx_slice", "strobe_rx"], control=lane_control(stimulus))
 
@@ -214,7 +274,10 @@ def run(setup, folder):
         "slicer_offset_rise_mv": found.slicer_offset[0] * 1e3,
         "slicer_offset_fall_mv": found.slicer_offset[1] * 1e3,
         "strobe_duty_min_pct": float(np.min(params.strobe_duty)) * 100,
+        "slicer_clock_load_ff": found.clock_load[0],
+        "slicer_clock_b_load_ff": found.clock_load[1],
     })
+    figures.update(differences)
     return figures
 
 
@@ -324,7 +387,7 @@ def run_points(setup, folder, points, edge, polarity=None, workers=4):
     whose deck or measurement fails keeps its error text in place of the counts.
     """
     folder = folder / "spot"
-    found, params, trained = prepare(setup, folder)
+    found, params, trained, _ = prepare(setup, folder)
     stimulus = Stimulus()
     serial = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
     aggressor = prbs.prbs15(int(stimulus.stop / UI) + 1, seed=stimulus.aggressor_seed)
@@ -334,7 +397,7 @@ def run_points(setup, folder, points, edge, polarity=None, workers=4):
     def one(name, codes):
         lane_folder = folder / name
         try:
-            deck = lane_deck(codes, stimulus, serial, aggressor, setup["vdd"], setup["name"])
+            deck = lane_deck(codes, stimulus, serial, aggressor, setup["vdd"], found.clock_load)
             ngspice.run(f"MURVA lane at {name}", deck, lane_folder, "lane", setup,
                         levels=["clocking", "tx_slice", "strobe_tx", "rx_slice", "strobe_rx"],
                         control=lane_control(stimulus))

@@ -23,6 +23,7 @@ PHASES = 256              # sampling phases a UI in the statistical eye
 VOLT_STEP = 0.25e-3       # V, voltage grid of the statistical eye
 FLOOR = 1e-300
 STATED = Path(__file__).resolve().parent / "stated"
+STATED_CORNERS = ("tt", "slow", "fast")
 
 
 def q_factor(rate):
@@ -50,8 +51,10 @@ class Params:
     tap_voltage: np.ndarray           # V [128]
     slicer_offset: np.ndarray         # V [8][2], decision threshold less vref
     aperture: float                   # s, uniform-window width
+    aperture_centre: np.ndarray       # s [2], rise and fall slicers' window centre after the clock's mid-point
     strobe_delay: np.ndarray          # s [2][codes][2], DQS pad crossing to slicer clock, less DQ pad to slicer
     strobe_duty: np.ndarray           # [2][codes]
+    strobe_table_error: float         # s, largest difference of the short strobe table from the whole walk
     dq_skew: np.ndarray               # s [8], DQ arrival after its strobe edge
     kickback: float                   # V, peak-to-peak vref excursion from the slicer's decisions
     noise_rms: float = NOISE_RMS
@@ -62,7 +65,7 @@ class Params:
         if not isinstance(self.corner, str):
             raise ValueError("corner must be a name")
         scalars = ["vdd", "vddq", "target", "cal_resistor", "driver_edge", "termination_ohm", "pad_cap",
-                   "pulse_step", "aperture", "kickback", "noise_rms", "jitter_rms"]
+                   "pulse_step", "aperture", "kickback", "noise_rms", "jitter_rms", "strobe_table_error"]
         for name in scalars:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
@@ -85,7 +88,7 @@ class Params:
         shapes = {
             "driver_current": (DRIVE_CODES,), "replica_current": (DRIVE_CODES,), "tap_voltage": (VREF_CODES,),
             "slicer_offset": (DQ, EDGES), "strobe_delay": (2, codes, 2), "strobe_duty": (2, codes),
-            "dq_skew": (DQ,), "pulse": (len(self.pulse),) if np.ndim(self.pulse) == 1 else None,
+            "dq_skew": (DQ,), "aperture_centre": (EDGES,), "pulse": (len(self.pulse),) if np.ndim(self.pulse) == 1 else None,
             "crosstalk": (len(self.pulse),) if np.ndim(self.pulse) == 1 else None,
         }
         for name, shape in shapes.items():
@@ -132,7 +135,7 @@ def stated(corner):
     field names the deck that made every figure (`signoff sim signoff/murva.toml model --corner
     CORNER`, block runs under build/signoff/murva.sim.model/spec/model/CORNER/blocks).
     """
-    if corner not in ("tt", "slow", "fast"):
+    if corner not in STATED_CORNERS:
         raise ValueError(f"no stated figures for corner {corner!r}")
     return Params.from_json(STATED / f"{corner}.json")
 
@@ -436,6 +439,7 @@ class Link:
             "duty": duty,
             "aperture": self.params.aperture,
             "skew": float(np.ptp(self.params.dq_skew)),
+            "strobe_table": self.params.strobe_table_error,
         }
         terms["left"] = width - sum(value for name, value in terms.items() if name != "eye")
         return Budget(terms, "s")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from murva import ngspice, shared
+from murva import ngspice
 from murva.bench import CK800_PERIOD, UI, bus, bus_lines, digital, release_flops, release_models, supply
 from murva.waveform import read_wrdata
 
@@ -16,6 +16,9 @@ CODES = INTERVALS * WEIGHTS
 SELECTORS = (TAPS + 1) // 2
 FIELDS = (("sel_even", SELECTORS), ("sel_odd", SELECTORS), ("wb", WEIGHTS))
 LOAD_PAIRS = 7         # the other slicer pairs of the byte on the strobe clock tree
+END = CODES            # the last tap alone, one weight past the last code; a walk step, not a code
+TAP_CODES = tuple(interval * WEIGHTS for interval in range(INTERVALS)) + (END,)
+PROFILE_INTERVALS = (10, 11)    # one even and one odd interval, every weight
 
 
 def strobe_controls(code):
@@ -26,6 +29,15 @@ def strobe_controls(code):
     else:
         even, odd, ones = (interval + 1) // 2, (interval - 1) // 2, WEIGHTS - weight_field
     return {"sel_even": 1 << even, "sel_odd": 1 << odd, "wb": (1 << ones) - 1}
+
+
+def code_controls(code):
+    """Selector and weight lines of a code, or of END."""
+    if code == END:
+        return tap_controls(TAPS - 1)
+    if not 0 <= code < CODES:
+        raise ValueError(f"no delay code {code}")
+    return strobe_controls(code)
 
 
 def tap_controls(tap):
@@ -52,20 +64,29 @@ def latch_nodeset(name):
     return f".nodeset v(x{name}.xtree.set_x)=1.7 v(x{name}.xtree.set_y)=0"
 
 
-# Clock pin charge of the drawn pair over VDD, fF on clk and clk_b, from clk_load_ff and
-# clk_b_load_ff of the slicer bench on the extraction (signoff/slicer_pair.toml, commit b6e6082)
-SLICER_CLOCK_LOAD = {"tt": (28.263, 27.846), "slow": (27.612, 27.241), "fast": (28.608, 28.155)}
+# SLICER CLOCK LOAD
+SLICER_DECK = ngspice.ROOT / "benches" / "slicer.sp"
 
 
-def slicer_loads(clock, clock_b, corner, count=LOAD_PAIRS):
-    """The byte's other slicer pairs on the strobe clock, as their clock pins' measured charge.
+def clock_charge(setup, folder):
+    """Clock pin charge of one slicer pair over VDD, fF on clk and clk_b, from the slicer bench's
+    deck on the corner's netlist, which holds the drawn pair's extraction."""
+    text, levels = ngspice.project_deck(SLICER_DECK)
+    values = ngspice.figures(ngspice.run_deck("slicer pair clock charge", text, folder, "clock_charge", setup, levels))
+    missing = [name for name in ("clk_load_ff", "clk_b_load_ff") if name not in values]
+    if missing:
+        raise ngspice.SimulationError(f"clock_charge: the slicer deck printed no {', '.join(missing)}")
+    return values["clk_load_ff"], values["clk_b_load_ff"]
+
+
+def slicer_loads(clock, clock_b, load, count=LOAD_PAIRS):
+    """The byte's other slicer pairs on the strobe clock, as their clock pins' charge (fF a pair).
 
     Real cells here would cost ten minutes of netlist expansion a run.
     """
-    if corner not in SLICER_CLOCK_LOAD:
-        raise ValueError(f"no slicer clock load measured at corner {corner!r}")
-    load, load_b = SLICER_CLOCK_LOAD[corner]
-    return [f"cload_pairs_clk {clock} 0 {load * count:.2f}f", f"cload_pairs_clk_b {clock_b} 0 {load_b * count:.2f}f"]
+    if len(load) != 2 or not all(np.isfinite(value) and 0 < value < 1000 for value in load):
+        raise ValueError(f"a slicer pair's clock load must be two charges in fF, not {load!r}")
+    return [f"cload_pairs_clk {clock} 0 {load[0] * count:.2f}f", f"cload_pairs_clk_b {clock_b} 0 {load[1] * count:.2f}f"]
 
 
 def worker_count():
@@ -74,10 +95,15 @@ def worker_count():
 
 # CODE WALK
 PERIOD = CK800_PERIOD
-HOLD = 1.8 * PERIOD          # time between writes; its last full period starts 1 ns after the write
-# Each segment starts with 16.5 ns that measure nothing, and CI runs the three corners' walks
-# side by side on six cores, so two segments a corner cost the least at the same wall time.
-SEGMENTS = 2                 # transients of the walk, run side by side on the bench's workers
+# Every code is measured on the last full period of its hold, which starts 2.1 ns or more after
+# its write. At a 2.25 ns hold, steps at slow moved by up to 1.7 ps against a 4.5 ns hold.
+HOLD = 2.7 * PERIOD          # time between writes
+# The weight moves to the next interval's tap a period ahead of the selector write that makes
+# the code, which is itself held for HOLD.
+WEIGHT_HOLD = PERIOD
+# Each segment starts with 16.5 ns that measure nothing, so few long segments cost the least CPU
+SEGMENTS = 3                 # transients of the strobe bench's walk, run side by side
+TABLE_SEGMENTS = 2           # transients of the short table's walk
 # KLU matches the default Sparse solver on every step of the walk's first and last segments at
 # slow and fast (make strobe-solver, benches/strobe_solver/results.csv) in about 37% less time
 SOLVER = "klu"
@@ -96,10 +122,9 @@ DRIVE_CURRENT = 8e-3         # driver-like DQS source: 8 mA into 50 ohm gives 40
 DRIVER_EDGE = 100e-12
 PAD_CAP = 250e-15
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
-POLARITY_CODES = tuple(interval * WEIGHTS for interval in range(0, INTERVALS, 2)) + (CODES - 1,)
+POLARITY_CODES = TAP_CODES
 RUNT_FRACTION = 0.6          # a pulse shorter than this share of its nominal width is a runt
 DRIFT = 100e-12              # largest change of a mixer edge's period while a write settles
-SETTLE_SHOWN = 700e-12       # settle_max_ps counts an edge whose earlier period came this long after the write
 CLOCKS = {"clk": PERIOD / 2, "clk_b": PERIOD / 2, "s2": PERIOD, "s2_b": PERIOD, "s4": 2 * PERIOD, "s4_b": 2 * PERIOD}
 
 
@@ -109,37 +134,63 @@ class Step:
     controls: dict
     polarity: int
     code: int = -1           # -1: a write that is not measured
+    hold: float = HOLD       # s, until the next write
 
 
-def walk_steps(codes=range(CODES), polarity_codes=POLARITY_CODES):
-    """Writes of the walk: every code upward at polarity 0, crossing each tap boundary in two
-    writes, then a set of codes at polarity 1. A step with code -1 is not measured."""
+def writes(previous, code, polarity):
+    """The steps from one code to the next, the last of them measured.
+
+    A move into the next interval's tap puts the weight on the new tap first, so the selector
+    that moves next carries no weight. Any other jump moves both selectors under weight, so the
+    code is held a step before it is measured.
+    """
+    controls = code_controls(code)
+    steps = []
+    if previous is not None:
+        if code % WEIGHTS == 0 and previous // WEIGHTS == code // WEIGHTS - 1:
+            weighted = {**code_controls(previous), "wb": controls["wb"]}
+            if weighted != controls:
+                steps.append(Step(0.0, weighted, polarity, hold=WEIGHT_HOLD))
+        elif code != previous + 1:
+            steps.append(Step(0.0, controls, polarity))
+    return steps + [Step(0.0, controls, polarity, code)]
+
+
+def walk_steps(codes=tuple(range(CODES)) + (END,), polarity_codes=POLARITY_CODES, scale=1.0):
+    """Writes of the walk: codes upward at polarity 0, then codes upward at polarity 1, every
+    hold multiplied by scale. A step with code -1 is not measured."""
     steps = []
     previous = None
     for code in codes:
-        controls = strobe_controls(code)
-        if previous is not None and code == previous + 1 and code % WEIGHTS == 0:
-            # weight to the boundary first, so the selector that moves next carries no weight
-            steps.append(Step(0.0, {**strobe_controls(previous), "wb": controls["wb"]}, 0))
-        elif previous is not None and code != previous + 1:
-            # a jump moves both selectors under weight, so the code is held a step before it is measured
-            steps.append(Step(0.0, controls, 0))
-        steps.append(Step(0.0, controls, 0, code))
+        steps += writes(previous, code, 0)
         previous = code
     if polarity_codes:
         # the polarity write swaps the tree at once, so the last code's edges still in the tree
-        # must not share their step with it
+        # must not share their step with it, and the first code at polarity 1 is a jump
         steps.append(Step(0.0, steps[-1].controls, 0))
-    for code in polarity_codes:
-        # these writes jump, moving both selectors under weight, so each code is written and
-        # held for one step before it is measured
-        steps.append(Step(0.0, strobe_controls(code), 1))
-        steps.append(Step(0.0, strobe_controls(code), 1, code))
-    return retimed(steps)
+        steps.append(Step(0.0, code_controls(polarity_codes[0]), 1))
+        previous = None
+        for code in polarity_codes:
+            steps += writes(previous, code, 1)
+            previous = code
+    return retimed([replace(step, hold=step.hold * scale) for step in steps])
+
+
+def table_codes():
+    """Polarity-0 codes of the short table's walk: every tap, and every weight of the profile intervals."""
+    first = PROFILE_INTERVALS[0] * WEIGHTS
+    return tuple(sorted(set(TAP_CODES) | set(range(first, first + len(PROFILE_INTERVALS) * WEIGHTS + 1))))
+
+
+def table_steps(scale=1.0):
+    """The short table's walk: the taps and profile intervals at polarity 0, the taps at polarity 1."""
+    return walk_steps(table_codes(), TAP_CODES, scale)
 
 
 def retimed(steps):
-    return [replace(step, time=WALK_START + index * HOLD) for index, step in enumerate(steps)]
+    """Steps one after the other from WALK_START, each for its own hold."""
+    times = WALK_START + np.concatenate([[0.0], np.cumsum([step.hold for step in steps[:-1]])])
+    return [replace(step, time=float(time)) for step, time in zip(steps, times)]
 
 
 def split_walk(steps, count=SEGMENTS):
@@ -149,7 +200,7 @@ def split_walk(steps, count=SEGMENTS):
     before it, so every step between two codes, a boundary's two writes included, lies inside
     one segment.
     """
-    joins = [index for index, step in enumerate(steps[1:-1], 1) if step.code >= 0 and step.polarity == 0]
+    joins = [index for index, step in enumerate(steps[1:-1], 1) if 0 <= step.code < CODES and step.polarity == 0]
     if count < 1 or len(joins) < count - 1:
         raise ValueError(f"a walk of {len(steps)} steps cannot be split into {count} segments")
     cuts = []
@@ -197,12 +248,13 @@ WALK_VECTORS = ["v(dqs_t)", "v(dqs_c)", "v(xsrx.mixed_t)", "v(xsrx.mixed_c)", "v
                 "v(s2)", "v(s2_b)", "v(s4)", "v(s4_b)"]
 
 
-def walk_deck(steps, vdd, corner, solver=SOLVER, dqs=None, stop=None, vectors=WALK_VECTORS):
-    """The walk's deck; dqs replaces the DQS sources and channel of dqs_sources() where given."""
+def walk_deck(steps, vdd, load, solver=SOLVER, dqs=None, stop=None, vectors=WALK_VECTORS):
+    """The walk's deck, with load the clock charge of a slicer pair (fF on clk and clk_b); dqs
+    replaces the DQS sources and channel of dqs_sources() where given."""
     if solver not in ("sparse", "klu"):
         raise ValueError(f"unknown solver {solver!r}")
     if stop is None:
-        stop = steps[-1].time + HOLD + PERIOD
+        stop = steps[-1].time + steps[-1].hold + PERIOD
     body = [".options klu"] if solver == "klu" else []
     body += [supply("vdd"), supply("vddq", "{vddq}")]
     body += dqs_sources() if dqs is None else dqs
@@ -214,7 +266,7 @@ def walk_deck(steps, vdd, corner, solver=SOLVER, dqs=None, stop=None, vectors=WA
              f"{bus('srx_wb', WEIGHTS)} srx_pol rst_n clk clk_b s2 s2_b s4 s4_b vdd vddq 0 strobe_rx",
              latch_nodeset("srx")]
     # the eighth pair's clock pins stand in the same way as the other seven
-    body += slicer_loads("clk", "clk_b", corner, LOAD_PAIRS + 1)
+    body += slicer_loads("clk", "clk_b", load, LOAD_PAIRS + 1)
     # every node of a segment over all its points would take gigabytes
     body.append(f".save {' '.join(vectors)}")
     control = [f"tran 1p {stop:.5e} 0 10p", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -222,14 +274,14 @@ def walk_deck(steps, vdd, corner, solver=SOLVER, dqs=None, stop=None, vectors=WA
     return "\n".join(body), "\n".join(control)
 
 
-def run_walk(setup, folder, steps, solver=SOLVER, dqs=None):
+def run_walk(setup, folder, steps, load, solver=SOLVER, dqs=None):
     """One transient over a walk; the waveforms as {vector: Waveform}."""
-    body, control = walk_deck(steps, setup["vdd"], setup["name"], solver, dqs)
+    body, control = walk_deck(steps, setup["vdd"], load, solver, dqs)
     ngspice.run("strobe path code walk", body, folder, "walk", setup, levels=["strobe_rx"], control=control)
     return read_wrdata(Path(folder) / "walk.txt", single_scale=True)
 
 
-def run_segments(setup, folder, segments, workers=None, solver=SOLVER, dqs=None):
+def run_segments(setup, folder, segments, load, workers=None, solver=SOLVER, dqs=None):
     """Every segment's transient, up to workers at once, each measured in walk order.
 
     Segments are measured in order because a polarity-1 code takes its DQS edge from the
@@ -238,7 +290,7 @@ def run_segments(setup, folder, segments, workers=None, solver=SOLVER, dqs=None)
     folder = Path(folder)
 
     def one(index):
-        return run_walk(setup, folder / f"segment{index}", segments[index], solver, dqs)
+        return run_walk(setup, folder / f"segment{index}", segments[index], load, solver, dqs)
 
     with ThreadPoolExecutor(max(1, min(workers or worker_count(), len(segments)))) as pool:
         runs = [pool.submit(one, index) for index in range(len(segments))]
@@ -266,6 +318,7 @@ class Walk:
     duty: dict = field(default_factory=lambda: {0: {}, 1: {}})    # clk high time over the period
     settle: dict = field(default_factory=lambda: {0: {}, 1: {}})  # s, last period less the one before, and
                                                                   # the earlier mixer edges' time after the write
+    after: dict = field(default_factory=lambda: {0: {}, 1: {}})   # s, measured mixer edges' time after the write
     runts: dict = field(default_factory=dict)
 
 
@@ -345,7 +398,7 @@ def measure_walk(steps, waves, vdd, guide=None):
     first = next(step for step in steps if step.code >= 0)
     if first.polarity != 0:
         raise ValueError("a walk must measure a polarity-0 code first")
-    source = last_before(mixer["t"], first.time + HOLD, "mixer")
+    source = last_before(mixer["t"], first.time + first.hold, "mixer")
     previous = [launch - dqs_rise[0] + first_after(clk_rise, source, "clk") - source]
     previous.append(previous[0] + UI)
 
@@ -383,8 +436,8 @@ def measure_walk(steps, waves, vdd, guide=None):
                 previous = [known[1], known[0]]
         # the last full period of the hold: the last mixer edges before the next write, which
         # come a period less a few ps of drift after the measured period's start
-        edges = sources(step.time + HOLD, step.polarity)
-        if min(edges) < step.time + HOLD - PERIOD - DRIFT:
+        edges = sources(step.time + step.hold, step.polarity)
+        if min(edges) < step.time + step.hold - PERIOD - DRIFT:
             raise ValueError(f"code {step.code}: no mixer edge in the last period of its hold")
         found, duty = period(edges, previous)
         walk.delays[step.polarity][step.code] = found
@@ -394,12 +447,13 @@ def measure_walk(steps, waves, vdd, guide=None):
         before, _ = period(earlier, found)
         walk.settle[step.polarity][step.code] = (found[0] - before[0], found[1] - before[1],
                                                  earlier[0] - step.time, earlier[1] - step.time)
-        if step.polarity == 0:
+        walk.after[step.polarity][step.code] = min(edges) - step.time
+        if step.polarity == 0 and step.code < CODES:
             walk.order.append(step.code)
         previous = list(found)
 
     walked = [step for step in steps if step.polarity == 0]
-    start, stop = walked[0].time, walked[-1].time + HOLD
+    start, stop = walked[0].time, walked[-1].time + walked[-1].hold
     walk.runts = {name: runts(time, waves[f"v({name})"].values, vdd, width, start, stop)
                   for name, width in CLOCKS.items()}
     return walk
@@ -439,20 +493,27 @@ def walk_figures(parts):
     """The bench's figures over the segments of one walk. Steps and range are over both edges of
     the polarity-0 walk; the delay table chains the steps from the first segment's code 0."""
     steps, first, joins = code_steps(parts)
-    if sorted(first) != list(range(CODES)) or sorted(steps) != list(range(CODES - 1)):
+    if not set(range(CODES)) <= set(first) or sorted(steps) != list(range(CODES - 1)):
         raise ValueError("the polarity-0 walk does not step through every code")
+    for part in parts:
+        for polarity in (0, 1):
+            unsettled = sorted(code for code in part.delays[polarity]
+                               if code not in part.settle[polarity] or code not in part.after[polarity])
+            if unsettled:
+                raise ValueError(f"codes {unsettled[:4]} at polarity {polarity} have no settling figures")
     step_table = np.array([steps[code] for code in range(CODES - 1)])
     table = np.vstack([first[0], first[0] + np.cumsum(step_table, axis=0)])
     taps = table[::WEIGHTS]
     duties = [value for part in parts for polarity in (0, 1) for value in part.duty[polarity].values()]
     settle = [abs(change) for part in parts for polarity in (0, 1) for found in part.settle[polarity].values()
-              for change, since in zip(found[:2], found[2:]) if since >= SETTLE_SHOWN]
+              for change in found[:2]]
+    after = [since for part in parts for polarity in (0, 1) for since in part.after[polarity].values()]
     runt_count = {}
     for part in parts:
         for name, count in part.runts.items():
             runt_count[name] = runt_count.get(name, 0) + count
     figures = {
-        "codes": len(first),
+        "codes": sum(code < CODES for code in first),
         "segments": len(parts),
         "step_max_ps": step_table.max() * 1e12,
         "step_min_ps": step_table.min() * 1e12,
@@ -467,8 +528,8 @@ def walk_figures(parts):
     }
     for name, count in runt_count.items():
         figures[f"runts_{name}"] = count
-    if settle:
-        figures["settle_max_ps"] = max(settle) * 1e12
+    figures["settle_max_ps"] = max(settle) * 1e12
+    figures["after_write_min_ns"] = min(after) * 1e9
     if joins:
         figures["join_max_ps"] = np.abs(joins).max() * 1e12
     for part in parts:
@@ -486,9 +547,11 @@ def walk_rows(parts):
         for polarity in (0, 1):
             for code, (rise, rise_b) in part.delays[polarity].items():
                 settle = part.settle[polarity].get(code)
+                after = part.after[polarity].get(code)
                 row = {"segment": index, "polarity": polarity, "code": code,
                        "clk_ps": f"{rise * 1e12:.4f}", "clk_b_ps": f"{rise_b * 1e12:.4f}",
-                       "duty_pct": f"{part.duty[polarity][code] * 100:.4f}"}
+                       "duty_pct": f"{part.duty[polarity][code] * 100:.4f}",
+                       "after_write_ps": "" if after is None else f"{after * 1e12:.1f}"}
                 for position, name in enumerate(("settle_clk_ps", "settle_clk_b_ps", "earlier_clk_ps", "earlier_clk_b_ps")):
                     row[name] = "" if settle is None else f"{settle[position] * 1e12:.4f}"
                 rows.append(row)
@@ -551,18 +614,12 @@ class StrobeTable:
     source: str          # what was simulated and what was assumed
 
 
-STROBE_CELLS = shared.bench_cells("strobe")
-
-
 # DQS comes through the channel. Driven from the captured far-end pads, the first and last segments
 # moved steps and delays by up to 1.3 ps at slow and fast (make strobe-source,
 # benches/strobe_source/results.csv), against the 0.1 ps that a step may move.
-def walk(setup, folder, workers=None):
-    """The walk of every code in its segments, made once for every bench at the corner, and the
-    file it was read from where another bench made it."""
-    def make():
-        return run_segments(setup, folder, split_walk(walk_steps()), workers)
-    return shared.run(setup, "strobe_walk", STROBE_CELLS, make)
+def walk(setup, folder, load, workers=None):
+    """The strobe bench's walk of every code, in its segments side by side."""
+    return run_segments(setup, folder, split_walk(walk_steps()), load, workers)
 
 
 def walk_table(parts):
@@ -576,7 +633,9 @@ def walk_table(parts):
 
 
 def strobe_table(delays, duty):
-    """The model's table from a measured walk: every code at polarity 0, a few at polarity 1."""
+    """The table of a walk of every code: each code at polarity 0 as measured, polarity 1 from
+    the other edge at polarity 0 plus the polarity skew interpolated between the codes measured
+    at polarity 1."""
     codes = np.arange(CODES)
     delay = np.empty((2, CODES, 2))
     table_duty = np.empty((2, CODES))
@@ -593,19 +652,83 @@ def strobe_table(delays, duty):
     return delay, table_duty
 
 
-def characterise(setup, folder, workers=None):
-    """Strobe path delay of both clock edges at every code and polarity, and the clk duty.
+# SHORT TABLE
+def short_table(delays, duty):
+    """Every code at both polarities from the 22 taps and two weight profiles.
 
-    DQS arrives through the channel from a driver-like source, and the strobe runs through the
-    walk. Polarity 1 is the other edge at polarity 0 plus the polarity skew interpolated between
-    the codes where the walk measured it.
+    A code of an even interval takes the profile of PROFILE_INTERVALS' even interval, and one of
+    an odd interval the odd one's, as its fraction of the way between its two taps. The clock
+    edges swap at polarity 1, so there each edge takes the other edge's profile. Duty is linear
+    in the weight between taps.
     """
-    parts, kept = walk(setup, Path(folder) / "walk", workers)
-    delays, duty = walk_table(parts)
-    delay, table_duty = strobe_table(delays, duty)
-    source = ("transistors, strobe running, DQS through the channel from a driver-like source: both edges and the "
-              f"duty measured at all {CODES} codes at polarity 0 and at {len(delays[1])} codes at polarity 1 in the "
-              "strobe bench's walk, polarity 1 from the other edge at polarity 0 plus the measured skew")
-    if kept:
-        source += f" (walk made by another bench, read from {kept.name})"
+    needed = {0: table_codes(), 1: TAP_CODES}
+    for polarity, codes in needed.items():
+        missing = [code for code in codes if code not in delays[polarity] or code not in duty[polarity]]
+        if missing:
+            raise ValueError(f"the short table needs codes {missing[:4]} at polarity {polarity}")
+    taps = np.array([[delays[polarity][code] for code in TAP_CODES] for polarity in (0, 1)], dtype=float)
+    tap_duty = np.array([[duty[polarity][code] for code in TAP_CODES] for polarity in (0, 1)], dtype=float)
+    profiles = np.empty((2, WEIGHTS, 2))
+    for interval in PROFILE_INTERVALS:
+        span = taps[0, interval + 1] - taps[0, interval]
+        if np.any(span <= 0):
+            raise ValueError(f"tap {interval + 1} is not later than tap {interval} at polarity 0")
+        measured = np.array([delays[0][interval * WEIGHTS + weight] for weight in range(WEIGHTS)], dtype=float)
+        profiles[interval % 2] = (measured - taps[0, interval]) / span
+
+    interval, weight = np.divmod(np.arange(CODES), WEIGHTS)
+    delay = np.empty((2, CODES, 2))
+    table_duty = np.empty((2, CODES))
+    for polarity in (0, 1):
+        fraction = profiles[interval % 2, weight]
+        if polarity == 1:
+            fraction = fraction[:, ::-1]
+        low, high = taps[polarity, interval], taps[polarity, interval + 1]
+        delay[polarity] = low + fraction * (high - low)
+        low, high = tap_duty[polarity, interval], tap_duty[polarity, interval + 1]
+        table_duty[polarity] = low + weight / WEIGHTS * (high - low)
+    return delay, table_duty
+
+
+def table_error(delays, duty):
+    """Largest difference of the short table from the walk's own table, over every code, both
+    edges and both polarities, and where it lies."""
+    walk_delay, walk_duty = strobe_table(delays, duty)
+    short_delay, short_duty = short_table(delays, duty)
+    difference = np.abs(short_delay - walk_delay)
+    polarity, code, edge = np.unravel_index(np.argmax(difference), difference.shape)
+    return {
+        "short_table_error_ps": difference.max() * 1e12,
+        "short_table_error_polarity": int(polarity),
+        "short_table_error_code": int(code),
+        "short_table_error_edge": int(edge),
+        "short_table_error_p0_ps": difference[0].max() * 1e12,
+        "short_table_duty_error_pct": np.abs(short_duty - walk_duty).max() * 100,
+    }
+
+
+@dataclass
+class StrobeTable:
+    delay: np.ndarray    # s, [polarity, code, edge]: DQS pad crossing to the clk (0) or clk_b (1) rise at the slicers
+    duty: np.ndarray     # [polarity, code]: clk high time over its period at the slicers
+    source: str          # what was simulated and what was assumed
+
+
+def characterise(setup, folder, load, workers=None):
+    """The short strobe table: both clock edges and the clk duty at every code and polarity.
+
+    DQS arrives through the channel from a driver-like source, and the strobe runs through a walk
+    of the taps at both polarities and every weight of the profile intervals.
+    """
+    parts = run_segments(setup, Path(folder) / "walk", split_walk(table_steps(), TABLE_SEGMENTS), load, workers)
+    delays = {polarity: first_measured(parts, "delays", polarity) for polarity in (0, 1)}
+    duty = {polarity: first_measured(parts, "duty", polarity) for polarity in (0, 1)}
+    delay, table_duty = short_table(delays, duty)
+    even, odd = sorted(PROFILE_INTERVALS, key=lambda interval: interval % 2)
+    source = ("transistors, strobe running, DQS through the channel from a driver-like source, the other slicer "
+              f"pairs as {load[0]:.2f} and {load[1]:.2f} fF of clock charge each from the drawn pair's extraction: "
+              f"both edges and the duty measured at the {TAPS} taps at both polarities and at every weight of "
+              f"intervals {even} and {odd} at polarity 0, each on the last full period of a {HOLD * 1e9:.3f} ns "
+              "hold; every other code from its two taps and the weight profile of the measured interval of its "
+              "kind, even or odd, the clock edges' profiles swapped at polarity 1, the duty linear in the weight")
     return StrobeTable(delay, table_duty, source)

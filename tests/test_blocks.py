@@ -54,7 +54,8 @@ def found(**changes):
                     tap_voltage=list(1.78 - 0.004 * np.arange(128)), termination_ohm=50.0, pad_cap=250e-15,
                     driver_fall=120e-12, driver_rise=110e-12, pulse=list(pulse), pulse_code=45,
                     crosstalk=list(np.zeros(16 * 64)), slicer_offset=(2e-3, -1e-3), aperture=(30e-12, 40e-12),
-                    kickback=(4e-3, 3e-3), strobe_table=table)
+                    kickback=(4e-3, 3e-3), strobe_table=table, aperture_centre=(28e-12, 26e-12),
+                    clock_load=(28.0, 27.5))
     settings.update(changes)
     return blocks.Blocks(**settings)
 
@@ -95,8 +96,8 @@ def _fake_blocks(monkeypatch, events):
     import threading
     import time as clock
 
-    def fake_table(setup, folder, workers=None):
-        events.append(("table start", workers, threading.current_thread().name))
+    def fake_table(setup, folder, load, workers=None):
+        events.append(("table start", workers, threading.current_thread().name, load))
         clock.sleep(0.3)
         events.append(("table end",))
         return TABLE
@@ -108,12 +109,13 @@ def _fake_blocks(monkeypatch, events):
         return run
 
     monkeypatch.setattr(strobe, "characterise", fake_table)
+    monkeypatch.setattr(strobe, "clock_charge", block("charge", (28.0, 27.5)))
     monkeypatch.setattr(blocks, "calibrate", block("calibrate", {"code": 2}))
     monkeypatch.setattr(blocks, "driver_currents", block("driver", [0.0, 1e-3, 2e-3]))
     monkeypatch.setattr(blocks, "replica_currents", block("replica", [0.0]))
     monkeypatch.setattr(blocks, "reference_levels", block("reference", (np.zeros(3), 50.0, 1.5, 2.5e-13)))
     monkeypatch.setattr(blocks, "slicer_offsets", block("offsets", np.zeros(2)))
-    monkeypatch.setattr(blocks, "slicer_apertures", block("apertures", 5e-11))
+    monkeypatch.setattr(blocks, "slicer_apertures", block("apertures", ((5e-11, 4e-11), (28e-12, 26e-12))))
     monkeypatch.setattr(blocks, "vref_kickback", block("kickback", 4e-3))
     monkeypatch.setattr(blocks, "crosstalk_response", block("crosstalk", np.zeros(4)))
     monkeypatch.setattr(blocks, "pulse_response", block("pulse", (np.zeros(4), 1e-10, 1e-10)))
@@ -125,8 +127,11 @@ def test_strobe_table_runs_beside_the_other_blocks(monkeypatch, tmp_path):
     monkeypatch.setenv("MURVA_WORKERS", "6")
     found = blocks.characterise({"name": "tt", "vdd": 1.8, "vddq": 1.8}, tmp_path)
     assert found.strobe_table is TABLE and found.drive_code == 2
+    assert found.clock_load == (28.0, 27.5) and found.aperture_centre == (28e-12, 26e-12)
     names = [event[0] for event in events]
-    assert events[0][:2] == ("table start", 6)
+    # the walk needs the slicer pairs' clock charge, and the rest need nothing
+    assert names[0] == "charge"
+    assert events[1][:2] == ("table start", 6) and events[1][3] == (28.0, 27.5)
     assert names.index("pulse") < names.index("table end")
 
 
@@ -140,3 +145,22 @@ def test_one_worker_runs_the_strobe_table_after_the_other_blocks(monkeypatch, tm
     assert names.index("pulse") < names.index("table start")
     assert events[names.index("table start")][1] == 1
 
+
+
+def test_params_carry_the_aperture_centres_and_the_stated_table_error():
+    params = blocks.to_params(found(corner="slow"))
+    assert params.aperture_centre == pytest.approx([28e-12, 26e-12])
+    assert params.strobe_table_error == blocks.STROBE_TABLE_ERROR["slow"]
+    assert "stated" in params.source["strobe_table_error"]
+    crossed = blocks.to_params(found(corner="ss_cold"))
+    assert crossed.strobe_table_error == max(blocks.STROBE_TABLE_ERROR.values())
+    assert "none measured at ss_cold" in crossed.source["strobe_table_error"]
+
+
+def test_apertures_give_width_and_centre_from_the_two_flips(monkeypatch):
+    # rise: 90% point 30 ps and 10% point -2 ps after the clock, so 40 ps wide centred at 14 ps
+    flips = {blocks.APERTURE_BIAS: [30e-12, 45e-12], -blocks.APERTURE_BIAS: [-2e-12, 5e-12]}
+    monkeypatch.setattr(blocks, "aperture_run", lambda setup, folder, bias: flips[bias])
+    widths, centres = blocks.slicer_apertures({}, None)
+    assert widths == pytest.approx((40e-12, 50e-12))
+    assert centres == pytest.approx((14e-12, 25e-12))

@@ -21,7 +21,7 @@ def rectangular(levels, start_ui=2, length_ui=16):
 
 
 def params(pulse_levels=(40.0,), crosstalk_levels=(), noise=2e-3, jitter=10e-12, kickback=0.0, aperture=0.0,
-           offsets=None, skew=None, delays=None):
+           offsets=None, skew=None, delays=None, table_error=0.0):
     vddq = 1.8
     if delays is None:
         delays = np.linspace(0, UI, CODES, endpoint=False)
@@ -34,7 +34,8 @@ def params(pulse_levels=(40.0,), crosstalk_levels=(), noise=2e-3, jitter=10e-12,
         crosstalk=rectangular(crosstalk_levels) if crosstalk_levels else np.zeros(16 * SAMPLES),
         tap_voltage=vddq - 0.02 - 0.004 * np.arange(128),
         slicer_offset=np.zeros((8, 2)) if offsets is None else offsets,
-        aperture=aperture, strobe_delay=delay, strobe_duty=np.full((2, CODES), 0.5),
+        aperture=aperture, aperture_centre=np.array([28e-12, 26e-12]), strobe_delay=delay,
+        strobe_duty=np.full((2, CODES), 0.5), strobe_table_error=table_error,
         dq_skew=np.zeros(8) if skew is None else skew, kickback=kickback, noise_rms=noise, jitter_rms=jitter)
 
 
@@ -172,6 +173,8 @@ def test_params_with_a_missing_field_fail(tmp_path):
     ("pulse_step", UI / 64.5),
     ("aperture", float("nan")),
     ("tap_voltage", ["a"] * 128),
+    ("aperture_centre", [28e-12]),
+    ("strobe_table_error", -1e-12),
 ])
 def test_garbled_params_fail(name, value):
     settings = params()
@@ -186,6 +189,8 @@ def test_stated_corners_load(corner):
     settings = model.stated(corner)
     assert settings.corner == corner
     assert "run" in settings.source
+    assert len(settings.source["commit"]) >= 7
+    assert "22 taps at both polarities" in settings.source["strobe"]
     with pytest.raises(ValueError):
         model.stated("typical")
 
@@ -202,3 +207,10 @@ def test_a_failing_point_has_no_margin():
     link = model.Link(params(), 10)
     assert link.margin_at(UI / 2, 0.40) == (0.0, 0.0)
     assert link.margin_at(0.02 * UI, 0.16) == (0.0, 0.0)
+
+
+def test_timing_budget_carries_the_strobe_table_error():
+    plain = model.Link(params(), 10).timing_budget(3, 0).terms
+    carried = model.Link(params(table_error=4e-12), 10).timing_budget(3, 0).terms
+    assert plain["strobe_table"] == 0.0 and carried["strobe_table"] == pytest.approx(4e-12)
+    assert plain["left"] - carried["left"] == pytest.approx(4e-12)

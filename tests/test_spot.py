@@ -235,7 +235,7 @@ def decks(codes):
     stimulus = lane.Stimulus(words=2)
     serial = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
     aggressor = prbs.prbs15(64, seed=stimulus.aggressor_seed)
-    return lane.lane_deck(codes, stimulus, serial, aggressor, 1.8, "tt")
+    return lane.lane_deck(codes, stimulus, serial, aggressor, 1.8, (28.0, 27.5))
 
 
 def test_deck_at_the_trained_point_is_the_lane_deck():

@@ -30,8 +30,9 @@ def test_last_code_reaches_the_last_tap_pair():
 # CODE WALK
 def test_walk_moves_a_selector_only_while_it_carries_no_weight():
     steps = strobe.walk_steps(polarity_codes=())
-    assert [step.code for step in steps if step.code >= 0] == list(range(strobe.CODES))
+    assert [step.code for step in steps if step.code >= 0] == list(range(strobe.CODES)) + [strobe.END]
     assert sum(step.code < 0 for step in steps) == strobe.INTERVALS - 1
+    assert steps[-1].controls == strobe.tap_controls(strobe.TAPS - 1)
     full = (1 << strobe.WEIGHTS) - 1
     for before, after in zip(steps, steps[1:]):
         changed = [name for name in ("sel_even", "sel_odd", "wb") if before.controls[name] != after.controls[name]]
@@ -40,7 +41,15 @@ def test_walk_moves_a_selector_only_while_it_carries_no_weight():
             assert after.controls["wb"] == full        # every slice on the odd tap
         if changed == ["sel_odd"]:
             assert after.controls["wb"] == 0           # every slice on the even tap
-    assert all(b.time - a.time == pytest.approx(strobe.HOLD) for a, b in zip(steps, steps[1:]))
+    for before, after in zip(steps, steps[1:]):
+        hold = strobe.WEIGHT_HOLD if before.code < 0 else strobe.HOLD
+        assert before.hold == hold and after.time - before.time == pytest.approx(hold)
+
+
+def test_scaled_walk_doubles_every_hold():
+    steps = strobe.walk_steps(range(40), (0, 16), scale=2.0)
+    assert [step.hold for step in steps] == [2 * step.hold for step in strobe.walk_steps(range(40), (0, 16))]
+    assert all(b.time - a.time == pytest.approx(a.hold) for a, b in zip(steps, steps[1:]))
 
 
 def test_walk_ends_with_polarity_one():
@@ -52,12 +61,31 @@ def test_walk_ends_with_polarity_one():
 
 
 def test_jump_is_held_a_step_before_it_is_measured():
-    steps = strobe.walk_steps((0, 16, 17, 48), ())
-    assert [(step.code, step.controls) for step in steps] == [
-        (0, strobe.strobe_controls(0)),
-        (-1, strobe.strobe_controls(16)), (16, strobe.strobe_controls(16)),
-        (17, strobe.strobe_controls(17)),
-        (-1, strobe.strobe_controls(48)), (48, strobe.strobe_controls(48))]
+    steps = strobe.walk_steps((0, 17, 48), ())
+    assert [(step.code, step.controls, step.hold) for step in steps] == [
+        (0, strobe.strobe_controls(0), strobe.HOLD),
+        (-1, strobe.strobe_controls(17), strobe.HOLD), (17, strobe.strobe_controls(17), strobe.HOLD),
+        (-1, strobe.strobe_controls(48), strobe.HOLD), (48, strobe.strobe_controls(48), strobe.HOLD)]
+
+
+@pytest.mark.parametrize("interval", [6, 7, strobe.INTERVALS - 1])
+def test_move_to_the_next_tap_puts_the_weight_there_first(interval):
+    low = interval * strobe.WEIGHTS
+    high = strobe.END if interval == strobe.INTERVALS - 1 else low + strobe.WEIGHTS
+    steps = strobe.walk_steps((low, high), ())
+    full = (1 << strobe.WEIGHTS) - 1
+    if high == strobe.END:
+        # the last tap takes only the weight, with both selectors where they were
+        assert [step.code for step in steps] == [low, high]
+        assert steps[1].controls == {**steps[0].controls, "wb": full}
+        return
+    assert [step.code for step in steps] == [low, -1, high]
+    assert steps[1].hold == strobe.WEIGHT_HOLD
+    assert steps[1].controls == {**strobe.strobe_controls(low), "wb": strobe.strobe_controls(high)["wb"]}
+    moved = [name for name in ("sel_even", "sel_odd") if steps[1].controls[name] != steps[2].controls[name]]
+    assert len(moved) == 1
+    # the selector that moves carries no weight while it moves
+    assert steps[1].controls["wb"] == (full if moved == ["sel_even"] else 0)
 
 
 def test_control_lines_change_only_at_writes():
@@ -80,7 +108,7 @@ def test_segments_overlap_by_one_measured_code():
     assert sum(len(segment) for segment in segments) == len(steps) + 5
     for segment in segments:
         assert segment[0].time == pytest.approx(strobe.WALK_START)
-        assert all(b.time - a.time == pytest.approx(strobe.HOLD) for a, b in zip(segment, segment[1:]))
+        assert all(b.time - a.time == pytest.approx(a.hold) for a, b in zip(segment, segment[1:]))
     lengths = [len(segment) for segment in segments]
     assert max(lengths) - min(lengths) <= 2
 
@@ -93,7 +121,8 @@ def test_segments_keep_every_write_of_the_walk():
            [(step.controls, step.polarity, step.code) for step in steps]
     # the polarity write and every polarity-1 code stay in the last segment
     assert all(step.polarity == 0 for segment in segments[:-1] for step in segment)
-    assert sum(step.polarity == 1 for step in segments[-1]) == 2 * len(strobe.POLARITY_CODES)
+    # each tap is two writes but the first, held a step, and the last, which moves only the weight
+    assert sum(step.polarity == 1 for step in segments[-1]) == 2 * len(strobe.POLARITY_CODES) - 1
 
 
 def test_a_boundary_and_its_two_writes_stay_in_one_segment():
@@ -111,9 +140,34 @@ def test_walk_cannot_be_split_finer_than_its_codes():
         strobe.split_walk(steps, 3)
 
 
-def test_hold_leaves_a_full_period_from_one_ns_after_the_write():
-    assert strobe.HOLD == pytest.approx(2.25e-9)
-    assert strobe.HOLD - PERIOD == pytest.approx(1.0e-9)
+def test_hold_leaves_a_full_period_from_2_1_ns_after_the_write():
+    assert strobe.HOLD == pytest.approx(3.375e-9)
+    assert strobe.HOLD - PERIOD >= 2.1e-9
+
+
+def test_short_walk_measures_every_tap_at_both_polarities_and_the_profile_weights():
+    steps = strobe.table_steps()
+    measured = {polarity: [step.code for step in steps if step.code >= 0 and step.polarity == polarity]
+                for polarity in (0, 1)}
+    assert measured[1] == list(strobe.TAP_CODES)
+    first = strobe.PROFILE_INTERVALS[0] * strobe.WEIGHTS
+    assert set(range(first, first + 2 * strobe.WEIGHTS + 1)) <= set(measured[0])
+    assert set(strobe.TAP_CODES) <= set(measured[0])
+    assert len(measured[0]) == len(strobe.TAP_CODES) + 2 * strobe.WEIGHTS - 2
+    assert sorted({interval % 2 for interval in strobe.PROFILE_INTERVALS}) == [0, 1]
+    # a selector moves only while it carries no weight, but at the jump to polarity 1
+    full = (1 << strobe.WEIGHTS) - 1
+    for before, after in zip(steps, steps[1:]):
+        if before.polarity != after.polarity or before.controls == after.controls:
+            continue
+        changed = [name for name in ("sel_even", "sel_odd", "wb") if before.controls[name] != after.controls[name]]
+        if after.polarity == 1 and after.code < 0 and before.code < 0:
+            continue
+        assert len(changed) == 1
+        if changed == ["sel_even"]:
+            assert after.controls["wb"] == full
+        if changed == ["sel_odd"]:
+            assert after.controls["wb"] == 0
 
 
 # MEASUREMENT
@@ -177,17 +231,17 @@ def _synthetic_walk(steps, mixer_delay, settling=3e-12, settled_after=800e-12, h
     """Waves of a walk whose mixer edges come mixer_delay(code) after each DQS edge, early by
     settling when less than settled_after from the last write. At polarity 1 the tree builds
     clk from the DQS_C half, as the polarity bit does."""
-    stop = steps[-1].time + strobe.HOLD + PERIOD
+    stop = steps[-1].time + steps[-1].hold + PERIOD
     time = np.arange(0.0, stop, 1e-12)
     dqs = strobe.FIRST_EDGE + PERIOD * np.arange(int(stop / PERIOD) + 1)
     writes = np.array([step.time for step in steps])
 
     def code_of(index):
-        # a write that is not measured holds the code whose lines it sets, or else the one before
+        # a write that is not measured holds the code whose lines it sets, or else the one measured before
         for other in list(steps[index:]) + list(reversed(steps[:index])):
             if other.code >= 0 and other.controls == steps[index].controls:
                 return other.code
-        return max(other.code for other in steps[:index])
+        return next(other.code for other in reversed(steps[:index]) if other.code >= 0)
 
     def in_force(when):
         index = max(np.searchsorted(writes, when, side="right") - 1, 0)
@@ -256,17 +310,17 @@ def test_measure_refuses_a_walk_that_starts_at_polarity_one():
 
 
 def test_settle_shows_an_early_period_that_the_delay_does_not():
-    # edges less than 800 ps after a write read 3 ps early; an edge in the first 100 ps still
-    # carries the code before
+    # edges less than 1.5 ns after a write read 3 ps early; the measured period starts 2.1 ns
+    # or more after it
     steps = strobe.walk_steps(range(12), ())
-    walk = strobe.measure_walk(steps, _synthetic_walk(steps, _delay), 1.8)
+    walk = strobe.measure_walk(steps, _synthetic_walk(steps, _delay, settled_after=1.5e-9), 1.8)
     assert walk.delays[0][5][0] == pytest.approx(_delay(5) + 100e-12, abs=0.05e-12)
     early = 0
     for code, found in walk.settle[0].items():
+        assert walk.after[0][code] >= 2.1e-9
         for change, since in zip(found[:2], found[2:]):
-            if since > 150e-12:
-                assert change == pytest.approx(3e-12 if since < 800e-12 else 0.0, abs=0.05e-12)
-                early += since < 800e-12
+            assert change == pytest.approx(3e-12 if since < 1.5e-9 else 0.0, abs=0.05e-12)
+            early += since < 1.5e-9
     assert early
 
 
@@ -304,7 +358,7 @@ def test_whole_walk_in_segments_gives_the_figures_of_its_delay_table():
 
     parts, guide = [], {}
     for segment in strobe.split_walk(strobe.walk_steps()):
-        part = strobe.measure_walk(segment, _synthetic_walk(segment, bowed), 1.8, guide)
+        part = strobe.measure_walk(segment, _synthetic_walk(segment, bowed, settled_after=1.5e-9), 1.8, guide)
         for code, found in part.delays[0].items():
             guide.setdefault(code, found)
         parts.append(part)
@@ -321,6 +375,11 @@ def test_whole_walk_in_segments_gives_the_figures_of_its_delay_table():
     assert figures["join_max_ps"] == pytest.approx(0.0, abs=0.01)
     assert figures["polarity_skew_max_ps"] == pytest.approx(0.0, abs=0.01)
     assert figures["settle_max_ps"] == pytest.approx(3.0, abs=0.01)
+    assert 2.1 <= figures["after_write_min_ns"] < 2.2
+    assert figures["codes"] == strobe.CODES
+    error = strobe.table_error(*strobe.walk_table(parts))
+    # the bow differs from interval to interval, which the two profiles cannot follow
+    assert 0.1 < error["short_table_error_ps"] < 5
 
 
 def _walk(rise=1.0e-9, step=5e-12, polarity_codes=(0, strobe.CODES - 1)):
@@ -347,6 +406,9 @@ def _parts(delays, duty, joins=(100, 250), runts=None):
         if index == len(bounds) - 2:
             part.delays[1] = dict(delays[1])
             part.duty[1] = dict(duty[1])
+        for polarity in (0, 1):
+            part.settle[polarity] = {code: (0.0, 0.0, 0.9e-9, 0.9e-9) for code in part.delays[polarity]}
+            part.after[polarity] = {code: 2.2e-9 for code in part.delays[polarity]}
         part.runts = dict(runts or {"clk": 0, "s2": 0})
         parts.append(part)
     return parts
@@ -370,8 +432,8 @@ def test_figures_of_a_linear_walk_in_segments():
     rows = strobe.walk_rows(parts)
     assert len(rows) == strobe.CODES + 2 + 2
     assert rows[0] == {"segment": 0, "polarity": 0, "code": 0, "clk_ps": "1000.0000", "clk_b_ps": "1625.0000",
-                       "duty_pct": "52.0000", "settle_clk_ps": "", "settle_clk_b_ps": "", "earlier_clk_ps": "",
-                       "earlier_clk_b_ps": ""}
+                       "duty_pct": "52.0000", "after_write_ps": "2200.0", "settle_clk_ps": "0.0000",
+                       "settle_clk_b_ps": "0.0000", "earlier_clk_ps": "900.0000", "earlier_clk_b_ps": "900.0000"}
 
 
 def test_steps_stay_inside_their_segment():
@@ -427,12 +489,23 @@ def test_settle_takes_the_largest_change_of_either_edge(order):
     assert strobe.walk_figures(parts)["settle_max_ps"] == pytest.approx(1.5)
 
 
-def test_settle_leaves_out_an_edge_taken_soon_after_its_write():
+def test_settle_covers_every_code_however_soon_after_its_write():
     delays, duty = _walk()
     parts = _parts(delays, duty)
     parts[0].settle[0][10] = (6e-12, 0.3e-12, 300e-12, 925e-12)
     parts[1].settle[0][150] = (0.2e-12, 5e-12, 710e-12, 100e-12)
-    assert strobe.walk_figures(parts)["settle_max_ps"] == pytest.approx(0.3)
+    parts[1].after[0][150] = 2.15e-9
+    figures = strobe.walk_figures(parts)
+    assert figures["settle_max_ps"] == pytest.approx(6.0)
+    assert figures["after_write_min_ns"] == pytest.approx(2.15)
+
+
+def test_figures_refuse_a_code_without_its_settling_figures():
+    delays, duty = _walk()
+    parts = _parts(delays, duty)
+    del parts[2].settle[1][0]
+    with pytest.raises(ValueError):
+        strobe.walk_figures(parts)
 
 
 def test_figures_refuse_a_walk_with_a_code_missing():
@@ -500,58 +573,137 @@ def test_table_refuses_a_walk_with_a_code_missing():
         strobe.walk_table(parts)
 
 
-def test_characterise_reads_the_walk_that_another_bench_made(monkeypatch, tmp_path):
-    delays, duty = _walk()
+# SHORT TABLE
+def _profiled(code, edge=0, polarity=0, bend=0.0):
+    """A walk's delay: taps 112 and 79 ps apart by turns, an even interval's weights bent by a
+    parabola of bend ps at its middle and an odd interval's linear, the edges' bends different,
+    and polarity 1 the other edge plus a fixed skew."""
+    if polarity == 1:
+        return _profiled(code, 1 - edge, 0, bend) + (3e-12 if edge == 0 else -2e-12)
+    interval, weight = divmod(code, strobe.WEIGHTS)
+    taps = np.concatenate([[0.0], np.cumsum([112e-12 if tap % 2 == 0 else 79e-12 for tap in range(strobe.TAPS)])])
+    low, high = taps[interval], taps[interval + 1]
+    fraction = weight / strobe.WEIGHTS
+    curve = (1 if edge == 0 else 0.5) * bend * 4 * fraction * (1 - fraction) if interval % 2 == 0 else 0.0
+    return 1.0e-9 + edge * UI + low + fraction * (high - low) + curve
+
+
+def _profiled_walk(bend=6e-12, polarity_codes=strobe.TAP_CODES):
+    codes = list(range(strobe.CODES)) + [strobe.END]
+    delays = {0: {code: (_profiled(code, 0, 0, bend), _profiled(code, 1, 0, bend)) for code in codes},
+              1: {code: (_profiled(code, 0, 1, bend), _profiled(code, 1, 1, bend)) for code in polarity_codes}}
+    duty = {0: {code: 0.5 + 0.0001 * (code // strobe.WEIGHTS) for code in codes},
+            1: {code: 0.49 for code in polarity_codes}}
+    return delays, duty
+
+
+def test_short_table_follows_each_kind_of_interval_exactly():
+    delays, duty = _profiled_walk()
+    delay, table_duty = strobe.short_table(delays, duty)
+    for code in (5, 37, 200, 335):
+        for edge in (0, 1):
+            assert delay[0, code, edge] == pytest.approx(_profiled(code, edge, 0, 6e-12), abs=1e-16)
+            assert delay[1, code, edge] == pytest.approx(_profiled(code, edge, 1, 6e-12), abs=1e-16)
+    assert table_duty[0, 40] == pytest.approx(0.5002 + 0.5 * 0.0001)
+    assert table_duty[1, 40] == pytest.approx(0.49)
+    error = strobe.table_error(delays, duty)
+    assert error["short_table_error_ps"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_short_table_swaps_the_edges_profiles_at_polarity_one():
+    # clk_b bends half as much as clk, so a profile left unswapped at polarity 1 would miss by
+    # half the bend at the middle of every even interval
+    delays, duty = _profiled_walk(bend=8e-12)
+    delay, _ = strobe.short_table(delays, duty)
+    middle = 4 * strobe.WEIGHTS + strobe.WEIGHTS // 2
+    assert delay[1, middle, 0] - delay[1, 4 * strobe.WEIGHTS, 0] == pytest.approx(
+        _profiled(middle, 1, 0, 8e-12) - _profiled(4 * strobe.WEIGHTS, 1, 0, 8e-12), abs=1e-16)
+    assert delay[1, middle, 0] != pytest.approx(_profiled(middle, 0, 0, 8e-12) + 3e-12 - UI, abs=1e-13)
+
+
+@pytest.mark.parametrize("first, second", [(3e-12, -1.2e-12), (-1.2e-12, 3e-12)])
+def test_table_error_takes_the_larger_miss_in_either_order(first, second):
+    delays, duty = _profiled_walk()
+    # one even interval off its kind's profile at one weight, at clk and at clk_b
+    delays[0][4 * strobe.WEIGHTS + 5] = (delays[0][4 * strobe.WEIGHTS + 5][0] + first, delays[0][4 * strobe.WEIGHTS + 5][1])
+    delays[0][6 * strobe.WEIGHTS + 9] = (delays[0][6 * strobe.WEIGHTS + 9][0],
+                                         delays[0][6 * strobe.WEIGHTS + 9][1] + second)
+    error = strobe.table_error(delays, duty)
+    assert error["short_table_error_ps"] == pytest.approx(3.0, abs=1e-6)
+    code = 4 * strobe.WEIGHTS + 5 if abs(first) > abs(second) else 6 * strobe.WEIGHTS + 9
+    assert error["short_table_error_code"] == code
+    assert error["short_table_error_edge"] == (0 if code == 4 * strobe.WEIGHTS + 5 else 1)
+
+
+def test_short_table_refuses_a_missing_tap_or_a_backward_one():
+    delays, duty = _profiled_walk()
+    del delays[1][strobe.END]
+    with pytest.raises(ValueError):
+        strobe.short_table(delays, duty)
+    delays, duty = _profiled_walk()
+    tap = strobe.PROFILE_INTERVALS[1] * strobe.WEIGHTS
+    delays[0][tap + strobe.WEIGHTS] = delays[0][tap]
+    with pytest.raises(ValueError):
+        strobe.short_table(delays, duty)
+
+
+def test_characterise_makes_its_own_short_walk(monkeypatch, tmp_path):
+    delays, duty = _profiled_walk()
     calls = []
 
-    def segments(setup, folder, steps, workers=None):
-        calls.append(str(folder))
-        return _parts(delays, duty)
+    def segments(setup, folder, parts, load, workers=None):
+        calls.append((str(folder), len(parts), load))
+        codes = {step.code for part in parts for step in part if step.code >= 0}
+        part = strobe.Walk()
+        for polarity in (0, 1):
+            part.delays[polarity] = {code: found for code, found in delays[polarity].items() if code in codes}
+            part.duty[polarity] = {code: value for code, value in duty[polarity].items() if code in codes}
+        return [part]
 
     monkeypatch.setattr(strobe, "run_segments", segments)
-    monkeypatch.setenv("MURVA_SHARED_BLOCKS", str(tmp_path / "shared"))
-    setup = _shared_setup(tmp_path)
-    parts, kept = strobe.walk(setup, tmp_path / "strobe")
-    table = strobe.characterise(setup, tmp_path / "lane")
-    assert kept is None and calls == [str(tmp_path / "strobe")]
-    assert "another bench" in table.source
-    assert table.delay[0, 7, 1] == pytest.approx(delays[0][7][1])
-
-
-def _shared_setup(tmp_path):
-    cells = "".join(f".subckt {cell} a b\nR1 a b 1k\n.ends {cell}\n" for cell in strobe.STROBE_CELLS)
-    (tmp_path / "cells.spice").write_text(cells)
-    (tmp_path / "header.spice").write_text(".temp 25\n")
-    return {"name": "tt", "vdd": 1.8, "vddq": 1.8, "temp": 25.0, "header": str(tmp_path / "header.spice"),
-            "netlist": str(tmp_path / "cells.spice")}
+    table = strobe.characterise({"name": "tt", "vdd": 1.8}, tmp_path / "blocks", (28.1, 27.9))
+    assert calls == [(str(tmp_path / "blocks" / "walk"), strobe.TABLE_SEGMENTS, (28.1, 27.9))]
+    assert table.delay[0, 200, 1] == pytest.approx(_profiled(200, 1, 0, 6e-12), abs=1e-16)
+    assert "22 taps at both polarities" in table.source and "28.10" in table.source
 
 
 # LOADS AND DECK
-def test_slicer_loads_scale_with_the_pairs_and_follow_the_corner():
-    tt = strobe.slicer_loads("clk", "clk_b", "tt", 8)
-    slow = strobe.slicer_loads("clk", "clk_b", "slow", 8)
-    assert tt[0] == f"cload_pairs_clk clk 0 {8 * strobe.SLICER_CLOCK_LOAD['tt'][0]:.2f}f"
-    assert tt[1].startswith("cload_pairs_clk_b clk_b 0 ")
-    assert float(tt[1].split()[-1][:-1]) == pytest.approx(8 * strobe.SLICER_CLOCK_LOAD["tt"][1], abs=0.01)
-    assert tt != slow
-    for clk, clk_b in strobe.SLICER_CLOCK_LOAD.values():
-        assert 20 < clk < 40 and 20 < clk_b < 40
+def test_slicer_loads_scale_with_the_pairs():
+    lines = strobe.slicer_loads("clk", "clk_b", (28.26, 27.85), 8)
+    assert lines == ["cload_pairs_clk clk 0 226.08f", "cload_pairs_clk_b clk_b 0 222.80f"]
+    assert strobe.slicer_loads("clk", "clk_b", (27.85, 28.26))[0] == "cload_pairs_clk clk 0 194.95f"
 
 
-def test_slicer_loads_refuse_an_unmeasured_corner():
+@pytest.mark.parametrize("load", [(), (28.0,), (28.0, float("nan")), (28.0, -1.0), (28.0, 5e4)])
+def test_slicer_loads_refuse_a_missing_or_garbled_charge(load):
     with pytest.raises(ValueError):
-        strobe.slicer_loads("clk", "clk_b", "ss_cold")
+        strobe.slicer_loads("clk", "clk_b", load)
+
+
+def test_clock_charge_is_read_from_the_slicer_deck(monkeypatch, tmp_path):
+    runs = []
+
+    def run_deck(title, text, folder, name, setup, levels=(), priority=None):
+        runs.append((name, "meas tran rising integ" in text, "include ../build/netlist" in text))
+        return "decision_ps = 435.86\nclk_load_ff = 27.6116\nclk_b_load_ff = 27.2413\n"
+
+    monkeypatch.setattr(strobe.ngspice, "run_deck", run_deck)
+    assert strobe.clock_charge({}, tmp_path) == (pytest.approx(27.6116), pytest.approx(27.2413))
+    assert runs == [("clock_charge", True, False)]
+    monkeypatch.setattr(strobe.ngspice, "run_deck", lambda *args, **kwargs: "clk_load_ff = 27.6\n")
+    with pytest.raises(strobe.ngspice.SimulationError):
+        strobe.clock_charge({}, tmp_path)
 
 
 def test_walk_deck_takes_the_solver():
     steps = strobe.walk_steps(range(2), ())
-    body, control = strobe.walk_deck(steps, 1.8, "tt", "klu")
+    body, control = strobe.walk_deck(steps, 1.8, (28.0, 27.5), "klu")
     assert body.splitlines()[0] == ".options klu"
-    body, _ = strobe.walk_deck(steps, 1.8, "tt", "sparse")
+    body, _ = strobe.walk_deck(steps, 1.8, (28.0, 27.5), "sparse")
     assert "klu" not in body
     assert "tran 1p" in control and " 10p" in control
     with pytest.raises(ValueError):
-        strobe.walk_deck(steps, 1.8, "tt", "gmres")
+        strobe.walk_deck(steps, 1.8, (28.0, 27.5), "gmres")
 
 
 # SOLVER COMPARISON
@@ -658,7 +810,7 @@ def test_solver_table_passes_only_when_every_segment_matches(tmp_path):
 
 def test_walk_releases_the_dividers_through_flops_on_clk():
     steps = strobe.walk_steps(range(2), ())
-    body, _ = strobe.walk_deck(steps, 1.8, "tt")
+    body, _ = strobe.walk_deck(steps, 1.8, (28.0, 27.5))
     lines = body.splitlines()
     switches = [line.split() for line in lines if line.startswith("srst_")]
     assert len(switches) == 2 * strobe.RELEASE_STAGES

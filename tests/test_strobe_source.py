@@ -105,8 +105,8 @@ def test_short_capture_fails(tmp_path):
 
 
 def test_capture_deck_holds_the_walk_deck_with_no_writes():
-    body, control = capture.capture_deck(1.8, "tt")
-    walk_body, walk_control = strobe.walk_deck(strobe.split_walk(strobe.walk_steps())[0], 1.8, "tt")
+    body, control = capture.capture_deck(1.8, (28.0, 27.5))
+    walk_body, walk_control = strobe.walk_deck(strobe.split_walk(strobe.walk_steps())[0], 1.8, (28.0, 27.5))
     assert "idqs_t" in body and "xchannel_c" in body and ".options klu" in body
     assert "pwl(0 0 9.5e-09 0" in body
     lines = [line for line in body.splitlines() if re.match(r"vsrx_(sel|wb|pol)", line)]
@@ -120,8 +120,8 @@ def test_capture_deck_holds_the_walk_deck_with_no_writes():
 def test_captured_walk_deck_drives_the_far_end_pads():
     record = synthetic_capture()
     steps = strobe.split_walk(strobe.walk_steps())[0]
-    body, control = strobe.walk_deck(steps, 1.8, "tt", dqs=capture.captured_sources(record))
-    channel_body, channel_control = strobe.walk_deck(steps, 1.8, "tt")
+    body, control = strobe.walk_deck(steps, 1.8, (28.0, 27.5), dqs=capture.captured_sources(record))
+    channel_body, channel_control = strobe.walk_deck(steps, 1.8, (28.0, 27.5))
     assert control == channel_control
     assert "idqs_t" not in body and "cdqs_t_near" not in body and "channel_line" not in body
     assert body.count(f"floor((time - {record.start:.12e}) / {PERIOD:.12e}))") == 2

@@ -16,10 +16,10 @@ COLUMNS = ["corner", "segment", "codes", "steps", "step_difference_max_ps", "del
            "sparse_cpu_s", "klu_cpu_s", "result", "run"]
 
 
-def simulate(setup, folder, steps, solver):
+def simulate(setup, folder, steps, load, solver):
     # a pool process runs several jobs, and its children's time adds up over them
     before = simulator_seconds()
-    waves = strobe.run_walk(setup, folder, steps, solver)
+    waves = strobe.run_walk(setup, folder, steps, load, solver)
     return waves, simulator_seconds() - before
 
 
@@ -35,11 +35,12 @@ def compare(setup):
     folder = setup["folder"] / "strobe_solver"
     segments = strobe.split_walk(strobe.walk_steps(), walk_compare.SEGMENTS)
     chosen = chosen_segments(segments)
+    load = strobe.clock_charge(setup, folder)
     jobs = [(label, solver) for label in chosen for solver in SOLVERS]
     # one process a run, so that each run's simulator time is its own
     with ProcessPoolExecutor(max(1, min(strobe.worker_count(), len(jobs)))) as pool:
         futures = {(label, solver): pool.submit(simulate, setup, folder / f"{label}_{solver}", segments[chosen[label]],
-                                                solver)
+                                                load, solver)
                    for label, solver in jobs}
         records = {job: future.result() for job, future in futures.items()}
     walks = {solver: measure(segments, chosen, records, solver, setup["vdd"]) for solver in SOLVERS}

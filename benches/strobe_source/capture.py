@@ -151,15 +151,15 @@ def read_capture(path, stop=CAPTURE_STOP):
     return check_grid(Capture(grid, values, raw.start))
 
 
-def capture_deck(vdd, corner, solver=SOLVER, stop=CAPTURE_STOP):
+def capture_deck(vdd, load, solver=SOLVER, stop=CAPTURE_STOP):
     """The walk's deck held at code 0 with no writes, recording the far-end pads only."""
     steps = [Step(WALK_START, strobe_controls(0), 0)]
-    body, control = walk_deck(steps, vdd, corner, solver, stop=stop, vectors=CAPTURE_VECTORS)
+    body, control = walk_deck(steps, vdd, load, solver, stop=stop, vectors=CAPTURE_VECTORS)
     return body, control.replace("walk.txt", CAPTURE_FILE)
 
 
-def run_capture(setup, folder, solver=SOLVER):
-    body, control = capture_deck(setup["vdd"], setup["name"], solver)
+def run_capture(setup, folder, load, solver=SOLVER):
+    body, control = capture_deck(setup["vdd"], load, solver)
     ngspice.run("strobe path DQS capture", body, folder, "capture", setup, levels=["strobe_rx"], control=control)
     return read_capture(Path(folder) / CAPTURE_FILE)
 

@@ -18,16 +18,16 @@ COLUMNS = ["corner", "segment", "codes", "steps", "step_difference_max_ps", "del
            "capture_cpu_s", "channel_cpu_s", "captured_cpu_s", "result", "run"]
 
 
-def capture_run(setup, folder):
+def capture_run(setup, folder, load):
     before = simulator_seconds()
-    found = capture.run_capture(setup, folder)
+    found = capture.run_capture(setup, folder, load)
     return found, simulator_seconds() - before
 
 
-def simulate(setup, folder, steps, captured):
+def simulate(setup, folder, steps, load, captured):
     # a pool process runs several jobs, and its children's time adds up over them
     before = simulator_seconds()
-    waves = strobe.run_walk(setup, folder, steps, dqs=capture.captured_sources(captured) if captured else None)
+    waves = strobe.run_walk(setup, folder, steps, load, dqs=capture.captured_sources(captured) if captured else None)
     return waves, simulator_seconds() - before
 
 
@@ -39,14 +39,15 @@ def compare(setup):
     folder = setup["folder"] / "strobe_source"
     segments = strobe.split_walk(strobe.walk_steps(), walk_compare.SEGMENTS)
     chosen = chosen_segments(segments)
+    load = strobe.clock_charge(setup, folder)
     # one process a run, so that each run's simulator time is its own
     with ProcessPoolExecutor(max(1, min(strobe.worker_count(), 2 * len(chosen) + 1))) as pool:
-        captured_run = pool.submit(capture_run, setup, folder / "capture")
-        futures = {(label, "channel"): pool.submit(simulate, setup, folder / f"{label}_channel", segments[index], None)
+        captured_run = pool.submit(capture_run, setup, folder / "capture", load)
+        futures = {(label, "channel"): pool.submit(simulate, setup, folder / f"{label}_channel", segments[index], load, None)
                    for label, index in chosen.items()}
         found, capture_seconds = captured_run.result()
         futures.update({(label, "captured"): pool.submit(simulate, setup, folder / f"{label}_captured",
-                                                         segments[index], found)
+                                                         segments[index], load, found)
                         for label, index in chosen.items()})
         records = {job: future.result() for job, future in futures.items()}
     walks = {source: measure(segments, chosen, records, source, setup["vdd"]) for source in SOURCES}
