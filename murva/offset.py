@@ -322,8 +322,11 @@ MOVE_MARGIN = 0.5e-3        # the TIGHTER run ends at the first decision this fa
 
 # Every ramp starts with SETTLING decisions BELOW under its first level, left out of its
 # threshold, because a ramp that began at a flip did not converge while Vref and the
-# dividers left the operating point. The fine ramp steps by FINE_STEP, so that the tighter
-# run can show a move under 0.5 mV, over FINE_HALF steps either side of the located flip.
+# dividers left the operating point. The fine ramp steps by FINE_STEP on the pad less Vref,
+# over FINE_HALF steps either side of the located flip. Vref creeps between decisions, so one
+# step reads 0.32 to 0.44 mV on the pad. A flip read one decision away in the tighter run
+# passes MOVE_LIMIT and one read two away fails, so a passing check holds the true move under
+# two decisions (0.64 to 0.88 mV), not under MOVE_LIMIT.
 SETTLING = 1
 BELOW = 1.5e-3
 FINE_STEP = 0.25e-3
@@ -567,6 +570,41 @@ def settled_vref(record, reference):
     return float(short[-1] + long[-1] - long[len(short) - 1])
 
 
+def creep_after_flips(readings, references):
+    """Rise of each slicer's Vref from its flip to the end of its longer reference run, and the
+    larger of the two in size.
+
+    A threshold at the pad follows Vref, so it would stand this much higher had its run gone on
+    as long as the reference.
+    """
+    if len(readings) != 2 or len(references) != 2:
+        raise ValueError("one reading and one reference run for each of the two slicers")
+    creep = [settled_vref(reading.record, reference.record) - reading.vref_v
+             for reading, reference in zip(readings, references)]
+    if not all(math.isfinite(value) for value in creep):
+        raise ValueError("a Vref at a flip is not finite")
+    return max(abs(value) for value in creep), creep
+
+
+def steps_at_flips(readings):
+    """Pad step between the two decisions on either side of each slicer's flip, and the larger.
+
+    A threshold is known to one such step, so a move of one decision in the tighter run reads
+    as this much.
+    """
+    if len(readings) != 2:
+        raise ValueError("one reading for each of the two slicers")
+    steps = []
+    for edge, reading in enumerate(readings):
+        levels = np.asarray(ramp_part(reading.record).levels, dtype=float)
+        level = reading.threshold.level_v
+        below, above = levels[levels < level], levels[levels > level]
+        if not (math.isfinite(level) and np.all(np.isfinite(levels)) and len(below) and len(above)):
+            raise ValueError(f"the {('rise', 'fall')[edge]} slicer's flip has no finite decision on either side")
+        steps.append(float(above.min() - below.max()))
+    return max(steps), steps
+
+
 # TRAINING ON THE MODEL
 def window_centre(taps, rates, offset, rate):
     """Pad level at the middle of a slicer's passing window, from one row of the model's error map.
@@ -638,7 +676,9 @@ LOCATE_RAMP = (0.006, 13)       # 1 mV a decision
 def run(setup, folder):
     """Offsets at the middle code, training on the model, thresholds at the trained codes.
 
-    Returns the figures and a complaint when the tighter run moved a trained threshold too far.
+    offset_mv is the larger distance of a trained threshold at the pad from its eye centre,
+    from the fine runs at the tight tolerance. Returns the figures and a complaint when the
+    tighter run moved a trained threshold too far.
     """
     folder = Path(folder) / "offset"
     vddq = setup["vddq"]
@@ -660,9 +700,14 @@ def run(setup, folder):
         cpu["trained"] = session.cpu_seconds() - sum(cpu.values())
         moves, tighter = tighter_moves(session, setup, training.codes, trained, "tighter")
         cpu["tighter"] = session.cpu_seconds() - sum(cpu.values())
-    settled = [settled_vref(trained[edge].record, untrained[edge].record) for edge in (0, 1)]
-    worst, signed = worst_distance([reading.offset_v + vref for reading, vref in zip(trained, settled)],
-                                   training.centres)
+    # The figure comes from the fine runs at the tight tolerance alone: each trained threshold
+    # at the pad against the model's eye centre.
+    worst, signed = worst_distance([reading.threshold.level_v for reading in trained], training.centres)
+    # Vref is still creeping when a fine run ends, about 10 ns in. Its rise after each flip is
+    # the fine run's own up to its last decision, then the untrained run's, at the default
+    # tolerance, from the same decision to that run's end. It is printed on its own.
+    creep, creeps = creep_after_flips(trained, untrained)
+    step, _ = steps_at_flips(trained)
     figures = {
         "offset_mv": worst * 1e3,
         "offset_rise_mv": offsets[0] * 1e3,
@@ -677,8 +722,9 @@ def run(setup, folder):
         "vref_untrained_fall_mv": (vddq - untrained[1].vref_v) * 1e3,
         "vref_rise_mv": (vddq - trained[0].vref_v) * 1e3,
         "vref_fall_mv": (vddq - trained[1].vref_v) * 1e3,
-        "vref_settled_rise_mv": (vddq - settled[0]) * 1e3,
-        "vref_settled_fall_mv": (vddq - settled[1]) * 1e3,
+        "vref_creep_after_flip_mv": creep * 1e3,
+        "vref_creep_after_flip_rise_mv": creeps[0] * 1e3,
+        "vref_creep_after_flip_fall_mv": creeps[1] * 1e3,
         "threshold_rise_mv": (vddq - trained[0].threshold.level_v) * 1e3,
         "threshold_fall_mv": (vddq - trained[1].threshold.level_v) * 1e3,
         # offsets move with the input level, so they are read again at the trained codes
@@ -693,6 +739,7 @@ def run(setup, folder):
         "tighter_move_mv": max(abs(move) for move in moves) * 1e3,
         "tighter_move_rise_mv": moves[0] * 1e3,
         "tighter_move_fall_mv": moves[1] * 1e3,
+        "fine_step_at_flip_mv": step * 1e3,
         "ramps": runs,
         "tighter_ramps": tighter,
         "cpu_untrained_s": cpu["untrained"],

@@ -587,6 +587,52 @@ def test_settled_vref_refuses_a_shorter_reference_or_a_gap():
         offset.settled_vref(short, short._replace(vref=np.concatenate([np.full(30, 1.6), [math.nan]])))
 
 
+# VREF CREEP AFTER THE FLIPS
+def creep_reading(vref, vref_v, threshold=1.61):
+    """A reading whose run saw Vref path vref and whose flip met Vref at vref_v."""
+    count = len(vref)
+    record_ = offset.Decisions(np.full(count, threshold), np.zeros(count, dtype=int), np.asarray(vref, dtype=float))
+    return offset.Reading(offset.Threshold(threshold, 0.0, count), vref_v, None, record_)
+
+
+RISE_FINE = 1.6 + np.arange(8) * 0.1e-3          # Vref over a fine run, flip at 1.6003 V
+FALL_FINE = 1.596 + np.arange(8) * 0.05e-3       # flip at 1.5961 V
+RISING = 1.59 + np.arange(34) * 0.03e-3          # Vref over a reference run
+FALLING = 1.59 - np.arange(34) * 0.02e-3
+
+
+def test_creep_runs_on_the_fine_run_then_along_the_reference():
+    readings = [creep_reading(RISE_FINE, 1.6003), creep_reading(FALL_FINE, 1.5961)]
+    references = [creep_reading(RISING, 1.59), creep_reading(FALLING, 1.59)]
+    larger, creep = offset.creep_after_flips(readings, references)
+    # rise: 0.4 mV to the fine run's last decision, then 26 decisions of 0.03 mV
+    # fall: 0.25 mV, then 26 decisions of -0.02 mV
+    assert creep == pytest.approx([0.4e-3 + 0.78e-3, 0.25e-3 - 0.52e-3], abs=1e-9)
+    assert larger == pytest.approx(1.18e-3, abs=1e-9)
+
+
+def test_creep_takes_the_larger_in_size_whichever_slicer_it_is():
+    flat = np.full(34, 1.59)
+    small = creep_reading(np.full(8, 1.6), 1.5998)      # 0.2 mV
+    large = creep_reading(np.full(8, 1.6), 1.6009)      # -0.9 mV
+    for readings, expected in (([small, large], [0.2e-3, -0.9e-3]), ([large, small], [-0.9e-3, 0.2e-3])):
+        larger, creep = offset.creep_after_flips(readings, [creep_reading(flat, 1.59)] * 2)
+        assert creep == pytest.approx(expected, abs=1e-9)
+        assert larger == pytest.approx(0.9e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("readings, references", [
+    ([creep_reading(RISE_FINE, 1.6003)], [creep_reading(RISING, 1.59)] * 2),
+    ([creep_reading(RISE_FINE, 1.6003)] * 2, [creep_reading(RISING, 1.59)]),
+    ([creep_reading(RISE_FINE, 1.6003), creep_reading(FALL_FINE, math.nan)], [creep_reading(RISING, 1.59)] * 2),
+    ([creep_reading(RISE_FINE, 1.6003)] * 2, [creep_reading(RISING[:7], 1.59)] * 2),
+    ([creep_reading(RISE_FINE, 1.6003)] * 2, [creep_reading(np.append(RISING[:-1], math.nan), 1.59)] * 2),
+])
+def test_creep_refuses_a_missing_or_broken_run(readings, references):
+    with pytest.raises(ValueError):
+        offset.creep_after_flips(readings, references)
+
+
 # TIGHTER RUN
 def test_cut_keeps_the_first_decisions_and_end_finds_the_level():
     plan = offset.schedule(offset.fine_ramp(0.0, np.full(15, 1.6)), offset.fine_ramp(0.003, np.full(15, 1.6)))
@@ -644,6 +690,33 @@ def test_tighter_run_that_loses_the_flip_fails(monkeypatch):
     monkeypatch.setattr(offset, "ramp_run", tolerance_ramps(flips, []))
     with pytest.raises(ValueError, match="fall slicer reads all 0s"):
         offset.tighter_moves(None, {}, (40, 41), fine_readings((1.6001, 1.5969)), "tighter")
+
+
+# PAD STEP AT THE FLIPS
+def fine_reading(offset_v, path, flip):
+    """A fine run's reading along Vref path, flipping at a pad level."""
+    plan = offset.schedule(offset.fine_ramp(offset_v, path), offset.fine_ramp(offset_v, path))
+    levels = np.array(plan.rise)
+    record_ = offset.Decisions(levels, (levels > flip).astype(int), np.asarray(path[:plan.count]))
+    return offset.reading(record_, offset.flip_level(*offset.ramp_part(record_)[:2]), plan)
+
+
+def test_pad_step_at_the_flip_adds_vref_creep_to_the_fine_step():
+    rising = fine_reading(0.0195, PATH, 1.616)            # Vref up 0.1 mV a decision: 0.35 mV steps
+    falling = fine_reading(0.0125, PATH[::-1], 1.6096)    # down 0.1 mV a decision: 0.15 mV steps
+    for readings, expected in (([rising, falling], [0.35e-3, 0.15e-3]), ([falling, rising], [0.15e-3, 0.35e-3])):
+        larger, steps = offset.steps_at_flips(readings)
+        assert steps == pytest.approx(expected, abs=1e-9)
+        assert larger == pytest.approx(0.35e-3, abs=1e-9)
+
+
+def test_pad_step_refuses_a_flip_at_a_ramp_end_or_a_missing_slicer():
+    reading = fine_reading(0.0195, PATH, 1.616)
+    below = reading._replace(threshold=reading.threshold._replace(level_v=1.6))
+    broken = reading._replace(threshold=reading.threshold._replace(level_v=math.nan))
+    for readings in ([reading, below], [broken, reading], [reading]):
+        with pytest.raises(ValueError):
+            offset.steps_at_flips(readings)
 
 
 class RecordingSession:
@@ -719,6 +792,65 @@ def test_bench_prints_the_move_and_fails_on_a_complaint(monkeypatch, capsys):
     printed = capsys.readouterr()
     assert "tighter_move_mv = 0.5" in printed.out and "moved by +0.50 mV" in printed.err
     assert bench_main(monkeypatch, ({"offset_mv": 4.5, "tighter_move_mv": 0.25}, None)) == 0
+
+
+# FIGURE FROM THE RUNS
+class IdleSession:
+    def __init__(self, *args):
+        self.cpu = 0.0
+
+    def cpu_seconds(self):
+        self.cpu += 100.0
+        return self.cpu
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        pass
+
+
+def fake_bench(monkeypatch, untrained_creep):
+    """run() on stand-ins: fine runs along PATH that flip at 1.616 and 1.609 V against eye
+    centres of 1.6122 and 1.6145 V, and untrained runs whose Vref rises by untrained_creep a
+    decision."""
+    trained = [fine_reading(0.0195, PATH, 1.616), fine_reading(0.0125, PATH, 1.609)]
+    untrained = [creep_reading(1.59 + np.arange(34) * untrained_creep, 1.59, 1.6)] * 2
+
+    def find(session, setup, codes, centres, half_span, count, name, tolerance):
+        if name == "untrained":
+            assert tolerance == offset.DEFAULT
+            return untrained, 1
+        assert tolerance == offset.TIGHT
+        return located([0.0195, 0.0125]), 1
+    monkeypatch.setattr(offset, "Session", IdleSession)
+    monkeypatch.setattr(offset, "find_thresholds", find)
+    monkeypatch.setattr(offset, "train", lambda corner, offsets: offset.Training((42, 43), (1.6122, 1.6145), 5, 0, 3))
+    monkeypatch.setattr(offset, "measure", lambda session, setup, codes, found, name: (trained, 1))
+    monkeypatch.setattr(offset, "tighter_moves", lambda session, setup, codes, readings, name: ([0.0, 0.35e-3], 1))
+    return offset.run({"vddq": 1.8, "name": "tt"}, pathlib.Path("."))
+
+
+def test_offset_comes_from_the_fine_runs_alone(monkeypatch):
+    figures, complaint = fake_bench(monkeypatch, 0.03e-3)
+    assert complaint is None
+    # flips midway between the fine decisions at 1.6159 and 1.61625 V, and 1.6089 and 1.60925 V
+    assert figures["trained_rise_mv"] == pytest.approx(1.616075e3 - 1.6122e3, abs=1e-6)
+    assert figures["trained_fall_mv"] == pytest.approx(1.609075e3 - 1.6145e3, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(5.425, abs=1e-6)
+    # Vref rose 0.25 mV from each flip to the fine run's end, then 26 decisions of 0.03 mV
+    assert figures["vref_creep_after_flip_rise_mv"] == pytest.approx(1.03, abs=1e-6)
+    assert figures["vref_creep_after_flip_fall_mv"] == pytest.approx(1.03, abs=1e-6)
+    assert figures["vref_creep_after_flip_mv"] == pytest.approx(1.03, abs=1e-6)
+    assert figures["fine_step_at_flip_mv"] == pytest.approx(0.35, abs=1e-6)
+    assert figures["tighter_move_mv"] == pytest.approx(0.35, abs=1e-6)
+
+
+def test_untrained_creep_moves_its_own_figure_and_not_the_offset(monkeypatch):
+    still, _ = fake_bench(monkeypatch, 0.0)
+    creeping, _ = fake_bench(monkeypatch, 0.06e-3)
+    assert creeping["offset_mv"] == still["offset_mv"] == pytest.approx(5.425, abs=1e-6)
+    assert creeping["vref_creep_after_flip_mv"] - still["vref_creep_after_flip_mv"] == pytest.approx(1.56, abs=1e-6)
 
 
 # TRAINING ON THE MODEL
