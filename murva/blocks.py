@@ -419,9 +419,10 @@ def characterise(setup, folder):
 # MODEL PARAMETERS
 TRAINED_OFFSET_SIGMA = 10e-3    # V, slicer offset spread before training
 BYTE_SKEW = 30e-12              # s, DQ arrival spread across the byte
-# short_table_error_ps of the strobe bench, the short table against the whole walk
-STROBE_TABLE_ERROR = {"tt": 0.0, "slow": 0.0, "fast": 0.0}
-STROBE_TABLE_RUN = "strobe bench, signoff sim signoff/murva.toml strobe at each corner on COMMIT"
+# short_table_error_ps of the strobe bench, the short table against the whole walk, which the
+# strobe_short_table row holds under 5 ps at every corner
+STROBE_TABLE_ERROR = {"tt": 1.44e-12, "slow": 1.52e-12, "fast": 1.68e-12}
+STROBE_TABLE_RUN = "strobe bench, signoff sim signoff/murva.toml strobe at each corner on 148b165"
 
 
 def to_params(blocks, seed=1):
