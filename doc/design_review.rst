@@ -359,3 +359,98 @@ at the end with no fix.
      - serious and moderate
      - Not fixed yet. They come with the de-emphasis mode and the model from edge responses.
      - Open, listed in signoff/pending.
+
+
+Review of the corrected benches and logic
+-----------------------------------------
+
+A fourth review read the design after the sign-off budget work with short runs of its own (the
+logic bench, Monte Carlo copies of the training rules on the stated models, the receive FIFO
+alone, short strobe walk segments at two holds, the offset bench's nominal sample and benches
+run against a walk stored by hand), and a reading of the plan's second revision added G1 to G5.
+F6 to F10, G1, G2 and G4 are on the benches and have their fixes in the design. F1 to F5 and G3
+are on the training and the receive FIFO, and G5 on the de-emphasis mode; none of these is
+fixed yet, and they are listed at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 9 30 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F6
+     - The strobe walk measured some codes 0.9 ns after their write. Codes 10 to 36 at slow
+       walked at 2.25 and 4.5 ns of hold gave steps up to 1.71 ps apart, and the settling
+       figure counted 9 of 54 edges.
+     - serious
+     - Every write is held 2.7 strobe periods (3.375 ns) and each code is measured on the last
+       full period of its hold, which starts 2.1 ns or more after the write. A move to the next
+       interval's tap puts the weight there one period before the selector write that makes the
+       code. The settling figure covers every code.
+     - ``strobe`` bench, row strobe_monotonic at every corner, and the printed after_write_min_ns
+       and settle_max_ps. ``make strobe-hold`` walks a stretch across two tap boundaries and a
+       polarity write at twice the hold (benches/strobe_hold/results.csv).
+   * - F7
+     - Benches shared runs through a store keyed by a digest of their inputs, so a walk stored by
+       hand with a -1 ps step was judged in 1 s with no deck run.
+     - serious
+     - The store is gone. Every bench makes the runs its figures come from, in its own folder.
+       The lane and the model measure a short strobe table of their own.
+     - Every row. The README gives each bench's CPU at each corner.
+   * - F8
+     - The strobe clock's load from the other slicer pairs was a number copied from one run.
+     - moderate
+     - The strobe, lane and model benches list slicer_pair and measure its clock charge on the
+       drawn pair's extraction at their corner, with the slicer bench's deck.
+     - ``strobe`` and ``lane`` benches print slicer_clock_load_ff and slicer_clock_b_load_ff.
+   * - F9
+     - The stated models were written before the strobe table's method changed, so the offset
+       bench trained on a superseded table.
+     - moderate
+     - ``make stated`` regenerates them from a committed tree and records the commit, and the
+       strobe table's method is in each source field. The lane holds them to the model it builds.
+     - ``lane`` rows stated_strobe, stated_taps, stated_aperture_centre, stated_pulse,
+       stated_crosstalk, stated_trained_delay and stated_trained_vref at every corner.
+   * - F10
+     - offset_mv carried Vref's creep from the untrained ramp at the default tolerance, 1.05 of
+       3.31 mV at tt without mismatch.
+     - moderate
+     - offset_mv is each trained threshold at the pad from the fine run at the tight tolerance,
+       against the model's eye centre. The creep is printed on its own.
+     - ``offset`` bench, row slicer_offset on 10 of 10 samples, and the printed
+       vref_creep_after_flip_mv.
+   * - G1
+     - A strobe table from 22 taps and one weight profile was tens of ps off, because the tap
+       spacing alternates and the weight counts down in odd intervals.
+     - serious
+     - The short table takes the 22 taps at both polarities and one even and one odd interval's
+       weight profile, each applied to intervals of its own kind, with the clock edges' profiles
+       swapped at polarity 1. The strobe bench builds the same table from its walk.
+     - ``strobe`` row strobe_short_table (at most 5 ps) at every corner: 1.44, 1.52 and 1.68 ps at
+       tt, slow and fast on 148b165. The model's timing budget carries the figure.
+   * - G2
+     - A stale stated model would pass a comparison of worst-case eyes, which use none of the
+       figures that training reads.
+     - serious
+     - The lane compares the strobe table, the tap voltages, the aperture centres, the pulse and
+       crosstalk responses, and the delay and Vrefs that the RTL trains on each model.
+     - The ``lane`` rows of F9.
+   * - G4
+     - The CPU table was stated at a host about a quarter faster than earlier ones.
+     - serious
+     - The README states each bench's CPU at each corner from the closing run, with the host's
+       speed against earlier runs, and that CI needs 8 cores.
+     - README CPU table.
+   * - F1 to F5, G3, G5
+     - Vref centred away from the kept delay, near-equal windows picked by noise, the FIFO's late
+       overflow flag, the README's mixed codes, a FIFO fault unwatched in alignment, the
+       training time-out for de-emphasis, and the slicer and deserializer timing at the deeper
+       eye centre of de-emphasis.
+     - serious and moderate
+     - Not fixed yet. F1 to F5 and G3 come with training that centres, G5 with the de-emphasis
+       mode.
+     - Open, listed in signoff/pending.
+

@@ -1,3 +1,4 @@
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, replace
 
@@ -245,7 +246,10 @@ def prepare(setup, folder, compare=False):
 
 def run(setup, folder):
     folder = folder / "lane"
-    found, params, codes, differences = prepare(setup, folder, compare=setup["name"] in model.STATED_CORNERS)
+    compare = setup["name"] in model.STATED_CORNERS
+    if not compare:
+        print(f"no stated model at corner {setup['name']!r}: the stated model is not compared here", file=sys.stderr)
+    found, params, codes, differences = prepare(setup, folder, compare)
 
     stimulus = Stimulus()
     serial = prbs.prbs7(8 * stimulus.words, seed=stimulus.seed)
