@@ -388,6 +388,24 @@ Sample  Rise (mV)   Fall (mV)   Vref rise   Vref fall   Move rise   Move fall   
   3.4 mV, so the cell is left as it is. A ramp downwards finds the same thresholds within
   0.5 mV (scratch run of sample 5 at its trained codes).
 
+- offset bench: offset_mv took each trained threshold to the pad with Vref carried on along the
+  untrained run's creep, and that run is at the default tolerance (reltol 1e-3, 50 ps limit),
+  which is not converged. At tt without mismatch the creep made 1.05 of 3.31 mV. offset_mv is now
+  each trained threshold at the pad from the fine run alone (reltol 1e-5, 5 ps), less the
+  model's eye centre. Vref's rise from each flip to the end of the untrained run is printed on
+  its own (vref_creep_after_flip_mv). The ten samples at tt measured 0.58 to 5.19 mV against
+  12 mV with a creep of 0.95 to 1.38 mV, so the figure is the threshold about 10 ns into a run,
+  before Vref has settled. Adding each creep back gives the old figures to 0.01 mV. The run took
+  52.1 CPU minutes (301 to 355 s a sample) and 38.5 minutes of wall time on a host loaded with
+  other strobe walks (``signoff sim signoff/murva.toml offset --corner tt -j 2`` on 6766a92, the
+  stated tt model of before 63e6b4c).
+- offset bench: the tighter run reads a move in whole fine decisions, which Vref's creep makes
+  0.34 to 0.46 mV on the pad (fine_step_at_flip_mv, run on 6766a92). A flip read one decision
+  away passes the 0.5 mV limit and one read two away fails it, so a passing check holds the true
+  move under two decisions (0.64 to 0.88 mV), not under 0.5 mV. In that run the tighter run
+  moved four slicers by one decision (at most 0.43 mV) and left the rest in place. A finer ramp
+  would resolve it at the cost of more decisions a run, and was not made.
+
 Strobe path
 -----------
 
@@ -573,6 +591,38 @@ Strobe path
   from every fourth tap and the last code would have been off by 0.9 ps on clk and 2.3 ps on
   clk_b at most. Walk0 now measures polarity 1 at those seven codes, 144 ns of transient in
   place of 212.
+
+- strobe bench: a hold of 2.25 ns measured some codes on an edge 0.9 ns after the write, and
+  codes 10 to 36 at slow walked at 2.25 and 4.5 ns gave steps up to 1.71 ps apart, against a
+  smallest step of 1.72 ps at fast. Every write is now held 2.7 strobe periods (3.375 ns), and
+  each code is measured on the last full period of its hold, which starts 2.13 ns or more after
+  its write at every corner (after_write_min_ns). The settling figure, the change from the
+  period before, now covers every code: 5.8, 10.2 and 1.7 ps at tt, slow and fast, the largest
+  at slow on the last tap at polarity 1, whose whole weight moves in one write, and 2.8 ps at
+  most on a code at polarity 0. The smallest step is 2.81, 4.65 and 2.43 ps (code 320, 321 and
+  321), the largest 6.15, 7.39 and 5.20 ps, the range 1628, 2091 and 1306 ps, and no clock has
+  a runt (``signoff sim signoff/murva.toml strobe`` on 148b165, three segments a corner).
+- strobe bench: the walk is 1281 ns a corner in three segments of about 435 ns, where it was 888
+  ns in two. A move to the next interval's tap puts the whole weight on the new tap first and
+  holds that write one period, then moves the selector that now carries no weight, so a tap jump
+  costs 4.6 ns instead of two full holds. The three walks took 75.7, 68.0 and 78.3 CPU minutes at
+  tt, slow and fast, with every core of the host busy (runs on 148b165), where the CI run of
+  bf9e9b2 took 21.7, 21.6 and 24.0 for 888 ns. The walk is 1.44 times as long, so the rest is the
+  host. Each segment took 24 minutes of wall time.
+- Strobe table for the lane and the model: each bench now walks its own short table, the 22
+  taps at both polarities and every weight of intervals 10 and 11 at polarity 0 (116 writes,
+  320 ns in two segments). Every other code takes its two taps and the measured profile of the
+  interval of its own kind, because the weight counts down in odd intervals, so an odd
+  interval's profile is not an even one's. The taps lie 77 to 80, 99 to 102 and 62 to 64 ps
+  apart at tt, slow and fast. At polarity 1 the clock edges
+  swap, so each edge takes the other edge's profile. The strobe bench builds the same table from
+  its own walk: it lies within 1.44, 1.52 and 1.68 ps of the walk at tt, slow and fast, over
+  every code, both edges and both polarities, against the 5 ps of the strobe_short_table row
+  (runs on 148b165). The model's timing budget carries these figures.
+- strobe bench: the other seven slicer pairs' clock charge was a number copied from one run of
+  the slicer bench. The strobe, lane and model benches now run the slicer bench's deck on the
+  drawn pair's extraction at their own corner before the walk, and measure 28.26 and 27.85 fF at tt, 27.61 and 27.24 fF at slow and 28.61 and 28.16 fF at fast
+  on clk and clk_b, the figures that had been copied.
 
 Lane
 ----

@@ -95,13 +95,18 @@ the lane compares the bits that it simulated and no more.
 Every figure above is from the closing CI run, `.ci/run` on a clean clone of commit bf9e9b2
 with an empty HOME, as are the Vref taps (20 and 528 mV below VDDQ scaled to 1.8 V, 4 mV steps)
 and the pad capacitance (250 fF). The other seven slicer pairs of the byte load the strobe clock
-as their clock pins' charge, because ngspice's netlist expansion grows with the square of the device count. The slicer bench
-of `signoff/slicer_pair.toml` measures that charge on the drawn pair's extraction in every CI run:
-28.3 and 27.8 fF on clk and clk_b a pair at tt, 27.6 and 27.2 fF at slow and 28.6 and 28.2 fF at
-fast (`signoff sim signoff/slicer_pair.toml slicer` on b6e6082), and the lane and the strobe
-bench take those figures. The strobe bench walks every code in two segments side by side under
-KLU, each code held 2.25 ns and measured on the last full strobe period of its hold, and the
-lane's and the model's strobe table is that same walk, every code measured. The worst
+as their clock pins' charge, because ngspice's netlist expansion grows with the square of the
+device count. The strobe, lane and model benches each measure that charge first, with the slicer
+bench's deck on the drawn pair's extraction at their own corner. The strobe bench walks every
+code in three segments side by side under KLU. Each write is held 2.7 strobe periods (3.375 ns)
+and each code is measured on the last full period of its hold, at least 2.1 ns after its write.
+The lane and the model each walk a short strobe table of their own: the 22 taps at both
+polarities and every weight of one even and one odd interval, each profile applied to the
+intervals of its kind. The strobe bench builds the same table from its own walk and holds it
+within 5 ps of the walk at every code (row strobe_short_table). The logic, offset and margin scan
+benches train on the stated models in `murva/stated`, which `make stated` makes from the model
+bench on a committed tree, and the lane holds them to the model it builds at its corner (rows
+stated_*). The worst
 slicer at the logic's trained point on the tt model has 34.7 mV of vertical margin; the margin
 rows are set at slow, where it is 57.1 mV.
 
