@@ -137,13 +137,14 @@ spot-check: all
 	  --out benches/spot/results.csv && exit $$status
 
 # STROBE WALK COMPARISONS
-# Outside CI. The first and the last segment of the strobe walk two ways, one corner after another,
-# up to MURVA_WORKERS runs at once: under the Sparse and the KLU solver (strobe-solver), and with
-# DQS through the channel and from the captured far-end pads (strobe-source). The table is written
-# when a corner fails too, and the target then fails.
+# Outside CI. Parts of the strobe walk run two ways, one corner after another, up to MURVA_WORKERS
+# runs at once: the first and the last segment under the Sparse and the KLU solver (strobe-solver)
+# and with DQS through the channel and from the captured far-end pads (strobe-source), and a
+# stretch across two tap boundaries and the polarity write at the walk's own hold and at twice it
+# (strobe-hold). The table is written when a corner fails too, and the target then fails.
 STROBE_CORNERS ?= slow fast
 
-strobe-solver strobe-source: strobe-%: all
+strobe-solver strobe-source strobe-hold: strobe-%: all
 	rm -rf build/strobe_$*
 	@mkdir -p build/strobe_$*
 	status=0; revision=$$(git describe --always --dirty); for corner in $(STROBE_CORNERS); do \

@@ -576,24 +576,36 @@ def interpolated_guide(parts):
     return {code: tuple(np.interp(code, codes, table[:, edge]) for edge in range(2)) for code in range(CODES)}
 
 
-def compare_walks(reference, other):
-    """Largest differences between two runs of one walk: each code step and each delay over both
-    edges and polarities, and the clk high time; match is 1 when every one is within
-    SOLVER_TOLERANCE and every clock has the same runts."""
-    if reference.order != other.order or any(sorted(reference.delays[polarity]) != sorted(other.delays[polarity])
+def compare_walks(reference, other, tolerance=SOLVER_TOLERANCE):
+    """Largest differences between two runs of one walk: each code step, each delay over both
+    edges and polarities, and the clk high time; match is 1 when every one is within tolerance
+    and every clock has the same runts.
+
+    The steps are those between consecutive polarity-0 codes and between consecutive
+    polarity-1 codes, and each polarity-1 delay, since a polarity-1 code follows the
+    polarity write or a jump rather than the code below it.
+    """
+    if reference.order != other.order or any(list(reference.delays[polarity]) != list(other.delays[polarity])
                                              for polarity in (0, 1)):
         raise ValueError("the two runs measured different codes")
     if len(reference.order) < 2:
         raise ValueError("the runs hold no step to compare")
-    step_difference = [np.subtract(np.subtract(reference.delays[0][after], reference.delays[0][before]),
-                                   np.subtract(other.delays[0][after], other.delays[0][before]))
+
+    def step(walk, polarity, before, after):
+        return np.subtract(walk.delays[polarity][after], walk.delays[polarity][before])
+
+    polarity_codes = list(reference.delays[1])
+    step_difference = [step(reference, 0, before, after) - step(other, 0, before, after)
                        for before, after in zip(reference.order, reference.order[1:])]
+    step_difference += [step(reference, 1, before, after) - step(other, 1, before, after)
+                        for before, after in zip(polarity_codes, polarity_codes[1:])]
+    step_difference += [np.subtract(reference.delays[1][code], other.delays[1][code]) for code in polarity_codes]
     delay_difference = [np.subtract(reference.delays[polarity][code], other.delays[polarity][code])
                         for polarity in (0, 1) for code in reference.delays[polarity]]
     high_difference = [(reference.duty[polarity][code] - other.duty[polarity][code]) * PERIOD
                        for polarity in (0, 1) for code in reference.duty[polarity]]
     compared = {
-        "steps": len(step_difference),
+        "steps": len(reference.order) - 1,
         "step_difference_max_ps": np.abs(step_difference).max() * 1e12,
         "delay_difference_max_ps": np.abs(delay_difference).max() * 1e12,
         "high_difference_max_ps": np.abs(high_difference).max() * 1e12,
@@ -601,7 +613,7 @@ def compare_walks(reference, other):
         "runts_other": sum(other.runts.values()),
     }
     within = max(compared["step_difference_max_ps"], compared["delay_difference_max_ps"],
-                 compared["high_difference_max_ps"]) <= SOLVER_TOLERANCE * 1e12
+                 compared["high_difference_max_ps"]) <= tolerance * 1e12
     compared["match"] = int(within and reference.runts == other.runts)
     return compared
 

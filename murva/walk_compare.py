@@ -23,6 +23,14 @@ def simulator_seconds():
     return used.ru_utime + used.ru_stime
 
 
+def timed_walk(setup, folder, steps, load, solver=strobe.SOLVER, dqs=None):
+    """One walk's waveforms and the simulator's CPU seconds."""
+    # a pool process runs several jobs, and its children's time adds up over them
+    before = simulator_seconds()
+    waves = strobe.run_walk(setup, folder, steps, load, solver, dqs)
+    return waves, simulator_seconds() - before
+
+
 def measure(segments, chosen, records, variant, vdd):
     """Each chosen segment of one variant; polarity-1 codes take their DQS edge from this
     variant's own polarity-0 codes."""
@@ -71,9 +79,15 @@ DIFFERENCES = ("step_difference_max_ps", "delay_difference_max_ps", "high_differ
 
 def compared_row(corner, label, index, count, reference, compared, names):
     """The columns of one segment that every comparison has; names are the two variants'."""
+    row = {"corner": corner, "segment": f"{label} ({index + 1} of {count})"}
+    row.update(difference_columns(reference, compared, names))
+    return row
+
+
+def difference_columns(reference, compared, names):
+    """The codes walked, compare_walks' figures and the result of two runs; names are the two variants'."""
     codes = reference.order
-    row = {"corner": corner, "segment": f"{label} ({index + 1} of {count})",
-           "codes": f"{codes[0]} to {codes[-1]}, polarity 1: {len(reference.delays[1])}",
+    row = {"codes": f"{codes[0]} to {codes[-1]}, polarity 1: {len(reference.delays[1])}",
            "steps": compared["steps"]}
     row.update({name: round(compared[name], 4) for name in DIFFERENCES})
     row.update({f"runts_{names[0]}": compared["runts_reference"], f"runts_{names[1]}": compared["runts_other"],

@@ -776,11 +776,11 @@ def test_guide_interpolates_between_the_measured_codes():
         strobe.interpolated_guide([_segment(codes=[3])])
 
 
-def _collector():
+def _collector(name="solver"):
     import importlib.util
     from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "strobe_solver" / "compare.py"
-    spec = importlib.util.spec_from_file_location("strobe_solver_compare", path)
+    path = Path(__file__).resolve().parents[1] / "benches" / f"strobe_{name}" / "compare.py"
+    spec = importlib.util.spec_from_file_location(f"strobe_{name}_compare", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -806,6 +806,100 @@ def test_solver_table_passes_only_when_every_segment_matches(tmp_path):
         (tmp_path / f"{corner}.json").write_text(json.dumps([{"corner": corner, "result": result}]))
     assert compare.collect(tmp_path, ["slow"], tmp_path / "one.csv", "") == 0
     assert compare.collect(tmp_path, ["slow", "fast"], tmp_path / "two.csv", "") == 1
+
+
+# HOLD COMPARISON
+HOLD_TOLERANCE = 0.3e-12
+
+
+def _moved(polarity, code, edge, shift):
+    part = _segment(polarity_codes=(16, 32))
+    found = list(part.delays[polarity][code])
+    found[edge] += shift
+    part.delays[polarity][code] = tuple(found)
+    return part
+
+
+@pytest.mark.parametrize("shift", [0.25e-12, -0.25e-12, 0.35e-12, -0.35e-12])
+def test_hold_tolerance_holds_in_both_directions_and_orders(shift):
+    other = _moved(0, 14, 1, shift)
+    for order in ((_segment(polarity_codes=(16, 32)), other), (other, _segment(polarity_codes=(16, 32)))):
+        found = strobe.compare_walks(*order, HOLD_TOLERANCE)
+        assert found["step_difference_max_ps"] == pytest.approx(abs(shift) * 1e12)
+        assert found["match"] == int(abs(shift) < HOLD_TOLERANCE)
+        # the solver comparison keeps its own tolerance
+        assert strobe.compare_walks(*order)["match"] == 0
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_polarity_one_delays_count_as_steps(edge):
+    other = _moved(1, 32, edge, -0.35e-12)
+    found = strobe.compare_walks(_segment(polarity_codes=(16, 32)), other, HOLD_TOLERANCE)
+    assert found["step_difference_max_ps"] == pytest.approx(0.35)
+    assert found["match"] == 0
+
+
+def test_step_between_polarity_one_codes_is_compared():
+    # each delay moves by 0.2 ps, but the step between them by 0.4 ps
+    other = _moved(1, 16, 0, 0.2e-12)
+    found = list(other.delays[1][32])
+    other.delays[1][32] = (found[0] - 0.2e-12, found[1])
+    for order in ((_segment(polarity_codes=(16, 32)), other), (other, _segment(polarity_codes=(16, 32)))):
+        found = strobe.compare_walks(*order, HOLD_TOLERANCE)
+        assert found["delay_difference_max_ps"] == pytest.approx(0.2)
+        assert found["step_difference_max_ps"] == pytest.approx(0.4)
+        assert found["match"] == 0
+
+
+def test_hold_walk_crosses_two_taps_and_doubles_every_hold():
+    compare = _collector("hold")
+    walk = strobe.walk_steps(compare.CODES, compare.POLARITY_CODES, compare.SCALES["walk"])
+    double = strobe.walk_steps(compare.CODES, compare.POLARITY_CODES, compare.SCALES["double"])
+    assert [step.hold for step in double] == [2 * step.hold for step in walk]
+    assert [(step.code, step.polarity) for step in walk] == [(step.code, step.polarity) for step in double]
+    measured = [step.code for step in walk if step.code >= 0 and step.polarity == 0]
+    assert measured == list(range(measured[0], measured[-1] + 1))
+    assert [tap for tap in strobe.TAP_CODES if measured[0] < tap <= measured[-1]] == [16, 32]
+    assert sum(step.hold == strobe.WEIGHT_HOLD for step in walk) == 3
+    assert [step.code for step in walk if step.code >= 0 and step.polarity == 1] == [16, 32]
+
+
+def test_hold_row_records_the_differences_and_the_result():
+    compare = _collector("hold")
+    walks = {"walk": _segment(polarity_codes=(16, 32)), "double": _moved(1, 16, 1, 0.35e-12)}
+    row = compare.hold_row("slow", walks, {"walk": 512.34, "double": 1020.0})
+    assert row["codes"] == "10 to 19, polarity 1: 2"
+    assert row["holds_ns"] == "3.375 and 6.75"
+    assert (row["steps"], row["step_difference_max_ps"], row["delay_difference_max_ps"]) == (9, 0.35, 0.35)
+    assert (row["tolerance_ps"], row["walk_cpu_s"], row["double_cpu_s"]) == (0.3, 512.3, 1020.0)
+    assert row["result"] == "differs"
+    walks["double"] = _moved(1, 16, 1, 0.25e-12)
+    assert compare.hold_row("slow", walks, {"walk": 1.0, "double": 2.0})["result"] == "match"
+
+
+def test_hold_row_refuses_runs_of_different_codes():
+    compare = _collector("hold")
+    seconds = {"walk": 1.0, "double": 2.0}
+    with pytest.raises(ValueError):
+        compare.hold_row("fast", {"walk": _segment(), "double": _segment(codes=range(10, 21))}, seconds)
+    with pytest.raises(ValueError):
+        compare.hold_row("fast", {"walk": _segment(polarity_codes=(16, 32)),
+                                  "double": _segment(polarity_codes=(32, 16))}, seconds)
+
+
+def test_hold_table_lists_a_corner_without_result_as_failed(tmp_path):
+    import csv
+    import json
+    compare = _collector("hold")
+    (tmp_path / "fast.json").write_text(json.dumps([{"corner": "fast", "result": "match"}]))
+    out = tmp_path / "results.csv"
+    assert compare.collect(tmp_path, ["slow", "fast"], out, "abc1234") == 1
+    lines = out.read_text().splitlines()
+    assert lines[0] == "# generated by make strobe-hold (benches/strobe_hold/compare.py) on abc1234; do not edit"
+    rows = list(csv.DictReader(lines[1:]))
+    assert [(row["corner"], row["result"]) for row in rows] == [("slow", "failed"), ("fast", "match")]
+    assert rows[0]["run"].startswith("no result")
+    assert compare.collect(tmp_path, ["fast"], tmp_path / "one.csv", "abc1234") == 0
 
 
 def test_walk_releases_the_dividers_through_flops_on_clk():

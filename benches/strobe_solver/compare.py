@@ -7,20 +7,13 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from murva import strobe, walk_compare  # noqa: E402
-from murva.walk_compare import chosen_segments, measure, simulator_seconds  # noqa: E402
+from murva.walk_compare import chosen_segments, measure, timed_walk  # noqa: E402
 
 RESULTS = Path("build") / "strobe_solver"
 SOLVERS = ("sparse", "klu")
 COLUMNS = ["corner", "segment", "codes", "steps", "step_difference_max_ps", "delay_difference_max_ps",
            "high_difference_max_ps", "runts_sparse", "runts_klu", "first_clk_ns_sparse", "first_clk_ns_klu",
            "sparse_cpu_s", "klu_cpu_s", "result", "run"]
-
-
-def simulate(setup, folder, steps, load, solver):
-    # a pool process runs several jobs, and its children's time adds up over them
-    before = simulator_seconds()
-    waves = strobe.run_walk(setup, folder, steps, load, solver)
-    return waves, simulator_seconds() - before
 
 
 def first_clk(waves, vdd):
@@ -39,7 +32,7 @@ def compare(setup):
     jobs = [(label, solver) for label in chosen for solver in SOLVERS]
     # one process a run, so that each run's simulator time is its own
     with ProcessPoolExecutor(max(1, min(strobe.worker_count(), len(jobs)))) as pool:
-        futures = {(label, solver): pool.submit(simulate, setup, folder / f"{label}_{solver}", segments[chosen[label]],
+        futures = {(label, solver): pool.submit(timed_walk, setup, folder / f"{label}_{solver}", segments[chosen[label]],
                                                 load, solver)
                    for label, solver in jobs}
         records = {job: future.result() for job, future in futures.items()}

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from murva import strobe, walk_compare  # noqa: E402
-from murva.walk_compare import chosen_segments, measure, simulator_seconds  # noqa: E402
+from murva.walk_compare import chosen_segments, measure, simulator_seconds, timed_walk  # noqa: E402
 
 import capture  # noqa: E402
 
@@ -24,13 +24,6 @@ def capture_run(setup, folder, load):
     return found, simulator_seconds() - before
 
 
-def simulate(setup, folder, steps, load, captured):
-    # a pool process runs several jobs, and its children's time adds up over them
-    before = simulator_seconds()
-    waves = strobe.run_walk(setup, folder, steps, load, dqs=capture.captured_sources(captured) if captured else None)
-    return waves, simulator_seconds() - before
-
-
 def capture_grid(found):
     return capture.grid_error(found.time, found.values["v(dqs_t)"] - found.values["v(dqs_c)"], 0.0) * 1e12
 
@@ -43,11 +36,12 @@ def compare(setup):
     # one process a run, so that each run's simulator time is its own
     with ProcessPoolExecutor(max(1, min(strobe.worker_count(), 2 * len(chosen) + 1))) as pool:
         captured_run = pool.submit(capture_run, setup, folder / "capture", load)
-        futures = {(label, "channel"): pool.submit(simulate, setup, folder / f"{label}_channel", segments[index], load, None)
+        futures = {(label, "channel"): pool.submit(timed_walk, setup, folder / f"{label}_channel", segments[index], load)
                    for label, index in chosen.items()}
         found, capture_seconds = captured_run.result()
-        futures.update({(label, "captured"): pool.submit(simulate, setup, folder / f"{label}_captured",
-                                                         segments[index], load, found)
+        sources = capture.captured_sources(found)
+        futures.update({(label, "captured"): pool.submit(timed_walk, setup, folder / f"{label}_captured",
+                                                         segments[index], load, dqs=sources)
                         for label, index in chosen.items()})
         records = {job: future.result() for job, future in futures.items()}
     walks = {source: measure(segments, chosen, records, source, setup["vdd"]) for source in SOURCES}

@@ -340,6 +340,7 @@ make test    # the project's tests (pytest)
 | `make trace-plot` | doc/training_trace.png from the last `make logic` |
 | `make strobe-solver` | the strobe walk's first and last segments under the Sparse and KLU solvers at slow and fast, into benches/strobe_solver/results.csv, outside CI |
 | `make strobe-source` | the strobe walk's first and last segments with DQS through the channel and from its captured far-end pads at slow and fast, into benches/strobe_source/results.csv, outside CI |
+| `make strobe-hold` | a stretch of the strobe walk across two tap boundaries and the polarity write at the walk's own hold and at twice it, at slow and fast, into benches/strobe_hold/results.csv, outside CI |
 | `make flow` | the byte's RTL through the stock OpenROAD flow on sky130hd into build/flow (FLOW_WORK moves it), outside `make all` |
 | `make layout` | the slicer pair drawn in Magic (layout/slicer_pair.tcl) into build/layout/slicer_pair.gds |
 | `make layout-plot` | doc/slicer_pair_layout.png from that GDS |
