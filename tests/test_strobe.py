@@ -814,6 +814,7 @@ HOLD_TOLERANCE = 0.3e-12
 
 def _moved(polarity, code, edge, shift):
     part = _segment(polarity_codes=(16, 32))
+    part.settle = {side: {measured: (0.1e-12, -0.1e-12, 0.0, 0.0) for measured in part.delays[side]} for side in (0, 1)}
     found = list(part.delays[polarity][code])
     found[edge] += shift
     part.delays[polarity][code] = tuple(found)
@@ -866,8 +867,10 @@ def test_hold_walk_crosses_two_taps_and_doubles_every_hold():
 
 def test_hold_row_records_the_differences_and_the_result():
     compare = _collector("hold")
-    walks = {"walk": _segment(polarity_codes=(16, 32)), "double": _moved(1, 16, 1, 0.35e-12)}
+    walks = {"walk": _moved(0, 10, 0, 0.0), "double": _moved(1, 16, 1, 0.35e-12)}
+    walks["walk"].settle[0][12] = (0.02e-12, -1.5e-12, 0.0, 0.0)
     row = compare.hold_row("slow", walks, {"walk": 512.34, "double": 1020.0})
+    assert (row["settle_max_ps_walk"], row["settle_max_ps_double"]) == (1.5, 0.1)
     assert row["codes"] == "10 to 19, polarity 1: 2"
     assert row["holds_ns"] == "3.375 and 6.75"
     assert (row["steps"], row["step_difference_max_ps"], row["delay_difference_max_ps"]) == (9, 0.35, 0.35)
@@ -875,6 +878,9 @@ def test_hold_row_records_the_differences_and_the_result():
     assert row["result"] == "differs"
     walks["double"] = _moved(1, 16, 1, 0.25e-12)
     assert compare.hold_row("slow", walks, {"walk": 1.0, "double": 2.0})["result"] == "match"
+    walks["double"].settle = {0: {}, 1: {}}
+    with pytest.raises(ValueError):
+        compare.hold_row("slow", walks, {"walk": 1.0, "double": 2.0})
 
 
 def test_hold_row_refuses_runs_of_different_codes():

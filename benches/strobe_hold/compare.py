@@ -13,10 +13,18 @@ RESULTS = Path("build") / "strobe_hold"
 CODES = tuple(range(10, 41))         # crosses the taps at codes 16 and 32
 POLARITY_CODES = (16, 32)
 SCALES = {"walk": 1.0, "double": 2.0}
-TOLERANCE = 0.3e-12          # largest move of a step when every hold doubles
+TOLERANCE = 0.3e-12         # largest move of a step when every hold doubles
 COLUMNS = ["corner", "codes", "holds_ns", "steps", "step_difference_max_ps", "delay_difference_max_ps",
-           "high_difference_max_ps", "tolerance_ps", "runts_walk", "runts_double", "walk_cpu_s", "double_cpu_s",
-           "result", "run"]
+           "high_difference_max_ps", "tolerance_ps", "settle_max_ps_walk", "settle_max_ps_double", "runts_walk",
+           "runts_double", "walk_cpu_s", "double_cpu_s", "result", "run"]
+
+
+def settle_max(walk):
+    """Largest change of either edge from the period before the measured one, at either polarity."""
+    changes = [abs(change) for polarity in (0, 1) for found in walk.settle[polarity].values() for change in found[:2]]
+    if not changes:
+        raise ValueError("the walk holds no settling figures")
+    return max(changes) * 1e12
 
 
 def hold_row(corner, walks, seconds):
@@ -26,6 +34,8 @@ def hold_row(corner, walks, seconds):
            "holds_ns": " and ".join(f"{strobe.HOLD * scale * 1e9:g}" for scale in SCALES.values()),
            "tolerance_ps": round(TOLERANCE * 1e12, 4)}
     row.update(walk_compare.difference_columns(walks["walk"], compared, tuple(SCALES)))
+    # at the doubled hold this is the change from period to period that remains once a code has settled
+    row.update({f"settle_max_ps_{name}": round(settle_max(walks[name]), 4) for name in SCALES})
     row.update({f"{name}_cpu_s": round(seconds[name], 1) for name in SCALES})
     return row
 
