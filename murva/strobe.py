@@ -605,7 +605,7 @@ def compare_walks(reference, other, tolerance=SOLVER_TOLERANCE):
     high_difference = [(reference.duty[polarity][code] - other.duty[polarity][code]) * PERIOD
                        for polarity in (0, 1) for code in reference.duty[polarity]]
     compared = {
-        "steps": len(reference.order) - 1,
+        "steps": len(reference.order) - 1,          # polarity 0 only
         "step_difference_max_ps": np.abs(step_difference).max() * 1e12,
         "delay_difference_max_ps": np.abs(delay_difference).max() * 1e12,
         "high_difference_max_ps": np.abs(high_difference).max() * 1e12,
