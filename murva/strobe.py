@@ -618,14 +618,7 @@ def compare_walks(reference, other, tolerance=SOLVER_TOLERANCE):
     return compared
 
 
-# TABLE FOR THE MODEL
-@dataclass
-class StrobeTable:
-    delay: np.ndarray    # s, [polarity, code, edge]: DQS pad crossing to the clk (0) or clk_b (1) rise at the slicers
-    duty: np.ndarray     # [polarity, code]: clk high time over its period at the slicers
-    source: str          # what was simulated and what was assumed
-
-
+# WALK OF EVERY CODE
 # DQS comes through the channel. Driven from the captured far-end pads, the first and last segments
 # moved steps and delays by up to 1.3 ps at slow and fast (make strobe-source,
 # benches/strobe_source/results.csv), against the 0.1 ps that a step may move.
