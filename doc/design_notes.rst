@@ -609,6 +609,17 @@ Strobe path
   tt, slow and fast, with every core of the host busy (runs on 148b165), where the CI run of
   bf9e9b2 took 21.7, 21.6 and 24.0 for 888 ns. The walk is 1.44 times as long, so the rest is the
   host. Each segment took 24 minutes of wall time.
+- strobe bench, hold check: ``make strobe-hold`` walks codes 10 to 40 and polarity-1 codes 16
+  and 32 at the walk's hold and at twice it. Steps moved by up to 0.71 ps at slow and 0.96 ps at
+  fast, against the 0.3 ps that the check allows (run on cbc9099,
+  benches/strobe_hold/results.csv). At fast 21 of the 30 steps moved by more than 0.3 ps. A
+  3.7-period hold against 7.4 periods moved steps by up to 1.20 ps at fast, so a longer hold
+  does not bring the runs together, and the walk at reltol 1e-4 moved them by 0.67 ps (scratch
+  runs of the same bench on 101ba78, HOLD and the walk deck's reltol changed). Settled codes
+  also alternate by 0.2 to 0.3 ps from one clk period to the next with the strobe/2 phase, and
+  the two holds measure different periods of that cycle. What is left is the solver's error and
+  that alternation, not settling. The walk keeps 2.7 periods, and the check stands in
+  signoff/pending.
 - Strobe table for the lane and the model: each bench now walks its own short table, the 22
   taps at both polarities and every weight of intervals 10 and 11 at polarity 0 (116 writes,
   320 ns in two segments). Every other code takes its two taps and the measured profile of the
@@ -841,6 +852,21 @@ Link model
   still met (0.320 UI and 130 mV), since the aggressor is launched with the victim in the
   statistical eye and its worst patterns are rare, but the 170 mV eye row has little room against
   a longer PRBS than the lane's.
+
+- Stated models: the logic bench, the offset bench and the margin scan trained on stated models
+  written before the strobe table's method changed, so the offset bench's nominal training at tt
+  gave delay 48 and drive 45 where the CI lane gave 41 and 44. ``make stated`` now refuses a
+  tree with uncommitted changes, and ``murva/stamp.py`` writes the commit into each file's
+  source, beside the strobe table's method. The stated models are from the model bench at tt,
+  slow and fast on 63e6b4c. The lane builds the same model at its corner, trains the RTL on both
+  with DQ 0 as its own pair, and prints the largest differences. On 185287d they were 0.0005 ps
+  on the strobe table (seven-digit rounding), 0 mV on the taps, 0.00004 mV on the pulse, and the
+  same trained delay and Vrefs at every corner (``signoff sim signoff/murva.toml lane`` at tt,
+  slow and fast). A worst-case eye would not show a stale model, since it reads none of these.
+- model bench: the aperture runs now give each slicer's window centre after the clock's
+  mid-point as well as its width: 28.75 and 26.25 ps (rise, fall) at tt, 38.75 and 36.25 ps at
+  slow and 20.0 and 18.75 ps at fast (model bench on 63e6b4c). The model does not use them yet,
+  and the lane holds the stated ones to its own.
 
 Slicer pair layout
 ------------------

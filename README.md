@@ -205,14 +205,11 @@ lanes, the model, the strobe walk, the logic and the flow first, because theirs 
 chains, then signoff's decks, the tests and the drawn pair, and last the offset samples, which no
 other run waits for. A run's time-out counts its wait for a core, so `patience = 3`.
 
-The lane, the model and the strobe bench at one corner need some of the same runs: the lane
-and the model make the same block runs, and all three need the strobe walk. In CI
-(`MURVA_SHARED_BLOCKS`, `murva/shared.py`) the first bench to reach such a run makes it and keeps
-its result under a digest of every input (the corner and its header, the netlists of the cells
-it simulates, the scripts and decks), and the others wait for it and read it. A fault's rerun
-patches a cell or a script, so it gets a new digest and makes its own runs. Each shared run's
-CPU is counted in the bench that made it, so the table below gives the three benches of a
-corner together. CI runs the tests and `signoff/slicer_pair.toml` beside the models configuration, with
+Benches share no results and write no cache. Every figure that a bench prints comes from runs
+that it made in its own folder, so a fault's rerun always simulates. The lane and the model bench
+therefore make the same block runs at slow, each its own, and the lane, the model and the strobe
+bench each walk the strobe path: the strobe bench every code, the other two the short table. CI
+needs 8 cores. CI runs the tests and `signoff/slicer_pair.toml` beside the models configuration, with
 MURVA_WORKERS = 6, MURVA_LOGIC_JOBS = 3 and MURVA_FLOW_CORES = 2, and stops sign-off 117 minutes
 after its start, because a run past 120 minutes does not land.
 
