@@ -321,7 +321,7 @@ link model. Model figures are estimates of the peak-distortion link model with 1
 and 2 mV rms noise at 1e-12. A short transient proves no low error rate: the lane compares the
 bits that it simulated and no more.
 
-.. list-table:: Characteristics (closing CI run of bf9e9b2; transistors: slicer pair from its extracted layout, every other cell from its schematic)
+.. list-table:: Characteristics (closing CI run of e44935a; transistors: slicer pair from its extracted layout, every other cell from its schematic)
    :header-rows: 1
    :widths: 28 11 11 11 15 12 12
 
@@ -333,8 +333,8 @@ bits that it simulated and no more.
      - Source
      - Bench
    * - PRBS7 errors through channel and aggressor, bits compared
-     - 0 of 138
-     - 0 of 136
+     - 0 of 137
+     - 0 of 137
      - 0 of 138
      - 0, at least 127 bits
      - transistors
@@ -348,21 +348,21 @@ bits that it simulated and no more.
      - lane
    * - Eye width at the far-end pad
      - 0.709 UI
-     - 0.588 UI (unmet)
-     - 0.798 UI
+     - 0.587 UI (unmet)
+     - 0.801 UI
      - at least 0.65 UI
      - transistors
      - lane
    * - Model eye height against the lane's, same bits
-     - 5.4%
-     - 18.1%
-     - 3.6%
+     - 5.3%
+     - 18.6%
+     - 3.4%
      - at most 20%
      - model against transistors
      - lane, model
    * - Margin at 1e-12 through the trained point, worst slicer (model)
      -
-     - 0.184 UI (unmet), 82.6 mV
+     - 0.189 UI (unmet), 85.5 mV
      -
      - at least 0.25 UI and 60 mV at slow
      - model
@@ -396,36 +396,36 @@ bits that it simulated and no more.
      - transistors
      - termination
    * - Slicer offset at the pad after training, worse slicer, 10 mismatch samples
-     - 0.52 to 5.13 mV in 10 of 10 samples
+     - 1.08 to 4.01 mV in 10 of 10 samples
      -
      -
      - at most 12 mV
      - transistors
      - offset
    * - Strobe delay step, largest
-     - 6.4 ps
-     - 8.2 ps
-     - 5.4 ps
+     - 6.15 ps
+     - 7.39 ps
+     - 5.20 ps
      - at most 25 ps
      - transistors
      - strobe
    * - Strobe delay step, smallest
-     - 3.66 ps
-     - 3.96 ps
-     - 1.72 ps
+     - 2.81 ps
+     - 4.65 ps
+     - 2.43 ps
      - at least 0 ps
      - transistors
      - strobe
    * - Strobe delay range, one polarity
      - 1628 ps
-     - 2090 ps
-     - 1304 ps
+     - 2091 ps
+     - 1306 ps
      - at least 1260 ps
      - transistors
      - strobe
    * - Strobe clock high time at the slicers, every code and polarity
      - 52.4 to 52.7%
-     - 53.1 to 53.7%
+     - 53.3 to 53.7%
      - 50.7 to 51.0%
      - 40 to 60%
      - transistors
@@ -435,6 +435,13 @@ bits that it simulated and no more.
      - 0
      - 0
      - 0
+     - transistors
+     - strobe
+   * - Short strobe table against the walk of every code, largest difference
+     - 1.44 ps
+     - 1.52 ps
+     - 1.68 ps
+     - at most 5 ps
      - transistors
      - strobe
    * - Serializer input-to-select margin

@@ -1052,3 +1052,14 @@ CI cost
   at tt and 1.9 ps at slow. The eye heights are those of that run to the millivolt, and the widths moved by 0.006 UI at
   most (0.588 against 0.594 UI at slow). The
   training's choice between the two windows was not traced.
+- The shared run store let a bench judge a walk that another run had stored, with no deck run of
+  its own, and its digest left out the ngspice start-up lines, the kit's model files and the
+  slicer extraction. It is gone: every bench makes the runs its figures come from. The closing CI
+  run of e44935a (``.ci/run`` on a clean clone, empty HOME) took 99.4 minutes of wall time and
+  668.2 CPU minutes, with the strobe walks at 262, the lanes at 156 and the model at 28. On the
+  same run the benches that did not change took 2.6 to 3.6 times their CPU in the run of
+  bf9e9b2 (flow 95.6 against 36.6, offset 63.8 against 24.7, deserializer_timing 12.5 against
+  4.2), so the host was that much slower, and the same work would have taken about 200 to 255
+  CPU minutes there. The run stays within the 120 minutes after which it cannot land, but not
+  within its 60-minute and 360-minute budget as measured; the drawn pair's configuration, queued
+  behind the long chains, took 69 minutes of it.

@@ -249,17 +249,16 @@ at the end with no fix.
        ramp of 0.25 mV steps about it, with Vref read at the flip during the ramp. A tighter
        run (2.5 ps step, no device bypass) repeats the fine ramp, and the bench fails if any
        threshold moves by 0.5 mV or more.
-     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: 0.52 to 5.13 mV against 12 mV, largest move of the tighter run 0.43 mV, in the closing CI run of bf9e9b2.
+     - ``offset`` bench, row slicer_offset on 10 of 10 samples at tt: 1.08 to 4.01 mV against 12 mV from the tight runs alone (F10), largest move of the tighter run 0.41 mV, in the closing CI run of e44935a.
    * - B6
      - A 2.0 ns hold put about every fifth code's measured edge 700 to 950 ps after its write,
        where edges read up to 4.5 ps early at slow, so a step near 0 ps could not be resolved.
      - serious
-     - Each code is held 2.25 ns and measured on the last full strobe period before the next
-       write, at least 1 ns after its own. The walk runs in two segments side by side, each from
-       reset at its first code and overlapping the next by one code, so every step and both
-       writes of each tap boundary lie inside one run. The previous period's difference is
-       printed as settle_max_ps.
-     - ``strobe`` bench, row strobe_monotonic at every corner: 3.66, 3.96 and 1.72 ps at tt, slow and fast under KLU in the closing CI run of bf9e9b2.
+     - Each code is measured on the last full strobe period before the next write. The walk runs
+       in segments side by side, each from reset at its first code and overlapping the next by
+       one code, so every step and both writes of each tap boundary lie inside one run. The
+       previous period's difference is printed as settle_max_ps. F6 lengthened the hold.
+     - ``strobe`` bench, row strobe_monotonic at every corner: 2.81, 4.65 and 2.43 ps at tt, slow and fast under KLU in the closing CI run of e44935a.
    * - B7
      - CI cost 470 to 610 CPU minutes and 91 to 106 minutes of wall time on 8 cores.
      - serious
@@ -268,15 +267,13 @@ at the end with no fix.
        and never more simulators run than there are cores. Every short deck has a step limit
        chosen for its figure, the strobe walk runs under KLU, the offset bench's tight ramps
        run only about each located flip, and the faults aim at their shortest rows (the
-       termination fault at the termination bench). The lane, the model and the strobe bench
-       at a corner make their block runs and the strobe walk once (``murva/shared.py``), and
-       the lane's and the model's strobe table is that walk, run in two segments a corner.
-       The flow routes on the access points that its global route step stored and repairs
+       termination fault at the termination bench). The flow routes on the access points that its global route step stored and repairs
        antennas ahead of detailed routing.
-     - The README's CPU table, by bench and corner, from the closing CI run of bf9e9b2: 28.9
-       minutes of wall time and 190.6 CPU minutes for the whole run, against 60 and 360. The
-       benches that did not change took about a quarter less CPU than in the run of 1618fca,
-       so at that run's speed this one would have taken about 265 CPU minutes.
+     - The README's CPU table, by bench and corner. The CI run of bf9e9b2 took 28.9 minutes of
+       wall time and 190.6 CPU minutes. The closing CI run of e44935a, with the benches' own
+       runs of F6 and F7, took 99.4 minutes and 668.2 CPU minutes on a host where unchanged
+       benches took 2.6 to 3.6 times their CPU of bf9e9b2, so the budget is not met as measured
+       (ci_budget in signoff/pending).
    * - B8
      - The flow synthesised the byte at TAPS 14 while every other view used 22.
      - serious
@@ -390,9 +387,12 @@ fixed yet, and they are listed at the end.
        full period of its hold, which starts 2.1 ns or more after the write. A move to the next
        interval's tap puts the weight there one period before the selector write that makes the
        code. The settling figure covers every code.
-     - ``strobe`` bench, row strobe_monotonic at every corner, and the printed after_write_min_ns
-       and settle_max_ps. ``make strobe-hold`` walks a stretch across two tap boundaries and a
-       polarity write at twice the hold (benches/strobe_hold/results.csv).
+     - ``strobe`` bench, row strobe_monotonic at every corner (2.81, 4.65 and 2.43 ps), the
+       measured period 2.13 ns or more after its write, settle_max_ps 5.8, 10.2 and 1.7 ps
+       (closing CI run of e44935a). ``make strobe-hold`` walks a stretch across two tap
+       boundaries and a polarity write at twice the hold: steps moved by up to 0.71 ps at slow
+       and 0.96 ps at fast against 0.3 ps, and neither a longer hold nor a tighter reltol
+       brought them under it (strobe_hold_check in signoff/pending).
    * - F7
      - Benches shared runs through a store keyed by a digest of their inputs, so a walk stored by
        hand with a -1 ps step was judged in 1 s with no deck run.
@@ -405,7 +405,9 @@ fixed yet, and they are listed at the end.
      - moderate
      - The strobe, lane and model benches list slicer_pair and measure its clock charge on the
        drawn pair's extraction at their corner, with the slicer bench's deck.
-     - ``strobe`` and ``lane`` benches print slicer_clock_load_ff and slicer_clock_b_load_ff.
+     - ``strobe`` and ``lane`` benches print slicer_clock_load_ff and slicer_clock_b_load_ff:
+       28.26 and 27.85 fF at tt, 27.61 and 27.24 fF at slow, 28.61 and 28.15 fF at fast
+       (closing CI run of e44935a).
    * - F9
      - The stated models were written before the strobe table's method changed, so the offset
        bench trained on a superseded table.
@@ -413,15 +415,17 @@ fixed yet, and they are listed at the end.
      - ``make stated`` regenerates them from a committed tree and records the commit, and the
        strobe table's method is in each source field. The lane holds them to the model it builds.
      - ``lane`` rows stated_strobe, stated_taps, stated_aperture_centre, stated_pulse,
-       stated_crosstalk, stated_trained_delay and stated_trained_vref at every corner.
+       stated_crosstalk, stated_trained_delay and stated_trained_vref at every corner, met in
+       the closing CI run of e44935a (0.0005 ps, 0 mV, 0 ps, 0.00004 mV, 0.000005 mV, 0 ps and
+       0 mV at each corner) on the stated models of 63e6b4c.
    * - F10
      - offset_mv carried Vref's creep from the untrained ramp at the default tolerance, 1.05 of
        3.31 mV at tt without mismatch.
      - moderate
      - offset_mv is each trained threshold at the pad from the fine run at the tight tolerance,
        against the model's eye centre. The creep is printed on its own.
-     - ``offset`` bench, row slicer_offset on 10 of 10 samples, and the printed
-       vref_creep_after_flip_mv.
+     - ``offset`` bench, row slicer_offset on 10 of 10 samples: 1.08 to 4.01 mV, with a creep
+       of 1.03 to 1.21 mV printed on its own (closing CI run of e44935a).
    * - G1
      - A strobe table from 22 taps and one weight profile was tens of ps off, because the tap
        spacing alternates and the weight counts down in odd intervals.
@@ -430,7 +434,8 @@ fixed yet, and they are listed at the end.
        weight profile, each applied to intervals of its own kind, with the clock edges' profiles
        swapped at polarity 1. The strobe bench builds the same table from its walk.
      - ``strobe`` row strobe_short_table (at most 5 ps) at every corner: 1.44, 1.52 and 1.68 ps at
-       tt, slow and fast on 148b165. The model's timing budget carries the figure.
+       tt, slow and fast on 148b165 and in the closing CI run of e44935a. The model's timing
+       budget carries the figure.
    * - G2
      - A stale stated model would pass a comparison of worst-case eyes, which use none of the
        figures that training reads.

@@ -86,16 +86,22 @@ Block runs
      - transient, one UI of the bench aggressor's 8 mA, victim idle high
    * - slicer offsets
      - transient, slow input ramp through vref
-   * - slicer aperture
+   * - slicer aperture and its centre
      - two transients, an input step swept across the clock edge with vref moved by 0.8 of
-       the step either way, which finds the 10% and 90% points of the sampling window
+       the step either way, which finds the 10% and 90% points of the sampling window; the
+       window's centre after the clock's mid-point is their mean (not used by the model yet)
    * - vref kickback
      - transient, both slicers with their vref_select and the ladder at code 45, deciding a
        400 mV pattern that changes every UI for 24 strobe periods; the peak-to-peak vref
        excursion of the worse slicer
+   * - slicer pairs' clock charge
+     - the slicer bench's deck on the drawn pair's extraction, which loads the strobe walk
    * - strobe delay and duty
-     - ``murva.strobe.characterise``, the strobe bench's walk of every code in two segments,
-       both edges and the duty at every code at polarity 0 and at 12 codes at polarity 1
+     - ``murva.strobe.characterise``, a walk of its own in two segments: both edges and the duty
+       at the 22 taps at both polarities and at every weight of intervals 10 and 11 at polarity
+       0, the other codes from their taps and the profile of their kind of interval
+   * - strobe table error
+     - stated: the strobe bench's largest difference of that table from its walk of every code
 
 The trained offset term of the voltage budget (12 mV, the specification's offset row) is a
 stated figure, not simulated here. With one worker the block runs and the model cost about 5
@@ -107,7 +113,11 @@ Stated figures
 
 ``model.stated(corner)`` gives fixed figures for tt, slow and fast to benches that have no corner
 of their own. Each is ``murva/stated/CORNER.json``, the Params that the model bench wrote at that
-corner, and its ``source`` field names the run behind every figure.
+corner, and its ``source`` field names the run behind every figure, the strobe table's method and
+the commit it was made on. ``make stated`` makes them from a committed tree. The lane bench
+builds the same model at its corner and holds the stated one to it: the strobe table, the tap
+voltages, the aperture centres, the pulse and crosstalk responses, and the delay and Vrefs that
+the RTL trains on each (rows stated_*).
 
 Results
 -------
@@ -161,9 +171,12 @@ The PRBS7 eye of the model is 7% above the lane's transistor eye at tt (198 mV, 
 6% above it at slow (180 mV). The model has no serializer UI error and treats the driver as
 linear, and these are the likely causes.
 
-The strobe table holds the clk and clk_b rises and the clk duty at every code at polarity 0, as
-the strobe bench's walk measured them, and at 12 codes at polarity 1, between which the polarity
-skew is interpolated. The model's timing margin is only as good as that table.
+The strobe table holds the clk and clk_b rises and the clk duty at every code and polarity. It
+is built from the 22 taps at both polarities and the weight profiles of one even and one odd
+interval, each applied to the intervals of its kind, with the clock edges' profiles swapped at
+polarity 1. The strobe bench builds the same table from its walk of every code and finds it
+within 1.44, 1.52 and 1.68 ps of the walk at tt, slow and fast (runs on 148b165, row
+strobe_short_table at most 5 ps), and the timing budget carries that figure as strobe_table.
 
 Planted fault
 -------------

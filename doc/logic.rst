@@ -530,12 +530,12 @@ any Params and raises if the simulation fails or the training flags an error.
 Results
 -------
 
-From ``MURVA_LOGIC_JOBS=2 signoff sim signoff/murva.toml logic --corner tt`` on commit 2de6271
-(run folder ``build/signoff/murva.sim.logic/spec/logic/tt``), on the stated models from the drawn
-pair's extraction (the bench runs the tt, slow and fast models itself). Every case passed
-(failures 0), the failing calibration was flagged and no output was unknown after reset. Rates
-and margins are the model's estimates at the trained point, with its 10 ps rms jitter and 2 mV
-rms noise.
+From ``MURVA_LOGIC_JOBS=3 signoff sim signoff/murva.toml logic --corner tt`` on commit 185287d
+(run folder ``build/signoff/murva.sim.logic/spec/logic/tt``), on the stated models of 63e6b4c,
+with the short strobe table (the bench runs the tt, slow and fast models itself). Every case
+passed (failures 0), the failing calibration was flagged and no output was unknown after reset.
+Rates and margins are the model's estimates at the trained point, with its 10 ps rms jitter and
+2 mV rms noise.
 
 .. list-table::
    :header-rows: 1
@@ -550,49 +550,48 @@ rms noise.
      - 52
      - 37
    * - delay code, polarity
-     - 175, 0
-     - 160, 0
-     - 146, 0
+     - 40, 0
+     - 253, 0
+     - 138, 0
    * - DQ trained
      - 8
      - 8
      - 8
    * - largest estimated error rate at a trained point
      - 1e-300
-     - 2e-35
+     - 3e-53
      - 1e-300
    * - Vref code against the model's centre, largest
-     - 3
-     - 3
-     - 1
+     - 2
+     - 2
+     - 2
    * - smallest margin at 1e-12, UI and mV
-     - 0.406, 34.7
-     - 0.189, 57.1
-     - 0.516, 59.3
+     - 0.431, 51.7
+     - 0.188, 85.1
+     - 0.528, 57.4
    * - points counted in training, all of 16 words
      - 929
      - 929
      - 929
 
-The slow scan took the DQ 0 fall slicer (0.189 UI at its trained point, the least of the
-sixteen) over delay codes 152 to 167 and Vref codes 26 to 73 about its trained point (160, 50).
-645 of the 768 points passed 128 bits, the passing piece through the trained point held 644 of
-them and the model's 1e-12 region there 447, and 39 Vref codes passed through the trained point.
-No point was judged a miss, and after the scan the byte aligned again and returned to mission at
-the latency it had before.
+The slow scan took the DQ 7 fall slicer (the least time margin of the sixteen at slow) over
+delay codes 245 to 260 and Vref codes 26 to 73 about its trained point (253, 50). 614 of the 768
+points passed 128 bits, all of them in the passing piece through the trained point, the model's
+1e-12 region there held 334, and 38 Vref codes passed through the trained point. No point was
+judged a miss, and after the scan the byte aligned again and returned to mission.
 
 Each of the five stops left every step idle, and each new start trained all eight DQ to a point
-below 1e-12 with drive code 44 (at delay code 175 or 176, or 47 in the other eye of the tt model
-after the reset and scan stops). All sixteen strobe/4 phase restarts came back aligned with no
-flag. A start slip moved the word delay from 6 to 7 and a start one strobe edge later moved the
-bit shift from 8 to 0, so the mission latency was 9, 10 or 11 words, always three more than the
+below 1e-12 with drive code 44. All sixteen strobe/4 phase restarts came back aligned with no
+flag. In the run on 2de6271 a start slip moved the word delay from 6 to 7 and a start one strobe
+edge later moved the bit shift from 8 to 0, and in both runs the mission latency was 9, 10 or 11 words, always three more than the
 word delay. With the strobe stopped, rx_valid stayed high for 6 clocks while the words already
 written were read, then fell with fifo_fault set and both FIFO status bits up (the read pointer
 passes the stopped write pointer).
 
-The run took 12.5 CPU minutes (739 s user and 9 s system) and 6.6 minutes of wall time with two
-simulations at once, beside other benches at a load of about 8 on 8 cores. The same bench on
-ba3b394 took 12.7 CPU minutes and 7.6 minutes at a load of about 10. A tt training costs about
+The run on 185287d took 11.2 CPU minutes and 12.5 minutes of wall time with three simulations at
+once, beside three lane benches on a host that ran the strobe walk about twice as slowly as the
+CI run of bf9e9b2. On 2de6271 the bench took 12.5 CPU minutes and 6.6 minutes of wall time with
+two simulations at once at a load of about 8 on 8 cores. A tt training costs about
 a minute of CPU, and the bench runs ten whole trainings and parts of four more. A planted fault
 reruns the whole bench. The
 bench was not timed with three simulations at once. ``doc/training_trace.png`` is drawn from the

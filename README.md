@@ -62,25 +62,30 @@ the lane compares the bits that it simulated and no more.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, through channel and aggressor | 0 of 138 bits | 0 of 136 bits | 0 of 138 bits | 0, at least 127 bits | lane |
+| PRBS7 errors, through channel and aggressor | 0 of 137 bits | 0 of 137 bits | 0 of 138 bits | 0, at least 127 bits | lane |
 | Eye height at the far-end pad | 168 mV | 142 mV (unmet) | 180 mV | 170 mV at slow | lane |
-| Eye width at the far-end pad | 0.709 UI | 0.588 UI (unmet) | 0.798 UI | 0.65 UI at slow | lane |
+| Eye width at the far-end pad | 0.709 UI | 0.587 UI (unmet) | 0.801 UI | 0.65 UI at slow | lane |
 | Energy, data path, termination, clocks and one eighth of the strobe path | 7.21 pJ/bit | 6.71 pJ/bit | 7.89 pJ/bit | 26 pJ/bit at tt (stretch 13) | lane |
-| Model eye height against the lane's, same bits | 5.4% | 18.1% | 3.6% | 20% | lane and model |
-| Trained codes: drive, strobe code and polarity, Vref rise and fall (DQ 0) | 44; 41, 0; 39, 41 | 52; 154, 0; 49, 48 | 37; 137, 0; 38, 39 |  | lane (logic on the model) |
-| Estimated margin at 1e-12, worst slicer of the byte | | 0.184 UI (unmet), 82.6 mV | | 0.25 UI and 60 mV at slow | model |
+| Model eye height against the lane's, same bits | 5.3% | 18.6% | 3.4% | 20% | lane and model |
+| Trained codes: drive, strobe code and polarity, Vref rise and fall (DQ 0) | 44; 167, 0; 40, 39 | 52; 54, 0; 48, 48 | 37; 136, 0; 38, 39 |  | lane (logic on the model) |
+| Estimated margin at 1e-12, worst slicer of the byte | | 0.189 UI (unmet), 85.5 mV | | 0.25 UI and 60 mV at slow | model |
 | Worst-case eye at the far-end pad (peak distortion) | | 87 mV, 0.594 UI | | | model |
 | Calibrated swing into 50 ohm (drive code) | 391.7 mV (44) | 399.0 mV (52) | 392.6 mV (37) | 400 mV within 8% | swing |
 | Level asymmetry against VDDQ - 200 mV | 8.3 mV | 1.0 mV | 7.4 mV | 20 mV | swing |
 | Far-end termination, enabled, pad at VDDQ - 200 mV | 50.0 ohm | 58.4 ohm | 49.5 ohm | 41 to 62 ohm | termination |
 | Termination leakage, disabled, pad at VSS | 0.4 nA | 1.3 nA | 0.6 nA | 1 uA | termination |
-| Strobe delay step, largest | 6.4 ps | 8.2 ps | 5.4 ps | 25 ps | strobe |
-| Strobe delay step, smallest | 3.66 ps | 3.96 ps | 1.72 ps | 0 ps (monotonic) | strobe |
-| Strobe delay range, one polarity | 1628 ps | 2090 ps | 1304 ps | 700 ps (1260 ps for one UI and a window) | strobe |
-| Strobe clock duty at the slicers, every code and polarity | 52.4 to 52.7% | 53.1 to 53.7% | 50.7 to 51.0% | 40 to 60% | strobe |
+| Strobe delay step, largest | 6.15 ps | 7.39 ps | 5.20 ps | 25 ps | strobe |
+| Strobe delay step, smallest | 2.81 ps | 4.65 ps | 2.43 ps | 0 ps (monotonic) | strobe |
+| Strobe delay range, one polarity | 1628 ps | 2091 ps | 1306 ps | 700 ps (1260 ps for one UI and a window) | strobe |
+| Strobe clock duty at the slicers, every code and polarity | 52.4 to 52.7% | 53.3 to 53.7% | 50.7 to 51.0% | 40 to 60% | strobe |
 | Runts in the code walk (clk, clk_b, strobe dividers) | 0 | 0 | 0 | 0 | strobe |
-| Strobe edge change over the period before the measured one, largest | 2.1 ps | 6.4 ps | 1.5 ps |  | strobe |
-| Slicer offset at the pad after training, worse slicer | 0.52 to 5.13 mV in 10 of 10 samples | | | 12 mV | offset (10 mismatch samples) |
+| Strobe edge change over the period before the measured one, every code, largest | 5.8 ps | 10.2 ps | 1.7 ps |  | strobe |
+| Measured strobe period after its write, earliest | 2.13 ns | 2.13 ns | 2.13 ns | 2.1 ns | strobe |
+| Short strobe table against the walk of every code, largest difference | 1.44 ps | 1.52 ps | 1.68 ps | 5 ps | strobe |
+| Slicer pair clock charge on clk and clk_b, drawn pair's extraction | 28.26, 27.85 fF | 27.61, 27.24 fF | 28.61, 28.15 fF | | strobe, lane, model |
+| Stated model against the lane's own: strobe table, taps, aperture centres, pulse; trained delay and Vrefs | 0.0005 ps, 0 mV, 0 ps, 0.00004 mV; 0 ps, 0 mV | the same | the same | 0.1 ps, 0.1 mV, 0.1 ps, 0.1 mV; 0 ps, 0 mV | lane |
+| Slicer offset at the pad after training, worse slicer, tight-tolerance runs | 1.08 to 4.01 mV in 10 of 10 samples | | | 12 mV | offset (10 mismatch samples) |
+| Vref creep after the flip, not in the offset | 1.03 to 1.21 mV | | | | offset |
 | Serializer input-to-select margin | 289 ps | 231 ps | 223 ps | 150 ps | serializer_timing |
 | Serializer output UI error | 0.67% | 1.17% | 1.22% | 2% | serializer_timing |
 | Deserializer setup, 10 mV at the slicer | 298 ps | 188 ps | 379 ps | 150 ps | deserializer_timing |
@@ -89,10 +94,10 @@ the lane compares the bits that it simulated and no more.
 | ck800 duty error | 0.09% | 0.57% | 0.11% | 2% | dividers |
 | Vref ladder current | 77 uA | 64 uA | 94 uA | 100 uA | vref_taps |
 | Logic bench: cases failed, DQ trained, failing calibration flagged, unknown outputs after reset | 0, 8, 1, 0 | | | 0, 8, 1, 0 | logic (tt, slow and fast models) |
-| Smallest margin at the logic's trained point (model) | 0.406 UI, 34.7 mV | 0.189 UI, 57.1 mV | 0.516 UI, 59.3 mV | | logic |
-| Margin scan window about the slow trained point (DQ 0 fall), passing codes through it, delay and Vref | | 16 of 16, 39 | | | logic (scan on the model) |
+| Smallest margin at the logic's trained point (model) | 0.431 UI, 51.7 mV | 0.188 UI, 85.1 mV | 0.528 UI, 57.4 mV | | logic |
+| Margin scan window about the slow trained point (DQ 7 fall), passing codes through it, delay and Vref | | 16 of 16, 38 | | | logic (scan on the model) |
 
-Every figure above is from the closing CI run, `.ci/run` on a clean clone of commit bf9e9b2
+Every figure above is from the closing CI run, `.ci/run` on a clean clone of commit e44935a
 with an empty HOME, as are the Vref taps (20 and 528 mV below VDDQ scaled to 1.8 V, 4 mV steps)
 and the pad capacitance (250 fF). The other seven slicer pairs of the byte load the strobe clock
 as their clock pins' charge, because ngspice's netlist expansion grows with the square of the
@@ -106,9 +111,8 @@ intervals of its kind. The strobe bench builds the same table from its own walk 
 within 5 ps of the walk at every code (row strobe_short_table). The logic, offset and margin scan
 benches train on the stated models in `murva/stated`, which `make stated` makes from the model
 bench on a committed tree, and the lane holds them to the model it builds at its corner (rows
-stated_*). The worst
-slicer at the logic's trained point on the tt model has 34.7 mV of vertical margin; the margin
-rows are set at slow, where it is 57.1 mV.
+stated_*). The worst slicer at the logic's trained point has 51.7 mV of vertical margin on the tt
+model and 85.1 mV on the slow one, where the margin rows are set.
 
 ![Far-end eyes of the lane](doc/eyes.png)
 
@@ -213,34 +217,41 @@ needs 8 cores. CI runs the tests and `signoff/slicer_pair.toml` beside the model
 MURVA_WORKERS = 6, MURVA_LOGIC_JOBS = 3 and MURVA_FLOW_CORES = 2, and stops sign-off 117 minutes
 after its start, because a run past 120 minutes does not land.
 
-The closing CI run (`.ci/run` on a clean clone of bf9e9b2 with an empty HOME, under
-`/usr/bin/time`) took 28.9 minutes of wall time and 190.6 CPU minutes, user and system of the
-whole run, against the plan's 60 minutes and 360 CPU minutes. It ended in SIGNOFF OPEN, every
-miss on the pending list, with `make test` (652 tests) and the drawn pair's configuration passed.
-signoff's run time report gives these CPU minutes for each bench and corner:
+The closing CI run (`.ci/run` on a clean clone of e44935a with an empty HOME, under
+`/usr/bin/time`) took 99.4 minutes of wall time and 668.2 CPU minutes, user and system of the
+whole run, against the plan's 60 minutes and 360 CPU minutes, so the budget is not met on that
+host (listed in `signoff/pending`). It ended in SIGNOFF OPEN, every miss on the pending list,
+with `make test` (694 tests) and the drawn pair's configuration passed. signoff's run time report
+gives these CPU minutes for each bench and corner, beside the run of bf9e9b2 and the plan's
+budget, which is stated at that run's host:
 
-| Bench, CPU minutes | tt | slow | fast | Plan |
-|---|---|---|---|---|
-| strobe (the walk in two segments, shared with the lane and the model) | 21.7 | 21.6 | 24.0 | 80 to 146 for three |
-| lane (block runs but the walk, training on the model, the lane) | 13.6 | 10.6 | 16.0 | 100 for three |
-| model (at slow it made the block runs that the lane read) | | 2.5 | | |
-| flow (two threads, 20.7 minutes of wall time) | 36.6 | | | 60 |
-| offset (ten samples) | 24.7 | | | |
-| logic (three simulations at once) | 4.3 | | | 15 |
-| deserializer_timing | 1.4 | 1.3 | 1.5 | |
-| serializer_timing | 0.5 | 0.6 | 0.5 | |
-| swing | 0.4 | 0.4 | 0.4 | |
-| dividers | 0.2 | 0.2 | 0.2 | |
-| vref_taps | 0.2 | 0.2 | 0.2 | |
-| termination | 0.01 | 0.01 | 0.01 | |
-| pad_cap | 0.01 | | | |
-| fault checker_zero_history (logic) | 4.1 | | | |
-| fault divider_reset_gate (dividers) | 0.2 | 0.2 | 0.2 | |
-| fault termination_length (termination) | 0.01 | 0.01 | 0.01 | |
-| all runs | 188.3 | | | 360 for the whole run |
+| Bench, CPU minutes | tt | slow | fast | bf9e9b2, all corners | Plan |
+|---|---|---|---|---|---|
+| strobe (its own walk of every code, three segments) | 88.4 | 83.0 | 90.6 | 67.3 (two segments, 2.25 ns hold) | 100 |
+| lane (its own block runs and short table, two trainings, the lane) | 50.6 | 49.2 | 56.7 | 40.2 | 70 |
+| model (its own block runs and short table) | | 27.9 | | 2.5 | 11 |
+| flow (two threads, 56.8 minutes of wall time) | 95.6 | | | 36.6 | 37 |
+| offset (ten samples) | 63.8 | | | 24.7 | 25 |
+| logic (three simulations at once) | 14.5 | | | 4.3 | 8 |
+| deserializer_timing | 4.1 | 4.2 | 4.2 | 4.2 | |
+| serializer_timing | 2.1 | 1.3 | 2.3 | 1.6 | |
+| swing | 0.8 | 1.4 | 1.4 | 1.2 | |
+| dividers | 0.9 | 0.5 | 0.6 | 0.6 | |
+| vref_taps | 0.4 | 0.4 | 0.5 | 0.6 | |
+| termination | 0.02 | 0.03 | 0.02 | 0.03 | |
+| pad_cap | 0.03 | | | 0.01 | |
+| fault checker_zero_history (logic) | 14.3 | | | 4.1 | |
+| fault divider_reset_gate (dividers) | 0.5 | 0.5 | 0.5 | 0.6 | |
+| fault termination_length (termination) | 0.01 | 0.01 | 0.01 | 0.03 | |
+| all runs | 661.3 | | | 188.3 | 270 |
 
-The offset, model and short benches come to 35.3 CPU minutes against the plan's 50, and the
-faults to 4.6 against 25.
+The host of this run was much slower than that of bf9e9b2. The benches that did not change took
+2.6 to 3.6 times their CPU there (flow 95.6 against 36.6, offset 63.8 against 24.7,
+deserializer_timing 12.5 against 4.2, the logic fault 14.3 against 4.1), so at that run's speed
+this one would have taken about 200 to 255 CPU minutes and the strobe, lane and model benches
+about 80, 50 and 10, inside the plan's table. Measured as it ran, the run needs 8 cores: its
+668 CPU minutes alone fill 84 minutes of eight cores, and on 2 cores it would not finish within
+120 minutes.
 
 A command bench gives its own CPU time and its children's, and a deck its simulator's run time
 less its wait for a core (`python3 -m murva.usage report build/signoff/murva`, which CI prints
@@ -248,15 +259,11 @@ and which fails on a run without its time). The whole run's CPU is printed last,
 own count of every process that it waited for.
 
 The same simulations do not cost the same from run to run, because the CPU time of every
-process grows with the load on the host. The benches that did not change since the CI run of
-1618fca took 0.57 to 0.82 of their CPU time there in this run (offset 24.7 against 43.8,
-lane 40.2 against 56.1, logic 4.3 against 5.8, deserializer_timing 4.2 against 6.0), so the
-same work cost about a quarter less CPU on this run's host. At that run's speed this one would have taken
-about 265 CPU minutes, still under the budget. The walk fell from 143.9 CPU minutes there to
-67.3 here: two segments a corner where there were six, each saving only the vectors it reads, and
-a core pool whose queued waiters poll once a second (doc/design_notes.rst, CI cost). The flow fell
-from 62.0 to 36.6 CPU minutes, of which the flow's changes account for about 16% in runs made
-side by side.
+process grows with the load on the host and with the host itself. The strobe walk is 1281 ns a
+corner in three segments, where it was 888 ns in two: every code is held 2.7 strobe periods in
+place of 1.8, and the 22 taps are walked at polarity 1 too. Each of the lane and the model walks
+its short table of 320 ns and makes its own block runs, where the lane and the model read the
+strobe bench's walk and the model read the lane's block runs.
 
 ## Crossed corners
 
