@@ -104,9 +104,9 @@ Block runs
      - stated: the strobe bench's largest difference of that table from its walk of every code
 
 The trained offset term of the voltage budget (12 mV, the specification's offset row) is a
-stated figure, not simulated here. With one worker the block runs and the model cost about 5
-CPU minutes at slow, 2 of them in the strobe table (model bench at slow, 5.5 minutes before the
-aperture sweep was narrowed to 150 ps).
+stated figure, not simulated here. The model bench makes every block run itself, its short
+strobe table the longest of them, and took 27.9 CPU minutes at slow in the closing CI run of
+e44935a, on a host where unchanged benches took 2.6 to 3.6 times their CPU of the run of bf9e9b2.
 
 Stated figures
 --------------
