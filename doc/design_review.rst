@@ -267,8 +267,8 @@ at the end with no fix.
        and never more simulators run than there are cores. Every short deck has a step limit
        chosen for its figure, the strobe walk runs under KLU, the offset bench's tight ramps
        run only about each located flip, and the faults aim at their shortest rows (the
-       termination fault at the termination bench). The flow routes on the access points that its global route step stored and repairs
-       antennas ahead of detailed routing.
+       termination fault at the termination bench). The flow routes on the access points that
+       its global route step stored and repairs antennas ahead of detailed routing.
      - The README's CPU table, by bench and corner. The CI run of bf9e9b2 took 28.9 minutes of
        wall time and 190.6 CPU minutes. The closing CI run of e44935a, with the benches' own
        runs of F6 and F7, took 99.4 minutes and 668.2 CPU minutes on a host where unchanged

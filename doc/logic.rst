@@ -589,8 +589,8 @@ written were read, then fell with fifo_fault set and both FIFO status bits up (t
 passes the stopped write pointer).
 
 The run on 185287d took 11.2 CPU minutes and 12.5 minutes of wall time with three simulations at
-once, beside three lane benches on a host that ran the strobe walk about twice as slowly as the
-CI run of bf9e9b2. On 2de6271 the bench took 12.5 CPU minutes and 6.6 minutes of wall time with
+once, beside three lane benches on a loaded host. In the closing CI run of e44935a it took 14.5
+CPU minutes. On 2de6271 the bench took 12.5 CPU minutes and 6.6 minutes of wall time with
 two simulations at once at a load of about 8 on 8 cores. A tt training costs about
 a minute of CPU, and the bench runs ten whole trainings and parts of four more. A planted fault
 reruns the whole bench. The
