@@ -728,6 +728,9 @@ Every row of the specification is built. The rows below are not met, and each st
   (outside CI). The drawn pair's nets carry more wiring than its layout targets. The lane
   releases its resets through bench flops rather than the logic's synchronisers. CI takes
   longer than its 30-minute aim.
+- **Strobe clock at ss, 1.71 V, -40 C.** At this crossing of the supply and temperature ranges
+  the strobe clock stops a few periods after DQS starts, at mid-range delay codes as well as the
+  upper ones, so the byte receives no data there.
 
 The locked rows that are missed have no ``out_of_reach`` entry in the locked limits, so a
 release run (``signoff run --release``) cannot pass while they stand.

@@ -287,10 +287,12 @@ failures included. Three crossings found faults that are now fixed: the terminat
 leaked 20 uA at ff and 100 C, serializer_final's rise and fall delays were 11 ps apart at ss and
 -40 C, and Vref settled 7.7 mV short at ss and -40 C. The deserializer_timing and slicer_decision runs in that file are on the drawn slicer pair's
 extraction, the vref_taps runs from after the vref_select change, and the rest from the run
-before it (no other crossed bench contains vref_select or the slicer pair). Three misses are
-left, all listed in `signoff/pending`: the pad edges at ff with high resistors, the same as at
-fast, and the deserializer setup at ss and -40 C (142 ps against 150 ps), where the drawn pair
-decides in 470 ps.
+before it (no other crossed bench contains vref_select or the slicer pair). The misses left,
+all listed in `signoff/pending`, are the pad edges at ff with high resistors, the same as at
+fast, the deserializer setup at ss and -40 C (142 ps against 150 ps), where the drawn pair
+decides in 470 ps, and the strobe clock at ss, 1.71 V and -40 C. There the strobe clock stops a
+few periods after DQS starts, at mid-range delay codes as well as the upper ones, so the lane
+receives no data at that crossing.
 
 ## Spot check of the margin scan
 
