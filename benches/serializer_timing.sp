@@ -11,16 +11,20 @@ MURVA serializer tree timing, txd[7:0] to the predriver input
 .param tck800 = {2*tbit}
 .param tstart = 5n           $ ckin rising edge that the dividers leave reset on
 .param trelease = {tstart - 200p}
-.param tinput = 220p         $ expected ckin to ck800 delay, used only to place txd edges
-.param tcq = 115p            $ expected divider clk-to-q, used only to place txd edges
 .param tedge_ck = 60p
 .param tedge_data = 100p
+.param tnominal = 3.75n      $ nominal words change at the middle of the ck200 low phase
+* The logic launches txd on the ck200 rise at the serializers and the flow signs off any change
+* up to 3.4 ns after it (1.5 ns of output budget and 0.1 ns of uncertainty in a 5 ns period).
+.param tsweep_first = 0
+.param tsweep_last = 3.4n
 .csparam tbit = {tbit}
 .csparam tstart = {tstart}
 .csparam trelease = {trelease}
-.csparam tinput = {tinput}
-.csparam tcq = {tcq}
 .csparam tedge_data = {tedge_data}
+.csparam tnominal = {tnominal}
+.csparam tsweep_first = {tsweep_first}
+.csparam tsweep_last = {tsweep_last}
 
 * SUPPLIES
 vdd VDD 0 {vdd}
@@ -85,9 +89,11 @@ rpad VDDQ pad 50
 set num_threads=1
 let vsupply = @vdd[dc]
 let vhalf = vsupply/2
-let nwords = 10
+let nnominal = 10
+let nsweep = 18
+let nwords = nnominal + nsweep
 let nbits = 72
-let tstop = tstart + tinput + (nbits + 5)*tbit
+let tphase = tstart + 8*tbit
 
 * PRBS7, x^7 + x^6 + 1, seed all ones
 let prbs = vector(8*nwords)
@@ -101,16 +107,32 @@ while n < 8*nwords
   let n = n + 1
 end
 
+* CK200 AT THE MUXES
+* A short run finds the first ck200 rise after reset, so that each word can be launched at its
+* own delay from the real edge.
+save v(txd0) v(txd1) v(txd2) v(txd3) v(txd4) v(txd5) v(txd6) v(txd7) v(a0) v(a1) v(a2) v(a3) v(b0) v(b1) v(serial)
+save v(ck800) v(ck800_b) v(ck400) v(ck400_b) v(ck200) v(ck200_b) v(rst_n)
+tran 4p $&tphase 0 4p
+meas tran rise_first when v(ck200)=$&vhalf rise=1 from=$&trelease
+let trise = rise_first
+
 * WORDS TO TXD
-* Serial slot k of a word comes from txd[j] with j the 3-bit reversal of k.
-* Each word changes in the middle of the ck200 low phase.
+* Serial slot k of a word comes from txd[j] with j the 3-bit reversal of k. Word w goes out in
+* the ck200 high phase from rise w. The nominal words change at tnominal after the rise before
+* it, and the swept words step from tsweep_first to tsweep_last after it.
 compose slot values 0 4 2 6 1 5 3 7
+let launch = vector(nwords)*0 + tnominal
+let w = nnominal
+while w < nwords
+  let launch[w] = tsweep_first + (tsweep_last - tsweep_first)*(w - nnominal)/(nsweep - 1)
+  let w = w + 1
+end
 foreach j 0 1 2 3 4 5 6 7
   let position = slot[$j]
   let wave = vector(4*nwords)
   let w = 0
   while w < nwords
-    let tchange = tstart + tinput + 2*tcq - 2*tbit + 8*tbit*w
+    let tchange = trise + 8*tbit*(w - 1) + launch[w]
     let wave[4*w] = tchange - tedge_data/2
     let wave[4*w+2] = tchange + tedge_data/2
     let wave[4*w+3] = vsupply*prbs[8*w + position]
@@ -124,10 +146,15 @@ foreach j 0 1 2 3 4 5 6 7
   alter @vtxd{$j}[pwl] = wave
   alter @vtxd{$j}[dc] = wave[1]
 end
+let tsweep = trise + 8*tbit*(nnominal - 1) + tsweep_first - tedge_data
+let tstop = trise + 8*tbit*nwords + 4n
+set sweep_begin = "$&tsweep"
 
-save v(txd0) v(txd1) v(txd2) v(txd3) v(txd4) v(txd5) v(txd6) v(txd7) v(a0) v(a1) v(a2) v(a3) v(b0) v(b1) v(serial)
-save v(ck800) v(ck800_b) v(ck400) v(ck400_b) v(ck200) v(ck200_b) v(rst_n)
 tran 4p $&tstop 0 4p
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata serializer.txt v(ck800) v(ck200) v(txd0) v(txd1) v(txd2) v(txd3) v(txd4) v(txd5) v(txd6) v(txd7) v(serial)
 
 * CROSSINGS AT VDD/2
 * Each net gets tc_NET (times) and dir_NET (+1 rising, -1 falling), found by bisection on
@@ -162,10 +189,12 @@ foreach net txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 a0 a1 a2 a3 b0 b1 serial ck8
 end
 
 * SELECT MARGIN
-* Every data crossing against the nearest edge of its own stage's select pair.
+* Every data crossing of the nominal words against the nearest edge of its own stage's select
+* pair. The swept words are judged by their serial bits alone (murva/serializer.py).
 compose stage values 0 0 0 0 0 0 0 0 1 1 1 1 2 2
 let stage_margin = vector(3)*0 + 1
 let tbegin = trelease
+let tsweep = $sweep_begin
 let index = 0
 foreach net txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 a0 a1 a2 a3 b0 b1
   let level = stage[index]
@@ -184,7 +213,7 @@ foreach net txd0 txd1 txd2 txd3 txd4 txd5 txd6 txd7 a0 a1 a2 a3 b0 b1
   let times = tc_$net
   let k = 0
   while k < length(times) - 1
-    if times[k] gt tbegin
+    if (times[k] gt tbegin) and (times[k] lt tsweep)
       let gap = vecmin(abs(edges - times[k]))
       let gap_b = vecmin(abs(edges_b - times[k]))
       if gap_b lt gap
