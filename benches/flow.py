@@ -54,6 +54,8 @@ def main():
         logs = folder / "logs" / RUN
         setup = worst_slacks(reports / "6_worst_setup.rpt", "max", CORNERS)
         hold = worst_slacks(reports / "6_worst_hold.rpt", "min", CORNERS)
+        txd_setup = worst_slacks(reports / "6_txd_setup.rpt", "max", CORNERS)
+        txd_hold = worst_slacks(reports / "6_txd_hold.rpt", "min", CORNERS)
         derate = derates(reports / "6_derate.rpt")
         routing = route_violations(logs / "5_2_route.log", logs / "6_report.log")
         size = design_size(logs / "6_report.json")
@@ -67,6 +69,8 @@ def main():
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {setup[corner]:.4f}")
         print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
+        print(f"txd_setup_slack_{corner}_ns = {txd_setup[corner]:.4f}")
+        print(f"txd_hold_slack_{corner}_ns = {txd_hold[corner]:.4f}")
     print(f"derate_pct = {derate['derate_pct']:.2f}")
     print(f"derate_late_pct = {derate['late_pct']:.2f}")
     print(f"derate_early_pct = {derate['early_pct']:.2f}")

@@ -13,11 +13,11 @@ MURVA serializer tree timing, txd[7:0] to the predriver input
 .param trelease = {tstart - 200p}
 .param tedge_ck = 60p
 .param tedge_data = 100p
-.param tnominal = 3.75n      $ nominal words change at the middle of the ck200 low phase
-* The logic launches txd on the ck200 rise at the serializers and the flow signs off any change
-* up to 3.4 ns after it (1.5 ns of output budget and 0.1 ns of uncertainty in a 5 ns period).
-.param tsweep_first = 0
-.param tsweep_last = 3.4n
+.param tnominal = 1.8n      $ nominal words change in the middle of the window
+* The logic launches txd on the ck200 fall at the serializers, and the flow signs off any change
+* from 0.3 to 3.3 ns after it (flow/constraint.sdc).
+.param tsweep_first = 0.3n
+.param tsweep_last = 3.3n
 .csparam tbit = {tbit}
 .csparam tstart = {tstart}
 .csparam trelease = {trelease}
@@ -90,7 +90,7 @@ set num_threads=1
 let vsupply = @vdd[dc]
 let vhalf = vsupply/2
 let nnominal = 10
-let nsweep = 18
+let nsweep = 16
 let nwords = nnominal + nsweep
 let nbits = 72
 let tphase = tstart + 8*tbit
@@ -108,18 +108,19 @@ while n < 8*nwords
 end
 
 * CK200 AT THE MUXES
-* A short run finds the first ck200 rise after reset, so that each word can be launched at its
+* A short run finds the first ck200 fall after reset, so that each word can be launched at its
 * own delay from the real edge.
 save v(txd0) v(txd1) v(txd2) v(txd3) v(txd4) v(txd5) v(txd6) v(txd7) v(a0) v(a1) v(a2) v(a3) v(b0) v(b1) v(serial)
 save v(ck800) v(ck800_b) v(ck400) v(ck400_b) v(ck200) v(ck200_b) v(rst_n)
 tran 4p $&tphase 0 4p
 meas tran rise_first when v(ck200)=$&vhalf rise=1 from=$&trelease
-let trise = rise_first
+meas tran fall_first when v(ck200)=$&vhalf fall=1 from=$&rise_first
+let tfall = fall_first
 
 * WORDS TO TXD
 * Serial slot k of a word comes from txd[j] with j the 3-bit reversal of k. Word w goes out in
-* the ck200 high phase from rise w. The nominal words change at tnominal after the rise before
-* it, and the swept words step from tsweep_first to tsweep_last after it.
+* the ck200 high phase from rise w. The nominal words change tnominal after the fall before that
+* rise, and the swept words step from tsweep_first to tsweep_last after it.
 compose slot values 0 4 2 6 1 5 3 7
 let launch = vector(nwords)*0 + tnominal
 let w = nnominal
@@ -132,7 +133,7 @@ foreach j 0 1 2 3 4 5 6 7
   let wave = vector(4*nwords)
   let w = 0
   while w < nwords
-    let tchange = trise + 8*tbit*(w - 1) + launch[w]
+    let tchange = tfall + 8*tbit*(w - 1) + launch[w]
     let wave[4*w] = tchange - tedge_data/2
     let wave[4*w+2] = tchange + tedge_data/2
     let wave[4*w+3] = vsupply*prbs[8*w + position]
@@ -146,8 +147,8 @@ foreach j 0 1 2 3 4 5 6 7
   alter @vtxd{$j}[pwl] = wave
   alter @vtxd{$j}[dc] = wave[1]
 end
-let tsweep = trise + 8*tbit*(nnominal - 1) + tsweep_first - tedge_data
-let tstop = trise + 8*tbit*nwords + 4n
+let tsweep = tfall + 8*tbit*(nnominal - 1) + tsweep_first - tedge_data
+let tstop = tfall + 8*tbit*nwords + 4n
 set sweep_begin = "$&tsweep"
 
 tran 4p $&tstop 0 4p

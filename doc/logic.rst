@@ -76,7 +76,7 @@ Ports
      - mission reached; a flag is held
    * - txd[8][7:0], dqs_txd[7:0]
      - out
-     - ck200
+     - ck200 fall
      - to the serializer muxes, in their order 0 4 2 6 1 5 3 7; DQS sends 0101
    * - s4_clk, rxd[8][7:0]
      - in
@@ -732,19 +732,31 @@ before it. The earliest input change is taken at the edge itself. Inputs are dri
      - output, 3 ns
    * - txd, dqs_txd
      - ck200
-     - output, 1.5 ns
+     - output, changes 0.3 to 3.3 ns after the fall at the port
    * - rxd
      - s4_clk
      - input, 1.5 ns
 
-The far end is taken to run on a clock tree balanced with the byte's own, so its edge comes at
-the mean arrival of the same clock at the byte's registers, at each corner. The SDC gets this
+The far end of every port but txd is taken to run on a clock tree balanced with the byte's own,
+so its edge comes at the mean arrival of the same clock at the byte's registers, at each corner. The SDC gets this
 from ``at_mean_arrival`` in ``/opt/signoff/sdc.tcl``. Once the tree is built it names, as
 ``-reference_pin`` of every port delay, the register whose clock arrives nearest that mean at
 both corners. Before the tree it gives the bare clock, whose ideal edge is then the right
 reference. The flow's own timing repair inside its clock tree step is skipped
 (``SKIP_CTS_REPAIR_TIMING = 1``), and ``flow/clock_tree.tcl`` reads the SDC again after the tree
 and repairs there. The SDC that the flow writes from then on keeps the reference pins.
+
+The serializer muxes, the far end of txd, take ck200 straight from its divider, which drives
+the byte's ck200 port ahead of the byte's clock tree, so txd counts from the port's own edge. The
+lines leave on the ck200 fall from a register of their own. The mux tree's ck200 stage passes
+its even inputs on from the middle of the high phase and latches the odd ones at the fall, so it
+misreads a line that changes from about 1.3 ns after the rise up to the fall, and takes every
+change from 0.1 ns after the fall to 3.7 ns after it at slow and to 4.1 ns at tt and fast
+(``serializer_timing`` deck swept over the whole period in 0.1 ns steps, scratch runs at each
+corner). The SDC allows 0.3 to 3.3 ns after the fall, and the ``serializer_timing`` bench sweeps
+that window at every corner. In the flow run below, the byte's ck200 reaches its registers
+1.414 ns after the port at slow and 0.566 ns at fast, and txd changes from 0.82 ns (fast) to
+2.84 ns (slow) after the fall.
 
 The timer gives no reconvergence credit between the reference pin's clock path and the
 capturing register's, although they share the tree's upper levels, so the 5% derate on the tree

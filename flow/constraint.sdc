@@ -19,11 +19,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # PORT BUDGETS
-# The far end of every port runs on a tree balanced with the byte's own, so each budget counts
-# from the mean arrival of its clock at the byte's registers, at each corner (a reference pin on
-# the register nearest that mean). Before the tree is built the clocks are ideal and the budgets
-# count from the edge. The far end takes 30% of each period for its clock-to-output and wiring,
-# on inputs and outputs alike, and the earliest input change is taken at its clock's arrival.
+# The far end of every port but txd runs on a tree balanced with the byte's own, so each budget
+# counts from the mean arrival of its clock at the byte's registers, at each corner (a reference
+# pin on the register nearest that mean). Before the tree is built the clocks are ideal and the
+# budgets count from the edge. The far end takes 30% of each period for its clock-to-output and
+# wiring, on inputs and outputs alike, and the earliest input change is taken at its clock's
+# arrival.
 source /opt/signoff/sdc.tcl
 set budget 0.30
 
@@ -35,7 +36,6 @@ set ck200_outputs [get_ports {txd[*] dqs_txd[*]}]
 set s4_inputs [get_ports {rxd[*]}]
 
 set ck100_far [at_mean_arrival ck100]
-set ck200_far [at_mean_arrival ck200]
 set s4_far [at_mean_arrival s4_clk]
 
 set_input_delay {*}$ck100_far -max [expr {$budget * 10.0}] $ck100_inputs
@@ -43,8 +43,16 @@ set_input_delay {*}$ck100_far -min 0.0 $ck100_inputs
 set_output_delay {*}$ck100_far -max [expr {$budget * 10.0}] $ck100_outputs
 set_output_delay {*}$ck100_far -min 0.0 $ck100_outputs
 
-set_output_delay {*}$ck200_far -max [expr {$budget * 5.0}] $ck200_outputs
-set_output_delay {*}$ck200_far -min 0.0 $ck200_outputs
+# TRANSMIT LINES
+# The serializers take ck200 from the divider that drives this port, ahead of the byte's tree, so
+# txd counts from the port's own edge. The lines leave on the ck200 fall. The mux tree's ck200
+# stage takes the even lines from the middle of the high phase and latches the odd ones at the
+# fall, so every line must change between 0.3 and 3.3 ns after the fall
+# (benches/serializer_timing.sp sweeps this window at every corner).
+set txd_earliest 0.3
+set txd_latest 3.3
+set_output_delay -clock ck200 -clock_fall -max [expr {5.0 - $txd_latest}] $ck200_outputs
+set_output_delay -clock ck200 -clock_fall -min [expr {-$txd_earliest}] $ck200_outputs
 
 set_input_delay {*}$s4_far -max [expr {$budget * 5.0}] $s4_inputs
 set_input_delay {*}$s4_far -min 0.0 $s4_inputs

@@ -9,6 +9,17 @@ foreach {check delay} {setup max hold min} {
   }
 }
 
+# TRANSMIT LINES
+# The txd paths alone, whose budget counts from the ck200 edge at the port.
+foreach {check delay} {setup max hold min} {
+  set report $::env(REPORTS_DIR)/6_txd_$check.rpt
+  file delete -force $report
+  foreach corner $::env(CORNERS) {
+    report_checks -to [get_ports {txd[*] dqs_txd[*]}] -scenes $corner -path_delay $delay -format full \
+      -digits 4 >> $report
+  }
+}
+
 # DERATE AS APPLIED
 # The launch arc of the worst register path is reported twice at each corner, as the bare delay
 # calculation and inside a timed path. The ratio of the two is the derate that the timer used.

@@ -8,8 +8,8 @@ from murva import blocks as block_runs
 from murva import measure, model, ngspice, prbs, strobe, training, waveform
 from murva.bench import (CK200_PERIOD, CK800_PERIOD, CLOCK_START, UI, bus, bus_lines, clock_source, digital,
                          iref_sources, release_flops, release_models, supply)
+from murva.serializer import SERIAL_ORDER, launch_delays
 
-SERIAL_ORDER = [0, 4, 2, 6, 1, 5, 3, 7]   # txd bit of each serial bit of a word, in time order
 RECEIVE_ORDER = [3, 7, 1, 5, 2, 6, 0, 4]  # rxd bit of each received bit of a word, in time order
 EYE_SKIP = 16                              # bits left out of the eye while the line fills
 CHANNEL = ngspice.ROOT / "build" / "channel" / "channel.spice"
@@ -32,7 +32,7 @@ class Stimulus:
     aggressor_seed: int = 0x1D2B
     reset_request: float = 2.0e-9                 # TX release flop sees this, releases on a ck800 fall
     receive_request: float = 7.0e-9               # strobe release, through two flops on the strobe
-    word_change: float = CLOCK_START + 2 * CK800_PERIOD + 4.0e-9   # mid ck200 low after release
+    word_change: float = CLOCK_START + 2 * CK800_PERIOD + 4.0e-9   # about 1 ns after a ck200 fall
     transmit_delay: float = 0.6e-9                # bench clock to near-end pad, for the aggressor's grid
 
     @property
@@ -121,7 +121,7 @@ def lane_deck(codes, stimulus, serial, aggressor, vdd, load):
 def lane_control(stimulus):
     vectors = ["v(dq_far)", "v(dq_near)", "v(clk)", "v(s4)", "v(dqs_t_far)", "v(dqs_c_far)", "v(xrx.vref_r)",
                "v(xrx.vref_f)"]
-    vectors += [f"v(rxd_{bit})" for bit in range(8)]
+    vectors += [f"v(rxd_{bit})" for bit in range(8)] + ["v(ck200)"] + [f"v(txd_{line})" for line in range(8)]
     vectors += [f"i(v{node})" for node, _, _ in LANE_SUPPLIES.values()]
     return "\n".join([f"tran 1p {stimulus.stop:.4e} 0 20p", "set wr_singlescale", "set wr_vecnames",
                       "option numdgt=7", f"wrdata lane.txt {' '.join(vectors)}"])
@@ -319,6 +319,10 @@ def measure_lane(path, setup, stimulus, serial):
     vref_error = max(abs(waves[name].at(first + skip * UI) - waves[name].values[-1])
                      for name in ("v(xrx.vref_r)", "v(xrx.vref_f)"))
 
+    # TRANSMIT LAUNCH
+    launched = [delay for _, delay in launch_delays(waves["v(ck200)"], [waves[f"v(txd_{line})"] for line in range(8)],
+                                                    setup["vdd"])]
+
     # ENERGY
     start, stop = first + skip * UI, far.time[-1]
     supplies = []
@@ -338,6 +342,8 @@ def measure_lane(path, setup, stimulus, serial):
         "energy_pj_per_bit": energy.total_pj,
         "sample_offset_ui": offset,
         "vref_error_first_bit_mv": vref_error * 1e3,
+        "txd_launch_min_ps": min(launched) * 1e12,
+        "txd_launch_max_ps": max(launched) * 1e12,
     }
     for name, value in energy.per_supply_pj.items():
         figures[f"energy_{name}_pj"] = value

@@ -6,7 +6,8 @@ import numpy as np
 
 from murva import strobe
 from murva.bench import UI
-from murva.lane import RECEIVE_ORDER, SERIAL_ORDER
+from murva.lane import RECEIVE_ORDER
+from murva.serializer import SERIAL_ORDER
 
 VREF_CODES = 128
 LINK_LATENCY = 3        # ck200 cycles from txd to the slicers' decisions

@@ -4,15 +4,16 @@ from pathlib import Path
 
 import numpy as np
 
-from murva.lane import SERIAL_ORDER, crossings
+from murva.strobe import crossings
 from murva.waveform import read_wrdata
 
+SERIAL_ORDER = [0, 4, 2, 6, 1, 5, 3, 7]   # txd line of each serial bit of a word, in time order
 WAVES = "serializer.txt"
 LINES = [f"v(txd{line})" for line in range(8)]
 NAMES = ["v(ck800)", "v(ck200)", *LINES, "v(serial)"]
 
-# The logic launches txd on the ck200 rise.
-LAUNCH_EDGE = "rise"
+# The logic launches txd on the ck200 fall.
+LAUNCH_EDGE = "fall"
 
 # The first bit of a ck200 high phase leaves on the third ck800 edge after the ck800 rise that
 # started that phase, through the ck400 latches and serializer_final's retiming.
@@ -26,8 +27,12 @@ def _checked(waves):
     return waves
 
 
+def _crossings(wave, level, rising):
+    return crossings(wave.time, wave.values, level, rising)
+
+
 def _edges(wave, level, name):
-    found = crossings(wave, level, rising=True), crossings(wave, level, rising=False)
+    found = _crossings(wave, level, True), _crossings(wave, level, False)
     if len(found[0]) < 2 or len(found[1]) < 2:
         raise ValueError(f"{name} does not toggle in the record")
     return found
@@ -37,8 +42,8 @@ def serial_delay(waves, level):
     """Median delay of the serial output's crossings after the ck800 edge before each."""
     rising, falling = _edges(waves["v(ck800)"], level, "ck800")
     edges = np.sort(np.concatenate([rising, falling]))
-    serial = np.sort(np.concatenate([crossings(waves["v(serial)"], level, True),
-                                     crossings(waves["v(serial)"], level, False)]))
+    serial = np.sort(np.concatenate([_crossings(waves["v(serial)"], level, True),
+                                     _crossings(waves["v(serial)"], level, False)]))
     serial = serial[serial > edges[0]]
     if not len(serial):
         raise ValueError("the serial output does not toggle after ck800 starts")
@@ -80,19 +85,18 @@ def slots(waves, vdd):
     return found
 
 
-def launch_delays(waves, vdd, edge=LAUNCH_EDGE):
-    """Every txd crossing as (time, delay after the latest ck200 edge of the launching kind)."""
+def launch_delays(ck200, lines, vdd, edge=LAUNCH_EDGE):
+    """Every crossing of the txd lines as (time, delay after the latest ck200 edge of the launching kind)."""
     if edge not in ("rise", "fall"):
         raise ValueError(f"a launch edge is 'rise' or 'fall', not {edge!r}")
-    waves = _checked(waves)
     level = vdd / 2
-    launches = crossings(waves["v(ck200)"], level, rising=edge == "rise")
+    launches = _crossings(ck200, level, edge == "rise")
     if not len(launches):
         raise ValueError("ck200 has no launching edge in the record")
     found = []
-    for line in LINES:
+    for line in lines:
         for rising in (True, False):
-            for when in crossings(waves[line], level, rising):
+            for when in _crossings(line, level, rising):
                 index = np.searchsorted(launches, when, side="right") - 1
                 if index >= 0:
                     found.append((float(when), float(when - launches[index])))
@@ -103,7 +107,8 @@ def launch_delays(waves, vdd, edge=LAUNCH_EDGE):
 
 def report(waves, vdd, edge=LAUNCH_EDGE):
     """Figures of the launch sweep and a line for each ck200 high phase with a wrong bit."""
-    changes = launch_delays(waves, vdd, edge)
+    waves = _checked(waves)
+    changes = launch_delays(waves["v(ck200)"], [waves[name] for name in LINES], vdd, edge)
     lines = []
     errors = bits = 0
     for rise, fall, sent, expected in slots(waves, vdd):

@@ -12,6 +12,8 @@ module serializer (
   logic            word_toggle;
   logic            toggle_seen;
   logic [7:0][7:0] upper;
+  logic [7:0][7:0] txd_next;
+  logic [7:0]      dqs_next;
 
   logic [7:0][7:0] lower_lines;
   logic [7:0][7:0] upper_lines;
@@ -28,10 +30,10 @@ module serializer (
   always_ff @(posedge ck200 or negedge rst200_n) begin
     if (!rst200_n) begin
       toggle_seen <= 1'b0;
-      dqs_txd     <= 8'h00;
+      dqs_next    <= 8'h00;
     end else begin
       toggle_seen <= word_toggle;
-      dqs_txd     <= DQS_LINES;
+      dqs_next    <= DQS_LINES;
     end
   end
 
@@ -43,14 +45,26 @@ module serializer (
 
     always_ff @(posedge ck200 or negedge rst200_n) begin
       if (!rst200_n) begin
-        upper[dq] <= 8'h00;
-        txd[dq]   <= 8'h00;
+        upper[dq]    <= 8'h00;
+        txd_next[dq] <= 8'h00;
       end else if (word_toggle != toggle_seen) begin
-        upper[dq] <= word[dq][15:8];
-        txd[dq]   <= lower_lines[dq];
+        upper[dq]    <= word[dq][15:8];
+        txd_next[dq] <= lower_lines[dq];
       end else begin
-        txd[dq]   <= upper_lines[dq];
+        txd_next[dq] <= upper_lines[dq];
       end
+    end
+  end
+
+  // The lines leave on the ck200 fall. The mux tree takes them from the middle of the ck200 high
+  // phase to its fall, and the tree's ck200 comes from the divider ahead of this clock's tree.
+  always_ff @(negedge ck200 or negedge rst200_n) begin
+    if (!rst200_n) begin
+      txd     <= '0;
+      dqs_txd <= 8'h00;
+    end else begin
+      txd     <= txd_next;
+      dqs_txd <= dqs_next;
     end
   end
 

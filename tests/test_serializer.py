@@ -1,11 +1,13 @@
+import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from murva import serializer
-from murva.lane import SERIAL_ORDER
+from murva.serializer import SERIAL_ORDER
 from murva.waveform import Waveform
 
 VDD = 1.8
@@ -108,8 +110,9 @@ def test_the_expected_word_is_the_one_on_the_lines_at_the_fall(offset, taken):
 
 def test_launch_delays_count_from_the_named_edge():
     waves = record(words(6), [1.0e-9] * 6)
-    after_fall = [delay for _, delay in serializer.launch_delays(waves, VDD, "fall")]
-    after_rise = [delay for _, delay in serializer.launch_delays(waves, VDD, "rise")]
+    lines = [waves[name] for name in serializer.LINES]
+    after_fall = [delay for _, delay in serializer.launch_delays(waves["v(ck200)"], lines, VDD, "fall")]
+    after_rise = [delay for _, delay in serializer.launch_delays(waves["v(ck200)"], lines, VDD, "rise")]
     assert after_fall == pytest.approx([1.0e-9] * len(after_fall), abs=2 * STEP)
     assert after_rise == pytest.approx([3.5e-9] * len(after_rise), abs=2 * STEP)
 
@@ -145,8 +148,9 @@ def test_a_stopped_clock_fails():
 
 
 def test_an_unknown_launch_edge_fails():
+    waves = record(words(4), [1.0e-9] * 4)
     with pytest.raises(ValueError):
-        serializer.launch_delays(record(words(4), [1.0e-9] * 4), VDD, "both")
+        serializer.launch_delays(waves["v(ck200)"], [waves[name] for name in serializer.LINES], VDD, "both")
 
 
 def test_post_step_fails_on_a_garbled_record(tmp_path):
@@ -161,3 +165,14 @@ def test_post_step_fails_without_its_record(tmp_path):
     result = subprocess.run([sys.executable, "-m", "murva.serializer"], capture_output=True, text=True,
                             env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "PATH": ""})
     assert result.returncode != 0
+
+
+def test_the_bench_sweeps_the_window_that_the_flow_signs_off():
+    root = Path(__file__).resolve().parents[1]
+    sdc = (root / "flow" / "constraint.sdc").read_text()
+    deck = (root / "benches" / "serializer_timing.sp").read_text()
+    window = [float(re.search(rf"(?m)^set txd_{end} (\S+)$", sdc).group(1)) for end in ("earliest", "latest")]
+    sweep = [float(re.search(rf"(?m)^\.param tsweep_{end} = (\S+)n$", deck).group(1)) for end in ("first", "last")]
+    assert sweep == window
+    assert serializer.LAUNCH_EDGE == "fall"
+    assert re.search(r"(?m)^set_output_delay -clock ck200 -clock_fall -max .*\$ck200_outputs$", sdc)
