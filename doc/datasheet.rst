@@ -88,7 +88,12 @@ Pins
      - core supply, I/O supply, ground
 
 The logic's ports face the core and the slices. Clocks ck100 and ck200 come from the byte's own
-dividers, and s4_clk is the strobe divided by four.
+dividers, and s4_clk is the strobe divided by four. The serializer muxes take ck200 from its
+divider ahead of the logic's clock tree, which delays it by 1.414 ns at slow and 0.566 ns at
+fast (mean arrival at the registers). txd leaves on the ck200 fall and must change 0.3 to
+3.3 ns after the fall at the divider. The mux tree takes every change from 0.1 to 3.7 ns after
+the fall at slow and to 4.1 ns at tt and fast, and the routed logic changes txd 0.82 to 2.84 ns
+after it (flow bench on 6968760, ``serializer_timing`` runs at each corner).
 
 .. list-table:: Logic ports
    :header-rows: 1
@@ -120,7 +125,7 @@ dividers, and s4_clk is the strobe divided by four.
      - mission reached; a flag is held
    * - txd[8][7:0], dqs_txd[7:0]
      - out
-     - ck200
+     - ck200 fall
      - to the serializer muxes
    * - s4_clk, rxd[8][7:0]
      - in

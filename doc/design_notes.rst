@@ -196,6 +196,18 @@ Serializer
 - serializer_timing bench: ngspice read ``$j[...]`` in ``alter @vtxd$j[pwl]`` as a list index and
   left the sources flat. ``@vtxd{$j}[pwl]`` works. A margin window that opened before reset
   release saw the latches settle from their power-up state, so the window now opens at release.
+- serializer and logic: txd left the logic on the ck200 rise, and the SDC timed it against a far end
+  balanced with the logic's clock tree, while the muxes take ck200 from the divider ahead of that
+  tree. The ck200 stage passes its even inputs on from the middle of the high phase and latches the
+  odd ones at the fall, so a change from 1.3 ns (slow) or 1.7 ns (tt, fast) after the rise up to the
+  fall is misread, and the tree's insertion delay (1.46 ns at slow in the flow run of e3d6e43) with
+  the clock-to-output put txd there. The bench changed txd in the middle of the low phase, where the
+  RTL never did. Launched on the rise and swept over the 0 to 3.4 ns that the flow signed off, 10, 7
+  and 7 of 224 bits were wrong at slow, tt and fast (``serializer_timing`` on 1bdedf4). txd now
+  leaves on the fall from a register of its own and the SDC holds it to 0.3 to 3.3 ns after the fall
+  at the port. Swept over that window, 0 of 208 bits are wrong at each corner (6968760), and the
+  routed logic changes txd 0.82 to 2.84 ns after the fall. The transmit latency grew by one ck200
+  cycle, which word alignment absorbs.
 
 Receiver
 --------

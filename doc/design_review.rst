@@ -449,6 +449,11 @@ fixed yet, and they are listed at the end.
      - The README states each bench's CPU at each corner from the closing run, with the host's
        speed against earlier runs, and that CI needs 8 cores.
      - README CPU table.
+   * - T1
+     - txd launched on the ck200 rise changed inside the mux tree's blind window at slow.
+     - moderate
+     - txd leaves on the ck200 fall, and the SDC allows 0.3 to 3.3 ns after it.
+     - ``serializer_timing`` row serializer_launch_bits at every corner.
    * - F1 to F5, G3, G5
      - Vref centred away from the kept delay, near-equal windows picked by noise, the FIFO's late
        overflow flag, the README's mixed codes, a FIFO fault unwatched in alignment, the

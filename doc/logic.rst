@@ -712,9 +712,9 @@ is timed as a ck100 output and has no generated clock.
 Ports
 ~~~~~
 
-The far end of every port takes 30% of its clock period for its clock-to-output and wiring.
-Inputs arrive up to that long after the far end's clock edge, and outputs must settle that long
-before it. The earliest input change is taken at the edge itself. Inputs are driven by a
+The far end of every port but txd takes 30% of its clock period for its clock-to-output and
+wiring. Inputs arrive up to that long after the far end's clock edge, and outputs must settle
+that long before it. The earliest input change is taken at the edge itself. Inputs are driven by a
 ``buf_4`` and outputs carry 10 fF.
 
 .. list-table::
@@ -738,8 +738,9 @@ before it. The earliest input change is taken at the edge itself. Inputs are dri
      - input, 1.5 ns
 
 The far end of every port but txd is taken to run on a clock tree balanced with the byte's own,
-so its edge comes at the mean arrival of the same clock at the byte's registers, at each corner. The SDC gets this
-from ``at_mean_arrival`` in ``/opt/signoff/sdc.tcl``. Once the tree is built it names, as
+so its edge comes at the mean arrival of the same clock at the byte's registers, at each corner.
+The SDC gets this from ``at_mean_arrival`` in ``/opt/signoff/sdc.tcl``. Once the tree is built
+it names, as
 ``-reference_pin`` of every port delay, the register whose clock arrives nearest that mean at
 both corners. Before the tree it gives the bare clock, whose ideal edge is then the right
 reference. The flow's own timing repair inside its clock tree step is skipped
@@ -749,10 +750,10 @@ and repairs there. The SDC that the flow writes from then on keeps the reference
 The serializer muxes, the far end of txd, take ck200 straight from its divider, which drives
 the byte's ck200 port ahead of the byte's clock tree, so txd counts from the port's own edge. The
 lines leave on the ck200 fall from a register of their own. The mux tree's ck200 stage passes
-its even inputs on from the middle of the high phase and latches the odd ones at the fall, so it
-misreads a line that changes from about 1.3 ns after the rise up to the fall, and takes every
-change from 0.1 ns after the fall to 3.7 ns after it at slow and to 4.1 ns at tt and fast
-(``serializer_timing`` deck swept over the whole period in 0.1 ns steps, scratch runs at each
+its even inputs on from the middle of the high phase and latches the odd ones at the fall. It
+takes every change from 0.1 ns after the fall to 3.7 ns after it at slow and to 4.1 ns at tt and
+fast, and misreads a change from there up to the next fall (the ``serializer_timing`` deck of
+6968760 with its sweep widened to the whole period in 0.1 ns steps, scratch runs at each
 corner). The SDC allows 0.3 to 3.3 ns after the fall, and the ``serializer_timing`` bench sweeps
 that window at every corner. In the flow run below, the byte's ck200 reaches its registers
 1.414 ns after the port at slow and 0.566 ns at fast, and txd changes from 0.82 ns (fast) to
@@ -801,10 +802,9 @@ corner (``6_derate.rpt``).
 Results of the flow
 ~~~~~~~~~~~~~~~~~~~
 
-The latest figures come from the ``flow`` bench at tt on commit e3d6e43 with
-MURVA_FLOW_CORES = 4 (``signoff sim signoff/murva.toml flow``, run folder
-``build/signoff/murva.sim.flow/spec/flow/tt``), on the final RTL at TAPS 22 with the registered
-alignment compare.
+The latest figures come from the ``flow`` bench at tt on commit 6968760 with
+MURVA_FLOW_CORES = 4 (``signoff sim signoff/murva.toml flow``), on the final RTL at TAPS 22 with
+txd launched on the ck200 fall.
 
 .. list-table::
    :header-rows: 1
@@ -815,12 +815,16 @@ alignment compare.
      - fast
      - Limit
    * - worst setup slack
-     - 0.467 ns
-     - 2.693 ns
+     - 0.313 ns
+     - 1.668 ns
      - 0 ns
    * - worst hold slack
-     - 0.275 ns
-     - 0.087 ns
+     - 0.280 ns
+     - 0.108 ns
+     - 0 ns
+   * - txd setup and hold slack
+     - 0.360 ns, 1.886 ns
+     - 2.130 ns, 0.466 ns
      - 0 ns
    * - derate, late and early
      - 5.00%, 5.00%
@@ -831,32 +835,32 @@ alignment compare.
      -
      - 0
    * - mean clock arrival, ck100
-     - 2.312 ns
-     - 0.918 ns
+     - 2.391 ns
+     - 0.949 ns
      -
    * - mean clock arrival, ck200
-     - 1.460 ns
-     - 0.581 ns
+     - 1.414 ns
+     - 0.566 ns
      -
    * - mean clock arrival, s4_clk
-     - 1.758 ns
-     - 0.700 ns
+     - 1.779 ns
+     - 0.708 ns
      -
-   * - standard cells with fill, without fill (7,755 tap cells included)
-     - 92,732, 30,811
+   * - standard cells without fill (8,909 tap cells included)
+     - 32,453
      -
      -
    * - cell area without fill, core area
-     - 271,824 um2, 580,857 um2
+     - 278,150 um2, 667,760 um2
      -
      -
 
-Fill adds 61,921 cells on 309,033 um2. Every row is met. The worst setup path at slow is a PRBS
-checker's error count, and the alignment search's worst path now ends at the registered word. The
-run took 58.4 CPU minutes and 20.8 minutes of wall time, 42.6 and 11.7 of them in detailed routing
-and 5.7 and 2.1 in global routing with its repair.
+Every row is met. The worst setup path at slow runs from a register address input to the read
+data, and the worst hold path at fast from a tx_word input into its register. The run took 37.6
+CPU minutes and 12.9 minutes of wall time at four threads, 27.8 CPU minutes of them in detailed
+routing.
 
-The run before it, the ``flow`` bench at tt on commit 81b2c20 with MURVA_FLOW_CORES = 2, aborted
+An earlier run, the ``flow`` bench at tt on commit 81b2c20 with MURVA_FLOW_CORES = 2, aborted
 in the second detailed route after the antenna repair (see the design notes). The same folder was
 then finished from the global route by ``make flow`` with the settings of d6eaacc, in which the
 detailed router computes pin access itself. That design missed setup at slow by 1.315 ns on the
