@@ -131,19 +131,12 @@ def test_a_missing_line_fails():
         serializer.slots(waves, VDD)
 
 
-def test_a_still_serial_output_fails():
+@pytest.mark.parametrize("name", ["serial", "ck200"])
+def test_a_still_serial_output_or_clock_fails(name):
     waves = record(words(4), [1.0e-9] * 4)
-    time = waves["v(serial)"].time
-    waves["v(serial)"] = Waveform(time, np.zeros_like(time))
-    with pytest.raises(ValueError, match="serial"):
-        serializer.slots(waves, VDD)
-
-
-def test_a_stopped_clock_fails():
-    waves = record(words(4), [1.0e-9] * 4)
-    time = waves["v(ck200)"].time
-    waves["v(ck200)"] = Waveform(time, np.zeros_like(time))
-    with pytest.raises(ValueError, match="ck200"):
+    time = waves[f"v({name})"].time
+    waves[f"v({name})"] = Waveform(time, np.zeros_like(time))
+    with pytest.raises(ValueError, match=name):
         serializer.slots(waves, VDD)
 
 
