@@ -326,7 +326,7 @@ link model. Model figures are estimates of the peak-distortion link model with 1
 and 2 mV rms noise at 1e-12. A short transient proves no low error rate: the lane compares the
 bits that it simulated and no more.
 
-.. list-table:: Characteristics (closing CI run of e44935a; transistors: slicer pair from its extracted layout, every other cell from its schematic)
+.. list-table:: Characteristics (closing CI run of 042fd17; transistors: slicer pair from its extracted layout, every other cell from its schematic)
    :header-rows: 1
    :widths: 28 11 11 11 15 12 12
 
@@ -463,6 +463,13 @@ bits that it simulated and no more.
      - at most 2%
      - transistors
      - serializer_timing
+   * - Serial bits wrong, txd swept 0.3 to 3.3 ns after the ck200 fall
+     - 0 of 208
+     - 0 of 208
+     - 0 of 208
+     - 0
+     - transistors
+     - serializer_timing
    * - Deserializer setup, 10 mV at the slicer
      - 298 ps
      - 188 ps
@@ -526,7 +533,7 @@ Energy
 The lane measures the energy of one DQ slice and one eighth of the strobe path over its compared
 bits, from each supply's current. Termination current dominates, and it is drawn from VDDQ.
 
-.. list-table:: Energy per bit by supply and part, pJ/bit (lane bench, closing CI run of bf9e9b2)
+.. list-table:: Energy per bit by supply and part, pJ/bit (lane bench, closing CI run of 042fd17)
    :header-rows: 1
    :widths: 16 44 13 13 14
 
@@ -564,7 +571,7 @@ bits, from each supply's current. Termination current dominates, and it is drawn
      - DQ driver current through the termination
      - 4.13
      - 3.89
-     - 4.48
+     - 4.49
    * - VDDQ
      - one eighth of the two strobe lines' termination
      - 0.94
@@ -579,7 +586,7 @@ bits, from each supply's current. Termination current dominates, and it is drawn
      - total
      - 5.07
      - 4.77
-     - 5.53
+     - 5.54
    * -
      - **all supplies** (limit 26 pJ/bit at tt, stretch 13)
      - **7.21**
@@ -596,12 +603,12 @@ The logic goes through the kit's stock OpenROAD flow on sky130hd (``make flow``,
 ``flow/config.mk`` and ``flow/constraint.sdc``), read by Yosys's built-in ``read_slang``. It is
 timed at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty in one session,
 with a 5% on-chip variation derate on every cell and net. ck100 is 10 ns, ck200 5 ns and
-edge-aligned with it, and s4_clk 5 ns and asynchronous to both. Every port budget is 30% of its
-clock period, and every crossing between s4_clk and ck100 is bounded to 5 ns without the clock
-trees (doc/logic.rst). Port delays count from the mean clock arrival at the byte's registers once
-the tree is built. The flow's own ``make lvs`` fails as installed and is not run.
+edge-aligned with it, and s4_clk 5 ns and asynchronous to both. Every port budget but txd's is
+30% of its clock period, and every crossing between s4_clk and ck100 is bounded to 5 ns without the clock
+trees (doc/logic.rst). Port delays but txd's count from the mean clock arrival at the byte's
+registers once the tree is built, and txd's from the ck200 fall at the port. The flow's own ``make lvs`` fails as installed and is not run.
 
-.. list-table:: Logic timing after routing (flow bench of the closing CI run of bf9e9b2, two threads)
+.. list-table:: Logic timing after routing (flow bench of the closing CI run of 042fd17, two threads)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -610,12 +617,16 @@ the tree is built. The flow's own ``make lvs`` fails as installed and is not run
      - fast
      - Limit
    * - worst setup slack
-     - 0.451 ns
-     - 2.764 ns
+     - 0.313 ns
+     - 1.668 ns
      - 0 ns
    * - worst hold slack
-     - 0.313 ns
-     - 0.098 ns
+     - 0.280 ns
+     - 0.108 ns
+     - 0 ns
+   * - txd setup and hold slack
+     - 0.360 ns, 1.886 ns
+     - 2.130 ns, 0.466 ns
      - 0 ns
    * - derate as the timer applied it, late and early
      - 5.00%, 5.00%
@@ -626,7 +637,7 @@ the tree is built. The flow's own ``make lvs`` fails as installed and is not run
      -
      - 0
    * - standard cells without fill, cell area
-     - 32,260, 274,712 um2 (core 663,295 um2)
+     - 32,453, 278,147 um2 (core 667,765 um2)
      -
      -
 

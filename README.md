@@ -88,6 +88,7 @@ the lane compares the bits that it simulated and no more.
 | Vref creep after the flip, not in the offset | 1.03 to 1.21 mV | | | | offset |
 | Serializer input-to-select margin | 289 ps | 231 ps | 223 ps | 150 ps | serializer_timing |
 | Serializer output UI error | 0.67% | 1.17% | 1.22% | 2% | serializer_timing |
+| Serial bits wrong, txd swept 0.3 to 3.3 ns after the ck200 fall | 0 of 208 | 0 of 208 | 0 of 208 | 0 | serializer_timing |
 | Deserializer setup, 10 mV at the slicer | 298 ps | 188 ps | 379 ps | 150 ps | deserializer_timing |
 | Deserializer hold, 10 mV at the slicer | 277 ps | 377 ps | 204 ps | 150 ps | deserializer_timing |
 | Dividers out of phase after reset | 0 of 5 | 0 of 5 | 0 of 5 | 0 | dividers |
@@ -97,7 +98,7 @@ the lane compares the bits that it simulated and no more.
 | Smallest margin at the logic's trained point (model) | 0.431 UI, 51.7 mV | 0.188 UI, 85.1 mV | 0.528 UI, 57.4 mV | | logic |
 | Margin scan window about the slow trained point (DQ 7 fall), passing codes through it, delay and Vref | | 16 of 16, 38 | | | logic (scan on the model) |
 
-Every figure above is from the closing CI run, `.ci/run` on a clean clone of commit e44935a
+Every figure above is from the closing CI run, `.ci/run` on a clean clone of commit 042fd17
 with an empty HOME, as are the Vref taps (20 and 528 mV below VDDQ scaled to 1.8 V, 4 mV steps)
 and the pad capacitance (250 fF). The other seven slicer pairs of the byte load the strobe clock
 as their clock pins' charge, because ngspice's netlist expansion grows with the square of the
@@ -172,22 +173,24 @@ of wiring and each input-pair drain 4.9 fF, above the 3 fF and 1.5 fF aimed at (
 
 `make flow` takes the byte's RTL at TAPS 22 through the kit's stock OpenROAD flow on sky130hd
 (flow/, doc/logic.rst), with the slow and fast Liberty corners in one session and a 5% derate.
-Every port delay counts from the mean clock arrival at the byte's registers, through a reference
-register once the clock tree is built. The command bench `flow` runs it and reads the figures
-from the flow's reports.
+Every port delay but txd's counts from the mean clock arrival at the byte's registers, through a
+reference register once the clock tree is built. txd counts from the ck200 edge at the port,
+because the serializer muxes take ck200 ahead of the logic's tree (doc/logic.rst). The command
+bench `flow` runs it and reads the figures from the flow's reports.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack | 0.451 ns | 2.764 ns | 0 ns |
-| Worst hold slack | 0.313 ns | 0.098 ns | 0 ns |
+| Worst setup slack | 0.313 ns | 1.668 ns | 0 ns |
+| Worst hold slack | 0.280 ns | 0.108 ns | 0 ns |
+| txd setup and hold slack | 0.360 ns, 1.886 ns | 2.130 ns, 0.466 ns | 0 ns |
 | Derate as applied by the timer, late and early | 5.00%, 5.00% | | 5% |
 | Detailed-routing DRC and antenna violations | 0 (0 DRC, 0 antenna nets) | | 0 |
-| Standard cells without fill, tap cells among them | 32,260, 8,879 | | |
-| Cell area, core area (35% utilization) | 274,712 um2, 663,295 um2 | | |
-| CPU and wall time, two threads | 36.6 CPU minutes, 20.7 minutes | | |
+| Standard cells without fill, tap cells among them | 32,453, 8,909 | | |
+| Cell area, core area (35% utilization) | 278,147 um2, 667,765 um2 | | |
+| CPU and wall time, two threads | 40.6 CPU minutes, 22.9 minutes | | |
 
-The figures are from the flow bench of the closing CI run (bf9e9b2). Detailed routing takes
-27.4 of the 36.6 CPU minutes and global routing with its timing repair 3.7. The detailed router
+The figures are from the flow bench of the closing CI run (042fd17). Detailed routing takes
+31.1 of the 40.6 CPU minutes and global routing with its timing repair 3.9. The detailed router
 takes the access points that the global route step stored, and the antenna repair after
 global routing inserts diodes at 70% of each limit, so the second route after the repair that
 follows detailed routing covers a few nets. The core is drawn at 35% utilization instead of
@@ -217,41 +220,41 @@ needs 8 cores. CI runs the tests and `signoff/slicer_pair.toml` beside the model
 MURVA_WORKERS = 6, MURVA_LOGIC_JOBS = 3 and MURVA_FLOW_CORES = 2, and stops sign-off 117 minutes
 after its start, because a run past 120 minutes does not land.
 
-The closing CI run (`.ci/run` on a clean clone of e44935a with an empty HOME, under
-`/usr/bin/time`) took 99.4 minutes of wall time and 668.2 CPU minutes, user and system of the
-whole run, against the plan's 60 minutes and 360 CPU minutes, so the budget is not met on that
-host (listed in `signoff/pending`). It ended in SIGNOFF OPEN, every miss on the pending list,
-with `make test` (694 tests) and the drawn pair's configuration passed. signoff's run time report
-gives these CPU minutes for each bench and corner, beside the run of bf9e9b2 and the plan's
-budget, which is stated at that run's host:
+The closing CI run (`.ci/run` on a clean clone of 042fd17 with an empty HOME, under
+`/usr/bin/time`) took 43.1 minutes of wall time and 289.5 CPU minutes, user and system of the
+whole run, inside the plan's 60 minutes and 360 CPU minutes but over its 30-minute aim. It ended
+in SIGNOFF OPEN, every miss on the pending list, with `make test` (709 tests) and the drawn
+pair's configuration passed. signoff's run time report gives these CPU minutes for each bench and
+corner, beside the run of bf9e9b2 and the plan's budget, which is stated at that run's host:
 
 | Bench, CPU minutes | tt | slow | fast | bf9e9b2, all corners | Plan |
 |---|---|---|---|---|---|
-| strobe (its own walk of every code, three segments) | 88.4 | 83.0 | 90.6 | 67.3 (two segments, 2.25 ns hold) | 100 |
-| lane (its own block runs and short table, two trainings, the lane) | 50.6 | 49.2 | 56.7 | 40.2 | 70 |
-| model (its own block runs and short table) | | 27.9 | | 2.5 | 11 |
-| flow (two threads, 56.8 minutes of wall time) | 95.6 | | | 36.6 | 37 |
-| offset (ten samples) | 63.8 | | | 24.7 | 25 |
-| logic (three simulations at once) | 14.5 | | | 4.3 | 8 |
-| deserializer_timing | 4.1 | 4.2 | 4.2 | 4.2 | |
-| serializer_timing | 2.1 | 1.3 | 2.3 | 1.6 | |
-| swing | 0.8 | 1.4 | 1.4 | 1.2 | |
-| dividers | 0.9 | 0.5 | 0.6 | 0.6 | |
-| vref_taps | 0.4 | 0.4 | 0.5 | 0.6 | |
-| termination | 0.02 | 0.03 | 0.02 | 0.03 | |
-| pad_cap | 0.03 | | | 0.01 | |
-| fault checker_zero_history (logic) | 14.3 | | | 4.1 | |
-| fault divider_reset_gate (dividers) | 0.5 | 0.5 | 0.5 | 0.6 | |
+| strobe (its own walk of every code, three segments) | 38.4 | 38.3 | 41.1 | 67.3 (two segments, 2.25 ns hold) | 100 |
+| lane (its own block runs and short table, two trainings, the lane) | 22.9 | 21.2 | 26.9 | 40.2 | 70 |
+| model (its own block runs and short table) | | 12.9 | | 2.5 | 11 |
+| flow (two threads, 22.9 minutes of wall time) | 40.6 | | | 36.6 | 37 |
+| offset (ten samples) | 23.7 | | | 24.7 | 25 |
+| logic (three simulations at once) | 4.3 | | | 4.3 | 8 |
+| deserializer_timing | 1.5 | 1.5 | 1.6 | 4.2 | |
+| serializer_timing (ten words and sixteen swept launches) | 1.5 | 1.4 | 1.6 | 1.6 | |
+| swing | 0.36 | 0.34 | 0.37 | 1.2 | |
+| dividers | 0.23 | 0.20 | 0.21 | 0.6 | |
+| vref_taps | 0.20 | 0.15 | 0.16 | 0.6 | |
+| termination | 0.01 | 0.01 | 0.01 | 0.03 | |
+| pad_cap | 0.01 | | | 0.01 | |
+| fault checker_zero_history (logic) | 4.5 | | | 4.1 | |
+| fault divider_reset_gate (dividers) | 0.19 | 0.20 | 0.21 | 0.6 | |
 | fault termination_length (termination) | 0.01 | 0.01 | 0.01 | 0.03 | |
-| all runs | 661.3 | | | 188.3 | 270 |
+| all runs | 286.7 | | | 188.3 | 270 |
 
-The host of this run was much slower than that of bf9e9b2. The benches that did not change took
-2.6 to 3.6 times their CPU there (flow 95.6 against 36.6, offset 63.8 against 24.7,
-deserializer_timing 12.5 against 4.2, the logic fault 14.3 against 4.1), so at that run's speed
-this one would have taken about 200 to 255 CPU minutes and the strobe, lane and model benches
-about 80, 50 and 10, inside the plan's table. Measured as it ran, the run needs 8 cores: its
-668 CPU minutes alone fill 84 minutes of eight cores, and on 2 cores it would not finish within
-120 minutes.
+This host ran the benches that did not change at about the speed of bf9e9b2's (offset 23.7
+against 24.7, deserializer_timing 4.6 against 4.2, the logic fault 4.5 against 4.1). The closing run of
+e44935a, on a host where they took 2.6 to 3.6 times their CPU, needed 99.4 minutes and 668 CPU
+minutes, and that risk is listed in `signoff/pending` (ci_budget). The serializer_timing bench
+now simulates 26 words and a short run that finds the ck200 edge, where it simulated 10, and
+costs about three times its earlier CPU. Measured as it ran, the run needs 8 cores: its 290 CPU
+minutes alone fill 36 minutes of eight cores, and on 2 cores it would not finish within 120
+minutes.
 
 A command bench gives its own CPU time and its children's, and a deck its simulator's run time
 less its wait for a core (`python3 -m murva.usage report build/signoff/murva`, which CI prints
