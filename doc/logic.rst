@@ -755,7 +755,8 @@ takes every change from 0.1 ns after the fall to 3.7 ns after it at slow and to 
 fast, and misreads a change from there up to the next fall (the ``serializer_timing`` deck of
 6968760 with its sweep widened to the whole period in 0.1 ns steps, scratch runs at each
 corner). The SDC allows 0.3 to 3.3 ns after the fall, and the ``serializer_timing`` bench sweeps
-that window at every corner. In the flow run below, the byte's ck200 reaches its registers
+that window at every corner. The lane bench changes txd 0.97 ns (slow) to 1.19 ns (fast) after
+the fall at its serializers (closing CI run of 042fd17). In the flow run below, the byte's ck200 reaches its registers
 1.414 ns after the port at slow and 0.566 ns at fast, and txd changes from 0.82 ns (fast) to
 2.84 ns (slow) after the fall.
 
