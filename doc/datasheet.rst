@@ -463,7 +463,8 @@ bits that it simulated and no more.
      - at most 2%
      - transistors
      - serializer_timing
-   * - Serial bits wrong, txd swept 0.3 to 3.3 ns after the ck200 fall
+   * - Serial bits wrong, 26 words launched 0.3 to 3.3 ns after the ck200 fall (ten at 1.8 ns,
+       sixteen swept)
      - 0 of 208
      - 0 of 208
      - 0 of 208

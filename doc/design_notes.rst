@@ -205,9 +205,9 @@ Serializer
   RTL never did. Launched on the rise and swept over the 0 to 3.4 ns that the flow signed off, 10, 7
   and 7 of 224 bits were wrong at slow, tt and fast (``serializer_timing`` on 1bdedf4). txd now
   leaves on the fall from a register of its own and the SDC holds it to 0.3 to 3.3 ns after the fall
-  at the port. Swept over that window, 0 of 208 bits are wrong at each corner (6968760), and the
-  routed logic changes txd 0.82 to 2.84 ns after the fall. The transmit latency grew by one ck200
-  cycle, which word alignment absorbs.
+  at the port. With ten words at 1.8 ns and sixteen swept over that window, 0 of 208 bits are wrong
+  at each corner (6968760), and the routed logic changes txd 0.82 to 2.84 ns after the fall. The
+  transmit latency grew by one ck200 cycle, which word alignment absorbs.
 
 Receiver
 --------

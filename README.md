@@ -88,7 +88,7 @@ the lane compares the bits that it simulated and no more.
 | Vref creep after the flip, not in the offset | 1.03 to 1.21 mV | | | | offset |
 | Serializer input-to-select margin | 289 ps | 231 ps | 223 ps | 150 ps | serializer_timing |
 | Serializer output UI error | 0.67% | 1.17% | 1.22% | 2% | serializer_timing |
-| Serial bits wrong, txd swept 0.3 to 3.3 ns after the ck200 fall | 0 of 208 | 0 of 208 | 0 of 208 | 0 | serializer_timing |
+| Serial bits wrong, 26 words launched 0.3 to 3.3 ns after the ck200 fall (ten at 1.8 ns, sixteen swept) | 0 of 208 | 0 of 208 | 0 of 208 | 0 | serializer_timing |
 | Deserializer setup, 10 mV at the slicer | 298 ps | 188 ps | 379 ps | 150 ps | deserializer_timing |
 | Deserializer hold, 10 mV at the slicer | 277 ps | 377 ps | 204 ps | 150 ps | deserializer_timing |
 | Dividers out of phase after reset | 0 of 5 | 0 of 5 | 0 of 5 | 0 | dividers |
